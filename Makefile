@@ -1,0 +1,39 @@
+# Dratank build and check targets
+
+CONFIG := signoff/dratank.toml
+CORNER ?= tt
+PYTHON ?= python3
+RESULTS := results
+
+.PHONY: setup results check test signoff tail-sweep plots clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# Typical-corner benches, results table and plots
+results:
+	@mkdir -p $(RESULTS)
+	@for bench in vco pump model loop; do \
+		echo "results: bench $$bench at $(CORNER)"; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) | tee $(RESULTS)/$$bench-$(CORNER).txt || exit 1; \
+	done
+	$(PYTHON) -m dratank.plots build/signoff/dratank.sim.vco build/signoff/dratank.sim.loop $(RESULTS) $(CORNER)
+
+# Project tests, then the whole sign-off
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "signoff: open items in signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# Full 64-code tail sweep at one corner, with its table and plot
+tail-sweep:
+	@mkdir -p $(RESULTS)
+	$(PYTHON) -m dratank.sweep $(CORNER) $(RESULTS)
+
+clean:
+	rm -rf build spec

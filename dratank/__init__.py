@@ -1,0 +1,1 @@
+"""Dratank loop model, measurements and bench scripts."""

@@ -1,0 +1,179 @@
+"""Waveform and table measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made from the data given."""
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level=0.0, edge="rise"):
+    """Times at which v crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    t, v = _series(t, v)
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level=0.0, min_cycles=10):
+    """Mean frequency over the whole cycles between the first and last rising crossing."""
+    edges = crossings(t, v, level, "rise")
+    if edges.size < min_cycles + 1:
+        raise MeasureError(f"only {edges.size} rising crossings, {min_cycles + 1} needed")
+    periods = np.diff(edges)
+    if periods.max() > 1.5 * periods.min():
+        raise MeasureError("the period moves by more than half within the record, so it has not settled")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def read_columns(path, names=None):
+    """Columns of a whitespace-separated text file, with or without a header line of names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = None
+    try:
+        float(lines[0][0])
+    except ValueError:
+        header, lines = lines[0], lines[1:]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[0] == 0 or len({len(line) for line in lines}) != 1:
+        raise MeasureError(f"{path}: rows are missing or of unequal length")
+    if names is None:
+        return rows.T
+    if header is None or any(name not in header for name in names):
+        raise MeasureError(f"{path} lacks the columns {', '.join(names)}")
+    return [rows[:, header.index(name)] for name in names]
+
+
+def band_overlap(low_edges, high_edges):
+    """Least overlap of adjacent bands as a share of the narrower band, in per cent.
+
+    low_edges[b] and high_edges[b] are the frequencies of band b at the two ends of the tuning window.
+    """
+    low = np.asarray(low_edges, dtype=float)
+    high = np.asarray(high_edges, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size < 2:
+        raise MeasureError("band edges must be two lists of equal length, two bands or more")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("a band edge is not finite")
+    bottom, top = np.minimum(low, high), np.maximum(low, high)
+    span = top - bottom
+    if np.any(span <= 0):
+        raise MeasureError("a band does not tune")
+    shared = np.minimum(top[:-1], top[1:]) - np.maximum(bottom[:-1], bottom[1:])
+    share = shared / np.minimum(span[:-1], span[1:])
+    return 100.0 * share.min(), int(share.argmin())
+
+
+def zero_crossing(x, y):
+    """The x at which y changes sign, linearly interpolated; exactly one change is allowed."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("x and y must be equal lists of two points or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("a point is not finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    sign = np.sign(y)
+    exact = np.nonzero(sign == 0)[0]
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if exact.size + changes.size == 0:
+        raise MeasureError("y does not change sign over the range")
+    if exact.size + changes.size > 1:
+        raise MeasureError("y changes sign more than once")
+    if exact.size:
+        return float(x[exact[0]])
+    i = changes[0]
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def edge_errors(reference, feedback, period):
+    """Feedback edge time minus the nearest reference edge time, for each reference edge that has one.
+
+    Returns (reference edge times, errors). A reference edge whose nearest feedback edge lies more
+    than half a period away has none.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to pair")
+    if period <= 0 or not math.isfinite(period):
+        raise MeasureError("the period must be positive")
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1) if feedback.size > 1 else np.zeros(reference.size, int)
+    if feedback.size > 1:
+        earlier, later = feedback[index - 1], feedback[index]
+        nearest = np.where(np.abs(earlier - reference) <= np.abs(later - reference), earlier, later)
+    else:
+        nearest = np.full(reference.size, feedback[0])
+    error = nearest - reference
+    keep = np.abs(error) <= period / 2
+    if not keep.any():
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return reference[keep], error[keep]
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def filter_impedance(freq, r, c1, c2):
+    """Impedance of R in series with C1, both shunted by C2."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def fit_filter(freq, impedance, tolerance=0.05):
+    """R, C1 and C2 of a second-order filter from its impedance; the fit must hold within tolerance everywhere."""
+    freq = np.asarray(freq, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if freq.ndim != 1 or freq.shape != impedance.shape or freq.size < 6:
+        raise MeasureError("the filter fit needs six or more frequencies with an impedance each")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(impedance))) or np.any(freq <= 0) or np.any(impedance == 0):
+        raise MeasureError("a filter impedance point is not finite or is zero")
+
+    def misfit(p):
+        error = np.log(filter_impedance(freq, *np.exp(p)) / impedance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(misfit, np.log([27e3, 8.8e-12, 0.68e-12]))
+    worst_error = float(np.max(np.abs(misfit(result.x))))
+    if worst_error > tolerance:
+        raise MeasureError(f"the impedance does not fit one R with two capacitors: {100 * worst_error:.1f} % off")
+    r, c1, c2 = np.exp(result.x)
+    return float(r), float(c1), float(c2)

@@ -1,0 +1,176 @@
+"""Sampled model of the charge-pump loop."""
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy.linalg import expm
+
+from .measure import MeasureError
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    icp: float                # pump current, A
+    r: float                  # filter series resistor, ohm
+    c1: float                 # filter series capacitor, F
+    c2: float                 # filter shunt capacitor with the pump and tuning loads, F
+    kvco: float               # oscillator gain at lock, Hz/V
+    n: int = 32
+    fref: float = 100e6
+
+    def __post_init__(self):
+        for name in ("icp", "r", "c1", "c2", "kvco", "n", "fref"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise MeasureError(f"loop parameter {name} must be positive and finite, not {value!r}")
+
+    @property
+    def period(self):
+        return 1.0 / self.fref
+
+    @property
+    def timing_gain(self):
+        """Seconds of feedback edge moved by one volt-second of tuning."""
+        return self.kvco / (self.n * self.fref)
+
+    def filter_matrices(self):
+        """State (v1 on C1, v2 = vtune) as dx/dt = a x + b i."""
+        a = np.array([[-1 / (self.r * self.c1), 1 / (self.r * self.c1)],
+                      [1 / (self.r * self.c2), -1 / (self.r * self.c2)]])
+        b = np.array([0.0, 1 / self.c2])
+        return a, b
+
+
+def _propagators(a, duration):
+    """exp(a t) and its integral over [0, duration]."""
+    size = a.shape[0]
+    block = np.zeros((2 * size, 2 * size))
+    block[:size, :size] = a
+    block[:size, size:] = np.eye(size)
+    whole = expm(block * duration)
+    return whole[:size, :size], whole[:size, size:]
+
+
+def loop_gain(loop, frequencies):
+    """Open-loop gain of the sampled loop, with the pump charge taken as an impulse at the reference edge."""
+    a, b = loop.filter_matrices()
+    step, integral = _propagators(a, loop.period)
+    c = np.array([0.0, 1.0])
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * loop.period)
+    gain = []
+    for one in np.atleast_1d(z):
+        h = one * c @ integral @ np.linalg.solve(one * np.eye(2) - step, b)
+        gain.append(loop.timing_gain * loop.icp * h / (one - 1))
+    return np.array(gain)
+
+
+def _grid(loop):
+    return np.logspace(3, math.log10(0.499 * loop.fref), 4000)
+
+
+def crossover(loop):
+    """Frequency where the open-loop gain falls through one."""
+    grid = _grid(loop)
+    magnitude = np.abs(loop_gain(loop, grid))
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the open-loop gain does not cross one within the grid")
+    i = below[0]
+    x0, x1 = math.log(grid[i - 1]), math.log(grid[i])
+    y0, y1 = math.log(magnitude[i - 1]), math.log(magnitude[i])
+    return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def phase_margin(loop):
+    """180 degrees plus the phase of the open-loop gain at the crossover."""
+    gain = loop_gain(loop, [crossover(loop)])[0]
+    return 180.0 + math.degrees(np.angle(gain))
+
+
+def closed_loop(loop, frequencies):
+    gain = loop_gain(loop, frequencies)
+    return gain / (1 + gain)
+
+
+def bandwidth(loop):
+    """-3 dB frequency of the closed-loop transfer from reference phase to output phase."""
+    grid = _grid(loop)
+    magnitude = np.abs(closed_loop(loop, grid))
+    if magnitude[0] < 0.99:
+        raise MeasureError("the closed loop does not track at the lowest frequency")
+    below = np.nonzero(magnitude < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise MeasureError("the closed-loop gain does not fall 3 dB within the grid")
+    i = below[0]
+    x0, x1 = math.log(grid[i - 1]), math.log(grid[i])
+    y0, y1 = magnitude[i - 1] - 1 / math.sqrt(2), magnitude[i] - 1 / math.sqrt(2)
+    return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24):
+    """Phase error (feedback minus reference edge time, s) at each reference edge after a start with error0.
+
+    The pump drives the filter for the width of each error, so large errors are modelled as they happen:
+    up from a reference edge to a late feedback edge, down from an early feedback edge to the next
+    reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
+    about the preset voltage vtune0 (default 0 V, which then only labels the lock point).
+    """
+    a, b = loop.filter_matrices()
+    target = loop.n * loop.fref
+    period = loop.period
+    start = 0.0 if vtune0 is None else vtune0
+    if tuning is None:
+
+        def tuning(v):
+            return target + loop.kvco * (v - start)
+
+    cache = {}
+
+    def segment(state, current, duration):
+        """State after a constant pump current for duration, and the integral of the frequency error."""
+        if duration <= 0:
+            return state, 0.0
+        step = duration / substeps
+        key = round(step * 1e18)
+        if key not in cache:
+            cache[key] = _propagators(a, step)
+        propagator, integral = cache[key]
+        drive = integral @ b * current
+        values = [state[1]]
+        for _ in range(substeps):
+            state = propagator @ state + drive
+            values.append(state[1])
+        excess = np.array([tuning(v) for v in values]) - target
+        return state, float(np.trapezoid(excess, dx=step))
+
+    def interval(state, up, down):
+        total = 0.0
+        for current, duration in ((loop.icp, up), (0.0, period - up - down), (-loop.icp, down)):
+            state, excess = segment(state, current, duration)
+            total += excess
+        return state, total
+
+    state = np.array([start, start])
+    errors = [float(error0)]
+
+    # Start an early first edge with its down pulse
+    state, carried = segment(state, -loop.icp, min(max(-error0, 0.0), period))
+    for _ in range(cycles):
+        error = errors[-1]
+        up = min(max(error, 0.0), period)
+        end, excess = interval(state, up, 0.0)
+        excess += carried
+        following = error - excess / target
+
+        # Redo the interval with the down pulse that an early next edge starts
+        for _ in range(3):
+            if following >= 0:
+                break
+            down = min(-following, period - up)
+            end, excess = interval(state, up, down)
+            excess += carried
+            following = error - excess / target
+        state, carried = end, 0.0
+        errors.append(following)
+    return np.array(errors)

@@ -1,0 +1,163 @@
+"""Measurement tests on signals with known answers."""
+
+import numpy as np
+import pytest
+
+from dratank import measure
+from dratank.measure import MeasureError
+
+
+def sine(freq, cycles=30, points=60, phase=0.3):
+    t = np.linspace(0, cycles / freq, cycles * points + 1)
+    return t, 0.8 * np.sin(2 * np.pi * freq * t + phase)
+
+
+def test_frequency_of_a_sine():
+    t, v = sine(3.2e9)
+    assert measure.frequency(t, v) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_tells_two_sines_apart():
+    assert measure.frequency(*sine(3.0e9)) < measure.frequency(*sine(3.1e9))
+
+
+def test_rising_and_falling_crossings_differ_by_half_a_period():
+    t, v = sine(1e9, phase=0.0)
+    rise = measure.crossings(t, v, edge="rise")
+    fall = measure.crossings(t, v, edge="fall")
+    assert fall[0] - rise[0] == pytest.approx(0.5e-9, rel=1e-3)
+    assert rise[1] - rise[0] == pytest.approx(1e-9, rel=1e-4)
+
+
+def test_frequency_refuses_short_or_unsettled_records():
+    t, v = sine(3.2e9, cycles=4)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v)
+    t = np.linspace(0, 10e-9, 5001)
+    chirp = np.sin(2 * np.pi * (1e9 * t + 0.5 * 4e17 * t**2))
+    with pytest.raises(MeasureError):
+        measure.frequency(t, chirp)
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([0.0, 1.0, 1.0, 2.0]), np.array([0.0, 1.0, -1.0, 0.5])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([]), np.array([])),
+])
+def test_crossings_refuse_garbled_input(bad):
+    with pytest.raises(MeasureError):
+        measure.crossings(*bad)
+
+
+def test_band_overlap_of_a_known_table():
+    low = [3.00, 2.98, 2.96]
+    high = [3.04, 3.02, 3.00]
+    share, where = measure.band_overlap(low, high)
+    assert share == pytest.approx(50.0)
+    assert where == 0
+
+
+def test_band_overlap_finds_the_worst_pair_in_either_order():
+    low = [3.00, 2.98, 2.95]
+    high = [3.04, 3.02, 2.99]
+    share, where = measure.band_overlap(low, high)
+    assert share == pytest.approx(25.0)
+    assert where == 1
+    share, where = measure.band_overlap(low[::-1], high[::-1])
+    assert share == pytest.approx(25.0)
+    assert where == 0
+
+
+def test_band_overlap_is_negative_for_a_gap_and_refuses_a_dead_band():
+    share, _ = measure.band_overlap([3.0, 2.9], [3.04, 2.94])
+    assert share == pytest.approx(-150.0)
+    with pytest.raises(MeasureError):
+        measure.band_overlap([3.0, 2.9], [3.0, 2.94])
+    with pytest.raises(MeasureError):
+        measure.band_overlap([3.0], [3.1])
+
+
+def test_zero_crossing_known_answer_and_sign():
+    skew = np.array([-40e-12, -20e-12, 0.0, 20e-12, 40e-12])
+    charge = 2e-15 * (skew - 7e-12) / 10e-12
+    assert measure.zero_crossing(skew, charge) == pytest.approx(7e-12)
+    assert measure.zero_crossing(skew, -charge) == pytest.approx(7e-12)
+    assert measure.zero_crossing(skew[::-1], charge[::-1]) == pytest.approx(7e-12)
+
+
+def test_zero_crossing_refuses_no_or_many_sign_changes():
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0, 1, 2], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0, 1, 2, 3], [1, -1, 1, -1])
+    with pytest.raises(MeasureError):
+        measure.zero_crossing([0, 1], [1, float("nan")])
+
+
+def test_edge_errors_sign_and_pairing():
+    reference = np.arange(10) * 10e-9
+    feedback = reference + 1e-9
+    times, errors = measure.edge_errors(reference, feedback, 10e-9)
+    assert np.allclose(errors, 1e-9)
+    times, errors = measure.edge_errors(feedback, reference, 10e-9)
+    assert np.allclose(errors, -1e-9)
+    assert len(times) == 10
+
+
+def test_edge_errors_refuse_missing_edges():
+    with pytest.raises(MeasureError):
+        measure.edge_errors([], [1e-9], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_errors([0.0], [6e-9], 10e-9)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert measure.worst([3.0, -5.0, 4.0]) == -5.0
+    assert measure.worst([4.0, -5.0, 3.0][::-1]) == -5.0
+    assert measure.worst([-2.0, 6.0]) == 6.0
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_read_columns_by_name_and_refusals(tmp_path):
+    good = tmp_path / "good.data"
+    good.write_text("skew_s charge_c\n-1e-12 -2e-15\n1e-12 2e-15\n")
+    skew, charge = measure.read_columns(good, ["skew_s", "charge_c"])
+    assert list(skew) == [-1e-12, 1e-12]
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "missing.data")
+    garbled = tmp_path / "garbled.data"
+    garbled.write_text("skew_s charge_c\n-1e-12 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(garbled, ["skew_s", "charge_c"])
+    with pytest.raises(MeasureError):
+        measure.read_columns(good, ["skew_s", "volts"])
+
+
+def test_fit_filter_recovers_known_values():
+    freq = np.logspace(4, 9, 60)
+    z = measure.filter_impedance(freq, 25e3, 9.5e-12, 0.8e-12)
+    r, c1, c2 = measure.fit_filter(freq, z)
+    assert r == pytest.approx(25e3, rel=1e-3)
+    assert c1 == pytest.approx(9.5e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_fit_filter_tells_c1_from_c2():
+    freq = np.logspace(4, 9, 60)
+    r, c1, c2 = measure.fit_filter(freq, measure.filter_impedance(freq, 27e3, 4.4e-12, 1.36e-12))
+    assert c1 == pytest.approx(4.4e-12, rel=1e-3) and c2 == pytest.approx(1.36e-12, rel=1e-3)
+
+
+def test_fit_filter_refuses_an_inductive_load_and_garbage():
+    freq = np.logspace(4, 9, 60)
+    inductive = measure.filter_impedance(freq, 27e3, 8.8e-12, 0.68e-12) + 2j * np.pi * freq * 1e-6
+    with pytest.raises(MeasureError):
+        measure.fit_filter(freq, inductive)
+    with pytest.raises(MeasureError):
+        measure.fit_filter(freq[:3], measure.filter_impedance(freq[:3], 27e3, 8.8e-12, 0.68e-12))
+    bad = measure.filter_impedance(freq, 27e3, 8.8e-12, 0.68e-12)
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_filter(freq, bad)
