@@ -185,6 +185,38 @@ let value = $vddv - vt_high_v
 echo vt_high_v = $&vt_high_v
 echo vt_high_below_vdd_v = $&value
 
+* standby, en low with the switches as the pfd holds them in reset
+* The leakage is the larger of vout at 0.4 V and at vdd - 0.4 V, and the flags (summed) must stay low.
+alter ven dc=0
+alter vup dc=0
+alter vupb dc=$vddv
+alter vdn dc=0
+alter vdnb dc=$vddv
+alter vout dc=0.4
+op
+let value = abs(i(vout))
+set leak = "$&value"
+let value = v(vt_low) + v(vt_high)
+set flags = "$&value"
+let value = -i(vddcp) * $vddv * 1e3
+echo standby_power_mw = $&value
+let value = v(vdd) - 0.4
+alter vout dc=$&value
+op
+let leak = $leak
+if abs(i(vout)) > leak
+  let leak = abs(i(vout))
+end
+let flags = $flags
+if v(vt_low) + v(vt_high) > flags
+  let flags = v(vt_low) + v(vt_high)
+end
+let value = leak * 1e9
+echo standby_leak_na = $&value
+echo standby_flags_v = $&flags
+alter ven dc=$vddv
+alter vout dc=$vmidv
+
 * run the pfd into the pump in lock for power and reset delay
 alter vsel dc=0
 tran 1p 42n 0 20p

@@ -55,3 +55,48 @@ Faults of the first review
      - blocks lock and power rows on a time-out
      - CI measures only what each figure needs, full sweeps are make targets, the loop bench gets 60 minutes.
      - The CPU time of each bench is printed (``bench_cpu_s``, ``loop_cpu_s``) and recorded in the README.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan found six cases, none of them simulated at the time. Each was checked against what exists now. The logic, the model's relock and a standby-exit bench do not exist yet, so most cases are carried as rules for those parts and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 26 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Status
+   * - 1
+     - On standby exit the pump is enabled just after a reference edge and the divider output trails, so the PFD sees a feedback edge first and starts about 8 ns wrong, which takes about 1 us to remove.
+     - blocks relock
+     - Enable the PFD on the falling reference edge. The divider resets with ``out`` low and gives its first rising edge exactly eight input periods plus a fixed delay after the first clock edge that follows the release (458 ps at tt, 646 ps at ss, 344 ps at ff, divider bench). The relock model must start from the phase that results.
+     - Not built yet: the rule belongs to the logic and the model's relock (``logic``, ``model-relock`` in ``signoff/pending``). The loop bench enables the pump and releases the divider together, 4.5 ns before the first reference edge, so its own start is not affected.
+   * - 2
+     - At 1.71 V the window comparator trips 0.405 V above vmid, while the band error and the drift of a held band can take the lock point 0.47 V away, so a locked clock is dropped.
+     - field failure of lock
+     - Size the window, the comparator thresholds and the pump compliance for band error plus drift at the lowest K_VCO, and add a full-range temperature ramp in lock to the logic bench.
+     - Still open and listed (``window-drift`` in ``signoff/pending``). The comparators exist in the pump at 0.45 V and vdd - 0.45 V. The lock-point spread depends on the band search of the logic, which is not built.
+   * - 3
+     - The tracking trim steps only when ``amp_high`` disagrees with the last step, so it follows a drift of one code at most and one direction fails.
+     - holds the wrong amplitude
+     - Read ``amp_high`` at two adjacent set points every 1024 cycles, step up below both and down above both, with a spacing larger than one tail step plus the hysteresis, and test a multi-code drift both ways.
+     - Not built yet: the rule belongs to the logic (``logic`` in ``signoff/pending``). The detector's hysteresis is 21 mV at code 8 and a code is 80 mV, which leaves room for the two set points.
+   * - 4
+     - The linear relock model asks for tuning voltages beyond the pump's compliance at 1.71 V, so relock takes about 1.1 us while the model prints 0.8 us.
+     - blocks relock
+     - Put the measured pump current against vout and the full tuning curve into the relock model, then set the initial phase error and the preset voltage from its result.
+     - Not built yet (``model-relock`` in ``signoff/pending``). The settling model already drives the filter for the measured width of each error and follows the measured tuning curve.
+   * - 5
+     - No bench measures the wake-up of the pump reference, its buffer and the converters after standby, so a slow reference adds to relock unseen.
+     - blocks relock
+     - A transistor bench of standby exit at each corner, whose settling times feed the relock model. Keep slow references biased in standby.
+     - Found true in the first closed loop. The first pump cut powered its reference down with ``en``, and the loop saw no pump current for about 130 ns after enable (settling run at tt). The pump now keeps its reference biased while disabled. The standby-exit bench is not built yet (``standby-exit`` in ``signoff/pending``).
+   * - 6
+     - ``locked`` cannot rise within the microsecond the PHY needs after standby, because lock takes 256 cycles to qualify, and a ``locked`` held through standby would flag a stopped clock.
+     - PHY misses its wake-up limit
+     - ``locked`` is low in standby, and a relock-ready status rises a fixed, verified count after exit. The datasheet must name the signal the PHY waits for.
+     - Not built yet: the rule belongs to the logic (``logic`` in ``signoff/pending``).

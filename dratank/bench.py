@@ -22,7 +22,7 @@ SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at that t
 ICP_CODE = 1                 # 350 uA
 LOOP_CYCLES = 100            # reference cycles after the pump is enabled, 2 ps from settled in the model
 START_ERROR_S = 1e-9
-TWO_RUN_CORNERS = set()     # corners whose transistor loop would pass 30 CPU-minutes
+TWO_RUN_CORNERS = {"tt", "ss", "ff"}  # the transistor loop took 34 CPU-minutes at tt
 TEN_CYCLE_ERROR_S = 200e-12  # start of the ten transistor cycles, large enough that the correction shows
 
 
@@ -177,13 +177,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iup = -i(vout)
+let iup = i(vout)
 alter vup 0
 alter vupb {corner.vdd}
 alter vdn {corner.vdd}
 alter vdnb 0
 op
-let idn = i(vout)
+let idn = -i(vout)
 echo "pump_up_a = $&op1.iup"
 echo "pump_dn_a = $&idn"
 .endc"""
@@ -210,8 +210,6 @@ def filter_values(corner, band, tail, circuit, tag):
     codes = _codes(band, tail) | {"en_cp": 0, "preset": 0, "rstb": 0}
     body = f"""vdd vdd 0 {{vdd}}
 {_static_sources(codes)}
-vref ref 0 0
-cphy clk_out 0 100f
 {circuit}
 iprobe 0 vtune dc 0 ac 1
 vbias vtunedc 0 {{vdd/2}}
@@ -256,6 +254,42 @@ def tail_sensitivity(corner, vmid, code, table):
     return dict(zip(codes, slope)), {c: table[c] for c in codes}
 
 
+def tuning_ripple(corner, vtune, tuning_capacitance):
+    """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
+    edge = 50e-12
+    body = f"""vdd vdd 0 {{vdd}}
+{_static_sources(_codes(0, 0))}
+vpreset preset 0 0
+ven_cp en_cp 0 pwl(0 0 2n 0 {2e-9 + edge} {{vdd}})
+{DRIVER}
+vdd_drive vdd_drive 0 {{vdd}}
+vrefsrc refsrc 0 pulse(0 {{vdd}} 5n {edge} {edge} {5e-9 - edge} 10n)
+rrefsrc refsrc refin 50
+xrefdrive refin ref vdd_drive 0 refdrive
+rfbsrc refsrc fbin 50
+xfbdrive fbin fb vdd_drive 0 refdrive
+xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
+xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd 0 charge_pump
+xlf vtune vdd 0 loop_filter
+rload_vco ibias_vco 0 10k
+rload_cml ibias_cml 0 10k
+rload_pd ibias_pd 0 20k
+* oscillator tuning input, from the filter fits
+ctune vtune 0 {tuning_capacitance:.4e}
+.ic v(vtune)={vtune} v(xlf.{FILTER_NODE})={vtune}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 65n 0 5p
+wrdata ripple.data v(vtune)
+.endc"""
+    ngspice(corner, "ripple", body)
+    return measure.read_columns(corner.folder / "ripple.data")[:2]
+
+
 @dataclasses.dataclass
 class Characterisation:
     vmid: float
@@ -271,6 +305,7 @@ class Characterisation:
     c2: float
     tail_current: float = 0.0
     tuning_capacitance: float = 0.0
+    spur: float = 0.0
 
     @property
     def icp(self):
@@ -318,9 +353,13 @@ def characterise(corner):
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:.3f} GHz within vmid +-0.3 V: {tuning}")
     say("characterise: pump and filter")
     icp_up, icp_dn = pump_current(corner, vmid)
-    r, c1, c2 = filter_values(corner, band, tail, TOP, "loop")
+    r, c1, c2 = filter_values(corner, band, tail, f"vref ref 0 0\ncphy clk_out 0 100f\n{TOP}", "loop")
     c2_alone = filter_values(corner, band, tail, PUMP_AND_FILTER, "pump")[2]
-    return Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail, c2 - c2_alone)
+    found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail, c2 - c2_alone)
+    say("characterise: tuning ripple")
+    t, ripple = tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance)
+    found.spur = measure.spur_dbc(t, ripple, REFERENCE_HZ, found.kvco)
+    return found
 
 
 def model_figures(found):
@@ -344,6 +383,7 @@ def model_figures(found):
         "crossover_mhz": model.crossover(loop) / 1e6,
         "bandwidth_mhz": model.bandwidth(loop) / 1e6,
         "phase_margin_deg": model.phase_margin(loop),
+        "spur_dbc": found.spur,
     }
 
 

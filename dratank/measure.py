@@ -177,3 +177,25 @@ def fit_filter(freq, impedance, tolerance=0.05):
         raise MeasureError(f"the impedance does not fit one R with two capacitors: {100 * worst_error:.1f} % off")
     r, c1, c2 = np.exp(result.x)
     return float(r), float(c1), float(c2)
+
+
+def spur_dbc(t, v, fref, kvco, periods=2):
+    """Reference spur of a tuning ripple, from its component at fref over the last whole periods.
+
+    The ripple is taken with its straight-line drift removed. A tone of amplitude V at fref frequency-modulates
+    the oscillator with index kvco V / fref, and each first sideband lies 20 log10(index / 2) below the carrier.
+    """
+    t, v = _series(t, v)
+    span = periods / fref
+    if t[-1] - t[0] < span * 0.999:
+        raise MeasureError(f"the record is shorter than {periods} reference periods")
+    if kvco <= 0 or fref <= 0:
+        raise MeasureError("the oscillator gain and the reference frequency must be positive")
+    grid = np.linspace(t[-1] - span, t[-1], 200 * periods, endpoint=False)
+    # Remove the drift as the line through the ends, which are whole periods apart
+    start, end = np.interp([t[-1] - span, t[-1]], t, v)
+    ripple = np.interp(grid, t, v) - (start + (end - start) * (grid - grid[0]) / span)
+    tone = 2 * abs(np.mean(ripple * np.exp(-2j * np.pi * fref * grid)))
+    if tone == 0:
+        raise MeasureError("the ripple has no component at the reference frequency")
+    return 20 * math.log10(kvco * tone / fref / 2)

@@ -43,6 +43,8 @@ def lock_transient(transient_csv, out):
 
 def tail_sweep(sweep_csv, out):
     code, tail_ma, freq_ghz, amplitude = np.loadtxt(sweep_csv, delimiter=",", skiprows=1, usecols=(0, 1, 2, 3)).T
+    running = freq_ghz > 0
+    tail_ma, freq_ghz, amplitude = tail_ma[running], freq_ghz[running], amplitude[running]
     k_tail = np.abs(np.gradient(freq_ghz * 1e3, tail_ma))
     figure, axes = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
     axes[0].plot(tail_ma, freq_ghz, ".-")

@@ -18,7 +18,8 @@ xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
 xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
 
-* ripple capacitor, 0.68 pF less the pump output and the oscillator tuning input
-xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=17.31 l=17.31
+* ripple capacitor, 385 fF
+* The pump output (20 fF) and the oscillator input (275 fF at vmid) make up the 0.68 pF on vtune.
+xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
 
 .ends loop_filter

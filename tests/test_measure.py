@@ -161,3 +161,19 @@ def test_fit_filter_refuses_an_inductive_load_and_garbage():
     bad[10] = np.nan
     with pytest.raises(MeasureError):
         measure.fit_filter(freq, bad)
+
+
+def test_spur_of_a_known_ripple():
+    t = np.linspace(0, 50e-9, 20001)
+    ripple = 0.9 + 1e-3 * np.sin(2 * np.pi * 100e6 * t + 0.4) + 2e6 * t
+    # 1 mV at 100 MHz on 50 MHz/V: index 5e-4, sideband -72.0 dBc
+    assert measure.spur_dbc(t, ripple, 100e6, 50e6) == pytest.approx(20 * np.log10(2.5e-4), abs=0.05)
+    assert measure.spur_dbc(t, 0.9 + 2e-3 * np.sin(2 * np.pi * 100e6 * t), 100e6, 50e6) == pytest.approx(20 * np.log10(5e-4), abs=0.05)
+
+
+def test_spur_ignores_harmonics_and_refuses_short_records():
+    t = np.linspace(0, 50e-9, 20001)
+    harmonic = 1e-3 * np.sin(2 * np.pi * 200e6 * t) + 1e-4 * np.sin(2 * np.pi * 100e6 * t)
+    assert measure.spur_dbc(t, harmonic, 100e6, 50e6) == pytest.approx(20 * np.log10(2.5e-5), abs=0.1)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(t[:100], harmonic[:100], 100e6, 50e6)
