@@ -154,8 +154,8 @@ def find_band(corner, tail, vmid):
     return code, table[code]
 
 
-def pump_current(corner, vmid):
-    """Up and down currents into vout held at vmid, A."""
+def pump_curves(corner):
+    """Up and down currents against vout, as rows of (vout, up, down) in V and A."""
     body = f"""vdd vdd 0 {{vdd}}
 xbias vdd ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
 rload_vco ibias_vco 0 10k
@@ -167,31 +167,31 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 ven en 0 {{vdd}}
 vpre preset 0 0
-vicp1 icp1 0 {(ICP_CODE >> 1) & 1}
+vicp1 icp1 0 {{{(ICP_CODE >> 1) & 1}*vdd}}
 vicp0 icp0 0 {{{ICP_CODE & 1}*vdd}}
-vout vout 0 {vmid}
+vout vout 0 0
 xcp up upb dn dnb en preset icp1 icp0 vmid ibias_cp vout vt_low vt_high vdd 0 charge_pump
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let iup = i(vout)
+dc vout 0.1 {corner.vdd - 0.1:.3f} 0.025
+wrdata pump_up.data i(vout)
 alter vup 0
 alter vupb {corner.vdd}
 alter vdn {corner.vdd}
 alter vdnb 0
-op
-let idn = -i(vout)
-echo "pump_up_a = $&op1.iup"
-echo "pump_dn_a = $&idn"
+dc vout 0.1 {corner.vdd - 0.1:.3f} 0.025
+wrdata pump_dn.data i(vout)
 .endc"""
-    log, _ = ngspice(corner, "pump_current", body)
-    values = dict(re.findall(r"(pump_\w+_a) = (\S+)", log))
-    if set(values) != {"pump_up_a", "pump_dn_a"}:
-        raise BenchError("the pump current deck printed no currents")
-    return float(values["pump_up_a"]), float(values["pump_dn_a"])
+    ngspice(corner, "pump_current", body)
+    vout, up = measure.read_columns(corner.folder / "pump_up.data")[:2]
+    vout_dn, down = measure.read_columns(corner.folder / "pump_dn.data")[:2]
+    if vout.shape != vout_dn.shape or np.any(np.abs(vout - vout_dn) > 1e-6):
+        raise BenchError("the up and down sweeps of the pump differ in their points")
+    # Current into the holding source is positive for up and negative for down
+    return np.column_stack([vout, up, -down])
 
 
 PUMP_AND_FILTER = """xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
@@ -306,6 +306,13 @@ class Characterisation:
     tail_current: float = 0.0
     tuning_capacitance: float = 0.0
     spur: float = 0.0
+    pump: np.ndarray = None   # rows of (vout, up, down), V and A
+
+    def pump_up(self, vout):
+        return float(np.interp(vout, self.pump[:, 0], self.pump[:, 1]))
+
+    def pump_down(self, vout):
+        return float(np.interp(vout, self.pump[:, 0], self.pump[:, 2]))
 
     @property
     def icp(self):
@@ -352,10 +359,14 @@ def characterise(corner):
     if not tuning[0][1] <= TARGET_HZ <= tuning[2][1]:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:.3f} GHz within vmid +-0.3 V: {tuning}")
     say("characterise: pump and filter")
-    icp_up, icp_dn = pump_current(corner, vmid)
+    pump = pump_curves(corner)
+    icp_up, icp_dn = (float(np.interp(vmid, pump[:, 0], pump[:, k])) for k in (1, 2))
+    if min(icp_up, icp_dn) <= 0:
+        raise BenchError(f"the pump currents at vmid are {icp_up:.3g} A up and {icp_dn:.3g} A down")
     r, c1, c2 = filter_values(corner, band, tail, f"vref ref 0 0\ncphy clk_out 0 100f\n{TOP}", "loop")
     c2_alone = filter_values(corner, band, tail, PUMP_AND_FILTER, "pump")[2]
-    found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail, c2 - c2_alone)
+    found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail,
+                             c2 - c2_alone, pump=pump)
     say("characterise: tuning ripple")
     t, ripple = tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance)
     found.spur = measure.spur_dbc(t, ripple, REFERENCE_HZ, found.kvco)
@@ -414,7 +425,7 @@ afb [fb_digital] [fb] feedback_bridge
 ctune vtune 0 {ctune}"""
 
 
-def _loop_body(corner, found, first_reference, stop, save, behavioural=False, pump=True):
+def _loop_body(corner, found, first_reference, stop, save, data, behavioural=False, pump=True):
     codes = _codes(found.band, found.tail) | {"preset": 0}
     release = f"pwl(0 0 {RELEASE_S} 0 {RELEASE_S + EDGE_S} {{vdd}})"
     if behavioural:
@@ -449,7 +460,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {STEP_S} {stop:.6e} 0 {STEP_S}
-wrdata loop.data {save}
+wrdata {data} {save}
 .endc"""
 
 
@@ -459,9 +470,10 @@ STEP_S = 6e-12               # about 50 points a cycle at 3.2 GHz
 
 def first_feedback_edge(corner, found, behavioural):
     """Time of the first feedback edge after the divider is released, from a short run with the pump off."""
-    body = _loop_body(corner, found, RELEASE_S + 200e-9, RELEASE_S + 12e-9, "v(fb)", behavioural, pump=False)
-    ngspice(corner, "loop_start", body)
-    t, fb = measure.read_columns(corner.folder / "loop.data")[:2]
+    name = "settling_start" if behavioural else "loop_start"
+    body = _loop_body(corner, found, RELEASE_S + 200e-9, RELEASE_S + 12e-9, "v(fb)", f"{name}.data", behavioural, pump=False)
+    ngspice(corner, name, body)
+    t, fb = measure.read_columns(corner.folder / f"{name}.data")[:2]
     edges = measure.crossings(t, fb, corner.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S + EDGE_S]
     if edges.size == 0:
@@ -475,8 +487,8 @@ def closed_loop(corner, found, name, start_error, cycles, behavioural):
     first_reference = feedback - start_error
     stop = first_reference + cycles * 10e-9 + 2e-9
     say(f"{name}: first feedback edge {feedback * 1e9:.3f} ns, running to {stop * 1e6:.3f} us")
-    _, cpu = ngspice(corner, name, _loop_body(corner, found, first_reference, stop, "v(ref) v(fb) v(vtune) i(vdd)", behavioural))
-    t, ref, fb, vtune, supply = measure.read_columns(corner.folder / "loop.data")
+    _, cpu = ngspice(corner, name, _loop_body(corner, found, first_reference, stop, "v(ref) v(fb) v(vtune) i(vdd)", f"{name}.data", behavioural))
+    t, ref, fb, vtune, supply = measure.read_columns(corner.folder / f"{name}.data")
     half = corner.vdd / 2
     reference = measure.crossings(t, ref, half, "rise")
     reference = reference[reference > RELEASE_S + EDGE_S]
@@ -489,7 +501,8 @@ def closed_loop(corner, found, name, start_error, cycles, behavioural):
 
 
 def settling_figures(corner, found, times, errors, name):
-    simulated = model.settle(found.loop(), errors[0], times.size - 1, tuning=found.frequency, vtune0=found.vtune_lock)
+    simulated = model.settle(found.loop(), errors[0], times.size - 1, tuning=found.frequency, vtune0=found.vtune_lock,
+                             pump=(found.pump_up, found.pump_down))
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times, errors, simulated]), delimiter=",",
                header=f"t_s,error_{name}_s,error_model_s", comments="")
     return {

@@ -108,13 +108,15 @@ def bandwidth(loop):
     return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
-def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24):
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None):
     """Phase error (feedback minus reference edge time, s) at each reference edge after a start with error0.
 
     The pump drives the filter for the width of each error, so large errors are modelled as they happen:
     up from a reference edge to a late feedback edge, down from an early feedback edge to the next
     reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
-    about the preset voltage vtune0 (default 0 V, which then only labels the lock point).
+    about the preset voltage vtune0 (default 0 V, which then only labels the lock point). pump, a pair of
+    functions of vtune, gives the up and down currents as the pump's compliance shapes them; without it
+    both are loop.icp.
     """
     a, b = loop.filter_matrices()
     target = loop.n * loop.fref
@@ -127,8 +129,15 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24):
 
     cache = {}
 
-    def segment(state, current, duration):
-        """State after a constant pump current for duration, and the integral of the frequency error."""
+    def current(direction, v):
+        if direction == 0:
+            return 0.0
+        if pump is None:
+            return direction * loop.icp
+        return pump[0](v) if direction > 0 else -pump[1](v)
+
+    def segment(state, direction, duration):
+        """State after the pump drives for duration (direction +1 up, -1 down, 0 off), and the integral of the frequency error."""
         if duration <= 0:
             return state, 0.0
         step = duration / substeps
@@ -136,18 +145,17 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24):
         if key not in cache:
             cache[key] = _propagators(a, step)
         propagator, integral = cache[key]
-        drive = integral @ b * current
         values = [state[1]]
         for _ in range(substeps):
-            state = propagator @ state + drive
+            state = propagator @ state + integral @ b * current(direction, state[1])
             values.append(state[1])
         excess = np.array([tuning(v) for v in values]) - target
         return state, float(np.trapezoid(excess, dx=step))
 
     def interval(state, up, down):
         total = 0.0
-        for current, duration in ((loop.icp, up), (0.0, period - up - down), (-loop.icp, down)):
-            state, excess = segment(state, current, duration)
+        for direction, duration in ((1, up), (0, period - up - down), (-1, down)):
+            state, excess = segment(state, direction, duration)
             total += excess
         return state, total
 
@@ -155,7 +163,7 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24):
     errors = [float(error0)]
 
     # Start an early first edge with its down pulse
-    state, carried = segment(state, -loop.icp, min(max(-error0, 0.0), period))
+    state, carried = segment(state, -1, min(max(-error0, 0.0), period))
     for _ in range(cycles):
         error = errors[-1]
         up = min(max(error, 0.0), period)

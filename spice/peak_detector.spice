@@ -46,8 +46,8 @@ xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.
 * The trims in the bit 0 and bit 1 segments are shorted while bits 2 and 3 are both low and the
 * pair segment while either is low, which bends the steps to follow the detector curve.
 * Lengths include the switch on-resistance and were fitted at tt to the thresholds of the tap ladder.
-xrh replica hyst vss sky130_fd_pr__res_high_po w=1 l=2.79
-xrbase hyst dac3 vss sky130_fd_pr__res_high_po w=1 l=12.84
+xrh replica hyst vss sky130_fd_pr__res_high_po w=1 l=2.70
+xrbase hyst dac3 vss sky130_fd_pr__res_high_po w=1 l=12.93
 xr3 dac3 dac2 vss sky130_fd_pr__res_high_po w=1 l=72.62
 xr2 dac2 dacx vss sky130_fd_pr__res_high_po w=1 l=34.46
 xr23 dacx dac1 vss sky130_fd_pr__res_high_po w=1 l=2.97
@@ -73,8 +73,10 @@ xst0a trim0 setpoint2 series0 ref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 a
 xst0b series0 setpoint3 ref ref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
 
 * hysteresis switch, shorts the bottom segment while amp_high is set
-* A single low-threshold NMOS is enough at the 1 V ladder foot, and the segment is sized for its on-resistance.
-xhys hyst amp_high replica vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.450 as=1.450 pd=10.58 ps=10.58
+* At the 1 V ladder foot each half alone is weak and drifts over corners, so both are kept.
+* Stage2 is low exactly while amp_high is high, so it drives the PMOS half with no extra inverter.
+xhysp hyst stage2 replica vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.160 as=1.160 pd=8.58 ps=8.58
+xhys hyst amp_high replica vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * comparator input stage, 20 uA
 * Low-threshold devices keep the pair saturated down to the 0.85 V input level of the slow corner.

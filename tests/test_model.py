@@ -63,3 +63,20 @@ def test_settle_follows_a_tuning_curve():
 def test_loop_refuses_bad_parameters(name, value):
     with pytest.raises(MeasureError):
         model.Loop(**NOMINAL | {name: value})
+
+
+def test_settle_with_a_flat_pump_curve_matches_the_plain_loop():
+    loop = model.Loop(**NOMINAL)
+    plain = model.settle(loop, 1e-9, 20, vtune0=0.9)
+    flat = model.settle(loop, 1e-9, 20, vtune0=0.9, pump=(lambda v: loop.icp, lambda v: loop.icp))
+    assert np.allclose(plain, flat, atol=0.5e-12)
+
+
+def test_settle_follows_a_pump_that_fades_up_but_not_down():
+    loop = model.Loop(**NOMINAL)
+    plain = model.settle(loop, 1e-9, 2, vtune0=0.9)
+    half_up = model.settle(loop, 1e-9, 2, vtune0=0.9, pump=(lambda v: loop.icp / 2, lambda v: loop.icp))
+    assert (1e-9 - half_up[1]) == pytest.approx((1e-9 - plain[1]) / 2, rel=0.05)
+    early = model.settle(loop, -1e-9, 2, vtune0=0.9)
+    early_half_up = model.settle(loop, -1e-9, 2, vtune0=0.9, pump=(lambda v: loop.icp / 2, lambda v: loop.icp))
+    assert early_half_up[1] == pytest.approx(early[1], abs=1e-12)
