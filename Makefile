@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 RESULTS := results
 
-.PHONY: setup results check test signoff tail-sweep plots clean
+.PHONY: setup results blocks check test signoff tail-sweep loop-two-run clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -29,6 +29,20 @@ signoff:
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# Block benches at every corner, one after the other
+BLOCK_BENCHES := divider bias peak pump_dc
+blocks:
+	@mkdir -p $(RESULTS)
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss ff; do \
+		echo "blocks: bench $$bench at $$corner"; \
+		signoff sim $(CONFIG) $$bench --corner $$corner -j 1 > $(RESULTS)/$$bench-$$corner.txt || exit 1; \
+	done; done
+
+# Settling with a behavioural oscillator and divider, and ten cycles on transistors, about 7 CPU-minutes
+loop-two-run:
+	@mkdir -p $(RESULTS)
+	signoff sim $(CONFIG) loop_two_run --corner $(CORNER) | tee $(RESULTS)/loop_two_run-$(CORNER).txt
 
 # Full 64-code tail sweep at one corner, with its table and plot
 tail-sweep:

@@ -20,9 +20,8 @@ DIVIDE = 32
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at that tail
 ICP_CODE = 1                 # 350 uA
-LOOP_CYCLES = 100            # reference cycles after the pump is enabled, 2 ps from settled in the model
+LOOP_CYCLES = 120            # reference cycles after the pump is enabled, 0.3 ps from settled in the model
 START_ERROR_S = 1e-9
-TWO_RUN_CORNERS = {"tt", "ss", "ff"}  # the transistor loop took 34 CPU-minutes at tt
 TEN_CYCLE_ERROR_S = 200e-12  # start of the ten transistor cycles, large enough that the correction shows
 
 
@@ -55,6 +54,18 @@ def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def simulation_errors(log):
+    """The lines of an ngspice log that void its run.
+
+    Gmin and source stepping try far-off voltages, where the varactor model overflows cosh and a varactor node
+    can leave the matrix singular for a step. Those messages are dropped when a stepping completed after them.
+    """
+    lines = log.splitlines()
+    completed = max((i for i, line in enumerate(lines) if re.search(r"(gmin|[Ss]ource) stepping completed", line)), default=-1)
+    return [line for i, line in enumerate(lines) if re.match(r"\s*(Error|error:|.*Timestep too small|.*singular matrix)", line)
+            and not (i < completed and re.search(r"out of range for cosh|singular matrix", line))]
+
+
 def ngspice(corner, name, body):
     """Run a deck in the corner's folder and return its log; any ngspice error fails the bench."""
     deck = corner.folder / f"{name}.sp"
@@ -65,10 +76,7 @@ def ngspice(corner, name, body):
     after = os.times()
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|.*Timestep too small|.*singular matrix)", line)]
-    # The varactor model overflows cosh while gmin stepping tries far-off voltages; the stepping then completes.
-    if "gmin stepping completed" in log:
-        errors = [line for line in errors if "out of range for cosh" not in line]
+    errors = simulation_errors(log)
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name}: {(errors or [f'exit {done.returncode}'])[0].strip()}")
     return log, (after.children_user + after.children_system) - (before.children_user + before.children_system)
@@ -540,17 +548,17 @@ def two_runs(corner, found):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model", "loop", "loop-transistor"):
-        print("usage: python3 -m dratank.bench model|loop|loop-transistor", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("model", "loop", "loop-two-run"):
+        print("usage: python3 -m dratank.bench model|loop|loop-two-run", file=sys.stderr)
         return 2
     started = time.process_time()
     try:
         corner = Corner.from_environment()
         found = characterise(corner)
         figures = model_figures(found)
-        if argv[0] == "loop-transistor" or argv[0] == "loop" and corner.name not in TWO_RUN_CORNERS:
+        if argv[0] == "loop":
             figures |= transistor_loop(corner, found)
-        elif argv[0] == "loop":
+        elif argv[0] == "loop-two-run":
             figures |= two_runs(corner, found)
     except (BenchError, MeasureError) as error:
         print(f"Error: {error}")

@@ -47,3 +47,18 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.Corner.from_environment()
+
+
+def test_stepping_messages_pass_only_before_the_stepping_completes():
+    settled = "Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\nNote: Source stepping completed\n"
+    assert bench.simulation_errors(settled) == []
+    assert bench.simulation_errors("Error: 1e7 out of range for cosh\nNote: Dynamic gmin stepping completed\n") == []
+    late = settled + "Warning: singular matrix:  check node x.p2\n"
+    assert len(bench.simulation_errors(late)) == 1
+    assert len(bench.simulation_errors("Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\n")) == 1
+
+
+def test_other_errors_always_void_the_run():
+    log = "Error: 1e7 out of range for cosh\ndoAnalyses: TRAN:  Timestep too small\nNote: Source stepping completed\n"
+    assert len(bench.simulation_errors(log)) == 1
+    assert bench.simulation_errors("Error: unknown subckt: xdut vco_core\nNote: Source stepping completed\n")
