@@ -8,14 +8,15 @@ RESULTS := results
 .PHONY: setup results blocks check test signoff tail-sweep loop-two-run clean
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
 # Typical-corner benches, results table and plots
 results:
 	@mkdir -p $(RESULTS)
 	@for bench in vco pump model loop; do \
 		echo "results: bench $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) | tee $(RESULTS)/$$bench-$(CORNER).txt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) > $(RESULTS)/$$bench-$(CORNER).txt || exit 1; \
+		cat $(RESULTS)/$$bench-$(CORNER).txt; \
 	done
 	$(PYTHON) -m dratank.plots build/signoff/dratank.sim.vco build/signoff/dratank.sim.loop $(RESULTS) $(CORNER)
 
@@ -36,13 +37,15 @@ blocks:
 	@mkdir -p $(RESULTS)
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss ff; do \
 		echo "blocks: bench $$bench at $$corner"; \
-		signoff sim $(CONFIG) $$bench --corner $$corner -j 1 > $(RESULTS)/$$bench-$$corner.txt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner $$corner -j 1 > /dev/null || exit 1; \
+		grep -E '^[a-z][a-z0-9_]* += ' build/signoff/dratank.sim.$$bench/spec/$$bench/$$corner/run.log > $(RESULTS)/$$bench-$$corner.txt || exit 1; \
 	done; done
 
 # Settling with a behavioural oscillator and divider, and ten cycles on transistors, about 7 CPU-minutes
 loop-two-run:
 	@mkdir -p $(RESULTS)
-	signoff sim $(CONFIG) loop_two_run --corner $(CORNER) | tee $(RESULTS)/loop_two_run-$(CORNER).txt
+	signoff sim $(CONFIG) loop_two_run --corner $(CORNER) > $(RESULTS)/loop_two_run-$(CORNER).txt
+	cat $(RESULTS)/loop_two_run-$(CORNER).txt
 
 # Full 64-code tail sweep at one corner, with its table and plot
 tail-sweep:

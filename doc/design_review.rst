@@ -94,7 +94,7 @@ A second reading of the plan found six cases, none of them simulated at the time
      - No bench measures the wake-up of the pump reference, its buffer and the converters after standby, so a slow reference adds to relock unseen.
      - blocks relock
      - A transistor bench of standby exit at each corner, whose settling times feed the relock model. Keep slow references biased in standby.
-     - Found true in the first closed loop. The first pump cut powered its reference down with ``en``, and the loop saw no pump current for about 130 ns after enable (settling run at tt). The pump now keeps its reference biased while disabled. The standby-exit bench is not built yet (``standby-exit`` in ``signoff/pending``).
+     - Found true in the first closed loop. The first pump cut powered its reference down with ``en``, and the loop saw no pump current for about 130 ns after enable (settling run at tt). The pump now keeps its reference biased while disabled, and the pump bench prints the charge of the first pulse after enable against the steady one (``enable_first_charge_up_pct``, ``enable_first_charge_dn_pct``, within 2 % at every corner). The standby-exit bench for the oscillator, divider and converters is not built yet (``standby-exit`` in ``signoff/pending``).
    * - 6
      - ``locked`` cannot rise within the microsecond the PHY needs after standby, because lock takes 256 cycles to qualify, and a ``locked`` held through standby would flag a stopped clock.
      - PHY misses its wake-up limit

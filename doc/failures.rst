@@ -27,6 +27,51 @@ Follower duty cycle 42 % at 1.2 V peak differential
 Threshold at code 8 moved +74 mV at ss and -55 mV at ff
    A ladder hung from vdd scaled with the replica's gate-source voltage. The ladder is now fed by a PMOS diode and a resistor, and the spread is +23 mV and +8 mV.
 
+Set-point codes 5 to 7 read 6 to 11 mV high
+   The set-point multiplexer of 60 devices was replaced by PMOS switches that short ladder segments, which brings the block from 101 to 37 devices and cuts the loop's simulation time. The switched ladder with ten switches cannot follow the detector's curve exactly. Code 5 is the set point, and 6 mV is 0.08 of a code, so it was kept.
+
+Oscillator
+----------
+
+Transient abort at tail code 63
+   At 2 V of swing a Newton step drove the kit varactor's log-cosh charge expression to about 170 V, and ngspice stopped with "Timestep too small". Shorter varactors (w=9 l=0.25) and a 5 ps step cleared it in about 600 later runs.
+
+First cut ran at 3.9 GHz
+   The tank had no fixed capacitance. 0.82 pF of MIM now sits across it.
+
+K_TAIL had no interior minimum
+   Frequency fell steadily with tail current, because the long varactors (l=0.5) have a Q of only 2 to 4 at 3.2 GHz and the estimated loads were 95 fF a side. Short varactors (Q of 5 to 14) and the real load cells give a frequency peak at 3.3 mA at tt, where K_TAIL crosses zero.
+
+Band table 1.6 % high with the real loads
+   The real load cells present about 15 fF a side, not the 95 fF budgeted. A trim MIM re-centres the table.
+
+Band edges too close at ff
+   The corner spread of the band table is about 6 %, more than the plan allowed, and fmin at ff came out at 3.17 GHz. The nominal range is now 2.92 to 3.50 GHz at tt.
+
+Band span of 2 steps at ss (open)
+   At ss the varactor gain falls by about 20 % at equal frequency and the tuning window is 0.91 V, so a band spans about 2.0 steps locally against the 2.5 planned. About 25 % more varactor would fix it but would take K_VCO at tt and ff past +15 %. The overlap row (30 %) is met at every corner.
+
+Phase detector and pump
+-----------------------
+
+Fatal model errors at some device sizes
+   The kit stops with "Pclm not positive" or "u0 negative" for nfet w=6 l=2 nf=3 at every corner and nfet w=6 l=0.15 nf=2 at ff. Those geometries were changed, and every size is now run at all three corners.
+
+Down current 12 % above up
+   The per-finger current of nfet_01v8 depends on nf through the model bins (0.93, 1.00 and 1.11 for nf = 1, 2 and 4 or more). Every mirror device uses one finger size.
+
+Static phase error -23 ps at tt
+   A 33 mV offset of the dummy buffer, a 30 ps lag of up against dn from unequal switch gate loads, and the complement timing added up. A two-stage buffer, gate-load twins and a sized pass gate bring it to 1.4 ps.
+
+Mismatch 3 sigma of -39.9 ps at ss
+   PFD timing mismatch dominates, with pump current mismatch adding only 4.5 ps sigma. Wider evaluate devices bring the 3 sigma to 34.8 ps.
+
+No pump current for 130 ns after enable
+   The first closed loop at tt sat with vtune still for 130 ns after the pump was enabled and then jumped by 0.6 V. ``en`` clamped the mirror gates, and the 10 uA reference amplifier had to slew 0.8 pF back. The reference, mirrors and dummy buffer now stay biased while ``ibias`` flows, and the first pulse after enable is within 2 % of the steady charge at every corner.
+
+PFD reset delay 140 ps at ff (open)
+   The window of 150 to 250 ps allows a spread of 1.67 between ss and ff, and a gate delay spreads 1.75 and an RC step 1.60 to 1.67 over the locked corners. The PFD is unchanged. The static phase error rows are met with it.
+
 Divider and converters
 ----------------------
 
@@ -51,8 +96,16 @@ A reset released 142 ps before a clock edge lost two counts
 Slow divider phase drift after enable
    200 fF of decoupling on the bias pin of cml_div2 settled over tens of ns. It was removed.
 
+
 Loop bench
 ----------
+
+Model and transistors disagreed by 23 %
+   From a 1 ns step the pump drives vtune to about 1.4 V, where the up source leaves its compliance, and the first corrections on transistors were 30 % smaller than the model's. The model now takes the pump's up and down currents against vout from a DC sweep at the corner, and the agreement at tt is 17 %.
+
+First transistor loop took 34 CPU-minutes
+   The first cuts of the pump (80 devices with many repeated units) and the peak detector (101 devices) dominated the matrix load. With 68 and 37 devices the whole loop takes about 15 CPU-minutes for 1 us at tt.
+
 
 Filter fit saw a 5 kOhm load on vtune
    With the reference and feedback at rest, the PFD's DC state left both pump sources on. The filter is now characterised with the pump disabled.

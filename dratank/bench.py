@@ -262,6 +262,16 @@ def tail_sensitivity(corner, vmid, code, table):
     return dict(zip(codes, slope)), {c: table[c] for c in codes}
 
 
+# Bias, PFD, pump and filter on transistors, with the absent blocks' bias loads
+PUMP_LOOP = """xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
+xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd 0 charge_pump
+xlf vtune vdd 0 loop_filter
+rload_vco ibias_vco 0 10k
+rload_cml ibias_cml 0 10k
+rload_pd ibias_pd 0 20k"""
+
+
 def tuning_ripple(corner, vtune, tuning_capacitance):
     """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
     edge = 50e-12
@@ -276,13 +286,7 @@ rrefsrc refsrc refin 50
 xrefdrive refin ref vdd_drive 0 refdrive
 rfbsrc refsrc fbin 50
 xfbdrive fbin fb vdd_drive 0 refdrive
-xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
-xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd 0 charge_pump
-xlf vtune vdd 0 loop_filter
-rload_vco ibias_vco 0 10k
-rload_cml ibias_cml 0 10k
-rload_pd ibias_pd 0 20k
+{PUMP_LOOP}
 * oscillator tuning input, from the filter fits
 ctune vtune 0 {tuning_capacitance:.4e}
 .ic v(vtune)={vtune} v(xlf.{FILTER_NODE})={vtune}
@@ -417,14 +421,7 @@ RELEASE_S = 20e-9            # divider reset released and pump enabled, after th
 EDGE_S = 50e-12
 
 # Pump, filter and bias on transistors around a behavioural oscillator and divider, for the settling run
-BEHAVIOURAL = """xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
-xpfd ref fb en_cp up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd 0 charge_pump
-xlf vtune vdd 0 loop_filter
-* bias loads of the absent blocks
-rload_vco ibias_vco 0 10k
-rload_cml ibias_cml 0 10k
-rload_pd ibias_pd 0 20k
+BEHAVIOURAL = PUMP_LOOP + """
 * behavioural oscillator and dividers, fitted to the oscillator runs of this corner
 aosc vtune fb_digital oscillator_divided
 .model oscillator_divided d_osc(cntl_array=[{volts}] freq_array=[{hertz}] duty_cycle=0.5 init_phase=90 rise_delay=1e-12 fall_delay=1e-12)

@@ -35,9 +35,12 @@ def main(argv):
         return 2
     corner, results = argv[0], Path(argv[1])
     print(f"sweep: tail_sweep bench at {corner}")
-    done = subprocess.run(["signoff", "sim", "signoff/dratank.toml", "tail_sweep", "--corner", corner], text=True, capture_output=True)
+    # Give each corner its own folder, so the corners can run at once
+    out = Path("build/signoff") / f"tail_sweep_{corner}"
+    done = subprocess.run(["signoff", "sim", "signoff/dratank.toml", "tail_sweep", "--corner", corner, "--out", str(out)],
+                          text=True, capture_output=True)
     print(done.stdout, end="")
-    table = Path("build/signoff/dratank.sim.tail_sweep/spec/tail_sweep") / corner / "tail_sweep.csv"
+    table = out / "spec" / "tail_sweep" / corner / "tail_sweep.csv"
     if done.returncode != 0 or not table.is_file():
         print(f"sweep: the bench failed or wrote no {table}", file=sys.stderr)
         return 1
