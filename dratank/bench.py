@@ -1,7 +1,6 @@
 """Block characterisation, loop model and transistor loop at one corner."""
 
 import dataclasses
-import math
 import os
 import re
 import subprocess
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 DIVIDE = 32
 TARGET_HZ = DIVIDE * REFERENCE_HZ
-SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at that tail
+SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_TAIL null of the typical-corner sweep
 ICP_CODE = 1                 # 350 uA
 LOOP_CYCLES = 120            # reference cycles after the pump is enabled, 0.3 ps from settled in the model
 START_ERROR_S = 1e-9

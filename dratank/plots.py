@@ -9,7 +9,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure
 
 
 def tuning_curves(bands_csv, vdd, out):

@@ -1,7 +1,6 @@
 """Figures from the files that the vco and pump decks write."""
 
 import os
-import re
 import sys
 from pathlib import Path
 

@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/dratank.toml` on the schematics (no block is drawn yet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ended `SIGNOFF OPEN`, so it is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots.
+The figures below come from a whole `signoff run signoff/dratank.toml` of these netlists (the run that `make check` and CI make), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
