@@ -273,14 +273,13 @@ rload_pd ibias_pd 0 20k"""
 
 def tuning_ripple(corner, vtune, tuning_capacitance):
     """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
-    edge = 50e-12
     body = f"""vdd vdd 0 {{vdd}}
 {_static_sources(_codes(0, 0))}
 vpreset preset 0 0
-ven_cp en_cp 0 pwl(0 0 2n 0 {2e-9 + edge} {{vdd}})
+ven_cp en_cp 0 pwl(0 0 2n 0 {2e-9 + EDGE_S} {{vdd}})
 {DRIVER}
 vdd_drive vdd_drive 0 {{vdd}}
-vrefsrc refsrc 0 pulse(0 {{vdd}} 5n {edge} {edge} {5e-9 - edge} 10n)
+vrefsrc refsrc 0 pulse(0 {{vdd}} 5n {EDGE_S} {EDGE_S} {5e-9 - EDGE_S} 10n)
 rrefsrc refsrc refin 50
 xrefdrive refin ref vdd_drive 0 refdrive
 rfbsrc refsrc fbin 50

@@ -143,11 +143,12 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=Non
         step = duration / substeps
         key = round(step * 1e18)
         if key not in cache:
-            cache[key] = _propagators(a, step)
-        propagator, integral = cache[key]
+            propagator, integral = _propagators(a, step)
+            cache[key] = propagator, integral @ b
+        propagator, drive = cache[key]
         values = [state[1]]
         for _ in range(substeps):
-            state = propagator @ state + integral @ b * current(direction, state[1])
+            state = propagator @ state + drive * current(direction, state[1])
             values.append(state[1])
         excess = np.array([tuning(v) for v in values]) - target
         return state, float(np.trapezoid(excess, dx=step))
