@@ -47,13 +47,22 @@ vsp2 sp2 0 0
 vsp1 sp1 0 0
 vsp0 sp0 0 0
 
-* estimated load of the TSPC divider clock input
+* TSPC clock input, estimated
 cfb fbclk 0 5f
+
+* estimated wire loads between the core and its neighbours
+cw_outp outp 0 30f  $ 200 um of 4 um upper metal at 0.15 fF/um
+cw_outn outn 0 30f  $ 200 um of 4 um upper metal at 0.15 fF/um
+cw_divp divp 0 5f  $ 50 um at 0.1 fF/um
+cw_divn divn 0 5f  $ 50 um at 0.1 fF/um
+cw_fbclk fbclk 0 5f  $ 50 um at 0.1 fF/um
 
 * start-up kick, scaled to the amplitude expected at the code
 ikick outn outp pulse(0 {kick} 0 10p 10p 130p 1)
 
-.options method=trap
+* Skip gmin stepping and go to source stepping at once. At -40 C the bank switches, on at zero
+* drain-source voltage, defeat both gmin methods, which cost about a second a run.
+.options method=trap gminsteps=0
 .tran 5p 6n 0 5p
 
 .control
@@ -103,27 +112,52 @@ while code < 64
   let code = code + 1
 end
 
-* find the least K_TAIL among settled codes
+* find the K_TAIL null at the frequency peak of largest swing among settled codes
 * K_TAIL is taken across four codes, because one code step moves the frequency by less
-* than the measurement resolves.
-let best = 0
-let set_code = -1
+* than the measurement resolves. A frequency dip is a null too, and so is a peak at a small
+* swing, but the set point uses the peak where the swing is largest. Without a peak the code
+* of least K_TAIL is taken.
+let k_four = vector(64)
+let usable = vector(64)
 let code = 2
 while code < 62
   if settled[code-2] & settled[code-1] & settled[code] & settled[code+1] & settled[code+2]
-    let k_tail = (freq[code+2] - freq[code-2]) * 1e3 / (tail_ma[code+2] - tail_ma[code-2])
-    if set_code < 0 | abs(k_tail) < best
-      let best = abs(k_tail)
+    let k_four[code] = (freq[code+2] - freq[code-2]) * 1e3 / (tail_ma[code+2] - tail_ma[code-2])
+    let usable[code] = 1
+  end
+  let code = code + 1
+end
+let set_code = -1
+let code = 3
+while code < 62
+  if usable[code-1] & usable[code]
+    if k_four[code-1] > 0 & k_four[code] <= 0
       let set_code = code
-      let set_k_tail = k_tail
+      if abs(k_four[code-1]) < abs(k_four[code])
+        let set_code = code - 1
+      end
     end
   end
   let code = code + 1
 end
 if set_code < 0
+  let best = 0
+  let code = 2
+  while code < 62
+    if usable[code]
+      if set_code < 0 | abs(k_four[code]) < best
+        let best = abs(k_four[code])
+        let set_code = code
+      end
+    end
+    let code = code + 1
+  end
+end
+if set_code < 0
   echo "Error: no tail code oscillates reliably"
   quit 1
 end
+let set_k_tail = k_four[set_code]
 let set_amp = amplitude[set_code]
 let set_ma = tail_ma[set_code]
 let spare_pct = 100 * (63 - set_code) / 63

@@ -10,15 +10,31 @@ import numpy as np
 from . import plots
 
 
+def null_index(tail_ma, freq_ghz):
+    """Index of the K_TAIL null at the frequency peak of largest swing, or of the least |K_TAIL| without a peak.
+
+    K_TAIL is taken across four codes, as the deck takes it. A frequency dip is a null too, and so
+    is a peak at a small swing, but the set point uses the peak where the swing is largest.
+    """
+    k_tail = np.abs(np.gradient(freq_ghz * 1e3, tail_ma))
+    k_four = np.full(freq_ghz.size, np.nan)
+    k_four[2:-2] = (freq_ghz[4:] - freq_ghz[:-4]) * 1e3 / (tail_ma[4:] - tail_ma[:-4])
+    peaks = [i for i in range(3, freq_ghz.size - 2) if k_four[i - 1] > 0 >= k_four[i]]
+    if peaks:
+        # Take the side of the sign change nearer zero
+        last = peaks[-1]
+        return (last - 1 if abs(k_four[last - 1]) < abs(k_four[last]) else last), k_tail
+    return int(np.nanargmin(np.abs(k_four))), k_tail
+
+
 def summarise(table, corner):
-    """Least |K_TAIL| of the codes that oscillate, written beside the table, and the plot."""
+    """K_TAIL null of the codes that oscillate, written beside the table, and the plot."""
     code, tail_ma, freq_ghz, amplitude = np.loadtxt(table, delimiter=",", skiprows=1, usecols=(0, 1, 2, 3)).T
     # Leave out the codes that do not oscillate, which the deck marks with a zero frequency
     running = freq_ghz > 0
     code, tail_ma, freq_ghz, amplitude = code[running], tail_ma[running], freq_ghz[running], amplitude[running]
-    k_tail = np.abs(np.gradient(freq_ghz * 1e3, tail_ma))
-    best = int(np.argmin(k_tail[2:-2]) + 2)
-    line = (f"tail sweep at {corner}: least |K_TAIL| {k_tail[best]:.3g} MHz/mA at code {int(code[best])}, "
+    best, k_tail = null_index(tail_ma, freq_ghz)
+    line = (f"tail sweep at {corner}: K_TAIL null {k_tail[best]:.3g} MHz/mA at code {int(code[best])}, "
             f"{tail_ma[best]:.2f} mA, {amplitude[best]:.3f} V peak differential, "
             f"{100 * (63 - code[best]) / 63:.0f} % of the codes above it; codes below {int(code[0])} do not oscillate")
     print(f"sweep: {line}")

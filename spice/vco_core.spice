@@ -3,11 +3,11 @@
 
 * cross-coupled pair
 Xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32  $ LVT for gm at 1.5 mA, no wider so the triode load stays light
-Xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32
+Xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32  $ twin of Xm_pair_p
 
 * enable
-Xi_enp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_enn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xi_enp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_enn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_off ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ holds every mirror gate low while disabled
 
 * tail DAC, 50 uA units
@@ -15,171 +15,227 @@ Xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.7
 Xm_tail_on tail ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=32.9 ps=39.48  $ 0.5 mA always on, so code 0 is a defined floor
 Xm_tail0 tail tg0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=3 ad=3.48 as=3.48 pd=13.16 ps=13.16  $ 3 units, binary weight of 0.15 mA
 Xm_pass0 tg0 tail0 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd0 tg0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_gnd0 tg0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_tail1 tail tg1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.22 as=6.96 pd=19.74 ps=26.32  $ 6 units, binary weight of 0.15 mA
-Xm_pass1 tg1 tail1 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xm_gnd1 tg1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_pass1 tg1 tail1 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
+Xm_gnd1 tg1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_tail2 tail tg2 vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.44 as=12.18 pd=39.48 ps=46.06  $ 12 units, binary weight of 0.15 mA
-Xm_pass2 tg2 tail2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xm_gnd2 tg2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_pass2 tg2 tail2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
+Xm_gnd2 tg2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_tail3 tail tg3 vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=20.88 as=22.62 pd=78.96 ps=85.54  $ 24 units, binary weight of 0.15 mA
-Xm_pass3 tg3 tail3 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xm_gnd3 tg3 tailb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_pass3 tg3 tail3 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
+Xm_gnd3 tg3 tailb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_tail4 tail tg4 vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=48 ad=41.76 as=43.5 pd=157.9 ps=164.5  $ 48 units, binary weight of 0.15 mA
-Xm_pass4 tg4 tail4 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xm_gnd4 tg4 tailb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail4p tailb4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail4n tailb4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_pass4 tg4 tail4 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
+Xm_gnd4 tg4 tailb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail4p tailb4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail4n tailb4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 Xm_tail5 tail tg5 vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=96 ad=83.52 as=85.26 pd=315.8 ps=322.4  $ 96 units, binary weight of 0.15 mA
-Xm_pass5 tg5 tail5 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xm_gnd5 tg5 tailb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail5p tailb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_tail5n tailb5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+Xm_pass5 tg5 tail5 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
+Xm_gnd5 tg5 tailb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
+Xi_tail5p tailb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_tail5n tailb5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
 
 * varactor bias divider
-Xr_div0 vdd vb3 vss sky130_fd_pr__res_high_po w=0.35 l=4.98  $ about 30 uA, taps at 0.36, 0.64 and 0.92 of vdd
-Xr_div1 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.68
-Xr_div2 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.68
-Xr_div3 vb1 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=21.66
+Xr_div0 vdd vb3 vss sky130_fd_pr__res_high_po w=0.35 l=4.98  $ about 30 uA, taps at 0.36, 0.64, 0.92 of vdd
+Xr_div1 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.68  $ sets its tap
+Xr_div2 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.68  $ sets its tap
+Xr_div3 vb1 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=21.66  $ sets its tap
 Xm_div vdiv en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ cuts the divider current when disabled
 
 * varactor groups, staggered bias to flatten the tuning gain
-Xc_couplep1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35  $ about four times the group maximum, so the tank sees most of its swing
+* The outer groups carry one varactor more than the middle one, which holds the gain near
+* the window ends at ss.
+Xc_couplep1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ about four times the group maximum, so the tank sees most of its swing
 Xvarp1_0 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ short gate, the kit model loses Q fast with length
-Xvarp1_1 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp1_2 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp1_3 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
+Xvarp1_1 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp1_2 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp1_3 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp1_4 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp1_5 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gatep1 vgp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kOhm, light load on the tank
-Xc_couplen1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-Xvarn1_0 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn1_1 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn1_2 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn1_3 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xr_gaten1 vgn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xc_couplep2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-Xvarp2_0 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp2_1 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp2_2 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xr_gatep2 vgp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xc_couplen2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-Xvarn2_0 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn2_1 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn2_2 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xr_gaten2 vgn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xc_couplep3 outp vgp3 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-Xvarp3_0 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp3_1 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp3_2 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarp3_3 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xr_gatep3 vgp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xc_couplen3 outn vgn3 sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35
-Xvarn3_0 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn3_1 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn3_2 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xvarn3_3 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25
-Xr_gaten3 vgn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+Xc_couplen1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
+Xvarn1_0 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_1 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_2 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_3 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_4 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_5 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gaten1 vgn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+Xc_couplep2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ coupling, as group 1
+Xvarp2_0 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp2_1 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp2_2 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp2_3 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp2_4 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gatep2 vgp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+Xc_couplen2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ coupling, as group 1
+Xvarn2_0 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn2_1 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn2_2 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn2_3 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn2_4 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gaten2 vgn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+Xc_couplep3 outp vgp3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
+Xvarp3_0 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_1 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_2 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_3 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_4 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_5 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gatep3 vgp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+Xc_couplen3 outn vgn3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
+Xvarn3_0 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_1 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_2 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_3 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_4 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_5 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gaten3 vgn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+
+* amplitude compensation group, off the tuning line
+* The tuning groups turn a larger swing into a lower frequency. This group sits 0.28 vdd into
+* accumulation between two fixed taps, turns it into a higher one, and so holds the K_TAIL null
+* near the 0.80 V set point.
+Xc_couplep4 outp vgp4 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ about five times the group maximum
+Xvarp4_0 vgp4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ four units put the null near 0.8 V at tt, five at 0.9 V
+Xvarp4_1 vgp4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp4_2 vgp4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp4_3 vgp4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gatep4 vgp4 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
+Xc_couplen4 outn vgn4 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ as Xc_couplep4
+Xvarn4_0 vgn4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn4_1 vgn4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn4_2 vgn4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn4_3 vgn4 vb2 vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xr_gaten4 vgn4 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 
 * binary capacitor bank
-Xi_band0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_band0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-Xc_bankp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66  $ unit of about 30 fF, 0.5 % of frequency a step
-Xc_bankn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
+Xi_band0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_band0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+Xc_bankp0_0 outp sp0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ unit of about 34 fF, 0.7 % of frequency a step at 3.2 GHz
+Xc_bankn0_0 outn sn0 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 0 unit
 Xm_sw0 sp0 band0 sn0 vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58  $ 6 um a unit, on resistance far below the unit reactance
 Xr_bankp0 sp0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch nodes sit at vss when on and at vdd when off
-Xr_bankn0 sn0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xi_band1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_band1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-Xc_bankp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xm_sw1 sp1 band1 sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-Xr_bankp1 sp1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xr_bankn1 sn1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xi_band2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_band2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-Xc_bankp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn2_0 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp2_1 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp2_2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp2_3 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xm_sw2 sp2 band2 sn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74
-Xr_bankp2 sp2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xr_bankn2 sn2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xi_band3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_band3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-Xc_bankp3_0 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_0 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_1 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_1 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_2 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_2 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_3 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_3 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_4 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_4 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_5 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_5 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_6 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_6 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp3_7 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn3_7 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xm_sw3 sp3 band3 sn3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9
-Xr_bankp3 sp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xr_bankn3 sn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xi_band4p bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-Xi_band4n bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
-Xc_bankp4_0 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_0 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_1 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_1 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_2 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_2 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_3 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_3 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_4 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_4 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_5 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_5 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_6 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_6 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_7 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_7 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_8 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_8 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_9 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_9 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_10 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_10 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_11 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_11 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_12 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_12 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_13 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_13 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_14 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_14 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankp4_15 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xc_bankn4_15 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66
-Xm_sw4 sp4 band4 sn4 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=52.64 ps=59.22
-Xr_bankp4 sp4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
-Xr_bankn4 sn4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+Xr_bankn0 sn0 bandb0 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xi_band1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_band1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+Xc_bankp1_0 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 1 unit
+Xc_bankn1_0 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 1 unit
+Xc_bankp1_1 outp sp1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 1 unit
+Xc_bankn1_1 outn sn1 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 1 unit
+Xm_sw1 sp1 band1 sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16  $ 6 um a unit, as bit 0
+Xr_bankp1 sp1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xr_bankn1 sn1 bandb1 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xi_band2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_band2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+Xc_bankp2_0 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankn2_0 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankp2_1 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankn2_1 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankp2_2 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankn2_2 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankp2_3 outp sp2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xc_bankn2_3 outn sn2 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 2 unit
+Xm_sw2 sp2 band2 sn2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=13.16 ps=19.74  $ 6 um a unit, as bit 0
+Xr_bankp2 sp2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xr_bankn2 sn2 bandb2 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xi_band3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_band3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+Xc_bankp3_0 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_0 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_1 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_1 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_2 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_2 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_3 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_3 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_4 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_4 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_5 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_5 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_6 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_6 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankp3_7 outp sp3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xc_bankn3_7 outn sn3 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 3 unit
+Xm_sw3 sp3 band3 sn3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9  $ 6 um a unit, as bit 0
+Xr_bankp3 sp3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xr_bankn3 sn3 bandb3 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xi_band4p bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
+Xi_band4n bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+Xc_bankp4_0 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_0 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_1 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_1 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_2 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_2 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_3 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_3 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_4 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_4 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_5 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_5 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_6 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_6 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_7 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_7 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_8 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_8 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_9 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_9 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_10 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_10 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_11 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_11 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_12 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_12 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_13 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_13 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_14 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_14 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankp4_15 outp sp4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xc_bankn4_15 outn sn4 sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95  $ bit 4 unit
+Xm_sw4 sp4 band4 sn4 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=52.64 ps=59.22  $ 6 um a unit, as bit 0
+Xr_bankp4 sp4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
+Xr_bankn4 sn4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
 
 * fixed tank capacitance
-Xc_fixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ tops the tank up to 1.24 pF at 3.2 GHz
-Xc_fixed1 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xc_fixed2 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xc_fixed3 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xc_trim outp outn sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19  $ centres the band range
+* Each band edge keeps 2.5 % to its limit at its worst corner: 2 % of margin and 0.5 %
+* (about 25 fF a side) for capacitance of the drawn cell that the wire estimates miss.
+Xc_fixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ 0.77 pF in four squares, sized so both band edges keep equal margin
+Xc_fixed1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
+Xc_fixed2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
+Xc_fixed3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
+
+* estimated wire loads, removed once the drawn cell is extracted
+Cw_outp outp vss 15f  $ tank wiring, 100 um of 4 um metal 4 at 0.15 fF/um
+Cw_outn outn vss 15f  $ tank wiring, 100 um of 4 um metal 4 at 0.15 fF/um
+Cw_sp0 sp0 vss 1.6f  $ switch node and bottom-plate strap, 16 um of metal 2 at 0.1 fF/um
+Cw_sn0 sn0 vss 1.6f  $ switch node and bottom-plate strap, 16 um of metal 2 at 0.1 fF/um
+Cw_sp1 sp1 vss 2.2f  $ switch node and bottom-plate strap, 22 um of metal 2 at 0.1 fF/um
+Cw_sn1 sn1 vss 2.2f  $ switch node and bottom-plate strap, 22 um of metal 2 at 0.1 fF/um
+Cw_sp2 sp2 vss 3.4f  $ switch node and bottom-plate strap, 34 um of metal 2 at 0.1 fF/um
+Cw_sn2 sn2 vss 3.4f  $ switch node and bottom-plate strap, 34 um of metal 2 at 0.1 fF/um
+Cw_sp3 sp3 vss 5.8f  $ switch node and bottom-plate strap, 58 um of metal 2 at 0.1 fF/um
+Cw_sn3 sn3 vss 5.8f  $ switch node and bottom-plate strap, 58 um of metal 2 at 0.1 fF/um
+Cw_sp4 sp4 vss 10.6f  $ switch node and bottom-plate strap, 106 um of metal 2 at 0.1 fF/um
+Cw_sn4 sn4 vss 10.6f  $ switch node and bottom-plate strap, 106 um of metal 2 at 0.1 fF/um
+Cw_vgp1 vgp1 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgn1 vgn1 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgp2 vgp2 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgn2 vgn2 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgp3 vgp3 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgn3 vgn3 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgp4 vgp4 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_vgn4 vgn4 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
+Cw_tail tail vss 10f  $ tail node along the DAC, 100 um of metal 2 at 0.1 fF/um
+
 .ends vco_core
