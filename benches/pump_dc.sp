@@ -3,6 +3,7 @@
 .param vset=0.9
 .include spice/pfd.spice
 .include spice/charge_pump.spice
+.include $ROOT/benches/clock_driver.spice
 .options method=trap
 
 * supplies, the pump and the pfd on their own sources for the power figure
@@ -15,19 +16,12 @@ ibias vdd ibias 20u
 rmidt vdd vmid 18k
 rmidb vmid 0 18k
 
-* reference and feedback clocks, 100 MHz, in phase
+* reference and feedback clocks, 100 MHz, in phase, each through the reference driver
 vref refsrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-vfb fbsrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-
-* clock driver, inverter pair
-.subckt clkdrv in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends clkdrv
-xdref refsrc ref vdd 0 clkdrv
-xdfb fbsrc fb vdd 0 clkdrv
+rref refsrc refin 50
+xdref refin ref vdd 0 clock_driver
+rfb refsrc fbin 50
+xdfb fbin fb vdd 0 clock_driver
 
 * pfd, its outputs reach the pump through switches set by the control section
 * The pfd enable rises after 0.5 ns so that the operating point starts from reset.
@@ -52,16 +46,26 @@ xmub pupb supb sel selb upb vdd 0 pick
 xmd pdn sdn sel selb dn vdd 0 pick
 xmdb pdnb sdnb sel selb dnb vdd 0 pick
 
-* controls
+* controls, icp = 00, the default code
 ven en 0 {vdd}
 vpre preset 0 0
 vicp1 icp1 0 0
-vicp0 icp0 0 {vdd}
+vicp0 icp0 0 0
 
 * device under test
 xcp up upb dn dnb en preset icp1 icp0 vmid ibias vout vt_low vt_high vddcp 0 charge_pump
 
-* logic inputs on the window flags, estimated
+* estimated wire loads at 0.1 fF/um: ref and fb 150 um, the switch lines 30 um each,
+* the bias line 200 um, the window flags 100 um each, with the logic's inputs
+cw_ref ref 0 15f
+cw_fb fb 0 15f
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cw_bias ibias 0 20f
+cw_vtl vt_low 0 10f
+cw_vth vt_high 0 10f
 cvtl vt_low 0 5f
 cvth vt_high 0 5f
 
@@ -111,7 +115,7 @@ foreach code 0 1 2 3
   set idn = "$&value"
   echo icp_code{$code}_up_ua = $iup
   echo icp_code{$code}_dn_ua = $idn
-  if $code = 1
+  if $code = 0
     set icp_up = $iup
     set icp_dn = $idn
   end
@@ -121,9 +125,9 @@ echo icp_up_ua = $icp_up
 echo icp_dn_ua = $icp_dn
 echo icp_mismatch_pct = $&value
 
-* sweep vout at icp = 01 for the loop model
+* sweep vout at icp = 00 for the loop model
 alter vicp1 dc=0
-alter vicp0 dc=$vddv
+alter vicp0 dc=0
 alter vup dc=$vddv
 alter vupb dc=0
 alter vdn dc=0

@@ -42,17 +42,23 @@ xrr15 rr14 vss vss sky130_fd_pr__res_high_po w=1 l=8.06
 * mirror gate hold, 0.8 pF, sets the amplifier's dominant pole
 xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* copy into the sink mirror, four units each side
-xpcopy ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
-xndiode ng ng vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+* copy into the sink mirror, eight units each side
+* The copy's mismatch sets most of the up and down current mismatch, so it has twice
+* the four units that the bias alone would need.
+xpcopy ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
+xndiode ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
 
 * trim gates, passed from the mirror gate or parked at the rail
-* The gates are static while a code is held, so one pass device a gate is enough.
+* The gates are static while a code is held, so one pass device a gate is enough, except
+* on the source side. There pg sits about 0.9 V below vdd, which a PMOS alone no longer
+* passes at ss and -40 C (code 3 gave 278 uA up against 450 uA down), so an NMOS is added.
 xicp0pp pg0 icp0b pg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xicp0pn pg0 icp0 pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp0po pg0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp0np ng0 icp0 ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xicp0no ng0 icp0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp1pp pg1 icp1b pg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xicp1pn pg1 icp1 pg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp1po pg1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xicp1np ng1 icp1 ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xicp1no ng1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,30 +74,37 @@ xdnb nd ng0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=12.9 
 xdnc nd ng1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=18 ad=5.22 as=5.8 pd=23.22 ps=25.8
 
 * steering switches, wide enough to hold compliance at vdd - 0.4 V and 0.4 V
+* The up pair is 28 um so that its drop leaves the up sources enough headroom with vout
+* at 3 vdd/4, where a 14 um pair cost 6 ps of static phase error at ss.
 * While en is low the pfd holds its reset, so both currents run into the dummy branch.
 * The mirrors and the dummy buffer stay biased and the first pulse after enable is full.
-xsuo vout upb pu vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
-xsud dum up pu vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
+xsuo vout upb pu vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
+xsud dum up pu vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 xsdo vout dn nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsdd dum dnb nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * gate load twins, so that up, upb, dn and dnb see equal load and stay aligned
 xtun dum up dum vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtubn dum upb dum vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xtdp dum dn dum vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
-xtdbp dum dnb dum vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
+xtdp dum dn dum vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
+xtdbp dum dnb dum vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=15.16 ps=22.74
 
-* dummy buffer, 2.5 uA input stage and 10 uA output stage
+* dummy buffer, 2.5 uA input stage and 30 uA output stage
+* The loads are LVT so that the input pair stays saturated with vout at 3 vdd/4. A dummy
+* node that drifts off vout dumps charge from the source node into vout on every pulse
+* (38 ps of error at tt with vout at 3 vdd/4 in the first cut). Near 3 vdd/4 the up sources
+* lose compliance and the wide output device must source their deficit plus the sink.
 xbt btail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1 bload dum btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 xb2 bo1 vout btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-xbl1 bload bload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbl2 bo1 bload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbout dum bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
-xbsink dum ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbl1 bload bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbl2 bo1 bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbout dum bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86
+xbsink dum ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrbz bo1 bz vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcbc bz dum sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* The output stage sinks 10 uA, enough for the up and down mismatch that the dummy carries.
+* The output stage sinks 30 uA. Near vdd/4 the sinks lose compliance, and the up excess plus
+* the sources' mismatch (3 sigma) must stay below that, or the node rises off vout.
 xcdum dum vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * preset gate to vmid, minimum size for low leakage
