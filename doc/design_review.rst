@@ -100,3 +100,83 @@ A second reading of the plan found six cases, none of them simulated at the time
      - PHY misses its wake-up limit
      - ``locked`` is low in standby, and a relock-ready status rises a fixed, verified count after exit. The datasheet must name the signal the PHY waits for.
      - Not built yet: the rule belongs to the logic (``logic`` in ``signoff/pending``).
+
+Review of the first loop
+------------------------
+
+The first loop of transistors was read block by block with its benches, scripts and a whole sign-off run at the three corners. Each finding below carries its status and the bench or run that now covers it. The figures are those of the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status and cover
+   * - A
+     - The band edges keep 0.45 % (fmin at ff) and 1.0 % (fmax at ss) to their limits with no wire load on the tank, so the drawn core's wiring would take fmax at ss below 3.28 GHz. A band spans 2.1 steps at ss against 2.5.
+     - blocks band_high_edge on the extraction
+     - Estimated wire loads inside the core and on the tank lines, a wider bank and more varactor, and the tuning window taken at the window comparators' thresholds.
+     - @A@
+   * - B
+     - The closed loop settled at -14 ps at tt while the pump bench gave 1.4 ps, because the bench drove ``fb`` from test inverters and read only vmid, and its script skipped a missing case.
+     - the row did not describe the loop
+     - @B@
+     - @Bcover@
+   * - C
+     - The 3-sigma static phase error at ss was 34.8 ps of 15 samples, too close to 40 ps for a 15-sample estimate.
+     - may fail static_phase_error_mismatch
+     - @C@
+     - @Ccover@
+   * - D
+     - The transistor loop started at the exact lock voltage, so it never saw the frequency error or the enable order of a relock.
+     - no transistor evidence for relock
+     - The loop bench starts as a relock starts: codes held, vtune preset at vmid and released, the divider released and the PFD and pump enabled on one falling reference edge, the pump at its highest code for 48 cycles and then at the default code. The model runs from the measured first error with vtune at vmid and the same pump codes.
+     - @D@
+   * - E
+     - Estimated wire loads stood on four nets only.
+     - figures a few percent optimistic
+     - Every net between blocks in ``spice/dratank.spice`` carries an estimated load from its length (0.15 fF/um on the 4 um tank lines, 0.1 fF/um elsewhere), and the benches carry the same loads on the nets they drive or load.
+     - Closed. Every bench.
+   * - F
+     - Five decks lived as Python strings and the clock driver was written twice.
+     - decks drift apart
+     - Every deck of the model and loop benches is a plain file under ``benches/`` with ``.param`` defaults, listed in ``signoff/dratank.toml`` so that ``signoff sim`` runs it alone. ``benches/clock_driver.spice`` is the one clock driver.
+     - Closed. ``osc``, ``pump_curves``, ``filter_loop``, ``filter_pump``, ``ripple``, ``loop_deck`` and the noise decks run alone.
+   * - G
+     - Supply pushing was not measured.
+     - unknown jitter share
+     - The model bench runs the oscillator at the lock point at vdd +-50 mV and prints ``pushing_mhz_per_v``, and the jitter of a stated supply noise through it (``supply_jitter_ps``) beside the random jitter.
+     - Closed. Model bench at every corner.
+   * - H
+     - On a slower machine of the same kind the vco bench timed out at ff and the loop bench used 52 of its 60 minutes.
+     - CI fails on a slower machine
+     - @H@
+     - @Hcover@
+   * - I
+     - ``make setup results`` stopped at the model bench, because ``signoff sim`` exits 1 while a row gives no value.
+     - first command fails
+     - Every bench of ``make results`` runs to its end, then ``python3 -m dratank.results`` lists each row with its figure. A row left unmeasured must stand in ``signoff/pending``, and any other unmeasured row (a failed simulation) fails the target.
+     - @I@
+   * - J
+     - The window comparators could drop a phase-locked clock. The lock point can sit 1.13 steps from vmid (0.77 step of search error and 0.36 step of held-band drift), beyond the thresholds at 1.71 V with a 2.1-step span.
+     - field failure of lock
+     - @J@
+     - @Jcover@
+   * - K
+     - The standby-exit start error left out the divider synchroniser's wait of up to 625 ps.
+     - blocks relock at ss
+     - The relock runs the pump at its highest code for a fixed count, and the transistor loop releases the divider just after a divider clock edge, so the synchroniser waits a whole period.
+     - @K@
+   * - L
+     - The wider band plan needs a larger K_VCO, which would take the bandwidth past 5 MHz at the high-gain corner.
+     - blocks bandwidth_high after the repair
+     - The default pump code is 0 (260 uA), which holds Icp R K_VCO near its planned value. The model bench prints the ratio (``loop_gain_ratio``) and the bandwidth and margin at the default and at the highest code.
+     - @L@
+   * - M
+     - The CPU cap sat below the plan's own budget.
+     - CI could not be met as asked
+     - Budget of 30 minutes on 8 cores and about 170 CPU-minutes, every bench under 40 % of its limit.
+     - @M@

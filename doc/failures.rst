@@ -72,6 +72,27 @@ No pump current for 130 ns after enable
 PFD reset delay 140 ps at ff (open)
    The window of 150 to 250 ps allows a spread of 1.67 between ss and ff, and a gate delay spreads 1.75 and an RC step 1.60 to 1.67 over the locked corners. The PFD is unchanged. The static phase error rows are met with it.
 
+Corner crossings
+----------------
+
+Peak detector thresholds move by up to a third at three crossings (open)
+   At slow and cold the code 8 threshold falls 23 %, at fast and hot with 1.71 V and at slow with low passives it rises 18 and 14 % (``make crossings``). The follower tail follows the constant-gm current, which moves 0.63 to 1.67 times at the crossings because mobility and resistance no longer cancel, and the ladder current (vdd - Vsg)/R moves with supply and temperature. A replica carrying the whole tail, a Vgs/R ladder reference and a tail biased from the ladder reference were tried and each made a sign-off corner worse or lacked headroom at 1.71 V and -40 C. The fix needs a reference that does not follow process, supply and temperature, which the architecture has no block for.
+
+Peak bench stopped at slow and cold
+   Its sweeps covered 150 mV around the typical thresholds, and the ss_cold thresholds fall outside. Each code is now swept from 0.65 to 1.3 times its typical threshold.
+
+Phase noise estimate
+--------------------
+
+A kick pulse of zero width stayed high to the end of the run
+   ngspice holds a ``pulse`` with a zero width at its top, so the first kick became a 5 mA step and read ten times the others. The kick has a 0.1 ps top, and a kick that reads four times the rms of the others fails the bench.
+
+A one-point noise sweep left no summary plot
+   ngspice makes no summary plot for a single frequency, so the script read the wrong plot. The tank noise deck sweeps two points at the carrier.
+
+The held TSPC's DC sweep took over three minutes
+   Every point needed gmin stepping. The instance is held in reset and swept from 0.3 to 0.7 of vdd.
+
 Divider and converters
 ----------------------
 

@@ -108,7 +108,7 @@ def bandwidth(loop):
     return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
-def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None):
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None):
     """Phase error (feedback minus reference edge time, s) at each reference edge after a start with error0.
 
     The pump drives the filter for the width of each error, so large errors are modelled as they happen:
@@ -116,7 +116,8 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=Non
     reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
     about the preset voltage vtune0 (default 0 V, which then only labels the lock point). pump, a pair of
     functions of vtune, gives the up and down currents as the pump's compliance shapes them; without it
-    both are loop.icp.
+    both are loop.icp. boost, a count and such a pair, gives the currents of the first count reference
+    cycles, as a relock runs them at a higher pump code.
     """
     a, b = loop.filter_matrices()
     target = loop.n * loop.fref
@@ -128,13 +129,15 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=Non
             return target + loop.kvco * (v - start)
 
     cache = {}
+    boost_cycles, boost_pump = boost if boost is not None else (0, None)
+    active = [boost_pump if boost_cycles > 0 else pump]
 
     def current(direction, v):
         if direction == 0:
             return 0.0
-        if pump is None:
+        if active[0] is None:
             return direction * loop.icp
-        return pump[0](v) if direction > 0 else -pump[1](v)
+        return active[0][0](v) if direction > 0 else -active[0][1](v)
 
     def segment(state, direction, duration):
         """State after the pump drives for duration (direction +1 up, -1 down, 0 off), and the integral of the frequency error."""
@@ -165,7 +168,9 @@ def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=Non
 
     # Start an early first edge with its down pulse
     state, carried = segment(state, -1, min(max(-error0, 0.0), period))
-    for _ in range(cycles):
+    for cycle in range(cycles):
+        if cycle == boost_cycles:
+            active[0] = pump
         error = errors[-1]
         up = min(max(error, 0.0), period)
         end, excess = interval(state, up, 0.0)

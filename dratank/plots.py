@@ -15,7 +15,7 @@ def tuning_curves(bands_csv, vdd, out):
     table = np.loadtxt(bands_csv, delimiter=",", skiprows=1)
     figure, axes = plt.subplots(figsize=(6, 4))
     for band, low, high in table:
-        axes.plot([0.4, vdd - 0.4], [low / 1e9, high / 1e9], color="C0" if band % 2 else "C1", linewidth=0.8)
+        axes.plot([vdd / 4, 3 * vdd / 4], [low / 1e9, high / 1e9], color="C0" if band % 2 else "C1", linewidth=0.8)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
@@ -28,12 +28,12 @@ def tuning_curves(bands_csv, vdd, out):
 def lock_transient(transient_csv, out):
     t, transistor, model = np.loadtxt(transient_csv, delimiter=",", skiprows=1).T
     figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot((t - t[0]) * 1e6, transistor * 1e12, "o", markersize=2.5, label="transistors")
-    axes.plot((t - t[0]) * 1e6, model * 1e12, "-", label="model")
+    axes.plot(t * 1e6, transistor * 1e12, "o", markersize=2.5, label="transistors")
+    axes.plot(t * 1e6, model * 1e12, "-", label="model")
     axes.axhline(0, color="0.6", linewidth=0.6)
-    axes.set_xlabel("time after pump enable (us)")
+    axes.set_xlabel("time after the standby exit (us)")
     axes.set_ylabel("phase error at PFD (ps)")
-    axes.set_title("Lock from a 1 ns phase step")
+    axes.set_title("Relock from standby, vtune preset at vmid")
     axes.legend()
     figure.tight_layout()
     figure.savefig(out, dpi=90)
@@ -56,6 +56,26 @@ def tail_sweep(sweep_csv, out):
     axes[0].set_title("Tail sweep at band 16, vtune = vdd/2")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def phase_noise(spectra, out):
+    offsets = np.asarray(spectra["offset_hz"])
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for i, name in enumerate(("tank", "tail", "varactor", "filter", "pump", "divider", "buffer", "reference")):
+        axes.semilogx(offsets, spectra[f"{name}_dbc"], linewidth=0.9, color=f"C{i}", label=name)
+    axes.semilogx(offsets, spectra["total_dbc"], color="k", linewidth=1.6, label="total, locked")
+    axes.semilogx(offsets, spectra["oscillator_free_dbc"], "k--", linewidth=0.9, label="oscillator, free-running")
+    top = max(np.max(spectra["total_dbc"]), np.max(spectra["oscillator_free_dbc"][offsets >= 1e5]))
+    axes.set_ylim(top - 70, top + 5)
+    axes.set_xlim(offsets[0], offsets[-1])
+    axes.set_xlabel("offset from 3.2 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Estimated phase noise by source at {spectra.get('corner', '?')}")
+    axes.grid(True, which="both", linewidth=0.3, color="0.85")
+    axes.legend(fontsize=7, ncol=2, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
     plt.close(figure)
 
 

@@ -24,9 +24,29 @@ xdiv16 divclk rstb fb vdd vss tspc_div16
 xclkconv outp outn clk_out en_vco vdd vss cml_to_cmos
 xpeak outp outn setpoint3 setpoint2 setpoint1 setpoint0 en_vco ibias_pd amp_high vdd vss peak_detector
 
-* estimated wire loads
-cw_vtune vtune vss 10f
-cw_fb fb vss 5f
-cw_divclk divclk vss 5f
-cw_ref ref vss 5f
+* estimated wire loads, removed from a net once its blocks are drawn
+* Tank lines are 4 um wide on the upper metals at 0.15 fF/um, other nets 0.1 fF/um.
+cw_outp outp vss 30f  $ 200 um, core to coil, divider, clock converter and detector
+cw_outn outn vss 30f  $ 200 um
+cw_divp divp vss 5f  $ 50 um, divider to converter
+cw_divn divn vss 5f  $ 50 um
+cw_divclk divclk vss 5f  $ 50 um, converter to TSPC
+cw_fb fb vss 15f  $ 150 um, TSPC to PFD and logic
+cw_ref ref vss 15f  $ 150 um, reference pin to PFD
+cw_up up vss 3f  $ 30 um, PFD to pump
+cw_upb upb vss 3f
+cw_dn dn vss 3f
+cw_dnb dnb vss 3f
+cw_vtune vtune vss 15f  $ 150 um, pump to filter and oscillator
+cw_ibias_vco ibias_vco vss 20f  $ 200 um from the bias generator
+cw_ibias_cp ibias_cp vss 20f
+cw_ibias_cml ibias_cml vss 20f
+cw_ibias_pd ibias_pd vss 20f
+cw_vmid vmid vss 20f  $ 200 um, bias generator to pump
+cw_amp_high amp_high vss 10f  $ 100 um to the logic
+cw_vt_low vt_low vss 10f
+cw_vt_high vt_high vss 10f
+cw_en_cp en_cp vss 10f  $ 100 um from the logic
+cw_rstb rstb vss 10f
+cw_preset preset vss 10f
 .ends dratank

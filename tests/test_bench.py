@@ -62,3 +62,44 @@ def test_other_errors_always_void_the_run():
     log = "Error: 1e7 out of range for cosh\ndoAnalyses: TRAN:  Timestep too small\nNote: Source stepping completed\n"
     assert len(bench.simulation_errors(log)) == 1
     assert bench.simulation_errors("Error: unknown subckt: xdut vco_core\nNote: Source stepping completed\n")
+
+
+def corner_in(folder):
+    return bench.Corner("tt", 1.8, folder / "header.spice", folder / "netlist.spice", folder)
+
+
+def test_deck_parameters_are_replaced_and_the_models_put_first(tmp_path):
+    text = bench.deck_text(corner_in(tmp_path), "osc", {"band": 7, "vtune": 0.45})
+    lines = text.splitlines()
+    assert lines[0].startswith("* ") and lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert ".param band=7" in lines and ".param vtune=0.45" in lines and ".param vdd=1.8" in lines
+    assert ".param band=16" not in lines and ".param tail=18" in lines
+
+
+def test_deck_refuses_a_parameter_it_does_not_have(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.deck_text(corner_in(tmp_path), "osc", {"bandwidth": 3})
+    with pytest.raises(bench.BenchError):
+        bench.deck_text(corner_in(tmp_path), "no_such_deck", {})
+
+
+def test_relock_time_is_the_last_edge_outside_the_band():
+    times = 22e-9 + 5e-9 + np.arange(40) * 10e-9
+    errors = np.concatenate([np.linspace(1e-9, 30e-12, 15), np.full(25, 5e-12)])
+    errors[20] = 30e-12
+    relock, final = bench.relock_time(times, errors, 22e-9)
+    assert final == pytest.approx(5e-12)
+    assert relock == pytest.approx(times[21] - 22e-9)
+    # A late excursion of the other sign counts the same
+    errors[20] = -20e-12
+    assert bench.relock_time(times, errors, 22e-9)[0] == pytest.approx(times[21] - 22e-9)
+
+
+def test_relock_time_refuses_an_unsettled_or_short_record():
+    times = np.arange(40) * 10e-9
+    errors = np.full(40, 5e-12)
+    errors[35] = 60e-12
+    with pytest.raises(MeasureError):
+        bench.relock_time(times, errors, 0.0)
+    with pytest.raises(MeasureError):
+        bench.relock_time(times[:10], errors[:10], 0.0)

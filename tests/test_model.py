@@ -80,3 +80,18 @@ def test_settle_follows_a_pump_that_fades_up_but_not_down():
     early = model.settle(loop, -1e-9, 2, vtune0=0.9)
     early_half_up = model.settle(loop, -1e-9, 2, vtune0=0.9, pump=(lambda v: loop.icp / 2, lambda v: loop.icp))
     assert early_half_up[1] == pytest.approx(early[1], abs=1e-12)
+
+
+def test_settle_runs_the_boost_currents_for_the_boost_cycles_only():
+    loop = model.Loop(**NOMINAL)
+    pump = (lambda v: loop.icp, lambda v: loop.icp)
+    doubled = (lambda v: 2 * loop.icp, lambda v: 2 * loop.icp)
+    plain = model.settle(loop, 1e-9, 4, vtune0=0.9, pump=pump)
+    boosted = model.settle(loop, 1e-9, 4, vtune0=0.9, pump=pump, boost=(1, doubled))
+    # The first correction doubles, and the second cycle runs at the plain current again
+    assert (1e-9 - boosted[1]) == pytest.approx(2 * (1e-9 - plain[1]), rel=0.02)
+    longer = model.settle(loop, 1e-9, 4, vtune0=0.9, pump=pump, boost=(2, doubled))
+    assert longer[1] == pytest.approx(boosted[1], abs=1e-15)
+    assert abs(longer[2] - boosted[2]) > 0.05e-9
+    none = model.settle(loop, 1e-9, 4, vtune0=0.9, pump=pump, boost=(0, doubled))
+    assert np.allclose(none, plain)

@@ -1,0 +1,86 @@
+* Whole loop on transistors, relock from standby with the codes held
+.param vdd=1.8
+.param band=16
+.param tail=18
+.param setpoint=5
+.param icp_default=0
+.param icp_boost=3
+.param boost_cycles=96
+.param release=22n
+.param logic_delay=0.2n
+.param edge=50p
+.param tstop=300n
+.param step=6p
+.csparam tstop={tstop}
+.csparam step={step}
+
+* supplies, the reference driver on its own
+vdd vdd 0 {vdd}
+vdd_drive vdd_drive 0 {vdd}
+
+* held codes, bias and oscillator on from the start
+ven_bias en_bias 0 {vdd}
+ven_vco en_vco 0 {vdd}
+vband4 band4 0 {vdd*floor(band/16)}
+vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vtail5 tail5 0 {vdd*floor(tail/32)}
+vtail4 tail4 0 {vdd*(floor(tail/16)-2*floor(tail/32))}
+vtail3 tail3 0 {vdd*(floor(tail/8)-2*floor(tail/16))}
+vtail2 tail2 0 {vdd*(floor(tail/4)-2*floor(tail/8))}
+vtail1 tail1 0 {vdd*(floor(tail/2)-2*floor(tail/4))}
+vtail0 tail0 0 {vdd*(tail-2*floor(tail/2))}
+vsetpoint3 setpoint3 0 {vdd*floor(setpoint/8)}
+vsetpoint2 setpoint2 0 {vdd*(floor(setpoint/4)-2*floor(setpoint/8))}
+vsetpoint1 setpoint1 0 {vdd*(floor(setpoint/2)-2*floor(setpoint/4))}
+vsetpoint0 setpoint0 0 {vdd*(setpoint-2*floor(setpoint/2))}
+
+* standby exit on the falling reference edge at release, after the logic's delay
+* The preset lets go of vtune, the divider starts and the PFD and pump are enabled at the
+* highest pump code, which drops to the default code boost_cycles reference cycles later.
+* Each enable reaches its pin through a driver of kit devices, as the logic's outputs will.
+.include $ROOT/benches/clock_driver.spice
+.param on={release+logic_delay}
+.param off={release+logic_delay+boost_cycles*10n}
+vrstb_src rstb_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
+ven_cp_src en_cp_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
+vpreset_src preset_src 0 pwl(0 {vdd} {on} {vdd} {on+edge} 0)
+vicp1_src icp1_src 0 pwl(0 {vdd*floor(icp_boost/2)} {off} {vdd*floor(icp_boost/2)} {off+edge} {vdd*floor(icp_default/2)})
+vicp0_src icp0_src 0 pwl(0 {vdd*(icp_boost-2*floor(icp_boost/2))} {off} {vdd*(icp_boost-2*floor(icp_boost/2))}
++ {off+edge} {vdd*(icp_default-2*floor(icp_default/2))})
+xrstb_drive rstb_src rstb vdd_drive 0 clock_driver
+xen_cp_drive en_cp_src en_cp vdd_drive 0 clock_driver
+xpreset_drive preset_src preset vdd_drive 0 clock_driver
+xicp1_drive icp1_src icp1 vdd_drive 0 clock_driver
+xicp0_drive icp0_src icp0 vdd_drive 0 clock_driver
+
+* reference, 100 MHz with a falling edge at release, through the reference driver
+vrefsrc refsrc 0 pulse(0 {vdd} {release-5n-edge/2-10n} {edge} {edge} {5n-edge} 10n)
+rrefsrc refsrc refin 50
+xrefdrive refin ref vdd_drive 0 clock_driver
+
+* the whole loop, with its PHY load
+.include $ROOT/spice/dratank.spice
+xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3 band2 band1 band0
++ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
+cphy clk_out 0 100f
+
+* oscillator kicked near its settled swing, vtune at the preset
+.ic v(outp)={vdd+0.3} v(outn)={vdd-0.3} v(vtune)={vdd/2} v(xdut.xlf.zero)={vdd/2}
+* A tighter truncation-error control, because with the default the step collapsed at the first
+* reference edge after the pump's code change.
+.options method=trap trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ref fb vtune xdut.divclk rstb vdd#branch
+tran $&step $&tstop 0 $&step
+wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd)
+meas tran vtune_end_v find v(vtune) at=$&tstop
+echo vtune_end_v = $&vtune_end_v
+.endc
+.end
