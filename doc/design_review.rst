@@ -74,12 +74,12 @@ A second reading of the plan found six cases, none of them simulated at the time
      - On standby exit the pump is enabled just after a reference edge and the divider output trails, so the PFD sees a feedback edge first and starts about 8 ns wrong, which takes about 1 us to remove.
      - blocks relock
      - Enable the PFD on the falling reference edge. The divider resets with ``out`` low and gives its first rising edge exactly eight input periods plus a fixed delay after the first clock edge that follows the release (458 ps at tt, 646 ps at ss, 344 ps at ff, divider bench). The relock model must start from the phase that results.
-     - Not built yet: the rule belongs to the logic and the model's relock (``logic``, ``model-relock`` in ``signoff/pending``). The loop bench enables the pump and releases the divider together, 4.5 ns before the first reference edge, so its own start is not affected.
+     - Not built yet: the rule belongs to the logic and the model's relock (``logic``, ``model-relock`` in ``signoff/pending``). The loop bench already follows the rule with sources: it releases the divider and enables the pump on one falling reference edge, and the first edge that the PFD sees is a reference edge (``start_error_ps`` positive at every corner).
    * - 2
      - At 1.71 V the window comparator trips 0.405 V above vmid, while the band error and the drift of a held band can take the lock point 0.47 V away, so a locked clock is dropped.
      - field failure of lock
      - Size the window, the comparator thresholds and the pump compliance for band error plus drift at the lowest K_VCO, and add a full-range temperature ramp in lock to the logic bench.
-     - Still open and listed (``window-drift`` in ``signoff/pending``). The comparators exist in the pump at 0.45 V and vdd - 0.45 V. The lock-point spread depends on the band search of the logic, which is not built.
+     - Sized, with the logic's part open. The comparators sit at vdd/4 and 3 vdd/4, and every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid inside them at ss (vco bench), against the 1.13 steps of search error and drift. The temperature ramp in lock needs the logic (``window-drift`` in ``signoff/pending``).
    * - 3
      - The tracking trim steps only when ``amp_high`` disagrees with the last step, so it follows a drift of one code at most and one direction fails.
      - holds the wrong amplitude
@@ -119,22 +119,22 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The band edges keep 0.45 % (fmin at ff) and 1.0 % (fmax at ss) to their limits with no wire load on the tank, so the drawn core's wiring would take fmax at ss below 3.28 GHz. A band spans 2.1 steps at ss against 2.5.
      - blocks band_high_edge on the extraction
      - Estimated wire loads inside the core and on the tank lines, a wider bank and more varactor, and the tuning window taken at the window comparators' thresholds.
-     - @A@
+     - Closed on the schematic. The vco bench prints each edge's margin: fmin keeps 8.1, 12.7 and 3.1 % and fmax 7.9, 3.4 and 12.6 % at tt, ss and ff, against the 2.5 % that the plan asks (2 % and 0.5 % for the drawing). Every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid at ss. At the corner crossings the margins fall to 1.3 and 1.9 %, with the rows met. The extracted core is judged once it is drawn.
    * - B
      - The closed loop settled at -14 ps at tt while the pump bench gave 1.4 ps, because the bench drove ``fb`` from test inverters and read only vmid, and its script skipped a missing case.
      - the row did not describe the loop
-     - @B@
+     - The divider's output stage ends in the reference driver's inverter, so fb and ref edges match (57 and 55 ps), and the PFD buffers both inputs. The pump bench drives fb through a copy of that stage with its 15 fF load and ref through the clock driver, ``static_phase_error_ps`` is the worst of vmid, vdd/4 and 3 vdd/4, and a missing case fails the bench.
      - @Bcover@
    * - C
      - The 3-sigma static phase error at ss was 34.8 ps of 15 samples, too close to 40 ps for a 15-sample estimate.
      - may fail static_phase_error_mismatch
-     - @C@
+     - PFD input buffers, flip-flops twice minimum, stronger output drivers, an eight-unit copy mirror, wider up switches and a stronger dummy buffer. ``make pump-mismatch`` runs 100 samples at ss.
      - @Ccover@
    * - D
      - The transistor loop started at the exact lock voltage, so it never saw the frequency error or the enable order of a relock.
      - no transistor evidence for relock
      - The loop bench starts as a relock starts: codes held, vtune preset at vmid and released, the divider released and the PFD and pump enabled on one falling reference edge, the pump at its highest code for 48 cycles and then at the default code. The model runs from the measured first error with vtune at vmid and the same pump codes.
-     - @D@
+     - Closed. The loop bench prints the relock on transistors beside the model's (``relock_transistor_us``, ``relock_model_us``), and ``model_error_pct`` compares the two on that response. The logic takes over these enables once it exists.
    * - E
      - Estimated wire loads stood on four nets only.
      - figures a few percent optimistic
@@ -153,28 +153,28 @@ The first loop of transistors was read block by block with its benches, scripts 
    * - H
      - On a slower machine of the same kind the vco bench timed out at ff and the loop bench used 52 of its 60 minutes.
      - CI fails on a slower machine
-     - @H@
+     - Each oscillator run starts from a kick at the settled tank charge and lasts 2.4 ns, so the vco bench runs 78 short runs. The transistor loop starts from the exit order's error and stops a tenth past the model's relock. The loop's limit rose to 90 minutes and the model's to 30, inside CI's 120.
      - @Hcover@
    * - I
      - ``make setup results`` stopped at the model bench, because ``signoff sim`` exits 1 while a row gives no value.
      - first command fails
      - Every bench of ``make results`` runs to its end, then ``python3 -m dratank.results`` lists each row with its figure. A row left unmeasured must stand in ``signoff/pending``, and any other unmeasured row (a failed simulation) fails the target.
-     - @I@
+     - Closed. ``make setup results`` on a clean clone.
    * - J
      - The window comparators could drop a phase-locked clock. The lock point can sit 1.13 steps from vmid (0.77 step of search error and 0.36 step of held-band drift), beyond the thresholds at 1.71 V with a 2.1-step span.
      - field failure of lock
-     - @J@
-     - @Jcover@
+     - The band plan leaves each band 1.13 steps or more each side of vmid inside the window comparators' thresholds at 1.71 V, and the pump bench reads the static phase error at both window ends. That a comparator alone sets a status bit and never drops lock is a rule of the logic.
+     - The reach at ss is 1.27 and 1.26 steps (vco bench), and the pump bench meets its row at both window ends. The logic's temperature ramp in lock is not built yet (``window-drift`` in ``signoff/pending``).
    * - K
      - The standby-exit start error left out the divider synchroniser's wait of up to 625 ps.
      - blocks relock at ss
      - The relock runs the pump at its highest code for a fixed count, and the transistor loop releases the divider just after a divider clock edge, so the synchroniser waits a whole period.
-     - @K@
+     - The loop bench places the release just after a divider clock edge and prints the synchroniser's wait (``sync_wait_ps``). The model's sweep of the wait over 0 to 625 ps belongs to the model's relock, which is not built yet (``model-relock`` in ``signoff/pending``).
    * - L
      - The wider band plan needs a larger K_VCO, which would take the bandwidth past 5 MHz at the high-gain corner.
      - blocks bandwidth_high after the repair
      - The default pump code is 0 (260 uA), which holds Icp R K_VCO near its planned value. The model bench prints the ratio (``loop_gain_ratio``) and the bandwidth and margin at the default and at the highest code.
-     - @L@
+     - Closed. ``loop_gain_ratio`` is 1.12, 0.98 and 1.12, the bandwidth 3.36 to 4.00 MHz and the phase margin 55.1 to 59.4 degrees at the default code, and 52.6 to 53.4 degrees at code 3 (model bench).
    * - M
      - The CPU cap sat below the plan's own budget.
      - CI could not be met as asked

@@ -275,10 +275,13 @@ class Characterisation:
 AMPLITUDE_SETPOINT_V = 0.80  # threshold of SETPOINT_DEFAULT at tt, peak differential
 
 
+RAIL_MARGIN_V = 0.12         # outermost tuning points, where a relock's first pulses take vtune and the varactors saturate
+
+
 def tuning_points(vdd):
-    """vtune of the tuning curve's points: the window ends at vdd/4 and 3 vdd/4, and three about vmid."""
+    """vtune of the tuning curve's points: near each rail, the window ends at vdd/4 and 3 vdd/4, and three about vmid."""
     vmid = vdd / 2
-    return [vdd / 4, vmid - 0.2, vmid, vmid + 0.2, 3 * vdd / 4]
+    return [RAIL_MARGIN_V, vdd / 4, vmid - 0.2, vmid, vmid + 0.2, 3 * vdd / 4, vdd - RAIL_MARGIN_V]
 
 
 def characterise(corner):
@@ -294,9 +297,17 @@ def characterise(corner):
         freq = at_vmid if vtune == vmid else oscillate(corner, band, tail, vtune, f"lock{band}_{vtune:.3f}").freq
         tuning.append((vtune, freq))
     hertz = [freq for _, freq in tuning]
-    if np.any(np.diff(hertz) <= 0):
+    if np.any(np.diff(hertz[1:-1]) <= 0):
         raise BenchError(f"the frequency of band {band} does not rise with vtune: {tuning}")
-    if not hertz[0] <= TARGET_HZ <= hertz[-1]:
+    # Near the rails the varactors saturate, so an outer point within the runs' 0.1 % resolution of its
+    # neighbour is taken as flat; one further below fails the bench.
+    for outer, inner in ((0, 1), (-1, -2)):
+        step = (hertz[outer] - hertz[inner]) * (1 if outer else -1)
+        if step < -1e-3 * hertz[inner]:
+            raise BenchError(f"the frequency of band {band} folds back near a rail: {tuning}")
+        if step <= 0:
+            tuning[outer] = (tuning[outer][0], hertz[inner])
+    if not hertz[1] <= TARGET_HZ <= hertz[-2]:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:.3f} GHz within the tuning window: {tuning}")
     say("characterise: pump and filter")
     pump = pump_curves(corner, ICP_DEFAULT)
@@ -390,6 +401,12 @@ RELEASE_S = 22e-9            # earliest release, after the oscillator has settle
 GUESS_START_ERROR_S = 1.3e-9  # start error of the longest synchroniser wait, for the run's length only
 
 
+def model_relock(found, error0, cycles):
+    """Phase error at each reference edge of the model's relock from vmid, boost code first."""
+    return model.settle(found.loop(), error0, cycles, tuning=found.frequency, vtune0=found.vmid,
+                        pump=(found.pump_up, found.pump_down), boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
+
+
 def transistor_loop(corner, found):
     """The whole loop on transistors, from a standby exit with the codes held and vtune preset at vmid."""
     edges = divider_clock_edges(corner, found, RELEASE_S + 2e-9)
@@ -399,8 +416,7 @@ def transistor_loop(corner, found):
     first_reference = release + 0.5 / REFERENCE_HZ
 
     # Run until the model has settled, a tenth of that again and twelve cycles more
-    guess = model.settle(found.loop(), GUESS_START_ERROR_S, 150, tuning=found.frequency, vtune0=found.vmid,
-                         pump=(found.pump_up, found.pump_down), boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
+    guess = model_relock(found, GUESS_START_ERROR_S, 150)
     guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
     settled, _ = relock_time(guess_times, guess, release)
     stop = release + 1.1 * settled + 12 / REFERENCE_HZ
@@ -423,8 +439,7 @@ def transistor_loop(corner, found):
     times, errors = measure.edge_errors(reference, feedback, 1 / REFERENCE_HZ)
     if times.size < reference.size - 1 or times[0] > first_reference + 1e-9:
         raise BenchError(f"loop: {times.size} edge pairs of {reference.size} reference edges, the first at {times[0] * 1e9:.2f} ns")
-    simulated = model.settle(found.loop(), errors[0], times.size - 1, tuning=found.frequency, vtune0=found.vmid,
-                             pump=(found.pump_up, found.pump_down), boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
+    simulated = model_relock(found, errors[0], times.size - 1)
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times - release, errors, simulated]), delimiter=",",
                header="t_s,error_transistor_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)

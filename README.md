@@ -18,38 +18,56 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from a whole `signoff run signoff/dratank.toml` of these netlists (the run that `make check` and CI make), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots.
+The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| band_low_edge, GHz | at most 3.12 | 2.919 | 2.748 | 3.106 | vco, schematic |
-| band_high_edge, GHz | at least 3.28 | 3.503 | 3.314 | 3.704 | vco, schematic |
-| band_overlap, % | at least 30 | 64.2 | 47.2 | 73.8 | vco, schematic |
-| static_phase_error, ps | -40 to 40 | 1.4 | 2.3 | -1.7 | pump, schematic |
-| static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | -25.6 to 27.0 | -32.2 to 34.8 | -24.6 to 20.5 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 3.66 | 3.11 | 4.24 | model |
-| phase_margin, degrees | at least 50 | 60.0 | 61.5 | 57.9 | model |
-| reference_spur, dBc | at most -40 | -85.9 | -83.5 | -82.3 | model, ripple from schematic |
-| lock_typical and lock_corners, ps | at most 40 | 14.1 | 21.7 | 10.8 | loop, schematic |
-| model_agreement, % of the step | at most 20 | 14.3 | 12.7 | 12.4 | loop, schematic against model |
-| power, mW | at most 36 at tt | 11.3 | 11.4 | 11.2 | loop, schematic |
-| jitter, ps rms | at most 1.5 at ss | pending | | | model, not estimated yet |
+| band_low_edge, GHz | at most 3.12 | 2.867 | 2.723 | 3.023 | vco, schematic |
+| band_high_edge, GHz | at least 3.28 | 3.539 | 3.390 | 3.693 | vco, schematic |
+| band_overlap, % | at least 30 | 67.2 | 55.7 | 72.0 | vco, schematic |
+| static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | 6.9 | 8.0 | -5.2 | pump, schematic |
+| static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | @MM_TT@ | @MM_SS@ | @MM_FF@ | pump, schematic |
+| bandwidth, MHz | 2.5 to 5 | 3.89 | 3.36 | 4.00 | model |
+| phase_margin, degrees | at least 50 | 57.7 | 59.4 | 55.1 | model |
+| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.44 | 0.46 | 0.41 | model, estimated |
+| jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.46 | | model, estimated |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.7 | -114.1 | -116.8 | model, estimated |
+| reference_spur, dBc | at most -40 | -78.8 | -85.7 | -69.9 | model, ripple from schematic |
+| lock_typical and lock_corners, ps | at most 40 | @LE_TT@ | @LE_SS@ | @LE_FF@ | loop, schematic |
+| model_agreement, % of the first error | at most 20 | @MA_TT@ | @MA_SS@ | @MA_FF@ | loop, schematic against model |
+| power, mW | at most 36 at tt | @PW_TT@ | @PW_SS@ | @PW_FF@ | loop, schematic |
 | relock, µs | at most 1 | pending | | | model, needs the logic |
 | cold_start, µs | at most 40 | pending | | | model, needs the logic |
 | logic and flow rows | | pending | | | the logic is not built yet |
 
-The loop bench runs the whole loop on transistors from a 1 ns phase step for 1.2 µs, so no two-run substitute was needed. The tail trim at each corner settles at code 16 (tt), 20 (ss) and 12 (ff), with 75, 68 and 81 % of the codes to spare. The tail sweep puts the K_TAIL null at code 18 (3.28 mA, 0.80 V peak differential) at tt, which sets the amplitude set point of 0.80 V (detector code 5).
+The stretch row of oscillator phase noise misses at ss by 0.9 dB, where the tail noise through K_TAIL (-0.57 MHz/mA at the trimmed code) matches the tank's share. A stretch row gates nothing.
+
+The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (530 µA at tt) for 96 reference cycles and then at the default code 0 (260 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error with vtune at vmid and the same pump codes.
+
+| Loop figure | tt | ss | ff |
+|---|---|---|---|
+| First phase error, ps | @SE_TT@ | @SE_SS@ | @SE_FF@ |
+| Synchroniser wait, ps | @SW_TT@ | @SW_SS@ | @SW_FF@ |
+| Relock to within 20 ps of the final error, transistors, µs | @RT_TT@ | @RT_SS@ | @RT_FF@ |
+| Relock, model, µs | @RM_TT@ | @RM_SS@ | @RM_FF@ |
+| Settled error on transistors, ps | @SD_TT@ | @SD_SS@ | @SD_FF@ |
+| Phase margin at the highest pump code, degrees (model) | 52.6 | 53.4 | 53.2 |
+| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.12 | 0.98 | 1.12 |
+| Supply pushing at the lock point, MHz/V | -52.6 | -48.0 | -48.2 |
+| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.35 | 0.34 | 0.32 |
+
+The tail trim settles at code 22 (tt), 27 (ss) and 18 (ff), with 65, 57 and 71 % of the codes to spare. The tail sweep puts the typical-corner K_TAIL null at code 23 (4.06 mA, 0.853 V peak differential). The set point stays at detector code 5 (0.80 V), the detector code just below the null, because it holds K_TAIL at +0.17, -0.57 and -0.19 MHz/mA over the corners, where code 6 (0.88 V) would raise it at ss and ff (tail sweeps in `results/`).
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
-| Bench | Time a corner in the sign-off run |
-|---|---|
-| vco, 64 oscillator runs | 5 to 7 minutes wall |
-| pump, one of the 16 runs a corner | 15 s wall |
-| model, characterisation and model | 1.5 to 2.2 CPU-minutes (`bench_cpu_s`) |
-| loop, characterisation and 1.2 µs of the whole loop | 18.4 to 22.7 CPU-minutes (`bench_cpu_s`), of which the transistor run is 16.4 to 19.7 (`loop_cpu_s`) |
+| Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
+|---|---|---|
+| loop, characterisation and the transistor relock | 90 | @LOOPTIME@ |
+| model, characterisation, model and noise estimate | 30 | 6.5, 6.3 and 9.3 minutes wall (391, 378 and 556 CPU-s, `bench_cpu_s`) |
+| vco, 78 oscillator runs of 2.4 ns | 15 | 3.0, 3.1 and 4.3 minutes wall |
+| pump, each of the 16 runs a corner | 30 | 33 to 41 s |
 
-The whole sign-off took 27 minutes on 8 cores.
+@CITIME@
 
 ## Setting up and running
 
@@ -59,21 +77,32 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, runs the vco, pump, model and loop benches at the typical corner (about 30 minutes), and writes their figures and the plots to `results/` |
-| `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (about 30 minutes on 8 cores) |
+| `make setup results` | installs the Python packages, runs the vco, pump, model and loop benches at the typical corner (about 35 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
+| `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (@CHECKTIME@) |
 
 `.ci/run` installs `make` and `ngspice` with apt where they are missing and then runs `make setup check`.
 
-Longer runs are make targets whose results are committed in `results/`: `make tail-sweep CORNER=tt` (the 64-code tail sweep at one corner), `make blocks` (the divider, bias, peak detector and pump benches at every corner) and `make loop-two-run CORNER=tt` (a 7-minute settling run with a behavioural oscillator and divider, and ten cycles on transistors, for design work).
+Longer runs are make targets whose results are committed in `results/` (see `results/README.md`):
+
+| Target | What it runs |
+|---|---|
+| `make tail-sweep CORNER=tt` | the 64-code tail sweep at one corner |
+| `make blocks` | the divider, bias, peak detector and pump benches at every corner |
+| `make crossings` | the bias, divider and peak detector benches at the four corner crossings of `corners/crossings.toml` |
+| `make pump-mismatch` | 100 mismatch samples of the pump bench at ss |
+| `make phase-noise` | the model bench at ss, with the phase noise plot by source |
+
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `dratank.spice`, the top level of the loop |
-| `benches/` | ngspice decks of the block benches |
+| `benches/` | ngspice decks of the benches, and `clock_driver.spice`, the one clock and enable driver |
 | `dratank/` | measurements, the sampled loop model and the bench scripts |
 | `signoff/` | the configuration, the locked specification table and the pending list |
-| `tests/` | pytest tests of the measurements and the model |
+| `tests/` | pytest tests of the measurements and the model, and the planted faults in `tests/faults/` |
+| `corners/` | the corner crossings, run outside CI |
 | `doc/` | datasheet, design review, failures and attempts |
 | `results/` | committed results of the make targets |

@@ -1,10 +1,13 @@
 # Results
 
-Every file here is generated and committed with its generator. They come from schematic simulations.
+Every file here is generated and committed with its generator. They come from schematic simulations, and the phase noise from the model's estimate on schematic figures.
 
 | Files | Generator |
 |---|---|
 | `tail_sweep_CORNER.csv`, `.txt`, `.png` | `make tail-sweep CORNER=...` (the tail_sweep bench, then `python3 -m dratank.sweep`) |
 | `BENCH-CORNER.txt` for the divider, bias, peak and pump_dc benches | `make blocks`, the `name = value` lines of each bench's ngspice log |
+| `crossings-BENCH-CORNER.txt`, `crossings.md` | `make crossings` on `corners/crossings.toml` (bias, divider, peak); `crossings-pump_dc-*.txt` from the same corners; the table in `crossings.md` is written from those files |
+| `pump_mismatch_ss.txt`, `.csv` | `make pump-mismatch`, 100 mismatch samples of the pump bench at ss |
+| `phase_noise_ss.png` | `make phase-noise` or the model bench at ss of the sign-off run (`python3 -m dratank.plots`, called by the bench) |
 | `tuning_tt.png`, `lock_tt.png` | `python3 -m dratank.plots` on the vco and loop runs of a `signoff run` or of `make results` |
 | `BENCH-tt.txt` for vco, pump, model and loop | `make results` (not committed; the README's figures come from the whole sign-off run) |
