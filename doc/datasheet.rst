@@ -107,9 +107,9 @@ The figures come from one ``signoff run signoff/dratank.toml`` of the schematics
      - pump, schematic
    * - static_phase_error_mismatch: mean and 3 sigma of 15 samples, ps
      - -40 to 40
-     - @MM_TT@
-     - @MM_SS@
-     - @MM_FF@
+     - -21.2 to 28.8
+     - -20.9 to 32.9
+     - -24.0 to 26.8
      - pump, schematic
    * - bandwidth, MHz
      - 2.5 to 5
@@ -143,21 +143,21 @@ The figures come from one ``signoff run signoff/dratank.toml`` of the schematics
      - model, ripple from schematic
    * - lock_error: largest phase error over the last ten cycles, ps
      - at most 40
-     - @LE_TT@
-     - @LE_SS@
-     - @LE_FF@
+     - 13.3
+     - 15.7
+     - 15.3
      - loop, schematic
    * - model_error: model against transistors, % of the first error
      - at most 20
-     - @MA_TT@
-     - @MA_SS@
-     - @MA_FF@
+     - 12.3
+     - 12.5
+     - 13.8
      - loop, schematic and model
    * - power of the locked loop, mW
      - at most 36 (tt)
-     - @PW_TT@
-     - @PW_SS@
-     - @PW_FF@
+     - 13.4
+     - 13.6
+     - 13.7
      - loop, schematic
    * - relock, us
      - at most 1
@@ -322,37 +322,37 @@ The loop bench runs the whole loop on transistors, every analog block of ``spice
      - ss
      - ff
    * - First phase error, ps
-     - @SE_TT@
-     - @SE_SS@
-     - @SE_FF@
+     - 1192
+     - 1362
+     - 1087
    * - Synchroniser wait, ps
-     - @SW_TT@
-     - @SW_SS@
-     - @SW_FF@
+     - 491
+     - 472
+     - 505
    * - Relock to within 20 ps of the final error, transistors, us
-     - @RT_TT@
-     - @RT_SS@
-     - @RT_FF@
+     - 0.455
+     - 0.645
+     - 0.335
    * - Relock, model, us
-     - @RM_TT@
-     - @RM_SS@
-     - @RM_FF@
+     - 0.435
+     - 0.625
+     - 0.315
    * - Settled phase error (fb minus ref at the PFD pins), ps
-     - @SD_TT@
-     - @SD_SS@
-     - @SD_FF@
+     - -10.8
+     - -12.9
+     - -11.3
    * - Largest difference from the model, % of the first error
-     - @MA_TT@
-     - @MA_SS@
-     - @MA_FF@
+     - 12.3
+     - 12.5
+     - 13.8
    * - Supply power, locked, mW
-     - @PW_TT@
-     - @PW_SS@
-     - @PW_FF@
+     - 13.4
+     - 13.6
+     - 13.7
    * - CPU of the transistor run, minutes
-     - @LC_TT@
-     - @LC_SS@
-     - @LC_FF@
+     - 20.8
+     - 26.3
+     - 27.5
 
 The settled error on transistors is larger than the pump bench's static phase error. The pump bench found that the divider's old output stage gave a slow feedback edge (64 ps against 26 ps on ref), which the PFD read 13 ps late, and the stage now matches the reference driver. The loop still settles at the error in the table, and the rest of the difference has not been isolated. The pump bench holds vout at a fixed voltage, while in the loop vtune moves during each pump pulse. The relock row itself needs the logic and the model's relock, which are not built yet.
 
@@ -592,7 +592,7 @@ Known limits
 ------------
 
 - The relock, cold start, logic and flow rows wait for the logic, which is not built yet.
-- The 15-sample 3 sigma of the static phase error is @MMW@ ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
+- The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to a third at three corner crossings, and the pump misses at slow and cold.
 - The oscillator phase noise stretch row misses at ss by 0.9 dB.

@@ -124,12 +124,12 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The closed loop settled at -14 ps at tt while the pump bench gave 1.4 ps, because the bench drove ``fb`` from test inverters and read only vmid, and its script skipped a missing case.
      - the row did not describe the loop
      - The divider's output stage ends in the reference driver's inverter, so fb and ref edges match (57 and 55 ps), and the PFD buffers both inputs. The pump bench drives fb through a copy of that stage with its 15 fF load and ref through the clock driver, ``static_phase_error_ps`` is the worst of vmid, vdd/4 and 3 vdd/4, and a missing case fails the bench.
-     - @Bcover@
+     - Partly open. The pump bench gives 6.9, 8.0 and -5.2 ps at tt, ss and ff, and a bench with the whole divider found the old stage 13 ps late. The transistor loop still settles at -10.8, -12.9 and -11.3 ps, and the rest of that difference is not isolated (``loop-static-error`` in ``signoff/pending``).
    * - C
      - The 3-sigma static phase error at ss was 34.8 ps of 15 samples, too close to 40 ps for a 15-sample estimate.
      - may fail static_phase_error_mismatch
      - PFD input buffers, flip-flops twice minimum, stronger output drivers, an eight-unit copy mirror, wider up switches and a stronger dummy buffer. ``make pump-mismatch`` runs 100 samples at ss.
-     - @Ccover@
+     - Open against the 25 ps target. With 15 samples in CI the 3 sigma is 25.0, 26.9 and 25.4 ps (mean plus 3 sigma 28.8, 32.9 and 26.8 ps), and 100 samples at ss give -23.0 to 38.7 ps, with the row of 40 ps met. The window end at 3 vdd/4 dominates, and vmid alone is 20.5 ps over 100 samples (``static-phase-mismatch-25ps`` in ``signoff/pending``).
    * - D
      - The transistor loop started at the exact lock voltage, so it never saw the frequency error or the enable order of a relock.
      - no transistor evidence for relock

@@ -1,6 +1,7 @@
 """Rows that a bench run measured, and the ones it left unmeasured."""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -23,7 +24,12 @@ def measured_rows(values_csv, corner):
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ValueError(f"{path} lacks the columns row, where and value")
-        return {line["row"]: float(line["value"]) for line in reader if line["where"].split("/")[0] == corner}
+        # A row with samples is written once for each end of its spread, at "tt, 3sigma of 15 samples"
+        measured = {}
+        for line in reader:
+            if re.split(r"[/,]", line["where"])[0].strip() == corner:
+                measured.setdefault(line["row"], []).append(float(line["value"]))
+        return {row: max(values, key=abs) for row, values in measured.items()}
 
 
 def pending_rows(pending):

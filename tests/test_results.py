@@ -65,3 +65,13 @@ def test_a_missing_or_garbled_values_file_fails(files):
     with pytest.raises(ValueError):
         results.measured_rows(files / "values.csv", "tt")
     assert results.main(["tt", "model", str(files / "none.csv")]) == 1
+
+
+def test_a_sampled_row_counts_with_its_worst_end(files):
+    values = files / "values.csv"
+    values.write_text('row,where,value,unit,netlist\n'
+                      'bandwidth_low,"tt, 3sigma of 15 samples",-21.2,MHz,schematic\n'
+                      'bandwidth_low,"tt, 3sigma of 15 samples",28.8,MHz,schematic\n'
+                      'bandwidth_low,"ss, 3sigma of 15 samples",-40.5,MHz,schematic\n')
+    assert results.measured_rows(values, "tt") == {"bandwidth_low": 28.8}
+    assert results.measured_rows(values, "ss") == {"bandwidth_low": -40.5}

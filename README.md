@@ -26,16 +26,16 @@ The figures below come from one whole `signoff run signoff/dratank.toml` of thes
 | band_high_edge, GHz | at least 3.28 | 3.539 | 3.390 | 3.693 | vco, schematic |
 | band_overlap, % | at least 30 | 67.2 | 55.7 | 72.0 | vco, schematic |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | 6.9 | 8.0 | -5.2 | pump, schematic |
-| static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | @MM_TT@ | @MM_SS@ | @MM_FF@ | pump, schematic |
+| static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | -21.2 to 28.8 | -20.9 to 32.9 | -24.0 to 26.8 | pump, schematic |
 | bandwidth, MHz | 2.5 to 5 | 3.89 | 3.36 | 4.00 | model |
 | phase_margin, degrees | at least 50 | 57.7 | 59.4 | 55.1 | model |
 | jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.44 | 0.46 | 0.41 | model, estimated |
 | jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.46 | | model, estimated |
 | oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.7 | -114.1 | -116.8 | model, estimated |
 | reference_spur, dBc | at most -40 | -78.8 | -85.7 | -69.9 | model, ripple from schematic |
-| lock_typical and lock_corners, ps | at most 40 | @LE_TT@ | @LE_SS@ | @LE_FF@ | loop, schematic |
-| model_agreement, % of the first error | at most 20 | @MA_TT@ | @MA_SS@ | @MA_FF@ | loop, schematic against model |
-| power, mW | at most 36 at tt | @PW_TT@ | @PW_SS@ | @PW_FF@ | loop, schematic |
+| lock_typical and lock_corners, ps | at most 40 | 13.3 | 15.7 | 15.3 | loop, schematic |
+| model_agreement, % of the first error | at most 20 | 12.3 | 12.5 | 13.8 | loop, schematic against model |
+| power, mW | at most 36 at tt | 13.4 | 13.6 | 13.7 | loop, schematic |
 | relock, µs | at most 1 | pending | | | model, needs the logic |
 | cold_start, µs | at most 40 | pending | | | model, needs the logic |
 | logic and flow rows | | pending | | | the logic is not built yet |
@@ -46,11 +46,11 @@ The loop bench runs the whole loop on transistors as a relock from standby start
 
 | Loop figure | tt | ss | ff |
 |---|---|---|---|
-| First phase error, ps | @SE_TT@ | @SE_SS@ | @SE_FF@ |
-| Synchroniser wait, ps | @SW_TT@ | @SW_SS@ | @SW_FF@ |
-| Relock to within 20 ps of the final error, transistors, µs | @RT_TT@ | @RT_SS@ | @RT_FF@ |
-| Relock, model, µs | @RM_TT@ | @RM_SS@ | @RM_FF@ |
-| Settled error on transistors, ps | @SD_TT@ | @SD_SS@ | @SD_FF@ |
+| First phase error, ps | 1192 | 1362 | 1087 |
+| Synchroniser wait, ps | 491 | 472 | 505 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.455 | 0.645 | 0.335 |
+| Relock, model, µs | 0.435 | 0.625 | 0.315 |
+| Settled error on transistors, ps | -10.8 | -12.9 | -11.3 |
 | Phase margin at the highest pump code, degrees (model) | 52.6 | 53.4 | 53.2 |
 | Loop gain Icp R K_VCO against the plan's 472 MHz | 1.12 | 0.98 | 1.12 |
 | Supply pushing at the lock point, MHz/V | -52.6 | -48.0 | -48.2 |
@@ -62,10 +62,10 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 
 | Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
 |---|---|---|
-| loop, characterisation and the transistor relock | 90 | @LOOPTIME@ |
-| model, characterisation, model and noise estimate | 30 | 6.5, 6.3 and 9.3 minutes wall (391, 378 and 556 CPU-s, `bench_cpu_s`) |
-| vco, 78 oscillator runs of 2.4 ns | 15 | 3.0, 3.1 and 4.3 minutes wall |
-| pump, each of the 16 runs a corner | 30 | 33 to 41 s |
+| loop, characterisation and the transistor relock | 90 | 25.4, 30.5 and 35.4 minutes wall (1520, 1827 and 2120 CPU-s, `bench_cpu_s`), of which the transistor run is 1251, 1577 and 1647 CPU-s (`loop_cpu_s`) |
+| model, characterisation, model and noise estimate | 30 | 7.6, 6.8 and 11.3 minutes wall (450, 407 and 677 CPU-s, `bench_cpu_s`) |
+| vco, 78 oscillator runs of 2.4 ns | 15 | 2.9, 2.7 and 4.1 minutes wall |
+| pump, each of the 16 runs a corner | 30 | 41 to 44 s wall |
 
 @CITIME@
 
