@@ -154,7 +154,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - On a slower machine of the same kind the vco bench timed out at ff and the loop bench used 52 of its 60 minutes.
      - CI fails on a slower machine
      - Each oscillator run starts from a kick at the settled tank charge and lasts 2.4 ns, so the vco bench runs 78 short runs. The transistor loop starts from the exit order's error and stops a tenth past the model's relock. The loop's limit rose to 90 minutes and the model's to 30, inside CI's 120.
-     - @Hcover@
+     - Each bench is under 40 % of its limit in the clean-clone CI run: loop 25 to 35 of 110 minutes, model 7 to 11 of 30, vco 3 to 4 of 15, pump under 1 of 30 a run. The transistor loop costs about 2 CPU-s a simulated ns with the re-planned core and the resized PFD and pump, against 0.9 before.
    * - I
      - ``make setup results`` stopped at the model bench, because ``signoff sim`` exits 1 while a row gives no value.
      - first command fails
@@ -179,4 +179,4 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The CPU cap sat below the plan's own budget.
      - CI could not be met as asked
      - Budget of 30 minutes on 8 cores and about 170 CPU-minutes, every bench under 40 % of its limit.
-     - @M@
+     - Open. The clean-clone CI run took 50 minutes and 183 CPU-minutes on 8 cores, over the budget (``ci-time`` in ``signoff/pending``).

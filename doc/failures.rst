@@ -111,6 +111,9 @@ Outliers of -38.5 ps at vdd/4 in the 100-sample run
 The up trim's pass gates failed at ss and -40 C
    At code 3 the up current was 278 uA against 450 uA down. An NMOS beside each PMOS pass gate fixes it.
 
+The planted PFD fault voided its run instead of failing the row
+   With the fb buffer's pull-down at the minimum 0.42 um the balance point at ss lay 18 ps beyond the skew sweep, so the bench gave no value there, which signoff counts as no catch. At 0.64 um the row misses at ss with -46.5 ps and every corner gives a value.
+
 A skew point exactly at zero lost 0.9 fC to the time step
    The bench now steps the skew on a half-step grid.
 

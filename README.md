@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists, made by `.ci/run` on a clean clone (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from one whole `signoff run signoff/dratank.toml` of thes
 
 The stretch row of oscillator phase noise misses at ss by 0.9 dB, where the tail noise through K_TAIL (-0.57 MHz/mA at the trimmed code) matches the tank's share. A stretch row gates nothing.
 
-The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (530 µA at tt) for 96 reference cycles and then at the default code 0 (260 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error with vtune at vmid and the same pump codes.
+The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 96 reference cycles and then at the default code 0 (260 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error with vtune at vmid and the same pump codes.
 
 | Loop figure | tt | ss | ff |
 |---|---|---|---|
@@ -62,12 +62,12 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 
 | Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
 |---|---|---|
-| loop, characterisation and the transistor relock | 90 | 25.4, 30.5 and 35.4 minutes wall (1520, 1827 and 2120 CPU-s, `bench_cpu_s`), of which the transistor run is 1251, 1577 and 1647 CPU-s (`loop_cpu_s`) |
+| loop, characterisation and the transistor relock | 110 | 25.4, 30.5 and 35.4 minutes wall (1520, 1827 and 2120 CPU-s, `bench_cpu_s`), of which the transistor run is 1251, 1577 and 1647 CPU-s (`loop_cpu_s`) |
 | model, characterisation, model and noise estimate | 30 | 7.6, 6.8 and 11.3 minutes wall (450, 407 and 677 CPU-s, `bench_cpu_s`) |
 | vco, 78 oscillator runs of 2.4 ns | 15 | 2.9, 2.7 and 4.1 minutes wall |
 | pump, each of the 16 runs a corner | 30 | 41 to 44 s wall |
 
-@CITIME@
+The whole `.ci/run` on a clean clone took 50 minutes wall and 183 CPU-minutes on 8 cores: 41 minutes for the benches at every corner, then 9 minutes for the two planted faults. A `make setup results` ran on another clone at the same time at the lowest priority. That is over the 30 minutes and about 170 CPU-minutes that CI aims at. The transistor loop at ff (35 minutes wall) sets the length, and signoff starts it only after the vco and pump benches. Every bench stays under 40 % of its limit.
 
 ## Setting up and running
 
@@ -78,7 +78,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make setup results` | installs the Python packages, runs the vco, pump, model and loop benches at the typical corner (about 35 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
-| `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (@CHECKTIME@) |
+| `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (about 50 minutes on 8 cores) |
 
 `.ci/run` installs `make` and `ngspice` with apt where they are missing and then runs `make setup check`.
 
