@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists, made by `.ci/run` on a clean clone (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The run ends `SIGNOFF OPEN`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists, made by `.ci/run` on a clean clone (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). That run ended `SIGNOFF FAIL` on one planted fault, whose run at ss gave no value (a void run is no catch). The fault has since been planted where the pump bench resolves it (a miss of -46.5 ps at ss on a patched copy), and the whole run has not been repeated since. Every other failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
