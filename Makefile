@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 RESULTS := results
 
-.PHONY: setup results blocks check test signoff tail-sweep phase-noise clean
+.PHONY: setup results blocks check test signoff tail-sweep phase-noise plant-cases logic clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -13,7 +13,7 @@ setup:
 # Typical-corner benches, results table and plots
 # Every bench runs to its end. signoff sim exits 1 while a row is not measured, so the
 # report that follows judges the runs: a row left unmeasured must stand in signoff/pending.
-RESULT_BENCHES := vco pump model loop
+RESULT_BENCHES := vco pump model loop logic
 results:
 	@mkdir -p $(RESULTS)
 	@for bench in $(RESULT_BENCHES); do \
@@ -88,6 +88,24 @@ phase-noise:
 	cat $(RESULTS)/model-ss.txt
 	$(PYTHON) -m dratank.results ss model build/signoff/phase-noise/spec/values.csv
 	cp build/signoff/phase-noise/spec/model/ss/phase_noise_ss.png $(RESULTS)/phase_noise_ss.png
+
+# Plant models of the logic bench, one from a model bench run at each corner, about 12 CPU-minutes a corner
+# Each file names the run that wrote it. The runs go on three cores at once.
+PLANT_CORNERS := tt ss ff
+plant-cases:
+	@mkdir -p tests/cases build
+	@for corner in $(PLANT_CORNERS); do \
+		echo "plant-cases: model bench at $$corner"; \
+		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/plant-$$corner > build/plant-$$corner.txt 2>&1 & \
+	done; wait
+	@for corner in $(PLANT_CORNERS); do \
+		cp build/signoff/plant-$$corner/spec/model/$$corner/plant.json tests/cases/plant_$$corner.json || exit 1; \
+		echo "plant-cases: tests/cases/plant_$$corner.json"; \
+	done
+
+# Logic bench alone, with the committed plant models
+logic:
+	signoff sim $(CONFIG) logic --out build/signoff/logic
 
 # Full 64-code tail sweep at one corner, with its table and plot
 tail-sweep:

@@ -86,8 +86,12 @@ def _run(corner, name, text):
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 
 
-def deck_text(corner, deck, params):
-    """A bench deck of benches/ with the corner's models and cells, and its .param defaults replaced."""
+def deck_text(corner, deck, params, temperature=None):
+    """A bench deck of benches/ with the corner's models and cells, and its .param defaults replaced.
+
+    temperature, when given, follows the corner's header as a .temp line, which moves the deck off the
+    corner's own temperature for that one run.
+    """
     path = ROOT / "benches" / f"{deck}.sp"
     if not path.is_file():
         raise BenchError(f"{path} is missing")
@@ -107,12 +111,31 @@ def deck_text(corner, deck, params):
     if missing:
         raise BenchError(f"{path.name} has no .param {', '.join(sorted(missing))}")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return f"{lines[0]}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n"
+    moved = "" if temperature is None else f"* the corner's models at {temperature:g} C for this run alone\n.temp {temperature:g}\n"
+    return f"{lines[0]}\n.include {corner.header}\n{moved}.include {corner.netlist}\n{body}\n"
 
 
-def run_deck(corner, deck, params=None, name=None):
+def run_deck(corner, deck, params=None, name=None, temperature=None):
     """Run benches/DECK.sp with parameters in the corner's folder; returns the log and the CPU time."""
-    return _run(corner, name or deck, deck_text(corner, deck, params or {}))
+    return _run(corner, name or deck, deck_text(corner, deck, params or {}, temperature))
+
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(log, names):
+    """The named figures that a deck printed as name = number; a missing or repeated one fails."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"the deck printed {match.group(1)} twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the deck printed no {', '.join(missing)}")
+    return found
 
 
 
@@ -125,12 +148,12 @@ class Swing:
     tail: float               # A, mean current through the coil centre tap
 
 
-def oscillate(corner, band, tail, vtune, tag, vdd=None):
+def oscillate(corner, band, tail, vtune, tag, vdd=None, temperature=None):
     """Frequency, peak differential amplitude and tail current of the loaded oscillator with vtune forced."""
     params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune)}
     if vdd is not None:
         params["vdd"] = float(vdd)
-    run_deck(corner, "osc", params, f"osc_{tag}")
+    run_deck(corner, "osc", params, f"osc_{tag}", temperature)
     t, v, current = measure.read_columns(corner.folder / "osc.data")[:3]
     keep = t > OSC_SETTLE_S
     return Swing(measure.frequency(t[keep], v[keep]), 0.5 * (v[keep].max() - v[keep].min()), float(np.mean(current[keep])))
@@ -155,7 +178,7 @@ def find_band(corner, tail, vmid):
             table[neighbour] = oscillate(corner, neighbour, tail, vmid, f"band{neighbour}").freq
         if abs(table[neighbour] - TARGET_HZ) < abs(table[code] - TARGET_HZ):
             code = neighbour
-    return code, table[code]
+    return code, table
 
 
 def trim_tail(corner, vmid, amplitude_target):
@@ -228,6 +251,8 @@ class Characterisation:
     pump: np.ndarray = None   # rows of (vout, up, down) at the default code, V and A
     boost: np.ndarray = None  # the same at the boost code
     pushing: float = 0.0      # df/dvdd at the lock point, Hz/V
+    bands: dict = None        # band code: Hz at vmid, of the bands the search measured
+    swings: dict = None       # tail code: peak differential amplitude at band 16, V
 
     def pump_up(self, vout):
         return float(np.interp(vout, self.pump[:, 0], self.pump[:, 1]))
@@ -290,7 +315,8 @@ def characterise(corner):
     tail, table = trim_tail(corner, vmid, AMPLITUDE_SETPOINT_V)
     k_tail, near = tail_sensitivity(corner, vmid, tail, table)
     say(f"characterise: band search with tail code {tail}")
-    band, at_vmid = find_band(corner, tail, vmid)
+    band, bands = find_band(corner, tail, vmid)
+    at_vmid = bands[band]
     say(f"characterise: tuning curve of band {band}")
     tuning = []
     for vtune in tuning_points(corner.vdd):
@@ -319,7 +345,8 @@ def characterise(corner):
     r, c1, c2 = filter_values(corner, "filter_loop", codes)
     c2_alone = filter_values(corner, "filter_pump", {"icp": ICP_DEFAULT})[2]
     found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail,
-                             c2 - c2_alone, pump=pump, boost=boost)
+                             c2 - c2_alone, pump=pump, boost=boost, bands=bands,
+                             swings={code: swing.amplitude for code, swing in table.items()})
     say("characterise: tuning ripple")
     t, ripple = tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance)
     found.spur = measure.spur_dbc(t, ripple, REFERENCE_HZ, found.kvco)
@@ -459,6 +486,83 @@ def transistor_loop(corner, found):
     }
 
 
+# Cold start and relock: the logic under cocotb against the plant model of this corner
+
+TEMPERATURE_RANGE = (-40.0, 105.0)
+
+
+def far_temperature(temperature):
+    """The end of the temperature range farther from the calibration temperature."""
+    low, high = TEMPERATURE_RANGE
+    return low if temperature - low > high - temperature else high
+
+
+def plant_parameters(corner, found, temperature):
+    """Plant model of the corner from its characterisation and the extra runs that the logic needs."""
+    from . import plant, standby
+
+    say("plant: band and swing at the far end of the temperature range")
+    far = far_temperature(temperature)
+    calibrated = oscillate(corner, found.band, found.tail, found.vmid, "calibration")
+    moved = oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far)
+    say("plant: detector thresholds at the set point and one code above")
+    log, _ = run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT})
+    levels = printed_figures(log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
+    say("plant: window comparator thresholds")
+    log, _ = run_deck(corner, "pump_dc", {})
+    window = printed_figures(log, ["vt_low_v", "vt_high_v"])
+    say("plant: standby exit")
+    wake = standby.standby_exit(corner, found.band, found.tail)
+
+    volts, hertz = np.array(found.tuning).T
+    at_vmid = found.frequency(found.vmid)
+    return plant.Parameters(
+        corner=corner.name, vdd=corner.vdd, temperature=temperature, far_temperature=far,
+        bands=plant.band_table(found.bands), tuning=[(float(v), float(f / at_vmid)) for v, f in zip(volts, hertz)],
+        drift=moved.freq / calibrated.freq - 1, amplitude=sorted((int(code), float(swing)) for code, swing in found.swings.items()),
+        amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT,
+        threshold=levels["threshold_rise_v"], threshold_up=levels["threshold_up_rise_v"],
+        hysteresis=levels["threshold_rise_v"] - levels["threshold_fall_v"], window=[window["vt_low_v"], window["vt_high_v"]],
+        pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
+        divider_delay=wake["divider_first_edge_ns"] * 1e-9, logic_delay=LOGIC_DELAY_S,
+        osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9,
+        generated_by=f"the model bench at {corner.name} (make plant-cases), from the schematic blocks"), wake
+
+
+def logic_rows(corner, parameters):
+    """cold_start_us and relock_us of the logic against the plant model, with the figures behind them."""
+    from . import logic
+
+    path = corner.folder / "plant.json"
+    parameters.save(path)
+    say("model: cold start and relock of the logic under cocotb")
+    records = logic.simulate(corner.folder / "logic", ["model_cold_start", "model_relock"], corner.folder,
+                             {"DRATANK_PLANT": str(path)})
+    failed = [record["case"] for record in records if not record["passed"]]
+    if failed:
+        raise BenchError(f"the logic did not lock or settle in {', '.join(failed)}")
+    starts = [record["cold_start_us"] for record in records if record["case"].startswith("model_cold_start_")]
+    relocks = [record for record in records if record["case"].startswith("model_relock_") and "relock_us" in record]
+    if len(starts) != 8 or len(relocks) != 12:
+        raise BenchError(f"the logic runs gave {len(starts)} cold starts and {len(relocks)} relocks, not 8 and 12")
+    calibration = [record for record in relocks if record["temperature"] == parameters.temperature]
+    moved = [record for record in relocks if record["temperature"] != parameters.temperature]
+    worst = max(relocks, key=lambda record: record["relock_us"])
+    return {
+        "cold_start_us": max(starts),
+        "cold_start_best_us": min(starts),
+        "relock_us": worst["relock_us"],
+        "relock_calibration_us": max(record["relock_us"] for record in calibration),
+        "relock_far_us": max(record["relock_us"] for record in moved),
+        "relock_worst_wait_ps": worst["wait_ps"],
+        "relock_final_error_ps": max((record["final_error_ps"] for record in relocks), key=abs),
+        "relock_ready_us": worst["relock_ready_us"],
+        "pump_enable_us": worst["enable_us"],
+        "band_drift_pct": 100 * parameters.drift,
+        "swing_drift_pct": 100 * parameters.amplitude_drift,
+    }
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in ("model", "loop"):
         print("usage: python3 -m dratank.bench model|loop", file=sys.stderr)
@@ -473,9 +577,14 @@ def main(argv):
             estimate, spectra = noise.estimate(corner, found)
             figures |= estimate
             plots.phase_noise(spectra, corner.folder / f"phase_noise_{corner.name}.png")
+            if "SIGNOFF_TEMP" not in os.environ:
+                raise BenchError("SIGNOFF_TEMP is unset, so the calibration temperature is unknown")
+            parameters, wake = plant_parameters(corner, found, float(os.environ["SIGNOFF_TEMP"]))
+            figures |= {name: value for name, value in wake.items() if isinstance(value, float)}
+            figures |= logic_rows(corner, parameters)
         else:
             figures |= transistor_loop(corner, found)
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, RuntimeError) as error:
         print(f"Error: {error}")
         return 1
     children = os.times()

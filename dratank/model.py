@@ -108,83 +108,108 @@ def bandwidth(loop):
     return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
-def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None):
-    """Phase error (feedback minus reference edge time, s) at each reference edge after a start with error0.
+class Relock:
+    """Phase error (feedback minus reference edge time, s) from one reference edge to the next.
 
     The pump drives the filter for the width of each error, so large errors are modelled as they happen:
     up from a reference edge to a late feedback edge, down from an early feedback edge to the next
     reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
-    about the preset voltage vtune0 (default 0 V, which then only labels the lock point). pump, a pair of
-    functions of vtune, gives the up and down currents as the pump's compliance shapes them; without it
-    both are loop.icp. boost, a count and such a pair, gives the currents of the first count reference
-    cycles, as a relock runs them at a higher pump code.
+    about the start voltage vtune0. pump, a pair of functions of vtune, gives the up and down currents
+    as the pump's compliance shapes them; without it both are loop.icp. The tuning curve and the pump
+    may be swapped between edges, as a relock's pump code or a temperature change does.
     """
-    a, b = loop.filter_matrices()
-    target = loop.n * loop.fref
-    period = loop.period
-    start = 0.0 if vtune0 is None else vtune0
-    if tuning is None:
 
-        def tuning(v):
-            return target + loop.kvco * (v - start)
+    def __init__(self, loop, vtune0=0.0, tuning=None, pump=None, substeps=24):
+        self.loop = loop
+        self.target = loop.n * loop.fref
+        self.period = loop.period
+        self.substeps = substeps
+        self.pump = pump
+        if tuning is None:
 
-    cache = {}
-    boost_cycles, boost_pump = boost if boost is not None else (0, None)
-    active = [boost_pump if boost_cycles > 0 else pump]
+            def tuning(v):
+                return self.target + loop.kvco * (v - vtune0)
 
-    def current(direction, v):
+        self.tuning = tuning
+        self.a, self.b = loop.filter_matrices()
+        self.state = np.array([vtune0, vtune0], dtype=float)
+        self.carried = 0.0
+        self.error = 0.0
+        self._cache = {}
+
+    @property
+    def vtune(self):
+        return float(self.state[1])
+
+    def _current(self, direction, v):
         if direction == 0:
             return 0.0
-        if active[0] is None:
-            return direction * loop.icp
-        return active[0][0](v) if direction > 0 else -active[0][1](v)
+        if self.pump is None:
+            return direction * self.loop.icp
+        return self.pump[0](v) if direction > 0 else -self.pump[1](v)
 
-    def segment(state, direction, duration):
+    def _segment(self, state, direction, duration):
         """State after the pump drives for duration (direction +1 up, -1 down, 0 off), and the integral of the frequency error."""
         if duration <= 0:
             return state, 0.0
-        step = duration / substeps
+        step = duration / self.substeps
         key = round(step * 1e18)
-        if key not in cache:
-            propagator, integral = _propagators(a, step)
-            cache[key] = propagator, integral @ b
-        propagator, drive = cache[key]
+        if key not in self._cache:
+            propagator, integral = _propagators(self.a, step)
+            self._cache[key] = propagator, integral @ self.b
+        propagator, drive = self._cache[key]
         values = [state[1]]
-        for _ in range(substeps):
-            state = propagator @ state + drive * current(direction, state[1])
+        for _ in range(self.substeps):
+            state = propagator @ state + drive * self._current(direction, state[1])
             values.append(state[1])
-        excess = np.array([tuning(v) for v in values]) - target
+        excess = np.array([self.tuning(v) for v in values]) - self.target
         return state, float(np.trapezoid(excess, dx=step))
 
-    def interval(state, up, down):
-        total = 0.0
-        for direction, duration in ((1, up), (0, period - up - down), (-1, down)):
-            state, excess = segment(state, direction, duration)
+    def _interval(self, up, down):
+        state, total = self.state, 0.0
+        for direction, duration in ((1, up), (0, self.period - up - down), (-1, down)):
+            state, excess = self._segment(state, direction, duration)
             total += excess
         return state, total
 
-    state = np.array([start, start])
-    errors = [float(error0)]
+    def start(self, error0):
+        """Take the first pair's error; an early first feedback edge starts its down pulse at once."""
+        self.error = float(error0)
+        self.state, self.carried = self._segment(self.state, -1, min(max(-self.error, 0.0), self.period))
+        return self.error
 
-    # Start an early first edge with its down pulse
-    state, carried = segment(state, -1, min(max(-error0, 0.0), period))
-    for cycle in range(cycles):
-        if cycle == boost_cycles:
-            active[0] = pump
-        error = errors[-1]
-        up = min(max(error, 0.0), period)
-        end, excess = interval(state, up, 0.0)
-        excess += carried
-        following = error - excess / target
+    def step(self):
+        """Error of the next pair of edges."""
+        error = self.error
+        up = min(max(error, 0.0), self.period)
+        end, excess = self._interval(up, 0.0)
+        excess += self.carried
+        following = error - excess / self.target
 
         # Redo the interval with the down pulse that an early next edge starts
         for _ in range(3):
             if following >= 0:
                 break
-            down = min(-following, period - up)
-            end, excess = interval(state, up, down)
-            excess += carried
-            following = error - excess / target
-        state, carried = end, 0.0
-        errors.append(following)
+            down = min(-following, self.period - up)
+            end, excess = self._interval(up, down)
+            excess += self.carried
+            following = error - excess / self.target
+        self.state, self.carried = end, 0.0
+        self.error = following
+        return following
+
+
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None):
+    """Phase error at each reference edge after a start with error0, as Relock steps it.
+
+    boost, a count and a pair of pump functions, gives the currents of the first count reference
+    cycles, as a relock runs them at a higher pump code; pump gives them afterwards.
+    """
+    boost_cycles, boost_pump = boost if boost is not None else (0, None)
+    relock = Relock(loop, 0.0 if vtune0 is None else vtune0, tuning, boost_pump if boost_cycles > 0 else pump, substeps)
+    errors = [relock.start(error0)]
+    for cycle in range(cycles):
+        if cycle == boost_cycles:
+            relock.pump = pump
+        errors.append(relock.step())
     return np.array(errors)

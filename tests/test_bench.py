@@ -103,3 +103,21 @@ def test_relock_time_refuses_an_unsettled_or_short_record():
         bench.relock_time(times, errors, 0.0)
     with pytest.raises(MeasureError):
         bench.relock_time(times[:10], errors[:10], 0.0)
+
+
+def test_printed_figures_reads_names_and_refuses_missing_or_repeated():
+    log = "noise line\nthreshold_rise_v = 0.812\n  vt_low_v = 4.5e-01\nother = 3\n"
+    assert bench.printed_figures(log, ["threshold_rise_v", "vt_low_v"]) == {"threshold_rise_v": 0.812, "vt_low_v": 0.45}
+    with pytest.raises(bench.BenchError):
+        bench.printed_figures(log, ["vt_high_v"])
+    with pytest.raises(bench.BenchError):
+        bench.printed_figures(log + "vt_low_v = 0.46\n", ["vt_low_v"])
+    with pytest.raises(bench.BenchError):
+        bench.printed_figures("vt_low_v = nan-ish\n", ["vt_low_v"])
+
+
+def test_far_temperature_is_the_farther_end():
+    assert bench.far_temperature(27.0) == 105.0
+    assert bench.far_temperature(105.0) == -40.0
+    assert bench.far_temperature(-40.0) == 105.0
+    assert bench.far_temperature(40.0) == -40.0

@@ -1,0 +1,539 @@
+"""cocotb cases of the control logic, with its loops closed around the plant model."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from .plant import Parameters, Plant
+
+PERIOD_NS = 10
+OUTPUTS = ["band", "tail", "setpoint", "icp", "bias_en", "vco_en", "div_rstb", "cp_en", "vtune_preset",
+           "locked", "relock_ready", "lol", "cal_fail", "prdata", "pready"]
+CODES = ["band", "tail", "setpoint", "icp", "bias_en", "vco_en", "div_rstb", "cp_en", "vtune_preset",
+         "locked", "relock_ready", "lol", "cal_fail"]
+STATES = ["OFF", "BIAS_WAIT", "AMP_TRIM", "BAND_SEARCH", "SETTLE", "LOCKED", "STANDBY", "CAL_FAIL"]
+RELOCK_READY_LIMIT_NS = 1000.0
+COLD_START_LIMIT_NS = 40000.0
+SETTLED_S = 20e-12
+
+
+def now_s():
+    return get_sim_time(unit="ps") * 1e-12
+
+
+def parameters(corner):
+    folder = Path(os.environ["DRATANK_PLANTS"])
+    return Parameters.load(folder / f"plant_{corner}.json")
+
+
+CURRENT = {"test": None}
+CLOCKED = {"test": None}
+
+
+def bench_test(function):
+    """A cocotb test whose case records carry its name, so the runner sees a test that wrote nothing."""
+
+    async def run(dut):
+        CURRENT["test"] = function.__name__
+        await function(dut)
+
+    run.__name__ = function.__name__
+    run.__qualname__ = function.__qualname__
+    return cocotb.test()(run)
+
+
+def report(name, passed, **figures):
+    """Append a case's outcome to the results file that the runner reads."""
+    line = {"test": CURRENT["test"], "case": name, "passed": bool(passed)} | figures
+    with open(os.environ["DRATANK_RESULTS"], "a") as out:
+        out.write(json.dumps(line) + "\n")
+    cocotb.log.info(f"case {name}: {'pass' if passed else 'FAIL'} {figures}")
+
+
+def trace(harness, name):
+    """Write the cycle history of a case when DRATANK_TRACE names a folder."""
+    folder = os.environ.get("DRATANK_TRACE")
+    if not folder or not harness.history:
+        return
+    keys = list(harness.history[0])
+    with open(Path(folder) / f"{name}.csv", "w") as out:
+        out.write(",".join(keys) + "\n")
+        for row in harness.history:
+            out.write(",".join(f"{row[key]:.6g}" if isinstance(row[key], float) else str(row[key]) for key in keys) + "\n")
+
+
+class Harness:
+    """Reference clock, plant stepping, feedback edges and APB access around the DUT."""
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.history = []
+        self.enabled_at = None
+        self.task = None
+
+    async def start(self):
+        dut = self.dut
+        for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
+            getattr(dut, name).value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.rst_n.value = 0
+        # Start the reference once a test, since a test may reset the logic for several runs
+        if CLOCKED["test"] != CURRENT["test"]:
+            cocotb.start_soon(Clock(dut.clk_ref, PERIOD_NS, unit="ns").start())
+            CLOCKED["test"] = CURRENT["test"]
+        await Timer(25, unit="ns")
+        dut.rst_n.value = 1
+        self.task = cocotb.start_soon(self._step())
+        await RisingEdge(dut.clk_ref)
+
+    def outputs(self):
+        return {name: int(getattr(self.dut, name).value) for name in CODES}
+
+    async def _edge(self, delay_ps, level):
+        if delay_ps > 0:
+            await Timer(delay_ps, unit="ps")
+        self.dut.fb_clk.value = level
+
+    async def _step(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_ref)
+            edge = now_s()
+            await Timer(1, unit="ps")
+            out = self.outputs()
+            inputs, edges = self.plant.cycle(edge, out)
+            for name, value in inputs.items():
+                getattr(dut, name).value = value
+            present = get_sim_time(unit="ps")
+            for when, level in edges:
+                cocotb.start_soon(self._edge(max(int(round(when * 1e12)) - present, 0), level))
+            out["state"] = int(dut.state.value)
+            out["count"] = int(dut.last_count.value)
+            out["time"] = edge
+            out["vtune"] = self.plant.vtune
+            self.history.append(out)
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_ref)
+
+    async def until(self, condition, limit_cycles):
+        """Cycles until condition(outputs of the last cycle) holds, or None after limit_cycles."""
+        for count in range(limit_cycles):
+            await RisingEdge(self.dut.clk_ref)
+            await Timer(2, unit="ps")
+            if condition(self.history[-1]):
+                return count
+        return None
+
+    def since(self, start):
+        """Cycle records from time start on."""
+        return [row for row in self.history if row["time"] >= start]
+
+    async def enable(self):
+        await FallingEdge(self.dut.clk_ref)
+        self.dut.enable.value = 1
+        self.enabled_at = now_s()
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.psel.value, dut.pwrite.value, dut.paddr.value, dut.pwdata.value = 1, 1, address, data
+        await FallingEdge(dut.clk_ref)
+        dut.penable.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.psel.value, dut.pwrite.value, dut.paddr.value = 1, 0, address
+        await FallingEdge(dut.clk_ref)
+        dut.penable.value = 1
+        await Timer(1, unit="ns")
+        value = int(dut.prdata.value)
+        await FallingEdge(dut.clk_ref)
+        dut.psel.value, dut.penable.value = 0, 0
+        return value
+
+
+def nearest_band(plant):
+    """Band whose frequency at vmid lies nearest the target."""
+    return int(np.argmin([abs(plant.frequency(plant.p.vmid, band) - plant.p.target) for band in range(32)]))
+
+
+async def cold_start(dut, plant, limit_ns=60000):
+    """Enable, then wait for locked; returns the harness and the time from enable to locked in ns (None if never)."""
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.enable()
+    waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], int(limit_ns / PERIOD_NS))
+    if waited is None or harness.outputs()["cal_fail"]:
+        return harness, None
+    return harness, (now_s() - harness.enabled_at) * 1e9
+
+
+def settled_after(errors, start):
+    """Seconds from start until the phase error stays within 20 ps of its final value, and that final value."""
+    times = np.array([t for t, _ in errors if t >= start])
+    values = np.array([e for t, e in errors if t >= start])
+    if times.size < 20:
+        raise ValueError("a relock needs twenty edges or more")
+    final = float(np.mean(values[-10:]))
+    outside = np.nonzero(np.abs(values - final) > SETTLED_S)[0]
+    if outside.size and outside[-1] >= times.size - 10:
+        raise ValueError("the phase error has not settled within the last ten edges")
+    first = outside[-1] + 1 if outside.size else 0
+    return float(times[first] - start), final
+
+
+async def standby_exit(harness, standby_ns=2000, after_cycles=400, temperature=None, sync_wait=None):
+    """Standby with the codes held, then exit; returns the exit time and the histories of the exit."""
+    dut, plant = harness.dut, harness.plant
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await Timer(standby_ns, unit="ns")
+    if temperature is not None:
+        plant.temperature = temperature
+    if sync_wait is not None:
+        plant.sync_wait = sync_wait
+    await FallingEdge(dut.clk_ref)
+    start = len(harness.history)
+    dut.standby.value = 0
+    exit_time = now_s()
+    plant.errors = []
+    await harness.cycles(after_cycles)
+    return exit_time, harness.history[start:]
+
+
+# Cases of the logic bench
+
+async def run_cold_start(dut, corner):
+    plant = Plant(parameters(corner))
+    harness, took = await cold_start(dut, plant)
+    out = harness.outputs()
+    expected = nearest_band(plant)
+    passed = took is not None and took <= COLD_START_LIMIT_NS and abs(out["band"] - expected) <= 1 and not out["lol"]
+    trace(harness, f"cold_start_{corner}")
+    report(f"cold_start_{corner}", passed, cold_start_us=None if took is None else took / 1e3, band=out["band"],
+           nearest_band=expected, tail=out["tail"])
+
+
+@bench_test
+async def cold_start_tt(dut):
+    await run_cold_start(dut, "tt")
+
+
+@bench_test
+async def cold_start_ss(dut):
+    await run_cold_start(dut, "ss")
+
+
+@bench_test
+async def cold_start_ff(dut):
+    await run_cold_start(dut, "ff")
+
+
+def step_scale(plant, band, offset_steps):
+    """Plant scale that puts the target offset_steps of a band step above the band's frequency at vmid."""
+    return plant.p.target / (plant.p.bands[band] * (1 + offset_steps * plant.p.band_step))
+
+
+TRIAL_BANDS = [16, 8, 24, 12, 20, 4, 28]
+
+
+@bench_test
+async def trial_band_targets(dut):
+    """Target within a tenth of a step of each trial band of the search, either side."""
+    for band in TRIAL_BANDS:
+        for offset in (-0.1, 0.1):
+            plant = Plant(parameters("tt"))
+            plant.scale = step_scale(plant, band, offset)
+            harness = Harness(dut, plant)
+            await harness.start()
+            await harness.write(0x6, 22)
+            await harness.write(0x0, 0b101)
+            await harness.enable()
+            waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], 4000)
+            out = harness.history[-1]
+            passed = waited is not None and out["locked"] == 1 and out["band"] == band
+            report(f"trial_band_{band}_{offset:+.1f}", passed, band=out["band"], locked=out["locked"])
+            harness.task.cancel()
+
+
+@bench_test
+async def setpoint_out_of_reach(dut):
+    """A swing that no tail code reaches ends in CAL_FAIL with the codes parked at mid scale."""
+    plant = Plant(parameters("tt"))
+    plant.amplitude_scale = 0.7
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.write(0x1, 15)
+    await harness.enable()
+    waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], 2000)
+    out = harness.history[-1]
+    passed = waited is not None and out["cal_fail"] == 1 and out["band"] == 16 and out["tail"] == 32 and not out["cp_en"]
+    report("setpoint_out_of_reach", passed, cal_fail=out["cal_fail"], band=out["band"], tail=out["tail"])
+
+
+@bench_test
+async def target_out_of_range(dut):
+    """A target below the lowest band ends the search in CAL_FAIL."""
+    plant = Plant(parameters("tt"))
+    plant.scale = plant.p.target * (1 + 3 * plant.p.band_step) / plant.p.bands[31]
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.enable()
+    waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], 4000)
+    out = harness.history[-1]
+    passed = waited is not None and out["cal_fail"] == 1 and out["band"] == 16 and out["tail"] == 32
+    report("target_out_of_range", passed, cal_fail=out["cal_fail"], band=out["band"], tail=out["tail"])
+
+
+@bench_test
+async def railed_loop(dut):
+    """A band that reaches only 0.2 % below the target at the rail is never declared locked."""
+    plant = Plant(parameters("tt"))
+    band = 16
+    top = plant.frequency(plant.p.vdd, band)
+    plant.scale = 0.998 * plant.p.target / top
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.write(0x5, band)
+    await harness.write(0x6, 22)
+    await harness.write(0x0, 0b111)
+    await harness.enable()
+    await harness.cycles(4000)
+    rows = harness.since(0)
+    ever_locked = any(row["locked"] for row in rows)
+    railed = max(row["vtune"] for row in rows)
+    passed = not ever_locked and any(row["lol"] for row in rows)
+    report("railed_loop", passed, ever_locked=int(ever_locked), lol=int(any(row["lol"] for row in rows)), vtune_max_v=railed)
+
+
+@bench_test
+async def loss_of_lock(dut):
+    """A frequency jump beyond the band's reach slips cycles, raises lol, and the search finds the loop again."""
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+    before = harness.history[-1]["band"]
+    # Twice the tuning curve's whole span, so vtune can't follow
+    plant.scale *= 2 * plant.frequency(plant.p.vdd) / plant.frequency(0.0) - 1
+    jump = now_s()
+    lost = await harness.until(lambda out: out["lol"], 3000)
+    relocked = await harness.until(lambda out: out["locked"], 4000)
+    out = harness.history[-1]
+    passed = took is not None and lost is not None and relocked is not None and out["band"] != before
+    report("loss_of_lock", passed, lol_after_us=None if lost is None else lost * PERIOD_NS / 1e3,
+           band_before=before, band_after=out["band"], locked=out["locked"])
+    del jump
+
+
+@bench_test
+async def standby_relock(dut):
+    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge."""
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+    codes = {key: harness.history[-1][key] for key in ("band", "tail")}
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await harness.cycles(100)
+    held = harness.history[-1]
+    standby_ok = (held["state"] == STATES.index("STANDBY") and not held["locked"] and not held["vco_en"] and not held["cp_en"]
+                  and not held["div_rstb"] and held["vtune_preset"] and held["bias_en"] and held["band"] == codes["band"]
+                  and held["tail"] == codes["tail"])
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 0
+    exit_time = now_s()
+    plant.errors = []
+    times = {}
+
+    async def watch(name):
+        await RisingEdge(getattr(dut, name))
+        times[name] = now_s()
+        clock[name] = int(dut.clk_ref.value)
+
+    clock = {}
+
+    for name in ("vco_en", "div_rstb", "cp_en", "relock_ready"):
+        cocotb.start_soon(watch(name))
+    await harness.cycles(300)
+    rows = harness.since(exit_time)
+    icp_codes = [row["icp"] for row in rows if row["cp_en"]]
+    order_ok = (set(times) == {"vco_en", "div_rstb", "cp_en", "relock_ready"} and times["vco_en"] < times["div_rstb"]
+                and times["div_rstb"] == times["cp_en"] and clock["cp_en"] == 0)
+    boost_ok = icp_codes[:96] == [3] * 96 and icp_codes[96:100] == [0] * 4
+    ready_ns = (times.get("relock_ready", float("inf")) - exit_time) * 1e9
+    settled, final = settled_after(plant.errors, times.get("cp_en", exit_time))
+    settled_ns = (times.get("cp_en", exit_time) + settled - exit_time) * 1e9
+    passed = took is not None and standby_ok and order_ok and boost_ok and ready_ns <= RELOCK_READY_LIMIT_NS and settled_ns <= ready_ns
+    report("standby_relock", passed, standby_ok=int(standby_ok), order_ok=int(order_ok), boost_ok=int(boost_ok),
+           relock_ready_ns=ready_ns, settled_ns=settled_ns, final_error_ps=final * 1e12)
+
+
+async def track(harness, cycles, change):
+    """Run for cycles, calling change(fraction) every 64 cycles; returns the records of the run."""
+    start = now_s()
+    for done in range(0, cycles, 64):
+        change(done / cycles)
+        await harness.cycles(64)
+    change(1.0)
+    return harness.since(start)
+
+
+@bench_test
+async def temperature_ramp(dut):
+    """Calibrated at one end of the range, then ramped to the other in lock: no loss of lock, the trim follows."""
+    plant = Plant(parameters("ff"))
+    harness, took = await cold_start(dut, plant)
+    start_tail = harness.history[-1]["tail"]
+    cold, hot = plant.p.temperature, plant.p.far_temperature
+
+    def heat(fraction):
+        plant.temperature = cold + fraction * (hot - cold)
+
+    rows = await track(harness, 16000, heat)
+
+    # The trim steps one code a tracking period, so let it finish a drift the ramp outran
+    for _ in range(24):
+        out = harness.history[-1]
+        swing = plant.amplitude(out["tail"])
+        inside = plant.threshold(plant.p.setpoint) - plant.p.hysteresis <= swing <= plant.threshold(plant.p.setpoint + 1)
+        if inside:
+            break
+        await harness.cycles(1024)
+        rows += harness.history[-1024:]
+    lost = any(row["lol"] or not row["locked"] for row in rows)
+    passed = took is not None and not lost and inside
+    report("temperature_ramp", passed, lost=int(lost), tail_start=start_tail, tail_end=out["tail"], swing_v=swing,
+           vtune_min_v=min(row["vtune"] for row in rows), vtune_max_v=max(row["vtune"] for row in rows))
+
+
+@bench_test
+async def amplitude_drift(dut):
+    """The swing drifts several tail codes each way while locked, and the tracking trim follows it."""
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+    start_tail = harness.history[-1]["tail"]
+    results = {}
+    for name, scale in (("down", 1.25), ("up", 0.85)):
+        plant.amplitude_scale = scale
+        await harness.cycles(10 * 1024)
+        out = harness.history[-1]
+        swing = plant.amplitude(out["tail"])
+        results[name] = (out["tail"], plant.threshold(plant.p.setpoint) - plant.p.hysteresis <= swing <= plant.threshold(plant.p.setpoint + 1))
+    rows = harness.since(0)
+    moved = start_tail - results["down"][0] >= 3 and results["up"][0] - results["down"][0] >= 3
+    passed = took is not None and moved and results["down"][1] and results["up"][1] and harness.history[-1]["locked"]
+    report("amplitude_drift", passed, tail_start=start_tail, tail_down=results["down"][0], tail_up=results["up"][0],
+           inside_down=int(results["down"][1]), inside_up=int(results["up"][1]))
+    del rows
+
+
+RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: 0x60, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00}
+
+
+@bench_test
+async def registers(dut):
+    """Reset values, write and read back, overrides and the clear of the status flags."""
+    plant = Plant(parameters("tt"))
+    harness = Harness(dut, plant)
+    await harness.start()
+    wrong = []
+    for address, value in RESET_VALUES.items():
+        got = await harness.read(address)
+        if got != value:
+            wrong.append(f"reset {address:#x}: {got:#x} not {value:#x}")
+    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30)):
+        await harness.write(address, value)
+        got = await harness.read(address)
+        if got != value:
+            wrong.append(f"write {address:#x}: {got:#x} not {value:#x}")
+    await harness.write(0x5, 0x07)
+    await harness.write(0x6, 0x15)
+    await harness.write(0x0, 0x07)
+    await harness.enable()
+    await harness.cycles(210)
+    out = harness.history[-1]
+    if (out["band"], out["tail"]) != (7, 0x15):
+        wrong.append(f"override: band {out['band']} tail {out['tail']}")
+    if out["setpoint"] != 9:
+        wrong.append(f"setpoint pin {out['setpoint']}")
+    passed = not wrong
+    report("registers", passed, wrong="; ".join(wrong))
+
+
+@bench_test
+async def reset_outputs(dut):
+    """From reset through the first cycles after its release, no output may be unknown."""
+    for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
+        getattr(dut, name).value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    cocotb.start_soon(Clock(dut.clk_ref, PERIOD_NS, unit="ns").start())
+    unknown = set()
+    for sample in range(200):
+        if sample == 60:
+            dut.rst_n.value = 1
+        if sample == 100:
+            dut.enable.value = 1
+        for name in OUTPUTS:
+            value = getattr(dut, name).value
+            if not value.is_resolvable:
+                unknown.add(name)
+        await Timer(PERIOD_NS // 2, unit="ns")
+    report("reset_outputs", not unknown, unknown_outputs=len(unknown), names=",".join(sorted(unknown)))
+
+
+# Model rows at one corner
+
+@bench_test
+async def model_cold_start(dut):
+    """Cold start with the target at eight places across one band step; the worst is the row."""
+    found = Parameters.load(os.environ["DRATANK_PLANT"])
+    times = []
+    for position in range(8):
+        plant = Plant(found)
+        band = nearest_band(plant)
+        plant.scale = step_scale(plant, band, -0.5 + position / 8)
+        harness, took = await cold_start(dut, plant)
+        harness.task.cancel()
+        times.append(took)
+        report(f"model_cold_start_{position}", took is not None, cold_start_us=None if took is None else took / 1e3,
+               band=harness.history[-1]["band"])
+
+
+@bench_test
+async def model_relock(dut):
+    """Standby exits with the synchroniser's wait swept, at the calibration temperature and after the range."""
+    found = Parameters.load(os.environ["DRATANK_PLANT"])
+    plant = Plant(found)
+    harness, took = await cold_start(dut, plant)
+    report("model_relock_cold_start", took is not None, cold_start_us=None if took is None else took / 1e3)
+    for temperature in (found.temperature, found.far_temperature):
+        for wait in np.linspace(0, found.sync_period, 6):
+            exit_time, rows = await standby_exit(harness, temperature=temperature, sync_wait=float(wait))
+            enabled = [row["time"] for row in rows if row["cp_en"]]
+            ready = [row["time"] for row in rows if row["relock_ready"]]
+            try:
+                settled, final = settled_after(plant.errors, exit_time)
+                relock = settled
+            except ValueError:
+                relock, final = None, None
+            report(f"model_relock_{temperature:g}C_{wait * 1e12:.0f}ps", relock is not None,
+                   relock_us=None if relock is None else relock * 1e6, final_error_ps=None if final is None else final * 1e12,
+                   start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None,
+                   enable_us=(enabled[0] - exit_time) * 1e6 if enabled else None,
+                   relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12)
+            # Wait for lock again so that the next standby starts from LOCKED
+            await harness.until(lambda out: out["locked"], 1000)
