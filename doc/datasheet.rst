@@ -161,16 +161,22 @@ The figures come from one ``signoff run signoff/dratank.toml`` of the schematics
      - loop, schematic
    * - relock, us
      - at most 1
-     - not built yet
-     -
-     -
-     - model
+     - 0.705
+     - 0.955
+     - 0.615
+     - model with the logic, ``make plant-cases``
    * - cold_start, us
      - at most 40
-     - not built yet
+     - 26.47
+     - 26.47
+     - 26.47
+     - model with the logic, ``make plant-cases``
+   * - logic bench: failed cases, cases, unknown outputs after reset
+     - 0, at least 6, 0
+     - 0, 26, 0
      -
      -
-     - model
+     - logic bench, RTL against the plant models
 
 The stretch row of oscillator phase noise misses at ss by 0.9 dB. A stretch row gates nothing.
 
@@ -588,10 +594,151 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
 
 There is no dead zone: the charge gain at 15 ps of skew either way stays within 10 % of the gain at the end of the sweep at every corner, and the reset delay is at most 142 ps. The pump and PFD draw 0.93 mW at tt against the plan's 0.9 mW, because the dummy buffer's sink grew from 10 to 30 uA to hold the dummy branch at the window ends.
 
+Control logic
+-------------
+
+``rtl/dratank_ctrl.sv`` runs on the reference clock. The feedback clock's rising and falling edges are counted in their own domain and cross into the reference domain in Gray code, sampled first on the falling reference edge, half a period away from locked feedback edges. The enables ``div_rstb``, ``cp_en``, ``vtune_preset`` and ``icp`` change on the falling reference edge, so the divider release and the pump enable come together on one falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk_ref``, ``rst_n``
+     - in
+     - 100 MHz reference; reset, asserted asynchronously and released on the reference
+   * - ``fb_clk``
+     - in
+     - divider output ``fb``
+   * - ``enable``, ``standby``
+     - in
+     - PHY requests, synchronised
+   * - ``amp_high``, ``vt_low``, ``vt_high``
+     - in
+     - detector and tuning window comparators, synchronised
+   * - ``band[4:0]``, ``tail[5:0]``, ``setpoint[3:0]``, ``icp[1:0]``
+     - out
+     - analog codes
+   * - ``bias_en``, ``vco_en``, ``div_rstb``, ``cp_en``, ``vtune_preset``
+     - out
+     - enables
+   * - ``locked``
+     - out
+     - the loop is locked; the PHY waits for it after a cold start
+   * - ``relock_ready``
+     - out
+     - a fixed count after a standby exit; the PHY waits for it after a standby
+   * - ``lol``, ``cal_fail``
+     - out
+     - loss of lock since the last lock; calibration failed with the codes parked at band 16 and tail 32
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[3:0]``, ``pwdata[7:0]``, ``prdata[7:0]``, ``pready``
+     - APB
+     - register block, zero wait states
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Description
+   * - 0x0
+     - CTRL
+     - [0] recal_en, [1] band_override, [2] tail_override, [3] recal (write 1)
+     - 0x01
+     - a loss of lock restarts the band search when recal_en is set; an override uses the BAND or TAIL register instead of the search or trim; recal restarts the calibration from LOCKED or CAL_FAIL
+   * - 0x1
+     - SETPOINT
+     - [3:0]
+     - 0x05
+     - detector code of the amplitude set point (0.80 V peak differential at tt), from the typical-corner tail sweep
+   * - 0x2
+     - LOCK_COUNT
+     - [7:0]
+     - 0x40
+     - lock qualification in units of four reference cycles (256 cycles)
+   * - 0x3
+     - ICP
+     - [1:0] default code, [3:2] boost code
+     - 0x0C
+     - pump codes: 0 (260 uA) in lock, 3 (530 uA) after a standby exit
+   * - 0x4
+     - BOOST
+     - [7:0]
+     - 0x60
+     - reference cycles at the boost code after a standby exit (96)
+   * - 0x5
+     - BAND
+     - [4:0]
+     - 0x10
+     - reads the band code; a write sets the override value
+   * - 0x6
+     - TAIL
+     - [5:0]
+     - 0x20
+     - reads the tail code; a write sets the override value
+   * - 0x7
+     - STATUS
+     - [0] locked, [1] lol, [2] cal_fail, [3] rail, [4] relock_ready, [5] amp_high, [6] vt_low, [7] vt_high
+     - 0x00
+     - lol and rail are sticky and are cleared by writing 1; rail is set when a window comparator stays set for 256 cycles while locked
+   * - 0x8
+     - STATE
+     - [2:0]
+     - 0x00
+     - OFF, BIAS_WAIT, AMP_TRIM, BAND_SEARCH, SETTLE, LOCKED, STANDBY, CAL_FAIL as 0 to 7
+   * - 0x9, 0xA
+     - COUNT
+     - [7:0], [1:0]
+     - 0x00
+     - feedback edges counted in the last search window (512 at the target)
+
+Cold start
+~~~~~~~~~~
+
+When ``enable`` rises, the sequencer waits 200 cycles for the bias, then trims the tail code by a 6-step binary search at band 16 with vtune held at vmid (48 cycles a step). The band search follows, a 5-step binary search with vtune at vmid. Each step restarts the divider on a falling reference edge and counts both feedback edges over 256 cycles, and a count of 511 or more (of 512 at the target) raises the code, which lowers the frequency. A sixth window then counts the other band of the last pair and keeps the one nearer the target. Three steps of the two-threshold rule below refine the tail code at the chosen band. Then the divider and pump start on one falling edge at the default pump code, and ``locked`` rises once the accumulated difference of feedback and reference edges has stayed within ±1 for the qualification count with both window comparators clear. If the trim or the search ends at a code limit without a crossing, the logic enters CAL_FAIL with the codes parked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+   * - bias wait
+     - 200
+   * - tail trim, six steps of 48
+     - 288
+   * - band search, six windows of 16 + 256 + 4
+     - 1656
+   * - tail refinement, three steps of 48 + 24
+     - 216
+   * - acquisition and lock qualification
+     - about 290
+
+The model bench puts the cold start at 26.47 us at every corner (``make plant-cases``, model with the logic under cocotb), the same for each of eight target positions across one band step, because every step has a fixed length and no run slipped a cycle during acquisition.
+
+Lock and tracking
+~~~~~~~~~~~~~~~~~
+
+The edge difference is kept from the moment the pump is enabled and is never cleared. A difference of ±2 is a loss of lock: ``lol`` rises, ``locked`` falls and the band search restarts when recal_en is set. A window comparator never drops a locked clock, because a railed loop slips cycles and so reaches ±2 on its own. While locked, every 1024 cycles the logic reads ``amp_high`` at the set point and, for 24 cycles, at the set point plus one. It steps the tail code up when the swing is below both, down when it is above both, and holds between them.
+
+Standby
+~~~~~~~
+
+While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. When ``standby`` falls, ``vco_en`` rises two cycles later (synchroniser). Twelve cycles after that, on one falling reference edge, ``div_rstb`` and ``cp_en`` rise and ``vtune_preset`` falls, with the pump at the boost code for 96 cycles. ``relock_ready`` rises 84 cycles after the pump enable, about 0.98 us after the exit. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
+
+The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.705, 0.955 and 0.615 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb), the worst of six synchroniser waits from 0 to 625 ps at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises after the worst relock at every corner.
+
 Known limits
 ------------
 
-- The relock, cold start, logic and flow rows wait for the logic, which is not built yet.
+- The flow rows wait for the OpenROAD flow, which is not built yet.
+- The transistor loop bench drives the standby exit by sources. A run with the logic under ``d_cosim`` at tt gave a model error of 55 % against the 20 % row, so it is not part of CI yet.
+- The relock at ss (0.955 us) leaves 45 ns to the 1 us row and 30 ns to ``relock_ready``.
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to a third at three corner crossings, and the pump misses at slow and cold.

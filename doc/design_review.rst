@@ -19,12 +19,12 @@ Faults of the first review
      - Band search with 64- and 128-cycle windows and "raise while above" ends two bands fast in about 65 % of starts when the target sits at code 17.1.
      - blocks cold start, relock, lock
      - Divider restarted on a reference edge each window, both feedback edges counted over 256 cycles, threshold one count below target, final neighbour comparison, band span of at least 2.5 steps.
-     - Not covered yet. The logic and the model's cold start are not built, so the logic case with the target within 0.1 step of each band and the model sweep of the target stand in ``signoff/pending``. The loop bench's own band search (``find_band`` in ``dratank/bench.py``) uses the same rule on transistors.
+     - Logic bench cases ``trial_band_*``: the target a tenth of a step either side of bands 16, 8, 24, 12, 20, 4 and 28, each found and locked. The model bench's ``cold_start_us`` is the worst of eight target positions across one band step at each corner. The loop bench's own band search (``find_band``) uses the same rule on transistors.
    * - 2
      - A railed loop 0.2 % off frequency passes a 64-cycle count, so ``locked`` rises on a false lock.
      - blocks cold start, loss of lock
      - Accumulated edge difference, never cleared, with both window comparators clear. Comparators ``vt_low`` and ``vt_high`` added to the pump.
-     - Not covered yet. The comparators are in the pump, but the logic case with a railed loop is pending with the logic.
+     - Logic bench case ``railed_loop`` (a band that reaches only 0.2 % below the target, never locked, ``lol`` raised) and ``loss_of_lock``. The planted fault ``lock_counter_cleared`` re-baselines the difference every 256 cycles, and ``railed_loop`` catches it.
    * - 3
      - The -3 dB bandwidth is 1.6 to 1.7 times the crossover, so the old filter gave up to 5.7 MHz.
      - blocks bandwidth high
@@ -49,7 +49,7 @@ Faults of the first review
      - Held codes drift with temperature after calibration, so the trim loses the K_TAIL minimum and a held band can rail vtune on relock.
      - degrades margin, field failure of relock
      - Tracking trim while locked, band span covering the drift, relock modelled across the whole temperature range.
-     - Not covered yet. The tracking trim is logic, and the model's relock case is pending.
+     - Logic bench cases ``temperature_ramp`` (calibrated at -40 C, ramped to 105 C in lock on the ff plant) and ``amplitude_drift``. The model bench's relock after the whole range with the codes held (``relock_far_us``).
    * - 8
      - Full characterisation in every bench takes over 45 minutes of CI on 8 cores.
      - blocks lock and power rows on a time-out
@@ -59,7 +59,7 @@ Faults of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan found six cases, none of them simulated at the time. Each was checked against what exists now. The logic, the model's relock and a standby-exit bench do not exist yet, so most cases are carried as rules for those parts and stand in ``signoff/pending``.
+A second reading of the plan found six cases, none of them simulated at the time. Each is now covered by the logic bench, the model bench's relock or the standby-exit deck.
 
 .. list-table::
    :header-rows: 1
@@ -74,32 +74,32 @@ A second reading of the plan found six cases, none of them simulated at the time
      - On standby exit the pump is enabled just after a reference edge and the divider output trails, so the PFD sees a feedback edge first and starts about 8 ns wrong, which takes about 1 us to remove.
      - blocks relock
      - Enable the PFD on the falling reference edge. The divider resets with ``out`` low and gives its first rising edge exactly eight input periods plus a fixed delay after the first clock edge that follows the release (458 ps at tt, 646 ps at ss, 344 ps at ff, divider bench). The relock model must start from the phase that results.
-     - Not built yet: the rule belongs to the logic and the model's relock (``logic``, ``model-relock`` in ``signoff/pending``). The loop bench already follows the rule with sources: it releases the divider and enables the pump on one falling reference edge, and the first edge that the PFD sees is a reference edge (``start_error_ps`` positive at every corner).
+     - Covered. The logic releases the divider and enables the pump on one falling reference edge (logic bench case ``standby_relock`` checks the order), and the model's relock starts from the error that results, with the logic delay, the synchroniser wait and the measured divider delay. The loop bench follows the same order with sources.
    * - 2
      - At 1.71 V the window comparator trips 0.405 V above vmid, while the band error and the drift of a held band can take the lock point 0.47 V away, so a locked clock is dropped.
      - field failure of lock
      - Size the window, the comparator thresholds and the pump compliance for band error plus drift at the lowest K_VCO, and add a full-range temperature ramp in lock to the logic bench.
-     - Sized, with the logic's part open. The comparators sit at vdd/4 and 3 vdd/4, and every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid inside them at ss (vco bench), against the 1.13 steps of search error and drift. The temperature ramp in lock needs the logic (``window-drift`` in ``signoff/pending``).
+     - Covered. The comparators sit at vdd/4 and 3 vdd/4, every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid inside them at ss (vco bench), and a comparator alone never drops lock. Logic bench case ``temperature_ramp`` holds lock across the whole range.
    * - 3
      - The tracking trim steps only when ``amp_high`` disagrees with the last step, so it follows a drift of one code at most and one direction fails.
      - holds the wrong amplitude
      - Read ``amp_high`` at two adjacent set points every 1024 cycles, step up below both and down above both, with a spacing larger than one tail step plus the hysteresis, and test a multi-code drift both ways.
-     - Not built yet: the rule belongs to the logic (``logic`` in ``signoff/pending``). The detector's hysteresis is 21 mV at code 8 and a code is 80 mV, which leaves room for the two set points.
+     - Covered. The logic uses the two-threshold rule, and logic bench case ``amplitude_drift`` moves the swing by +25 % and then -15 %, which the trim follows by four and nine codes. The detector's hysteresis is 21 mV and a code 80 to 82 mV (``peak_setpoint`` deck).
    * - 4
      - The linear relock model asks for tuning voltages beyond the pump's compliance at 1.71 V, so relock takes about 1.1 us while the model prints 0.8 us.
      - blocks relock
      - Put the measured pump current against vout and the full tuning curve into the relock model, then set the initial phase error and the preset voltage from its result.
-     - Not built yet (``model-relock`` in ``signoff/pending``). The settling model already drives the filter for the measured width of each error and follows the measured tuning curve.
+     - Covered. The model's relock drives the filter with the measured pump currents against vout at the pump code in use, along the whole measured tuning curve.
    * - 5
      - No bench measures the wake-up of the pump reference, its buffer and the converters after standby, so a slow reference adds to relock unseen.
      - blocks relock
      - A transistor bench of standby exit at each corner, whose settling times feed the relock model. Keep slow references biased in standby.
-     - Found true in the first closed loop. The first pump cut powered its reference down with ``en``, and the loop saw no pump current for about 130 ns after enable (settling run at tt). The pump now keeps its reference biased while disabled, and the pump bench prints the charge of the first pulse after enable against the steady one (``enable_first_charge_up_pct``, ``enable_first_charge_dn_pct``, within 2 % at every corner). The standby-exit bench for the oscillator, divider and converters is not built yet (``standby-exit`` in ``signoff/pending``).
+     - Found true in the first closed loop. The first pump cut powered its reference down with ``en``, and the loop saw no pump current for about 130 ns after enable (settling run at tt). The pump now keeps its reference biased while disabled, and the pump bench prints the charge of the first pulse after enable against the steady one (``enable_first_charge_up_pct``, ``enable_first_charge_dn_pct``, within 2 % at every corner). The standby-exit deck (``benches/standby_exit.sp``) runs in the model bench at each corner: the oscillator settles 74.9, 119.7 and 52.2 ns after ``vco_en`` (the logic enables the pump 155 ns after the exit), the converters run at full swing after 49.6, 53.4 and 39.4 ns, and the first pump pulse carries 99 to 100 % of the steady charge.
    * - 6
      - ``locked`` cannot rise within the microsecond the PHY needs after standby, because lock takes 256 cycles to qualify, and a ``locked`` held through standby would flag a stopped clock.
      - PHY misses its wake-up limit
      - ``locked`` is low in standby, and a relock-ready status rises a fixed, verified count after exit. The datasheet must name the signal the PHY waits for.
-     - Not built yet: the rule belongs to the logic (``logic`` in ``signoff/pending``).
+     - Covered. ``locked`` is low in standby and ``relock_ready`` rises 84 cycles after the pump enable, 0.985 us after the exit, after the model's worst relock at every corner (logic bench case ``standby_relock``, model bench ``relock_ready_us``). The datasheet names both signals.
 
 Review of the first loop
 ------------------------
@@ -164,12 +164,12 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The window comparators could drop a phase-locked clock. The lock point can sit 1.13 steps from vmid (0.77 step of search error and 0.36 step of held-band drift), beyond the thresholds at 1.71 V with a 2.1-step span.
      - field failure of lock
      - The band plan leaves each band 1.13 steps or more each side of vmid inside the window comparators' thresholds at 1.71 V, and the pump bench reads the static phase error at both window ends. That a comparator alone sets a status bit and never drops lock is a rule of the logic.
-     - The reach at ss is 1.27 and 1.26 steps (vco bench), and the pump bench meets its row at both window ends. The logic's temperature ramp in lock is not built yet (``window-drift`` in ``signoff/pending``).
+     - Closed. The reach at ss is 1.27 and 1.26 steps (vco bench), the pump bench meets its row at both window ends, and logic bench case ``temperature_ramp`` shows no loss of lock across the range.
    * - K
      - The standby-exit start error left out the divider synchroniser's wait of up to 625 ps.
      - blocks relock at ss
      - The relock runs the pump at its highest code for a fixed count, and the transistor loop releases the divider just after a divider clock edge, so the synchroniser waits a whole period.
-     - The loop bench places the release just after a divider clock edge and prints the synchroniser's wait (``sync_wait_ps``). The model's sweep of the wait over 0 to 625 ps belongs to the model's relock, which is not built yet (``model-relock`` in ``signoff/pending``).
+     - Closed in the model. The model bench's relock sweeps the wait over 0 to 625 ps and the worst is 625 ps at every corner. The loop bench places the release just after a divider clock edge. The transistor loop under the logic is not part of CI yet (``loop-logic`` in ``signoff/pending``).
    * - L
      - The wider band plan needs a larger K_VCO, which would take the bandwidth past 5 MHz at the high-gain corner.
      - blocks bandwidth_high after the repair

@@ -196,3 +196,15 @@ Filter fit failed above 1 GHz
 
 Feedback edges on the release breakpoint stalled the time step
    A behavioural feedback edge that fell on the PWL corner of the release made the pump's body nodes stall the step ("Timestep too small"). The behavioural oscillator started a quarter period later. That settling run with a behavioural oscillator is no longer kept, because the whole loop runs on transistors at every corner.
+
+Band search counted nothing
+   The first cut of the logic cleared the feedback counters with the divider's reset, so they were already zero when the count of a window was read a few cycles after the stop, and every search ended at band 0. The counters now run until the divider stops. The logic takes the count from the synchroniser a cycle after the stop, while it still holds the value sampled at the stop, because the reset clears the counters in the cycle after.
+
+A railed plant never slipped
+   In the first plant model, vtune could rise past the supply and the tuning curve ran straight on beyond the rail, so a loop 0.2 % short of its target reached it anyway and the railed-loop case saw no loss of lock. The plant now clamps vtune and the tuning curve at the rails and gives the pump no current past them.
+
+The trim ran to code 0 in the temperature ramp
+   The plant's swing table held only the codes that the model bench measures (16 and up), and it stayed flat below them, so the tracking trim found no code that lowered the swing. The plant now extends the lowest slope below the measured codes.
+
+The transistor loop under the logic disagreed with the model
+   With the logic under ``d_cosim`` performing the standby exit, the loop at tt relocked in 0.650 us against 0.560 us in the model started from the same first error, a model error of 55 %. The cause is not found yet, and that run stays outside CI (``loop-logic`` in ``signoff/pending``).

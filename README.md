@@ -36,9 +36,12 @@ The figures below come from one whole `signoff run signoff/dratank.toml` of thes
 | lock_typical and lock_corners, ps | at most 40 | 13.3 | 15.7 | 15.3 | loop, schematic |
 | model_agreement, % of the first error | at most 20 | 12.3 | 12.5 | 13.8 | loop, schematic against model |
 | power, mW | at most 36 at tt | 13.4 | 13.6 | 13.7 | loop, schematic |
-| relock, µs | at most 1 | pending | | | model, needs the logic |
-| cold_start, µs | at most 40 | pending | | | model, needs the logic |
-| logic and flow rows | | pending | | | the logic is not built yet |
+| relock, µs | at most 1 | 0.705 | 0.955 | 0.615 | model with the logic under cocotb |
+| cold_start, µs | at most 40 | 26.47 | 26.47 | 26.47 | model with the logic under cocotb |
+| logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
+| logic_cases | at least 6 | 26 | | | logic bench |
+| logic_reset, unknown outputs | 0 | 0 | | | logic bench |
+| flow rows | | pending | | | the OpenROAD flow is not built yet |
 
 The stretch row of oscillator phase noise misses at ss by 0.9 dB, where the tail noise through K_TAIL (-0.57 MHz/mA at the trimmed code) matches the tank's share. A stretch row gates nothing.
 
@@ -63,11 +66,33 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
 |---|---|---|
 | loop, characterisation and the transistor relock | 110 | 25.4, 30.5 and 35.4 minutes wall (1520, 1827 and 2120 CPU-s, `bench_cpu_s`), of which the transistor run is 1251, 1577 and 1647 CPU-s (`loop_cpu_s`) |
-| model, characterisation, model and noise estimate | 30 | 7.6, 6.8 and 11.3 minutes wall (450, 407 and 677 CPU-s, `bench_cpu_s`) |
+| model, characterisation, model, noise estimate, plant runs and the logic's cold start and relock | 45 | 656, 644 and 889 CPU-s (`bench_cpu_s`, `make plant-cases` runs with three corners at once), of which the standby-exit deck is 183, 209 and 277 CPU-s |
+| logic, 26 cocotb cases | 30 | 127 CPU-s, one run |
 | vco, 78 oscillator runs of 2.4 ns | 15 | 2.9, 2.7 and 4.1 minutes wall |
 | pump, each of the 16 runs a corner | 30 | 41 to 44 s wall |
 
 The whole `.ci/run` on a clean clone took 50 minutes wall and 183 CPU-minutes on 8 cores: 41 minutes for the benches at every corner, then 9 minutes for the two planted faults. A `make setup results` ran on another clone at the same time at the lowest priority. That is over the 30 minutes and about 170 CPU-minutes that CI aims at. The transistor loop at ff (35 minutes wall) sets the length, and signoff starts it only after the vco and pump benches. Every bench stays under 40 % of its limit.
+
+## Control logic
+
+`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and timing). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises 84 reference cycles after the divider and pump restart, 0.985 µs after `standby` falls.
+
+The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The relock is the worst of twelve standby exits: six synchroniser waits from 0 to 625 ps, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table above come from `make plant-cases` (the model bench at each corner, schematic blocks), whose plant models are committed in `tests/cases/`.
+
+| Model bench figure | tt | ss | ff |
+|---|---|---|---|
+| Relock at the calibration temperature, µs | 0.695 | 0.955 | 0.615 |
+| Relock after the range, µs | 0.705 | 0.945 | 0.615 |
+| Pump enable after the exit, µs | 0.155 | 0.155 | 0.155 |
+| Oscillator settled after `vco_en` (standby-exit deck), ns | 74.9 | 119.7 | 52.2 |
+| Divider first edge after its sampling edge, ns | 0.492 | 0.685 | 0.370 |
+| First pump pulse's charge against the steady one, % | 99.1 | 100.3 | 100.2 |
+| Band frequency change over the range with the codes held, % | +0.049 | -0.043 | +0.061 |
+| Swing change over the range at the held tail code, % | +10.4 | -20.7 | +27.9 |
+
+The logic bench (`signoff sim signoff/dratank.toml logic`) runs 26 cases against the three plant models: cold start at each corner, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order and `relock_ready`, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 26 pass (127 CPU-s).
+
+The transistor loop bench still drives the standby exit by sources. A run of the loop deck with the logic under `d_cosim` at tt gave a relock of 0.650 µs on transistors against 0.560 µs in the model and a model error of 55 %, at twice the CPU time, so it is not part of CI (`loop-logic` in `signoff/pending`).
 
 ## Setting up and running
 
@@ -77,7 +102,7 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, runs the vco, pump, model and loop benches at the typical corner (about 35 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
+| `make setup results` | installs the Python packages, runs the vco, pump, model, loop and logic benches at the typical corner (about 40 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
 | `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (about 50 minutes on 8 cores) |
 
 `.ci/run` installs `make` and `ngspice` with apt where they are missing and then runs `make setup check`.
@@ -91,6 +116,8 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make crossings` | the bias, divider and peak detector benches at the four corner crossings of `corners/crossings.toml` |
 | `make pump-mismatch` | 100 mismatch samples of the pump bench at ss |
 | `make phase-noise` | the model bench at ss, with the phase noise plot by source |
+| `make plant-cases` | the model bench at every corner, writing the plant models of the logic bench to `tests/cases/` |
+| `make logic` | the logic bench alone |
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output.
 
@@ -102,7 +129,8 @@ Every deck of the command benches is a plain file under `benches/` with `.param`
 | `benches/` | ngspice decks of the benches, and `clock_driver.spice`, the one clock and enable driver |
 | `dratank/` | measurements, the sampled loop model and the bench scripts |
 | `signoff/` | the configuration, the locked specification table and the pending list |
-| `tests/` | pytest tests of the measurements and the model, and the planted faults in `tests/faults/` |
+| `rtl/` | the control logic |
+| `tests/` | pytest tests of the measurements and the model, the plant models of the logic bench in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `corners/` | the corner crossings, run outside CI |
 | `doc/` | datasheet, design review, failures and attempts |
 | `results/` | committed results of the make targets |
