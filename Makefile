@@ -1,11 +1,14 @@
 # Dratank build and check targets
 
 CONFIG := signoff/dratank.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),/opt/eda/bin/python3)
 RESULTS := results
+CORE_GDS := build/layout/vco_core.gds
 
-.PHONY: setup results blocks check test signoff tail-sweep phase-noise plant-cases logic clean
+.PHONY: setup results blocks check test signoff layout layout-png core tail-sweep phase-noise plant-cases logic clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -24,16 +27,35 @@ results:
 	$(PYTHON) -m dratank.results $(CORNER) $(foreach bench,$(RESULT_BENCHES),$(bench) build/signoff/results-$(bench)/spec/values.csv)
 	$(PYTHON) -m dratank.plots build/signoff/results-vco build/signoff/results-loop $(RESULTS) $(CORNER)
 
-# Project tests, then the whole sign-off
+# Project tests, then the whole sign-off of every configuration
+# Both configurations run, and the target fails if either does.
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# Drawn oscillator core, written under build/ and never committed
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/vco_core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/vco_core.py $@
+
+# Layout picture for the datasheet, committed with its generator layout/plot.py
+layout-png: $(CORE_GDS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/vco_core_layout.png
+
+# Core bench of the drawn cell at one corner
+core: $(CORE_GDS)
+	signoff sim signoff/vco_core.toml core --corner $(CORNER) --out build/signoff/core-$(CORNER)
 
 # Block benches at every corner, one after the other
 BLOCK_BENCHES := divider bias peak pump_dc

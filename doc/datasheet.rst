@@ -3,7 +3,7 @@ Dratank datasheet
 
 Dratank is an integer-N charge-pump PLL that multiplies a 100 MHz reference by 32 to a 3.2 GHz clock for a DRAM PHY. The oscillator is an NMOS cross-coupled LC core on a 2 nH centre-tapped coil, tuned by a 5-bit MIM bank and staggered accumulation varactors. Its tail current comes from a 6-bit DAC and is set to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL crosses zero, so tail-current noise barely reaches the phase (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle compares the swing with a 4-bit set point (same work, section 5.11). The feedback divider is a CML divide-by-2, a CML-to-CMOS converter and four TSPC stages. Every block is a SPICE subcircuit on sky130 devices in ``spice/``.
 
-Every figure below says where it comes from. "Schematic" means a simulation of the hand-written netlists with estimated junction areas and wire loads, "model" means the sampled loop model with parameters measured on the schematic at that corner. Nothing is extracted yet, because no block is drawn. Phase noise and jitter are estimates from simulated sensitivities and device noise (``.noise``), because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below says where it comes from. "Extraction" means a simulation in which the oscillator core, the one drawn block, is its extracted layout (capacitance only) and every other block is its hand-written netlist with estimated junction areas and wire loads. "Schematic" means the hand-written netlists alone, and "model" means the sampled loop model with parameters measured at that corner on the netlists that the same run simulates. Figures from before the core was drawn say "schematic". Phase noise and jitter are estimates from simulated sensitivities and device noise (``.noise``), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Pins
 ----
@@ -183,9 +183,9 @@ The stretch row of oscillator phase noise misses at ss by 0.9 dB. A stretch row 
 Oscillator
 ----------
 
-The core has a 5-bit bank of 33.6 fF MIM units, three groups of accumulation varactors on vtune at staggered bias (six, five and six a side), a fourth group of four on fixed taps that brings the K_TAIL null back near 0.8 V, and 0.77 pF of fixed MIM. The schematic carries estimated wire loads inside the core (15 fF of tank wiring a side, the switch nodes and bottom-plate straps, the varactor gates and the tail node) and 30 fF on each tank line outside it. The band plan keeps each edge 2.5 % from its limit at its worst corner: 2 % for the drawn core's spread and 0.5 % for capacitance of the drawing that the estimates miss (about 25 fF a side).
+The core has a 5-bit bank of 33.6 fF MIM units, three groups of accumulation varactors on vtune at staggered bias (seven, six and seven a side), a fourth group of four on fixed taps that brings the K_TAIL null back near 0.8 V, and 0.70 pF of fixed MIM. Its wiring comes from the extraction of the drawn cell (section Drawn core), and each tank line carries 30 fF of estimated wiring to the blocks outside it. The fixed MIM was sized on the extraction so that the lowest edge at ff and the highest at ss keep about equal margins.
 
-The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, which are the window comparators' thresholds vdd/4 and 3 vdd/4 (sign-off run, schematic). The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
+The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, which are the window comparators' thresholds vdd/4 and 3 vdd/4 (``signoff sim signoff/dratank.toml vco`` at each corner, extraction). The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
 
 .. list-table::
    :header-rows: 1
@@ -197,27 +197,27 @@ The vco bench, with the core loaded by cml_div2 and its converter, the clk_out c
      - Reach low / high, steps
      - K_VCO at vmid, MHz/V
    * - tt
-     - 8.1
-     - 7.9
-     - 0.61 % (19.4 MHz)
-     - 1.65 / 1.71
-     - 75.6
+     - 8.0
+     - 7.4
+     - 0.60 % (19.1 MHz)
+     - 1.64 / 1.63
+     - 73.5
    * - ss
-     - 12.7
-     - 3.4
-     - 0.71 % (22.9 MHz)
-     - 1.27 / 1.26
-     - 72.8
+     - 12.3
+     - 3.3
+     - 0.67 % (21.4 MHz)
+     - 1.28 / 1.26
+     - 75.6
    * - ff
      - 3.1
-     - 12.6
-     - 0.51 % (16.2 MHz)
-     - 2.11 / 2.22
-     - 75.6
+     - 11.9
+     - 0.51 % (16.4 MHz)
+     - 2.11 / 1.99
+     - 68.5
 
-The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``, schematic). The typical-corner null of K_TAIL is at code 23 (4.06 mA, 0.853 V peak differential), at ff at code 16 (0.733 V). At ss the frequency only falls with the swing above 0.3 V, so there is no null near the set point.
+The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). On the extraction at tt the smallest K_TAIL is 0.77 MHz/mA at code 22 (3.90 mA, 0.770 V peak differential). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
 
-The set-point register default is detector code 5 (0.80 V), the detector code just below the typical null. Code 6 (0.88 V) would halve K_TAIL at tt but raise it at ss and ff to -0.62 and -0.54 MHz/mA. The loop and model benches trim the tail at each corner to the first code whose swing reaches 0.80 V, as the amplitude trim does.
+The set-point register default is detector code 5 (0.80 V). It was chosen on the schematic as the detector code just below the typical null, and on the extraction the smallest K_TAIL at tt lies at 0.77 V, just below it. The loop and model benches trim the tail at each corner to the first code whose swing reaches 0.80 V, as the amplitude trim does. The table comes from the model bench at each corner on the extraction (``signoff sim signoff/dratank.toml model``, the runs that wrote ``tests/cases/plant_*.json``).
 
 .. list-table::
    :header-rows: 1
@@ -229,23 +229,102 @@ The set-point register default is detector code 5 (0.80 V), the detector code ju
      - K_TAIL at the code, MHz/mA
      - Codes to spare, %
    * - tt
-     - 22
-     - 3.86
-     - 0.82
-     - +0.17
-     - 65
+     - 23
+     - 4.02
+     - 0.80
+     - -0.80
+     - 63
    * - ss
-     - 27
-     - 4.64
-     - 0.81
-     - -0.57
-     - 57
+     - 29
+     - 4.93
+     - 0.82
+     - -1.02
+     - 54
    * - ff
-     - 18
-     - 3.26
+     - 19
+     - 3.45
      - 0.81
-     - -0.19
-     - 71
+     - -1.17
+     - 70
+
+Drawn core
+----------
+
+The oscillator core is the one drawn block. ``layout/vco_core.py`` draws it with klayout.db (``make layout`` writes ``build/layout/vco_core.gds``, and ``make layout-png`` draws ``doc/vco_core_layout.png`` from it with ``layout/plot.py``). Every bench of ``signoff/dratank.toml`` simulates its extraction, capacitance only, and the coil stays a pi model outside the cell.
+
+.. image:: vco_core_layout.png
+   :width: 300
+
+The tank axis runs up the middle of the cell, with the coil joining at the top edge on met5. From the top down come the fixed capacitors, the bank with each switch on the axis between its two halves, the varactor groups under their coupling capacitors, the pair, the tail array and, farthest from the tank, the bias resistors and the logic row. Each side's tank net is a met4 spine under a met5 strip, 6 um from the other side's, and met4 strips over the via3 rows join the top plates to it. The pair is an interdigitated array of two-finger units with dummies, and the tail DAC is an array of 6/1 um fingers in four rows whose bits are placed in pairs mirrored through the array's centre, in a ptap ring. Each varactor group's gate resistor sits under its own coupling capacitor, so the gate node stays inside its group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Cell size
+     - 110.8 x 264.8 um
+     - ``make layout``
+   * - Area (``vco_core.area_um2``, reported, no limit)
+     - 29,340 um2
+     - signoff lvs check
+   * - Devices matched by LVS
+     - 191 after merging, 18 ports
+     - signoff lvs check
+   * - Wiring capacitance (``vco_core.wiring_fF``), whole cell
+     - 2,259 fF
+     - signoff pex check
+
+Before drawing, the floor plan gave an estimate of about 25 fF a side of tank wiring (150 um of spine and the straps to the pair, at about 0.15 fF/um), against the 40 fF a side that the schematic kept for it (15 fF of estimated tank wiring and an allowance of 25 fF). The nets inside the core kept the schematic's estimates. The extraction holds far more, mostly as capacitance between the tank and the nets beside it rather than to ground (``python3 -m dratank.wiring`` on the extracted netlist of ``signoff run signoff/vco_core.toml --only drc,lvs,pex``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimated, fF
+     - Extracted, fF
+     - Largest parts of the extraction
+   * - outp, outn
+     - 25 each
+     - 127 and 127
+     - 26 between them, 28 to vss, the rest to the switch and gate nodes under the spines
+   * - Switch nodes sp0..sp4, sn0..sn4
+     - 1.6 to 10.6 each, 47 in all
+     - 9 to 53 each, 237 in all
+     - the tank's met4 strips over the bottom plates, and 18 fF across the bit-4 switch
+   * - Varactor gate nodes vgp1..vgp4, vgn1..vgn4
+     - 2 each
+     - 16 to 21 each
+     - the tank's strips over the coupling capacitors' bottom plates, vss
+   * - tail
+     - 10
+     - 273
+     - the array's bus over the vss rows
+
+The first drawing lowered fmax at ss from 3.421 GHz (schematic, no wire loads inside the core) to 3.190 GHz. Four attempts, recorded in ``doc/attempts/band_edges_extracted.rst``, brought it back: less wiring on the gate nodes and between the spines, the fixed MIM trimmed from 9.65 to 9.1 um squares, and one varactor more in each tuning group.
+
+The core bench gives the band edges of the extracted core. It runs the core with the coil model, a 50 uA bench bias and the estimated loads of its next stages (30 fF and 11.6 kOhm a side, from an AC run of the divider, both converters and the detector at 3.2 GHz), with 30 fF of wiring to them. The figures below come from ``signoff run signoff/vco_core.toml`` on this layout (extraction), which ended ``SIGNOFF OPEN`` with only Magic's licon.16 markers open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin, GHz
+     - fmax, GHz (row: at least 3.28)
+     - Overlap, %
+   * - tt
+     - 2.868
+     - 3.520
+     - 63.1
+   * - ss
+     - 2.735
+     - 3.386
+     - 55.8
+   * - ff
+     - 3.021
+     - 3.664
+     - 68.3
 
 Loop
 ----

@@ -119,7 +119,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The band edges keep 0.45 % (fmin at ff) and 1.0 % (fmax at ss) to their limits with no wire load on the tank, so the drawn core's wiring would take fmax at ss below 3.28 GHz. A band spans 2.1 steps at ss against 2.5.
      - blocks band_high_edge on the extraction
      - Estimated wire loads inside the core and on the tank lines, a wider bank and more varactor, and the tuning window taken at the window comparators' thresholds.
-     - Closed on the schematic. The vco bench prints each edge's margin: fmin keeps 8.1, 12.7 and 3.1 % and fmax 7.9, 3.4 and 12.6 % at tt, ss and ff, against the 2.5 % that the plan asks (2 % and 0.5 % for the drawing). Every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid at ss. At the corner crossings the margins fall to 1.3 and 1.9 %, with the rows met. The extracted core is judged once it is drawn.
+     - Closed on the schematic. The vco bench prints each edge's margin: fmin keeps 8.1, 12.7 and 3.1 % and fmax 7.9, 3.4 and 12.6 % at tt, ss and ff, against the 2.5 % that the plan asks (2 % and 0.5 % for the drawing). Every band that can hold 3.2 GHz reaches 1.26 steps or more each side of vmid at ss. At the corner crossings the margins fall to 1.3 and 1.9 %, with the rows met. On the extraction of the drawn core the wiring took fmax at ss to 3.190 GHz. Less wiring on the varactor gate nodes and between the tank spines, a smaller fixed MIM and one varactor more in each tuning group closed it. The vco bench on the extraction gives fmin margins of 8.0, 12.3 and 3.1 % and fmax margins of 7.4, 3.3 and 11.9 % at tt, ss and ff, and a reach of 1.26 steps at ss (``signoff sim signoff/dratank.toml vco`` on the extraction, ``doc/attempts/band_edges_extracted.rst``).
    * - B
      - The closed loop settled at -14 ps at tt while the pump bench gave 1.4 ps, because the bench drove ``fb`` from test inverters and read only vmid, and its script skipped a missing case.
      - the row did not describe the loop

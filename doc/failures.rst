@@ -60,6 +60,12 @@ Reach of 1.16 steps at ss on the bands that hold 3.2 GHz
 K_VCO at vmid reached 85 MHz/V at tt
    The extra varactor first went into the middle group. It now sits in the outer groups.
 
+fmax at ss fell to 3.190 GHz on the first extraction
+   The first drawing put 238 fF of wiring on each tank net and 58 to 75 fF on each varactor gate node, against 15 and 2 fF estimated. The tank spines ran 2.4 um apart, full met4 covers sat over the MIM top plates, and the gate nodes ran beside each other and over the band lines. Moving each gate resistor under its own coupling capacitor, spacing the spines 6 um apart, strapping the top plates with met4 strips and trimming the fixed MIM to 9.1 um squares gave 3.386 GHz (``doc/attempts/band_edges_extracted.rst``).
+
+Reach of 1.12 steps at ss on the extraction
+   The gate-node wiring that stays (16 to 21 fF a node) takes part of each group's swing, and K_VCO at ss fell from 72.8 to 65.8 MHz/V. One more varactor in each tuning group, seven, six and seven a side, brings the reach back to 1.26 steps.
+
 The K_TAIL null moved to 0.23 to 0.49 V at tt
    The larger varactor groups turn amplitude into frequency more strongly. A fourth group of four varactors on fixed taps, off vtune, brings the null back to 0.85 V.
 

@@ -48,6 +48,19 @@ class Corner:
                    Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
+def extracted_cells(netlist):
+    """Names of the cells that signoff's netlist gives as extractions, from its comment lines."""
+    return sorted(match.group(1) for match in re.finditer(r"^\* (\S+), extracted by ", netlist, re.MULTILINE))
+
+
+def netlist_source(corner):
+    """What the corner's blocks are, in words for a generated file."""
+    drawn = extracted_cells(corner.netlist.read_text())
+    if not drawn:
+        return "from the schematic blocks"
+    return f"from the extracted {', '.join(drawn)} and the schematics of the other blocks"
+
+
 def bits(value, width, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
@@ -526,7 +539,7 @@ def plant_parameters(corner, found, temperature):
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
         divider_delay=wake["divider_first_edge_ns"] * 1e-9, logic_delay=LOGIC_DELAY_S,
         osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9,
-        generated_by=f"the model bench at {corner.name} (make plant-cases), from the schematic blocks"), wake
+        generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}"), wake
 
 
 def logic_rows(corner, parameters):

@@ -307,6 +307,9 @@ def summarise(offsets, free, closed, supply_phase):
 
 # Runs
 
+PAIR_FLICKER = r"onoise\.m\.xvco\.[^.]+\.msky130_fd_pr__nfet_01v8_lvt\.1overf"
+
+
 def _tank_noise(folder, phases):
     white, flicker, points = [], {}, None
     for k in range(phases):
@@ -314,13 +317,14 @@ def _tank_noise(folder, phases):
         white.append(float(carrier["onoise_spectrum"][0]) ** 2)
         low = read_summary(folder / f"noise_tank_{k}_low.data")
         points = low["frequency"]
-        devices = [name for name in low if re.fullmatch(r"onoise\.m\..*pair[^.]*\.m[^.]+\.1overf", name)]
+        # The pair is the core's only LVT device, and the extraction names each finger apart
+        devices = [name for name in low if re.fullmatch(PAIR_FLICKER, name)]
         if not devices:
             raise MeasureError(f"noise_tank_{k}_low.data names no flicker of a pair device")
         for name in devices:
             flicker.setdefault(name, []).append(low[name])
-    if len(flicker) != 2 or any(len(rows) != phases for rows in flicker.values()):
-        raise MeasureError(f"the tank runs give flicker for {sorted(flicker)}, not for both pair devices at every phase")
+    if len(flicker) < 2 or any(len(rows) != phases for rows in flicker.values()):
+        raise MeasureError(f"the tank runs give flicker for {sorted(flicker)}, not for two pair devices or more at every phase")
     return np.array(white), [(points, np.array(rows)) for rows in flicker.values()]
 
 

@@ -50,7 +50,7 @@ def wave_frequency(path):
     return oscillation_frequency(t[settled], v[settled])
 
 
-def band_table(folder):
+def band_table(folder, prefix="vco"):
     """Frequency of every band at the low window end, vmid and the high window end, Hz.
 
     The deck runs vmid only on the bands near the target, so the others hold NaN there.
@@ -58,8 +58,8 @@ def band_table(folder):
     table = np.full((BANDS, 3), np.nan)
     for band in range(BANDS):
         for column, end in ((0, "lo"), (2, "hi")):
-            table[band, column] = wave_frequency(folder / f"vco_{band}_{end}.data")
-        path = folder / f"vco_{band}_mid.data"
+            table[band, column] = wave_frequency(folder / f"{prefix}_{band}_{end}.data")
+        path = folder / f"{prefix}_{band}_mid.data"
         if path.exists():
             table[band, 1] = wave_frequency(path)
     return table
@@ -128,6 +128,26 @@ def vco(folder):
     }
 
 
+def core(folder):
+    """Band edges, overlap and the whole table of the core bench, which runs only the window ends."""
+    table = band_table(folder, "core")
+    low, high = table[:, 0], table[:, 2]
+    overlap, pair = measure.band_overlap(low, high)
+    fmin, fmax = min(low.min(), high.min()) / 1e9, max(low.max(), high.max()) / 1e9
+    figures = {
+        "fmin_ghz": fmin,
+        "fmax_ghz": fmax,
+        "fmin_margin_pct": 100 * (LOW_EDGE_LIMIT_GHZ - fmin) / LOW_EDGE_LIMIT_GHZ,
+        "fmax_margin_pct": 100 * (fmax - HIGH_EDGE_LIMIT_GHZ) / HIGH_EDGE_LIMIT_GHZ,
+        "overlap_pct": overlap,
+        "overlap_worst_band": pair,
+    }
+    for band in range(BANDS):
+        figures[f"band{band:02d}_low_ghz"] = low[band] / 1e9
+        figures[f"band{band:02d}_high_ghz"] = high[band] / 1e9
+    return figures
+
+
 PUMP_CASES = (("vmid", "mid"), ("window_low", "low"), ("window_high", "high"))
 GAIN_SKEW_S = 15e-12         # skew either side of the balance point at which the charge gain is read
 GAIN_REFERENCE_S = 30e-12    # least distance from the balance point of the reference gain's sweep end
@@ -164,11 +184,12 @@ def pump(folder):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("vco", "pump"):
-        print("usage: python3 -m dratank.post vco|pump", file=sys.stderr)
+    benches = {"vco": vco, "core": core, "pump": pump}
+    if len(argv) != 1 or argv[0] not in benches:
+        print("usage: python3 -m dratank.post vco|core|pump", file=sys.stderr)
         return 2
     try:
-        figures = {"vco": vco, "pump": pump}[argv[0]](_folder())
+        figures = benches[argv[0]](_folder())
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

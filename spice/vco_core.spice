@@ -52,15 +52,18 @@ Xr_div3 vb1 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=21.66  $ sets its tap
 Xm_div vdiv en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ cuts the divider current when disabled
 
 * varactor groups, staggered bias to flatten the tuning gain
+* Seven, six and seven a side keep 1.13 band steps of reach each side of vmid at ss on the
+* extracted core, whose gate-node wiring takes part of each group's swing.
 * The outer groups carry one varactor more than the middle one, which holds the gain near
 * the window ends at ss.
-Xc_couplep1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ about four times the group maximum, so the tank sees most of its swing
+Xc_couplep1 outp vgp1 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ about 3.5 times the group maximum, so the tank sees most of its swing
 Xvarp1_0 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ short gate, the kit model loses Q fast with length
 Xvarp1_1 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp1_2 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp1_3 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp1_4 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp1_5 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp1_6 vgp1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gatep1 vgp1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kOhm, light load on the tank
 Xc_couplen1 outn vgn1 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
 Xvarn1_0 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
@@ -69,6 +72,7 @@ Xvarn1_2 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn1_3 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn1_4 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn1_5 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn1_6 vgn1 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gaten1 vgn1 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 Xc_couplep2 outp vgp2 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ coupling, as group 1
 Xvarp2_0 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
@@ -76,6 +80,7 @@ Xvarp2_1 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp2_2 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp2_3 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp2_4 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp2_5 vgp2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gatep2 vgp2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 Xc_couplen2 outn vgn2 sky130_fd_pr__cap_mim_m3_1 w=13.9 l=13.9  $ coupling, as group 1
 Xvarn2_0 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
@@ -83,6 +88,7 @@ Xvarn2_1 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn2_2 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn2_3 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn2_4 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn2_5 vgn2 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gaten2 vgn2 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 Xc_couplep3 outp vgp3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
 Xvarp3_0 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
@@ -91,6 +97,7 @@ Xvarp3_2 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp3_3 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp3_4 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarp3_5 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarp3_6 vgp3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gatep3 vgp3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 Xc_couplen3 outn vgn3 sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ coupling, as group 1
 Xvarn3_0 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
@@ -99,6 +106,7 @@ Xvarn3_2 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn3_3 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn3_4 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xvarn3_5 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
+Xvarn3_6 vgn3 vtune vss sky130_fd_pr__cap_var_lvt w=9 l=0.25  $ unit varactor
 Xr_gaten3 vgn3 vb3 vss sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias, as group 1
 
 * amplitude compensation group, off the tuning line
@@ -208,34 +216,11 @@ Xr_bankp4 sp4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bi
 Xr_bankn4 sn4 bandb4 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ switch node bias, as bit 0
 
 * fixed tank capacitance
-* Each band edge keeps 2.5 % to its limit at its worst corner: 2 % of margin and 0.5 %
-* (about 25 fF a side) for capacitance of the drawn cell that the wire estimates miss.
-Xc_fixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ 0.77 pF in four squares, sized so both band edges keep equal margin
-Xc_fixed1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
-Xc_fixed2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
-Xc_fixed3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65  $ as Xc_fixed0
-
-* estimated wire loads, removed once the drawn cell is extracted
-Cw_outp outp vss 15f  $ tank wiring, 100 um of 4 um metal 4 at 0.15 fF/um
-Cw_outn outn vss 15f  $ tank wiring, 100 um of 4 um metal 4 at 0.15 fF/um
-Cw_sp0 sp0 vss 1.6f  $ switch node and bottom-plate strap, 16 um of metal 2 at 0.1 fF/um
-Cw_sn0 sn0 vss 1.6f  $ switch node and bottom-plate strap, 16 um of metal 2 at 0.1 fF/um
-Cw_sp1 sp1 vss 2.2f  $ switch node and bottom-plate strap, 22 um of metal 2 at 0.1 fF/um
-Cw_sn1 sn1 vss 2.2f  $ switch node and bottom-plate strap, 22 um of metal 2 at 0.1 fF/um
-Cw_sp2 sp2 vss 3.4f  $ switch node and bottom-plate strap, 34 um of metal 2 at 0.1 fF/um
-Cw_sn2 sn2 vss 3.4f  $ switch node and bottom-plate strap, 34 um of metal 2 at 0.1 fF/um
-Cw_sp3 sp3 vss 5.8f  $ switch node and bottom-plate strap, 58 um of metal 2 at 0.1 fF/um
-Cw_sn3 sn3 vss 5.8f  $ switch node and bottom-plate strap, 58 um of metal 2 at 0.1 fF/um
-Cw_sp4 sp4 vss 10.6f  $ switch node and bottom-plate strap, 106 um of metal 2 at 0.1 fF/um
-Cw_sn4 sn4 vss 10.6f  $ switch node and bottom-plate strap, 106 um of metal 2 at 0.1 fF/um
-Cw_vgp1 vgp1 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgn1 vgn1 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgp2 vgp2 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgn2 vgn2 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgp3 vgp3 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgn3 vgn3 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgp4 vgp4 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_vgn4 vgn4 vss 2f  $ varactor gate node, 20 um of metal 2 at 0.1 fF/um
-Cw_tail tail vss 10f  $ tail node along the DAC, 100 um of metal 2 at 0.1 fF/um
+* Sized on the extracted core, so that the lowest edge at ff and the highest at ss keep equal
+* margins to their limits.
+Xc_fixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ 0.70 pF in four squares, sized so both band edges keep equal margin
+Xc_fixed1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ as Xc_fixed0
+Xc_fixed2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ turned over, so each side carries two bottom plates
+Xc_fixed3 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ as Xc_fixed2
 
 .ends vco_core

@@ -121,3 +121,16 @@ def test_far_temperature_is_the_farther_end():
     assert bench.far_temperature(105.0) == -40.0
     assert bench.far_temperature(-40.0) == 105.0
     assert bench.far_temperature(40.0) == -40.0
+
+
+def test_extracted_cells_are_read_from_the_netlist_comments(tmp_path):
+    print("bench: the cells that a netlist gives as extractions")
+    text = "* The cells of bench model\n* vco_core, extracted by Magic\n.subckt vco_core a b\n.ends\n* pfd\n.subckt pfd a\n.ends\n"
+    assert bench.extracted_cells(text) == ["vco_core"]
+    assert bench.extracted_cells("* pfd\n.subckt pfd a\n.ends\n") == []
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    corner = bench.Corner("tt", 1.8, tmp_path / "header.spice", path, tmp_path)
+    assert bench.netlist_source(corner) == "from the extracted vco_core and the schematics of the other blocks"
+    path.write_text("* pfd\n.subckt pfd a\n.ends\n")
+    assert bench.netlist_source(corner) == "from the schematic blocks"

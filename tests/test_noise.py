@@ -276,3 +276,23 @@ def test_estimate_fails_without_its_data(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         noise.estimate(corner, found, runner)
     assert calls == ["osc"]
+
+
+def test_tank_summary_reads_every_finger_of_an_extraction(tmp_path):
+    print("tank noise: six extracted pair fingers, a dummy and a non-pair device")
+    fingers = [f"onoise.m.xvco.x{k}.msky130_fd_pr__nfet_01v8_lvt.1overf" for k in (17, 18, 40, 41, 60, 61, 99)]
+    other = "onoise.m.xvco.x5.msky130_fd_pr__nfet_01v8.1overf"
+    names = " ".join(["frequency", "frequency", "onoise_spectrum"] + fingers + [other])
+    row = " ".join(["1e4", "1e4", "1e-9"] + [f"{k}e-11" for k in range(1, 8)] + ["5e-9"])
+    for k in range(2):
+        (tmp_path / f"noise_tank_{k}_carrier.data").write_text(" frequency frequency onoise_spectrum\n 3.2e9 3.2e9 2e-11\n")
+        (tmp_path / f"noise_tank_{k}_low.data").write_text(f" {names}\n {row}\n")
+    _, flicker = noise._tank_noise(tmp_path, 2)
+    assert len(flicker) == 7
+    assert sorted(table[1][0, 0] for table in flicker) == pytest.approx([k * 1e-11 for k in range(1, 8)])
+
+    # A finger missing at one phase fails
+    (tmp_path / "noise_tank_1_low.data").write_text(
+        " " + " ".join(["frequency", "frequency", "onoise_spectrum"] + fingers[:-1]) + "\n " + " ".join(row.split()[:-2]) + "\n")
+    with pytest.raises(MeasureError):
+        noise._tank_noise(tmp_path, 2)

@@ -96,16 +96,16 @@ The transistor loop bench still drives the standby exit by sources. A run of the
 
 ## Setting up and running
 
-You need the `chip` machine image (ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`, which the project does not install or change. Only a run of `signoff run` that ends with the line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
+You need the `chip` machine image (ngspice, the sky130A kit under `$PDK_ROOT`, Python 3.11, Magic and Netgen, and KLayout's Python module in `$PYTHON_EXE`) and the sign-off command `signoff`, which the project does not install or change. Only a run of `signoff run` that ends with the line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
 
 Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make setup results` | installs the Python packages, runs the vco, pump, model, loop and logic benches at the typical corner (about 40 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
-| `make setup check` | installs the Python packages and runs the tests: pytest, then the whole `signoff run signoff/dratank.toml` over every corner (about 50 minutes on 8 cores) |
+| `make setup check` | installs the Python packages and runs the tests: pytest, then draws the oscillator core and runs the whole `signoff run` of every configuration in `signoff/` over every corner, `signoff/dratank.toml` for the whole PLL and `signoff/vco_core.toml` for the drawn core (about an hour on 8 cores) |
 
-`.ci/run` installs `make` and `ngspice` with apt where they are missing and then runs `make setup check`.
+`.ci/run` installs `make`, `ngspice` and `iverilog` with apt and KLayout's Python module with pip where they are missing, and then runs `make setup check`.
 
 Longer runs are make targets whose results are committed in `results/` (see `results/README.md`):
 
@@ -118,6 +118,9 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make phase-noise` | the model bench at ss, with the phase noise plot by source |
 | `make plant-cases` | the model bench at every corner, writing the plant models of the logic bench to `tests/cases/` |
 | `make logic` | the logic bench alone |
+| `make layout` | draws the oscillator core into `build/layout/vco_core.gds` (never committed) |
+| `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
+| `make core CORNER=ss` | the core bench of the drawn core at one corner |
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output.
 
@@ -127,8 +130,9 @@ Every deck of the command benches is a plain file under `benches/` with `.param`
 |---|---|
 | `spice/` | one subcircuit a block, and `dratank.spice`, the top level of the loop |
 | `benches/` | ngspice decks of the benches, and `clock_driver.spice`, the one clock and enable driver |
-| `dratank/` | measurements, the sampled loop model and the bench scripts |
-| `signoff/` | the configuration, the locked specification table and the pending list |
+| `dratank/` | measurements, the sampled loop model, the bench scripts and the wiring report of an extraction |
+| `signoff/` | the two configurations, the locked specification tables and the pending list |
+| `layout/` | the klayout.db script that draws the oscillator core, and the script of its picture |
 | `rtl/` | the control logic |
 | `tests/` | pytest tests of the measurements and the model, the plant models of the logic bench in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `corners/` | the corner crossings, run outside CI |
