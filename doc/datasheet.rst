@@ -70,7 +70,7 @@ The corners are the locked ones: tt (1.8 V, 27 C), ss (1.71 V, 105 C, high resis
 Results
 -------
 
-The figures come from one ``signoff run signoff/dratank.toml`` of the schematics (called "the sign-off run" below). The jitter row is held at ss only, and the model bench prints it at every corner.
+The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit 0a71ddf, with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,105 +80,88 @@ The figures come from one ``signoff run signoff/dratank.toml`` of the schematics
      - tt
      - ss
      - ff
-     - Bench and source
    * - band_low_edge: lowest frequency, GHz
      - at most 3.12
-     - 2.867
-     - 2.723
+     - 2.871
+     - 2.736
      - 3.023
-     - vco, schematic
    * - band_high_edge: highest frequency, GHz
      - at least 3.28
-     - 3.539
-     - 3.390
-     - 3.693
-     - vco, schematic
+     - 3.524
+     - 3.389
+     - 3.669
    * - band_overlap: least overlap of adjacent bands, %
      - at least 30
-     - 67.2
-     - 55.7
-     - 72.0
-     - vco, schematic
-   * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps
+     - 63.3
+     - 55.9
+     - 68.3
+   * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps (pump, schematic)
      - -40 to 40
      - 6.9
      - 8.0
      - -5.2
-     - pump, schematic
-   * - static_phase_error_mismatch: mean and 3 sigma of 15 samples, ps
+   * - static_phase_error_mismatch: mean and 3 sigma of 15 samples, ps (pump, schematic)
      - -40 to 40
      - -21.2 to 28.8
      - -20.9 to 32.9
      - -24.0 to 26.8
-     - pump, schematic
    * - bandwidth, MHz
      - 2.5 to 5
-     - 3.89
-     - 3.36
-     - 4.00
-     - model
+     - 3.68
+     - 3.40
+     - 3.60
    * - phase_margin, degrees
      - at least 50
-     - 57.7
-     - 59.4
-     - 55.1
-     - model
-   * - jitter, 10 kHz to 50 MHz, ps rms
-     - at most 1.5 (ss); stretch 1.2
-     - 0.44
-     - 0.46
+     - 54.6
+     - 56.2
+     - 51.7
+   * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
+     - at most 1.5 at ss
+     - 0.43
+     - 0.47
      - 0.41
-     - model, estimated
-   * - oscillator phase noise at 1 MHz, dBc/Hz (stretch)
+   * - oscillator phase noise at 1 MHz, dBc/Hz (stretch, estimated)
      - -115
-     - -115.7
-     - -114.1
-     - -116.8
-     - model, estimated
+     - -113.8
+     - -111.8
+     - -113.1
    * - reference_spur, dBc
      - at most -40
-     - -78.8
-     - -85.7
-     - -69.9
-     - model, ripple from schematic
+     - -81.2
+     - -87.2
+     - -74.8
    * - lock_error: largest phase error over the last ten cycles, ps
      - at most 40
-     - 13.3
-     - 15.7
-     - 15.3
-     - loop, schematic
+     - 5.8
+     - 11.1
+     - 4.4
    * - model_error: model against transistors, % of the first error
      - at most 20
-     - 12.3
-     - 12.5
-     - 13.8
-     - loop, schematic and model
+     - 20.7 (missed)
+     - 14.4
+     - 28.6 (missed)
    * - power of the locked loop, mW
-     - at most 36 (tt)
-     - 13.4
-     - 13.6
+     - at most 36 at tt
      - 13.7
-     - loop, schematic
+     - 14.1
+     - 14.2
    * - relock, us
      - at most 1
-     - 0.705
-     - 0.955
-     - 0.615
-     - model with the logic, ``make plant-cases``
+     - 0.795
+     - 0.945
+     - 0.595
    * - cold_start, us
      - at most 40
      - 26.47
      - 26.47
      - 26.47
-     - model with the logic, ``make plant-cases``
    * - logic bench: failed cases, cases, unknown outputs after reset
      - 0, at least 6, 0
-     - 0, 26, 0
+     - 0, 26, 0 (one run, no corner)
      -
      -
-     - logic bench, RTL against the plant models
 
-The stretch row of oscillator phase noise misses at ss by 0.9 dB. A stretch row gates nothing.
+The stretch row of oscillator phase noise misses at every corner, by 3.2 dB at ss. A stretch row gates nothing.
 
 Oscillator
 ----------
@@ -329,7 +312,7 @@ The core bench gives the band edges of the extracted core. It runs the core with
 Loop
 ----
 
-The model bench measures the pump current against vout at the default and the highest code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at five points of the window, and runs the sampled model (sign-off run, model from schematic figures).
+The model bench measures the pump current against vout at the default and the highest code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at five points of the window, and runs the sampled model. The tables of this section come from the sign-off run before the core was drawn (model from schematic figures, and the loop on schematics). The README gives the same rows and the loop figures from the sign-off run on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +433,7 @@ The settled error on transistors is larger than the pump bench's static phase er
 Phase noise and jitter
 ----------------------
 
-The model bench estimates the phase noise of each source and shapes it by the sampled loop (sign-off run, model with schematic figures, estimated). The tank's share comes from its impulse sensitivity function, read from 20 small charge kicks in one transient at the lock point, times the tank's loss noise from ``.noise`` at eight points of the cycle. The tail's share is K_TAIL at the trimmed code times the tail DAC's noise current from ``.noise``, flicker included (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). The varactor, filter and pump shares are K_VCO times their noise on vtune, the pump gated by its on-time in each cycle. The dividers, PFD and output buffer add white edge noise from ``.noise`` at their switching points over the edge's slope. The reference is an assumed profile that the design places on its reference input: -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -142 at 100 kHz and -145 dBc/Hz from 1 MHz on. The jitter is integrated from 10 kHz to 50 MHz.
+The model bench estimates the phase noise of each source and shapes it by the sampled loop. The tables of this section come from the sign-off run before the core was drawn (model with schematic figures, estimated), and the README gives the rows from the run on the extraction. The tank's share comes from its impulse sensitivity function, read from 20 small charge kicks in one transient at the lock point, times the tank's loss noise from ``.noise`` at eight points of the cycle. The tail's share is K_TAIL at the trimmed code times the tail DAC's noise current from ``.noise``, flicker included (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). The varactor, filter and pump shares are K_VCO times their noise on vtune, the pump gated by its on-time in each cycle. The dividers, PFD and output buffer add white edge noise from ``.noise`` at their switching points over the edge's slope. The reference is an assumed profile that the design places on its reference input: -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -142 at 100 kHz and -145 dBc/Hz from 1 MHz on. The jitter is integrated from 10 kHz to 50 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -817,8 +800,11 @@ Known limits
 
 - The flow rows wait for the OpenROAD flow, which is not built yet.
 - The transistor loop bench drives the standby exit by sources. A run with the logic under ``d_cosim`` at tt gave a model error of 55 % against the 20 % row, so it is not part of CI yet.
-- The relock at ss (0.955 us) leaves 45 ns to the 1 us row and 30 ns to ``relock_ready``.
+- The relock at ss (0.945 us on the extraction) leaves 55 ns to the 1 us row and 40 ns to ``relock_ready``.
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to a third at three corner crossings, and the pump misses at slow and cold.
-- The oscillator phase noise stretch row misses at ss by 0.9 dB.
+- The oscillator phase noise stretch row misses at every corner on the extraction, by 3.2 dB at ss.
+- On the extraction the model misses the transistor relock by 20.7 % at tt and 28.6 % at ff, against the 20 % row (``doc/attempts/model_agreement_extracted.rst``).
+- Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.
+- During the pump's boost the sampled loop keeps 49.2 to 50.5 degrees of phase margin on the extraction, against 52.6 to 53.4 on the schematic.

@@ -18,60 +18,64 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/dratank.toml` of these netlists, made by `.ci/run` on a clean clone (the run that `make check` and CI make, called "the sign-off run" here), on the schematics because no block is drawn yet, at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). That run ended `SIGNOFF FAIL` on one planted fault, whose run at ss gave no value (a void run is no catch). The fault has since been planted where the pump bench resolves it (a miss of -46.5 ps at ss on a patched copy), and the whole run has not been repeated since. Every other failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 0a71ddf (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF OPEN` with the flow rows and model_agreement open, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` with Magic's licon.16 markers open. Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| band_low_edge, GHz | at most 3.12 | 2.867 | 2.723 | 3.023 | vco, schematic |
-| band_high_edge, GHz | at least 3.28 | 3.539 | 3.390 | 3.693 | vco, schematic |
-| band_overlap, % | at least 30 | 67.2 | 55.7 | 72.0 | vco, schematic |
+| band_high_edge of the drawn core, GHz | at least 3.28 | 3.520 | 3.386 | 3.664 | core of `signoff/vco_core.toml`, extraction |
+| band_low_edge, GHz | at most 3.12 | 2.871 | 2.736 | 3.023 | vco, extraction |
+| band_high_edge, GHz | at least 3.28 | 3.524 | 3.389 | 3.669 | vco, extraction |
+| band_overlap, % | at least 30 | 63.3 | 55.9 | 68.3 | vco, extraction |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | 6.9 | 8.0 | -5.2 | pump, schematic |
 | static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | -21.2 to 28.8 | -20.9 to 32.9 | -24.0 to 26.8 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 3.89 | 3.36 | 4.00 | model |
-| phase_margin, degrees | at least 50 | 57.7 | 59.4 | 55.1 | model |
-| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.44 | 0.46 | 0.41 | model, estimated |
-| jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.46 | | model, estimated |
-| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.7 | -114.1 | -116.8 | model, estimated |
-| reference_spur, dBc | at most -40 | -78.8 | -85.7 | -69.9 | model, ripple from schematic |
-| lock_typical and lock_corners, ps | at most 40 | 13.3 | 15.7 | 15.3 | loop, schematic |
-| model_agreement, % of the first error | at most 20 | 12.3 | 12.5 | 13.8 | loop, schematic against model |
-| power, mW | at most 36 at tt | 13.4 | 13.6 | 13.7 | loop, schematic |
-| relock, µs | at most 1 | 0.705 | 0.955 | 0.615 | model with the logic under cocotb |
-| cold_start, µs | at most 40 | 26.47 | 26.47 | 26.47 | model with the logic under cocotb |
+| bandwidth, MHz | 2.5 to 5 | 3.68 | 3.40 | 3.60 | model, extraction |
+| phase_margin, degrees | at least 50 | 54.6 | 56.2 | 51.7 | model, extraction |
+| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.43 | 0.47 | 0.41 | model, extraction, estimated |
+| jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.47 | | model, extraction, estimated |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -113.8 | -111.8 | -113.1 | model, extraction, estimated |
+| reference_spur, dBc | at most -40 | -81.2 | -87.2 | -74.8 | model, extraction |
+| lock_typical and lock_corners, ps | at most 40 | 5.8 | 11.1 | 4.4 | loop, extraction |
+| model_agreement, % of the first error | at most 20 | 20.7 (missed) | 14.4 | 28.6 (missed) | loop, extraction against model |
+| power, mW | at most 36 at tt | 13.7 | 14.1 | 14.2 | loop, extraction |
+| relock, µs | at most 1 | 0.795 | 0.945 | 0.595 | model with the logic under cocotb, extraction |
+| cold_start, µs | at most 40 | 26.47 | 26.47 | 26.47 | model with the logic under cocotb, extraction |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
 | logic_cases | at least 6 | 26 | | | logic bench |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
 | flow rows | | pending | | | the OpenROAD flow is not built yet |
 
-The stretch row of oscillator phase noise misses at ss by 0.9 dB, where the tail noise through K_TAIL (-0.57 MHz/mA at the trimmed code) matches the tank's share. A stretch row gates nothing.
+The stretch row of oscillator phase noise misses at every corner, by 3.2 dB at ss. On the extraction the trimmed codes sit farther from the K_TAIL null (-0.80, -1.02 and -1.17 MHz/mA against +0.17, -0.57 and -0.19 on the schematic), so the tail's share grew. A stretch row gates nothing.
+
+The model misses the transistor relock by 20.7 % at tt and 28.6 % at ff on the extraction, against 12.3 and 13.8 % on the schematic. The transistor loop settles 69, 37 and 178 mV higher in vtune than the model's lock voltage at tt, ss and ff. The loop deck's 6 ps step, whose trapezoidal error runs the oscillator about 0.12 % slow, accounts for about 55 mV of that, and the rest is not isolated (`doc/attempts/model_agreement_extracted.rst`).
 
 The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 96 reference cycles and then at the default code 0 (260 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error with vtune at vmid and the same pump codes.
 
 | Loop figure | tt | ss | ff |
 |---|---|---|---|
-| First phase error, ps | 1192 | 1362 | 1087 |
-| Synchroniser wait, ps | 491 | 472 | 505 |
-| Relock to within 20 ps of the final error, transistors, µs | 0.455 | 0.645 | 0.335 |
-| Relock, model, µs | 0.435 | 0.625 | 0.315 |
-| Settled error on transistors, ps | -10.8 | -12.9 | -11.3 |
-| Phase margin at the highest pump code, degrees (model) | 52.6 | 53.4 | 53.2 |
-| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.12 | 0.98 | 1.12 |
-| Supply pushing at the lock point, MHz/V | -52.6 | -48.0 | -48.2 |
-| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.35 | 0.34 | 0.32 |
+| First phase error, ps | 1220 | 1367 | 1107 |
+| Synchroniser wait, ps | 494 | 473 | 507 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.275 | 0.595 | 0.265 |
+| Relock, model, µs | 0.395 | 0.625 | 0.395 |
+| Settled error on transistors, ps | -4.8 | -9.0 | -3.4 |
+| Phase margin at the highest pump code, degrees (model) | 49.4 | 49.2 | 50.5 |
+| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.06 | 1.00 | 1.01 |
+| Supply pushing at the lock point, MHz/V | -57.9 | -53.1 | -38.4 |
+| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.41 | 0.39 | 0.28 |
 
-The tail trim settles at code 22 (tt), 27 (ss) and 18 (ff), with 65, 57 and 71 % of the codes to spare. The tail sweep puts the typical-corner K_TAIL null at code 23 (4.06 mA, 0.853 V peak differential). The set point stays at detector code 5 (0.80 V), the detector code just below the null, because it holds K_TAIL at +0.17, -0.57 and -0.19 MHz/mA over the corners, where code 6 (0.88 V) would raise it at ss and ff (tail sweeps in `results/`).
+The tail trim settles at code 23 (tt), 29 (ss) and 19 (ff), with 63, 54 and 70 % of the codes to spare. On the extraction the tail sweep at tt puts the smallest K_TAIL, 0.77 MHz/mA, at code 22 (3.90 mA, 0.770 V peak differential), just below the set point of detector code 5 (0.80 V), and K_TAIL at the trimmed codes is -0.80, -1.02 and -1.17 MHz/mA (tail sweep in `results/`; the ss and ff sweeps there are from the schematic of the earlier core).
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
 | Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
 |---|---|---|
-| loop, characterisation and the transistor relock | 110 | 25.4, 30.5 and 35.4 minutes wall (1520, 1827 and 2120 CPU-s, `bench_cpu_s`), of which the transistor run is 1251, 1577 and 1647 CPU-s (`loop_cpu_s`) |
-| model, characterisation, model, noise estimate, plant runs and the logic's cold start and relock | 45 | 656, 644 and 889 CPU-s (`bench_cpu_s`, `make plant-cases` runs with three corners at once), of which the standby-exit deck is 183, 209 and 277 CPU-s |
-| logic, 26 cocotb cases | 30 | 127 CPU-s, one run |
-| vco, 78 oscillator runs of 2.4 ns | 15 | 2.9, 2.7 and 4.1 minutes wall |
-| pump, each of the 16 runs a corner | 30 | 41 to 44 s wall |
+| loop, characterisation and the transistor relock | 110 | 35, 47 and 43 minutes wall (2114, 2875 and 2608 CPU-s, `bench_cpu_s`), of which the transistor run is 1634, 2362 and 1903 CPU-s (`loop_cpu_s`) |
+| model, characterisation, model, noise estimate, plant runs and the logic's cold start and relock | 45 | 21, 20 and 25 minutes wall (1265, 1208 and 1554 CPU-s, `bench_cpu_s`), of which the standby-exit deck is 369, 351 and 326 CPU-s |
+| logic, 26 cocotb cases | 30 | 128 CPU-s, one run |
+| vco, 78 oscillator runs of 2.4 ns | 15 | 6.2, 6.2 and 7.4 minutes wall |
+| pump, each of the 16 runs a corner | 30 | 38 to 44 s wall |
+| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | about 3 minutes wall |
 
-The whole `.ci/run` on a clean clone took 50 minutes wall and 183 CPU-minutes on 8 cores: 41 minutes for the benches at every corner, then 9 minutes for the two planted faults. A `make setup results` ran on another clone at the same time at the lowest priority. That is over the 30 minutes and about 170 CPU-minutes that CI aims at. The transistor loop at ff (35 minutes wall) sets the length, and signoff starts it only after the vco and pump benches. Every bench stays under 40 % of its limit.
+The whole `.ci/run` on a clean clone of commit 0a71ddf took 95 minutes wall and 308 CPU-minutes on 8 cores, and ended with pytest passing and both configurations `SIGNOFF OPEN`: 54 minutes for the benches of `signoff/dratank.toml` at every corner, then 37 minutes for its three planted faults, then about 4 minutes for `signoff/vco_core.toml` with its layout fault. That is far over the 30 minutes that CI aims at (`ci-time` in `signoff/pending`). With the extracted core the model bench, the vco bench and the loop bench at ss run past 40 % of their limits (`bench-time`).
 
 ## Control logic
 
