@@ -102,14 +102,9 @@ def reach(table, target=TARGET_HZ):
     return float(reach_low), float(reach_high), nearest, steps[nearest]
 
 
-def vco(folder):
-    table = band_table(folder)
-    low, vmid, high = table.T
+def edge_figures(low, high):
+    """Band edges with their margins to the limits, and the least overlap, from both window ends in Hz."""
     overlap, pair = measure.band_overlap(low, high)
-    reach_low, reach_high, lock_band, step = reach(table)
-    gain = [wave_frequency(folder / f"vco_kvco_{lock_band}_{end}.data") for end in ("m", "p")]
-    np.savetxt(folder / "bands.csv", np.column_stack([np.arange(BANDS), low, high]), delimiter=",",
-               header="band,f_lo_hz,f_hi_hz", comments="", fmt=["%d", "%.6e", "%.6e"])
     fmin, fmax = min(low.min(), high.min()) / 1e9, max(low.max(), high.max()) / 1e9
     return {
         "fmin_ghz": fmin,
@@ -118,6 +113,17 @@ def vco(folder):
         "fmax_margin_pct": 100 * (fmax - HIGH_EDGE_LIMIT_GHZ) / HIGH_EDGE_LIMIT_GHZ,
         "overlap_pct": overlap,
         "overlap_worst_band": pair,
+    }
+
+
+def vco(folder):
+    table = band_table(folder)
+    low, vmid, high = table.T
+    reach_low, reach_high, lock_band, step = reach(table)
+    gain = [wave_frequency(folder / f"vco_kvco_{lock_band}_{end}.data") for end in ("m", "p")]
+    np.savetxt(folder / "bands.csv", np.column_stack([np.arange(BANDS), low, high]), delimiter=",",
+               header="band,f_lo_hz,f_hi_hz", comments="", fmt=["%d", "%.6e", "%.6e"])
+    return edge_figures(low, high) | {
         "lock_band": lock_band,
         "f_lock_band_vmid_ghz": vmid[lock_band] / 1e9,
         "band_step_mhz": step / 1e6,
@@ -132,16 +138,7 @@ def core(folder):
     """Band edges, overlap and the whole table of the core bench, which runs only the window ends."""
     table = band_table(folder, "core")
     low, high = table[:, 0], table[:, 2]
-    overlap, pair = measure.band_overlap(low, high)
-    fmin, fmax = min(low.min(), high.min()) / 1e9, max(low.max(), high.max()) / 1e9
-    figures = {
-        "fmin_ghz": fmin,
-        "fmax_ghz": fmax,
-        "fmin_margin_pct": 100 * (LOW_EDGE_LIMIT_GHZ - fmin) / LOW_EDGE_LIMIT_GHZ,
-        "fmax_margin_pct": 100 * (fmax - HIGH_EDGE_LIMIT_GHZ) / HIGH_EDGE_LIMIT_GHZ,
-        "overlap_pct": overlap,
-        "overlap_worst_band": pair,
-    }
+    figures = edge_figures(low, high)
     for band in range(BANDS):
         figures[f"band{band:02d}_low_ghz"] = low[band] / 1e9
         figures[f"band{band:02d}_high_ghz"] = high[band] / 1e9
