@@ -16,8 +16,8 @@ setup:
 # Typical-corner benches, results table and plots
 # Every bench runs to its end. signoff sim exits 1 while a row is not measured, so the
 # report that follows judges the runs: a row left unmeasured must stand in signoff/pending.
-RESULT_BENCHES := vco pump model loop logic
-results:
+RESULT_BENCHES := vco pump gain model loop logic
+results: layout
 	@mkdir -p $(RESULTS)
 	@for bench in $(RESULT_BENCHES); do \
 		echo "results: bench $$bench at $(CORNER)"; \
@@ -34,12 +34,23 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The smaller configurations run in the background beside the first, each into its own log.
+FIRST_CONFIG := $(firstword $(CONFIGS))
+OTHER_CONFIGS := $(filter-out $(FIRST_CONFIG),$(CONFIGS))
 signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build
+	@status=0; pids=""; for config in $(OTHER_CONFIGS); do \
+		echo "signoff: signoff run $$config in the background, log in build/$$(basename $$config .toml).log"; \
+		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff: signoff run $(FIRST_CONFIG)"; \
+	signoff run $(FIRST_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do \
 		echo "signoff: signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # Drawn oscillator core, written under build/ and never committed

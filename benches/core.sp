@@ -18,7 +18,15 @@ ibias vdd_core ibias 50u
 * tank and core
 xcoil outp outn ct vdd_core vss coil
 xcore outp outn vtune b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 en ibias vdd_core vss vco_core
-vtune vtune 0 {vdd/2}
+vtune hold 0 {vdd/2}
+
+* tuning input on an estimate of the loop filter and pump output, held through a large resistor
+* The filter's ripple capacitor sees the tank's second harmonic through the varactors, as in the
+* loop, which moves the frequency by about 0.1 % against a source on vtune itself.
+rhold hold vtune 1meg
+rfilter vtune zero 27k
+cfilter_c1 zero 0 8.8p
+cfilter_c2 vtune 0 0.42p  $ 385 fF of ripple capacitor, 20 fF of pump output, 15 fF of wire
 
 * band code, set for each run by the control section
 vb4 b4 0 0

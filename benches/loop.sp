@@ -67,8 +67,11 @@ xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3
 + tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
 cphy clk_out 0 100f
 
-* oscillator kicked near its settled swing, vtune at the preset
-.ic v(outp)={vdd+0.3} v(outn)={vdd-0.3} v(vtune)={vdd/2} v(xdut.xlf.zero)={vdd/2}
+* start-up kick of about the settled tank charge, 0.9 pC in 35 ps, vtune at the preset
+* An initial condition of 0.3 V on each tank node in its place sent a varactor's charge out of
+* the range of cosh in the first steps at ss with band 6 and tail code 28.
+ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
+.ic v(vtune)={vdd/2} v(xdut.xlf.zero)={vdd/2}
 * A tighter truncation-error control, because with the default the step collapsed at the first
 * reference edge after the pump's code change.
 .options method=trap trtol=1
@@ -77,10 +80,11 @@ cphy clk_out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ref fb vtune xdut.divclk rstb vdd#branch
+save ref fb vtune xdut.divclk rstb vdd#branch xdut.xlf.zero outp outn
 tran $&step $&tstop 0 $&step
-wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd)
-meas tran vtune_end_v find v(vtune) at=$&tstop
+wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd) v(xdut.xlf.zero) v(outp)-v(outn)
+* read the last point, since a measure at tstop can fall past the run's end by rounding
+let vtune_end_v = v(vtune)[length(v(vtune)) - 1]
 echo vtune_end_v = $&vtune_end_v
 .endc
 .end

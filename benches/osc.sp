@@ -31,7 +31,6 @@ vsetpoint3 setpoint3 0 {vdd*floor(setpoint/8)}
 vsetpoint2 setpoint2 0 {vdd*(floor(setpoint/4)-2*floor(setpoint/8))}
 vsetpoint1 setpoint1 0 {vdd*(floor(setpoint/2)-2*floor(setpoint/4))}
 vsetpoint0 setpoint0 0 {vdd*(setpoint-2*floor(setpoint/2))}
-vforce vtune 0 {vtune}
 
 * oscillator with every block that loads its tank
 xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd 0 bias_gen
@@ -41,6 +40,14 @@ xdiv2 outp outn en_vco divp divn ibias_cml vdd 0 cml_div2
 xdivconv divp divn divclk en_vco vdd 0 cml_to_cmos
 xclkconv outp outn clk_out en_vco vdd 0 cml_to_cmos
 xpeak outp outn setpoint3 setpoint2 setpoint1 setpoint0 en_vco ibias_pd amp_high vdd 0 peak_detector
+
+* tuning input on the loop filter, held at vtune by a source through a large resistor
+* The filter's ripple capacitor sees the tank's second harmonic through the varactors, as it does in
+* the loop, and that moves the frequency by about 0.1 % against a source on vtune itself.
+vhold hold 0 {vtune}
+rhold hold vtune 1meg
+xlf vtune vdd 0 loop_filter
+cw_vtune vtune 0 15f
 
 * loads of the absent blocks, TSPC clock input, PHY and pump bias
 cphy clk_out 0 100f

@@ -18,7 +18,14 @@ xlcp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 * tank and core
 xcoil outp outn ct vdd_core vss coil
 xcore outp outn vtune b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 en ibias_vco vdd_core vss vco_core
-vtune vtune 0 {vdd/2}
+vtune hold 0 {vdd/2}
+
+* tuning input on the loop filter, held by the source through a large resistor
+* The filter's ripple capacitor sees the tank's second harmonic through the varactors, as in the
+* loop, which moves the frequency by about 0.1 % against a source on vtune itself.
+rhold hold vtune 1meg
+xlf vtune vdd_load vss loop_filter
+cw_vtune vtune 0 15f  $ 150 um at 0.1 fF/um
 
 * band code, set for each run by the control section
 vb4 b4 0 0

@@ -180,3 +180,43 @@ The first loop of transistors was read block by block with its benches, scripts 
      - CI could not be met as asked
      - Budget of 30 minutes on 8 cores and about 170 CPU-minutes, every bench under 40 % of its limit.
      - Open. The clean-clone CI run took 50 minutes and 183 CPU-minutes on 8 cores, over the budget (``ci-time`` in ``signoff/pending``).
+
+Review of the drawn core and the logic
+--------------------------------------
+
+The drawn core, the logic, its plant model and the standby-exit deck were read together, and the reading was checked with a clean-clone CI run, ten extra logic cases and tail-code steps on the core's netlist. The findings that the next changes take up stand in ``signoff/pending`` under keys of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status and cover
+   * - N
+     - A tail-code step switches a DAC bit at its mirror gate, which pulls the shared diode node down. At tt a step 23 to 24 halves the swing for about 30 ns, and 15 to 16 stops the oscillation for about 30 ns while ``locked`` stays high.
+     - field failure of the clock
+     - Tail units that keep their gates on the bias line and steer or switch their current at the source, and the same check for the detector's set-point ladder.
+     - Open (``tail-dac-glitch``).
+   * - O
+     - ``relock_ready`` rises on a count, 0.985 us after the exit, against a worst model relock of 0.945 us at ss, and the boost runs past it.
+     - the 1 us row has about 5 % margin
+     - A phase-lock detector qualifies ``locked`` and ``relock_ready``, the boost ends before them, and the relock reaches 0.8 us or less.
+     - Open (``relock-ready-phase``, ``loop-default-code``).
+   * - P
+     - With both overrides set, a cold start enables the oscillator, divider and pump on one edge and parks in CAL_FAIL.
+     - a register mode fails
+     - Every path that starts the oscillator waits for its wake time, and the plant models the wake.
+     - Open (``logic-overrides-wake``).
+   * - Q
+     - The relock after the temperature range moves only the band and the swing in the plant.
+     - a reported figure is untrue
+     - Characterise the pump, thresholds, wake, filter and tuning curve at the far temperature.
+     - Open (``far-temperature-plant``).
+   * - R
+     - LOCK_COUNT of 0 or 1, READY_CYCLES against BOOST and ICP, and a ``ready_timer`` kept through a slip defeat the qualification.
+     - the PHY is told the clock is good too early
+     - A floor on the count, a ready time derived from the boost, the timer cleared on every slip.
+     - Open (``logic-register-floors``).

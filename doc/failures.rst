@@ -187,6 +187,12 @@ Model and transistors disagreed by 20.3 % at ss on a relock from vmid
 Model and transistors disagreed by 23 %
    From a 1 ns step the pump drives vtune to about 1.4 V, where the up source leaves its compliance, and the first corrections on transistors were 30 % smaller than the model's. The model now takes the pump's up and down currents against vout from a DC sweep at the corner, and the agreement at tt is 17 %.
 
+The model's tuning curve ran 0.2 % fast against the loop
+   The oscillator deck held vtune on an ideal source, which shorted the tank's second harmonic that the varactors couple into vtune. In the loop, vtune sits on the filter's ripple capacitor and carries about 40 mV of that harmonic. At tt with band 16 and tail code 18 the deck gave 3.1345 GHz and 0.647 V of swing, and the same run with vtune on the loop filter gave 3.1304 GHz and 0.735 V. The loop deck's 6 ps step slowed the transistor loop by a further 0.12 %, against 0.08 % at the oscillator deck's 5 ps, and the model took the oscillator deck's figures as they came. The oscillator, vco and core decks now hold vtune through 1 MOhm on the loop filter (its estimate in the core deck), the oscillator deck's frequencies have the trapezoidal rule's slowing at their own steps removed, and the model is slowed by the loop deck's own share when it is compared with that deck. The loop bench prints how far the model's tuning curve lies from the loop deck's free-running oscillator before the release (``free_run_offset_pct``).
+
+The loop deck's kick sent a varactor out of range at ss
+   An initial condition of 0.3 V on each tank node, with band 6 and tail code 28 at ss, drove a varactor's charge expression out of the range of cosh in the first steps of the transient, and ngspice stopped. The same deck passed with 0.2 or 0.4 V. The loop deck now starts the tank with the current kick of the oscillator decks.
+
 First transistor loop took 34 CPU-minutes
    The first cuts of the pump (80 devices with many repeated units) and the peak detector (101 devices) dominated the matrix load. With 68 and 37 devices the whole loop takes about 15 CPU-minutes for 1 us at tt.
 

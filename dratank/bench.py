@@ -3,49 +3,21 @@
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, noise, plots
+from . import logic, measure, model, noise, plant, plots, post, standby
+from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner,
+                    printed_figures, run_deck, say, side_by_side)
 from .measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
-REFERENCE_HZ = 100e6
-DIVIDE = 32
-TARGET_HZ = DIVIDE * REFERENCE_HZ
-SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_TAIL null of the typical-corner sweep
-ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
-ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 BOOST_CYCLES = 96            # reference cycles at the boost code after a standby exit, long enough that the relock ends inside it
 LOGIC_DELAY_S = 0.2e-9       # falling reference edge to the logic's enables
 SYNC_MARGIN_S = 40e-12       # divider release after a rising divider clock edge, so its synchroniser waits a whole period
 SETTLED_PS = 20.0            # relock is reached when the phase error stays this close to its final value
 PUSHING_STEP_V = 0.05
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave nothing to measure."""
-
-
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not run under signoff: {', '.join(missing)} unset")
-        return cls(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
 def extracted_cells(netlist):
@@ -65,93 +37,6 @@ def bits(value, width, prefix):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def say(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def simulation_errors(log):
-    """The lines of an ngspice log that void its run.
-
-    Gmin and source stepping try far-off voltages, where the varactor model overflows cosh and a varactor node
-    can leave the matrix singular for a step. Those messages are dropped when a stepping completed after them.
-    """
-    lines = log.splitlines()
-    completed = max((i for i, line in enumerate(lines) if re.search(r"(gmin|[Ss]ource) stepping completed", line)), default=-1)
-    return [line for i, line in enumerate(lines) if re.match(r"\s*(Error|error:|.*Timestep too small|.*singular matrix)", line)
-            and not (i < completed and re.search(r"out of range for cosh|singular matrix", line))]
-
-
-def _run(corner, name, text):
-    """Run a deck in the corner's folder and return its log and CPU time; any ngspice error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text(text)
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    after = os.times()
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    errors = simulation_errors(log)
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {name}: {(errors or [f'exit {done.returncode}'])[0].strip()}")
-    return log, (after.children_user + after.children_system) - (before.children_user + before.children_system)
-
-
-PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
-
-
-def deck_text(corner, deck, params, temperature=None):
-    """A bench deck of benches/ with the corner's models and cells, and its .param defaults replaced.
-
-    temperature, when given, follows the corner's header as a .temp line, which moves the deck off the
-    corner's own temperature for that one run.
-    """
-    path = ROOT / "benches" / f"{deck}.sp"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    values = {"vdd": corner.vdd} | params
-    lines = path.read_text().splitlines()
-    found = set()
-    for i, line in enumerate(lines):
-        match = PARAM.match(line)
-        if match and match.group(1) in values:
-            name = match.group(1)
-            if name in found:
-                raise BenchError(f"{path.name} sets .param {name} twice")
-            found.add(name)
-            value = values[name]
-            lines[i] = f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
-    missing = set(values) - found
-    if missing:
-        raise BenchError(f"{path.name} has no .param {', '.join(sorted(missing))}")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    moved = "" if temperature is None else f"* the corner's models at {temperature:g} C for this run alone\n.temp {temperature:g}\n"
-    return f"{lines[0]}\n.include {corner.header}\n{moved}.include {corner.netlist}\n{body}\n"
-
-
-def run_deck(corner, deck, params=None, name=None, temperature=None):
-    """Run benches/DECK.sp with parameters in the corner's folder; returns the log and the CPU time."""
-    return _run(corner, name or deck, deck_text(corner, deck, params or {}, temperature))
-
-
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def printed_figures(log, names):
-    """The named figures that a deck printed as name = number; a missing or repeated one fails."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise BenchError(f"the deck printed {match.group(1)} twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"the deck printed no {', '.join(missing)}")
-    return found
-
-
-
 # Blocks on transistors, one deck each
 
 @dataclasses.dataclass
@@ -162,14 +47,18 @@ class Swing:
 
 
 def oscillate(corner, band, tail, vtune, tag, vdd=None, temperature=None):
-    """Frequency, peak differential amplitude and tail current of the loaded oscillator with vtune forced."""
+    """Frequency, peak differential amplitude and tail current of the loaded oscillator with vtune held.
+
+    The frequency has the trapezoidal rule's known slowing at the run's own steps removed.
+    """
     params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune)}
     if vdd is not None:
         params["vdd"] = float(vdd)
-    run_deck(corner, "osc", params, f"osc_{tag}", temperature)
-    t, v, current = measure.read_columns(corner.folder / "osc.data")[:3]
+    run = run_deck(corner, "osc", params, f"osc_{tag}", temperature)
+    t, v, current = measure.read_columns(run.folder / "osc.data")[:3]
     keep = t > OSC_SETTLE_S
-    return Swing(measure.frequency(t[keep], v[keep]), 0.5 * (v[keep].max() - v[keep].min()), float(np.mean(current[keep])))
+    return Swing(post.oscillation_frequency(t[keep], v[keep], min_cycles=10), 0.5 * (v[keep].max() - v[keep].min()),
+                 float(np.mean(current[keep])))
 
 
 OSC_SETTLE_S = 2.5e-9        # the start of osc.sp's record that is left out, while the swing settles
@@ -209,9 +98,9 @@ def trim_tail(corner, vmid, amplitude_target):
 def tail_sensitivity(corner, vmid, code, table):
     """df/dI_TAIL at the code and two codes either side, MHz/mA, from the measured tail currents."""
     codes = [c for c in range(code - 2, code + 3) if 0 <= c <= 63]
-    for c in codes:
-        if c not in table:
-            table[c] = oscillate(corner, 16, c, vmid, f"tail{c}")
+    missing = [c for c in codes if c not in table]
+    swings = side_by_side(*(lambda c=c: oscillate(corner, 16, c, vmid, f"tail{c}") for c in missing))
+    table.update(zip(missing, swings))
     freq = np.array([table[c].freq for c in codes])
     current = np.array([table[c].tail for c in codes]) * 1e3
     slope = np.gradient(freq, current) / 1e6
@@ -220,9 +109,9 @@ def tail_sensitivity(corner, vmid, code, table):
 
 def pump_curves(corner, code):
     """Up and down currents against vout at a pump code, as rows of (vout, up, down) in V and A."""
-    run_deck(corner, "pump_curves", {"icp": code}, f"pump_curves_{code}")
-    vout, up = measure.read_columns(corner.folder / "pump_up.data")[:2]
-    vout_dn, down = measure.read_columns(corner.folder / "pump_dn.data")[:2]
+    run = run_deck(corner, "pump_curves", {"icp": code}, f"pump_curves_{code}")
+    vout, up = measure.read_columns(run.folder / "pump_up.data")[:2]
+    vout_dn, down = measure.read_columns(run.folder / "pump_dn.data")[:2]
     if vout.shape != vout_dn.shape or np.any(np.abs(vout - vout_dn) > 1e-6):
         raise BenchError("the up and down sweeps of the pump differ in their points")
     # Current into the holding source is positive for up and negative for down
@@ -231,8 +120,8 @@ def pump_curves(corner, code):
 
 def filter_values(corner, deck, params):
     """R, C1 and C2 of the filter with what else loads vtune, by a fit to its impedance."""
-    run_deck(corner, deck, params)
-    columns = measure.read_columns(corner.folder / "filter.data")
+    run = run_deck(corner, deck, params)
+    columns = measure.read_columns(run.folder / "filter.data")
     # Fit up to 1 GHz, about 500 times the crossover, above which the MIM and resistor bodies are distributed
     keep = columns[0] <= 1e9
     freq, real, imag = columns[0][keep], columns[1][keep], columns[2][keep]
@@ -241,8 +130,8 @@ def filter_values(corner, deck, params):
 
 def tuning_ripple(corner, vtune, tuning_capacitance):
     """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
-    run_deck(corner, "ripple", {"icp": ICP_DEFAULT, "vstart": float(vtune), "ctune": float(tuning_capacitance)})
-    return measure.read_columns(corner.folder / "ripple.data")[:2]
+    run = run_deck(corner, "ripple", {"icp": ICP_DEFAULT, "vstart": float(vtune), "ctune": float(tuning_capacitance)})
+    return measure.read_columns(run.folder / "ripple.data")[:2]
 
 
 @dataclasses.dataclass
@@ -266,6 +155,7 @@ class Characterisation:
     pushing: float = 0.0      # df/dvdd at the lock point, Hz/V
     bands: dict = None        # band code: Hz at vmid, of the bands the search measured
     swings: dict = None       # tail code: peak differential amplitude at band 16, V
+    beside: object = None     # what characterise ran beside the tuning curve
 
     def pump_up(self, vout):
         return float(np.interp(vout, self.pump[:, 0], self.pump[:, 1]))
@@ -322,19 +212,43 @@ def tuning_points(vdd):
     return [RAIL_MARGIN_V, vdd / 4, vmid - 0.2, vmid, vmid + 0.2, 3 * vdd / 4, vdd - RAIL_MARGIN_V]
 
 
-def characterise(corner):
+def characterise(corner, full=True, beside=None):
+    """The loop's parameters at the corner, measured as the logic would set the codes.
+
+    full adds the tail sensitivity, the tuning input, the reference spur and the supply pushing. beside, a
+    function of the band and tail codes, runs next to the tuning curve, and its result is kept as found.beside.
+    """
     vmid = corner.vdd / 2
     say(f"characterise: tail trim at {corner.name}")
     tail, table = trim_tail(corner, vmid, AMPLITUDE_SETPOINT_V)
-    k_tail, near = tail_sensitivity(corner, vmid, tail, table)
-    say(f"characterise: band search with tail code {tail}")
-    band, bands = find_band(corner, tail, vmid)
-    at_vmid = bands[band]
-    say(f"characterise: tuning curve of band {band}")
-    tuning = []
-    for vtune in tuning_points(corner.vdd):
-        freq = at_vmid if vtune == vmid else oscillate(corner, band, tail, vtune, f"lock{band}_{vtune:.3f}").freq
-        tuning.append((vtune, freq))
+
+    # Search the band beside the pump curves and the tail sensitivity
+    say(f"characterise: band search with tail code {tail}, pump curves beside it")
+    calls = [lambda: find_band(corner, tail, vmid), lambda: pump_curves(corner, ICP_DEFAULT), lambda: pump_curves(corner, ICP_BOOST)]
+    if full:
+        calls += [lambda: tail_sensitivity(corner, vmid, tail, table),
+                  lambda: filter_values(corner, "filter_pump", {"icp": ICP_DEFAULT})]
+    elif tail not in table:
+        calls.append(lambda: oscillate(corner, 16, tail, vmid, f"tail{tail}"))
+    first = side_by_side(*calls)
+    (band, bands), pump, boost = first[:3]
+    if full:
+        k_tail, near = first[3]
+    else:
+        k_tail, near = {}, {tail: first[3] if tail not in table else table[tail]}
+
+    # Measure the tuning curve of the lock band beside the filter
+    say(f"characterise: tuning curve of band {band} and the filter")
+    points = tuning_points(corner.vdd)
+    codes = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp": ICP_DEFAULT}
+    calls = [lambda vtune=vtune: oscillate(corner, band, tail, vtune, f"lock{band}_{vtune:.3f}").freq for vtune in points if vtune != vmid]
+    calls.append(lambda: filter_values(corner, "filter_loop", codes))
+    if beside is not None:
+        calls.append(lambda: beside(band, tail))
+    done = side_by_side(*calls)
+    measured = iter(done)
+    tuning = [(vtune, bands[band] if vtune == vmid else next(measured)) for vtune in points]
+    r, c1, c2 = done[len(points) - 1]
     hertz = [freq for _, freq in tuning]
     if np.any(np.diff(hertz[1:-1]) <= 0):
         raise BenchError(f"the frequency of band {band} does not rise with vtune: {tuning}")
@@ -348,55 +262,63 @@ def characterise(corner):
             tuning[outer] = (tuning[outer][0], hertz[inner])
     if not hertz[1] <= TARGET_HZ <= hertz[-2]:
         raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9:.3f} GHz within the tuning window: {tuning}")
-    say("characterise: pump and filter")
-    pump = pump_curves(corner, ICP_DEFAULT)
-    boost = pump_curves(corner, ICP_BOOST)
-    icp_up, icp_dn = (float(np.interp(vmid, pump[:, 0], pump[:, k])) for k in (1, 2))
-    if min(icp_up, icp_dn) <= 0:
-        raise BenchError(f"the pump currents at vmid are {icp_up:.3g} A up and {icp_dn:.3g} A down")
-    codes = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp": ICP_DEFAULT}
-    r, c1, c2 = filter_values(corner, "filter_loop", codes)
-    c2_alone = filter_values(corner, "filter_pump", {"icp": ICP_DEFAULT})[2]
-    found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, icp_up, icp_dn, r, c1, c2, near[tail].tail,
-                             c2 - c2_alone, pump=pump, boost=boost, bands=bands,
-                             swings={code: swing.amplitude for code, swing in table.items()})
-    say("characterise: tuning ripple")
-    t, ripple = tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance)
-    found.spur = measure.spur_dbc(t, ripple, REFERENCE_HZ, found.kvco)
-    say("characterise: supply pushing")
-    high, low = (oscillate(corner, band, tail, found.vtune_lock, f"push{sign}", vdd=corner.vdd + sign * PUSHING_STEP_V).freq
-                 for sign in (1, -1))
+
+    # Read the pump currents at the lock point
+    found = Characterisation(vmid, tail, near[tail].amplitude, k_tail, band, tuning, 0.0, 0.0, r, c1, c2, near[tail].tail,
+                             pump=pump, boost=boost, bands=bands, swings={code: swing.amplitude for code, swing in table.items()})
+    found.icp_up, found.icp_dn = found.pump_up(found.vtune_lock), found.pump_down(found.vtune_lock)
+    if min(found.icp_up, found.icp_dn) <= 0:
+        raise BenchError(f"the pump currents at the lock point are {found.icp_up:.3g} A up and {found.icp_dn:.3g} A down")
+    if beside is not None:
+        found.beside = done[-1]
+    if not full:
+        return found
+
+    # Measure the spur and the pushing at the lock point
+    say("characterise: tuning ripple and supply pushing")
+    found.tuning_capacitance = c2 - first[4][2]
+    ripple, high, low = side_by_side(
+        lambda: tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance),
+        *(lambda sign=sign: oscillate(corner, band, tail, found.vtune_lock, f"push{sign}", vdd=corner.vdd + sign * PUSHING_STEP_V).freq
+          for sign in (1, -1)))
+    found.spur = measure.spur_dbc(*ripple, REFERENCE_HZ, found.kvco)
     found.pushing = (high - low) / (2 * PUSHING_STEP_V)
     return found
 
 
-def model_figures(found):
+def loop_figures(found):
+    """Codes, pump current, filter and oscillator gain at the lock point, with the sampled loop's bandwidth and margin."""
     loop = found.loop()
     boosted = found.loop(found.icp_boost)
     return {
         "tail_code": found.tail,
-        "tail_margin_pct": 100 * (63 - found.tail) / 63,
         "amplitude_v": found.amplitude,
-        "tail_ma": found.tail_current * 1e3,
-        "k_tail_mhz_per_ma": found.k_tail[found.tail],
-        "k_tail_min_near_mhz_per_ma": min(abs(value) for value in found.k_tail.values()),
         "lock_band": found.band,
         "vtune_lock_v": found.vtune_lock,
         "kvco_mhz_per_v": found.kvco / 1e6,
-        "pushing_mhz_per_v": found.pushing / 1e6,
         "icp_ua": found.icp * 1e6,
         "icp_mismatch_pct": 100 * (found.icp_up - found.icp_dn) / found.icp,
         "icp_boost_ua": found.icp_boost * 1e6,
         "filter_r_kohm": found.r / 1e3,
         "filter_c1_pf": found.c1 * 1e12,
         "filter_c2_pf": found.c2 * 1e12,
-        "tuning_input_pf": found.tuning_capacitance * 1e12,
         "loop_gain_ratio": found.icp * found.r * found.kvco / PLANNED_LOOP_GAIN,
         "crossover_mhz": model.crossover(loop) / 1e6,
         "bandwidth_mhz": model.bandwidth(loop) / 1e6,
         "phase_margin_deg": model.phase_margin(loop),
         "bandwidth_boost_mhz": model.bandwidth(boosted) / 1e6,
         "phase_margin_boost_deg": model.phase_margin(boosted),
+    }
+
+
+def model_figures(found):
+    return loop_figures(found) | {
+        "tail_margin_pct": 100 * (63 - found.tail) / 63,
+        "tail_ma": found.tail_current * 1e3,
+        "k_tail_mhz_per_ma": found.k_tail[found.tail],
+        "k_tail_min_near_mhz_per_ma": min(abs(value) for value in found.k_tail.values()),
+        "pushing_mhz_per_v": found.pushing / 1e6,
+        "tuning_input_pf": found.tuning_capacitance * 1e12,
         "spur_dbc": found.spur,
     }
 
@@ -406,19 +328,19 @@ PLANNED_LOOP_GAIN = 350e-6 * 27e3 * 50e6   # Icp R K_VCO of the loop plan, Hz
 
 # Whole loop on transistors, started as a relock from standby
 
-def divider_clock_edges(corner, found, release):
-    """Rising edges of the divider clock before the release, from a short run that stops there."""
-    params = loop_params(found, release, release)
-    run_deck(corner, "loop", params, "loop_start")
-    t, divclk = (measure.read_columns(corner.folder / "loop.data")[k] for k in (0, 4))
+def divider_clock_edges(corner, band, tail):
+    """Rising edges of the divider clock before the earliest release, from a short run of the loop deck that stops there."""
+    stop = RELEASE_S + 2e-9
+    run = run_deck(corner, "loop", loop_params(band, tail, stop, stop), "loop_start")
+    t, divclk = (measure.read_columns(run.folder / "loop.data")[k] for k in (0, 4))
     edges = measure.crossings(t, divclk, corner.vdd / 2, "rise")
     if edges.size < 10:
-        raise BenchError(f"the divider clock gave {edges.size} edges in {release * 1e9:.1f} ns")
+        raise BenchError(f"the divider clock gave {edges.size} edges in {stop * 1e9:.1f} ns")
     return edges
 
 
-def loop_params(found, release, stop):
-    return {"band": found.band, "tail": found.tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
+def loop_params(band, tail, release, stop):
+    return {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
             "icp_boost": ICP_BOOST, "boost_cycles": BOOST_CYCLES, "release": float(release), "logic_delay": LOGIC_DELAY_S,
             "tstop": float(stop)}
 
@@ -439,17 +361,28 @@ def relock_time(times, errors, release):
 
 RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
 GUESS_START_ERROR_S = 1.3e-9  # start error of the longest synchroniser wait, for the run's length only
+FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
+START_WINDOW_S = 1e-9        # record before the first reference edge whose mean is the model's starting vtune
 
 
-def model_relock(found, error0, cycles):
-    """Phase error at each reference edge of the model's relock from vmid, boost code first."""
-    return model.settle(found.loop(), error0, cycles, tuning=found.frequency, vtune0=found.vmid,
-                        pump=(found.pump_up, found.pump_down), boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
+def model_relock(found, error0, cycles, start=None, slowing=0.0):
+    """Phase error at each reference edge of the model's relock, boost code first.
+
+    start, the voltages on C1 and on vtune at the first reference edge, defaults to vmid on both. slowing
+    scales the tuning curve down by that share, as a transient run at a coarser step integrates the tank.
+    """
+    c1_voltage, vtune = start if start is not None else (found.vmid, found.vmid)
+    return model.settle(found.loop(), error0, cycles, tuning=lambda v: found.frequency(v) * (1 - slowing), vtune0=vtune,
+                        c1_voltage=c1_voltage, pump=(found.pump_up, found.pump_down),
+                        boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
 
 
 def transistor_loop(corner, found):
-    """The whole loop on transistors, from a standby exit with the codes held and vtune preset at vmid."""
-    edges = divider_clock_edges(corner, found, RELEASE_S + 2e-9)
+    """The whole loop on transistors, from a standby exit with the codes held and vtune preset at vmid.
+
+    found.beside holds the divider clock's edges before the earliest release.
+    """
+    edges = found.beside
     # Release just after a divider clock edge, so the synchroniser waits a whole period
     sample = edges[edges > RELEASE_S][0]
     release = sample + SYNC_MARGIN_S - LOGIC_DELAY_S
@@ -461,8 +394,8 @@ def transistor_loop(corner, found):
     settled, _ = relock_time(guess_times, guess, release)
     stop = release + 1.1 * settled + 12 / REFERENCE_HZ
     say(f"loop: release at {release * 1e9:.3f} ns, running to {stop * 1e6:.3f} us")
-    _, cpu = run_deck(corner, "loop", loop_params(found, release, stop))
-    t, ref, fb, vtune, divclk, rstb, supply = measure.read_columns(corner.folder / "loop.data")
+    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop))
+    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")
     if released.size != 1:
@@ -479,23 +412,38 @@ def transistor_loop(corner, found):
     times, errors = measure.edge_errors(reference, feedback, 1 / REFERENCE_HZ)
     if times.size < reference.size - 1 or times[0] > first_reference + 1e-9:
         raise BenchError(f"loop: {times.size} edge pairs of {reference.size} reference edges, the first at {times[0] * 1e9:.2f} ns")
-    simulated = model_relock(found, errors[0], times.size - 1)
+
+    # Compare with the model started from the same filter state, its tank slowed as the deck's steps slow it
+    slowing = measure.trapezoid_slowing(t[t > release], TARGET_HZ)
+    # vtune carries the tank's second harmonic, so its start is the mean over the nanosecond before the first edge
+    before = (t > times[0] - START_WINDOW_S) & (t <= times[0])
+    start = (float(np.interp(times[0], t, c1_node)), float(np.mean(vtune[before])))
+    simulated = model_relock(found, errors[0], times.size - 1, start, slowing)
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times - release, errors, simulated]), delimiter=",",
                header="t_s,error_transistor_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)
     relock_model, _ = relock_time(times, simulated, release)
+
+    # Check the model's tuning curve against the deck's own oscillator before the release
+    free = (t > release - FREE_RUN_S) & (t < release)
+    free_hz = measure.frequency(t[free], diff[free])
+    free_vtune = float(np.mean(vtune[free]))
     last = t > t[-1] - 100e-9
     return {
         "start_error_ps": errors[0] * 1e12,
         "sync_wait_ps": (clock[0] - released) * 1e12,
+        "start_vtune_v": start[1],
+        "start_c1_v": start[0],
         "relock_transistor_us": relock * 1e6,
         "relock_model_us": relock_model * 1e6,
         "settled_error_ps": final * 1e12,
         "lock_error_ps": abs(measure.worst(errors[-10:])) * 1e12,
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
+        "step_slowing_pct": 100 * slowing,
+        "free_run_offset_pct": 100 * (free_hz / (found.frequency(free_vtune) * (1 - slowing)) - 1),
         "power_mw": -float(np.mean(supply[last])) * corner.vdd * 1e3,
         "vtune_final_v": float(np.mean(vtune[last])),
-        "loop_cpu_s": cpu,
+        "loop_cpu_s": run.cpu,
     }
 
 
@@ -512,20 +460,17 @@ def far_temperature(temperature):
 
 def plant_parameters(corner, found, temperature):
     """Plant model of the corner from its characterisation and the extra runs that the logic needs."""
-    from . import plant, standby
-
-    say("plant: band and swing at the far end of the temperature range")
+    # Run the far temperature, the detector and window thresholds and the standby exit side by side
+    say("plant: far temperature, detector and window thresholds, standby exit")
     far = far_temperature(temperature)
-    calibrated = oscillate(corner, found.band, found.tail, found.vmid, "calibration")
-    moved = oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far)
-    say("plant: detector thresholds at the set point and one code above")
-    log, _ = run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT})
-    levels = printed_figures(log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
-    say("plant: window comparator thresholds")
-    log, _ = run_deck(corner, "pump_dc", {})
-    window = printed_figures(log, ["vt_low_v", "vt_high_v"])
-    say("plant: standby exit")
-    wake = standby.standby_exit(corner, found.band, found.tail)
+    calibrated, moved, setpoint_run, window_run, wake = side_by_side(
+        lambda: oscillate(corner, found.band, found.tail, found.vmid, "calibration"),
+        lambda: oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far),
+        lambda: run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT}),
+        lambda: run_deck(corner, "pump_dc", {}),
+        lambda: standby.standby_exit(corner, found.band, found.tail))
+    levels = printed_figures(setpoint_run.log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
+    window = printed_figures(window_run.log, ["vt_low_v", "vt_high_v"])
 
     volts, hertz = np.array(found.tuning).T
     at_vmid = found.frequency(found.vmid)
@@ -544,8 +489,6 @@ def plant_parameters(corner, found, temperature):
 
 def logic_rows(corner, parameters):
     """cold_start_us and relock_us of the logic against the plant model, with the figures behind them."""
-    from . import logic
-
     path = corner.folder / "plant.json"
     parameters.save(path)
     say("model: cold start and relock of the logic under cocotb")
@@ -576,27 +519,42 @@ def logic_rows(corner, parameters):
     }
 
 
+def model_bench(corner):
+    """Characterisation, noise estimate, plant runs, and the logic's cold start and relock against the plant."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("SIGNOFF_TEMP is unset, so the calibration temperature is unknown")
+    found = characterise(corner)
+    figures = model_figures(found)
+    say("model: phase noise estimate beside the plant runs")
+    (estimate, spectra), (parameters, wake) = side_by_side(lambda: noise.estimate(corner, found),
+                                                           lambda: plant_parameters(corner, found, float(os.environ["SIGNOFF_TEMP"])))
+    plots.phase_noise(spectra, corner.folder / f"phase_noise_{corner.name}.png")
+    figures |= estimate
+    figures |= {name: value for name, value in wake.items() if isinstance(value, float)}
+    return figures | logic_rows(corner, parameters)
+
+
+def loop_bench(corner):
+    """Loop parameters, then the whole loop on transistors compared with the model."""
+    found = characterise(corner, full=False, beside=lambda band, tail: divider_clock_edges(corner, band, tail))
+    return loop_figures(found) | transistor_loop(corner, found)
+
+
+def gain_bench(corner):
+    """Pump current, filter and oscillator gain at the lock point, and the sampled loop's bandwidth and margin."""
+    return loop_figures(characterise(corner, full=False))
+
+
+BENCHES = {"model": model_bench, "loop": loop_bench, "gain": gain_bench}
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("model", "loop"):
-        print("usage: python3 -m dratank.bench model|loop", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m dratank.bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
     started = time.process_time()
     try:
-        corner = Corner.from_environment()
-        found = characterise(corner)
-        figures = model_figures(found)
-        if argv[0] == "model":
-            say("model: phase noise and jitter estimate")
-            estimate, spectra = noise.estimate(corner, found)
-            figures |= estimate
-            plots.phase_noise(spectra, corner.folder / f"phase_noise_{corner.name}.png")
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise BenchError("SIGNOFF_TEMP is unset, so the calibration temperature is unknown")
-            parameters, wake = plant_parameters(corner, found, float(os.environ["SIGNOFF_TEMP"]))
-            figures |= {name: value for name, value in wake.items() if isinstance(value, float)}
-            figures |= logic_rows(corner, parameters)
-        else:
-            figures |= transistor_loop(corner, found)
+        figures = BENCHES[argv[0]](Corner.from_environment())
     except (BenchError, MeasureError, RuntimeError) as error:
         print(f"Error: {error}")
         return 1

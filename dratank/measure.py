@@ -50,6 +50,23 @@ def frequency(t, v, level=0.0, min_cycles=10):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def trapezoid_slowing(t, freq):
+    """Share by which the trapezoidal rule slows a sine of freq at the steps of the time vector t.
+
+    Each step h lags the phase by (w h)^3 / 12, so over the record the frequency falls by the
+    step-weighted mean of (w h)^2 / 12.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise MeasureError("the time vector needs two finite points or more")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        raise MeasureError("time does not increase")
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasureError("the frequency must be positive and finite")
+    return float((2 * np.pi * freq) ** 2 * np.sum(steps ** 3) / (12 * np.sum(steps)))
+
+
 def read_columns(path, names=None):
     """Columns of a whitespace-separated text file, with or without a header line of names."""
     path = Path(path)

@@ -116,10 +116,11 @@ class Relock:
     reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
     about the start voltage vtune0. pump, a pair of functions of vtune, gives the up and down currents
     as the pump's compliance shapes them; without it both are loop.icp. The tuning curve and the pump
-    may be swapped between edges, as a relock's pump code or a temperature change does.
+    may be swapped between edges, as a relock's pump code or a temperature change does. C1 starts at
+    c1_voltage, or at vtune0 when that is not given.
     """
 
-    def __init__(self, loop, vtune0=0.0, tuning=None, pump=None, substeps=24):
+    def __init__(self, loop, vtune0=0.0, tuning=None, pump=None, substeps=24, c1_voltage=None):
         self.loop = loop
         self.target = loop.n * loop.fref
         self.period = loop.period
@@ -132,7 +133,7 @@ class Relock:
 
         self.tuning = tuning
         self.a, self.b = loop.filter_matrices()
-        self.state = np.array([vtune0, vtune0], dtype=float)
+        self.state = np.array([vtune0 if c1_voltage is None else c1_voltage, vtune0], dtype=float)
         self.carried = 0.0
         self.error = 0.0
         self._cache = {}
@@ -199,14 +200,14 @@ class Relock:
         return following
 
 
-def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None):
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None, c1_voltage=None):
     """Phase error at each reference edge after a start with error0, as Relock steps it.
 
     boost, a count and a pair of pump functions, gives the currents of the first count reference
     cycles, as a relock runs them at a higher pump code; pump gives them afterwards.
     """
     boost_cycles, boost_pump = boost if boost is not None else (0, None)
-    relock = Relock(loop, 0.0 if vtune0 is None else vtune0, tuning, boost_pump if boost_cycles > 0 else pump, substeps)
+    relock = Relock(loop, 0.0 if vtune0 is None else vtune0, tuning, boost_pump if boost_cycles > 0 else pump, substeps, c1_voltage)
     errors = [relock.start(error0)]
     for cycle in range(cycles):
         if cycle == boost_cycles:

@@ -2,16 +2,14 @@
 
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, model
+from .decks import DIVIDE, ICP_DEFAULT, REFERENCE_HZ, run_deck, say, side_by_side
 from .measure import MeasureError
 
-REFERENCE_HZ = 100e6
-DIVIDE = 32
 CARRIER_HZ = DIVIDE * REFERENCE_HZ
 BAND_HZ = (10e3, 50e6)
 
@@ -43,10 +41,6 @@ PFD_GATES = 6                # three on the reference path, three on the feedbac
 
 SOURCES = ("tank", "tail", "varactor", "filter", "pump", "divider", "buffer", "reference")
 OSCILLATOR_SOURCES = ("tank", "tail", "varactor")
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # Data files
@@ -328,82 +322,77 @@ def _tank_noise(folder, phases):
     return np.array(white), [(points, np.array(rows)) for rows in flicker.values()]
 
 
-def estimate(corner, found, runner=None):
+def estimate(corner, found, runner=run_deck):
     """Phase noise and jitter at the corner from the characterisation, with the spectra for the plot.
 
     Every figure is an estimate from simulated sensitivities and device noise, because ngspice has no
     periodic noise analysis and its devices are silent in transient.
     """
-    from .bench import ICP_DEFAULT
-    if runner is None:
-        from .bench import run_deck as runner
     # A pushing of exactly zero is the characterisation's default, never a measurement
     pushing = getattr(found, "pushing", None)
     if not pushing or not math.isfinite(pushing):
         raise MeasureError("the characterisation has no supply pushing")
-    folder = Path(corner.folder)
     vtune = found.vtune_lock
     cpu = {}
 
     def run(deck, params):
-        log, seconds = runner(corner, deck, params)
-        cpu[deck] = seconds
-        say(f"noise: {deck} took {seconds:.1f} CPU-s")
-        return log
+        done = runner(corner, deck, params)
+        cpu[deck] = done.cpu
+        return done
 
     # Start the kick runs at the swing of the lock band, which differs from that of the trim's band
     codes = {"band": found.band, "tail": found.tail}
     say("noise: swing at the lock point")
-    run("osc", codes | {"vtune": vtune, "tstop": SWING_RUN_S, "tstart": SWING_RUN_S / 3})
+    folder = run("osc", codes | {"vtune": vtune, "tstop": SWING_RUN_S, "tstart": SWING_RUN_S / 3}).folder
     t, swing = measure.read_columns(folder / "osc.data")[:2]
     settled = t > SWING_RUN_S / 3
     period = 1 / measure.frequency(t[settled], swing[settled], min_cycles=5)
     start_amplitude = 0.5 * float(np.ptp(swing[settled]))
 
-    # Measure the impulse sensitivity from the kicks
-    say("noise: kicks for the impulse sensitivity")
-    run("isf", codes | {"vtune": vtune, "amplitude": start_amplitude, "kicks": KICKS, "kick_charge": KICK_CHARGE_C,
-                        "kick_edge": KICK_EDGE_S, "spacing": KICK_SPACING, "period": period, "settle": SETTLE_S,
-                        "tstep": STEP_S})
-    t, outp, outn = measure.read_columns(folder / "isf_kicked.data")[:3]
-    reference = measure.read_columns(folder / "isf_reference.data")
-    if len(reference) < 9:
-        raise MeasureError("isf_reference.data lacks the divider and converter columns")
+    def oscillator_chain():
+        # Measure the impulse sensitivity from the kicks
+        say("noise: kicks for the impulse sensitivity")
+        folder = run("isf", codes | {"vtune": vtune, "amplitude": start_amplitude, "kicks": KICKS, "kick_charge": KICK_CHARGE_C,
+                                     "kick_edge": KICK_EDGE_S, "spacing": KICK_SPACING, "period": period, "settle": SETTLE_S,
+                                     "tstep": STEP_S}).folder
+        t, outp, outn = measure.read_columns(folder / "isf_kicked.data")[:3]
+        reference = measure.read_columns(folder / "isf_reference.data")
+        if len(reference) < 9:
+            raise MeasureError("isf_reference.data lacks the divider and converter columns")
+        phases, shifts, measured_period = kick_response((reference[0], reference[1] - reference[2]), (t, outp - outn),
+                                                        kick_times(KICKS, KICK_SPACING, period), KICK_CHARGE_C)
+        last = reference[0] > reference[0][-1] - 3 * measured_period
+        amplitude = 0.5 * float(np.ptp((reference[1] - reference[2])[last]))
+        common = float(np.mean(0.5 * (reference[1] + reference[2])[last]))
+
+        # Read the tank's noise at points of the measured cycle, and the core's low-frequency sources
+        say("noise: tank at points of the cycle, tail current and varactor bias")
+        tank, tail = side_by_side(
+            lambda: run("noise_tank", codes | {"vtune": vtune, "common": common, "amplitude": amplitude, "phases": TANK_PHASES,
+                                               "carrier": 1 / measured_period}).folder,
+            lambda: run("noise_tail", codes | {"vtune": vtune, "common": common}).folder)
+        return reference, phases, shifts, _tank_noise(tank, TANK_PHASES), tail
+
+    # Run the oscillator's chain beside the pump, filter and divider noise
+    say("noise: pump, filter, pump on-time and divider edges beside the oscillator")
+    (reference, phases, shifts, (white, flicker), tail_folder), vtune_folder, pulse, divider_folder = side_by_side(
+        oscillator_chain,
+        lambda: run("noise_vtune", {"vtune": vtune, "icp": ICP_DEFAULT}).folder,
+        lambda: run("noise_pulse", {"vtune": vtune, "icp": ICP_DEFAULT}),
+        lambda: run("noise_divider", {}).folder)
     t_ref, ref_p, ref_n, _, _, clock_ap, divider_ap, latch_p, latch_n = reference[:9]
-    times = kick_times(KICKS, KICK_SPACING, period)
-    phases, shifts, measured_period = kick_response((t_ref, ref_p - ref_n), (t, outp - outn), times, KICK_CHARGE_C)
     isf_mean, isf_rms = isf_statistics(phases, shifts)
-    last = t_ref > t_ref[-1] - 3 * measured_period
-    amplitude = 0.5 * float(np.ptp((ref_p - ref_n)[last]))
-    common = float(np.mean(0.5 * (ref_p + ref_n)[last]))
-
-    # Read the tank's noise at points of the measured cycle
-    say("noise: tank at points of the cycle")
-    run("noise_tank", codes | {"vtune": vtune, "common": common, "amplitude": amplitude, "phases": TANK_PHASES,
-                               "carrier": 1 / measured_period})
-    white, flicker = _tank_noise(folder, TANK_PHASES)
-
-    # Read the low-frequency sources of the core
-    say("noise: tail current and varactor bias")
-    run("noise_tail", codes | {"vtune": vtune, "common": common})
-    tail_f, tail_density = read_spectrum(folder / "noise_tail.data")
-    varactor = [read_spectrum(folder / f"noise_varactor_{group}.data") for group in (1, 2, 3)]
-
-    # Read the currents into vtune and the pump's on-time
-    say("noise: pump, filter and pump on-time")
-    run("noise_vtune", {"vtune": vtune, "icp": ICP_DEFAULT})
-    pump_f, pump_noise = read_spectrum(folder / "noise_pump.data")
-    filter_f, filter_noise = read_spectrum(folder / "noise_filter.data")
-    log = run("noise_pulse", {"vtune": vtune, "icp": ICP_DEFAULT})
-    on_time = 0.5 * (logged_figure(log, "up_on") + logged_figure(log, "down_on"))
+    tail_f, tail_density = read_spectrum(tail_folder / "noise_tail.data")
+    varactor = [read_spectrum(tail_folder / f"noise_varactor_{group}.data") for group in (1, 2, 3)]
+    pump_f, pump_noise = read_spectrum(vtune_folder / "noise_pump.data")
+    filter_f, filter_noise = read_spectrum(vtune_folder / "noise_filter.data")
+    on_time = 0.5 * (logged_figure(pulse.log, "up_on") + logged_figure(pulse.log, "down_on"))
 
     # Turn the edge noise into timing noise
-    say("noise: divider and buffer edges")
-    run("noise_divider", {})
-    converter = read_spectrum(folder / "noise_converter.data")
-    latch = read_spectrum(folder / "noise_latch.data")
-    gate = read_spectrum(folder / "noise_gate.data")
-    edge_t, edge_v = measure.read_columns(folder / "noise_divider_edges.data")[:2]
+    converter = read_spectrum(divider_folder / "noise_converter.data")
+    latch = read_spectrum(divider_folder / "noise_latch.data")
+    gate = read_spectrum(divider_folder / "noise_gate.data")
+    edge_t, edge_v = measure.read_columns(divider_folder / "noise_divider_edges.data")[:2]
     half_run = t_ref[-1] / 2
     clock_sigma = edge_jitter(*converter, edge_slope(t_ref, clock_ap, after=half_run))
     divider_sigma = edge_jitter(*converter, edge_slope(t_ref, divider_ap, after=half_run))

@@ -25,7 +25,7 @@ def _folder():
     return Path(folder)
 
 
-def oscillation_frequency(t, v):
+def oscillation_frequency(t, v, min_cycles=3):
     """Frequency over the whole cycles of a run, with the trapezoidal rule's error removed.
 
     Trapezoidal integration runs a sine slow by (w h)^2 / 12 of its frequency at a step h. The
@@ -34,12 +34,10 @@ def oscillation_frequency(t, v):
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    freq = measure.frequency(t, v, min_cycles=3)
+    freq = measure.frequency(t, v, min_cycles=min_cycles)
     edges = measure.crossings(t, v, 0.0, "rise")
     inside = (t >= edges[0]) & (t <= edges[-1])
-    steps = np.diff(t[inside])
-    error = (2 * np.pi * freq) ** 2 * np.sum(steps ** 3) / (12 * np.sum(steps))
-    return freq / (1 - error)
+    return freq / (1 - measure.trapezoid_slowing(t[inside], freq))
 
 
 def wave_frequency(path):

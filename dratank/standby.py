@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import bench, measure
+from . import measure
+from .decks import run_deck
 from .measure import MeasureError
 
 SETTLE_SHARE = 0.05          # the oscillator's amplitude and the pump's charge count as settled within this share
@@ -227,8 +228,8 @@ def waveform_figures(folder, vdd):
 
 def standby_exit(corner, band, tail):
     """Figures of a standby exit at the corner with the band and tail codes held."""
-    log, cpu = bench.run_deck(corner, "standby_exit", {"band": int(band), "tail": int(tail)})
-    return deck_figures(log) | waveform_figures(corner.folder, corner.vdd) | {"standby_cpu_s": cpu}
+    run = run_deck(corner, "standby_exit", {"band": int(band), "tail": int(tail)})
+    return deck_figures(run.log) | waveform_figures(run.folder, corner.vdd) | {"standby_cpu_s": run.cpu}
 
 
 def main(argv):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dratank import bench
+from dratank import bench, decks
 from dratank.measure import MeasureError
 
 
@@ -43,46 +43,6 @@ def test_bits_put_the_least_significant_bit_at_zero():
     assert bench.bits(0b10110, 5, "band") == {"band0": 0, "band1": 1, "band2": 1, "band3": 0, "band4": 1}
 
 
-def test_corner_needs_signoff_environment(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(bench.BenchError):
-        bench.Corner.from_environment()
-
-
-def test_stepping_messages_pass_only_before_the_stepping_completes():
-    settled = "Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\nNote: Source stepping completed\n"
-    assert bench.simulation_errors(settled) == []
-    assert bench.simulation_errors("Error: 1e7 out of range for cosh\nNote: Dynamic gmin stepping completed\n") == []
-    late = settled + "Warning: singular matrix:  check node x.p2\n"
-    assert len(bench.simulation_errors(late)) == 1
-    assert len(bench.simulation_errors("Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\n")) == 1
-
-
-def test_other_errors_always_void_the_run():
-    log = "Error: 1e7 out of range for cosh\ndoAnalyses: TRAN:  Timestep too small\nNote: Source stepping completed\n"
-    assert len(bench.simulation_errors(log)) == 1
-    assert bench.simulation_errors("Error: unknown subckt: xdut vco_core\nNote: Source stepping completed\n")
-
-
-def corner_in(folder):
-    return bench.Corner("tt", 1.8, folder / "header.spice", folder / "netlist.spice", folder)
-
-
-def test_deck_parameters_are_replaced_and_the_models_put_first(tmp_path):
-    text = bench.deck_text(corner_in(tmp_path), "osc", {"band": 7, "vtune": 0.45})
-    lines = text.splitlines()
-    assert lines[0].startswith("* ") and lines[1] == f".include {tmp_path / 'header.spice'}"
-    assert ".param band=7" in lines and ".param vtune=0.45" in lines and ".param vdd=1.8" in lines
-    assert ".param band=16" not in lines and ".param tail=18" in lines
-
-
-def test_deck_refuses_a_parameter_it_does_not_have(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.deck_text(corner_in(tmp_path), "osc", {"bandwidth": 3})
-    with pytest.raises(bench.BenchError):
-        bench.deck_text(corner_in(tmp_path), "no_such_deck", {})
-
-
 def test_relock_time_is_the_last_edge_outside_the_band():
     times = 22e-9 + 5e-9 + np.arange(40) * 10e-9
     errors = np.concatenate([np.linspace(1e-9, 30e-12, 15), np.full(25, 5e-12)])
@@ -105,17 +65,6 @@ def test_relock_time_refuses_an_unsettled_or_short_record():
         bench.relock_time(times[:10], errors[:10], 0.0)
 
 
-def test_printed_figures_reads_names_and_refuses_missing_or_repeated():
-    log = "noise line\nthreshold_rise_v = 0.812\n  vt_low_v = 4.5e-01\nother = 3\n"
-    assert bench.printed_figures(log, ["threshold_rise_v", "vt_low_v"]) == {"threshold_rise_v": 0.812, "vt_low_v": 0.45}
-    with pytest.raises(bench.BenchError):
-        bench.printed_figures(log, ["vt_high_v"])
-    with pytest.raises(bench.BenchError):
-        bench.printed_figures(log + "vt_low_v = 0.46\n", ["vt_low_v"])
-    with pytest.raises(bench.BenchError):
-        bench.printed_figures("vt_low_v = nan-ish\n", ["vt_low_v"])
-
-
 def test_far_temperature_is_the_farther_end():
     assert bench.far_temperature(27.0) == 105.0
     assert bench.far_temperature(105.0) == -40.0
@@ -130,7 +79,31 @@ def test_extracted_cells_are_read_from_the_netlist_comments(tmp_path):
     assert bench.extracted_cells("* pfd\n.subckt pfd a\n.ends\n") == []
     path = tmp_path / "cells.spice"
     path.write_text(text)
-    corner = bench.Corner("tt", 1.8, tmp_path / "header.spice", path, tmp_path)
+    corner = decks.Corner("tt", 1.8, tmp_path / "header.spice", path, tmp_path)
     assert bench.netlist_source(corner) == "from the extracted vco_core and the schematics of the other blocks"
     path.write_text("* pfd\n.subckt pfd a\n.ends\n")
     assert bench.netlist_source(corner) == "from the schematic blocks"
+
+
+def relock_characterisation():
+    pump = np.array([[0.0, 260e-6, 260e-6], [1.8, 260e-6, 260e-6]])
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.220e9)], 260e-6, 260e-6)
+    found.pump, found.boost = pump, 2 * pump
+    return found
+
+
+def test_model_relock_of_a_slowed_tank_runs_late_by_its_share():
+    print("model relock: a tank slowed by 0.1 % puts the first feedback edge 0.1 % of a reference period late")
+    found = relock_characterisation()
+    assert np.allclose(bench.model_relock(found, 0.0, 3), 0.0, atol=1e-18)
+    slow = bench.model_relock(found, 0.0, 3, slowing=1e-3)
+    assert slow[1] == pytest.approx(1e-3 / bench.REFERENCE_HZ, rel=1e-3)
+    fast = bench.model_relock(found, 0.0, 3, slowing=-1e-3)
+    assert fast[1] == pytest.approx(-1e-3 / bench.REFERENCE_HZ, rel=1e-3)
+
+
+def test_model_relock_starts_from_the_given_filter_state():
+    print("model relock: C1 above vtune at the start runs the tank fast, below it slow")
+    found = relock_characterisation()
+    assert np.allclose(bench.model_relock(found, 0.0, 3, start=(0.9, 0.9)), 0.0, atol=1e-18)
+    assert bench.model_relock(found, 0.0, 3, start=(0.95, 0.9))[1] < 0 < bench.model_relock(found, 0.0, 3, start=(0.85, 0.9))[1]

@@ -1,5 +1,7 @@
 """Measurement tests on signals with known answers."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -177,3 +179,21 @@ def test_spur_ignores_harmonics_and_refuses_short_records():
     assert measure.spur_dbc(t, harmonic, 100e6, 50e6) == pytest.approx(20 * np.log10(2.5e-5), abs=0.1)
     with pytest.raises(MeasureError):
         measure.spur_dbc(t[:100], harmonic[:100], 100e6, 50e6)
+
+
+def test_trapezoid_slowing_of_even_and_uneven_steps():
+    print("trapezoid slowing: even steps against (w h)^2 / 12, then two step sizes for equal times")
+    w = 2 * math.pi * 3.2e9
+    assert measure.trapezoid_slowing(np.arange(201) * 5e-12, 3.2e9) == pytest.approx((w * 5e-12) ** 2 / 12)
+    assert measure.trapezoid_slowing(np.arange(101) * 10e-12, 3.2e9) == pytest.approx(4 * (w * 5e-12) ** 2 / 12)
+    # 0.4 ns at 4 ps and 0.4 ns at 8 ps weigh 16 and 64 ps^2 equally
+    mixed = np.concatenate([np.arange(101) * 4e-12, 0.4e-9 + np.arange(1, 51) * 8e-12])
+    assert measure.trapezoid_slowing(mixed, 3.2e9) == pytest.approx(w ** 2 * 40e-24 / 12)
+    assert measure.trapezoid_slowing(mixed, 1.6e9) == pytest.approx(w ** 2 * 40e-24 / 48)
+
+
+def test_trapezoid_slowing_refuses_garbled_time():
+    print("trapezoid slowing: one point, time running back, a NaN and a negative frequency")
+    for t, freq in (([0.0], 3.2e9), ([0.0, 2e-12, 1e-12], 3.2e9), ([0.0, 1e-12, float("nan")], 3.2e9), ([0.0, 1e-12], -1.0)):
+        with pytest.raises(MeasureError):
+            measure.trapezoid_slowing(t, freq)

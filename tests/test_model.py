@@ -95,3 +95,18 @@ def test_settle_runs_the_boost_currents_for_the_boost_cycles_only():
     assert abs(longer[2] - boosted[2]) > 0.05e-9
     none = model.settle(loop, 1e-9, 4, vtune0=0.9, pump=pump, boost=(0, doubled))
     assert np.allclose(none, plain)
+
+
+def test_settle_starts_from_a_charged_c1():
+    print("a C1 left 50 mV above vtune pulls vtune up, so the first feedback edge comes early by the hand-worked amount")
+    loop = model.Loop(**NOMINAL)
+    level = model.settle(loop, 0.0, 3, vtune0=0.9, c1_voltage=0.9)
+    assert np.allclose(level, 0.0, atol=1e-18)
+    higher = model.settle(loop, 0.0, 3, vtune0=0.9, c1_voltage=0.95)
+    lower = model.settle(loop, 0.0, 3, vtune0=0.9, c1_voltage=0.85)
+    # vtune follows C1's share of the step with the time constant of R and the two capacitors in series
+    share = loop.c1 / (loop.c1 + loop.c2)
+    tau = loop.r * loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    cycles = loop.kvco * 0.05 * share * (loop.period - tau * (1 - math.exp(-loop.period / tau)))
+    assert higher[1] == pytest.approx(-cycles / (loop.n * loop.fref), rel=0.05)
+    assert lower[1] == pytest.approx(cycles / (loop.n * loop.fref), rel=0.05)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dratank import noise
+from dratank.decks import Run
 from dratank.measure import MeasureError
 
 CARRIER = 3.2e9
@@ -264,7 +265,7 @@ def test_estimate_fails_without_its_data(tmp_path):
 
     def runner(corner, deck, params):
         calls.append(deck)
-        return "", 0.1
+        return Run("", 0.1, tmp_path)
 
     with pytest.raises(MeasureError, match="pushing"):
         noise.estimate(corner, found, runner)

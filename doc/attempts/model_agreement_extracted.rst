@@ -8,6 +8,53 @@ Attempt 1: the first extracted core
 
 The loop bench at tt on the extraction of the core with seven, six and seven varactors a side (``signoff sim signoff/dratank.toml loop --corner tt``) gave 20.65 %. The transistor relock took 0.275 us and the model's 0.395 us from a first error of 1220 ps. At 85 ns the transistor error was 412 ps and the model's 162 ps, and from about 200 ns on the two agree within 30 ps.
 
-The transistor loop ended at vtune 1.062 V, while the model's tuning curve puts the lock at 0.993 V. The loop deck integrates the oscillator with the trapezoidal rule at a 6 ps step, which runs a 3.2 GHz sine about 0.12 % (3.9 MHz) slow, and the oscillator deck's frequencies are corrected for that error before the model takes them. At 75 MHz/V that is about 52 mV of the 69 mV, and a starting frequency error 3.9 MHz larger on transistors, worth about 100 ps of the 250 ps difference at 85 ns. The rest is not isolated.
+The transistor loop ended at vtune 1.062 V, while the model's tuning curve puts the lock at 0.993 V. The loop deck integrates the oscillator with the trapezoidal rule at a 6 ps step, which runs a 3.2 GHz sine about 0.12 % (3.9 MHz) slow. At 75 MHz/V that is about 52 mV of the 69 mV, and a starting frequency error 3.9 MHz larger on transistors, worth about 100 ps of the 250 ps difference at 85 ns. The rest was not isolated.
 
-The row stays in ``signoff/pending``.
+Attempt 2: the tuning curve in the loop's surroundings
+------------------------------------------------------
+
+A short run of the oscillator deck with vtune on the loop filter in place of an ideal source found the rest of the offset. The varactors couple the tank's second harmonic into vtune, which in the loop sits on the filter's ripple capacitor and carries about 40 mV of it. At tt with band 16 and tail code 18 the deck gave 3.1345 GHz and 0.647 V of swing with the ideal source, and 3.1304 GHz and 0.735 V on the filter. The oscillator deck's frequencies were also taken uncorrected at its 5 ps step (0.08 % slow), so the earlier reading of the step error was wrong by that much.
+
+These changes went in together:
+
+- The oscillator deck holds vtune through 1 MOhm on the loop filter, so every frequency and swing of the characterisation is read as the loop sees it. The vco deck does the same, and the core deck holds vtune on an estimate of the filter.
+- The oscillator deck's frequencies have the trapezoidal rule's slowing at their own steps removed, so the model's tuning curve is the physical one.
+- The loop bench compares the transistor loop with the model slowed by the loop deck's own share (``step_slowing_pct``, 0.119 % at tt), so both are integrated alike.
+- The model starts from the filter state of the transistor run at the first reference edge: C1 as it is, and vtune as its mean over the nanosecond before, since vtune carries the ripple.
+- The loop bench prints ``free_run_offset_pct``, the difference between the loop deck's free-running oscillator before the release and the model's slowed curve at the same vtune.
+
+The loop bench on the extraction gave (``signoff sim signoff/dratank.toml loop`` at each corner, one corner at a time, vtune at the first edge taken as its value at that instant in these runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_agreement, %
+     - free_run_offset_pct
+     - Relock, transistors and model, us
+     - Final vtune, transistors, V
+   * - tt
+     - 19.31
+     - -0.021
+     - 0.275 and 0.245
+     - 1.061
+   * - ff
+     - 23.15
+     - -0.018
+     - 0.255 and 0.265
+     - 1.077
+
+The model's curve now agrees with the loop deck's own oscillator within 0.02 %, so the tuning curve is no longer the cause. The model still corrects faster than the transistors over the first 100 ns: at tt the first cycle removes 59 ps on transistors and 96 ps in the model, and the largest difference is 236 ps at 95 ns. The transistor loop ended 14 mV above the model's slowed lock point at tt.
+
+Attempt 3: what the model leaves out in the first cycles
+--------------------------------------------------------
+
+Two effects were measured with short runs outside CI, both at tt on the extraction.
+
+The pump current into vtune, read through a 0 V source in a copy of the top level over the first 48 ns of the relock, carried 0.493 pC in the first reference cycle, against about 0.62 pC that the model's DC pump curve gives for the 1212 ps pulse. The current carries about 200 uA of the tank's second harmonic, and at the end of the pulse, with vtune near 1.5 V, the up source stops before the down source and the cycle ends with a negative spike of about 450 uA. The pump and PFD alone, with vout held by a source at vdd/2, 0.65 vdd and 0.78 vdd, give 97, 97 and 94 % of the nominal charge for a 2.5 ns pulse at the boost code, so the shortfall comes from the pump's surroundings in the loop (the moving, rippled vtune), not from the pump alone.
+
+A step of vtune from 0.9 to 1.0 V in the oscillator deck moves the frequency by 6.49 MHz within a nanosecond and by 7.11 MHz after 100 ns. The varactors' AC-coupled gates and their bias taps follow a step of vtune in part and recover with a time constant of about 45 ns, so about a tenth of the tuning gain arrives late. Putting that lag (a tenth of the gain through a first-order lag of 45 ns) into the model, from the recorded transient, brings the error to 16.2 % at tt and 19.5 % at ff. Scaling the boost pump's charge to the 79 % seen in the first cycle brings tt to 12.5 %, but no bench measures that share yet, so it was not adopted.
+
+Neither change went into the product model. The lag needs a step run at each corner in every bench that uses the model, and it also bends the loop gain near the crossover (a pole at about 3.5 MHz and a zero at about 3.9 MHz), which the gain bench's bandwidth and margin must then include. A bench that measures the pump's charge in the loop's surroundings has not been written.
+
+The row stays in ``signoff/pending`` with its best figure.

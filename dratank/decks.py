@@ -1,0 +1,150 @@
+"""Deck runs of the command benches."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 100e6
+DIVIDE = 32
+TARGET_HZ = DIVIDE * REFERENCE_HZ
+SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_TAIL null of the typical-corner sweep
+ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
+ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
+
+# Decks of one bench run side by side, one ngspice thread each. Three corners of a bench run at
+# once under signoff, so each takes a third of the machine's cores.
+WORKERS = max(1, (os.cpu_count() or 1) // 3)
+_slots = threading.BoundedSemaphore(WORKERS)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave nothing to measure."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not run under signoff: {', '.join(missing)} unset")
+        return cls(os.environ.get("SIGNOFF_CORNER", "?"), float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                   Path(os.environ["SIGNOFF_NETLIST"]).resolve(), Path(os.environ["SIGNOFF_DIR"]).resolve())
+
+
+@dataclasses.dataclass
+class Run:
+    log: str
+    cpu: float                # CPU seconds of the ngspice process
+    folder: Path              # where the deck ran and wrote its files
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def simulation_errors(log):
+    """The lines of an ngspice log that void its run.
+
+    Gmin and source stepping try far-off voltages, where the varactor model overflows cosh and a varactor node
+    can leave the matrix singular for a step. Those messages are dropped when a stepping completed after them.
+    """
+    lines = log.splitlines()
+    completed = max((i for i, line in enumerate(lines) if re.search(r"(gmin|[Ss]ource) stepping completed", line)), default=-1)
+    return [line for i, line in enumerate(lines) if re.match(r"\s*(Error|error:|.*Timestep too small|.*singular matrix)", line)
+            and not (i < completed and re.search(r"out of range for cosh|singular matrix", line))]
+
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
+
+
+def deck_text(corner, deck, params, temperature=None):
+    """A bench deck of benches/ with the corner's models and cells, and its .param defaults replaced.
+
+    temperature, when given, follows the corner's header as a .temp line, which moves the deck off the
+    corner's own temperature for that one run.
+    """
+    path = ROOT / "benches" / f"{deck}.sp"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    values = {"vdd": corner.vdd} | params
+    lines = path.read_text().splitlines()
+    found = set()
+    for i, line in enumerate(lines):
+        match = PARAM.match(line)
+        if match and match.group(1) in values:
+            name = match.group(1)
+            if name in found:
+                raise BenchError(f"{path.name} sets .param {name} twice")
+            found.add(name)
+            value = values[name]
+            lines[i] = f".param {name}={value:.9g}" if isinstance(value, float) else f".param {name}={value}"
+    missing = set(values) - found
+    if missing:
+        raise BenchError(f"{path.name} has no .param {', '.join(sorted(missing))}")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    moved = "" if temperature is None else f"* the corner's models at {temperature:g} C for this run alone\n.temp {temperature:g}\n"
+    return f"{lines[0]}\n.include {corner.header}\n{moved}.include {corner.netlist}\n{body}\n"
+
+
+def run_deck(corner, deck, params=None, name=None, temperature=None):
+    """Run benches/DECK.sp with parameters in a folder of its own under the corner's; any ngspice error fails the bench."""
+    name = name or deck
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text(corner, deck, params or {}, temperature))
+    log_path = folder / f"{name}.log"
+    with _slots, open(log_path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        # Wait for this child alone, so its own CPU time is read while other decks run beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    say(f"deck {name}: {cpu:.1f} CPU-s")
+    errors = simulation_errors(log)
+    if process.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name}: {(errors or [f'exit {process.returncode}'])[0].strip()}")
+    return Run(log, cpu, folder)
+
+
+def side_by_side(*calls):
+    """Results of the calls, each without arguments, run in threads of their own.
+
+    The decks that they run share the bench's ngspice slots. The first error is raised once every call has ended.
+    """
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
+
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed_figures(log, names):
+    """The named figures that a deck printed as name = number; a missing or repeated one fails."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"the deck printed {match.group(1)} twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the deck printed no {', '.join(missing)}")
+    return found

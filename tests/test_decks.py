@@ -1,0 +1,119 @@
+"""Deck runner of the command benches: parameters, logs and figures."""
+
+import pytest
+
+from dratank import decks
+
+
+def test_corner_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(decks.BenchError):
+        decks.Corner.from_environment()
+
+
+def test_stepping_messages_pass_only_before_the_stepping_completes():
+    settled = "Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\nNote: Source stepping completed\n"
+    assert decks.simulation_errors(settled) == []
+    assert decks.simulation_errors("Error: 1e7 out of range for cosh\nNote: Dynamic gmin stepping completed\n") == []
+    late = settled + "Warning: singular matrix:  check node x.p2\n"
+    assert len(decks.simulation_errors(late)) == 1
+    assert len(decks.simulation_errors("Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\n")) == 1
+
+
+def test_other_errors_always_void_the_run():
+    log = "Error: 1e7 out of range for cosh\ndoAnalyses: TRAN:  Timestep too small\nNote: Source stepping completed\n"
+    assert len(decks.simulation_errors(log)) == 1
+    assert decks.simulation_errors("Error: unknown subckt: xdut vco_core\nNote: Source stepping completed\n")
+
+
+def corner_in(folder):
+    return decks.Corner("tt", 1.8, folder / "header.spice", folder / "netlist.spice", folder)
+
+
+def test_deck_parameters_are_replaced_and_the_models_put_first(tmp_path):
+    text = decks.deck_text(corner_in(tmp_path), "osc", {"band": 7, "vtune": 0.45})
+    lines = text.splitlines()
+    assert lines[0].startswith("* ") and lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert ".param band=7" in lines and ".param vtune=0.45" in lines and ".param vdd=1.8" in lines
+    assert ".param band=16" not in lines and ".param tail=18" in lines
+
+
+def test_deck_refuses_a_parameter_it_does_not_have(tmp_path):
+    with pytest.raises(decks.BenchError):
+        decks.deck_text(corner_in(tmp_path), "osc", {"bandwidth": 3})
+    with pytest.raises(decks.BenchError):
+        decks.deck_text(corner_in(tmp_path), "no_such_deck", {})
+
+
+def test_printed_figures_reads_names_and_refuses_missing_or_repeated():
+    log = "noise line\nthreshold_rise_v = 0.812\n  vt_low_v = 4.5e-01\nother = 3\n"
+    assert decks.printed_figures(log, ["threshold_rise_v", "vt_low_v"]) == {"threshold_rise_v": 0.812, "vt_low_v": 0.45}
+    with pytest.raises(decks.BenchError):
+        decks.printed_figures(log, ["vt_high_v"])
+    with pytest.raises(decks.BenchError):
+        decks.printed_figures(log + "vt_low_v = 0.46\n", ["vt_low_v"])
+    with pytest.raises(decks.BenchError):
+        decks.printed_figures("vt_low_v = nan-ish\n", ["vt_low_v"])
+
+
+def deck_folder(tmp_path, monkeypatch, deck):
+    """A project with one bench deck and an empty header and netlist, as signoff would give them."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "tiny.sp").write_text(deck)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    return decks.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
+
+
+TINY = """* Divider
+.param vdd=1.8
+.param ratio=0.5
+v1 top 0 {vdd}
+r1 top mid {1k*(1-ratio)/ratio}
+r2 mid 0 1k
+.control
+op
+let half = v(mid)
+echo half_v = $&half
+.endc
+.end
+"""
+
+
+def test_run_deck_runs_in_a_folder_of_its_own(tmp_path, monkeypatch):
+    print("run_deck: two runs of one deck under two names keep their own folders and figures")
+    corner = deck_folder(tmp_path, monkeypatch, TINY)
+    first = decks.run_deck(corner, "tiny", {"ratio": 0.25}, "quarter")
+    second = decks.run_deck(corner, "tiny", {"ratio": 0.75}, "three_quarters")
+    assert first.folder == corner.folder / "quarter" and second.folder == corner.folder / "three_quarters"
+    assert (first.folder / "quarter.sp").is_file() and (first.folder / "quarter.log").is_file()
+    assert decks.printed_figures(first.log, ["half_v"])["half_v"] == pytest.approx(0.45)
+    assert decks.printed_figures(second.log, ["half_v"])["half_v"] == pytest.approx(1.35)
+    assert first.cpu >= 0
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    print("run_deck: a deck that names an unknown subcircuit fails the bench")
+    corner = deck_folder(tmp_path, monkeypatch, TINY.replace("r2 mid 0 1k", "x2 mid 0 no_such_cell"))
+    with pytest.raises(decks.BenchError):
+        decks.run_deck(corner, "tiny", {})
+
+
+def test_side_by_side_keeps_the_order_and_raises_after_all_end():
+    print("side_by_side: results in call order, a failing call raised once the others have finished")
+    import threading
+    import time
+    assert decks.side_by_side(lambda: (time.sleep(0.05), 1)[1], lambda: 2, lambda: 3) == [1, 2, 3]
+    finished = threading.Event()
+
+    def slow():
+        time.sleep(0.1)
+        finished.set()
+
+    def broken():
+        raise decks.BenchError("no deck")
+
+    with pytest.raises(decks.BenchError):
+        decks.side_by_side(broken, slow)
+    assert finished.is_set()
