@@ -342,7 +342,7 @@ def divider_clock_edges(corner, band, tail):
 def loop_params(band, tail, release, stop):
     return {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
             "icp_boost": ICP_BOOST, "boost_cycles": BOOST_CYCLES, "release": float(release), "logic_delay": LOGIC_DELAY_S,
-            "tstop": float(stop)}
+            "tstop": float(stop), "step": LOOP_STEP_S}
 
 
 def relock_time(times, errors, release):
@@ -360,6 +360,7 @@ def relock_time(times, errors, release):
 
 
 RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
+LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
 GUESS_START_ERROR_S = 1.3e-9  # start error of the longest synchroniser wait, for the run's length only
 FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
 START_WINDOW_S = 1e-9        # record before the first reference edge whose mean is the model's starting vtune
@@ -388,8 +389,8 @@ def transistor_loop(corner, found):
     release = sample + SYNC_MARGIN_S - LOGIC_DELAY_S
     first_reference = release + 0.5 / REFERENCE_HZ
 
-    # Run until the model has settled, a tenth of that again and twelve cycles more
-    guess = model_relock(found, GUESS_START_ERROR_S, 150)
+    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles more
+    guess = model_relock(found, GUESS_START_ERROR_S, 150, slowing=(2 * np.pi * TARGET_HZ * LOOP_STEP_S) ** 2 / 12)
     guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
     settled, _ = relock_time(guess_times, guess, release)
     stop = release + 1.1 * settled + 12 / REFERENCE_HZ

@@ -106,8 +106,8 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, runs the vco, pump, model, loop and logic benches at the typical corner (about 40 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
-| `make setup check` | installs the Python packages and runs the tests: pytest, then draws the oscillator core and runs the whole `signoff run` of every configuration in `signoff/` over every corner, `signoff/dratank.toml` for the whole PLL and `signoff/vco_core.toml` for the drawn core (about an hour on 8 cores) |
+| `make setup results` | installs the Python packages, draws the oscillator core, runs the vco, pump, gain, model, loop and logic benches at the typical corner (about 45 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
+| `make setup check` | installs the Python packages and runs the tests: pytest, then draws the oscillator core and runs the whole `signoff run` of every configuration in `signoff/` over every corner, `signoff/dratank.toml` for the whole PLL with `signoff/vco_core.toml` for the drawn core beside it (about an hour on 8 cores) |
 
 `.ci/run` installs `make`, `ngspice` and `iverilog` with apt and KLayout's Python module with pip where they are missing, and then runs `make setup check`.
 
@@ -126,7 +126,9 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
 
-Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output.
+CI needs the 8-core machine. The transistor relock at ss alone takes about 35 CPU-minutes, and the whole run about 4 CPU-hours, so on 2 cores `make check` would take about two hours, past CI's limit.
+
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop) runs its independent decks side by side, one ngspice thread each and a third of the machine's cores for each bench, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time.
 
 ## Layout of the project
 
@@ -134,7 +136,7 @@ Every deck of the command benches is a plain file under `benches/` with `.param`
 |---|---|
 | `spice/` | one subcircuit a block, and `dratank.spice`, the top level of the loop |
 | `benches/` | ngspice decks of the benches, and `clock_driver.spice`, the one clock and enable driver |
-| `dratank/` | measurements, the sampled loop model, the bench scripts and the wiring report of an extraction |
+| `dratank/` | measurements, the sampled loop model, the deck runner (`decks.py`), the bench scripts and the wiring report of an extraction |
 | `signoff/` | the two configurations, the locked specification tables and the pending list |
 | `layout/` | the klayout.db script that draws the oscillator core, and the script of its picture |
 | `rtl/` | the control logic |
