@@ -70,7 +70,7 @@ The corners are the locked ones: tt (1.8 V, 27 C), ss (1.71 V, 105 C, high resis
 Results
 -------
 
-The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit 0a71ddf, with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
+The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit 63bdb26, with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -82,19 +82,19 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - ff
    * - band_low_edge: lowest frequency, GHz
      - at most 3.12
-     - 2.871
-     - 2.736
-     - 3.023
+     - 2.869
+     - 2.737
+     - 3.012
    * - band_high_edge: highest frequency, GHz
      - at least 3.28
-     - 3.524
+     - 3.522
      - 3.389
-     - 3.669
+     - 3.664
    * - band_overlap: least overlap of adjacent bands, %
      - at least 30
-     - 63.3
-     - 55.9
-     - 68.3
+     - 67.8
+     - 57.3
+     - 74.2
    * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps (pump, schematic)
      - -40 to 40
      - 6.9
@@ -107,68 +107,68 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - -24.0 to 26.8
    * - bandwidth, MHz
      - 2.5 to 5
-     - 3.68
-     - 3.40
-     - 3.60
+     - 4.05
+     - 3.61
+     - 4.30
    * - phase_margin, degrees
      - at least 50
-     - 54.6
-     - 56.2
-     - 51.7
+     - 54.4
+     - 55.8
+     - 52.3
    * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
      - at most 1.5 at ss
+     - 0.45
+     - 0.48
      - 0.43
-     - 0.47
-     - 0.41
    * - oscillator phase noise at 1 MHz, dBc/Hz (stretch, estimated)
      - -115
-     - -113.8
+     - -115.6
+     - -113.9
      - -111.8
-     - -113.1
    * - reference_spur, dBc
      - at most -40
-     - -81.2
-     - -87.2
-     - -74.8
+     - -80.4
+     - -86.3
+     - -71.1
    * - lock_error: largest phase error over the last ten cycles, ps
      - at most 40
-     - 5.8
-     - 11.1
-     - 4.4
+     - 10.5
+     - 12.8
+     - 11.2
    * - model_error: model against transistors, % of the first error
      - at most 20
-     - 20.7 (missed)
-     - 14.4
-     - 28.6 (missed)
+     - 18.9
+     - 13.3
+     - 23.7 (missed)
    * - power of the locked loop, mW
      - at most 36 at tt
-     - 13.7
-     - 14.1
-     - 14.2
+     - 13.4
+     - 13.8
+     - 13.8
    * - relock, us
      - at most 1
-     - 0.795
-     - 0.945
-     - 0.595
+     - 0.775
+     - 0.965
+     - 0.625
    * - cold_start, us
      - at most 40
-     - 26.47
-     - 26.47
-     - 26.47
+     - 26.46
+     - 26.46
+     - 26.46
    * - logic bench: failed cases, cases, unknown outputs after reset
      - 0, at least 6, 0
      - 0, 26, 0 (one run, no corner)
      -
      -
 
-The stretch row of oscillator phase noise misses at every corner, by 3.2 dB at ss. A stretch row gates nothing.
+The stretch row of oscillator phase noise is met at tt and missed at ss and ff, by 1.1 and 3.2 dB. A stretch row gates nothing. The bandwidth and phase margin rows come from the gain bench, the pump current, filter and tuning curve measured at the lock point of each corner, with the same sampled model.
 
 Oscillator
 ----------
 
 The core has a 5-bit bank of 33.6 fF MIM units, three groups of accumulation varactors on vtune at staggered bias (seven, six and seven a side), a fourth group of four on fixed taps that brings the K_TAIL null back near 0.8 V, and 0.70 pF of fixed MIM. Its wiring comes from the extraction of the drawn cell (section Drawn core), and each tank line carries 30 fF of estimated wiring to the blocks outside it. The fixed MIM was sized on the extraction so that the lowest edge at ff and the highest at ss keep about equal margins.
 
-The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, which are the window comparators' thresholds vdd/4 and 3 vdd/4 (``signoff sim signoff/dratank.toml vco`` at each corner, extraction). The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
+The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, which are the window comparators' thresholds vdd/4 and 3 vdd/4 (``signoff sim signoff/dratank.toml vco`` at each corner, extraction). vtune is held through 1 MOhm on the loop filter, as in the loop, because the filter's ripple capacitor takes part of the tank's second harmonic through the varactors, which moves the frequency by about 0.1 % against a source on vtune. The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
 
 .. list-table::
    :header-rows: 1
@@ -182,23 +182,23 @@ The vco bench, with the core loaded by cml_div2 and its converter, the clk_out c
    * - tt
      - 8.0
      - 7.4
-     - 0.60 % (19.1 MHz)
-     - 1.64 / 1.63
-     - 73.5
+     - 0.59 % (18.8 MHz)
+     - 1.84 / 1.86
+     - 81.0
    * - ss
      - 12.3
      - 3.3
-     - 0.67 % (21.4 MHz)
-     - 1.28 / 1.26
-     - 75.6
+     - 0.66 % (21.3 MHz)
+     - 1.35 / 1.32
+     - 79.3
    * - ff
-     - 3.1
-     - 11.9
-     - 0.51 % (16.4 MHz)
-     - 2.11 / 1.99
-     - 68.5
+     - 3.5
+     - 11.7
+     - 0.50 % (15.9 MHz)
+     - 2.50 / 2.51
+     - 86.6
 
-The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). On the extraction at tt the smallest K_TAIL is 0.77 MHz/mA at code 22 (3.90 mA, 0.770 V peak differential). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
+The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). Its deck still holds vtune on a source, and the sweeps have not been rerun since the oscillator deck moved vtune onto the loop filter, which raised the swing at a given code by about 12 % at tt. On the extraction at tt the smallest K_TAIL is 0.77 MHz/mA at code 22 (3.90 mA, 0.770 V peak differential). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
 
 The set-point register default is detector code 5 (0.80 V). It was chosen on the schematic as the detector code just below the typical null, and on the extraction the smallest K_TAIL at tt lies at 0.77 V, just below it. The loop and model benches trim the tail at each corner to the first code whose swing reaches 0.80 V, as the amplitude trim does. The table comes from the model bench at each corner on the extraction (``signoff sim signoff/dratank.toml model``, the runs that wrote ``tests/cases/plant_*.json``).
 
@@ -212,23 +212,23 @@ The set-point register default is detector code 5 (0.80 V). It was chosen on the
      - K_TAIL at the code, MHz/mA
      - Codes to spare, %
    * - tt
-     - 23
-     - 4.02
+     - 22
+     - 3.87
      - 0.80
-     - -0.80
-     - 63
+     - +0.09
+     - 65
    * - ss
-     - 29
-     - 4.93
+     - 28
+     - 4.78
      - 0.82
-     - -1.02
-     - 54
+     - -0.54
+     - 56
    * - ff
-     - 19
-     - 3.45
+     - 18
+     - 3.31
      - 0.81
-     - -1.17
-     - 70
+     - +1.44
+     - 71
 
 Drawn core
 ----------
@@ -287,7 +287,7 @@ Before drawing, the floor plan gave an estimate of about 25 fF a side of tank wi
 
 The first drawing lowered fmax at ss from 3.421 GHz (schematic, no wire loads inside the core) to 3.190 GHz. Four attempts, recorded in ``doc/attempts/band_edges_extracted.rst``, brought it back: less wiring on the gate nodes and between the spines, the fixed MIM trimmed from 9.65 to 9.1 um squares, and one varactor more in each tuning group.
 
-The core bench gives the band edges of the extracted core. It runs the core with the coil model, a 50 uA bench bias and the estimated loads of its next stages (30 fF and 11.6 kOhm a side, from an AC run of the divider, both converters and the detector at 3.2 GHz), with 30 fF of wiring to them. The figures below come from ``signoff run signoff/vco_core.toml`` on this layout (extraction), which ended ``SIGNOFF OPEN`` with only Magic's licon.16 markers open.
+The core bench gives the band edges of the extracted core. It runs the core with the coil model, a 50 uA bench bias and the estimated loads of its next stages (30 fF and 11.6 kOhm a side, from an AC run of the divider, both converters and the detector at 3.2 GHz), with 30 fF of wiring to them, and holds vtune through 1 MOhm on an estimate of the loop filter and pump output (27 kOhm, 8.8 pF and 0.42 pF). The figures below come from ``signoff run signoff/vco_core.toml`` on this layout (extraction), which ended ``SIGNOFF OPEN`` with only Magic's licon.16 markers open.
 
 .. list-table::
    :header-rows: 1
@@ -297,22 +297,22 @@ The core bench gives the band edges of the extracted core. It runs the core with
      - fmax, GHz (row: at least 3.28)
      - Overlap, %
    * - tt
-     - 2.868
-     - 3.520
-     - 63.1
+     - 2.866
+     - 3.516
+     - 67.6
    * - ss
      - 2.735
-     - 3.386
-     - 55.8
+     - 3.385
+     - 57.3
    * - ff
-     - 3.021
-     - 3.664
-     - 68.3
+     - 3.007
+     - 3.658
+     - 73.9
 
 Loop
 ----
 
-The model bench measures the pump current against vout at the default and the highest code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at five points of the window, and runs the sampled model. The tables of this section come from the sign-off run before the core was drawn (model from schematic figures, and the loop on schematics). The README gives the same rows and the loop figures from the sign-off run on the extraction.
+The gain bench measures the pump current against vout at the default and the highest code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at seven points, and gives the bandwidth and phase margin of the sampled model at the lock point. The model bench measures the same and goes on to the noise, the plant and the logic. The tables of this section come from the sign-off run before the core was drawn (model from schematic figures, and the loop on schematics). The README gives the same rows and the loop figures from the sign-off run on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +380,7 @@ The model bench measures the pump current against vout at the default and the hi
 
 The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 96 reference cycles and then at code 0. The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period, the longest start error. Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run stops a tenth past the model's relock and twelve cycles more, with a 6 ps step. That is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error with vtune at vmid, the measured tuning curve, the pump currents against vout and the same pump codes.
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 96 reference cycles and then at code 0. The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period, the longest start error. Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run stops a tenth past the model's relock and twelve cycles more, with a 6 ps step. That is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 
 .. list-table::
    :header-rows: 1
@@ -793,7 +793,7 @@ Standby
 
 While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. When ``standby`` falls, ``vco_en`` rises two cycles later (synchroniser). Twelve cycles after that, on one falling reference edge, ``div_rstb`` and ``cp_en`` rise and ``vtune_preset`` falls, with the pump at the boost code for 96 cycles. ``relock_ready`` rises 84 cycles after the pump enable, about 0.98 us after the exit. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
 
-The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.705, 0.955 and 0.615 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb), the worst of six synchroniser waits from 0 to 625 ps at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises after the worst relock at every corner.
+The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.775, 0.965 and 0.625 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb, extraction), the worst of six synchroniser waits from 0 to 625 ps at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises after the worst relock at every corner.
 
 Known limits
 ------------

@@ -29,12 +29,12 @@ Faults of the first review
      - The -3 dB bandwidth is 1.6 to 1.7 times the crossover, so the old filter gave up to 5.7 MHz.
      - blocks bandwidth high
      - Icp 350 uA with a 2-bit trim, filter unchanged.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the model bench, from the measured pump, filter and oscillator gain at every corner.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` of the gain bench, from the pump, filter and oscillator gain measured at the lock point at every corner. The planted fault ``filter_resistor_width`` halves the filter resistor, and ``bandwidth_low`` catches it.
    * - 4
      - A pump current mirrored from the constant-gm core makes Icp R move by about 1.25 to 0.76 times over corners.
      - blocks bandwidth high at ss
      - Pump reference forced from vmid across res_high_po by an op-amp.
-     - The model bench prints ``icp_ua`` and the fitted filter resistor at every corner, and the bandwidth rows hold the product.
+     - The gain bench prints ``icp_ua`` at the lock point and the fitted filter resistor at every corner, and the bandwidth rows hold the product.
    * - 5
      - K_VCO at lock anywhere from 30 to 60 MHz/V, because the lock point could lie anywhere in the window.
      - blocks bandwidth low, relock
@@ -220,3 +220,14 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - the PHY is told the clock is good too early
      - A floor on the count, a ready time derived from the boost, the timer cleared on every slip.
      - Open (``logic-register-floors``).
+   * - S
+     - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
+     - the next change may not land
+     - A short gain bench gives the bandwidth and margin rows, so the filter fault reruns minutes. The command benches run their independent decks side by side, one ngspice thread each, with a third of the cores each. The two configurations run side by side. Each deck's CPU time is logged.
+     - Partly closed. Two clean-clone runs took 57 and 61 minutes (95 before), and every bench stays under 40 % of its limit, with the vco bench at 25 minutes and the loop bench at 120. The runs stay over 240 CPU-minutes (258 and 271) and the filter fault over 5 minutes (7.3), because the three transistor relocks alone take about 86 CPU-minutes and the gain bench's searches run one oscillator deck after another (``ci-time`` in ``signoff/pending``; the README's bench table).
+   * - T
+     - The model's tuning curve came from the oscillator deck with an ideal source on vtune and a 5 ps step, while the loop runs vtune on the filter at 6 ps, so the transistor loop settled 69, 37 and 178 mV above the model's lock voltage and model_agreement missed at tt and ff.
+     - the model's relock, cold start and ready count rest on a model that misses its row
+     - The oscillator, vco and core decks hold vtune on the loop filter, the oscillator deck's frequencies drop the trapezoidal rule's slowing, and the loop bench compares the transistors with the model slowed by the loop deck's own step and started from the same filter state.
+     - Partly closed. The model's curve agrees with the loop deck's free-running oscillator within 0.04 %, and model_agreement is met at tt and ss and missed at ff. The remaining difference is in the first boosted cycles (``doc/attempts/model_agreement_extracted.rst``, ``dratank:spec:model_agreement`` in ``signoff/pending``).
+

@@ -44,16 +44,16 @@ The loop bench on the extraction gave (``signoff sim signoff/dratank.toml loop``
      - 0.255 and 0.265
      - 1.077
 
-The model's curve now agrees with the loop deck's own oscillator within 0.02 %, so the tuning curve is no longer the cause. The model still corrects faster than the transistors over the first 100 ns: at tt the first cycle removes 59 ps on transistors and 96 ps in the model, and the largest difference is 236 ps at 95 ns. The transistor loop ended 14 mV above the model's slowed lock point at tt.
+The ss run stopped on a measure at tstop that fell past the run's end by rounding, and its figures were read from its own files with the bench's code: 13.25 %. With the start vtune taken as its mean over the nanosecond before the first edge, the sign-off run of commit 63bdb26 gave 18.94, 13.25 and 23.69 % at tt, ss and ff. The model's curve now agrees with the loop deck's own oscillator within 0.04 %, so the tuning curve is no longer the cause. The model still corrects faster than the transistors over the first 100 ns: at tt the first cycle removes 59 ps on transistors and 96 ps in the model, and the largest difference is 236 ps at 95 ns. The transistor loop ended 14 mV above the model's slowed lock point at tt.
 
 Attempt 3: what the model leaves out in the first cycles
 --------------------------------------------------------
 
 Two effects were measured with short runs outside CI, both at tt on the extraction.
 
-The pump current into vtune, read through a 0 V source in a copy of the top level over the first 48 ns of the relock, carried 0.493 pC in the first reference cycle, against about 0.62 pC that the model's DC pump curve gives for the 1212 ps pulse. The current carries about 200 uA of the tank's second harmonic, and at the end of the pulse, with vtune near 1.5 V, the up source stops before the down source and the cycle ends with a negative spike of about 450 uA. The pump and PFD alone, with vout held by a source at vdd/2, 0.65 vdd and 0.78 vdd, give 97, 97 and 94 % of the nominal charge for a 2.5 ns pulse at the boost code, so the shortfall comes from the pump's surroundings in the loop (the moving, rippled vtune), not from the pump alone.
+The pump current into vtune, read through a 0 V source in a copy of the top level over the first 48 ns of the relock, carried 0.493 pC in the first reference cycle, against about 0.62 pC that the model's DC pump curve gives for the 1212 ps pulse. The current carries about 200 uA of the tank's second harmonic, and at the end of the pulse, with vtune near 1.5 V, the cycle ends with a negative spike of about 450 uA, as if the up source stopped before the down source. The pump and PFD alone, with vout held by a source at vdd/2, 0.65 vdd and 0.78 vdd, give 97, 97 and 94 % of the nominal charge for a 2.5 ns pulse at the boost code, so the shortfall comes from the pump's surroundings in the loop (the moving, rippled vtune), not from the pump alone.
 
-A step of vtune from 0.9 to 1.0 V in the oscillator deck moves the frequency by 6.49 MHz within a nanosecond and by 7.11 MHz after 100 ns. The varactors' AC-coupled gates and their bias taps follow a step of vtune in part and recover with a time constant of about 45 ns, so about a tenth of the tuning gain arrives late. Putting that lag (a tenth of the gain through a first-order lag of 45 ns) into the model, from the recorded transient, brings the error to 16.2 % at tt and 19.5 % at ff. Scaling the boost pump's charge to the 79 % seen in the first cycle brings tt to 12.5 %, but no bench measures that share yet, so it was not adopted.
+A step of vtune from 0.9 to 1.0 V in the oscillator deck moves the frequency by 6.49 MHz within a nanosecond and by 7.11 MHz after 100 ns. The varactors' AC-coupled gates and their bias taps follow a step of vtune in part and recover with a time constant of about 45 ns, so about a tenth of the tuning gain arrives late. Putting that lag (a tenth of the gain through a first-order lag of 45 ns) into the model, from the recorded transient, brings the error to 16.2 % at tt and 19.5 % at ff. Scaling both pump codes' currents to 80 %, about the share seen in the first cycle, brings tt to 12.5 %, but no bench measures that share, so it was not adopted.
 
 Neither change went into the product model. The lag needs a step run at each corner in every bench that uses the model, and it also bends the loop gain near the crossover (a pole at about 3.5 MHz and a zero at about 3.9 MHz), which the gain bench's bandwidth and margin must then include. A bench that measures the pump's charge in the loop's surroundings has not been written.
 
