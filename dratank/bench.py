@@ -390,7 +390,7 @@ def transistor_loop(corner, found):
     first_reference = release + 0.5 / REFERENCE_HZ
 
     # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles more
-    guess = model_relock(found, GUESS_START_ERROR_S, 150, slowing=(2 * np.pi * TARGET_HZ * LOOP_STEP_S) ** 2 / 12)
+    guess = model_relock(found, GUESS_START_ERROR_S, 150, slowing=measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ))
     guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
     settled, _ = relock_time(guess_times, guess, release)
     stop = release + 1.1 * settled + 12 / REFERENCE_HZ
