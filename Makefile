@@ -16,7 +16,7 @@ setup:
 # Typical-corner benches, results table and plots
 # Every bench runs to its end. signoff sim exits 1 while a row is not measured, so the
 # report that follows judges the runs: a row left unmeasured must stand in signoff/pending.
-RESULT_BENCHES := vco pump gain model loop logic
+RESULT_BENCHES := vco pump gain tail_step model loop logic
 results: layout
 	@mkdir -p $(RESULTS)
 	@for bench in $(RESULT_BENCHES); do \

@@ -82,8 +82,16 @@ tran 30p 165n
 let code = (8*v(code3)[0] + 4*v(code2)[0] + 2*v(code1)[0] + v(code0)[0])/v(vdd)[0]
 let ref_rise = v(xpd.ref)[0]
 let level_low = v(amp)[0]
+let amp_hold = level_low - 0.030
+set amp_hold = "$&amp_hold"
+foreach bit 3 2 1 0
+  let level = v(code$bit)[0]
+  set code{$bit}_set = "$&level"
+end
 let vhalf = v(vddpd)[0]/2
 set vhalf = "$&vhalf"
+let vdd_level = v(vdd)[0]
+set vdd_level = "$&vdd_level"
 foreach name level_high avg_low avg_high ref_fall state
   let $name = -1
 end
@@ -132,9 +140,9 @@ if failed < 1
 end
 
 * ramp up and down across the set point's thresholds
-* Each code starts from its own operating point. A code step within the run upsets the ladder, so
-* that from 7 to 8 the switch gates kick the reference down by 0.46 V, and it is back within 0.1 mV
-* only 200 ns later at tt.
+* Each code starts from its own operating point, because a code step within the run upsets the
+* ladder. From 7 to 8 the switch gates kick the reference by 0.47 V for under a nanosecond, and it
+* is back within 1 mV 17 ns later and within 0.1 mV 24 ns later at tt.
 if failed < 1
   alter @vamp[pwl] = [ 0 $rise_start 40e-9 $rise_start 220e-9 $rise_stop 220.05e-9 $fall_start 400e-9 $fall_stop ]
   tran 30p 400n
@@ -179,5 +187,43 @@ if failed < 1
     echo "threshold_up_fall_v = $&amp_up_fall"
   end
 end
+
+* step the set point to the code above and back, then from 7 to 8 and back
+* The amplitude is held half a code under the set point's line, so amp_high is low at both codes
+* once the reference has settled and the hysteresis switch stays open.
+alter @vamp[pwl] = [ 0 $amp_hold 1 $amp_hold ]
+alter @vcode3[pwl] = [ 0 $code3_set 100e-9 $code3_set 100.05e-9 $code3_up 300e-9 $code3_up 300.05e-9 $code3_set 500e-9 $code3_set 500.05e-9 0 700e-9 0 700.05e-9 $vdd_level 900e-9 $vdd_level 900.05e-9 0 ]
+alter @vcode2[pwl] = [ 0 $code2_set 100e-9 $code2_set 100.05e-9 $code2_up 300e-9 $code2_up 300.05e-9 $code2_set 500e-9 $code2_set 500.05e-9 $vdd_level 700e-9 $vdd_level 700.05e-9 0 900e-9 0 900.05e-9 $vdd_level ]
+alter @vcode1[pwl] = [ 0 $code1_set 100e-9 $code1_set 100.05e-9 $code1_up 300e-9 $code1_up 300.05e-9 $code1_set 500e-9 $code1_set 500.05e-9 $vdd_level 700e-9 $vdd_level 700.05e-9 0 900e-9 0 900.05e-9 $vdd_level ]
+alter @vcode0[pwl] = [ 0 $code0_set 100e-9 $code0_set 100.05e-9 $code0_up 300e-9 $code0_up 300.05e-9 $code0_set 500e-9 $code0_set 500.05e-9 $vdd_level 700e-9 $vdd_level 700.05e-9 0 900e-9 0 900.05e-9 $vdd_level ]
+tran 30p 1100n
+
+* find the last time each step leaves 1 mV of the settled reference
+* The settled value is the mean over the last 20 ns of each 200 ns hold.
+let settle = 0
+let kick = 0
+foreach step 100 300 700 900
+  let start = $step*1e-9
+  let stop = start + 200e-9
+  let tail = stop - 20e-9
+  meas tran ref_settled_$step avg v(xpd.ref) from=$&tail to=$&stop
+  let inside = (time gt start) & (time lt stop)
+  let dev = abs(v(xpd.ref) - ref_settled_$step)*inside
+  let late = vecmax(time*(dev gt 1e-3)) - start
+  if late < 0
+    let late = 0
+  end
+  let late_ns = late*1e9
+  let dev_mv = vecmax(dev)*1e3
+  echo "step at $step ns: $&dev_mv mV largest excursion, within 1 mV after $&late_ns ns"
+  if late_ns > settle
+    let settle = late_ns
+  end
+  if dev_mv > kick
+    let kick = dev_mv
+  end
+end
+echo "setpoint_settle_ns = $&settle"
+echo "setpoint_kick_mv = $&kick"
 .endc
 .end

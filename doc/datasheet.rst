@@ -198,7 +198,13 @@ The vco bench, with the core loaded by cml_div2 and its converter, the clk_out c
      - 2.50 / 2.51
      - 86.6
 
-The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). Its deck still holds vtune on a source, and the sweeps have not been rerun since the oscillator deck moved vtune onto the loop filter, which raised the swing at a given code by about 12 % at tt. On the extraction at tt the smallest K_TAIL is 0.77 MHz/mA at code 22 (3.90 mA, 0.770 V peak differential). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
+The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. Each bit steers its units' drain current between the pair's tail and a dump node on vdd, so the units and their gates never change state and a code step moves the tail current by the step's own weight. The tail switch is four times the dump switch, and its driver turns it on fast and off slowly, so at a carry (31 to 32, where every bit changes) the arriving bits reach the tail before the leaving ones let go. A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point, because the series switches no longer hang the mirror array's capacitance on it. In standby, ``en`` opens a series switch in the tail and a PMOS switch in the dump path, and the bias line stays biased. The DAC always draws its whole 10 mA, the part that is not in the tail through the dump node, so the core takes about 18 mW at every code.
+
+The tail_step bench runs the core with the coil, the divider chain and the detector at band 16, and steps the tail code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, each step and back 20 ns apart. It prints the least swing across the steps as a share of the settled swing, the largest change of the divider output's period against the period before the step, and the divider edges that went missing. The rows are the project's own (``signoff/dratank.toml``).
+
+TAIL_STEP_TABLE
+
+The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). Its deck still holds vtune on a source, and the sweeps have not been rerun since the oscillator deck moved vtune onto the loop filter, which raised the swing at a given code by about 12 % at tt. On the extraction at tt the smallest K_TAIL is 0.87 MHz/mA at code 22 (3.91 mA, 0.772 V peak differential), from the sweep of the steering DAC with its 0.5 pF tail capacitor. Without that capacitor the null fell to code 10 (0.375 V). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
 
 The set-point register default is detector code 5 (0.80 V). It was chosen on the schematic as the detector code just below the typical null, and on the extraction the smallest K_TAIL at tt lies at 0.77 V, just below it. The loop and model benches trim the tail at each corner to the first code whose swing reaches 0.80 V, as the amplitude trim does. The table comes from the model bench at each corner on the extraction (``signoff sim signoff/dratank.toml model``, the runs that wrote ``tests/cases/plant_*.json``).
 
@@ -498,7 +504,7 @@ The supply noise of 1 mV rms, white from 10 kHz to 50 MHz, is a stated assumptio
 Corner crossings
 ----------------
 
-Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow: ss transistors at -40 C, ff transistors at 105 C and 1.71 V, and ss and ff transistors with the other passive corner (``corners/crossings.toml``, ``make crossings``, ``results/crossings.md``, schematic). The bias generator and the divider chain work at every crossing. The oscillator meets its rows at every crossing, with its edge margins down to 1.3 % (fmin at ss with low passives) and 1.9 % (fmax at ff with high passives). The peak detector's thresholds move by up to a third at three crossings, and the pump misses at slow and cold (static phase error 41.6 ps at 3 vdd/4, vt_high at 1.443 V, almost no charge in the first cycle after enable). Both stay open in ``signoff/pending``.
+Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow: ss transistors at -40 C, ff transistors at 105 C and 1.71 V, and ss and ff transistors with the other passive corner (``corners/crossings.toml``, ``make crossings``, ``results/crossings.md``, schematic). The bias generator and the divider chain work at every crossing. The oscillator meets its rows at every crossing, with its edge margins down to 1.3 % (fmin at ss with low passives) and 1.9 % (fmax at ff with high passives). The peak detector's thresholds move by up to 38 % at three crossings, and the pump misses at slow and cold (static phase error 41.6 ps at 3 vdd/4, vt_high at 1.443 V, almost no charge in the first cycle after enable). Both stay open in ``signoff/pending``.
 
 Block figures
 -------------
@@ -803,7 +809,7 @@ Known limits
 - The relock at ss (0.945 us on the extraction) leaves 55 ns to the 1 us row and 40 ns to ``relock_ready``.
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
-- The peak detector's thresholds move by up to a third at three corner crossings, and the pump misses at slow and cold.
+- The peak detector's thresholds move by up to 38 % at three corner crossings, and the pump misses at slow and cold.
 - The oscillator phase noise stretch row misses at every corner on the extraction, by 3.2 dB at ss.
 - On the extraction the model misses the transistor relock by 20.7 % at tt and 28.6 % at ff, against the 20 % row (``doc/attempts/model_agreement_extracted.rst``).
 - Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.

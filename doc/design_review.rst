@@ -199,7 +199,7 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - A tail-code step switches a DAC bit at its mirror gate, which pulls the shared diode node down. At tt a step 23 to 24 halves the swing for about 30 ns, and 15 to 16 stops the oscillation for about 30 ns while ``locked`` stays high.
      - field failure of the clock
      - Tail units that keep their gates on the bias line and steer or switch their current at the source, and the same check for the detector's set-point ladder.
-     - Open (``tail-dac-glitch``).
+     - Closed on the extraction. Every 150 uA unit keeps its gate on the bias line and steers its current between the tail and a dump node, with drivers that turn a tail switch on fast and off slowly. The ``tail_step`` bench steps 15-16, 23-24, 31-32 and the trimmed code plus and minus one at every corner: the least swing is 98.2, 98.1 and 97.1 % of settled at tt, ss and ff, the largest divider period change 2.4, 1.2 and 2.6 ps, and no divider edge is missing (``signoff sim signoff/dratank.toml tail_step`` at each corner on the extraction). The planted fault ``tail_dac_gate_switching`` puts the gate switching back and leaves 19.8 % of the swing at tt. The detector's set-point ladder now settles within 1 mV in 50 ns or less after every code step at tt, ss and ff, against 140 to 156 ns before (``peak_setpoint`` deck, schematic), well inside the logic's 240 ns wait.
    * - O
      - ``relock_ready`` rises on a count, 0.985 us after the exit, against a worst model relock of 0.945 us at ss, and the boost runs past it.
      - the 1 us row has about 5 % margin

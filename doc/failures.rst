@@ -30,6 +30,9 @@ Threshold at code 8 moved +74 mV at ss and -55 mV at ff
 Set-point codes 5 to 7 read 6 to 11 mV high
    The set-point multiplexer of 60 devices was replaced by PMOS switches that short ladder segments, which brings the block from 101 to 37 devices and cuts the loop's simulation time. The switched ladder with ten switches cannot follow the detector's curve exactly. Code 5 is the set point, and 6 mV is 0.08 of a code, so it was kept.
 
+A set-point step took 200 ns to settle
+   The ladder is fed from the 8 uA source, so charge that its switches put on it can only leave through the segments below. With bit 3's long segment at the foot, the switch capacitance hung above 30 to 60 kOhm, and after a step from 7 to 8 the reference came back within 1 mV only after 140 ns at tt and 156 ns at ss, against the 240 ns that the logic waits before it reads ``amp_high`` (``peak_setpoint`` deck, schematic). Complementary dummy switches cut the kick but doubled the capacitance and made it slower. The segments now run from the shortest at the foot to bit 3 at the top, with switches of half the width and the lengths fitted again at tt. Every step c to c+1 and back now settles within 1 mV in 50 ns or less at tt, ss and ff (the deck run by hand for each c). The falling thresholds of the peak bench at tt moved by 0.7 to 2.0 mV with the smaller capacitance on the reference, and the hysteresis fell from 22.2 to 21.0 mV.
+
 Oscillator
 ----------
 
@@ -80,6 +83,27 @@ The tail sweep picked the low-swing frequency dip
 
 The model bench's oscillator runs failed at ff with the re-planned core
    The deck started the tank from an ``.ic`` of plus and minus 0.3 V, and at tail code 12 the operating point needed source stepping and the first steps sent the varactor model out of range. The deck now starts from the operating point with a 0.9 pC kick and skips gmin stepping.
+
+A tail-code step collapsed the tail current
+   The first tail DAC switched each bit at its mirror gate. A bit that turned on connected a gate at 0 V to the shared diode node, which only the 50 uA reference recharges, so every unit's current fell with it (review finding N). On the schematic at tt, with the coil, the divider chain and the detector, a step 23 to 24 left 37 % of the settled swing and the CML divider then counted wrong, with feedback periods of 4.2 ns instead of 9.8 ns. The units now keep their gates on the bias line and steer their current between the tail and a dump node.
+
+Source switching still dipped the tail current
+   Switching each bit at its source keeps the gate on the bias line, but a unit that turns on still draws its channel charge from that line, and one that turns off gives it back slowly. On a DAC with the tail held at 1 V (schematic, tt), the step 31 to 32 left the current 42 % low over the first nanosecond and 12 % low 7 to 15 ns later. Current steering keeps every unit conducting, so the bias line carries no charge at a step.
+
+The first steering drivers let a unit's drain fall to ground
+   The tail switch took its gate from the code pin and the dump switch from one small inverter. A bit that turned off lost its tail switch before the dump switch turned on, so its drain fell to 0.03 V and its units left saturation. The step 31 to 32 kept 80 % of the swing (schematic, tt). Each switch now has a driver of its own.
+
+With both switches on, the dump took the current
+   While both switches of a bit conduct, the dump switch, in saturation, draws more than the tail switch, which sits in triode at the tail's headroom. Drivers that made the switches overlap therefore sent the current of arriving bits to the dump, and the step 31 to 32 kept 88 % of the swing (schematic, tt). The tail switch is now four times the dump switch.
+
+Arriving bits reached the tail after the leaving ones had gone
+   With equal delays in both directions, the extraction's gate wiring made the wide bit 5 arrive about 100 ps after bits 0 to 4 had left, and the step 31 to 32 kept 85.5 % of the swing (``signoff sim signoff/dratank.toml tail_step --corner tt`` on the extraction). The tail switch's driver now turns it on fast and off slowly, so at a carry the arriving bits take the tail before the leaving ones let go.
+
+The K_TAIL null fell to 0.375 V with the steering DAC
+   The series enable switch and the steering switches took the mirror array's capacitance off the tail node, and the tail sweep at tt (extraction, vtune on a source) found the frequency peak at code 10 (0.375 V peak differential), with K_TAIL of -1.07 MHz/mA at the trimmed code 22. Three oscillator runs with vtune on the filter gave -0.75 to -1.2 MHz/mA about code 22 with no added capacitance, and -0.4 to +0.1 MHz/mA with 0.5 pF on the tail node. A 0.5 pF MIM on the tail now puts the null back at code 22 (0.772 V, 0.87 MHz/mA in the sweep).
+
+The standby exit's swing overshot and its fit refused it
+   With the steering DAC the bias line stays up in standby and the units sit in triode at zero drain voltage. When ``vco_en`` rises their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. The standby-exit post fitted only a rising approach and stopped the model bench at every corner. It now fits an approach from either side, which follows the envelope within 0.12 % rms at tt, ss and ff.
 
 Phase detector and pump
 -----------------------

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import logic, measure, model, noise, plant, plots, post, standby
 from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner,
-                    printed_figures, run_deck, say, side_by_side)
+                    printed_figures, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
 BOOST_CYCLES = 96            # reference cycles at the boost code after a standby exit, long enough that the relock ends inside it
@@ -64,34 +64,80 @@ def oscillate(corner, band, tail, vtune, tag, vdd=None, temperature=None):
 OSC_SETTLE_S = 2.5e-9        # the start of osc.sp's record that is left out, while the swing settles
 
 
+def ternary_search(low, high, run, reached, spare=None):
+    """First code of low..high-1 that reached() accepts, or high, from rounds of up to two trials run side by side.
+
+    run(codes) measures a round's codes together. spare(low), when given, names codes to measure beside
+    a round's single trial. The trials split the remaining answers into three near-equal parts, so 64 answers
+    take 4 rounds. When reached() is not monotonic, the answer is still a code that reached() accepts (or high)
+    just after one that it refuses (or low), but not necessarily the first.
+    """
+    while low < high:
+        first = low + (high - low + 3) // 3 - 1
+        second = first + (high - first + 1) // 2
+        trials = [first] if second >= high else [first, second]
+        run(trials + (spare(low) if spare and len(trials) == 1 else []))
+
+        # Keep the part below the first trial that reached
+        for trial in trials:
+            if reached(trial):
+                high = trial
+                break
+            low = trial + 1
+    return low
+
+
 def find_band(corner, tail, vmid):
-    """Binary search of the band whose frequency at vmid lies nearest the target, as the logic does."""
-    code, table = 0, {}
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        table[trial] = oscillate(corner, trial, tail, vmid, f"band{trial}").freq
-        if table[trial] >= TARGET_HZ * (1 - 1 / 512):
-            code = trial
+    """Ternary search of the band whose frequency at vmid lies nearest the target, with the logic's answer.
+
+    With a frequency that does not fall steadily with the band, the search stops at a band above which the
+    frequency drops below the threshold, which need not be the logic's.
+    """
+    floor = TARGET_HZ * (1 - 1 / 512)
+    table = {}
+
+    def run(codes):
+        table.update(zip(codes, side_by_side(*(lambda c=c: oscillate(corner, c, tail, vmid, f"band{c}").freq for c in codes))))
+
+    def neighbour(code):
+        return code + 1 if table[code] > TARGET_HZ else code - 1
+
+    # Measure beside the last trial what the comparison needs should the search end below it, to save a round
+    def spare(low):
+        below = low - 1
+        if below not in table:
+            return [below]
+        other = neighbour(below)
+        return [other] if 0 <= other < below and other not in table else []
+
+    # Search the last band at or above the threshold, band 0 when none is
+    code = ternary_search(1, 32, run, lambda c: table[c] < floor, spare) - 1
     if code not in table:
-        table[code] = oscillate(corner, code, tail, vmid, f"band{code}").freq
-    neighbour = code + 1 if table[code] > TARGET_HZ else code - 1
-    if 0 <= neighbour < 32:
-        if neighbour not in table:
-            table[neighbour] = oscillate(corner, neighbour, tail, vmid, f"band{neighbour}").freq
-        if abs(table[neighbour] - TARGET_HZ) < abs(table[code] - TARGET_HZ):
-            code = neighbour
+        run([code])
+
+    # Keep the nearer of the band and its neighbour
+    other = neighbour(code)
+    if 0 <= other < 32:
+        if other not in table:
+            run([other])
+        if abs(table[other] - TARGET_HZ) < abs(table[code] - TARGET_HZ):
+            code = other
     return code, table
 
 
 def trim_tail(corner, vmid, amplitude_target):
-    """Binary search of the tail code whose amplitude first reaches the set point, at band 16, as the trim does."""
-    code, table = 0, {}
-    for bit in reversed(range(6)):
-        trial = code | (1 << bit)
-        table[trial] = oscillate(corner, 16, trial, vmid, f"tail{trial}")
-        if table[trial].amplitude < amplitude_target:
-            code = trial
-    code = min(code + 1, 63)
+    """Ternary search of the tail code whose amplitude first reaches the set point, at band 16, with the trim's answer.
+
+    Like the trim, it never tries code 0 and gives 63 when no code reaches. With an amplitude that does not
+    rise steadily with the code, the code is one that reaches just above one that does not, which need not
+    be the trim's.
+    """
+    table = {}
+
+    def run(codes):
+        table.update(zip(codes, side_by_side(*(lambda c=c: oscillate(corner, 16, c, vmid, f"tail{c}") for c in codes))))
+
+    code = min(ternary_search(1, 64, run, lambda c: table[c].amplitude >= amplitude_target), 63)
     return code, table
 
 
@@ -461,15 +507,16 @@ def far_temperature(temperature):
 
 def plant_parameters(corner, found, temperature):
     """Plant model of the corner from its characterisation and the extra runs that the logic needs."""
-    # Run the far temperature, the detector and window thresholds and the standby exit side by side
-    say("plant: far temperature, detector and window thresholds, standby exit")
+    # Run the far temperature, the detector and window thresholds, the standby exit and a tail step side by side
+    say("plant: far temperature, detector and window thresholds, standby exit, tail step")
     far = far_temperature(temperature)
-    calibrated, moved, setpoint_run, window_run, wake = side_by_side(
+    calibrated, moved, setpoint_run, window_run, wake, settle = side_by_side(
         lambda: oscillate(corner, found.band, found.tail, found.vmid, "calibration"),
         lambda: oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far),
         lambda: run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT}),
         lambda: run_deck(corner, "pump_dc", {}),
-        lambda: standby.standby_exit(corner, found.band, found.tail))
+        lambda: standby.standby_exit(corner, found.band, found.tail),
+        lambda: swing_settle(corner, found.tail, found.vmid))
     levels = printed_figures(setpoint_run.log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
     window = printed_figures(window_run.log, ["vt_low_v", "vt_high_v"])
 
@@ -484,8 +531,8 @@ def plant_parameters(corner, found, temperature):
         hysteresis=levels["threshold_rise_v"] - levels["threshold_fall_v"], window=[window["vt_low_v"], window["vt_high_v"]],
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
         divider_delay=wake["divider_first_edge_ns"] * 1e-9, logic_delay=LOGIC_DELAY_S,
-        osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9,
-        generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}"), wake
+        osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9, swing_settle=settle,
+        generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}"), wake | {"swing_settle_ns": settle * 1e9}
 
 
 def logic_rows(corner, parameters):
@@ -546,7 +593,72 @@ def gain_bench(corner):
     return loop_figures(characterise(corner, full=False))
 
 
-BENCHES = {"model": model_bench, "loop": loop_bench, "gain": gain_bench}
+# Each tail_step.sp run steps from c0 to c1 at TAIL_STEP_T0_S and back TAIL_STEP_SEG_S later
+TAIL_STEP_T0_S = 25e-9
+TAIL_STEP_SEG_S = 20e-9
+TAIL_STEP_SETTLE_S = 8e-9    # window before each step, and before the next, over which the swing counts as settled
+TAIL_STEP_SLOTS = 5          # the three fixed pairs and the trim search, then the two pairs about the trimmed code
+
+
+def step_figures(t, swing, fb, vdd, codes, t0=TAIL_STEP_T0_S, seg=TAIL_STEP_SEG_S):
+    """Swing shares, divider period changes and missing divider edges of one run's step and step back.
+
+    Returns the least share, the largest change in seconds and the number of missing edges.
+    """
+    starts, amplitudes = measure.cycle_swings(t, swing)
+    edges = measure.crossings(t, fb, vdd / 2, "rise")
+    settled = starts[(starts >= t0 - TAIL_STEP_SETTLE_S) & (starts < t0)]
+    if settled.size < 2:
+        raise BenchError(f"the oscillator has not settled before the step from code {codes[0]}")
+    period = DIVIDE * (settled[-1] - settled[0]) / (settled.size - 1)
+    shares, changes = [], []
+    for step, (start, end) in zip((t0, t0 + seg), (codes, codes[::-1])):
+        share, change = measure.code_step(starts, amplitudes, edges, step, step + seg, TAIL_STEP_SETTLE_S)
+        say(f"tail step {start} to {end}: least swing {100 * share:.1f} % of settled, divider period change {change * 1e12:.2f} ps")
+        shares.append(share)
+        changes.append(change)
+    return min(shares), max(changes), measure.missing_edges(edges, period, t[-1])
+
+
+def code_steps(corner, codes, vmid):
+    """One tail_step.sp run from codes[0] to codes[1] and back, measured."""
+    params = {"c0": codes[0], "c1": codes[1], "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
+    run = run_deck(corner, "tail_step", params, f"tail_step_{codes[0]}_{codes[1]}")
+    t, swing, fb = measure.read_columns(run.folder / "tail_step.data")[:3]
+    return step_figures(t, swing, fb, corner.vdd, codes)
+
+
+def swing_settle(corner, tail, vmid):
+    """Time constant of the swing after a step from the trimmed tail code to the code above, at band 16."""
+    params = {"c0": tail, "c1": tail + 1, "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
+    run = run_deck(corner, "tail_step", params, "swing_settle")
+    t, swing = measure.read_columns(run.folder / "tail_step.data")[:2]
+    starts, amplitudes = measure.cycle_swings(t, swing)
+    step = TAIL_STEP_T0_S
+    return measure.step_time_constant(starts, amplitudes, step, step + TAIL_STEP_SEG_S, TAIL_STEP_SETTLE_S)
+
+
+def tail_step_bench(corner):
+    """The oscillator with its divider chain and detector across tail-code steps, fixed ones and about the trim."""
+    vmid = corner.vdd / 2
+    use_slots(TAIL_STEP_SLOTS)
+
+    def about_trim():
+        trim, _ = trim_tail(corner, vmid, AMPLITUDE_SETPOINT_V)
+        if not 1 <= trim <= 62:
+            raise BenchError(f"the trimmed tail code {trim} leaves no code on each side")
+        say(f"tail step: trimmed code {trim} at {corner.name}")
+        return [trim] + side_by_side(*(lambda other=other: code_steps(corner, (trim, other), vmid) for other in (trim + 1, trim - 1)))
+
+    say(f"tail step: steps 15-16, 23-24 and 31-32 beside the tail trim at {corner.name}")
+    done = side_by_side(*(lambda codes=codes: code_steps(corner, codes, vmid) for codes in ((15, 16), (23, 24), (31, 32))), about_trim)
+    trim, *around = done[-1]
+    results = done[:-1] + around
+    return {"tail_code": trim, "swing_share_min_pct": 100 * min(r[0] for r in results),
+            "period_change_max_ps": 1e12 * max(r[1] for r in results), "missing_edges": sum(r[2] for r in results)}
+
+
+BENCHES = {"model": model_bench, "loop": loop_bench, "gain": gain_bench, "tail_step": tail_step_bench}
 
 
 def main(argv):

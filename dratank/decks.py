@@ -23,6 +23,12 @@ WORKERS = max(1, (os.cpu_count() or 1) // 3)
 _slots = threading.BoundedSemaphore(WORKERS)
 
 
+def use_slots(count):
+    """Let the bench run up to count decks at once, before any deck of it starts."""
+    global _slots
+    _slots = threading.BoundedSemaphore(max(1, count))
+
+
 class BenchError(RuntimeError):
     """A simulation failed or gave nothing to measure."""
 

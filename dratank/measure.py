@@ -216,3 +216,90 @@ def spur_dbc(t, v, fref, kvco, periods=2):
     if tone == 0:
         raise MeasureError("the ripple has no component at the reference frequency")
     return 20 * math.log10(kvco * tone / fref / 2)
+
+
+def cycle_swings(t, v):
+    """Start time and peak amplitude, (max - min) / 2, of every whole cycle between rising zero crossings."""
+    t, v = _series(t, v)
+    edges = crossings(t, v, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising zero crossings")
+    starts, amplitudes = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (t > begin) & (t < end)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"the cycle at {begin:.4g} s holds fewer than four samples")
+        starts.append(begin)
+        amplitudes.append(0.5 * (v[inside].max() - v[inside].min()))
+    return np.array(starts), np.array(amplitudes)
+
+
+def missing_edges(edges, period, end):
+    """Number of edges missing from a clock of the given period, from its first edge to time end.
+
+    A gap of one and a half periods or more counts the edges that it lacks, as does the time
+    from the last edge to end.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or period <= 0:
+        raise MeasureError("a clock needs two edges and a positive period")
+    if end < edges[-1]:
+        raise MeasureError("the record ends before the clock's last edge")
+    gaps = np.append(np.diff(edges), end - edges[-1] + 0.5 * period)
+    if np.any(gaps[:-1] <= 0):
+        raise MeasureError("the edges do not increase")
+    return int(np.sum(np.maximum(np.round(gaps / period) - 1, 0)))
+
+
+def code_step(starts, amplitudes, edges, step, end, settle):
+    """Swing share and period change across a code step at time step, settled again by time end.
+
+    The share is the least cycle amplitude from the step to end over the smaller of the settled
+    amplitudes before and after, each the mean over settle before the step and before end. The
+    period change is the largest change of a period ending after the step and by end, against the
+    last period that ended before the step.
+    """
+    before = amplitudes[(starts >= step - settle) & (starts < step)]
+    after = amplitudes[(starts >= end - settle) & (starts < end)]
+    across = amplitudes[(starts >= step) & (starts < end)]
+    if before.size == 0 or after.size == 0 or across.size == 0:
+        raise MeasureError(f"the swing holds no whole cycle around the step at {step:.4g} s")
+    periods = np.diff(edges)
+    ends = edges[1:]
+    earlier = periods[ends < step]
+    later = periods[(ends >= step) & (ends <= end)]
+    if earlier.size == 0:
+        raise MeasureError(f"the divider holds no whole period before the step at {step:.4g} s")
+    # A divider that stopped leaves its last period open, and it counts as long as it has lasted
+    if later.size == 0:
+        later = np.array([end - edges[edges <= end][-1]])
+        if later[0] <= earlier[-1]:
+            raise MeasureError(f"the divider holds no whole period after the step at {step:.4g} s")
+    share = across.min() / min(before.mean(), after.mean())
+    return share, float(np.max(np.abs(later - earlier[-1])))
+
+
+def step_time_constant(starts, amplitudes, step, end, settle):
+    """Time after a step at which the cycle amplitudes come within 1/e of the step of their settled value for good.
+
+    The settled values are the means over settle before the step and before end, and a swing that
+    still moves in the second of those windows fails.
+    """
+    before = amplitudes[(starts >= step - settle) & (starts < step)]
+    after = amplitudes[(starts >= end - settle) & (starts < end)]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"the swing holds no whole cycle around the step at {step:.4g} s")
+    size = after.mean() - before.mean()
+    if abs(size) < 1e-3 * after.mean():
+        raise MeasureError(f"the step at {step:.4g} s moves the swing by under 0.1 %")
+    half = after.size // 2
+    if abs(after[half:].mean() - after[:half].mean()) > abs(size) / 8:
+        raise MeasureError(f"the swing still moves before {end:.4g} s")
+    inside = (starts >= step) & (starts < end)
+    times, values = starts[inside], amplitudes[inside]
+    outside = np.nonzero(np.abs(values - after.mean()) > abs(size) / math.e)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] + 1 >= times.size:
+        raise MeasureError(f"the swing has not settled by {end:.4g} s")
+    return float(times[outside[-1] + 1] - step)

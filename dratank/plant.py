@@ -39,6 +39,7 @@ class Parameters:
     sync_period: float = 625e-12
     osc_settle: float = 0.0   # oscillator amplitude settling after vco_en, s
     pump_wake: float = 0.0    # pump's full charge after cp_en, s
+    swing_settle: float = 0.0 # time constant of the swing after a tail-code step, s
     fref: float = 100e6
     divide: int = 32
     generated_by: str = ""
@@ -119,6 +120,7 @@ class Plant:
         self.next_rise = None
         self.enabled_at = -math.inf
         self.amp_high = False
+        self.swing = 0.0
         self.band = 16
         self.errors = []
         pump = np.array(parameters.pump)
@@ -190,8 +192,13 @@ class Plant:
             self.state = np.array([self.p.vmid, self.p.vmid])
             self.relock = None
 
-        # Detector with hysteresis
-        swing = self.amplitude(int(out["tail"])) if vco_on else 0.0
+        # Swing after the tail code's step response, and the detector with hysteresis
+        target = self.amplitude(int(out["tail"])) if vco_on else 0.0
+        if vco_on and self.swing > 0 and self.p.swing_settle > 0:
+            self.swing = target + (self.swing - target) * math.exp(-self.period / self.p.swing_settle)
+        else:
+            self.swing = target
+        swing = self.swing
         level = self.threshold(int(out["setpoint"]))
         if swing > level:
             self.amp_high = True

@@ -6,13 +6,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-LIMITS = Path("signoff/dratank.limits.toml")
+LIMITS = (Path("signoff/dratank.limits.toml"), Path("signoff/dratank.toml"))
 PENDING = Path("signoff/pending")
 
 
 def expected_rows(limits, bench, corner):
-    """Names of the specification's rows that the bench gives at the corner."""
-    rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    """Names of the rows that the bench gives at the corner, from one file or several (the locked table, the project's own)."""
+    files = [limits] if isinstance(limits, (str, Path)) else limits
+    rows = [row for path in files for row in tomllib.loads(Path(path).read_text()).get("spec", [])]
     return [row["name"] for row in rows if row["figure"].split(".")[0] == bench and corner in row.get("corners", [corner])]
 
 

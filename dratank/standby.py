@@ -89,7 +89,9 @@ def final_amplitude(times, amplitude, start):
     """Amplitude that the envelope tends to, from a fit of a - b exp(-t / tau) to it after start.
 
     The varactor bias taps recharge for over 100 ns after the enable, so at the slow corner the amplitude is
-    still creeping up at the release, and its mean there would lie a few per cent low.
+    still creeping up at the release, and its mean there would lie a few per cent low. b may be negative,
+    because the tail units return channel charge to their bias line as their drains come up, and the swing
+    overshoots and falls back to its final value.
     """
     keep = times >= start
     if np.count_nonzero(keep) < FIT_CYCLES or times[-1] - start < FIT_SPAN_S:
@@ -100,8 +102,8 @@ def final_amplitude(times, amplitude, start):
     def misfit(p):
         return p[0] - p[1] * np.exp(-t / p[2]) - a
 
-    guess = [a[-1], max(a[-1] - a[0], 1e-3), t[-1] / 3]
-    result = least_squares(misfit, guess, bounds=([0, 0, 0.1], [np.inf, np.inf, 1e4]))
+    guess = [a[-1], a[-1] - a[0] or 1e-3, t[-1] / 3]
+    result = least_squares(misfit, guess, bounds=([0, -np.inf, 0.1], [np.inf, np.inf, 1e4]))
     final, _, tau = result.x
     if not result.success or np.sqrt(np.mean(result.fun ** 2)) > FIT_RMS_SHARE * final:
         raise MeasureError("the amplitude does not follow one exponential towards its final value")

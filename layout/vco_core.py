@@ -141,12 +141,18 @@ class Mos:
     """Gate fingers over one diffusion; strips run down and gate heads up, each to its net's met2 bus.
 
     A gate of None is a dummy with a raised head of its own, which the caller ties.
+    A strip width sd widens the strips for current, with a via1 array where each meets its bus; drops=2 puts two via1 on a narrow strip.
+    With split, every gate gets its own contacted head, so no finger is fed along the poly bar of its neighbours.
     Kind "var" draws the accumulation varactor: gates over n+ tap in nwell, contacts 0.25 um from the gate.
     """
 
-    def __init__(self, c, w, l, gates, strips, buses, kind="n", lvt=False, bus_height=0.3, gate_buses=None):
+    def __init__(self, c, w, l, gates, strips, buses, kind="n", lvt=False, bus_height=0.3, gate_buses=None, sd=None, drops=1, split=False):
         gate_buses = gate_buses or buses
-        sd = 0.67 if kind == "var" else SD
+        wide = sd is not None
+        sd = sd if wide else (0.67 if kind == "var" else SD)
+        half = sd / 2 - 0.06 if wide else 0.085
+        metal = sd / 2 - 0.03 if wide else 0.115
+        margin = metal + 0.06 if wide else 0.16
         self.pitch = l + sd
         self.length = len(gates) * self.pitch + sd
         self.strip_x = [i * self.pitch + sd / 2 for i in range(len(strips))]
@@ -164,24 +170,29 @@ class Mos:
 
         # Contact the strips and drop them to their buses
         for x, net in zip(self.strip_x, strips):
-            c.cuts("licon", x - 0.085, 0.12 if kind == "var" else 0.06, x + 0.085, w - (0.12 if kind == "var" else 0.06), 0.17, 0.17)
-            c.box("li", x - 0.085, min(-0.03, w / 2 - 0.2), x + 0.085, max(w + 0.03, w / 2 + 0.2))
+            c.cuts("licon", x - half, 0.12 if kind == "var" else 0.06, x + half, w - (0.12 if kind == "var" else 0.06), 0.17, 0.17)
+            c.box("li", x - half, min(-0.03, w / 2 - 0.2), x + half, max(w + 0.03, w / 2 + 0.2))
             top = max(w - 0.06, w / 2 + 0.145)
             bottom = min(0.06, w / 2 - 0.145)
-            c.cuts("mcon", x - 0.085, bottom + 0.06, x + 0.085, top - 0.06, 0.17, 0.19)
+            c.cuts("mcon", x - half, bottom + 0.06, x + half, top - 0.06, 0.17, 0.19)
             if net is None:
-                c.box("met1", x - 0.115, bottom, x + 0.115, top)
+                c.box("met1", x - metal, bottom, x + metal, top)
                 continue
             y = buses[net]
-            c.box("met1", x - 0.115, min(bottom, y), x + 0.115, max(top, y))
-            via1(c, x, y)
+            if wide:
+                c.box("met1", x - metal, min(bottom, y - bus_height / 2), x + metal, max(top, y + bus_height / 2))
+                c.cuts("via1", x - metal + 0.085, y - bus_height / 2 + 0.085, x + metal - 0.085, y + bus_height / 2 - 0.085, 0.15, 0.17)
+                continue
+            c.box("met1", x - metal, min(bottom, y), x + metal, max(top, y))
+            for offset in ((0.0,) if drops == 1 else (-0.16, 0.16)):
+                via1(c, x, y + offset)
 
         # Join each run of like gates in one contacted bar
         bar = (w + 0.25, w + 0.58)
         end = -0.13
         runs = []
         for i, net in enumerate(gates):
-            if runs and runs[-1][0] == net and runs[-1][2] == i - 1:
+            if runs and runs[-1][0] == net and runs[-1][2] == i - 1 and not split:
                 runs[-1][2] = i
             else:
                 runs.append([net, i, i])
@@ -219,7 +230,7 @@ class Mos:
 
         # Run a met2 bus across the strips or heads of each net
         self.bus = {}
-        for points, table, half in ((zip(self.strip_x, strips), buses, bus_height / 2), ([(x, n) for n, x in self.heads], gate_buses, 0.15)):
+        for points, table, half, reach_x in ((zip(self.strip_x, strips), buses, bus_height / 2, margin), ([(x, n) for n, x in self.heads], gate_buses, 0.15, 0.16)):
             reach = {}
             for x, net in points:
                 if net is not None:
@@ -227,8 +238,8 @@ class Mos:
                     reach[net] = (min(low, x), max(high, x))
             for net, (low, high) in reach.items():
                 y = table[net]
-                c.box("met2", low - 0.16, y - half, high + 0.16, y + half)
-                self.bus[net, y] = (c.point(low - 0.16, y), c.point(high + 0.16, y))
+                c.box("met2", low - reach_x, y - half, high + reach_x, y + half)
+                self.bus[net, y] = (c.point(low - reach_x, y), c.point(high + reach_x, y))
 
 
 def strip_rows(y1, y2):
@@ -307,15 +318,11 @@ class Channels:
 def logic_row(c, lanes, y0, ports):
     """Every logic device in one row: sources and drains on tracks below, gates on tracks above."""
     devices = [("p", 1, "en", "vdd", "enb")]
-    devices += [("p", 1, f"tail{k}", "vdd", f"tailb{k}") for k in range(6)]
     devices += [("p", 1, f"band{k}", "vdd", f"bandb{k}") for k in range(5)]
-    devices += [("n", 0.5, "en", "vss", "enb"), ("n", 1, "enb", "vss", "ibias"), ("n", 2, "en", "vss", "vdiv")]
-    devices += [("n", 0.5, f"tail{k}", "vss", f"tailb{k}") for k in range(6)]
-    devices += [("n", 1, f"tail{k}", "ibias", f"tg{k}") for k in range(6)]
-    devices += [("n", 1, f"tailb{k}", "vss", f"tg{k}") for k in range(6)]
+    devices += [("n", 0.5, "en", "vss", "enb"), ("n", 2, "en", "vss", "vdiv")]
     devices += [("n", 0.5, f"band{k}", "vss", f"bandb{k}") for k in range(5)]
-    below = ["vss", "vdd", "ibias", "vdiv", "enb"] + [f"tg{k}" for k in range(6)] + [f"tailb{k}" for k in range(6)] + [f"bandb{k}" for k in range(5)]
-    above = ["en", "enb"] + [f"tail{k}" for k in range(6)] + [f"tailb{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
+    below = ["vss", "vdd", "vdiv", "enb"] + [f"bandb{k}" for k in range(5)]
+    above = ["en"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
     low = {net: -1.0 - 0.5 * i for i, net in enumerate(below)}
     high = {net: 3.4 + 0.5 * i for i, net in enumerate(above)}
     pitch, count_p = 1.6, sum(1 for d in devices if d[0] == "p")
@@ -374,82 +381,372 @@ def resistor_farm(c, x0, y0):
     return low, high, x0 + 0.85 * len(bars)
 
 
-def tail_pattern(rows, per_row):
-    """Gate net of every finger in the rows.
+# m1 and mf appear in row 0 only, m0 and ibias in row 1 only, so each two share a height
+ARRAY_BUSES = {"vss": -0.9, "m5": -1.7, "m4": -2.5, "m3": -3.3, "m2": -4.1, "m1": -4.9, "m0": -4.9, "mf": -5.7, "ibias": -5.7}
+SWITCH_BUSES = {"tail": -1.05, "vdd": -3.15, "tsum": -5.25, "dump": -7.35}
+STRAPS = {"m5": 2.0, "m4": 1.2, "m3": 0.8}  # met3 width for the bit's current, 0.6 um for the rest
 
-    Slots are taken in pairs mirrored through the array centre and dealt out to the bits in proportion,
-    so every bit but the odd finger of tg0 shares the centroid. The slot at the end of row 0 is left
-    for the diode, which sits at the start of that row.
+
+def tail_pattern(slots=16):
+    """Drain net of each two-finger slot in two rows, None for the dummy slot.
+
+    Slots are taken in pairs mirrored through the array centre and dealt out to bits 2 to 5 in proportion,
+    nearest the centre first and from alternate halves at each step out, so no bit crowds one half of a row.
+    The pair nearest the centre holds bit 1 and the dummy, and bit 0 stands alone at the end of row 1.
     """
-    units = {"ibias": 10, "tg0": 3, "tg1": 6, "tg2": 12, "tg3": 24, "tg4": 48, "tg5": 96}
-    spare = ((0, per_row - 1), (rows - 1, 0))
-    slots = [(r, i) for r in range(rows) for i in range(per_row)]
-    pairs = [(slot, (rows - 1 - slot[0], per_row - 1 - slot[1])) for slot in slots]
-    pairs = [pair for pair in pairs if pair[0] < pair[1] and pair != spare]
-    pairs.sort(key=lambda pair: abs(pair[0][1] - (per_row - 1) / 2) + abs(pair[0][0] - (rows - 1) / 2))
-    need = {net: count // 2 for net, count in units.items()}
-    total = sum(need.values())
-    credit, grid = dict.fromkeys(units, 0.0), {}
-    for pair in pairs:
+    def order(pair):
+        j = pair[0][1]
+        step = int(abs(j - (slots - 1) / 2))
+        return step, (j < slots / 2) != (step % 2 == 0)
+
+    pairs = sorted(([(0, j), (1, slots - 1 - j)] for j in range(slots)), key=order)
+    grid = {pairs[0][0]: "m1", pairs[0][1]: None}
+    weight = {f"m{k}": 2 ** (k - 2) for k in range(2, 6)}
+    need, credit = dict(weight), dict.fromkeys(weight, 0.0)
+    for pair in pairs[1:]:
         for net in credit:
-            credit[net] += need[net] / total
+            credit[net] += weight[net] / sum(weight.values())
         net = max((net for net in credit if need[net] > 0), key=lambda net: credit[net])
         credit[net] -= 1
         need[net] -= 1
         for slot in pair:
             grid[slot] = net
-    grid[spare[1]] = "tg0"
     return grid
 
 
-def tail_dac(c, lanes, y0):
-    """Tail mirror of 200 fingers of 6/1 in four rows inside a ptap ring: returns its top and tail bus heights."""
-    rows, per_row, pitch, row_height = 4, 50, 1.29, 14.0
-    grid = tail_pattern(rows, per_row)
-    nets = ["ibias"] + [f"tg{k}" for k in range(6)]
-    gate_buses = {net: 7.0 + 0.5 * i for i, net in enumerate(nets)}
-    vss_gate = 7.0 + 0.5 * len(nets)
-    buses = {"vss": -0.7, "tail": -1.5, "ibias": -2.3}
-    length = 52 * pitch + SD
-    x0 = -length / 2
-    tails = []
-    for r in range(rows):
-        y = y0 + r * row_height
-        if r == 0:
-            gates = [None, "ibias"] + [grid[r, i] for i in range(per_row - 1)] + [None]
-            strips = ["ibias", "ibias"] + ["vss" if i % 2 == 0 else "tail" for i in range(per_row)] + ["tail"]
-        else:
-            gates = [None] + [grid[r, i] for i in range(per_row)] + [None]
-            strips = ["vss"] + ["vss" if i % 2 == 0 else "tail" for i in range(per_row + 1)] + ["vss"]
-        rc = c.placed(x0, y)
-        row = Mos(rc, 6, 1, gates, strips, buses, bus_height=0.6, gate_buses=gate_buses)
-        tails.append(y + buses["tail"])
+def via2_rows(c, x1, y1, x2, y2):
+    c.cuts("via2", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.2, 0.2)
 
-        # Tie the substrate between rows, since the ring alone leaves the middle rows too far from a tap
-        if r < rows - 1:
-            tap(rc, 0, 11.2, row.length, 11.61)
 
-        # Tie each dummy gate to the strips on both its sides, so LVS drops it as shorted
-        if r == 0:
-            (xa, ya), (xb, yb) = row.dummies
-            rc.box("met1", xa - 0.145, ya - 0.145, xa + 0.145, gate_buses["ibias"])
-            via1(rc, xa, gate_buses["ibias"])
-            rc.wire("met2", 0.3, (xa, gate_buses["ibias"]), (row.gate_x[1], gate_buses["ibias"]))
-            edge = row.length + 0.45
-            rc.wire("met1", 0.29, (xb, yb), (edge, yb), (edge, buses["tail"]))
-            via1(rc, edge, buses["tail"])
-            rc.wire("met2", 0.6, (edge, buses["tail"]), (row.strip_x[-1], buses["tail"]))
-        else:
-            for x, yd in row.dummies:
-                rc.box("met1", x - 0.145, yd - 0.145, x + 0.145, vss_gate)
-                via1(rc, x, vss_gate)
-            rc.box("met2", row.dummies[0][0] - 0.16, vss_gate - 0.15, row.dummies[-1][0] + 0.16, vss_gate + 0.15)
-            lanes.join("vss", -1, x0 + row.dummies[0][0], y + vss_gate)
+def tail_array(c, lanes, y0, straps):
+    """Unit mirror of 63 fingers of 18/1 in two rows, floor and diode at the left: returns the tap heights and extent."""
+    grid = tail_pattern()
+    pitch = 1 + SD
+    gate_bus, vss_gate = 19.8, 20.4
+    row_y = (y0, y0 + 28.7)
+    x_row = (-(17 * pitch + SD / 2), -(18 * pitch + SD / 2))
+    nets_in_row = []
+    for r in range(2):
+        gates, strips = [None], ["vss"]
+        if r == 1:
+            gates += ["ibias"]
+            strips = ["m0", "m0"]
+        strips += ["vss"]
+        for j in range(16):
+            net = grid[r, j]
+            gates += ["ibias", "ibias"] if net else [None, None]
+            strips += [net or "vss", "vss"]
+        gates += [None]
+        strips += ["vss"]
+        y = row_y[r]
+        rc = c.placed(x_row[r], y)
+        row = Mos(rc, 18, 1, gates, strips, ARRAY_BUSES, bus_height=0.64, gate_buses={"ibias": gate_bus}, drops=2)
+
+        # Widen the vss bus up to the diffusion, since it returns the whole row's current
+        rc.box("met2", -0.2, ARRAY_BUSES["vss"] - 0.32, row.length + 0.2, -0.25)
+
+        # Tie the dummies to vss, and the one beside bit 0 to m0, so LVS drops every one as shorted
+        dummies = row.dummies
+        if r == 1:
+            (xa, ya), dummies = dummies[0], dummies[1:]
+            rc.wire("met1", 0.29, (xa, ya), (-0.45, ya), (-0.45, ARRAY_BUSES["m0"]))
+            via1(rc, -0.45, ARRAY_BUSES["m0"] - 0.16)
+            via1(rc, -0.45, ARRAY_BUSES["m0"] + 0.16)
+        for x, yd in dummies:
+            rc.box("met1", x - 0.145, yd - 0.145, x + 0.145, vss_gate)
+            via1(rc, x, vss_gate)
+        rc.box("met2", dummies[0][0] - 0.16, vss_gate - 0.15, dummies[-1][0] + 0.16, vss_gate + 0.15)
+        lanes.join("vss", -1, x_row[r] + dummies[0][0], y + vss_gate)
+
+        # Join the supply and bias buses to the lanes
         for (net, yb), (a, b) in row.bus.items():
-            lanes.join(net, -1, a.x, a.y, 0.6 if (net, yb) in (("vss", -0.7), ("tail", -1.5), ("ibias", -2.3)) else 0.3)
-    top = y0 + (rows - 1) * row_height + vss_gate + 0.6
-    ring(c, x0 - 1.0, y0 - 3.0, x0 + length + 1.0, top)
-    return top + 0.5, tails
+            if net == "vss":
+                lanes.join(net, -1, a.x, a.y, 0.64)
+                lanes.join(net, 1, b.x, b.y, 0.64)
+            elif net == "ibias":
+                lanes.join(net, -1, a.x, a.y)
+        nets_in_row.append({net: (a.x, b.x) for (net, _), (a, b) in row.bus.items() if net.startswith("m")})
+
+    # Draw the floor beside row 0 and the diode beside row 1, on the rows' own bus heights
+    floor_x = x_row[0] - 1.5 - (3 * pitch + SD)
+    floor = Mos(c.placed(floor_x, row_y[0]), 20, 1, ["ibias"] * 3, ["vss", "mf", "vss", "mf"], ARRAY_BUSES,
+                bus_height=0.64, gate_buses={"ibias": 21.2}, drops=2)
+    diode_x = x_row[1] - 1.5 - (pitch + SD)
+    diode = Mos(c.placed(diode_x, row_y[1]), 6, 1, ["ibias"], ["vss", "ibias"], ARRAY_BUSES,
+                bus_height=0.64, gate_buses={"ibias": gate_bus}, drops=2)
+    for device, y in ((floor, row_y[0]), (diode, row_y[1])):
+        for (net, yb), (a, b) in device.bus.items():
+            if net == "ibias" and yb != gate_bus:
+                lanes.join(net, -1, a.x, a.y)
+    nets_in_row[0]["mf"] = (floor.bus["mf", ARRAY_BUSES["mf"]][0].x, floor.bus["mf", ARRAY_BUSES["mf"]][1].x)
+
+    # Reach each bus from its met3 strap, then run the strap up to its switch
+    for net, (xs, top, width) in straps.items():
+        bottom = None
+        for r in range(2):
+            if net not in nets_in_row[r]:
+                continue
+            low, high = nets_in_row[r][net]
+            y = row_y[r] + ARRAY_BUSES[net]
+            c.box("met2", min(low, xs - width / 2 - 0.1), y - 0.32, max(high, xs + width / 2 + 0.1), y + 0.32)
+            via2_rows(c, xs - width / 2, y - 0.32, xs + width / 2, y + 0.32)
+            bottom = y - 0.32 if bottom is None else bottom
+        c.box("met3", xs - width / 2, bottom, xs + width / 2, top)
+        via2_rows(c, xs - width / 2, top - 1.8, xs + width / 2, top)
+    return [y + 21.7 for y in row_y], (floor_x - 1.0, x_row[0] + 44.15 + 1.0)
+
+
+# Heights above the switch row for its gate buses, the driver rows and their buses
+SWITCH_GATES = {"s": 21.3, "d": 21.8, "vdd": 21.3, "en": 22.3, "enb": 22.8}
+DRIVER_RAILS = {"vss": 23.5, "tailb": 24.0, "vdd": 46.8, "s_top": 47.3, "d_top": 47.8, "tailb_top": 48.3}
+DRIVER_GATES = {"tailb": 34.1, "tail": 34.6}
+NMOS_BASE, PMOS_TOP, SWITCH_TOP = 24.8, 46.0, 49.2
+
+
+def tail_switches(c, lanes, y0):
+    """Floor cascode, the steering and dump switch of each bit, enable switch and dump switch in one row.
+
+    Returns the strap of each drain net, the tail band, the row's extent and the columns of the bits.
+    """
+    sd = 1.0  # wide strips, so each met1 strip and its via1 array carry two fingers' current
+    steer_fingers, dump_fingers = [1, 1, 1, 2, 4, 8], [1, 1, 1, 1, 1, 2]
+    buses = dict(SWITCH_BUSES)
+    buses.update({net: -9.45 for net in ("mf", "m0", "m1", "m2", "m3", "m4", "m5")})
+
+    # Set out the row from the left, then centre it on the axis
+    length = lambda count, strip=sd: count * (0.15 + strip) + strip
+    x, columns = length(1) + 1.0, []
+    for k in range(6):
+        steer, dump = length(steer_fingers[k]), length(dump_fingers[k])
+        columns.append((x, steer, x + steer + 0.65, dump))
+        x += steer + 0.65 + dump + 1.0
+    enable_x = x
+    dump_x = enable_x + length(10) + 1.6
+    well = dump_x + length(4, 1.8) + 0.6
+    shift = -(well + 0.5) / 2
+    enable_x, dump_x, well = enable_x + shift, dump_x + shift, well + shift
+    columns = [(a + shift, b, d + shift, e) for a, b, d, e in columns]
+
+    devices = [(shift, "n", 13.3, ["vdd"], ["tsum", "mf"], sd, False)]
+    for k, (steer_x, _, dump_switch_x, _) in enumerate(columns):
+        count = steer_fingers[k]
+        devices.append((steer_x, "n", 4.0 * 2 ** k / count, [f"s{k}"] * count,
+                        ["tsum", f"m{k}"] * (count // 2) + (["tsum", f"m{k}"] if count == 1 else ["tsum"]), sd, True))
+        count = dump_fingers[k]
+        devices.append((dump_switch_x, "n", 1.0 * 2 ** k / count, [f"d{k}"] * count,
+                        [f"m{k}", "dump"] if count == 1 else ["dump", f"m{k}", "dump"], sd, False))
+    devices.append((enable_x, "n", 20, ["en"] * 10, ["tsum", "tail"] * 5 + ["tsum"], sd, False))
+    # Give the dump switch strips of 1.8 um, since each inner strip carries half of the 9.5 mA at code 0
+    devices.append((dump_x, "p", 20, ["enb"] * 4, ["vdd", "dump", "vdd", "dump", "vdd"], 1.8, False))
+
+    straps, ends, reach = {}, {}, {}
+    for x, kind, w, gates, strips, strip, split in devices:
+        gate_buses = {net: SWITCH_GATES[net.rstrip("012345")] for net in gates}
+        device = Mos(c.placed(x, y0), w, 0.15, gates, strips, buses, kind=kind, bus_height=1.8,
+                     gate_buses=gate_buses, sd=strip, split=split)
+        for (net, yb), (a, b) in device.bus.items():
+            if net in gate_buses and yb == gate_buses[net]:
+                if net in ("en", "enb"):
+                    lanes.join(net, 1, b.x, b.y)
+                elif net == "vdd":
+                    lanes.join(net, -1, a.x, a.y)
+            elif net.startswith("m"):
+                low, high = reach.get(net, (a.x, b.x))
+                reach[net] = (min(low, a.x), max(high, b.x))
+            else:
+                low, high = ends.get(net, (a.x, b.x))
+                ends[net] = (min(low, a.x), max(high, b.x))
+
+    # Join each bit's drain across its two switches, then hand the bus centre to the array strap
+    for net, (low, high) in reach.items():
+        y = y0 + buses[net]
+        c.box("met2", low, y - 0.9, high, y + 0.9)
+        straps[net] = ((low + high) / 2, y + 0.9, STRAPS.get(net, 0.6))
+
+    # Tie the dump switch's well beside it
+    tap(c, well, y0, well + 0.41, y0 + 20, "n")
+    c.box("nwell", dump_x - 0.18, y0 - 0.18, well + 0.59, y0 + 20.18)
+    middle, vdd = well + 0.205, y0 + buses["vdd"]
+    c.box("met1", middle - 0.145, vdd, middle + 0.145, y0 + 0.06)
+    via1(c, middle, vdd)
+    c.box("met2", ends["vdd"][1] - 0.1, vdd - 0.9, middle + 0.16, vdd + 0.9)
+    lanes.join("vdd", 1, middle, vdd, 1.0)
+
+    # Lay met3 over the tail, tsum and dump buses, with via2 along their whole length
+    for net in ("tail", "tsum", "dump"):
+        low, high = ends[net]
+        y = y0 + buses[net]
+        c.box("met2", low, y - 0.9, high, y + 0.9)
+        c.box("met3", low, y - 0.9, high, y + 0.9)
+        via2_rows(c, low, y - 0.9, high, y + 0.9)
+    band = (ends["tail"][0], ends["tail"][1], y0 + buses["tail"])
+    return straps, band, (shift - 1.0, well + 1.5), columns
+
+
+def tail_drivers(c, lanes, y0, columns):
+    """Three inverters a bit above its switches: nfets in one row, pfets mirrored in the row above.
+
+    Each pfet stands over the nfet of its own inverter, so the gate heads of both meet on the gate buses
+    between the rows. Xi_s sits over the centre of its tail switch and Xi_d over the dump switch.
+    """
+    spans = {}
+
+    def reach(net, x, y, half=0.15):
+        y = round(y, 3)
+        low, high = spans.get((net, y), (x, x))
+        spans[net, y] = (min(low, x - half), max(high, x + half))
+
+    def device(x, canvas, kind, w, l, count, gate, strips, buses, gates):
+        length = count * (l + SD) + SD
+        mos = Mos(canvas(x - length / 2), w, l, [gate] * count, strips, buses, kind=kind, gate_buses=gates)
+        for (net, _), (a, b) in mos.bus.items():
+            reach(net, a.x, a.y, 0)
+            reach(net, b.x, b.y, 0)
+        return kind, x - length / 2, x + length / 2, w
+
+    blocks = []
+    for k, (steer_x, steer, dump_x, dump) in enumerate(columns):
+        nets = {"s": f"s{k}", "d": f"d{k}", "tailb": f"tailb{k}", "tail": f"tail{k}"}
+        low = {"vss": DRIVER_RAILS["vss"], nets["tailb"]: DRIVER_RAILS["tailb"], nets["s"]: SWITCH_GATES["s"], nets["d"]: SWITCH_GATES["d"]}
+        high = {"vdd": DRIVER_RAILS["vdd"], nets["tailb"]: DRIVER_RAILS["tailb_top"], nets["s"]: DRIVER_RAILS["s_top"], nets["d"]: DRIVER_RAILS["d_top"]}
+        gates = {nets["tailb"]: DRIVER_GATES["tailb"], nets["tail"]: DRIVER_GATES["tail"] + 0.5 * k}
+        lower = lambda x: c.placed(x, y0 + NMOS_BASE)
+        upper = lambda x: Canvas(c.cell, c.trans * db.DCplxTrans(1.0, 0.0, True, x, y0 + PMOS_TOP))
+        n_buses = {net: y - NMOS_BASE for net, y in low.items()}
+        n_gates = {net: y - NMOS_BASE for net, y in gates.items()}
+        p_buses = {net: PMOS_TOP - y for net, y in high.items()}
+        p_gates = {net: PMOS_TOP - y for net, y in gates.items()}
+
+        # Land the nfet output strips of Xi_s and Xi_d on a gate head of their switch, so the two share one via
+        count = round((steer - 1.0) / 1.15)
+        head_s = steer_x + 1.075 + 1.15 * ((count - 1) // 2)
+        head_d = dump_x + dump / 2
+        centre_s, centre_d = head_s + 0.395, head_d + 0.395
+
+        # Size the pfets to their loads, with Xi_a's nfet as wide as its pfet and the other two nfets long and narrow
+        first = max(1.0, 2 ** k / 8)
+        second = max(1.0, 2 ** k / 2)
+        second_count = 2 if second > 8 else 1
+        parts = []
+        for x, net, strips_n, strips_p, sizes in (
+                (centre_s, nets["tailb"], [nets["s"], "vss"], [nets["s"], "vdd"] if second_count == 1 else ["vdd", nets["s"], "vdd"],
+                 (0.42, 0.5, 1, second / second_count, second_count)),
+                (centre_d, nets["tail"], [nets["d"], "vss"], [nets["d"], "vdd"], (0.42, 0.5, 1, first, 1))):
+            wn, ln, count_n, wp, count_p = sizes
+            parts.append(device(x, lower, "n", wn, ln, count_n, net, strips_n, n_buses, n_gates))
+            parts.append(device(x, upper, "p", wp, 0.15, count_p, net, strips_p, p_buses, p_gates))
+        centre_a = (max(parts[0][2], parts[1][2]) + min(parts[2][1], parts[3][1])) / 2
+        parts.append(device(centre_a, lower, "n", first, 0.15, 1, nets["tail"], [nets["tailb"], "vss"], n_buses, n_gates))
+        parts.append(device(centre_a, upper, "p", first, 0.15, 1, nets["tail"], [nets["tailb"], "vdd"], p_buses, p_gates))
+        blocks.append((min(part[1] for part in parts), max(part[2] for part in parts)))
+
+        # Cover each row of the block with one implant, since the gaps between its devices are below the implant spacing
+        for kind, layer in (("n", "nsdm"), ("p", "psdm")):
+            row = [part for part in parts if part[0] == kind]
+            left, right, w = min(part[1] for part in row), max(part[2] for part in row), max(part[3] for part in row)
+            bottom, top = (NMOS_BASE, NMOS_BASE + w) if kind == "n" else (PMOS_TOP - w, PMOS_TOP)
+            c.box(layer, left - 0.125, y0 + bottom - 0.125, right + 0.125, y0 + top + 0.125)
+
+        # Rise on met3 from each output's lower bus to its upper one, clear of the via1 on the strips
+        risers = ((centre_s + 0.35, nets["s"], (SWITCH_GATES["s"], DRIVER_RAILS["s_top"])),
+                  (centre_a + 0.45, nets["tailb"], (DRIVER_RAILS["tailb"], DRIVER_GATES["tailb"], DRIVER_RAILS["tailb_top"])),
+                  (centre_d + 0.35, nets["d"], (SWITCH_GATES["d"], DRIVER_RAILS["d_top"])))
+        for x, net, heights in risers:
+            for height in heights:
+                via2(c, x, y0 + height)
+                reach(net, x, y0 + height, 0.185)
+            c.box("met3", x - 0.2, y0 + heights[0] - 0.25, x + 0.2, y0 + heights[-1] + 0.25)
+
+    # Tie the nfets to the substrate and the pfets to one nwell, with a tap in every gap between blocks
+    taps = [blocks[0][0] - 0.705] + [(a[1] + b[0]) / 2 for a, b in zip(blocks, blocks[1:])] + [blocks[-1][1] + 0.705]
+    for x in taps:
+        tap(c, x - 0.205, y0 + NMOS_BASE, x + 0.205, y0 + NMOS_BASE + 2.0)
+        c.box("met1", x - 0.145, y0 + DRIVER_RAILS["vss"], x + 0.145, y0 + NMOS_BASE + 0.06)
+        via1(c, x, y0 + DRIVER_RAILS["vss"])
+        tap(c, x - 0.205, y0 + PMOS_TOP - 2.0, x + 0.205, y0 + PMOS_TOP, "n")
+        c.box("met1", x - 0.145, y0 + PMOS_TOP - 0.06, x + 0.145, y0 + DRIVER_RAILS["vdd"])
+        via1(c, x, y0 + DRIVER_RAILS["vdd"])
+    c.box("nwell", taps[0] - 0.4, y0 + PMOS_TOP - 8.18, taps[-1] + 0.4, y0 + PMOS_TOP + 0.18)
+
+    # Run the rails and every local bus across its reach, and take the rails and inputs to the lanes
+    for (net, y), (low, high) in spans.items():
+        if net in ("vss", "vdd"):
+            low, high = taps[0] - 0.3, taps[-1] + 0.3
+        c.box("met2", low, y - 0.15, high, y + 0.15)
+        if net in ("vss", "vdd") or net.startswith("tail") and not net.startswith("tailb"):
+            lanes.join(net, -1, low, y)
+
+
+def tail_dac(c, lanes, y0):
+    """Tail DAC in one ptap ring: unit array below, switch row and drivers above: returns its top and the tail band."""
+    switch_y = y0 + 6.6 + 28.7 + 33.1
+    straps, band, (left, right), columns = tail_switches(c, lanes, switch_y)
+    tail_drivers(c, lanes, switch_y, columns)
+    taps, (array_left, array_right) = tail_array(c, lanes, y0 + 6.6, straps)
+    left, right = min(left, array_left), max(right, array_right)
+
+    # Tie the substrate above each row of units, since the ring alone leaves the rows too far from a tap
+    for y in taps:
+        tap(c, left + 0.8, y, right - 0.8, y + 0.41)
+
+    # Tie it again just under the switches, in li only, because their strips cross it on met1
+    y = switch_y - 1.1
+    c.box("tap", left + 0.8, y, right - 0.8, y + 0.41)
+    c.box("psdm", left + 0.675, y - 0.125, right - 0.675, y + 0.535)
+    c.cuts("licon", left + 0.92, y + 0.12, right - 0.92, y + 0.29, 0.17, 0.19)
+    c.box("li", left + 0.84, y + 0.12, right - 0.84, y + 0.29)
+    ring(c, left, y0, right, switch_y + SWITCH_TOP)
+    via1(c, left - 0.205, switch_y + 10.0)
+    lanes.join("vss", -1, left - 0.205, switch_y + 10.0)
+    return switch_y + SWITCH_TOP + 0.8, band
+
+
+def pair_tail(c, y, band):
+    """Strap of the pair's tail bus down to the enable switch, sized for the 10 mA of the top code.
+
+    The met2 under the pair's bus is widened to 0.85 um for two rows of via2, 36 cuts in all.
+    The strap turns towards the axis only above the DAC ring, clear of the drivers' met3 risers.
+    """
+    x1, x2, yb = band
+    middle = (x1 + x2) / 2
+    c.box("met2", -3.6, y - 3.0, 3.6, y - 2.15)
+    c.box("met3", -3.6, y - 3.0, 3.6, y - 2.15)
+    via2_rows(c, -3.6, y - 3.0, 3.6, y - 2.15)
+    c.box("met3", middle - 1.5, yb, middle + 1.5, y - 3.0)
+    c.box("met3", min(-1.5, middle - 1.5), y - 6.0, max(1.5, middle + 1.5), y - 3.0)
+
+
+def tail_cap(c, lanes, y, band):
+    """Tail capacitor of 15.8 x 15.8 um in the empty top right of the DAC ring, beside the strap's riser.
+
+    The capm stands 1.4 um off the strap, since Magic keeps unrelated met3 1.34 um from a MIM (capm.11).
+    The top plate is fed from met4 laid over the strap, so the second-harmonic current reaches the pair
+    on two metals, and the bottom plate runs over to the right vss lane.
+    """
+    size = 15.8
+    middle = (band[0] + band[1]) / 2
+    x = middle + 1.5 + 1.4
+    top = y - 6.0 - 1.4
+    bottom = top - size
+
+    # Draw the bottom plate out to the lane, and widen the lane down to the array's vss bus
+    spine = lanes.x("vss", 1)
+    below = max(h for h in lanes.spines["vss", 1][1] if h < bottom)
+    c.box("met3", x - 0.2, bottom - 0.2, spine + 0.2, top + 0.2)
+    c.box("met3", spine - 1.0, below - 0.3, spine + 0.2, bottom)
+    lanes.join("vss", 1, spine, (bottom + top) / 2)
+    mim(c, x, bottom, size, size)
+
+    # Double the strap on met4 from the pair's tail bus down past the plate, with via3 kept off the corner
+    left = min(-1.5, middle - 1.5)
+    c.box("met4", left, y - 6.0, middle + 1.5, y - 3.0)
+    c.box("met4", middle - 1.5, bottom - 0.2, middle + 1.5, y - 3.0)
+    c.cuts("via3", left + 0.1, y - 5.9, middle + 1.4, y - 3.1, 0.2, 0.2)
+    c.cuts("via3", middle - 1.4, bottom - 0.1, middle + 1.4, y - 6.3, 0.2, 0.2)
+
+    # Feed the top plate with 1 um strips, wider than the tank's, for the tail current
+    for row in strip_rows(bottom, top):
+        c.box("met4", middle - 1.5, row - 0.5, x + size - 0.2, row + 0.5)
 
 
 def pair(c, lanes, y0):
@@ -489,7 +786,6 @@ def pair(c, lanes, y0):
         c.box("met3", xv - 0.5, y0 + buses[net] - 0.25, xv + 0.5, y0 + gate_buses[net] + 0.25)
         c.stack("met3", "met4", xv - 0.5, y0 + 1.0, xv + 0.5, y0 + 4.0)
         joins[net] = xv
-    lanes.join("tail", -1, x0, y0 + buses["tail"], 0.5)
     return joins, inner
 
 
@@ -663,9 +959,12 @@ def build(path):
     for net in ("vss", "vdd"):
         for side in (-1, 1):
             lanes.join(net, side, side * 41.0, low[net])
-    for net in ("ibias", "vdiv") + tuple(f"tg{k}" for k in range(6)) + tuple(f"bandb{k}" for k in range(5)):
-        lanes.join(net, -1, -41.0, low[net])
+    for net in ("vdiv", "en") + tuple(f"tail{k}" for k in range(6)):
+        lanes.join(net, -1, -41.0, low[net] if net in low else high[net])
+    lanes.join("en", 1, 41.0, high["en"])
+    lanes.join("enb", 1, 41.0, low["enb"])
     for k in range(5):
+        lanes.join(f"bandb{k}", -1, -41.0, low[f"bandb{k}"])
         lanes.join(f"bandb{k}", 1, 41.0, low[f"bandb{k}"])
         lanes.join(f"band{k}", -1, -41.0, high[f"band{k}"])
     x0 = -30.0
@@ -678,17 +977,15 @@ def build(path):
     for net, y in bottoms.items():
         lanes.join(net, -1, x0 - 0.4, y)
 
-    # Stack the tail array and the pair on the axis, the tail joined by a wide met3 strap
-    print("drawing tail array and pair")
-    y, tails = tail_dac(c, lanes, max(tops.values()) + 6.0)
-    y += 5.0
+    # Stack the tail DAC and the pair on the axis, the tail joined by a wide met3 strap
+    print("drawing tail DAC and pair")
+    y, band = tail_dac(c, lanes, max(tops.values()) + 6.0)
+    y += 6.0
     joins, inner = pair(c, lanes, y)
     via1(c, inner[0] - 0.205, y + 2.0)
     lanes.join("vss", -1, inner[0] - 0.205, y + 2.0)
-    c.box("met3", -1.5, tails[0] - 0.3, 1.5, y - 2.4 + 0.3)
-    for height in tails + [y - 2.4]:
-        for x in (-1.0, -0.5, 0.0, 0.5, 1.0):
-            c.box("via2", x - 0.1, height - 0.1, x + 0.1, height + 0.1)
+    pair_tail(c, y, band)
+    tail_cap(c, lanes, y, band)
     tank_bottom = y + 1.0
 
     # Place the tank capacitors above the pair, closest to the coil last

@@ -46,31 +46,35 @@ xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.
 * The trims in the bit 0 and bit 1 segments are shorted while bits 2 and 3 are both low and the
 * pair segment while either is low, which bends the steps to follow the detector curve.
 * Lengths include the switch on-resistance and were fitted at tt to the thresholds of the tap ladder.
+* The segments are stacked from the shortest at the foot to bit 3 at the top. The ladder is fed
+* from a current source, so charge on it can only leave through the segments below. With bit 3
+* at the foot, the switch capacitance sat above 30 to 60 kOhm and a code step took 200 ns to settle.
 xrh replica hyst vss sky130_fd_pr__res_high_po w=1 l=2.70
-xrbase hyst dac3 vss sky130_fd_pr__res_high_po w=1 l=12.93
-xr3 dac3 dac2 vss sky130_fd_pr__res_high_po w=1 l=72.62
-xr2 dac2 dacx vss sky130_fd_pr__res_high_po w=1 l=34.46
-xr23 dacx dac1 vss sky130_fd_pr__res_high_po w=1 l=2.97
-xr1 dac1 trim1 vss sky130_fd_pr__res_high_po w=1 l=15.36
-xr1t trim1 dac0 vss sky130_fd_pr__res_high_po w=1 l=2.40
-xr0 dac0 trim0 vss sky130_fd_pr__res_high_po w=1 l=6.83
-xr0t trim0 ref vss sky130_fd_pr__res_high_po w=1 l=1.31
+xrbase hyst dac0 vss sky130_fd_pr__res_high_po w=1 l=10.08
+xr0 dac0 trim0 vss sky130_fd_pr__res_high_po w=1 l=6.66
+xr0t trim0 dac1 vss sky130_fd_pr__res_high_po w=1 l=2.37
+xr1 dac1 trim1 vss sky130_fd_pr__res_high_po w=1 l=15.23
+xr1t trim1 dacx vss sky130_fd_pr__res_high_po w=1 l=3.41
+xr23 dacx dac2 vss sky130_fd_pr__res_high_po w=1 l=3.99
+xr2 dac2 dac3 vss sky130_fd_pr__res_high_po w=1 l=34.74
+xr3 dac3 ref vss sky130_fd_pr__res_high_po w=1 l=72.44
 
 * segment switches, each in its own well at its source
-* Low-threshold PMOS devices stay well on down to the 1 V ladder foot, and the width keeps the
-* on-resistance, and with it the spread over corners, small against a step.
-xsw3 dac3 setpoint3 dac2 dac2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
-xsw2 dac2 setpoint2 dacx dacx sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
-xsw23a dacx setpoint2 dac1 dac1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
-xsw23b dacx setpoint3 dac1 dac1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
-xsw1 dac1 setpoint1 dac0 dac0 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
-xsw0 dac0 setpoint0 ref ref sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.600 as=11.600 pd=84.64 ps=84.64
+* Low-threshold PMOS devices stay well on down to the 1 V ladder foot. At 20 um each drops about
+* 3 mV at tt, and the spread of that drop over corners moves the set-point 5 and 6 thresholds by
+* under 0.4 %. Wider switches add channel charge and capacitance, which slow the settling.
+xsw0 dac0 setpoint0 dac1 dac1 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xsw1 dac1 setpoint1 dacx dacx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xsw23a dacx setpoint2 dac2 dac2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xsw23b dacx setpoint3 dac2 dac2 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xsw2 dac2 setpoint2 dac3 dac3 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xsw3 dac3 setpoint3 ref ref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
 
 * trim switches, half width because their segments are short
-xst1a trim1 setpoint2 series1 dac0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
-xst1b series1 setpoint3 dac0 dac0 sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
-xst0a trim0 setpoint2 series0 ref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
-xst0b series0 setpoint3 ref ref sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.800 as=5.800 pd=42.32 ps=42.32
+xst0a trim0 setpoint2 series0 dac1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.900 as=2.900 pd=21.16 ps=21.16
+xst0b series0 setpoint3 dac1 dac1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.900 as=2.900 pd=21.16 ps=21.16
+xst1a trim1 setpoint2 series1 dacx sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.900 as=2.900 pd=21.16 ps=21.16
+xst1b series1 setpoint3 dacx dacx sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.900 as=2.900 pd=21.16 ps=21.16
 
 * hysteresis switch, shorts the bottom segment while amp_high is set
 * At the 1 V ladder foot each half alone is weak and drifts over corners, so both are kept.

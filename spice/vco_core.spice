@@ -6,43 +6,76 @@ Xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.3
 Xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32  $ twin of Xm_pair_p
 
 * enable
+* The mirror gates stay on the bias line in standby; en cuts the current's two paths instead.
 Xi_enp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
 Xi_enn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_off ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ holds every mirror gate low while disabled
+Xc_tail tail vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF on the tail, which brings the K_TAIL null back near the 0.8 V set point
+Xm_en tail en tsum vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=29 as=30.45 pd=110 ps=115.8  $ tail path, 10 mA at a drop of about 0.1 V
+Xm_dump dump enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=12.18 pd=43 ps=48.3  $ dump path, 9.5 mA at code 0 keeps dump above 1.4 V
 
-* tail DAC, 50 uA units
-Xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58  $ L of 1 um, far above minimum, for low flicker noise
-Xm_tail_on tail ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=32.9 ps=39.48  $ 0.5 mA always on, so code 0 is a defined floor
-Xm_tail0 tail tg0 vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=3 ad=3.48 as=3.48 pd=13.16 ps=13.16  $ 3 units, binary weight of 0.15 mA
-Xm_pass0 tg0 tail0 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd0 tg0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_tail1 tail tg1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.22 as=6.96 pd=19.74 ps=26.32  $ 6 units, binary weight of 0.15 mA
-Xm_pass1 tg1 tail1 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd1 tg1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_tail2 tail tg2 vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.44 as=12.18 pd=39.48 ps=46.06  $ 12 units, binary weight of 0.15 mA
-Xm_pass2 tg2 tail2 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd2 tg2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_tail3 tail tg3 vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=20.88 as=22.62 pd=78.96 ps=85.54  $ 24 units, binary weight of 0.15 mA
-Xm_pass3 tg3 tail3 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd3 tg3 tailb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_tail4 tail tg4 vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=48 ad=41.76 as=43.5 pd=157.9 ps=164.5  $ 48 units, binary weight of 0.15 mA
-Xm_pass4 tg4 tail4 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd4 tg4 tailb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail4p tailb4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail4n tailb4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
-Xm_tail5 tail tg5 vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=96 ad=83.52 as=85.26 pd=315.8 ps=322.4  $ 96 units, binary weight of 0.15 mA
-Xm_pass5 tg5 tail5 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ gate switches carry no current
-Xm_gnd5 tg5 tailb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ grounds the gate when off, small
-Xi_tail5p tailb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_tail5n tailb5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+* tail DAC, 150 uA units whose gates never leave the bias line
+* Each unit steers its drain current between the tail and the dump node, so a code step moves
+* the tail current by the step's own weight and draws no charge from the bias line. The tail
+* switch is four times the dump switch, so while both are on the tail keeps the current. Its
+* driver turns it on fast and off slowly, so at a carry the arriving bits reach the tail before
+* the leaving ones let go and the tail current never dips.
+Xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58  $ 50 uA reference, L of 1 um, far above minimum, for low flicker noise
+Xm_floor mf ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=42.3 ps=42.3  $ 0.5 mA always on, so code 0 is a defined floor
+Xm_floor_c tsum vdd mf vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 nf=1 ad=1.929 as=1.929 pd=15.3 ps=15.3  $ cascode at the tail switches' density, so the floor sees their drain voltage
+Xm_unit0 m0 ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=2.61 as=2.61 pd=20 ps=20  $ 1 unit of 18/1, bit weight of 0.15 mA
+Xm_steer0 tsum s0 m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw0 dump d0 m0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
+Xi_a0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s0p s0 tailb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the tail switch gate
+Xi_s0n s0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d0p d0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d0n d0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_unit1 m1 ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=5.22 as=5.22 pd=40 ps=40  $ 2 units of 18/1, bit weight of 0.3 mA
+Xm_steer1 tsum s1 m1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw1 dump d1 m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
+Xi_a1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s1p s1 tailb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the tail switch gate
+Xi_s1n s1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d1p d1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d1n d1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_unit2 m2 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=4 ad=10.44 as=10.44 pd=80 ps=80  $ 4 units of 18/1, bit weight of 0.6 mA
+Xm_steer2 tsum s2 m2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw2 dump d2 m2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
+Xi_a2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s2p s2 tailb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ sized to the tail switch gate
+Xi_s2n s2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d2p d2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d2n d2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_unit3 m3 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ 8 units of 18/1, bit weight of 1.2 mA
+Xm_steer3 tsum s3 m3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw3 dump d3 m3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
+Xi_a3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s3p s3 tailb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the tail switch gate
+Xi_s3n s3 tailb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d3p d3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d3n d3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_unit4 m4 ibias vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=16 ad=41.76 as=41.76 pd=320 ps=320  $ 16 units of 18/1, bit weight of 2.4 mA
+Xm_steer4 tsum s4 m4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=9.28 pd=72 ps=72  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw4 dump d4 m4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a4p tailb4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ first stage to the tail switch
+Xi_a4n tailb4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s4p s4 tailb4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ sized to the tail switch gate
+Xi_s4n s4 tailb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d4p d4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d4n d4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_unit5 m5 ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=32 ad=83.52 as=83.52 pd=640 ps=640  $ 32 units of 18/1, bit weight of 4.8 mA
+Xm_steer5 tsum s5 m5 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=8 ad=18.56 as=18.56 pd=144 ps=144  $ 4 um a unit, in triode at the tail's headroom
+Xm_dumpsw5 dump d5 m5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
+Xi_a5p tailb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ first stage to the tail switch
+Xi_a5n tailb5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ as wide as the pfet, so an arriving bit's tail switch turns on early
+Xi_s5p s5 tailb5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ sized to the tail switch gate
+Xi_s5n s5 tailb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
+Xi_d5p d5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ turns the dump switch on ahead of the tail switch's fall
+Xi_d5n d5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
 
 * varactor bias divider
 Xr_div0 vdd vb3 vss sky130_fd_pr__res_high_po w=0.35 l=4.98  $ about 30 uA, taps at 0.36, 0.64, 0.92 of vdd

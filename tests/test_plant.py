@@ -141,3 +141,15 @@ def test_swing_below_the_measured_codes_falls_on_the_lowest_slope():
     assert model.amplitude(0) == pytest.approx(0.62 - 16 * 0.0325)
     assert plant.Plant(parameters(amplitude=[(16, 0.2), (20, 0.6), (32, 1.13)])).amplitude(0) == 0.0
     assert model.amplitude(40) == pytest.approx(1.13)
+
+
+def test_swing_follows_a_tail_step_with_its_time_constant():
+    model = plant.Plant(parameters(swing_settle=10e-9))
+    model.cycle(0.0, dict(OFF, tail=20))
+    assert model.swing == pytest.approx(0.75)
+    model.cycle(10e-9, dict(OFF, tail=24))
+    assert model.swing == pytest.approx(0.89 - 0.14 * np.exp(-1))
+    instant = plant.Plant(parameters())
+    instant.cycle(0.0, dict(OFF, tail=20))
+    instant.cycle(10e-9, dict(OFF, tail=24))
+    assert instant.swing == pytest.approx(0.89)

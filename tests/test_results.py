@@ -75,3 +75,12 @@ def test_a_sampled_row_counts_with_its_worst_end(files):
                       'bandwidth_low,"ss, 3sigma of 15 samples",-40.5,MHz,schematic\n')
     assert results.measured_rows(values, "tt") == {"bandwidth_low": 28.8}
     assert results.measured_rows(values, "ss") == {"bandwidth_low": -40.5}
+
+
+def test_expected_rows_join_the_locked_table_and_the_projects_own(tmp_path):
+    locked = tmp_path / "locked.toml"
+    own = tmp_path / "own.toml"
+    locked.write_text('[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 1\n')
+    own.write_text('[[spec]]\nname = "tail_step_swing"\nfigure = "tail_step.swing_share_min_pct"\nmin = 90\n')
+    assert results.expected_rows((locked, own), "tail_step", "tt") == ["tail_step_swing"]
+    assert results.expected_rows((locked, own), "model", "tt") == ["jitter"]

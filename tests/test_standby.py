@@ -63,6 +63,16 @@ def test_oscillator_settle_extrapolates_a_slow_creep():
     assert settle == pytest.approx(2 * TAU * np.log(20), abs=0.5e-9)
 
 
+def test_oscillator_settle_after_an_overshoot():
+    t = np.arange(0, 100e-9, 5e-12)
+    # The swing jumps to 1.5 times its final value 2 ns after the enable and falls back with TAU
+    grow = np.where(t > ENABLE + 2e-9, 1 + 0.5 * np.exp(-(t - ENABLE - 2e-9) / TAU), 0.0)
+    diff = 0.8 * grow * np.sin(2 * np.pi * 3.2e9 * t + 0.2)
+    settle, final = standby.oscillator_settle(t, diff, ENABLE, 80e-9)
+    assert final == pytest.approx(0.8, rel=2e-3)
+    assert settle == pytest.approx(2e-9 + TAU * np.log(0.5 / 0.05), abs=0.5e-9)
+
+
 def test_oscillator_settle_refuses_a_release_before_the_settling():
     t, diff = start_up()
     with pytest.raises(MeasureError):

@@ -43,17 +43,17 @@ The least input is the smallest peak differential tank swing, in steps of 0.5, 0
 
 | Corner | Code 0 (V) | Code 4 (V) | Code 8 (V) | Code 12 (V) | Code 15 (V) | Hysteresis (mV) | Response (ns) | Duty at 0.80 V (%) | Duty at 1.20 V (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.401 | 0.722 | 1.041 | 1.359 | 1.601 | 22.2 | 12.0 | 56.0 | 51.2 | 0.382 |
-| ss | 0.438 | 0.759 | 1.074 | 1.385 | 1.623 | 21.7 | 16.5 | 57.2 | 51.3 | 0.359 |
-| ff | 0.380 | 0.711 | 1.046 | 1.380 | 1.634 | 22.7 | 9.3 | 55.2 | 51.6 | 0.415 |
-| ss_cold | 0.327 | 0.567 | 0.806 | 1.046 | 1.219 | 16.9 | 31.6 | 52.1 | 44.2 | 0.253 |
-| ff_hot | 0.489 | 0.858 | 1.228 | 1.624 | 1.974 | 21.1 | 17.3 | 60.0 | 55.4 | 0.528 |
-| ss_low_rc | 0.530 | 0.860 | 1.184 | 1.503 | 1.754 | 18.2 | 14.2 | 61.4 | 56.1 | 0.576 |
-| ff_high_rc | 0.342 | 0.669 | 0.996 | 1.316 | 1.553 | 25.5 | 17.2 | 52.2 | 44.2 | 0.271 |
+| tt | 0.401 | 0.721 | 1.042 | 1.359 | 1.601 | 21.0 | 12.4 | 56.0 | 51.2 | 0.382 |
+| ss | 0.446 | 0.763 | 1.081 | 1.389 | 1.624 | 20.9 | 17.4 | 57.2 | 51.3 | 0.359 |
+| ff | 0.374 | 0.705 | 1.040 | 1.376 | 1.634 | 21.2 | 9.6 | 55.2 | 51.6 | 0.415 |
+| ss_cold | 0.343 | 0.578 | 0.825 | 1.054 | 1.220 | 18.9 | 30.3 | 52.1 | 44.2 | 0.253 |
+| ff_hot | 0.491 | 0.859 | 1.229 | 1.624 | 1.974 | 19.1 | 17.7 | 60.0 | 55.4 | 0.528 |
+| ss_low_rc | 0.554 | 0.877 | 1.205 | 1.515 | 1.754 | 17.9 | 15.6 | 61.4 | 56.1 | 0.577 |
+| ff_high_rc | 0.330 | 0.658 | 0.985 | 1.309 | 1.553 | 24.3 | 18.4 | 52.2 | 44.2 | 0.271 |
 
 Thresholds are the rising amplitude, peak differential, at which `amp_high` is set, with the sweep lag removed. The response is the slower of the two edges for a step of 0.36 V either side of the code 8 threshold. The duty is the share of the cycle in which one follower carries more than 5 % of its peak current.
 
-The detector switches at every crossing, with monotonic thresholds and a hysteresis of 17 to 26 mV, but it misses at three of them. At the sign-off corners the thresholds of codes 8 to 15 stay within 3 % of typical, and those of codes 0 and 4 within 9 %. At ss_cold the thresholds fall by 18 to 24 %, and at ff_hot and ss_low_rc they rise by 10 to 32 %. At ff_high_rc codes 8 to 15 stay within 5 %, and code 0 falls by 15 %. The amplitude trim follows the threshold, so at these crossings the oscillator is held up to about a fifth away from the swing that the set point names. At ss_cold and ff_high_rc each follower also conducts less than half the cycle at 1.20 V, against the design's aim of half the cycle up to 1.2 V. At 0.80 V, near the set point, it conducts more than half at every crossing.
+The detector switches at every crossing, with monotonic thresholds and a hysteresis of 18 to 25 mV, but it misses at three of them. At the sign-off corners the thresholds of codes 8 to 15 stay within 4 % of typical, and those of codes 0 and 4 within 12 %. At ss_cold the thresholds fall by 15 to 24 %, and at ff_hot and ss_low_rc they rise by 10 to 38 %. At ff_high_rc codes 8 to 15 stay within 6 %, and code 0 falls by 18 %. The amplitude trim follows the threshold, so at these crossings the oscillator is held up to about a fifth away from the swing that the set point names. At ss_cold and ff_high_rc each follower also conducts less than half the cycle at 1.20 V, against the design's aim of half the cycle up to 1.2 V. At 0.80 V, near the set point, it conducts more than half at every crossing.
 
 Two causes add up:
 - The follower tail and the comparator are mirrored from `ibias_pd`, which follows the bias generator's spread (0.63 to 1.67 times). A smaller tail lets the source lag the falling half-wave, which raises the detector output and lowers the thresholds, and a larger tail does the opposite through the followers' overdrive. With an ideal 20 µA in place of the generator, the code 8 threshold moves by -8 % at ss_cold (instead of -23 %) and by +7 % at ff_hot (instead of +18 %), and the duty at 1.20 V at ss_cold is 51.7 %.
@@ -65,7 +65,7 @@ Neither cause can be removed inside the detector without a reference that is ind
 
 | Item | Figure | Remedy that would close it |
 |---|---|---|
-| Peak detector thresholds at ss_cold, ff_hot and ss_low_rc | code 8 at -23 %, +18 % and +14 % of typical | A bandgap-referenced current for the ladder and for the detector's tail, or a bias generator whose current does not depend on mobility times resistance squared. Both change the architecture and need its review. |
+| Peak detector thresholds at ss_cold, ff_hot and ss_low_rc | code 8 at -21 %, +18 % and +16 % of typical | A bandgap-referenced current for the ladder and for the detector's tail, or a bias generator whose current does not depend on mobility times resistance squared. Both change the architecture and need its review. |
 | Follower duty at 1.20 V at ss_cold and ff_high_rc | 44.2 % | The same tail current as at typical, which the remedy above gives. |
 | Bias currents at the crossings | 0.63 to 1.67 times typical | Inherent in the constant-gm core. Read its effect on the oscillator's tail DAC and on the pump from their own benches at these crossings. |
 | Divider sensitivity at ff_hot and ss_low_rc | least input 0.3 and 0.4 V | None needed while the set-point swing stays above 0.65 V. |
