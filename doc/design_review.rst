@@ -199,7 +199,7 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - A tail-code step switches a DAC bit at its mirror gate, which pulls the shared diode node down. At tt a step 23 to 24 halves the swing for about 30 ns, and 15 to 16 stops the oscillation for about 30 ns while ``locked`` stays high.
      - field failure of the clock
      - Tail units that keep their gates on the bias line and steer or switch their current at the source, and the same check for the detector's set-point ladder.
-     - Closed on the extraction. Every 150 uA unit keeps its gate on the bias line and steers its current between the tail and a dump node, with drivers that turn a tail switch on fast and off slowly. The ``tail_step`` bench steps 15-16, 23-24, 31-32 and the trimmed code plus and minus one at every corner: the least swing is 98.2, 98.1 and 97.1 % of settled at tt, ss and ff, the largest divider period change 2.4, 1.2 and 2.6 ps, and no divider edge is missing (``signoff sim signoff/dratank.toml tail_step`` at each corner on the extraction). The planted fault ``tail_dac_gate_switching`` puts the gate switching back and leaves 19.8 % of the swing at tt. The detector's set-point ladder now settles within 1 mV in 50 ns or less after every code step at tt, ss and ff, against 140 to 156 ns before (``peak_setpoint`` deck, schematic), well inside the logic's 240 ns wait.
+     - Closed on the extraction. Every 150 uA unit keeps its gate on the bias line and steers its current between the tail and a dump node, with drivers that turn a tail switch on fast and off slowly. The ``tail_step`` bench steps 15-16, 23-24, 31-32 and the trimmed code plus and minus one at every corner: the least swing is 98.5, 98.2 and 97.3 % of settled at tt, ss and ff, the largest divider period change 1.3, 1.0 and 3.1 ps, and no divider edge is missing (clean-clone sign-off run of fa4efb4, extraction). The planted fault ``tail_dac_gate_switching`` puts the gate switching back and leaves 19.1 to 25.4 % of the swing. A 0.5 pF MIM on the tail keeps the K_TAIL null near the set point (code 22 in the tail sweep at tt). The detector's set-point ladder now settles within 1 mV in 50 ns or less after every code step at tt, ss and ff, against 140 to 156 ns before (``peak_setpoint`` deck, schematic), well inside the logic's 240 ns wait.
    * - O
      - ``relock_ready`` rises on a count, 0.985 us after the exit, against a worst model relock of 0.945 us at ss, and the boost runs past it.
      - the 1 us row has about 5 % margin
@@ -224,10 +224,10 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land
      - A short gain bench gives the bandwidth and margin rows, so the filter fault reruns minutes. The command benches run their independent decks side by side, one ngspice thread each, with a third of the cores each. The two configurations run side by side. Each deck's CPU time is logged.
-     - Partly closed. Two clean-clone runs took 57 and 61 minutes (95 before), and every bench stays under 40 % of its limit, with the vco bench at 25 minutes and the loop bench at 120. The runs stay over 240 CPU-minutes (258 and 271) and the filter fault over 5 minutes (7.3), because the three transistor relocks alone take about 86 CPU-minutes and the gain bench's searches run one oscillator deck after another (``ci-time`` in ``signoff/pending``; the README's bench table).
+     - Partly closed. Clean-clone runs took 57 and 61 minutes (95 before) and, with the tail_step bench and its fault added, 66 minutes and 384 CPU-minutes (commit fa4efb4). The runs stay over 240 CPU-minutes, two faults take 7.0 and 7.4 minutes because each runs its bench at two corners and then the third, and the model bench at ff took 66 % of its limit under the load of that run (``ci-time`` and ``bench-time`` in ``signoff/pending``; ``doc/attempts/ci_time.rst``; the README's bench table).
    * - T
      - The model's tuning curve came from the oscillator deck with an ideal source on vtune and a 5 ps step, while the loop runs vtune on the filter at 6 ps, so the transistor loop settled 69, 37 and 178 mV above the model's lock voltage and model_agreement missed at tt and ff.
      - the model's relock, cold start and ready count rest on a model that misses its row
      - The oscillator, vco and core decks hold vtune on the loop filter, the oscillator deck's frequencies drop the trapezoidal rule's slowing, and the loop bench compares the transistors with the model slowed by the loop deck's own step and started from the same filter state.
-     - Partly closed. The model's curve agrees with the loop deck's free-running oscillator within 0.04 %, and model_agreement is met at tt and ss and missed at ff. The remaining difference is in the first boosted cycles (``doc/attempts/model_agreement_extracted.rst``, ``dratank:spec:model_agreement`` in ``signoff/pending``).
+     - Partly closed. The model's curve agrees with the loop deck's free-running oscillator within 0.04 %, and model_agreement is met at tt and ss (18.2 and 17.4 %) and missed at ff (22.4 %, clean-clone run of fa4efb4). The remaining difference is in the first boosted cycles (``doc/attempts/model_agreement_extracted.rst``, ``dratank:spec:model_agreement`` in ``signoff/pending``).
 

@@ -97,7 +97,7 @@ With both switches on, the dump took the current
    While both switches of a bit conduct, the dump switch, in saturation, draws more than the tail switch, which sits in triode at the tail's headroom. Drivers that made the switches overlap therefore sent the current of arriving bits to the dump, and the step 31 to 32 kept 88 % of the swing (schematic, tt). The tail switch is now four times the dump switch.
 
 Arriving bits reached the tail after the leaving ones had gone
-   With equal delays in both directions, the extraction's gate wiring made the wide bit 5 arrive about 100 ps after bits 0 to 4 had left, and the step 31 to 32 kept 85.5 % of the swing (``signoff sim signoff/dratank.toml tail_step --corner tt`` on the extraction). The tail switch's driver now turns it on fast and off slowly, so at a carry the arriving bits take the tail before the leaving ones let go.
+   With equal delays in both directions, the extraction's gate wiring made the wide bit 5 arrive about 100 ps after bits 0 to 4 had left, and the step 31 to 32 kept 85.5 % of the swing (``signoff sim signoff/dratank.toml tail_step --corner tt`` on the extraction). The tail switch's driver now turns it on fast and off slowly, so at a carry the arriving bits take the tail before the leaving ones let go. The step 31 to 32 now keeps 98.5, 98.2 and 97.3 % of the swing at tt, ss and ff (clean-clone sign-off run of fa4efb4, extraction).
 
 The K_TAIL null fell to 0.375 V with the steering DAC
    The series enable switch and the steering switches took the mirror array's capacitance off the tail node, and the tail sweep at tt (extraction, vtune on a source) found the frequency peak at code 10 (0.375 V peak differential), with K_TAIL of -1.07 MHz/mA at the trimmed code 22. Three oscillator runs with vtune on the filter gave -0.75 to -1.2 MHz/mA about code 22 with no added capacitance, and -0.4 to +0.1 MHz/mA with 0.5 pF on the tail node. A 0.5 pF MIM on the tail now puts the null back at code 22 (0.772 V, 0.87 MHz/mA in the sweep).

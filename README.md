@@ -1,6 +1,6 @@
 # Dratank
 
-Dratank is a 3.2 GHz LC clock PLL for the DRAM PHY of a SKY130 memory controller. It multiplies a 100 MHz reference by 32 and clocks the command, data and strobe paths at 6400 MT/s. The oscillator is an NMOS cross-coupled LC core whose tail current is trimmed to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL is smallest, because above that amplitude the upconverted tail noise grows faster than the carrier (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle reads the amplitude, so its own switched noise stays low (same work, section 5.11).
+Dratank is a 3.2 GHz LC clock PLL for the DRAM PHY of a SKY130 memory controller. It multiplies a 100 MHz reference by 32 and clocks the command, data and strobe paths at 6400 MT/s. The oscillator is an NMOS cross-coupled LC core whose tail current is trimmed to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL is smallest, because above that amplitude the upconverted tail noise grows faster than the carrier (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle reads the amplitude, so its own switched noise stays low (same work, section 5.11). The tail DAC steers each 150 µA unit's current between the tail and a dump node, so the tracking trim's code steps move the tail current by their own weight and never disturb the oscillation.
 
 Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 % from -40 to 105 °C.
 
@@ -18,86 +18,91 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 63bdb26 with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF OPEN` with the flow rows and model_agreement at ff open, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` with Magic's licon.16 markers open. Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit fa4efb4 with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF OPEN` with the flow rows and model_agreement at ff open, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` with Magic's licon.16 markers open. Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| band_high_edge of the drawn core, GHz | at least 3.28 | 3.516 | 3.385 | 3.658 | core of `signoff/vco_core.toml`, extraction |
-| band_low_edge, GHz | at most 3.12 | 2.869 | 2.737 | 3.012 | vco, extraction |
-| band_high_edge, GHz | at least 3.28 | 3.522 | 3.389 | 3.664 | vco, extraction |
+| band_high_edge of the drawn core, GHz | at least 3.28 | 3.520 | 3.388 | 3.663 | core of `signoff/vco_core.toml`, extraction |
+| band_low_edge, GHz | at most 3.12 | 2.871 | 2.738 | 3.014 | vco, extraction |
+| band_high_edge, GHz | at least 3.28 | 3.526 | 3.392 | 3.669 | vco, extraction |
 | band_overlap, % | at least 30 | 67.8 | 57.3 | 74.2 | vco, extraction |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | 6.9 | 8.0 | -5.2 | pump, schematic |
 | static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | -21.2 to 28.8 | -20.9 to 32.9 | -24.0 to 26.8 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 4.05 | 3.61 | 4.30 | gain, model on extraction figures |
-| phase_margin, degrees | at least 50 | 54.4 | 55.8 | 52.3 | gain, model on extraction figures |
+| bandwidth, MHz | 2.5 to 5 | 4.05 | 3.74 | 4.27 | gain, model on extraction figures |
+| phase_margin, degrees | at least 50 | 54.1 | 55.4 | 52.1 | gain, model on extraction figures |
 | jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.45 | 0.48 | 0.43 | model, extraction, estimated |
 | jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.48 | | model, extraction, estimated |
-| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.6 | -113.9 | -111.8 | model, extraction, estimated |
-| reference_spur, dBc | at most -40 | -80.4 | -86.3 | -71.1 | model, extraction |
-| lock_typical and lock_corners, ps | at most 40 | 10.5 | 12.8 | 11.2 | loop, extraction |
-| model_agreement, % of the first error | at most 20 | 18.9 | 13.3 | 23.7 (missed) | loop, extraction against model |
-| power, mW | at most 36 at tt | 13.4 | 13.8 | 13.8 | loop, extraction |
-| relock, µs | at most 1 | 0.775 | 0.965 | 0.625 | model with the logic under cocotb, extraction |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.6 | -113.4 | -111.9 | model, extraction, estimated |
+| reference_spur, dBc | at most -40 | -80.2 | -80.6 | -71.5 | model, extraction |
+| lock_typical and lock_corners, ps | at most 40 | 10.3 | 10.2 | 11.4 | loop, extraction |
+| model_agreement, % of the first error | at most 20 | 18.2 | 17.4 | 22.4 (missed) | loop, extraction against model |
+| power, mW | at most 36 at tt | 24.8 | 23.1 | 27.0 | loop, extraction |
+| relock, µs | at most 1 | 0.685 | 0.985 | 0.585 | model with the logic under cocotb, extraction |
 | cold_start, µs | at most 40 | 26.46 | 26.46 | 26.46 | model with the logic under cocotb, extraction |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
 | logic_cases | at least 6 | 26 | | | logic bench |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
+| tail_step_swing (project's own), least swing across a code step, % of settled | at least 90 | 98.5 | 98.2 | 97.3 | tail_step, extraction |
+| tail_step_edges (project's own), missing divider edges | 0 | 0 | 0 | 0 | tail_step, extraction |
+| tail_step_phase (project's own), largest divider period change, ps | at most 10 | 1.3 | 1.0 | 3.1 | tail_step, extraction |
 | flow rows | | pending | | | the OpenROAD flow is not built yet |
 
-The bandwidth and phase margin rows come from the gain bench, which measures the pump current against vout, the filter and the tuning curve at the corner's own lock point in a few minutes, and runs the same sampled model as the model bench. The oscillator, vco and core benches hold vtune on the loop filter (an estimate of it in the core bench) rather than on a source, because the filter's ripple capacitor takes part of the tank's second harmonic through the varactors, and an ideal source on vtune ran the oscillator about 0.13 % fast and its swing 12 % low (`doc/failures.rst`). With that change K_VCO at the lock point grew to 83, 77, 84 MHz/V, and the loop gain Icp R K_VCO to 1.18, 1.06, 1.22 times the plan's 472 MHz at tt, ss and ff.
+The bandwidth and phase margin rows come from the gain bench, which measures the pump current against vout, the filter and the tuning curve at the corner's own lock point in a few minutes, and runs the same sampled model as the model bench. The oscillator, vco and core benches hold vtune on the loop filter (an estimate of it in the core bench) rather than on a source, because the filter's ripple capacitor takes part of the tank's second harmonic through the varactors, and an ideal source on vtune ran the oscillator about 0.13 % fast and its swing 12 % low (`doc/failures.rst`). K_VCO at the lock point is 83, 81, 84 MHz/V, and the loop gain Icp R K_VCO 1.18, 1.11, 1.22 times the plan's 472 MHz at tt, ss and ff.
 
-The stretch row of oscillator phase noise is met at tt and missed at ss and ff, by 1.1 and 3.2 dB. A stretch row gates nothing.
+The stretch row of oscillator phase noise is met at tt and missed at ss and ff, by 1.6 and 3.1 dB. A stretch row gates nothing.
 
-The model misses the transistor relock at ff by 23.7 % of the first error against 20 %, and meets the row at tt and ss. Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
+The model misses the transistor relock at ff by 22.4 % of the first error against 20 %, and meets the row at tt and ss (18.2 and 17.4 %). Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
 
 The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 96 reference cycles and then at the default code 0 (258 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and vtune, with its tuning curve slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
 
 | Loop figure | tt | ss | ff |
 |---|---|---|---|
-| First phase error, ps | 1220 | 1367 | 1107 |
-| Synchroniser wait, ps | 494 | 473 | 507 |
-| Relock to within 20 ps of the final error, transistors, µs | 0.275 | 0.585 | 0.255 |
-| Relock, model, µs | 0.245 | 0.595 | 0.255 |
-| Settled error on transistors, ps | -7.5 | -10.4 | -7.5 |
-| Phase margin at the highest pump code, degrees (model) | 48.1 | 48.3 | 48.6 |
-| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.06 | 1.22 |
-| Supply pushing at the lock point, MHz/V | -63.6 | -53.6 | -55.3 |
-| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.43 | 0.38 | 0.37 |
+| First phase error, ps | 1214 | 1397 | 1101 |
+| Synchroniser wait, ps | 493 | 476 | 506 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.275 | 0.395 | 0.265 |
+| Relock, model, µs | 0.255 | 0.445 | 0.315 |
+| Settled error on transistors, ps | -7.9 | -7.0 | -7.7 |
+| Phase margin at the highest pump code, degrees (model) | 47.8 | 47.4 | 48.4 |
+| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.11 | 1.22 |
+| Supply pushing at the lock point, MHz/V | -61.3 | -66.8 | -53.5 |
+| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.42 | 0.47 | 0.36 |
 
-The tail trim settles at codes 22, 28, 18 at tt, ss and ff, with 65, 56, 71 % of the codes to spare, and K_TAIL at the trimmed codes is +0.09, -0.54, +1.44 MHz/mA (model bench). The tail sweeps in `results/` were made with vtune on a source and have not been rerun with the filter on vtune.
+The tail trim settles at codes 22, 28, 19 at tt, ss and ff, with 65, 56, 70 % of the codes to spare, and K_TAIL at the trimmed codes is -0.10, -0.62, +1.35 MHz/mA (model bench). The tail sweep at tt in `results/` was rerun on the steering DAC and still holds vtune on a source. The tail_step bench steps the code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, and back, with the divider chain and detector running: the swing never falls below 97.3 % of its settled value, the divider period moves by at most 3.1 ps and no divider edge is missing. The loop takes 24.8 mW at tt, against 13.4 mW before, because the DAC draws its whole 10 mA in operation and dumps what the tail does not take.
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
 | Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
 |---|---|---|
-| loop, characterisation and the transistor relock | 120 | 35, 45 and 41 minutes wall (2032, 2651, 2437 CPU-s, `bench_cpu_s`), of which the transistor run is 1696, 2306, 1899 CPU-s (`loop_cpu_s`) |
-| model, characterisation, noise estimate, plant runs and the logic's cold start and relock | 45 | 14, 14 and 17 minutes wall (1166, 1146, 1526 CPU-s), of which the standby-exit deck is 386, 387, 400 CPU-s |
-| gain, pump current, filter and tuning curve at the lock point | 30 | 3.7, 3.8 and 6.9 minutes wall (243, 246, 405 CPU-s) |
-| logic, 26 cocotb cases | 30 | 3.3 minutes wall, one run |
-| vco, 78 oscillator runs of 2.4 ns | 25 | 7.1, 6.3 and 8.0 minutes wall |
-| pump, each of the 16 runs a corner | 30 | 30 to 52 s wall |
-| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 4.4, 4.6 and 4.6 minutes wall |
+| loop, characterisation and the transistor relock | 120 | 46, 47 and 46 minutes wall (2322, 2446, 2503 CPU-s, `bench_cpu_s`), of which the transistor run is 1790, 1958, 1864 CPU-s (`loop_cpu_s`) |
+| model, characterisation, noise estimate, plant runs and the logic's cold start and relock | 45 | 25, 25 and 29.5 minutes wall (1609, 1546, 2072 CPU-s) |
+| gain, pump current, filter and tuning curve at the lock point | 30 | 7.2, 6.3 and 8.9 minutes wall (431, 412, 582 CPU-s) |
+| tail_step, tail trim and five runs of a code step and back | 30 | 6.8, 6.3 and 8.3 minutes wall (750, 650, 1022 CPU-s) |
+| logic, 26 cocotb cases | 30 | 5.2 minutes wall, one run (171 CPU-s) |
+| vco, 78 oscillator runs of 2.4 ns | 25 | 6.6, 6.1 and 9.2 minutes wall |
+| pump, each of the 16 runs a corner | 30 | under a minute wall a corner |
+| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall |
 
-The whole `.ci/run` on a clean clone of commit 63bdb26 took 61 minutes wall and 271 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 53 minutes, most of it the transistor relock at ss, whose bench starts about 8 minutes in, behind the 48 pump runs that come first in the table's order. Its three faults then took 7 minutes side by side: `filter_resistor_width` 7.3 minutes, `lock_counter_cleared` 2.1 minutes, `pfd_fb_buffer_width` 1.1 minutes. That is a minute over the 60 minutes that CI aims at and over the 240 CPU-minutes, and the filter fault is over its 5 minutes. An earlier clean-clone run of commit 092b68d, whose relock runs went about 30 ns longer, took 57 minutes and 258 CPU-minutes, so the CPU time of a run moves by about 5 % with the machine's load. The filter fault is long because it reruns the gain bench at the three corners, whose run at ff started only when those at tt and ss had ended, and each takes 3 to 4 minutes (`ci-time` in `signoff/pending`).
+The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). So the run is 6 minutes over the 60 that CI aims at and 144 CPU-minutes over the 240, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
 
 ## Control logic
 
 `rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and timing). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises 84 reference cycles after the divider and pump restart, 0.985 µs after `standby` falls.
 
-The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The relock is the worst of twelve standby exits: six synchroniser waits from 0 to 625 ps, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of the sign-off run), and its plant models are committed in `tests/cases/`. At ss the relock leaves only 35 ns to the microsecond, and `relock_ready` rises 20 ns after it.
+The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The relock is the worst of twelve standby exits: six synchroniser waits from 0 to 625 ps, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of the sign-off run), and its plant models are committed in `tests/cases/`. At ss the relock at the calibration temperature takes 0.985 µs, 15 ns short of the microsecond, and `relock_ready` rises at the same time.
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Relock at the calibration temperature, µs | 0.745 | 0.965 | 0.595 |
-| Relock after the range, µs | 0.775 | 0.895 | 0.625 |
+| Relock at the calibration temperature, µs | 0.645 | 0.985 | 0.555 |
+| Relock after the range, µs | 0.685 | 0.915 | 0.585 |
 | Pump enable after the exit, µs | 0.155 | 0.155 | 0.155 |
-| Oscillator settled after `vco_en` (standby-exit deck), ns | 86.5 | 132.7 | 61.0 |
+| Oscillator settled after `vco_en` (standby-exit deck), ns | 49.5 | 53.4 | 45.9 |
 | Divider first edge after its sampling edge, ns | 0.492 | 0.685 | 0.370 |
 | First pump pulse's charge against the steady one, % | 99.1 | 100.3 | 100.3 |
-| Band frequency change over the range with the codes held, % | +0.159 | -0.270 | +0.277 |
-| Swing change over the range at the held tail code, % | +10.4 | -20.9 | +27.1 |
+| Band frequency change over the range with the codes held, % | +0.152 | -0.264 | +0.259 |
+| Swing time constant after a tail step (plant), ns | 1.19 | 1.34 | 1.26 |
+| Swing change over the range at the held tail code, % | +10.2 | -20.8 | +27.3 |
 
-The logic bench (`signoff sim signoff/dratank.toml logic`) runs 26 cases against the three plant models: cold start at each corner, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order and `relock_ready`, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 26 pass (3.3 minutes wall in the sign-off run).
+The logic bench (`signoff sim signoff/dratank.toml logic`) runs 26 cases against the three plant models: cold start at each corner, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order and `relock_ready`, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 26 pass (5.2 minutes wall in the sign-off run). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
 The transistor loop bench still drives the standby exit by sources. A run of the loop deck with the logic under `d_cosim` at tt gave a relock of 0.650 µs on transistors against 0.560 µs in the model and a model error of 55 %, at twice the CPU time, so it is not part of CI (`loop-logic` in `signoff/pending`).
 
@@ -109,7 +114,7 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, draws the oscillator core, runs the vco, pump, gain, model, loop and logic benches at the typical corner (about 45 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
+| `make setup results` | installs the Python packages, draws the oscillator core, runs the vco, pump, gain, tail_step, model, loop and logic benches at the typical corner (about 60 minutes), writes their output and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
 | `make setup check` | installs the Python packages and runs the tests: pytest, then draws the oscillator core and runs the whole `signoff run` of every configuration in `signoff/` over every corner, `signoff/dratank.toml` for the whole PLL with `signoff/vco_core.toml` for the drawn core beside it (about an hour on 8 cores) |
 
 `.ci/run` installs `make`, `ngspice` and `iverilog` with apt and KLayout's Python module with pip where they are missing, and then runs `make setup check`.
@@ -129,7 +134,7 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
 
-CI needs the 8-core machine. The transistor relock at ss alone takes about 40 CPU-minutes and the whole run about 270 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
+CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop) runs its independent decks side by side, one ngspice thread each and a third of the machine's cores for each bench, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time.
 

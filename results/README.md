@@ -1,6 +1,6 @@
 # Results
 
-Every file here is generated and committed with its generator. `tuning_tt.png`, `lock_tt.png` and `phase_noise_ss.png` come from the sign-off run of commit 63bdb26 on the extraction of the drawn oscillator core (vco, loop and model benches, the phase noise as the model's estimate), with vtune on the loop filter. `tail_sweep_tt.*` comes from the extraction too, with vtune on a source, before the oscillator decks moved vtune onto the filter. The other files come from schematic simulations made before the core was drawn. The tail sweeps at ss and ff ran on the earlier core (six, five and six varactors a side and 0.77 pF of fixed MIM) and have not been rerun.
+Every file here is generated and committed with its generator. `tuning_tt.png`, `lock_tt.png` and `phase_noise_ss.png` come from the sign-off run of commit fa4efb4 on the extraction of the drawn oscillator core (vco, loop and model benches, the phase noise as the model's estimate), with vtune on the loop filter. `tail_sweep_tt.*` comes from the extraction of the same core with its steering tail DAC, with vtune on a source. `peak-*.txt` and `crossings-peak-*.txt` come from the detector with its reordered set-point ladder, and the peak table of `crossings.md` was written again from them. The other files come from schematic simulations made before the core was drawn. The tail sweeps at ss and ff ran on the earlier core (six, five and six varactors a side, 0.77 pF of fixed MIM and the gate-switched DAC) and have not been rerun.
 
 | Files | Generator |
 |---|---|
