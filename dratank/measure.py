@@ -251,6 +251,15 @@ def missing_edges(edges, period, end):
     return int(np.sum(np.maximum(np.round(gaps / period) - 1, 0)))
 
 
+def _settled(starts, amplitudes, step, end, settle):
+    """Cycle amplitudes over settle before the step and over settle before end."""
+    before = amplitudes[(starts >= step - settle) & (starts < step)]
+    after = amplitudes[(starts >= end - settle) & (starts < end)]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"the swing holds no whole cycle around the step at {step:.4g} s")
+    return before, after
+
+
 def code_step(starts, amplitudes, edges, step, end, settle):
     """Swing share and period change across a code step at time step, settled again by time end.
 
@@ -259,11 +268,10 @@ def code_step(starts, amplitudes, edges, step, end, settle):
     period change is the largest change of a period ending after the step and by end, against the
     last period that ended before the step.
     """
-    before = amplitudes[(starts >= step - settle) & (starts < step)]
-    after = amplitudes[(starts >= end - settle) & (starts < end)]
+    before, after = _settled(starts, amplitudes, step, end, settle)
     across = amplitudes[(starts >= step) & (starts < end)]
-    if before.size == 0 or after.size == 0 or across.size == 0:
-        raise MeasureError(f"the swing holds no whole cycle around the step at {step:.4g} s")
+    if across.size == 0:
+        raise MeasureError(f"the swing holds no whole cycle after the step at {step:.4g} s")
     periods = np.diff(edges)
     ends = edges[1:]
     earlier = periods[ends < step]
@@ -285,10 +293,7 @@ def step_time_constant(starts, amplitudes, step, end, settle):
     The settled values are the means over settle before the step and before end, and a swing that
     still moves in the second of those windows fails.
     """
-    before = amplitudes[(starts >= step - settle) & (starts < step)]
-    after = amplitudes[(starts >= end - settle) & (starts < end)]
-    if before.size == 0 or after.size == 0:
-        raise MeasureError(f"the swing holds no whole cycle around the step at {step:.4g} s")
+    before, after = _settled(starts, amplitudes, step, end, settle)
     size = after.mean() - before.mean()
     if abs(size) < 1e-3 * after.mean():
         raise MeasureError(f"the step at {step:.4g} s moves the swing by under 0.1 %")
