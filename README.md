@@ -82,7 +82,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | pump, each of the 16 runs a corner | 30 | under a minute wall a corner |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall |
 
-The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). So the run is 6 minutes over the 60 that CI aims at and 144 CPU-minutes over the 240, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
+The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
 
 ## Control logic
 
