@@ -620,19 +620,22 @@ def step_figures(t, swing, fb, vdd, codes, t0=TAIL_STEP_T0_S, seg=TAIL_STEP_SEG_
     return min(shares), max(changes), measure.missing_edges(edges, period, t[-1])
 
 
+def tail_step_run(corner, codes, vmid, name):
+    """Time, differential swing and divider output of one tail_step.sp run from codes[0] to codes[1] and back."""
+    params = {"c0": codes[0], "c1": codes[1], "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
+    run = run_deck(corner, "tail_step", params, name)
+    return measure.read_columns(run.folder / "tail_step.data")[:3]
+
+
 def code_steps(corner, codes, vmid):
     """One tail_step.sp run from codes[0] to codes[1] and back, measured."""
-    params = {"c0": codes[0], "c1": codes[1], "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
-    run = run_deck(corner, "tail_step", params, f"tail_step_{codes[0]}_{codes[1]}")
-    t, swing, fb = measure.read_columns(run.folder / "tail_step.data")[:3]
+    t, swing, fb = tail_step_run(corner, codes, vmid, f"tail_step_{codes[0]}_{codes[1]}")
     return step_figures(t, swing, fb, corner.vdd, codes)
 
 
 def swing_settle(corner, tail, vmid):
     """Time constant of the swing after a step from the trimmed tail code to the code above, at band 16."""
-    params = {"c0": tail, "c1": tail + 1, "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
-    run = run_deck(corner, "tail_step", params, "swing_settle")
-    t, swing = measure.read_columns(run.folder / "tail_step.data")[:2]
+    t, swing, _ = tail_step_run(corner, (tail, tail + 1), vmid, "swing_settle")
     starts, amplitudes = measure.cycle_swings(t, swing)
     step = TAIL_STEP_T0_S
     return measure.step_time_constant(starts, amplitudes, step, step + TAIL_STEP_SEG_S, TAIL_STEP_SETTLE_S)
