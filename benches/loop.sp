@@ -5,7 +5,7 @@
 .param setpoint=5
 .param icp_default=0
 .param icp_boost=3
-.param boost_cycles=72
+.param boost_cycles=96
 .param release=22n
 .param logic_delay=0.2n
 .param edge=50p
@@ -64,7 +64,7 @@ xrefdrive refin ref vdd_drive 0 clock_driver
 * the whole loop, with its PHY load
 .include $ROOT/spice/dratank.spice
 xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3 band2 band1 band0
-+ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd 0 dratank
++ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
 cphy clk_out 0 100f
 
 * start-up kick of about the settled tank charge, 0.9 pC in 35 ps, vtune at the preset
@@ -80,9 +80,9 @@ ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ref fb vtune xdut.divclk rstb vdd#branch xdut.xlf.zero outp outn near
+save ref fb vtune xdut.divclk rstb vdd#branch xdut.xlf.zero outp outn
 tran $&step $&tstop 0 $&step
-wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd) v(xdut.xlf.zero) v(outp)-v(outn) v(near)
+wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd) v(xdut.xlf.zero) v(outp)-v(outn)
 * read the last point, since a measure at tstop can fall past the run's end by rounding
 let vtune_end_v = v(vtune)[length(v(vtune)) - 1]
 echo vtune_end_v = $&vtune_end_v

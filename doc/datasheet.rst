@@ -18,7 +18,7 @@ The top level is ``spice/dratank.spice``.
      - Description
    * - ``ref``
      - in
-     - 100 MHz reference, CMOS, duty cycle 49 to 51 % (the divider and pump start on its falling edge, so the duty cycle adds to a relock's start error)
+     - 100 MHz reference, CMOS
    * - ``clk_out``
      - out
      - 3.2 GHz clock, CMOS, drives 100 fF
@@ -36,7 +36,7 @@ The top level is ``spice/dratank.spice``.
      - enables of the bias, the oscillator and dividers, the PFD and pump
    * - ``rstb``
      - in
-     - divider reset, active low, released on a reference edge; the TSPC counter starts at 2 of its 16 counts, so the first output edge comes 1.25 ns early
+     - divider reset, active low, released on a reference edge
    * - ``preset``
      - in
      - shorts vtune to vmid
@@ -51,16 +51,13 @@ The top level is ``spice/dratank.spice``.
      - amplitude set point, 0.40 V plus 0.08 V a code (peak differential)
    * - ``icp1``, ``icp0``
      - in
-     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 3 runs the first 72 cycles after a standby exit
+     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 3 runs the first 96 cycles after a standby exit
    * - ``amp_high``
      - out
      - swing above the set point, asynchronous
    * - ``vt_low``, ``vt_high``
      - out
      - vtune below vdd/4 or above 3 vdd/4
-   * - ``near``
-     - out
-     - the PFD's up and down pulses of the last reference edge both lay inside the phase-lock window (60 to 91 ps each side over the corners), held for the cycle
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V +-5 %
@@ -148,11 +145,11 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - 24.8
      - 23.1
      - 27.0
-   * - relock, us (``make plant-cases``)
+   * - relock, us
      - at most 1
-     - 0.565
-     - 0.715
-     - 0.485
+     - 0.685
+     - 0.985
+     - 0.585
    * - cold_start, us
      - at most 40
      - 26.46
@@ -430,7 +427,7 @@ The gain bench measures the pump current against vout at the default and the hig
 
 The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 72 reference cycles and then at code 0. The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until twelve cycles past the end of the boost, or a tenth past the model's relock and twelve cycles more if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 96 reference cycles and then at code 0. The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period, the longest start error. Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run stops a tenth past the model's relock and twelve cycles more, with a 6 ps step. That is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 
 .. list-table::
    :header-rows: 1
@@ -734,9 +731,6 @@ Control logic
    * - ``amp_high``, ``vt_low``, ``vt_high``
      - in
      - detector and tuning window comparators, synchronised
-   * - ``near``
-     - in
-     - phase-lock window of ``lock_detect``, synchronised
    * - ``band[4:0]``, ``tail[5:0]``, ``setpoint[3:0]``, ``icp[1:0]``
      - out
      - analog codes
@@ -748,7 +742,7 @@ Control logic
      - the loop is locked; the PHY waits for it after a cold start
    * - ``relock_ready``
      - out
-     - after a standby exit, ``near`` for READY_COUNT consecutive cycles after the boost; the PHY waits for it after a standby
+     - a fixed count after a standby exit; the PHY waits for it after a standby
    * - ``lol``, ``cal_fail``
      - out
      - loss of lock since the last lock; calibration failed with the codes parked at band 16 and tail 32
@@ -781,7 +775,7 @@ Registers
      - LOCK_COUNT
      - [7:0]
      - 0x40
-     - lock qualification in units of four reference cycles (256 cycles), with ``near`` in every one of them; values 0 and 1 give the floor of 8 cycles
+     - lock qualification in units of four reference cycles (256 cycles)
    * - 0x3
      - ICP
      - [1:0] default code, [3:2] boost code
@@ -790,8 +784,8 @@ Registers
    * - 0x4
      - BOOST
      - [7:0]
-     - 0x48
-     - reference cycles at the boost code after a standby exit (72); ``relock_ready`` never rises before they end
+     - 0x60
+     - reference cycles at the boost code after a standby exit (96)
    * - 0x5
      - BAND
      - [4:0]
@@ -817,11 +811,6 @@ Registers
      - [7:0], [1:0]
      - 0x00
      - feedback edges counted in the last search window (512 at the target)
-   * - 0xB
-     - READY_COUNT
-     - [7:0]
-     - 0x08
-     - consecutive ``near`` cycles after the boost that raise ``relock_ready``; values below 8 give 8
 
 Cold start
 ~~~~~~~~~~
@@ -851,36 +840,12 @@ Lock and tracking
 
 The edge difference is kept from the moment the pump is enabled and is never cleared. A difference of ±2 is a loss of lock: ``lol`` rises, ``locked`` falls and the band search restarts when recal_en is set. A window comparator never drops a locked clock, because a railed loop slips cycles and so reaches ±2 on its own. While locked, every 1024 cycles the logic reads ``amp_high`` at the set point and, for 24 cycles, at the set point plus one. It steps the tail code up when the swing is below both, down when it is above both, and holds between them.
 
-``lock_detect`` qualifies both status outputs on the phase. Each of the PFD's pulses, delayed by three minimum inverters, clocks a flip-flop that samples the other pulse, so the two flags say that the feedback edge lagged or led the reference edge by less than the delay. Their AND is registered on the next rising reference edge and held for the cycle, and ``en_cp`` low clears it. ``locked`` needs ``near`` in every cycle of the qualification count, and the count restarts on any cycle without it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lock_detect bench
-     - tt
-     - ss
-     - ff
-   * - window, feedback early, ps
-     - 69.7
-     - 90.7
-     - 59.7
-   * - window, feedback late, ps
-     - 70.7
-     - 90.7
-     - 60.9
-   * - supply current, uA
-     - 10.7
-     - 9.8
-     - 10.7
-
-These figures come from ``signoff sim signoff/dratank.toml lock_detect`` at each corner (schematic), which sweeps the feedback phase by 5 ps a cycle through the real PFD with the pump's switch-gate load on its outputs. Each input is one minimum inverter, 1.6 fF, which moves the PFD's balance by 0.02 ps.
-
 Standby
 ~~~~~~~
 
-While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. When ``standby`` falls, ``vco_en`` rises two cycles later (synchroniser). Eight cycles after that, on one falling reference edge, ``div_rstb`` and ``cp_en`` rise and ``vtune_preset`` falls, with the pump at the boost code for BOOST cycles (72). ``relock_ready`` rises when ``near`` has held for READY_COUNT consecutive cycles (8) that began after the boost, 0.935 us after the exit in the model at every corner. If that has not happened 98 cycles after the logic sees the exit, ``lol`` rises and the loop goes on settling. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
+While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. When ``standby`` falls, ``vco_en`` rises two cycles later (synchroniser). Twelve cycles after that, on one falling reference edge, ``div_rstb`` and ``cp_en`` rise and ``vtune_preset`` falls, with the pump at the boost code for 96 cycles. ``relock_ready`` rises 84 cycles after the pump enable, about 0.98 us after the exit. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
 
-The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.565, 0.715 and 0.485 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb, extraction), the worst of six start errors from the synchroniser's shortest to its longest wait, widened by 100 ps at each end for the reference duty cycle, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The logic's output delay is taken as 0.2 ns until the flow measures it. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises after the worst relock at every corner. In that second case only the band frequency and the swing move in the plant, while its pump, thresholds, wake, filter and tuning curve stay at the calibration temperature.
+The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.685, 0.985 and 0.585 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb, extraction), the worst of six synchroniser waits from 0 to 625 ps at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises with the worst relock at ss (both at 0.985 us) and after it at tt and ff.
 
 The tail DAC's bias line stays up in standby, with its units at zero drain voltage. When ``vco_en`` rises, their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. It is within 5 % of its final value 49.5, 53.4 and 45.9 ns after ``vco_en`` at tt, ss and ff (standby-exit deck, extraction), against 86.5, 132.7 and 61.0 ns with the gate-switched DAC.
 
@@ -889,8 +854,7 @@ Known limits
 
 - The flow rows wait for the OpenROAD flow, which is not built yet.
 - The transistor loop bench drives the standby exit by sources. A run with the logic under ``d_cosim`` at tt gave a model error of 55 % against the 20 % row, so it is not part of CI yet.
-- The relock after the temperature range moves only the band and the swing of the plant (``far-temperature-plant``).
-- ``relock_ready`` rises 0.935 us after the exit, 65 ns before the ``lol`` time-out, because the ss relock needs 72 boosted cycles.
+- The relock at ss (0.985 us on the extraction) leaves 15 ns to the 1 us row, and ``relock_ready`` rises with it.
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to 38 % at three corner crossings, and the pump misses at slow and cold.

@@ -99,7 +99,7 @@ A second reading of the plan found six cases, none of them simulated at the time
      - ``locked`` cannot rise within the microsecond the PHY needs after standby, because lock takes 256 cycles to qualify, and a ``locked`` held through standby would flag a stopped clock.
      - PHY misses its wake-up limit
      - ``locked`` is low in standby, and a relock-ready status rises a fixed, verified count after exit. The datasheet must name the signal the PHY waits for.
-     - Covered. ``locked`` is low in standby. ``relock_ready`` now rises on the phase, after READY_COUNT cycles of ``near`` that follow the boost (finding O), 0.935 us after the exit and after the model's worst relock at every corner (logic bench case ``standby_relock``, model bench ``relock_ready_us``). The datasheet names both signals.
+     - Covered. ``locked`` is low in standby and ``relock_ready`` rises 84 cycles after the pump enable, 0.985 us after the exit, after the model's worst relock at every corner (logic bench case ``standby_relock``, model bench ``relock_ready_us``). The datasheet names both signals.
 
 Review of the first loop
 ------------------------
@@ -204,12 +204,12 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - ``relock_ready`` rises on a count, 0.985 us after the exit, against a worst model relock of 0.945 us at ss, and the boost runs past it.
      - the 1 us row has about 5 % margin
      - A phase-lock detector qualifies ``locked`` and ``relock_ready``, the boost ends before them, and the relock reaches 0.8 us or less.
-     - Closed in the model and the logic; the transistor run at ss and ff waits for the sign-off run. ``lock_detect`` (``spice/lock_detect.spice``) reports ``near`` when the PFD's pulses lie inside a window of 69.7/70.7, 90.7/90.7 and 59.7/60.9 ps (lead/lag) at tt, ss and ff (``lock_detect`` bench, schematic). ``locked`` needs ``near`` in every cycle of its count, and ``relock_ready`` needs it for READY_COUNT cycles (floor 8) after the 72-cycle boost has ended, with ``lol`` raised if that has not happened 98 cycles after the exit is seen. The TSPC counter starts at 2 of its 16 counts, which halves the start error, and the wake is 8 cycles. The worst relock is 0.565, 0.715 and 0.485 us at tt, ss and ff over start errors swept 100 ps past the synchroniser's range for the reference duty cycle, with ``relock_ready`` at 0.935 us (``make plant-cases``, model with the logic under cocotb, extraction; ``doc/attempts/relock_target.rst``). The transistor relock at tt crosses the end of the boost and shows 24 cycles of ``near`` at the default code, with a lock error of 2.5 ps (``signoff sim`` of the loop bench at tt, extraction).
+     - Open (``relock-ready-phase``, ``loop-default-code``).
    * - P
      - With both overrides set, a cold start enables the oscillator, divider and pump on one edge and parks in CAL_FAIL.
      - a register mode fails
      - Every path that starts the oscillator waits for its wake time, and the plant models the wake.
-     - Closed. The bias wait ends with the oscillator on for 8 cycles before any branch, and the plant gives the divider no clock until ``osc_settle`` after the enable. The cases ``cold_start_overrides_tt``, ``_ss`` and ``_ff`` lock; the logic as it was slipped twice in the same plant and raised ``lol`` (one run during design, not kept in the bench).
+     - Open (``logic-overrides-wake``).
    * - Q
      - The relock after the temperature range moves only the band and the swing in the plant.
      - a reported figure is untrue
@@ -219,7 +219,7 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - LOCK_COUNT of 0 or 1, READY_CYCLES against BOOST and ICP, and a ``ready_timer`` kept through a slip defeat the qualification.
      - the PHY is told the clock is good too early
      - A floor on the count, a ready time derived from the boost, the timer cleared on every slip.
-     - Closed. LOCK_COUNT 0 and 1 give 8 cycles, READY_COUNT below 8 gives 8, the near count and ``relock_ready`` restart on every slip, and the count waits for the boost. Logic cases ``lock_count_0``, ``lock_count_1``, ``ready_count_3``, ``ready_count_8``, ``ready_count_16``, ``ready_after_slip`` and ``relock_timeout``.
+     - Open (``logic-register-floors``).
    * - S
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land

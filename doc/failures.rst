@@ -192,18 +192,6 @@ A reset released 142 ps before a clock edge lost two counts
 Slow divider phase drift after enable
    200 fF of decoupling on the bias pin of cml_div2 settled over tens of ns. It was removed.
 
-Phase-lock window
------------------
-
-The window's lag edge moved by 20 ps with the last result
-   In the first cut of lock_detect the slave latch read the master through a pass gate. At the clock edge the slave's old state pushed back onto the master node, so the lag edge sat at 82 ps leaving the window and about 62 ps entering it (tt, schematic). The slave now reads the master through a clocked inverter, and the two edges agree within 0.3 ps.
-
-near toggled once at a window edge at ff
-   With ngspice's default tolerances the sampled flag flipped back and forth once near the ff window edge, and the edges moved by up to 5 ps. The lock_detect bench runs with ``trtol=1``, which settles it. ``reltol=1e-4`` gave the same edges at twice the time.
-
-Relock past the microsecond once the boost ended before relock_ready
-   With relock_ready qualified on near and the boost ending first, a 56-cycle boost gave a worst ss relock of 1.065 to 1.155 us (model with the logic under cocotb, plant models of the extraction), against 0.985 us with the boost running through. Ending the boost divides the pump current by 1.5 while the loop is still in the slow tail that recharges C1 from vmid, so the tail's phase error grows by the same ratio and settles again at the lower gain. A longer boost alone did not help, because relock_ready must follow it and the 1 us time-out comes first. The TSPC counter now starts at 2 of its 16 counts, which takes 1.25 ns off the first feedback period and halves the start error, the wake is 8 cycles instead of 12, and a 72-cycle boost leaves the ss relock inside 0.8 us (``doc/attempts/relock_target.rst``).
-
 
 Loop bench
 ----------

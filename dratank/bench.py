@@ -13,11 +13,9 @@ from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAU
                     printed_figures, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
-BOOST_CYCLES = 72            # reference cycles at the boost code after a standby exit, the BOOST register's default
-PRELOAD_COUNTS = 2           # divider clock periods that the TSPC counter starts at (stage 2 preset)
-READY_CYCLES = 8            # consecutive near cycles after the boost that qualify relock_ready, the floor of READY_COUNT
+BOOST_CYCLES = 96            # reference cycles at the boost code after a standby exit, long enough that the relock ends inside it
 LOGIC_DELAY_S = 0.2e-9       # falling reference edge to the logic's enables
-SYNC_SETUP_S = 250e-12       # divider release ahead of a rising divider clock edge, so its synchroniser samples at once
+SYNC_MARGIN_S = 40e-12       # divider release after a rising divider clock edge, so its synchroniser waits a whole period
 SETTLED_PS = 20.0            # relock is reached when the phase error stays this close to its final value
 PUSHING_STEP_V = 0.05
 
@@ -409,7 +407,7 @@ def relock_time(times, errors, release):
 
 RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
 LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
-GUESS_START_ERROR_S = -0.6e-9  # start error of the shortest synchroniser wait, for the run's length only
+GUESS_START_ERROR_S = 1.3e-9  # start error of the longest synchroniser wait, for the run's length only
 FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
 START_WINDOW_S = 1e-9        # record before the first reference edge whose mean is the model's starting vtune
 
@@ -432,21 +430,19 @@ def transistor_loop(corner, found):
     found.beside holds the divider clock's edges before the earliest release.
     """
     edges = found.beside
-    # Release just ahead of a divider clock edge: with the counter's preload the shortest wait gives the largest start error
-    sample = edges[edges > RELEASE_S + SYNC_SETUP_S + LOGIC_DELAY_S][0]
-    release = sample - SYNC_SETUP_S - LOGIC_DELAY_S
+    # Release just after a divider clock edge, so the synchroniser waits a whole period
+    sample = edges[edges > RELEASE_S][0]
+    release = sample + SYNC_MARGIN_S - LOGIC_DELAY_S
     first_reference = release + 0.5 / REFERENCE_HZ
 
-    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles
-    # more, and at least twelve cycles past the end of the boost, so the last ten edges and the near count are at the default code
+    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles more
     guess = model_relock(found, GUESS_START_ERROR_S, 150, slowing=measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ))
     guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
     settled, _ = relock_time(guess_times, guess, release)
-    boost_end = release + LOGIC_DELAY_S + BOOST_CYCLES / REFERENCE_HZ
-    stop = max(release + 1.1 * settled, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + 12 / REFERENCE_HZ
+    stop = release + 1.1 * settled + 12 / REFERENCE_HZ
     say(f"loop: release at {release * 1e9:.3f} ns, running to {stop * 1e6:.3f} us")
     run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop))
-    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
+    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")
     if released.size != 1:
@@ -474,7 +470,6 @@ def transistor_loop(corner, found):
                header="t_s,error_transistor_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)
     relock_model, _ = relock_time(times, simulated, release)
-    near_cycles = measure.near_run(t, near, reference, half, boost_end)
 
     # Check the model's tuning curve against the deck's own oscillator before the release
     free = (t > release - FREE_RUN_S) & (t < release)
@@ -490,8 +485,6 @@ def transistor_loop(corner, found):
         "relock_model_us": relock_model * 1e6,
         "settled_error_ps": final * 1e12,
         "lock_error_ps": abs(measure.worst(errors[-10:])) * 1e12,
-        "near_cycles_after_boost": near_cycles,
-        "boost_end_us": (boost_end - release) * 1e6,
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
         "step_slowing_pct": 100 * slowing,
         "free_run_offset_pct": 100 * (free_hz / (found.frequency(free_vtune) * (1 - slowing)) - 1),
@@ -515,19 +508,17 @@ def far_temperature(temperature):
 def plant_parameters(corner, found, temperature):
     """Plant model of the corner from its characterisation and the extra runs that the logic needs."""
     # Run the far temperature, the detector and window thresholds, the standby exit and a tail step side by side
-    say("plant: far temperature, detector, window and lock thresholds, standby exit, tail step")
+    say("plant: far temperature, detector and window thresholds, standby exit, tail step")
     far = far_temperature(temperature)
-    calibrated, moved, setpoint_run, window_run, lock_run, wake, settle = side_by_side(
+    calibrated, moved, setpoint_run, window_run, wake, settle = side_by_side(
         lambda: oscillate(corner, found.band, found.tail, found.vmid, "calibration"),
         lambda: oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far),
         lambda: run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT}),
         lambda: run_deck(corner, "pump_dc", {}),
-        lambda: run_deck(corner, "lock_detect", {}),
         lambda: standby.standby_exit(corner, found.band, found.tail),
         lambda: swing_settle(corner, found.tail, found.vmid))
     levels = printed_figures(setpoint_run.log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
     window = printed_figures(window_run.log, ["vt_low_v", "vt_high_v"])
-    near = printed_figures(lock_run.log, ["window_lead_ps", "window_lag_ps"])
 
     volts, hertz = np.array(found.tuning).T
     at_vmid = found.frequency(found.vmid)
@@ -539,8 +530,7 @@ def plant_parameters(corner, found, temperature):
         threshold=levels["threshold_rise_v"], threshold_up=levels["threshold_up_rise_v"],
         hysteresis=levels["threshold_rise_v"] - levels["threshold_fall_v"], window=[window["vt_low_v"], window["vt_high_v"]],
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
-        divider_delay=wake["divider_first_edge_ns"] * 1e-9, near_window=[near["window_lead_ps"] * 1e-12, near["window_lag_ps"] * 1e-12],
-        preload_counts=PRELOAD_COUNTS, logic_delay=LOGIC_DELAY_S,
+        divider_delay=wake["divider_first_edge_ns"] * 1e-9, logic_delay=LOGIC_DELAY_S,
         osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9, swing_settle=settle,
         generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}"), wake | {"swing_settle_ns": settle * 1e9}
 

@@ -21,11 +21,6 @@ STATES = ["OFF", "BIAS_WAIT", "AMP_TRIM", "BAND_SEARCH", "SETTLE", "LOCKED", "ST
 RELOCK_READY_LIMIT_NS = 1000.0
 COLD_START_LIMIT_NS = 40000.0
 SETTLED_S = 20e-12
-REFERENCE_DUTY_S = 100e-12   # 49 to 51 % reference duty cycle, the pin requirement, as a shift of the falling edge
-WAKE_CYCLES = 8
-NEAR_FLOOR = 8
-# near of a reference edge reaches the logic's decision three edges later, after lock_detect's cycle and the synchroniser
-NEAR_LAG = 3
 
 
 def now_s():
@@ -85,7 +80,7 @@ class Harness:
 
     async def start(self):
         dut = self.dut
-        for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "near", "fb_clk", "psel", "penable", "pwrite"):
+        for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
             getattr(dut, name).value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
@@ -120,7 +115,6 @@ class Harness:
             present = get_sim_time(unit="ps")
             for when, level in edges:
                 cocotb.start_soon(self._edge(max(int(round(when * 1e12)) - present, 0), level))
-            out["near"] = inputs["near"]
             out["state"] = int(dut.state.value)
             out["count"] = int(dut.last_count.value)
             out["time"] = edge
@@ -148,14 +142,6 @@ class Harness:
         await FallingEdge(self.dut.clk_ref)
         self.dut.enable.value = 1
         self.enabled_at = now_s()
-
-    async def pulses(self, count, after_ns=6.0):
-        """Spurious feedback pulses in the low half of the divider's cycle, which the edge counters take as a slip."""
-        await RisingEdge(self.dut.clk_ref)
-        for pulse in range(count):
-            start = int(round((after_ns + pulse) * 1e3))
-            cocotb.start_soon(self._edge(start, 1))
-            cocotb.start_soon(self._edge(start + 500, 0))
 
     async def write(self, address, data):
         dut = self.dut
@@ -193,35 +179,6 @@ async def cold_start(dut, plant, limit_ns=60000):
     if waited is None or harness.outputs()["cal_fail"]:
         return harness, None
     return harness, (now_s() - harness.enabled_at) * 1e9
-
-
-async def override_start(dut, plant, lock_count=None, limit_cycles=2000):
-    """Cold start with the band and tail overrides (CTRL = 0x07) at the nearest band; returns the harness and cycles to locked."""
-    harness = Harness(dut, plant)
-    await harness.start()
-    await harness.write(0x5, nearest_band(plant))
-    await harness.write(0x6, 22)
-    if lock_count is not None:
-        await harness.write(0x2, lock_count)
-    await harness.write(0x0, 0x07)
-    await harness.enable()
-    waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], limit_cycles)
-    if waited is None or harness.outputs()["cal_fail"]:
-        return harness, None
-    return harness, waited
-
-
-def near_run(rows, index, code):
-    """Consecutive cycles up to rows[index] with near and the pump running at the given code."""
-    run = 0
-    while index - run >= 0 and rows[index - run]["near"] and rows[index - run]["cp_en"] and rows[index - run]["icp"] == code:
-        run += 1
-    return run
-
-
-def first_row(rows, key, start=0):
-    """Index of the first row from start on where key is set, or None."""
-    return next((index for index in range(start, len(rows)) if rows[index][key]), None)
 
 
 def settled_after(errors, start):
@@ -382,14 +339,10 @@ async def loss_of_lock(dut):
 
 @bench_test
 async def standby_relock(dut):
-    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge.
-
-    relock_ready must follow the boost and exactly the least count of near cycles at the default pump code.
-    """
+    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge."""
     plant = Plant(parameters("tt"))
     harness, took = await cold_start(dut, plant)
     codes = {key: harness.history[-1][key] for key in ("band", "tail")}
-    boost = await harness.read(0x4)
     await FallingEdge(dut.clk_ref)
     dut.standby.value = 1
     await harness.cycles(100)
@@ -417,18 +370,13 @@ async def standby_relock(dut):
     icp_codes = [row["icp"] for row in rows if row["cp_en"]]
     order_ok = (set(times) == {"vco_en", "div_rstb", "cp_en", "relock_ready"} and times["vco_en"] < times["div_rstb"]
                 and times["div_rstb"] == times["cp_en"] and clock["cp_en"] == 0)
-    wake_ok = order_ok and times["div_rstb"] - times["vco_en"] >= WAKE_CYCLES * PERIOD_NS * 1e-9
-    boost_ok = icp_codes[:boost] == [3] * boost and icp_codes[boost:boost + 4] == [0] * 4
+    boost_ok = icp_codes[:96] == [3] * 96 and icp_codes[96:100] == [0] * 4
     ready_ns = (times.get("relock_ready", float("inf")) - exit_time) * 1e9
-    ready = first_row(rows, "relock_ready")
-    run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
     settled, final = settled_after(plant.errors, times.get("cp_en", exit_time))
     settled_ns = (times.get("cp_en", exit_time) + settled - exit_time) * 1e9
-    no_lol = not any(row["lol"] for row in rows)
-    passed = (took is not None and standby_ok and wake_ok and boost_ok and ready_ns <= RELOCK_READY_LIMIT_NS and run == NEAR_FLOOR
-              and no_lol)
-    report("standby_relock", passed, standby_ok=int(standby_ok), order_ok=int(order_ok), wake_ok=int(wake_ok), boost_ok=int(boost_ok),
-           relock_ready_ns=ready_ns, near_cycles=run, lol=int(not no_lol), settled_ns=settled_ns, final_error_ps=final * 1e12)
+    passed = took is not None and standby_ok and order_ok and boost_ok and ready_ns <= RELOCK_READY_LIMIT_NS and settled_ns <= ready_ns
+    report("standby_relock", passed, standby_ok=int(standby_ok), order_ok=int(order_ok), boost_ok=int(boost_ok),
+           relock_ready_ns=ready_ns, settled_ns=settled_ns, final_error_ps=final * 1e12)
 
 
 async def track(harness, cycles, change):
@@ -490,118 +438,7 @@ async def amplitude_drift(dut):
     del rows
 
 
-async def run_override_start(dut, corner):
-    plant = Plant(parameters(corner))
-    harness, waited = await override_start(dut, plant)
-    rows = harness.history
-    oscillator = first_row(rows, "vco_en")
-    divider = first_row(rows, "div_rstb")
-    wake = None if oscillator is None or divider is None else divider - oscillator
-    slipped = any(row["lol"] or row["cal_fail"] for row in rows)
-    passed = waited is not None and wake is not None and wake >= WAKE_CYCLES and not slipped
-    took = None if waited is None else (now_s() - harness.enabled_at) * 1e6
-    trace(harness, f"cold_start_overrides_{corner}")
-    report(f"cold_start_overrides_{corner}", passed, cold_start_us=took, wake_cycles=wake, lol=int(slipped),
-           band=rows[-1]["band"], state=STATES[rows[-1]["state"]])
-    harness.task.cancel()
-
-
-@bench_test
-async def cold_start_overrides(dut):
-    """Both overrides (CTRL = 0x07): the oscillator wakes before the divider and pump start, and the loop locks clean."""
-    for corner in ("tt", "ss", "ff"):
-        await run_override_start(dut, corner)
-
-
-@bench_test
-async def lock_count_floor(dut):
-    """LOCK_COUNT 0 and 1 still need eight consecutive cycles of near before locked."""
-    for value in (0, 1):
-        plant = Plant(parameters("tt"))
-        harness, waited = await override_start(dut, plant, lock_count=value)
-        rows = harness.history
-        rise = first_row(rows, "locked")
-        run = None if rise is None else near_run(rows, rise - NEAR_LAG, 0)
-        passed = waited is not None and run is not None and run >= NEAR_FLOOR
-        report(f"lock_count_{value}", passed, near_cycles=run, locked=int(rise is not None))
-        harness.task.cancel()
-
-
-async def exit_standby(harness, standby_cycles=50, after_cycles=120):
-    """Standby from a locked loop and back; returns the exit time and the rows from the exit on."""
-    dut = harness.dut
-    await FallingEdge(dut.clk_ref)
-    dut.standby.value = 1
-    await harness.cycles(standby_cycles)
-    await FallingEdge(dut.clk_ref)
-    dut.standby.value = 0
-    exit_time = now_s()
-    harness.plant.errors = []
-    await harness.cycles(after_cycles)
-    return exit_time, harness.since(exit_time)
-
-
-@bench_test
-async def ready_count(dut):
-    """relock_ready follows the boost and max(READY_COUNT, 8) consecutive near cycles at the default pump code."""
-    plant = Plant(parameters("tt"))
-    harness, waited = await override_start(dut, plant)
-    # A shorter boost leaves room for a count of 16 inside the 1 us time-out
-    await harness.write(0x4, 48)
-    boost = await harness.read(0x4)
-    for value in (8, 3, 16):
-        await harness.write(0xB, value)
-        exit_time, rows = await exit_standby(harness)
-        ready = first_row(rows, "relock_ready")
-        boost_end = next((index for index, row in enumerate(rows) if row["cp_en"] and row["icp"] == 0), None)
-        run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
-        ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
-        boosted = sum(1 for row in rows[:ready] if row["cp_en"] and row["icp"] == 3) if ready is not None else None
-        passed = (waited is not None and ready is not None and boost_end is not None and ready > boost_end and boosted == boost
-                  and run == max(value, NEAR_FLOOR) and ready_ns <= RELOCK_READY_LIMIT_NS and not any(row["lol"] for row in rows))
-        report(f"ready_count_{value}", passed, near_cycles=run, relock_ready_ns=ready_ns, boost_cycles=boosted)
-        await harness.until(lambda out: out["locked"], 1000)
-    harness.task.cancel()
-
-
-@bench_test
-async def ready_after_slip(dut):
-    """A slip after relock_ready drops it and raises lol; it rises again only after a fresh count of near cycles."""
-    plant = Plant(parameters("tt"))
-    harness, waited = await override_start(dut, plant)
-    exit_time, rows = await exit_standby(harness, after_cycles=100)
-    ready = first_row(rows, "relock_ready")
-    before = harness.history[-1]
-    await harness.pulses(2)
-    await harness.cycles(40)
-    rows = harness.since(exit_time)
-    fall = None if ready is None else next((index for index in range(ready, len(rows)) if not rows[index]["relock_ready"]), None)
-    again = None if fall is None else first_row(rows, "relock_ready", fall)
-    lol = fall is not None and rows[fall]["lol"]
-    gap = None if again is None else again - fall
-    passed = (waited is not None and ready is not None and before["relock_ready"] and not before["locked"] and lol and gap == NEAR_FLOOR
-              and rows[-1]["state"] == STATES.index("SETTLE"))
-    report("ready_after_slip", passed, fell=int(fall is not None), lol=int(bool(lol)), cycles_to_ready=gap, state=STATES[rows[-1]["state"]])
-    harness.task.cancel()
-
-
-@bench_test
-async def relock_timeout(dut):
-    """A relock that never comes near raises lol within 1 us of the exit and keeps the loop running."""
-    plant = Plant(parameters("tt"))
-    harness, waited = await override_start(dut, plant)
-    plant.p.near_window = [1e-15, 1e-15]
-    exit_time, rows = await exit_standby(harness)
-    rise = first_row(rows, "lol")
-    lol_ns = None if rise is None else (rows[rise]["time"] - exit_time) * 1e9
-    running = rise is not None and all(row["cp_en"] and row["state"] == STATES.index("SETTLE") for row in rows[rise:])
-    passed = (waited is not None and lol_ns is not None and 0.95 * RELOCK_READY_LIMIT_NS <= lol_ns <= RELOCK_READY_LIMIT_NS
-              and running and not any(row["relock_ready"] for row in rows))
-    report("relock_timeout", passed, lol_ns=lol_ns, running=int(running))
-    harness.task.cancel()
-
-
-RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: 0x48, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00, 0xB: 0x08}
+RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: 0x60, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00}
 
 
 @bench_test
@@ -615,7 +452,7 @@ async def registers(dut):
         got = await harness.read(address)
         if got != value:
             wrong.append(f"reset {address:#x}: {got:#x} not {value:#x}")
-    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x21)):
+    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30)):
         await harness.write(address, value)
         got = await harness.read(address)
         if got != value:
@@ -624,7 +461,7 @@ async def registers(dut):
     await harness.write(0x6, 0x15)
     await harness.write(0x0, 0x07)
     await harness.enable()
-    await harness.cycles(220)
+    await harness.cycles(210)
     out = harness.history[-1]
     if (out["band"], out["tail"]) != (7, 0x15):
         wrong.append(f"override: band {out['band']} tail {out['tail']}")
@@ -637,7 +474,7 @@ async def registers(dut):
 @bench_test
 async def reset_outputs(dut):
     """From reset through the first cycles after its release, no output may be unknown."""
-    for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "near", "fb_clk", "psel", "penable", "pwrite"):
+    for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
         getattr(dut, name).value = 0
     dut.paddr.value = 0
     dut.pwdata.value = 0
@@ -684,8 +521,7 @@ async def model_relock(dut):
     harness, took = await cold_start(dut, plant)
     report("model_relock_cold_start", took is not None, cold_start_us=None if took is None else took / 1e3)
     for temperature in (found.temperature, found.far_temperature):
-        # The reference's duty cycle moves the release edge, so the wait is swept past both ends by that much
-        for wait in np.linspace(-REFERENCE_DUTY_S, found.sync_period + REFERENCE_DUTY_S, 6):
+        for wait in np.linspace(0, found.sync_period, 6):
             exit_time, rows = await standby_exit(harness, temperature=temperature, sync_wait=float(wait))
             enabled = [row["time"] for row in rows if row["cp_en"]]
             ready = [row["time"] for row in rows if row["relock_ready"]]

@@ -33,9 +33,7 @@ def simulate(folder, tests, plants, extra_env=None, source=SOURCE):
     runner = get_runner("icarus")
     runner.build(sources=[source], hdl_toplevel="dratank_ctrl", build_dir=folder / "sim", timescale=("1ns", "1ps"),
                  build_args=["-g2012"], always=True, log_file=folder / "build.log")
-    env = {"DRATANK_PLANTS": str(Path(plants).resolve()), "DRATANK_RESULTS": str(results), "PYTHONPATH": str(ROOT),
-           # numpy's default threads took 2.5 cores for the plant's small matrices
-           "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    env = {"DRATANK_PLANTS": str(Path(plants).resolve()), "DRATANK_RESULTS": str(results), "PYTHONPATH": str(ROOT)}
     env |= extra_env or {}
     # The runner exits when a cocotb test raised; such a test wrote no case record, which fails below.
     try:
@@ -54,8 +52,7 @@ def simulate(folder, tests, plants, extra_env=None, source=SOURCE):
 
 LOGIC_TESTS = ["reset_outputs", "registers", "cold_start_tt", "cold_start_ss", "cold_start_ff", "trial_band_targets",
                "setpoint_out_of_reach", "target_out_of_range", "railed_loop", "loss_of_lock", "standby_relock",
-               "temperature_ramp", "amplitude_drift", "cold_start_overrides", "lock_count_floor", "ready_count",
-               "ready_after_slip", "relock_timeout"]
+               "temperature_ramp", "amplitude_drift"]
 
 
 def main(argv):

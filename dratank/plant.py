@@ -35,8 +35,6 @@ class Parameters:
     c1: float
     c2: float
     divider_delay: float      # divider's first edge after its sampling edge, s
-    near_window: list         # lead and lag of the feedback edge inside which lock_detect gives near, s
-    preload_counts: int       # divider clock periods that the TSPC counter starts at, off its first output period
     logic_delay: float = 0.2e-9
     sync_period: float = 625e-12
     osc_settle: float = 0.0   # oscillator amplitude settling after vco_en, s
@@ -56,8 +54,6 @@ class Parameters:
             raise MeasureError("the detector thresholds must rise with the code")
         if not 0 < self.window[0] < self.window[1] < self.vdd:
             raise MeasureError(f"the window thresholds {self.window} are not inside the supply")
-        if len(self.near_window) != 2 or not all(value > 0 for value in self.near_window):
-            raise MeasureError(f"the near window {self.near_window} needs a positive lead and lag")
 
     @classmethod
     def load(cls, path):
@@ -65,15 +61,10 @@ class Parameters:
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
         data = json.loads(path.read_text())
-        fields = dataclasses.fields(cls)
-        known = {field.name for field in fields}
+        known = {field.name for field in dataclasses.fields(cls)}
         unknown = set(data) - known
         if unknown:
             raise MeasureError(f"{path.name} has unknown keys {sorted(unknown)}")
-        required = {field.name for field in fields if field.default is dataclasses.MISSING}
-        missing = required - set(data)
-        if missing:
-            raise MeasureError(f"{path.name} lacks the keys {sorted(missing)}")
         return cls(**data)
 
     def save(self, path):
@@ -112,14 +103,6 @@ class Plant:
     sync_wait is the divider synchroniser's wait after a release (0 to sync_period). The oscillator's
     dependence on the tail code (K_TAIL) is left out, because it moves the frequency by under 0.01 %
     a tail step.
-
-    The oscillator clocks the divider only once bias_en and vco_en have both been set for osc_settle.
-    A divider released earlier waits for that clock, then for its synchroniser, and gives no feedback
-    edge until then. If the pump is already on, the PFD holds its up pulse through those cycles, so
-    vtune is pumped up at the full current. The detector still sees the settled swing at once.
-
-    near is the lock_detect output: 1 for the cycle after a reference edge whose feedback edge fell
-    within near_window (lead, lag) of it while the pump ran, so the logic samples it on the next edge.
     """
 
     def __init__(self, parameters, scale=1.0, sync_wait=0.0, temperature=None):
@@ -135,9 +118,6 @@ class Plant:
         self.relock = None
         self.running = False
         self.next_rise = None
-        self.first_rise = None
-        self.clock_at = math.inf
-        self.judged = None
         self.enabled_at = -math.inf
         self.amp_high = False
         self.swing = 0.0
@@ -206,13 +186,6 @@ class Plant:
         """
         self.band = int(out["band"])
         vco_on = bool(out["bias_en"] and out["vco_en"])
-        self.judged = None
-
-        # Oscillator clock reaches the divider osc_settle after the enable
-        if not vco_on:
-            self.clock_at = math.inf
-        elif self.clock_at == math.inf:
-            self.clock_at = time + self.p.logic_delay + self.p.osc_settle
 
         # Preset gate holds vtune at vmid
         if out["vtune_preset"]:
@@ -238,27 +211,23 @@ class Plant:
             self.relock = None
         if not (vco_on and out["div_rstb"]):
             self.running = False
-            self.first_rise = None
             edges.append((time, 0))
         elif not self.running:
-            # Released on the last falling reference edge, counted from the clock if that comes later
+            # Released on the last falling reference edge
             self.running = True
             release = time - self.period / 2 + self.p.logic_delay
             half = 0.5 * self.p.divide / self.frequency(self.vtune)
-            preload = self.p.preload_counts * 2 / self.frequency(self.vtune)
-            self.first_rise = max(release, self.clock_at) + self.sync_wait + self.p.divider_delay + half - preload
+            first = release + self.sync_wait + self.p.divider_delay + half
+            edges += [(first, 1), (first + half, 0)]
+            self.next_rise = first + 2 * half
             if out["cp_en"]:
                 self.relock = model.Relock(self.loop, self.vtune, self.frequency)
                 self.relock.state = self.state.copy()
                 self.enabled_at = time
-                edges += self._pump_start(time, int(out["icp"]))
+                self.errors.append((time, self.relock.start(first - time)))
+                edges += self._pump_cycle(time, int(out["icp"]))
             else:
-                first, self.first_rise = self.first_rise, None
-                edges += [(first, 1), (first + half, 0)]
-                self.next_rise = first + 2 * half
                 edges += self._free_cycle(time)
-        elif self.relock is not None and self.first_rise is not None:
-            edges += self._pump_start(time, int(out["icp"]))
         elif self.relock is not None:
             edges += self._pump_cycle(time, int(out["icp"]))
         else:
@@ -266,33 +235,14 @@ class Plant:
 
         low, high = self.p.window
         vtune = self.vtune
-        lead, lag = self.p.near_window
-        near = self.judged is not None and -lead <= self.judged <= lag
-        return {"amp_high": int(self.amp_high), "vt_low": int(vtune < low), "vt_high": int(vtune > high), "near": int(near)}, edges
+        return {"amp_high": int(self.amp_high), "vt_low": int(vtune < low), "vt_high": int(vtune > high)}, edges
 
-    def _set_pump(self, time, code):
+    def _pump_cycle(self, time, code):
+        """Edge of the next pair, after the pump has driven the filter for this cycle."""
         if time < self.enabled_at + self.p.pump_wake:
             self.relock.pump = (lambda v: 0.0, lambda v: 0.0)
         else:
             self.relock.pump = self.pump_currents(code)
-
-    def _pump_start(self, time, code):
-        """First pair of a pump run, or a cycle of up current while the divider still waits for its clock."""
-        first = self.first_rise
-        if first >= time + self.period:
-            self._set_pump(time, code)
-            self.relock.state, _ = self.relock._segment(self.relock.state, 1, self.period)
-            self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)
-            return []
-        self.first_rise = None
-        half = 0.5 * self.p.divide / self.frequency(self.vtune)
-        self.errors.append((time, self.relock.start(first - time)))
-        return [(first, 1), (first + half, 0)] + self._pump_cycle(time, code)
-
-    def _pump_cycle(self, time, code):
-        """Edge of the next pair, after the pump has driven the filter for this cycle."""
-        self._set_pump(time, code)
-        self.judged = self.relock.error
         error = self.relock.step()
         # vtune stays between the rails, where the pump runs out of headroom
         self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)

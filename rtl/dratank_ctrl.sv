@@ -11,7 +11,6 @@ module dratank_ctrl (
     input  logic       amp_high,
     input  logic       vt_low,
     input  logic       vt_high,
-    input  logic       near,
     output logic [4:0] band,
     output logic [5:0] tail,
     output logic [3:0] setpoint,
@@ -43,13 +42,9 @@ module dratank_ctrl (
     localparam int COUNT_CYCLES = 4;       // counters still after the divider stops
     localparam int TRACK_CYCLES = 1024;    // tracking trim period while locked
     localparam int RAIL_CYCLES = 256;      // window comparator held before the rail flag
-    localparam int WAKE_CYCLES = 8;        // oscillator start, 80 ns against 54 ns at worst on the extracted core
-    localparam int NEAR_FLOOR = 8;         // least qualification count of lock and of relock_ready
+    localparam int WAKE_CYCLES = 12;       // oscillator start after standby
+    localparam int READY_CYCLES = 84;      // pump enable to relock_ready, set from the relock model at ss
     localparam int RETRIES = 3;            // failed acquisitions before CAL_FAIL
-
-    // The relock time-out counts from the first cycle that sees the standby pin low, which the
-    // synchroniser delays by up to two cycles, so 98 cycles end within 1 us of the pin.
-    localparam int RELOCK_CYCLES = 98;
 
     // Window count at the target, both edges of fb over 256 reference cycles
     localparam logic [9:0] COUNT_TARGET = 10'd512;
@@ -72,15 +67,15 @@ module dratank_ctrl (
         if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
         else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
-    logic [5:0] in_meta, in_sync;
+    logic [4:0] in_meta, in_sync;
     always_ff @(posedge clk_ref or negedge rst_sync)
         if (!rst_sync) {in_sync, in_meta} <= '0;
         else begin
-            in_meta <= {enable, standby, amp_high, vt_low, vt_high, near};
+            in_meta <= {enable, standby, amp_high, vt_low, vt_high};
             in_sync <= in_meta;
         end
-    logic enable_s, standby_s, amp_s, vt_low_s, vt_high_s, near_s;
-    assign {enable_s, standby_s, amp_s, vt_low_s, vt_high_s, near_s} = in_sync;
+    logic enable_s, standby_s, amp_s, vt_low_s, vt_high_s;
+    assign {enable_s, standby_s, amp_s, vt_low_s, vt_high_s} = in_sync;
     wire window_out = vt_low_s | vt_high_s;
 
     // Enables, registered on the falling reference edge
@@ -175,7 +170,7 @@ module dratank_ctrl (
     // Registers
     logic       recal_en, band_override, tail_override, recal_request;
     logic [3:0] setpoint_reg;
-    logic [7:0] lock_count_reg, boost_reg, ready_count_reg;
+    logic [7:0] lock_count_reg, boost_reg;
     logic [1:0] icp_default, icp_boost;
     logic [4:0] band_reg;
     logic [5:0] tail_reg;
@@ -196,10 +191,7 @@ module dratank_ctrl (
             lock_count_reg <= 8'd64;
             icp_default    <= 2'd0;
             icp_boost      <= 2'd3;
-            // The relock model at ss needs 68 boosted cycles or more to settle within 0.8 us,
-            // because ending the boost raises the slow tail's phase error by the code ratio.
-            boost_reg      <= 8'd72;
-            ready_count_reg <= 8'd8;
+            boost_reg      <= 8'd96;
             band_reg       <= 5'd16;
             tail_reg       <= 6'd32;
         end else begin
@@ -213,7 +205,6 @@ module dratank_ctrl (
                     4'h4: boost_reg <= pwdata;
                     4'h5: band_reg <= pwdata[4:0];
                     4'h6: tail_reg <= pwdata[5:0];
-                    4'hb: ready_count_reg <= pwdata;
                     default: ;
                 endcase
         end
@@ -234,7 +225,6 @@ module dratank_ctrl (
                 4'h8: prdata = {5'd0, state};
                 4'h9: prdata = last_count[7:0];
                 4'ha: prdata = {6'd0, last_count[9:8]};
-                4'hb: prdata = ready_count_reg;
                 default: prdata = 8'h00;
             endcase
     end
@@ -244,8 +234,7 @@ module dratank_ctrl (
         STEP_SETTLE,     // code applied, waiting
         STEP_COUNT,      // divider running over the window
         STEP_DRAIN,      // divider stopped, counts crossing over
-        STEP_READ_HIGH,  // detector at the set point plus one
-        STEP_WAKE        // oscillator on, divider and pump held
+        STEP_READ_HIGH   // detector at the set point plus one
     } step_t;
 
     step_t      step;
@@ -258,10 +247,7 @@ module dratank_ctrl (
     logic [9:0] lock_timer;
     logic [8:0] rail_timer;
     logic [7:0] boost_timer;
-    logic [2:0] boost_trail;
-    logic [7:0] near_count;
-    logic [6:0] relock_timer;
-    logic       relocking;
+    logic [6:0] ready_timer;
     logic       setpoint_up;
 
     function automatic logic [9:0] distance(input logic [9:0] count);
@@ -279,14 +265,7 @@ module dratank_ctrl (
     wire [5:0] tracked_tail = (!amp_at_setpoint && !amp_s && tail != 6'd63) ? tail + 6'd1 :
                               (amp_at_setpoint && amp_s && tail != 6'd0) ? tail - 6'd1 : tail;
 
-    wire [9:0] lock_cycles = (lock_count_reg < 8'd2) ? 10'(NEAR_FLOOR) : {lock_count_reg, 2'b00};
-    wire [7:0] ready_cycles = (ready_count_reg < 8'(NEAR_FLOOR)) ? 8'(NEAR_FLOOR) : ready_count_reg;
-
-    // Near judges the pulses of three cycles back, so the count waits until those ran at the default code
-    wire boost_done = (boost_timer == 8'd0) && (boost_trail == 3'd0);
-    wire near_counted = near_s && boost_done && !cycle_slip && (state == SETTLE || state == LOCKED);
-    wire near_ready = near_counted && ({1'b0, near_count} + 9'd1 >= {1'b0, ready_cycles});
-    wire ready_rise = relocking && near_ready && state == SETTLE && !standby_s && enable_s;
+    wire [9:0] lock_cycles = (lock_count_reg == 8'd0) ? 10'd4 : {lock_count_reg, 2'b00};
 
     assign setpoint = (setpoint_up && setpoint_reg != 4'hf) ? setpoint_reg + 4'd1 : setpoint_reg;
     assign locked = (state == LOCKED);
@@ -301,7 +280,6 @@ module dratank_ctrl (
         preset_hold = 1'b1;
         icp_next    = icp_default;
         case (state)
-            BIAS_WAIT: vco_en = (step == STEP_WAKE);
             AMP_TRIM: vco_en = 1'b1;
             BAND_SEARCH: begin
                 vco_en  = 1'b1;
@@ -357,6 +335,7 @@ module dratank_ctrl (
         state       <= SETTLE;
         lock_timer  <= '0;
         boost_timer <= boost ? boost_reg : 8'd0;
+        ready_timer <= boost ? 7'(READY_CYCLES) : 7'd0;
         rail_timer  <= '0;
         timer       <= 11'(TRACK_CYCLES);
         step        <= STEP_SETTLE;
@@ -366,16 +345,13 @@ module dratank_ctrl (
     task automatic reacquire();
         state           <= SETTLE;
         lock_timer      <= '0;
-        near_count      <= '0;
         difference_base <= edge_difference;
     endtask
 
     task automatic fail();
-        state        <= CAL_FAIL;
-        band         <= 5'd16;
-        tail         <= 6'd32;
-        relocking    <= 1'b0;
-        relock_timer <= '0;
+        state <= CAL_FAIL;
+        band  <= 5'd16;
+        tail  <= 6'd32;
     endtask
 
     always_ff @(posedge clk_ref or negedge rst_sync)
@@ -394,10 +370,7 @@ module dratank_ctrl (
             lock_timer      <= '0;
             rail_timer      <= '0;
             boost_timer     <= '0;
-            boost_trail     <= '0;
-            near_count      <= '0;
-            relock_timer    <= '0;
-            relocking       <= 1'b0;
+            ready_timer     <= '0;
             setpoint_up     <= 1'b0;
             band            <= 5'd16;
             tail            <= 6'd32;
@@ -415,45 +388,23 @@ module dratank_ctrl (
             if (timer != 11'd0) timer <= timer - 11'd1;
             if (!cp_en) difference_base <= '0;
             if (boost_timer != 8'd0 && (state == SETTLE || state == LOCKED)) boost_timer <= boost_timer - 8'd1;
-            boost_trail <= {boost_trail[1:0], boost_timer != 8'd0};
-
-            // Count consecutive near cycles
-            if (!near_counted) near_count <= '0;
-            else if (near_count != 8'hff) near_count <= near_count + 8'd1;
-
-            // Time out a relock that has not raised relock_ready
-            if (relock_ready || ready_rise) relock_timer <= '0;
-            else if (relock_timer != 7'd0) begin
-                relock_timer <= relock_timer - 7'd1;
-                if (relock_timer == 7'd1) begin
-                    lol      <= 1'b1;
-                    lol_flag <= 1'b1;
-                end
-            end
 
             if (!enable_s && state != OFF) begin
                 state        <= OFF;
                 relock_ready <= 1'b0;
                 setpoint_up  <= 1'b0;
-                relocking    <= 1'b0;
-                relock_timer <= '0;
             end else
                 case (state)
                     OFF:
                         if (enable_s) begin
                             state   <= BIAS_WAIT;
-                            step    <= STEP_SETTLE;
                             timer   <= 11'(BIAS_CYCLES);
                             retries <= '0;
                             lol     <= 1'b0;
                         end
 
-                    // Bias settling, then the oscillator wakes before any branch starts the divider
                     BIAS_WAIT:
-                        if (timer == 11'd0 && step != STEP_WAKE) begin
-                            step  <= STEP_WAKE;
-                            timer <= 11'(WAKE_CYCLES);
-                        end else if (timer == 11'd0) begin
+                        if (timer == 11'd0) begin
                             if (tail_override) begin
                                 tail <= tail_reg;
                                 if (band_override) begin
@@ -560,7 +511,10 @@ module dratank_ctrl (
 
                     // Acquisition, and relock after standby
                     SETTLE: begin
-                        if (ready_rise) relock_ready <= 1'b1;
+                        if (ready_timer != 7'd0) begin
+                            ready_timer <= ready_timer - 7'd1;
+                            if (ready_timer == 7'd1) relock_ready <= 1'b1;
+                        end
                         if (cycle_slip) begin
                             lol <= 1'b1;
                             lol_flag <= 1'b1;
@@ -569,14 +523,13 @@ module dratank_ctrl (
                             if (retries == 2'(RETRIES - 1)) fail();
                             else if (recal_en && !band_override) start_search();
                             else reacquire();
-                        end else if (!in_lock_range || window_out || !edges_valid || !near_s || !boost_done)
+                        end else if (!in_lock_range || window_out || !edges_valid)
                             lock_timer <= '0;
                         else if (lock_timer + 10'd1 >= lock_cycles) begin
                             state        <= LOCKED;
                             lol          <= 1'b0;
                             retries      <= '0;
                             relock_ready <= 1'b1;
-                            relocking    <= 1'b0;
                             timer        <= 11'(TRACK_CYCLES);
                             step         <= STEP_SETTLE;
                         end else
@@ -635,19 +588,16 @@ module dratank_ctrl (
                     end
 
                     // Codes held; the oscillator wakes first, then the divider and pump start together
-                    STANDBY: begin
-                        relocking <= 1'b1;
-                        if (standby_s) begin
-                            timer        <= 11'(WAKE_CYCLES);
-                            relock_timer <= 7'(RELOCK_CYCLES);
-                        end else if (timer == 11'd0) begin
+                    STANDBY:
+                        if (standby_s)
+                            timer <= 11'(WAKE_CYCLES);
+                        else if (timer == 11'd0) begin
                             if (rail_flag && !band_override) begin
                                 rail_flag <= 1'b0;
                                 start_search();
                             end else
                                 start_settle(1'b1);
                         end
-                    end
 
                     CAL_FAIL:
                         if (recal_request) begin

@@ -1,7 +1,7 @@
 * Dratank clock PLL
 .subckt dratank ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset
 + band4 band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
-+ setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd vss
++ setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd vss
 
 * bias
 xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd vss bias_gen
@@ -10,7 +10,6 @@ xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd vss bias_gen
 xpfd ref fb en_cp up upb dn dnb vdd vss pfd
 xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd vss charge_pump
 xlf vtune vdd vss loop_filter
-xlock ref up dn en_cp near vdd vss lock_detect
 
 * oscillator and coil
 xvco outp outn vtune band4 band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 en_vco ibias_vco vdd vss vco_core
@@ -47,7 +46,6 @@ cw_vmid vmid vss 20f  $ 200 um, bias generator to pump
 cw_amp_high amp_high vss 10f  $ 100 um to the logic
 cw_vt_low vt_low vss 10f
 cw_vt_high vt_high vss 10f
-cw_near near vss 10f
 cw_en_cp en_cp vss 10f  $ 100 um from the logic
 cw_rstb rstb vss 10f
 cw_preset preset vss 10f

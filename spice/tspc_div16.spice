@@ -30,13 +30,9 @@ Xmrst_n rst sync vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 Xmrstb_p rstbi rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmrstb_n rstbi rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Reset holds n1 low, n2 high and x low in stages 1, 3 and 4. Holding n1 low keeps a stage
+* Reset holds n1 low, n2 high and x low in every counter stage. Holding n1 low keeps a stage
 * from evaluating when rstb rises during its clock high phase, so the first toggle
 * always waits for the next rising clock edge.
-* Stage 2 is preset instead (n1 low, n2 low, x high), so the count starts at 2 and the
-* first output edge comes six clk periods after the sampling edge, not eight. That takes
-* 1.25 ns off the first feedback period, about the mean of the logic delay, the
-* synchroniser's wait and the first-edge delay, and so halves a relock's start error.
 
 * Stage 1 runs at up to 2 GHz, so it is built on LVT devices at 1 um NMOS and 2 um PMOS.
 * stage 1 input, clocked PMOS stack
@@ -70,14 +66,12 @@ Xmnrs1_2 n1_2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xmp3_2 n2_2 ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn2_2 n2_2 n1_2 c_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn3_2 c_2 ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* preset pull-down of n2, minimum
-Xmnps2_2 n2_2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmprs2_2 n2_2 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 2 output, fed back as its own data
 Xmp4_2 x2 n2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn4_2 x2 ck2 e_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn5_2 e_2 n2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* preset pull-up of x, as strong as the output's own PMOS
-Xmpps3_2 x2 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmnrs3_2 x2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clock for stage 3, inverted so that the chain counts up
 Xmck3p ck3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmck3n ck3 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -33,12 +33,3 @@ def test_logic_bench_fails_without_plant_models(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main([str(tmp_path / "no_plants")]) == 1
     assert "Error" in capsys.readouterr().out
-
-
-def test_near_run_counts_only_near_cycles_at_the_code():
-    rows = [dict(near=near, cp_en=1, icp=icp) for near, icp in ((1, 3), (1, 3), (1, 0), (0, 0), (1, 0), (1, 0), (1, 0))]
-    assert ctrl_bench.near_run(rows, 6, 0) == 3
-    assert ctrl_bench.near_run(rows, 3, 0) == 0
-    assert ctrl_bench.near_run(rows, 2, 0) == 1
-    assert ctrl_bench.first_row(rows, "near", 3) == 4
-    assert ctrl_bench.first_row(rows, "icp", 7) is None

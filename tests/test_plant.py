@@ -1,7 +1,6 @@
 """Plant model of the logic bench."""
 
 import dataclasses
-import json
 
 import numpy as np
 import pytest
@@ -20,7 +19,7 @@ def parameters(**changes):
                   tuning=[(0.45, 0.99), (0.9, 1.0), (1.35, 1.01)], drift=-0.002,
                   amplitude=[(0, 0.0), (20, 0.75), (24, 0.89), (63, 1.9)], amplitude_drift=-0.1, setpoint=5,
                   threshold=0.80, threshold_up=0.88, hysteresis=0.02, window=[0.45, 1.35], pump=pump, boost=boost,
-                  r=27e3, c1=8.8e-12, c2=0.9e-12, divider_delay=0.46e-9, near_window=[100e-12, 100e-12], preload_counts=0)
+                  r=27e3, c1=8.8e-12, c2=0.9e-12, divider_delay=0.46e-9)
     return plant.Parameters(**(values | changes))
 
 
@@ -53,18 +52,6 @@ def test_parameters_refuse_garbled_values(tmp_path):
     (tmp_path / "odd.json").write_text('{"corner": "tt", "colour": 1}')
     with pytest.raises(MeasureError):
         plant.Parameters.load(tmp_path / "odd.json")
-    with pytest.raises(MeasureError):
-        parameters(near_window=[0.0, 100e-12])
-    with pytest.raises(MeasureError):
-        parameters(near_window=[100e-12])
-
-
-def test_parameters_without_a_near_window_fail_to_load(tmp_path):
-    data = dataclasses.asdict(parameters())
-    del data["near_window"]
-    (tmp_path / "old.json").write_text(json.dumps(data))
-    with pytest.raises(MeasureError, match="near_window"):
-        plant.Parameters.load(tmp_path / "old.json")
 
 
 def test_parameters_round_trip(tmp_path):
@@ -145,7 +132,7 @@ def test_stopped_divider_drives_the_feedback_low():
     model = plant.Plant(parameters())
     inputs, edges = model.cycle(0.0, dict(OFF, vco_en=0))
     assert edges == [(0.0, 0)]
-    assert inputs == {"amp_high": 0, "vt_low": 0, "vt_high": 0, "near": 0}
+    assert inputs == {"amp_high": 0, "vt_low": 0, "vt_high": 0}
 
 
 def test_swing_below_the_measured_codes_falls_on_the_lowest_slope():
@@ -166,65 +153,3 @@ def test_swing_follows_a_tail_step_with_its_time_constant():
     instant.cycle(0.0, dict(OFF, tail=20))
     instant.cycle(10e-9, dict(OFF, tail=24))
     assert instant.swing == pytest.approx(0.89)
-
-
-RUNNING = dict(OFF, div_rstb=1, cp_en=1, vtune_preset=0)
-
-
-def test_divider_released_with_the_oscillator_waits_for_its_clock():
-    model = plant.Plant(parameters(osc_settle=50e-9))
-    model.cycle(0.0, dict(OFF, vco_en=0))
-    edges = []
-    for cycle in range(1, 6):
-        edges += model.cycle(cycle * 10e-9, RUNNING)[1]
-    assert [t for t, level in edges if level == 1] == []
-    # the PFD holds up through the wait, so vtune has been pumped up
-    assert model.vtune > model.p.vmid + 0.1
-    edges += model.cycle(60e-9, RUNNING)[1]
-    rises = [t for t, level in edges if level == 1]
-    half = 16 / model.p.bands[16]
-    # clock 50 ns after the enable at 10 ns and its logic delay, then the divider delay and half a period
-    assert rises[0] == pytest.approx(10e-9 + 0.2e-9 + 50e-9 + 0.46e-9 + half)
-
-
-def test_divider_released_after_the_wake_starts_at_once():
-    model = plant.Plant(parameters(osc_settle=50e-9))
-    for cycle in range(8):
-        model.cycle(cycle * 10e-9, OFF)
-    edges = model.cycle(80e-9, RUNNING)[1]
-    half = 16 / model.p.bands[16]
-    assert edges[0] == (pytest.approx(75e-9 + 0.2e-9 + 0.46e-9 + half), 1)
-
-
-
-def test_preload_takes_its_counts_off_the_first_period():
-    edges = {}
-    for counts in (0, 2):
-        model = plant.Plant(parameters(osc_settle=50e-9, preload_counts=counts))
-        for cycle in range(8):
-            model.cycle(cycle * 10e-9, OFF)
-        edges[counts] = model.cycle(80e-9, RUNNING)[1][0][0]
-    # two periods of the divider clock, each two oscillator periods
-    assert edges[0] - edges[2] == pytest.approx(4 / parameters().bands[16])
-
-@pytest.mark.parametrize("error, near", [(-40e-12, 1), (-60e-12, 0), (140e-12, 1), (160e-12, 0)])
-def test_near_takes_a_lead_and_a_lag_window(error, near):
-    model = plant.Plant(parameters(near_window=[50e-12, 150e-12]))
-    model.cycle(0.0, OFF)
-    model.cycle(10e-9, RUNNING)
-    model.relock.error = error
-    assert model.cycle(20e-9, RUNNING)[0]["near"] == near
-
-
-def test_near_judges_the_pair_of_its_own_reference_edge():
-    model = plant.Plant(parameters(), scale=3.2e9 / parameters().bands[16] / 1.003)
-    model.cycle(0.0, OFF)
-    judged = []
-    for cycle in range(1, 200):
-        judged.append((cycle * 10e-9, model.cycle(cycle * 10e-9, RUNNING)[0]["near"]))
-    errors = dict((round(t * 1e12), error) for t, error in model.errors)
-    expected = [int(abs(errors[round(t * 1e12)]) <= 100e-12) for t, _ in judged]
-    assert [near for _, near in judged] == expected
-    # the start is far off and the settled loop inside the window, so near changes on the way
-    assert expected[0] == 0 and expected[-1] == 1
-    assert model.cycle(2e-6, dict(RUNNING, cp_en=0))[0]["near"] == 0

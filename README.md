@@ -37,8 +37,8 @@ The figures below come from one whole `signoff run` of each configuration, made 
 | lock_typical and lock_corners, ps | at most 40 | 10.3 | 10.2 | 11.4 | loop, extraction |
 | model_agreement, % of the first error | at most 20 | 18.2 | 17.4 | 22.4 (missed) | loop, extraction against model |
 | power, mW | at most 36 at tt | 24.8 | 23.1 | 27.0 | loop, extraction |
-| relock, µs | at most 1 | 0.565 | 0.715 | 0.485 | model with the logic under cocotb, extraction (`make plant-cases`) |
-| cold_start, µs | at most 40 | 26.96 | 26.91 | 26.94 | model with the logic under cocotb, extraction (`make plant-cases`) |
+| relock, µs | at most 1 | 0.685 | 0.985 | 0.585 | model with the logic under cocotb, extraction |
+| cold_start, µs | at most 40 | 26.46 | 26.46 | 26.46 | model with the logic under cocotb, extraction |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
 | logic_cases | at least 6 | 26 | | | logic bench |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
@@ -53,20 +53,15 @@ The stretch row of oscillator phase noise is met at tt and missed at ss and ff, 
 
 The model misses the transistor relock at ff by 22.4 % of the first error against 20 %, and meets the row at tt and ss (18.2 and 17.4 %). Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
 
-The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 72 reference cycles and then at the default code 0 (258 µA). The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once: with the counter's preload the shortest wait gives the largest start error, the feedback edge early by about 0.4 to 0.7 ns. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run lasts until twelve cycles past the end of the boost, or a tenth past the model's relock and twelve cycles more if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with its tuning curve slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
+The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 96 reference cycles and then at the default code 0 (258 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and vtune, with its tuning curve slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
 
-The table below holds the loop bench at tt alone (`signoff sim signoff/dratank.toml loop --corner tt`, extraction, 39 CPU-minutes); the sign-off run gives the other corners in its report.
-
-| Loop figure | tt |
-|---|---|
-| First phase error, ps | -376 |
-| Synchroniser wait, ps | 156 |
-| Relock to within 20 ps of the final error, transistors, µs | 0.485 |
-| Relock, model, µs | 0.395 |
-| Model error, % of the first error | 19.1 |
-| Settled error on transistors at the default code, ps | -1.2 |
-| Largest error over the last ten edges, ps | 2.5 |
-| Cycles of `near` after the boost | 24 |
+| Loop figure | tt | ss | ff |
+|---|---|---|---|
+| First phase error, ps | 1214 | 1397 | 1101 |
+| Synchroniser wait, ps | 493 | 476 | 506 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.275 | 0.395 | 0.265 |
+| Relock, model, µs | 0.255 | 0.445 | 0.315 |
+| Settled error on transistors, ps | -7.9 | -7.0 | -7.7 |
 | Phase margin at the highest pump code, degrees (model) | 47.8 | 47.4 | 48.4 |
 | Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.11 | 1.22 |
 | Supply pushing at the lock point, MHz/V | -61.3 | -66.8 | -53.5 |
@@ -91,25 +86,23 @@ The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 
 
 ## Control logic
 
-`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and timing). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises once `lock_detect` has reported the phase inside its window for READY_COUNT consecutive cycles (8) after the 72-cycle boost has ended, 0.935 µs after `standby` falls in the model at every corner. A relock that has not qualified 98 cycles after the logic sees the exit raises `lol`.
+`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and timing). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises 84 reference cycles after the divider and pump restart, 0.985 µs after `standby` falls.
 
-The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The relock is the worst of twelve standby exits: six start errors from the synchroniser's shortest to its longest wait, widened by 100 ps at each end for a reference duty cycle of 49 to 51 %, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The divider's TSPC counter starts at 2 of its 16 counts, so the first feedback period is 1.25 ns short, which centres the start error. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of the sign-off run), and its plant models are committed in `tests/cases/`. The relock reaches 0.8 µs or less at every corner and both temperature ends (`doc/attempts/relock_target.rst`). Only the band frequency and the swing move with the temperature in the plant, and its pump, thresholds, wake, filter and tuning curve stay at the calibration temperature (`far-temperature-plant` in `signoff/pending`).
+The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The relock is the worst of twelve standby exits: six synchroniser waits from 0 to 625 ps, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of the sign-off run), and its plant models are committed in `tests/cases/`. At ss the relock at the calibration temperature takes 0.985 µs, 15 ns short of the microsecond, and `relock_ready` rises at the same time.
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Relock at the calibration temperature, µs | 0.565 | 0.715 | 0.485 |
-| Relock after the range, µs | 0.505 | 0.485 | 0.445 |
-| `relock_ready` after the exit, µs | 0.935 | 0.935 | 0.935 |
-| Pump enable after the exit, µs | 0.115 | 0.115 | 0.115 |
-| Oscillator settled after `vco_en` (standby-exit deck), ns | 49.5 | 53.4 | 45.7 |
-| Divider first edge after the sixth clock edge from its sampling edge, ns | 0.494 | 0.688 | 0.371 |
-| `near` window, lead and lag, ps (lock_detect deck) | 69.7, 70.7 | 90.7, 90.7 | 59.7, 60.9 |
+| Relock at the calibration temperature, µs | 0.645 | 0.985 | 0.555 |
+| Relock after the range, µs | 0.685 | 0.915 | 0.585 |
+| Pump enable after the exit, µs | 0.155 | 0.155 | 0.155 |
+| Oscillator settled after `vco_en` (standby-exit deck), ns | 49.5 | 53.4 | 45.9 |
+| Divider first edge after its sampling edge, ns | 0.492 | 0.685 | 0.370 |
 | First pump pulse's charge against the steady one, % | 99.1 | 100.3 | 100.3 |
 | Band frequency change over the range with the codes held, % | +0.152 | -0.264 | +0.259 |
 | Swing time constant after a tail step (plant), ns | 1.19 | 1.34 | 1.26 |
 | Swing change over the range at the held tail code, % | +10.2 | -20.8 | +27.3 |
 
-The logic bench (`signoff sim signoff/dratank.toml logic`) runs 36 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost length and `relock_ready` after exactly READY_COUNT cycles of `near`, the floors of LOCK_COUNT and READY_COUNT, a slip that restarts the count, a relock that never qualifies (`lol` within 1 µs), a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 36 pass (129 s wall and CPU alone, `signoff sim` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
+The logic bench (`signoff sim signoff/dratank.toml logic`) runs 26 cases against the three plant models: cold start at each corner, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order and `relock_ready`, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 26 pass (5.2 minutes wall in the sign-off run). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
 The transistor loop bench still drives the standby exit by sources. A run of the loop deck with the logic under `d_cosim` at tt gave a relock of 0.650 µs on transistors against 0.560 µs in the model and a model error of 55 %, at twice the CPU time, so it is not part of CI (`loop-logic` in `signoff/pending`).
 
