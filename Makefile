@@ -122,8 +122,8 @@ phase-noise:
 	$(PYTHON) -m dratank.results ss model build/signoff/phase-noise/spec/values.csv
 	cp build/signoff/phase-noise/spec/model/ss/phase_noise_ss.png $(RESULTS)/phase_noise_ss.png
 
-# Plant models of the logic bench, one from a model bench run at each corner, about 12 CPU-minutes a corner
-# Each file names the run that wrote it. The runs go on three cores at once.
+# Plant models of the logic bench, one from a model bench run at each corner, about 40 CPU-minutes a corner
+# Each file names the run that wrote it. The three runs go side by side, two decks at once each.
 PLANT_CORNERS := tt ss ff
 plant-cases: layout
 	@mkdir -p tests/cases build
@@ -160,6 +160,33 @@ logic-delays: $(FLOW_FINAL).odb
 ROUTING_LAYERS := 67/20,68/20,69/20,70/20,71/20,72/20
 flow-png: $(FLOW_FINAL).odb
 	$(KLAYOUT_PYTHON) layout/plot.py $(FLOW_FINAL).gds doc/dratank_ctrl_layout.png --width 600 --layers $(ROUTING_LAYERS)
+
+# Whole transistor loop at tt under the RTL through d_cosim, one standby exit and its relock, on one core
+# The RTL is copied and built in build/loop-logic, which then holds all that the deck needs to rerun by hand
+# (cd build/loop-logic && ngspice -b loop_logic.sp). The run's figures go to results/loop-logic-tt.txt.
+LOOP_LOGIC := build/loop-logic
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+.PHONY: loop-logic
+loop-logic: $(CORE_GDS)
+	@rm -rf $(LOOP_LOGIC) && mkdir -p $(LOOP_LOGIC) $(RESULTS)
+	@echo "loop-logic: rtl/dratank_ctrl.sv for d_cosim, log in $(LOOP_LOGIC)/vlnggen.log"
+	@cp rtl/dratank_ctrl.sv $(LOOP_LOGIC)/dratank_ctrl.v
+	@cd $(LOOP_LOGIC) && ngspice -- $(VLNGGEN) -Wno-SYMRSVDWORD dratank_ctrl.v > vlnggen.log 2>&1; \
+		test -f dratank_ctrl.so || { cat vlnggen.log; exit 1; }
+	@echo "loop-logic: vco_core extracted into $(LOOP_LOGIC)"
+	@signoff extract $(CONFIG) vco_core --to $(LOOP_LOGIC) --out build/signoff/loop-logic-extract > $(LOOP_LOGIC)/extract.log 2>&1 \
+		|| { cat $(LOOP_LOGIC)/extract.log; exit 1; }
+	@$(PYTHON) -m dratank.loop_logic prepare $(LOOP_LOGIC)
+	@echo "loop-logic: ngspice benches/loop_logic.sp at tt, log in $(LOOP_LOGIC)/loop_logic.log"
+	@cd $(LOOP_LOGIC) && /usr/bin/time -f "%e %U %S" -o time.txt ngspice -b loop_logic.sp > loop_logic.log 2>&1 \
+		|| { tail -20 loop_logic.log; exit 1; }
+	@status=0; $(PYTHON) -m dratank.loop_logic measure $(LOOP_LOGIC) > $(LOOP_LOGIC)/figures.txt || status=1; \
+	{ echo "written by make loop-logic: ngspice benches/loop_logic.sp at tt in $(LOOP_LOGIC), schematic blocks with the extracted vco_core," \
+		"RTL sha1 $$(sha1sum < $(LOOP_LOGIC)/dratank_ctrl.v | cut -c1-12), work tree on commit $$(git rev-parse --short HEAD)"; \
+	  cat $(LOOP_LOGIC)/figures.txt; \
+	  awk '{printf "ngspice_wall_s = %.0f\nngspice_cpu_s = %.0f\n", $$1, $$2 + $$3}' $(LOOP_LOGIC)/time.txt; \
+	} > $(RESULTS)/loop-logic-tt.txt; \
+	cat $(RESULTS)/loop-logic-tt.txt; exit $$status
 
 # Full 64-code tail sweep at one corner, with its table and plot
 tail-sweep:

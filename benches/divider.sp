@@ -88,27 +88,27 @@ print div_out_mhz div_ratio
 
 * reset release and first output edge
 * The sampling edge is the last clk edge before the reset synchronizer sets. The first
-* output edge is timed from the third edge after it, because stages 1 and 3 start preset.
+* output edge is timed from the sixth edge after it, because stage 2 starts preset.
 meas tran rstb_t when v(rstb)=$vhalf rise=1
 meas tran sync_t when v(xtspc.sync)=$vhalf rise=1
 let win = sync_t - 2 * tin
 meas tran ck0_t when v(ck)=$vhalf rise=last from=$&win to=$&sync_t
 let win = ck0_t - 10e-12
-meas tran ck3_t when v(ck)=$vhalf rise=4 from=$&win
-meas tran ck35_t when v(ck)=$vhalf rise=36 from=$&win
+meas tran ck6_t when v(ck)=$vhalf rise=7 from=$&win
+meas tran ck38_t when v(ck)=$vhalf rise=39 from=$&win
 meas tran fb1_t when v(fb)=$vhalf rise=1
 let rstb_setup_ps = 1e12 * (ck0_t - rstb_t)
-let tspc_first_edge_delay_ps = 1e12 * (fb1_t - ck3_t)
-let tspc_delay_ps = 1e12 * (fb3_t - ck35_t)
+let tspc_first_edge_delay_ps = 1e12 * (fb1_t - ck6_t)
+let tspc_delay_ps = 1e12 * (fb3_t - ck38_t)
 print rstb_setup_ps tspc_first_edge_delay_ps tspc_delay_ps
 
 * chain delay from the input crossing that clocks the slave latch
-let win = ck35_t - 2 * tin
-meas tran div2_t when vdiv=0 rise=last from=$&win to=$&ck35_t
+let win = ck38_t - 2 * tin
+meas tran div2_t when vdiv=0 rise=last from=$&win to=$&ck38_t
 let win = div2_t - tin
 meas tran in_t when vin=0 fall=last from=$&win to=$&div2_t
 let div2_delay_ps = 1e12 * (div2_t - in_t)
-let c2c_delay_ps = 1e12 * (ck35_t - div2_t)
+let c2c_delay_ps = 1e12 * (ck38_t - div2_t)
 let div_delay_ps = 1e12 * (fb3_t - in_t)
 print div2_delay_ps c2c_delay_ps div_delay_ps
 

@@ -35,7 +35,7 @@ vref ref 0 0
 * the whole loop, with its PHY load
 .include $ROOT/spice/dratank.spice
 xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3 band2 band1 band0
-+ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
++ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd 0 dratank
 cphy clk_out 0 100f
 
 * probe, a unit current into vtune

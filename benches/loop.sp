@@ -5,7 +5,7 @@
 .param setpoint=5
 .param icp_default=0
 .param icp_boost=3
-.param boost_cycles=96
+.param boost_cycles=63
 .param release=22n
 .param logic_delay=0.2n
 .param edge=50p
@@ -40,11 +40,13 @@ vsetpoint0 setpoint0 0 {vdd*(setpoint-2*floor(setpoint/2))}
 * standby exit on the falling reference edge at release, after the logic's delay
 * The preset lets go of vtune, the divider starts and the PFD and pump are enabled at the
 * highest pump code, which drops to the default code boost_cycles reference cycles later.
+* div_rstb comes a cycle early, and the divider's retiming flop passes it on the edge at release.
 * Each enable reaches its pin through a driver of kit devices, as the logic's outputs will.
 .include $ROOT/benches/clock_driver.spice
 .param on={release+logic_delay}
+.param rstb_on={release-10n+logic_delay}
 .param off={release+logic_delay+boost_cycles*10n}
-vrstb_src rstb_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
+vrstb_src rstb_src 0 pwl(0 0 {rstb_on} 0 {rstb_on+edge} {vdd})
 ven_cp_src en_cp_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
 vpreset_src preset_src 0 pwl(0 {vdd} {on} {vdd} {on+edge} 0)
 vicp1_src icp1_src 0 pwl(0 {vdd*floor(icp_boost/2)} {off} {vdd*floor(icp_boost/2)} {off+edge} {vdd*floor(icp_default/2)})
@@ -64,7 +66,7 @@ xrefdrive refin ref vdd_drive 0 clock_driver
 * the whole loop, with its PHY load
 .include $ROOT/spice/dratank.spice
 xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3 band2 band1 band0
-+ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
++ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd 0 dratank
 cphy clk_out 0 100f
 
 * start-up kick of about the settled tank charge, 0.9 pC in 35 ps, vtune at the preset
@@ -80,9 +82,9 @@ ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ref fb vtune xdut.divclk rstb vdd#branch xdut.xlf.zero outp outn
+save ref fb vtune xdut.divclk xdut.rstb_ref vdd#branch xdut.xlf.zero outp outn near
 tran $&step $&tstop 0 $&step
-wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(rstb) i(vdd) v(xdut.xlf.zero) v(outp)-v(outn)
+wrdata loop.data v(ref) v(fb) v(vtune) v(xdut.divclk) v(xdut.rstb_ref) i(vdd) v(xdut.xlf.zero) v(outp)-v(outn) v(near)
 * read the last point, since a measure at tstop can fall past the run's end by rounding
 let vtune_end_v = v(vtune)[length(v(vtune)) - 1]
 echo vtune_end_v = $&vtune_end_v

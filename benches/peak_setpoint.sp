@@ -15,7 +15,10 @@
 .param bit0_up={code_up - 2*floor(code_up/2)}
 
 * typical-corner threshold line, 0.401 V at code 0 and 80 mV a code
+* over is the first run's level above the line, which a run far from the calibration
+* temperature raises because the threshold moves with it.
 .param line_v={0.401 + 0.080*setpoint}
+.param over=0.110
 
 * supplies
 vdd vdd 0 {vdd}
@@ -29,8 +32,8 @@ xdcml ibcml ibcml 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.
 
 * tank, 3.2 GHz around vdd through 150 Ohm a side, amplitude in volts peak differential
 * The levels below serve the first run, which reads the detector output 10 mV under the line and
-* 110 mV over it. The control section replaces them with the slow ramps of the second run.
-vamp amp 0 pwl(0 {line_v - 0.010} 95n {line_v - 0.010} 95.05n {line_v + 0.110} 165n {line_v + 0.110})
+* over it. The control section replaces them with the slow ramps of the second run.
+vamp amp 0 pwl(0 {line_v - 0.010} 95n {line_v - 0.010} 95.05n {line_v + over} 165n {line_v + over})
 btankp tankp 0 v = v(vddpd) + 0.5*v(amp)*sin(2*pi*3.2e9*time)
 btankn tankn 0 v = v(vddpd) - 0.5*v(amp)*sin(2*pi*3.2e9*time)
 rtankp tankp outp 150
@@ -106,7 +109,7 @@ if abs($code_up - code - 1) > 0.1
 end
 if state < $vhalf
   let failed = 1
-  echo "error: amp_high was not set 110 mV above the typical threshold"
+  echo "error: amp_high was not set at the first run's upper level above the typical threshold"
 end
 let gain = (avg_high - avg_low)/(level_high - level_low)
 if gain < 0.05

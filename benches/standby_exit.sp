@@ -43,10 +43,12 @@ vicp1 icp1 0 {vdd*floor(icp/2)}
 vicp0 icp0 0 {vdd*(icp-2*floor(icp/2))}
 
 * oscillator enable, then the release on the falling reference edge at release
+* div_rstb comes a cycle early, and the retiming flop passes it on that edge.
 .include $ROOT/benches/clock_driver.spice
 .param on={release+logic_delay}
+.param rstb_on={release-10n+logic_delay}
 ven_vco_src en_vco_src 0 pwl(0 0 {vco_on} 0 {vco_on+edge} {vdd})
-vrstb_src rstb_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
+vrstb_src rstb_src 0 pwl(0 0 {rstb_on} 0 {rstb_on+edge} {vdd})
 ven_cp_src en_cp_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
 vpreset_src preset_src 0 pwl(0 {vdd} {on} {vdd} {on+edge} 0)
 xen_vco_drive en_vco_src en_vco vdd_drive 0 clock_driver
@@ -62,7 +64,7 @@ xrefdrive refin ref vdd_drive 0 clock_driver
 * the whole loop, with its PHY load
 .include $ROOT/spice/dratank.spice
 xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3 band2 band1 band0
-+ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd 0 dratank
++ tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd 0 dratank
 cphy clk_out 0 100f
 
 * tank noise, the start of the oscillator
@@ -87,6 +89,7 @@ xfb_pump_drive fbin fb_pump vdd_drive 0 clock_driver
 xbias_pump en_bias ibias_vco_pump ibias_cp_pump ibias_cml_pump ibias_pd_pump vmid_pump vdd 0 bias_gen
 xpfd_pump ref_pump fb_pump en_pump up upb dn dnb vdd 0 pfd
 xcp_pump up upb dn dnb en_pump preset_pump icp1 icp0 vmid_pump ibias_cp_pump vout_pump vt_low_pump vt_high_pump vdd 0 charge_pump
+xlock_pump ref_pump up dn en_pump near_pump vdd 0 lock_detect
 vhold_pump vout_pump 0 {vdd/2}
 
 * loads of the copy's absent blocks, about their diode voltages, and its wire loads as in dratank
@@ -114,34 +117,37 @@ cw_preset_pump preset_pump 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn en_vco clk_out xdut.divclk rstb xdut.xdiv16.sync fb ref_pump en_pump vhold_pump#branch
+save outp outn en_vco clk_out xdut.divclk xdut.rstb_ref xdut.xdiv16.sync fb ref_pump en_pump vhold_pump#branch
 tran $&step $&tstop 0 $&step
 
 * waveforms for the Python measures
 let diff = v(outp) - v(outn)
 let divclk = v(xdut.divclk)
 let i_pump = i(vhold_pump)
+let rstb = v(xdut.rstb_ref)
 wrdata standby_exit.data diff en_vco clk_out divclk rstb ref_pump en_pump i_pump
 
 * release, sampling edge of the synchroniser and first divider edge
 let rstb_t = -1
 let sync_t = -1
 let ck0_t = -1
-let ck3_t = -1
+let ck6_t = -1
 let fb1_t = -1
-meas tran rstb_t when v(rstb)=$&half rise=1
+meas tran rstb_t when v(xdut.rstb_ref)=$&half rise=1
 meas tran sync_t when v(xdut.xdiv16.sync)=$&half rise=1
 let from = sync_t - 1.5e-9
 meas tran ck0_t when v(xdut.divclk)=$&half rise=last from=$&from to=$&sync_t
 let from = ck0_t - 10e-12
-meas tran ck3_t when v(xdut.divclk)=$&half rise=4 from=$&from
-meas tran fb1_t when v(fb)=$&half rise=1
-if rstb_t < 0 or sync_t < rstb_t or ck0_t < rstb_t or ck3_t < ck0_t or fb1_t < ck3_t
+meas tran ck6_t when v(xdut.divclk)=$&half rise=7 from=$&from
+* The retiming flop has no reset, so before the first falling reference edge it can let the
+* divider run a few cycles. The first edge is therefore looked for after the sampling edge.
+meas tran fb1_t when v(fb)=$&half rise=1 from=$&ck0_t
+if rstb_t < 0 or sync_t < rstb_t or ck0_t < rstb_t or ck6_t < ck0_t or fb1_t < ck6_t
   echo error: the release, the synchroniser or the first divider edge is missing
   quit 1
 end
 let sync_wait_ns = (ck0_t - rstb_t) * 1e9
-let divider_first_edge_ns = (fb1_t - ck3_t) * 1e9
+let divider_first_edge_ns = (fb1_t - ck6_t) * 1e9
 echo sync_wait_ns = $&sync_wait_ns
 echo divider_first_edge_ns = $&divider_first_edge_ns
 quit 0

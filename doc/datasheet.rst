@@ -18,7 +18,7 @@ The top level is ``spice/dratank.spice``.
      - Description
    * - ``ref``
      - in
-     - 100 MHz reference, CMOS
+     - 100 MHz reference, CMOS, duty cycle 49 to 51 % (the divider and pump start on its falling edge, so the duty cycle adds to a relock's start error, and the relock figures assume this range)
    * - ``clk_out``
      - out
      - 3.2 GHz clock, CMOS, drives 100 fF
@@ -36,7 +36,7 @@ The top level is ``spice/dratank.spice``.
      - enables of the bias, the oscillator and dividers, the PFD and pump
    * - ``rstb``
      - in
-     - divider reset, active low, released on a reference edge
+     - divider reset, active low; a flip-flop beside the divider passes it on the next falling ``ref`` edge, 114 to 176 ps after that edge over the corners, so the divider starts and stops one reference cycle after ``rstb``; the TSPC counter starts at 2 of its 16 counts, so the first output edge comes 1.25 ns early
    * - ``preset``
      - in
      - shorts vtune to vmid
@@ -51,13 +51,16 @@ The top level is ``spice/dratank.spice``.
      - amplitude set point, 0.40 V plus 0.08 V a code (peak differential)
    * - ``icp1``, ``icp0``
      - in
-     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 3 runs the first 96 cycles after a standby exit
+     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 3 runs after a standby exit until the boost ends
    * - ``amp_high``
      - out
      - swing above the set point, asynchronous
    * - ``vt_low``, ``vt_high``
      - out
      - vtune below vdd/4 or above 3 vdd/4
+   * - ``near``
+     - out
+     - the PFD's up and down pulses of the last reference edge both lay inside the phase-lock window (60 to 91 ps each side over the corners), held for the cycle
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V +-5 %
@@ -145,11 +148,11 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - 24.8
      - 23.1
      - 27.0
-   * - relock, us
+   * - relock, us (``make plant-cases``)
      - at most 1
-     - 0.685
-     - 0.985
-     - 0.585
+     - 0.565
+     - 0.715
+     - 0.485
    * - cold_start, us
      - at most 40
      - 26.46
@@ -427,7 +430,7 @@ The gain bench measures the pump current against vout at the default and the hig
 
 The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 96 reference cycles and then at code 0. The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period, the longest start error. Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run stops a tenth past the model's relock and twelve cycles more, with a 6 ps step. That is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 72 reference cycles and then at code 0. The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until twelve cycles past the end of the boost, or a tenth past the model's relock and twelve cycles more if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 
 .. list-table::
    :header-rows: 1
@@ -711,7 +714,7 @@ There is no dead zone: the charge gain at 15 ps of skew either way stays within 
 Control logic
 -------------
 
-``rtl/dratank_ctrl.sv`` runs on the reference clock. The feedback clock's rising and falling edges are counted in their own domain and cross into the reference domain in Gray code, sampled first on the falling reference edge, half a period away from locked feedback edges. The enables ``div_rstb``, ``cp_en``, ``vtune_preset`` and ``icp`` change on the falling reference edge, so the divider release and the pump enable come together on one falling edge.
+``rtl/dratank_ctrl.sv`` runs on the reference clock. The feedback clock's rising and falling edges are counted in their own domain and cross into the reference domain in Gray code, sampled first on the falling reference edge, half a period away from locked feedback edges. The enables ``div_rstb``, ``cp_en``, ``vtune_preset`` and ``icp`` change on the falling reference edge. ``div_rstb`` rises one cycle before ``cp_en``, because the divider's retiming flop passes it on the next falling edge, the one on which ``cp_en`` rises and ``vtune_preset`` falls. The divider's start therefore depends on the flop's delay alone, not on the routed logic's. ``bias_en`` and ``vco_en`` are registered on the rising edge and stay high until ``cp_en``, ``div_rstb`` and the logic's copy of the divider's retimed reset have fallen, so every path that stops the oscillator stops the pump and the divider first. Under ``rst_n`` every enable falls at once.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +734,9 @@ Control logic
    * - ``amp_high``, ``vt_low``, ``vt_high``
      - in
      - detector and tuning window comparators, synchronised
+   * - ``near``
+     - in
+     - phase-lock window of ``lock_detect``, synchronised
    * - ``band[4:0]``, ``tail[5:0]``, ``setpoint[3:0]``, ``icp[1:0]``
      - out
      - analog codes
@@ -742,7 +748,7 @@ Control logic
      - the loop is locked; the PHY waits for it after a cold start
    * - ``relock_ready``
      - out
-     - a fixed count after a standby exit; the PHY waits for it after a standby
+     - after a standby exit, ``near`` for READY_COUNT consecutive cycles after the boost, with both window comparators clear and no edge difference, and only before the relock time-out; the PHY waits for it after a standby
    * - ``lol``, ``cal_fail``
      - out
      - loss of lock since the last lock; calibration failed with the codes parked at band 16 and tail 32
@@ -775,7 +781,7 @@ Registers
      - LOCK_COUNT
      - [7:0]
      - 0x40
-     - lock qualification in units of four reference cycles (256 cycles)
+     - lock qualification in units of four reference cycles (256 cycles), with ``near`` in every one of them; values 0 and 1 give the floor of 8 cycles
    * - 0x3
      - ICP
      - [1:0] default code, [3:2] boost code
@@ -783,9 +789,9 @@ Registers
      - pump codes: 0 (260 uA) in lock, 3 (530 uA) after a standby exit
    * - 0x4
      - BOOST
-     - [7:0]
-     - 0x60
-     - reference cycles at the boost code after a standby exit (96)
+     - [7:0], 0 to 63
+     - 0x3F
+     - longest boost after a standby exit, in pump cycles (63); the boost ends earlier once ``near`` has held for 8 cycles, and ``relock_ready`` never rises before it ends. A write above 63 keeps 63
    * - 0x5
      - BAND
      - [4:0]
@@ -811,6 +817,13 @@ Registers
      - [7:0], [1:0]
      - 0x00
      - feedback edges counted in the last search window (512 at the target)
+   * - 0xB
+     - READY_COUNT
+     - [7:0], 8 to 16
+     - 0x08
+     - consecutive ``near`` cycles after the boost that raise ``relock_ready``. A write below 8 keeps 8 and one above 16 keeps 16
+
+BOOST and READY_COUNT are limited when written so that the wake (8 cycles), the longest boost, its trail (3 cycles), the longest count and 8 cycles for a dropout of ``near`` fit inside the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.935 us, no ``lol``).
 
 Cold start
 ~~~~~~~~~~
@@ -840,12 +853,74 @@ Lock and tracking
 
 The edge difference is kept from the moment the pump is enabled and is never cleared. A difference of ±2 is a loss of lock: ``lol`` rises, ``locked`` falls and the band search restarts when recal_en is set. A window comparator never drops a locked clock, because a railed loop slips cycles and so reaches ±2 on its own. While locked, every 1024 cycles the logic reads ``amp_high`` at the set point and, for 24 cycles, at the set point plus one. It steps the tail code up when the swing is below both, down when it is above both, and holds between them.
 
+``lock_detect`` qualifies both status outputs on the phase. Each of the PFD's pulses, delayed by three minimum inverters, clocks a flip-flop that samples the other pulse, so the two flags say that the feedback edge lagged or led the reference edge by less than the delay. Their AND is registered on the next rising reference edge and held for the cycle, and ``en_cp`` low clears it. ``locked`` needs ``near`` in every cycle of the qualification count, and the count restarts on any cycle without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lock_detect bench
+     - tt
+     - ss
+     - ff
+   * - window, feedback early, ps
+     - 69.7
+     - 90.7
+     - 59.7
+   * - window, feedback late, ps
+     - 70.7
+     - 90.7
+     - 60.9
+   * - supply current, uA
+     - 10.7
+     - 9.8
+     - 10.7
+
+These figures come from ``signoff sim signoff/dratank.toml lock_detect`` at each corner (schematic), which sweeps the feedback phase by 5 ps a cycle through the real PFD with the pump's switch-gate load on its outputs. Each input is one minimum inverter, 1.6 fF, which moves the PFD's balance by 0.02 ps.
+
 Standby
 ~~~~~~~
 
-While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. When ``standby`` falls, ``vco_en`` rises two cycles later (synchroniser). Twelve cycles after that, on one falling reference edge, ``div_rstb`` and ``cp_en`` rise and ``vtune_preset`` falls, with the pump at the boost code for 96 cycles. ``relock_ready`` rises 84 cycles after the pump enable, about 0.98 us after the exit. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
+While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. Entering standby, the pump stops on the next falling reference edge, the divider one cycle later, and ``vco_en`` on the rising edge after that.
 
-The divider's counter starts 5 counts into its cycle (stages 1 and 3 of the TSPC divider preset), so its first feedback edge comes 3.125 ns early. That offsets most of the logic's own delay to ``div_rstb`` (up to 3.33 ns at slow, 1.21 ns at fast, from the routed netlist) with the synchroniser's wait and the divider's first-edge delay, and the start error at ss lies between -1.23 and +1.52 ns. The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. It is 0.735, 0.985 and 0.635 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb, extraction), the worst of six synchroniser waits from 0 to 625 ps, each with the routed logic's slow and fast delay, at the calibration temperature and after the temperature has crossed the whole range with the codes held. Without the preload the relock at ss would take 1.565 us. For that second case the oscillator deck runs once at the far end of the range, with a ``.temp`` line after the corner's header. ``relock_ready`` rises with the worst relock at ss (both at 0.985 us) and after it at tt and ff.
+The exit follows a fixed order, counted in reference cycles from the first rising edge at which the synchronised ``standby`` is low (two edges after the pin falls):
+
+.. code-block:: text
+
+   cycle         0    1         8.5   9.5                    boost end   +3  +READY_COUNT
+   standby_s  ‾‾\____________________________________________________________________________
+   vco_en     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   div_rstb   _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   divider    _____________________/‾‾ runs from the retimed falling edge ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   cp_en      _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   icp        ___ 3 (boost) ____________________________ | 0 (default) ________________________
+   near       ________________________ counted ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   relock_ready ___________________________________________________________________/‾‾‾‾‾‾‾‾
+
+``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 54 ns, standby-exit deck). ``div_rstb`` rises on the falling edge at 8.5, and on the falling edge at 9.5 the divider's retiming flop starts the divider, ``cp_en`` rises with the pump at the boost code and ``vtune_preset`` falls. The divider's first edge then trails the next rising reference edge by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The boost ends once ``near`` has held for 8 consecutive cycles with both window comparators clear and no edge difference, or after BOOST pump cycles. Three cycles later, because ``near`` judges the pulses of three edges back, the logic counts ``near`` again under the same conditions, and ``relock_ready`` rises when it has held for READY_COUNT cycles (8). If that has not happened 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
+
+The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each figure is the worst of twelve exits: six synchroniser waits from -100 to 725 ps (0 to 625 ps widened by 100 ps each side for the reference's duty cycle of 49 to 51 %), at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs at the far temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench figure
+     - tt
+     - ss
+     - ff
+   * - Relock, us
+     - 0.765
+     - 0.925
+     - 0.665
+   * - ``relock_ready``, latest, us
+     - 0.535
+     - 0.535
+     - 0.545
+   * - Margin of ``relock_ready`` to 1 us, us
+     - 0.465
+     - 0.465
+     - 0.455
+
+These figures come from ``make plant-cases`` (model with the logic under cocotb, extraction). ``relock_ready`` rises before the phase error has come within 20 ps in some exits, because ``near`` means a phase error inside the lock window (60 to 91 ps at the calibration temperature), not inside 20 ps. The design aims at a relock of 0.8 us, and ss misses that aim (``doc/attempts/relock_target.rst``).
 
 The tail DAC's bias line stays up in standby, with its units at zero drain voltage. When ``vco_en`` rises, their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. It is within 5 % of its final value 49.5, 53.4 and 45.9 ns after ``vco_en`` at tt, ss and ff (standby-exit deck, extraction), against 86.5, 132.7 and 61.0 ns with the gate-switched DAC.
 
@@ -865,9 +940,9 @@ The logic is placed and routed on sky130hd by the kit's stock OpenROAD flow (``f
      - 8.7 ns, the highest band at ff (3.669 GHz) divided by 32
    * - Gray counts into the reference domain
      - at most one ``fb_clk`` period (8.7 ns) from any ``fb_clk`` register to the first synchroniser stage, no hold check
-   * - ``div_rstb`` to the feedback counters
-     - not timed, because ``div_rstb`` also holds the divider, so ``fb_clk`` is stopped across its release
-   * - ``enable``, ``standby``, ``amp_high``, ``vt_low``, ``vt_high``, ``rst_n``
+   * - ``div_running`` to the feedback counters
+     - not timed, because ``div_running`` changes on the same falling edge as the divider's retiming flop, so ``fb_clk`` is stopped across its release
+   * - ``enable``, ``standby``, ``amp_high``, ``vt_low``, ``vt_high``, ``near``, ``rst_n``
      - asynchronous, at most 2 ns of wire to the first synchroniser stage, no hold check
    * - APB inputs and outputs
      - 3 ns input and 3 ns output budget on the rising edge of ``clk_ref``
@@ -908,25 +983,25 @@ Every budget counts from the clock edge at the ``clk_ref`` pin, so the clock tre
      - Slow, ns
      - Fast, ns
    * - ``div_rstb``
-     - 2.610
-     - 0.968
+     - 2.655
+     - 0.982
    * - ``cp_en``
-     - 3.331
-     - 1.215
+     - 3.418
+     - 1.249
    * - ``icp``
-     - 2.344
-     - 0.865
+     - 2.449
+     - 0.907
 
-About 1.2 ns of each slow figure is the clock tree. These delays are committed in ``tests/cases/logic_delays.json`` by ``make logic-delays``, and the relock model takes them in place of an assumed delay: each standby exit of the model runs at both the slow and the fast figure (the worst of ``div_rstb``, ``cp_en`` and ``icp`` at each), and the relock is the worst of them. The ``flow`` bench fails its ``flow_enable_delay`` row when a routed delay grows past the committed figure.
+About 1.2 ns of each slow figure is the clock tree. These delays are committed in ``tests/cases/logic_delays.json`` by ``make logic-delays``. They no longer set a relock's start error, because the divider's retiming flop starts the divider on a falling reference edge whatever the logic's delay, but ``cp_en`` must still reach the pump before the next rising edge, and the loop bench drives its enables after the slow figure. The ``flow`` bench fails its ``flow_enable_delay`` row when a routed delay grows past the committed figure.
 
 The routed netlist with the kit's cell models (``-DFUNCTIONAL``, a 1 ps clock-to-output delay in every flop) passes the reset test, with no unknown output, and the typical cold start in Icarus under cocotb, in the ``flow`` bench.
 
 Known limits
 ------------
 
-- The routed logic meets the slow corner by 0.046 ns. Its worst path runs from the Gray synchroniser through the decode and the edge difference to the sequencer's registers, and a pipeline register there would give it room.
-- The transistor loop bench drives the standby exit by sources. A run with the logic under ``d_cosim`` at tt gave a model error of 55 % against the 20 % row, so it is not part of CI yet.
-- The relock at ss (0.985 us on the extraction) leaves 15 ns to the 1 us row, and ``relock_ready`` rises with it.
+- The model's worst relock at ss is 0.925 us, against the design's aim of 0.8 us (``relock-margin``). ``relock_ready`` rises before the phase error is within 20 ps in some exits, because ``near`` allows 60 to 91 ps.
+- The transistor loop bench replays the logic's exit by sources, with the boost length from the RTL under cocotb. The run with the logic under ``d_cosim`` (``make loop-logic``) is not part of CI (``loop-logic``).
+- With the release and logic delay of an earlier version, the transistor loop deck at ss stopped at the first reference edge after the pump's code change, and the cause is not found (``doc/failures.rst``).
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to 38 % at three corner crossings, and the pump misses at slow and cold.

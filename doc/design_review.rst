@@ -99,7 +99,7 @@ A second reading of the plan found six cases, none of them simulated at the time
      - ``locked`` cannot rise within the microsecond the PHY needs after standby, because lock takes 256 cycles to qualify, and a ``locked`` held through standby would flag a stopped clock.
      - PHY misses its wake-up limit
      - ``locked`` is low in standby, and a relock-ready status rises a fixed, verified count after exit. The datasheet must name the signal the PHY waits for.
-     - Covered. ``locked`` is low in standby and ``relock_ready`` rises 84 cycles after the pump enable, 0.985 us after the exit, after the model's worst relock at every corner (logic bench case ``standby_relock``, model bench ``relock_ready_us``). The datasheet names both signals.
+     - Covered. ``locked`` is low in standby. ``relock_ready`` now rises on the phase, after READY_COUNT cycles of ``near`` that follow the boost (findings O and U), by 0.545 us after the exit at every corner (logic bench case ``standby_relock``, model bench ``relock_ready_us``). The datasheet names both signals.
 
 Review of the first loop
 ------------------------
@@ -169,7 +169,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The standby-exit start error left out the divider synchroniser's wait of up to 625 ps.
      - blocks relock at ss
      - The relock runs the pump at its highest code for a fixed count, and the transistor loop releases the divider just after a divider clock edge, so the synchroniser waits a whole period.
-     - Closed in the model. The model bench's relock sweeps the wait over 0 to 625 ps and the logic's delay over the routed netlist's fast and slow figures (1.21 and 3.33 ns), and the divider's counter starts at 5 counts, which takes 3.125 ns off the first feedback period. The loop bench places the release just after a divider clock edge with the slow delay. The transistor loop under the logic is not part of CI yet (``loop-logic`` in ``signoff/pending``).
+     - Closed in the model. The model bench's relock sweeps the wait over 0 to 625 ps widened by 100 ps each side for the reference's duty cycle. The divider's retiming flop takes the routed logic's delay out of the start error, and the divider's counter starts at 2 counts, which takes 1.25 ns off the first feedback period. The loop bench places the retimed release just ahead of a divider clock edge, the shortest wait, which with the preload gives the largest start error. The transistor loop under the logic is not part of CI yet (``loop-logic`` in ``signoff/pending``).
    * - L
      - The wider band plan needs a larger K_VCO, which would take the bandwidth past 5 MHz at the high-gain corner.
      - blocks bandwidth_high after the repair
@@ -204,22 +204,22 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - ``relock_ready`` rises on a count, 0.985 us after the exit, against a worst model relock of 0.945 us at ss, and the boost runs past it.
      - the 1 us row has about 5 % margin
      - A phase-lock detector qualifies ``locked`` and ``relock_ready``, the boost ends before them, and the relock reaches 0.8 us or less.
-     - Open (``relock-ready-phase``, ``loop-default-code``).
+     - Closed, but for the 0.8 us aim at ss. ``lock_detect`` (``spice/lock_detect.spice``) reports ``near`` when the PFD's pulses lie inside a window of 69.7/70.7, 90.7/90.7 and 59.7/60.9 ps (lead/lag) at tt, ss and ff (``lock_detect`` bench, schematic). ``locked`` needs ``near`` in every cycle of its count, and ``relock_ready`` needs it for READY_COUNT cycles after the boost has ended (finding U below). The relock is 0.765, 0.925 and 0.665 us at tt, ss and ff (``make plant-cases``, model with the logic under cocotb, extraction), against the 0.8 us aim (``doc/attempts/relock_target.rst``, ``relock-margin`` in ``signoff/pending``).
    * - P
      - With both overrides set, a cold start enables the oscillator, divider and pump on one edge and parks in CAL_FAIL.
      - a register mode fails
      - Every path that starts the oscillator waits for its wake time, and the plant models the wake.
-     - Open (``logic-overrides-wake``).
+     - Closed. The bias wait ends with the oscillator on for 8 cycles before any branch, and the plant gives the divider no clock until ``osc_settle`` after the enable. The cases ``cold_start_overrides_tt``, ``_ss`` and ``_ff`` lock without ``lol`` (logic bench).
    * - Q
      - The relock after the temperature range moves only the band and the swing in the plant.
      - a reported figure is untrue
      - Characterise the pump, thresholds, wake, filter and tuning curve at the far temperature.
-     - Open (``far-temperature-plant``).
+     - Closed. The model bench runs the detector and window thresholds, the lock window, the standby exit, the pump curves, the filter and the tuning curve of the lock band again at the far temperature, and the plant moves each of them with the temperature. The relock after the range is 0.725, 0.645 and 0.645 us at tt, ss and ff (``make plant-cases``), and the logic case ``far_temperature_relock`` relocks each corner's plant at its far temperature. At ss and -40 C, ``vt_high`` trips at 1.443 V, the lock window widens to 106 and 110 ps, and the pump's first charge is 99.5 % of the steady one in the standby-exit deck.
    * - R
      - LOCK_COUNT of 0 or 1, READY_CYCLES against BOOST and ICP, and a ``ready_timer`` kept through a slip defeat the qualification.
      - the PHY is told the clock is good too early
      - A floor on the count, a ready time derived from the boost, the timer cleared on every slip.
-     - Open (``logic-register-floors``).
+     - Closed. LOCK_COUNT 0 and 1 give 8 cycles, READY_COUNT is kept between 8 and 16, the counts restart on every slip, and the count waits for the boost. Logic cases ``lock_count_0``, ``lock_count_1``, ``ready_count_3``, ``ready_count_8``, ``ready_count_16``, ``ready_count_255``, ``ready_after_slip``, ``slip_during_qualification`` and ``relock_timeout``.
    * - S
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land
@@ -230,4 +230,39 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - the model's relock, cold start and ready count rest on a model that misses its row
      - The oscillator, vco and core decks hold vtune on the loop filter, the oscillator deck's frequencies drop the trapezoidal rule's slowing, and the loop bench compares the transistors with the model slowed by the loop deck's own step and started from the same filter state.
      - Partly closed. The model's curve agrees with the loop deck's free-running oscillator within 0.04 %, and model_agreement is met at tt and ss (18.2 and 17.4 %) and missed at ff (22.4 %, clean-clone run of fa4efb4). The remaining difference is in the first boosted cycles (``doc/attempts/model_agreement_extracted.rst``, ``dratank:spec:model_agreement`` in ``signoff/pending``).
+
+Review of the steering DAC and the phase-qualified lock
+-------------------------------------------------------
+
+A reviewer read the steering tail DAC, its ``tail_step`` bench and fault, the detector's set-point ladder and the phase-qualified lock, and a clean-clone CI run checked the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status and cover
+   * - U
+     - ``relock_ready`` was timed by a count: it rose 0.935 us after the exit at every corner while the loop had settled by 0.485 to 0.715 us, and BOOST above 78, READY_COUNT above 14 or BOOST = 96 raised ``lol`` on every relock.
+     - the PHY waits longer than it must, and a register write breaks every relock
+     - Registers limited when written, and ``relock_ready`` following the phase.
+     - Closed. BOOST is kept at 63 or less and READY_COUNT between 8 and 16, so the wake, the longest boost, its trail, the count and 8 cycles of slack fit the 98-cycle time-out (logic case ``register_limits_relock``: both at their limits with ``near`` held off through the boost, no ``lol``). The boost ends once ``near`` has held for 8 cycles, so ``relock_ready`` rises by 0.535, 0.535 and 0.545 us at tt, ss and ff, the latest of twelve exits at each corner (``make plant-cases``), and earlier where the loop settles earlier.
+   * - V
+     - A relock railed 0.1 % off could raise ``relock_ready`` at a wrap of the slipping phase, after ``lol``.
+     - the PHY is told a slipping clock is good
+     - ``near`` counts toward ``relock_ready`` only with both window comparators clear and no edge difference, and only before the time-out.
+     - Closed. Logic case ``railed_relock``: a relock whose band reaches only 0.1 % below the target at the rail, run for 25 us, raises ``lol`` at 0.995 us and never ``relock_ready``.
+   * - W
+     - The steering DAC draws its whole 10 mA at every code, 11.1 mW of it in the dump at tt.
+     - budget: the core takes twice its plan
+     - A DAC with no standing dump.
+     - Open. The loop takes 24.8 mW at tt (clean-clone run of 011a1dc).
+   * - X
+     - The transistor loop at ss stopped with "Timestep too small" at the first reference edge after the pump's code change.
+     - blocks the phase-qualified lock
+     - Find the node and mend the circuit or the drive that makes it stiff, and keep a short deck across the code change.
+     - Open. The stop was reproduced with the release and logic delay of that version (747.209 ns, trouble at a body node of the pump's fixed down sink ``xdna``, on the corner of the reference source's edge 4.8 ns after the change). A 10 fF wire load on each code line, now in the top level as its wire estimate, did not move it, and its cause is not found (``doc/failures.rst``, ``loop-code-change-stop`` in ``signoff/pending``). With the retimed release, the logic's own boost (30 cycles) and the routed delays, the loop bench at ss crossed the end of the boost, read 39 cycles of ``near`` at the default code and met the lock row at 29.8 ps (``signoff sim`` of the loop bench during design, longest synchroniser wait, extraction). ``benches/code_change.sp`` crosses the change near lock in 66 ns at ss and passes, so it does not reproduce the stop.
 

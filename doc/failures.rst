@@ -192,6 +192,18 @@ A reset released 142 ps before a clock edge lost two counts
 Slow divider phase drift after enable
    200 fF of decoupling on the bias pin of cml_div2 settled over tens of ns. It was removed.
 
+Phase-lock window
+-----------------
+
+The window's lag edge moved by 20 ps with the last result
+   In the first cut of lock_detect the slave latch read the master through a pass gate. At the clock edge the slave's old state pushed back onto the master node, so the lag edge sat at 82 ps leaving the window and about 62 ps entering it (tt, schematic). The slave now reads the master through a clocked inverter, and the two edges agree within 0.3 ps.
+
+near toggled once at a window edge at ff
+   With ngspice's default tolerances the sampled flag flipped back and forth once near the ff window edge, and the edges moved by up to 5 ps. The lock_detect bench runs with ``trtol=1``, which settles it. ``reltol=1e-4`` gave the same edges at twice the time.
+
+Relock past the microsecond once the boost ended before relock_ready
+   With relock_ready qualified on near and the boost ending first, a 56-cycle boost gave a worst ss relock of 1.065 to 1.155 us (model with the logic under cocotb, plant models of the extraction), against 0.985 us with the boost running through. Ending the boost divides the pump current by 1.5 while the loop is still in the slow tail that recharges C1 from vmid, so the tail's phase error grows by the same ratio and settles again at the lower gain. A longer boost alone did not help, because relock_ready must follow it and the 1 us time-out comes first. The TSPC counter now starts at 2 of its 16 counts, which takes 1.25 ns off the first feedback period and halves the start error, the wake is 8 cycles instead of 12, and a 72-cycle boost leaves the ss relock inside 0.8 us (``doc/attempts/relock_target.rst``).
+
 
 Loop bench
 ----------
@@ -253,3 +265,9 @@ The routed logic missed the slow corner by 5.5 ns
 
 The routed enables lengthened the relock's start error
    The relock model assumed 0.2 ns from the falling reference edge to ``div_rstb`` and ``cp_en``. The routed logic takes up to 3.33 ns at slow and 1.21 ns at fast, 1.2 ns of it in the clock tree. With a budget of 2.5 ns on these enables the flow ended 0.29 ns short at slow, and with 3 ns it was still 0.34 ns short on the sequencer's own paths in the repair after routing, where that run was stopped. The budget stays at 5 ns. With both routed delays and no preload, the model's relock at ss reaches 1.565 us (the logic under cocotb against the ss plant model of ``make plant-cases`` with its preload set to zero, outside CI). The divider's counter now starts at 5 of 16 counts (stages 1 and 3 preset), which takes 3.125 ns off the first feedback period and places the start error between -1.23 and +1.52 ns at ss.
+
+The preload could not hide the routed logic's spread
+   With the divider's counter preset to 5 counts, the start error at ss still spread from -1.23 to +1.52 ns, because the routed delay to ``div_rstb`` moves by 1.64 ns between the slow and fast corners. As long as the boost ran past the relock, the ss relock took 0.985 us. Once the boost had to end before ``relock_ready`` and inside the time-out, a 63-cycle boost gave 1.185 us (the logic under cocotb against the ss plant model of ``make plant-cases``, outside CI). The logic now raises ``div_rstb`` one cycle early, and a flip-flop beside the divider (``spice/ref_retime.spice``) passes it on the next falling reference edge, 114 to 176 ps later over the corners (``retime`` bench, schematic). The pump enable follows on that same edge, and the preload goes back to 2 counts, which leaves the synchroniser's wait and the reference's duty cycle as the start error.
+
+The transistor loop stopped at the first reference edge after the pump's code change at ss
+   The loop deck at ss, with the release (22.234 ns) and logic delay (0.2 ns) of fbacac5, stopped at 747.209 ns with "Timestep too small", trouble with node ``m.xdut.xcp.xdna.msky130_fd_pr__nfet_01v8#dbody`` (the ``loop`` deck of ``build/signoff/x-ss`` rerun by hand, schematic). That time is the corner of the reference source's rising edge, 4.8 ns after the change from code 3 to code 0, and nothing in the pump moves at it. After the change, the body nodes of the sink devices (``xdna``, ``xdnb``, ``xdnc``) and the code line ``icp0`` flip sign at every step under the trapezoidal rule, which they did not do at code 3. With the routed logic delay (3.33 ns) the same deck passes the change, which then comes 1.6 ns before a reference edge. A 10 fF load on each code line, as the top level gives the other enables, still stopped at the same point (trouble with ``#source`` of the same device). The top level now carries that load as its wire estimate, not as a fix. The cause is not found yet. ``benches/code_change.sp`` crosses the change near lock in 70 ns but passes with the present pump.

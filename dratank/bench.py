@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -13,9 +14,10 @@ from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAU
                     printed_figures, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
-BOOST_CYCLES = 96            # reference cycles at the boost code after a standby exit, long enough that the relock ends inside it
-PRELOAD_COUNTS = 5           # divider clock periods that the TSPC counter starts at (stages 1 and 3 preset)
-SYNC_MARGIN_S = 40e-12       # divider release after a rising divider clock edge, so its synchroniser waits a whole period
+BOOST_LIMIT = 63             # the BOOST register's default and limit, the longest boost
+PRELOAD_COUNTS = 2           # divider clock periods that the TSPC counter starts at (stage 2 preset)
+SYNC_SETUP_S = 250e-12       # retimed divider release ahead of a rising divider clock edge, so its synchroniser samples at once
+READY_CYCLES = 8             # consecutive near cycles after the boost that qualify relock_ready, the floor of READY_COUNT
 SETTLED_PS = 20.0            # relock is reached when the phase error stays this close to its final value
 PUSHING_STEP_V = 0.05
 
@@ -165,9 +167,10 @@ def tail_sensitivity(corner, vmid, code, table):
     return dict(zip(codes, slope)), {c: table[c] for c in codes}
 
 
-def pump_curves(corner, code):
+def pump_curves(corner, code, temperature=None):
     """Up and down currents against vout at a pump code, as rows of (vout, up, down) in V and A."""
-    run = run_deck(corner, "pump_curves", {"icp": code}, f"pump_curves_{code}")
+    suffix = "" if temperature is None else "_far"
+    run = run_deck(corner, "pump_curves", {"icp": code}, f"pump_curves_{code}{suffix}", temperature)
     vout, up = measure.read_columns(run.folder / "pump_up.data")[:2]
     vout_dn, down = measure.read_columns(run.folder / "pump_dn.data")[:2]
     if vout.shape != vout_dn.shape or np.any(np.abs(vout - vout_dn) > 1e-6):
@@ -176,9 +179,9 @@ def pump_curves(corner, code):
     return np.column_stack([vout, up, -down])
 
 
-def filter_values(corner, deck, params):
+def filter_values(corner, deck, params, temperature=None):
     """R, C1 and C2 of the filter with what else loads vtune, by a fit to its impedance."""
-    run = run_deck(corner, deck, params)
+    run = run_deck(corner, deck, params, deck if temperature is None else f"{deck}_far", temperature)
     columns = measure.read_columns(run.folder / "filter.data")
     # Fit up to 1 GHz, about 500 times the crossover, above which the MIM and resistor bodies are distributed
     keep = columns[0] <= 1e9
@@ -397,9 +400,9 @@ def divider_clock_edges(corner, band, tail):
     return edges
 
 
-def loop_params(band, tail, release, stop):
+def loop_params(band, tail, release, stop, boost_cycles=BOOST_LIMIT):
     return {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
-            "icp_boost": ICP_BOOST, "boost_cycles": BOOST_CYCLES, "release": float(release), "logic_delay": max(logic_delays()),
+            "icp_boost": ICP_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
             "tstop": float(stop), "step": LOOP_STEP_S}
 
 
@@ -419,14 +422,13 @@ def relock_time(times, errors, release):
 
 RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
 LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
-SYNC_PERIOD_S = 625e-12      # divider clock period, the synchroniser's longest wait
 FIRST_EDGE_MAX_S = 0.7e-9    # divider's first-edge delay at ss (0.66 ns), rounded up
 FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
 START_WINDOW_S = 1e-9        # record before the first reference edge whose mean is the model's starting vtune
 
 
-def model_relock(found, error0, cycles, start=None, slowing=0.0):
-    """Phase error at each reference edge of the model's relock, boost code first.
+def model_relock(found, error0, cycles, start=None, slowing=0.0, boost_cycles=BOOST_LIMIT):
+    """Phase error at each reference edge of the model's relock, boost code for boost_cycles first.
 
     start, the voltages on C1 and on vtune at the first reference edge, defaults to vmid on both. slowing
     scales the tuning curve down by that share, as a transient run at a coarser step integrates the tank.
@@ -434,7 +436,7 @@ def model_relock(found, error0, cycles, start=None, slowing=0.0):
     c1_voltage, vtune = start if start is not None else (found.vmid, found.vmid)
     return model.settle(found.loop(), error0, cycles, tuning=lambda v: found.frequency(v) * (1 - slowing), vtune0=vtune,
                         c1_voltage=c1_voltage, pump=(found.pump_up, found.pump_down),
-                        boost=(BOOST_CYCLES, (found.boost_up, found.boost_down)))
+                        boost=(boost_cycles, (found.boost_up, found.boost_down)))
 
 
 def transistor_loop(corner, found):
@@ -443,22 +445,30 @@ def transistor_loop(corner, found):
     found.beside holds the divider clock's edges before the earliest release.
     """
     edges = found.beside
-    # Release just after a divider clock edge, so the synchroniser waits a whole period
-    sample = edges[edges > RELEASE_S][0]
-    slow_logic = max(logic_delays())
-    release = sample + SYNC_MARGIN_S - slow_logic
+    # Release just ahead of a divider clock edge: with the counter's preload the shortest wait gives the largest start error
+    retime = retime_delay(corner)
+    sample = edges[edges > RELEASE_S + SYNC_SETUP_S + retime][0]
+    release = sample - SYNC_SETUP_S - retime
     first_reference = release + 0.5 / REFERENCE_HZ
+    slow_logic = max(logic_delays())
 
-    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles more
-    # Guess the start error of the longest wait from the slow logic delay, for the run's length only
-    guess_error = slow_logic + SYNC_PERIOD_S + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
-    guess = model_relock(found, guess_error, 150, slowing=measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ))
+    # Take the boost's length from the logic's own exit against the corner's plant at the shortest wait
+    sequence = exit_sequence(corner, 0.0)
+    boost_cycles = sequence["boost_cycles"]
+
+    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles
+    # more, and at least twelve cycles past the end of the boost, so the last ten edges and the near count are at the default code
+    # Guess the start error of the shortest wait, for the run's length only
+    guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
+    guess = model_relock(found, guess_error, 150, slowing=measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ),
+                         boost_cycles=boost_cycles)
     guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
     settled, _ = relock_time(guess_times, guess, release)
-    stop = release + 1.1 * settled + 12 / REFERENCE_HZ
-    say(f"loop: release at {release * 1e9:.3f} ns, running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop))
-    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff = measure.read_columns(run.folder / "loop.data")
+    boost_end = release + slow_logic + boost_cycles / REFERENCE_HZ
+    stop = max(release + 1.1 * settled, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + 12 / REFERENCE_HZ
+    say(f"loop: release at {release * 1e9:.3f} ns, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
+    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop, boost_cycles))
+    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")
     if released.size != 1:
@@ -481,11 +491,12 @@ def transistor_loop(corner, found):
     # vtune carries the tank's second harmonic, so its start is the mean over the nanosecond before the first edge
     before = (t > times[0] - START_WINDOW_S) & (t <= times[0])
     start = (float(np.interp(times[0], t, c1_node)), float(np.mean(vtune[before])))
-    simulated = model_relock(found, errors[0], times.size - 1, start, slowing)
+    simulated = model_relock(found, errors[0], times.size - 1, start, slowing, boost_cycles)
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times - release, errors, simulated]), delimiter=",",
                header="t_s,error_transistor_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)
     relock_model, _ = relock_time(times, simulated, release)
+    near_cycles = measure.near_run(t, near, reference, half, boost_end)
 
     # Check the model's tuning curve against the deck's own oscillator before the release
     free = (t > release - FREE_RUN_S) & (t < release)
@@ -501,6 +512,10 @@ def transistor_loop(corner, found):
         "relock_model_us": relock_model * 1e6,
         "settled_error_ps": final * 1e12,
         "lock_error_ps": abs(measure.worst(errors[-10:])) * 1e12,
+        "near_cycles_after_boost": near_cycles,
+        "boost_end_us": (boost_end - release) * 1e6,
+        "boost_cycles": boost_cycles,
+        "retime_delay_ps": retime * 1e12,
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
         "step_slowing_pct": 100 * slowing,
         "free_run_offset_pct": 100 * (free_hz / (found.frequency(free_vtune) * (1 - slowing)) - 1),
@@ -521,34 +536,142 @@ def far_temperature(temperature):
     return low if temperature - low > high - temperature else high
 
 
-def plant_parameters(corner, found, temperature):
-    """Plant model of the corner from its characterisation and the extra runs that the logic needs."""
-    # Run the far temperature, the detector and window thresholds, the standby exit and a tail step side by side
-    say("plant: far temperature, detector and window thresholds, standby exit, tail step")
-    far = far_temperature(temperature)
-    calibrated, moved, setpoint_run, window_run, wake, settle = side_by_side(
-        lambda: oscillate(corner, found.band, found.tail, found.vmid, "calibration"),
-        lambda: oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far),
-        lambda: run_deck(corner, "peak_setpoint", {"setpoint": SETPOINT_DEFAULT}),
-        lambda: run_deck(corner, "pump_dc", {}),
-        lambda: standby.standby_exit(corner, found.band, found.tail),
-        lambda: swing_settle(corner, found.tail, found.vmid))
+DETECTOR_OVER_HOT_V = 0.25   # first reading's level over the typical threshold line at a hotter far end, where the threshold rises 18 %
+
+
+def detector_thresholds(corner, temperature=None, hotter=False):
+    """Detector, tuning window and lock_detect thresholds, as the plant's fields."""
+    suffix = "" if temperature is None else "_far"
+    setpoint = {"setpoint": SETPOINT_DEFAULT} | ({"over": DETECTOR_OVER_HOT_V} if hotter else {})
+    setpoint_run, window_run, lock_run = side_by_side(
+        lambda: run_deck(corner, "peak_setpoint", setpoint, f"peak_setpoint{suffix}", temperature),
+        lambda: run_deck(corner, "pump_dc", {}, f"pump_dc{suffix}", temperature),
+        lambda: run_deck(corner, "lock_detect", {}, f"lock_detect{suffix}", temperature))
     levels = printed_figures(setpoint_run.log, ["threshold_rise_v", "threshold_fall_v", "threshold_up_rise_v", "threshold_up_fall_v"])
     window = printed_figures(window_run.log, ["vt_low_v", "vt_high_v"])
+    near = printed_figures(lock_run.log, ["window_lead_ps", "window_lag_ps"])
+    return {"threshold": levels["threshold_rise_v"], "threshold_up": levels["threshold_up_rise_v"],
+            "hysteresis": levels["threshold_rise_v"] - levels["threshold_fall_v"], "window": [window["vt_low_v"], window["vt_high_v"]],
+            "near_window": [near["window_lead_ps"] * 1e-12, near["window_lag_ps"] * 1e-12]}
+
+
+def far_standby_exit(corner, band, tail, temperature):
+    """Figures of a standby exit at another temperature that the plant takes, the band and tail codes held.
+
+    The converter's wake is left out. The plant does not use it, and at the cold slow end the converter's
+    output tops out near the full-swing test's 90 % of vdd, which would fail the run on a figure it never uses.
+    """
+    run = run_deck(corner, "standby_exit", {"band": int(band), "tail": int(tail)}, "standby_exit_far", temperature)
+    return standby.deck_figures(run.log) | standby_wake(run.folder, corner.vdd) | {"standby_cpu_s": run.cpu}
+
+
+def standby_wake(folder, vdd):
+    """Oscillator settling and pump wake of a standby exit written in folder, as standby.waveform_figures gives them."""
+    t, diff, en_vco, _, _, rstb, ref_pump, en_pump, i_pump = measure.read_columns(Path(folder) / standby.DATA,
+                                                                                   ("time",) + standby.COLUMNS)
+    half = vdd / 2
+    enable = standby.first_rise(t, en_vco, half)
+    settle, _ = standby.oscillator_settle(t, diff, enable, standby.first_rise(t, rstb, half))
+
+    # Take the pump's charge a cycle at a time from its enable
+    pump_on = standby.first_rise(t, en_pump, half)
+    edges = measure.crossings(t, ref_pump, half, "rise")
+    edges = edges[(edges > pump_on) & (edges + standby.PUMP_LEAD_S < t[-1])]
+    wake, first = standby.pump_wake(edges[:-1], standby.cycle_charges(t, i_pump, edges), pump_on)
+    return {"osc_settle_ns": settle * 1e9, "pump_wake_ns": wake * 1e9, "pump_first_charge_pct": first}
+
+
+def wake_fields(wake):
+    """The plant's wake and divider delay from the figures of a standby exit, s."""
+    return {"divider_delay": wake["divider_first_edge_ns"] * 1e-9, "osc_settle": wake["osc_settle_ns"] * 1e-9,
+            "pump_wake": wake["pump_wake_ns"] * 1e-9}
+
+
+def far_blocks(corner, found, temperature):
+    """Pump curves, filter and the lock band's tuning points off vmid at another temperature, the codes held.
+
+    Returns the plant's pump, boost, r, c1 and c2 fields and the tuning points as (vtune, Hz).
+    """
+    codes = {"band": found.band, "tail": found.tail, "setpoint": SETPOINT_DEFAULT, "icp": ICP_DEFAULT}
+    points = [vtune for vtune in tuning_points(corner.vdd) if vtune != found.vmid]
+    pump, boost, (r, c1, c2), *hertz = side_by_side(
+        lambda: pump_curves(corner, ICP_DEFAULT, temperature), lambda: pump_curves(corner, ICP_BOOST, temperature),
+        lambda: filter_values(corner, "filter_loop", codes, temperature),
+        *(lambda vtune=vtune: oscillate(corner, found.band, found.tail, vtune, f"far{found.band}_{vtune:.3f}", temperature=temperature).freq
+          for vtune in points))
+    return {"pump": pump.tolist(), "boost": boost.tolist(), "r": r, "c1": c1, "c2": c2}, list(zip(points, hertz))
+
+
+def tuning_ratios(tuning, vmid, at_vmid):
+    """(vtune, f / f(vmid)) of a tuning curve of (vtune, Hz), checked and flattened near the rails as characterise does."""
+    tuning = sorted(tuning + [(vmid, at_vmid)])
+    hertz = [freq for _, freq in tuning]
+    if np.any(np.diff(hertz[1:-1]) <= 0):
+        raise BenchError(f"the frequency does not rise with vtune: {tuning}")
+    for outer, inner in ((0, 1), (-1, -2)):
+        step = (hertz[outer] - hertz[inner]) * (1 if outer else -1)
+        if step < -1e-3 * hertz[inner]:
+            raise BenchError(f"the frequency folds back near a rail: {tuning}")
+        if step <= 0:
+            hertz[outer] = hertz[inner]
+    return [(float(vtune), float(freq / at_vmid)) for (vtune, _), freq in zip(tuning, hertz)]
+
+
+def plant_parameters(corner, found, temperature):
+    """Plant model of the corner from its characterisation and the extra runs that the logic needs.
+
+    The blocks that the plant takes at the far temperature run there too, with the codes held.
+    """
+    far = far_temperature(temperature)
+    say(f"plant: detector, window and lock thresholds, standby exit and tail step, and the blocks again at {far:g} C")
+
+    # Run the calibration and far decks side by side, the two standby exits, the longest, first
+    wake, wake_far, settle, calibrated, moved, levels, levels_far, (blocks_far, tuning_far), retime = side_by_side(
+        lambda: standby.standby_exit(corner, found.band, found.tail),
+        lambda: far_standby_exit(corner, found.band, found.tail, far),
+        lambda: swing_settle(corner, found.tail, found.vmid),
+        lambda: oscillate(corner, found.band, found.tail, found.vmid, "calibration"),
+        lambda: oscillate(corner, found.band, found.tail, found.vmid, "far", temperature=far),
+        lambda: detector_thresholds(corner),
+        lambda: detector_thresholds(corner, far, hotter=far > temperature),
+        lambda: far_blocks(corner, found, far),
+        lambda: retime_delay(corner))
 
     volts, hertz = np.array(found.tuning).T
     at_vmid = found.frequency(found.vmid)
-    return plant.Parameters(
+
+    # Scale the far tuning curve by its own vmid frequency, since drift carries that
+    tuning = tuning_ratios(tuning_far, found.vmid, moved.freq)
+    if [vtune for vtune, _ in tuning] != [float(vtune) for vtune in volts]:
+        raise BenchError(f"the far tuning points {tuning} are not the calibration's")
+    parameters = plant.Parameters(
         corner=corner.name, vdd=corner.vdd, temperature=temperature, far_temperature=far,
         bands=plant.band_table(found.bands), tuning=[(float(v), float(f / at_vmid)) for v, f in zip(volts, hertz)],
         drift=moved.freq / calibrated.freq - 1, amplitude=sorted((int(code), float(swing)) for code, swing in found.swings.items()),
-        amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT,
-        threshold=levels["threshold_rise_v"], threshold_up=levels["threshold_up_rise_v"],
-        hysteresis=levels["threshold_rise_v"] - levels["threshold_fall_v"], window=[window["vt_low_v"], window["vt_high_v"]],
+        amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT, **levels,
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
-        divider_delay=wake["divider_first_edge_ns"] * 1e-9, logic_delays=logic_delays(), preload_counts=PRELOAD_COUNTS,
-        osc_settle=wake["osc_settle_ns"] * 1e-9, pump_wake=wake["pump_wake_ns"] * 1e-9, swing_settle=settle,
-        generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}"), wake | {"swing_settle_ns": settle * 1e9}
+        logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS, swing_settle=settle, **wake_fields(wake),
+        generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}",
+        far=levels_far | blocks_far | wake_fields(wake_far) | {"tuning": tuning})
+    figures = (wake | {"swing_settle_ns": settle * 1e9, "retime_delay_ps": retime * 1e12}
+               | {f"far_{name}": value for name, value in wake_far.items()})
+    return parameters, figures
+
+
+def exit_sequence(corner, sync_wait):
+    """The logic's own standby exit under cocotb against the corner's committed plant, at the given synchroniser wait."""
+    plant_file = logic.CASES / f"plant_{corner.name}.json"
+    records = logic.simulate(corner.folder / "exit", ["exit_sequence"], logic.CASES,
+                             {"DRATANK_PLANT": str(plant_file), "DRATANK_SYNC_WAIT": repr(float(sync_wait))})
+    if len(records) != 1 or not records[0]["passed"]:
+        raise BenchError(f"the logic's exit against {plant_file.name} gave {records}")
+    return records[0]
+
+
+def retime_delay(corner):
+    """Falling reference edge to the divider's release through its retiming flop, s."""
+    run = run_deck(corner, "retime", {})
+    return printed_figures(run.log, ["retime_delay_ps"])["retime_delay_ps"] * 1e-12
 
 
 def logic_rows(corner, parameters):
@@ -563,24 +686,30 @@ def logic_rows(corner, parameters):
         raise BenchError(f"the logic did not lock or settle in {', '.join(failed)}")
     starts = [record["cold_start_us"] for record in records if record["case"].startswith("model_cold_start_")]
     relocks = [record for record in records if record["case"].startswith("model_relock_") and "relock_us" in record]
-    if len(starts) != 8 or len(relocks) != 24:
-        raise BenchError(f"the logic runs gave {len(starts)} cold starts and {len(relocks)} relocks, not 8 and 24")
-    fast, slow = parameters.logic_delays
+    if len(starts) != 8 or len(relocks) != 12:
+        raise BenchError(f"the logic runs gave {len(starts)} cold starts and {len(relocks)} relocks, not 8 and 12")
+    unready = [record["case"] for record in relocks if record["relock_ready_us"] is None]
+    if unready:
+        raise BenchError(f"relock_ready never rose in {', '.join(unready)}")
     calibration = [record for record in relocks if record["temperature"] == parameters.temperature]
     moved = [record for record in relocks if record["temperature"] != parameters.temperature]
     worst = max(relocks, key=lambda record: record["relock_us"])
+    ready = max(record["relock_ready_us"] for record in relocks)
     return {
         "cold_start_us": max(starts),
         "cold_start_best_us": min(starts),
         "relock_us": worst["relock_us"],
+        "relock_margin_us": 1.0 - worst["relock_us"],
         "relock_calibration_us": max(record["relock_us"] for record in calibration),
         "relock_far_us": max(record["relock_us"] for record in moved),
-        "relock_fast_logic_us": max(record["relock_us"] for record in relocks if abs(record["logic_delay_ps"] - 1e12 * fast) < 0.5),
-        "relock_slow_logic_us": max(record["relock_us"] for record in relocks if abs(record["logic_delay_ps"] - 1e12 * slow) < 0.5),
         "relock_worst_wait_ps": worst["wait_ps"],
-        "relock_worst_logic_delay_ps": worst["logic_delay_ps"],
+        "relock_worst_start_error_ps": worst["start_error_ps"],
         "relock_final_error_ps": max((record["final_error_ps"] for record in relocks), key=abs),
-        "relock_ready_us": worst["relock_ready_us"],
+        "relock_ready_us": ready,
+        "relock_ready_margin_us": 1.0 - ready,
+        "relock_ready_first_us": min(record["relock_ready_us"] for record in relocks),
+        "relock_ready_calibration_us": max(record["relock_ready_us"] for record in calibration),
+        "relock_ready_far_us": max(record["relock_ready_us"] for record in moved),
         "pump_enable_us": worst["enable_us"],
         "band_drift_pct": 100 * parameters.drift,
         "swing_drift_pct": 100 * parameters.amplitude_drift,

@@ -19,9 +19,18 @@ CODES = ["band", "tail", "setpoint", "icp", "bias_en", "vco_en", "div_rstb", "cp
          "locked", "relock_ready", "lol", "cal_fail"]
 STATES = ["OFF", "BIAS_WAIT", "AMP_TRIM", "BAND_SEARCH", "SETTLE", "LOCKED", "STANDBY", "CAL_FAIL"]
 RELOCK_READY_LIMIT_NS = 1000.0
+READY_TARGET_NS = 900.0      # relock_ready after the exit at every corner and both temperature ends
 COLD_START_LIMIT_NS = 40000.0
 SETTLED_S = 20e-12
 SAMPLE_PS = 10               # outputs are read this long after a rising reference edge, past the flops' delay in a gate-level run
+REFERENCE_DUTY_S = 100e-12   # 49 to 51 % reference duty cycle, the pin requirement, as a shift of the falling edge
+WAKE_CYCLES = 8
+NEAR_FLOOR = 8
+BOOST_LIMIT = 63             # register limits of BOOST and READY_COUNT
+READY_LIMIT = 16
+BOOST_NEAR = 8               # near cycles that end the boost early
+# near of a reference edge reaches the logic's decision three edges later, after lock_detect's cycle and the synchroniser
+NEAR_LAG = 3
 
 
 def now_s():
@@ -89,7 +98,7 @@ class Harness:
 
     async def start(self):
         dut = self.dut
-        for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
+        for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "near", "fb_clk", "psel", "penable", "pwrite"):
             getattr(dut, name).value = 0
         dut.paddr.value = 0
         dut.pwdata.value = 0
@@ -124,6 +133,7 @@ class Harness:
             present = get_sim_time(unit="ps")
             for when, level in edges:
                 cocotb.start_soon(self._edge(max(int(round(when * 1e12)) - present, 0), level))
+            out["near"] = inputs["near"]
             out["state"] = register(dut, "state")
             out["count"] = register(dut, "last_count")
             out["time"] = edge
@@ -151,6 +161,14 @@ class Harness:
         await FallingEdge(self.dut.clk_ref)
         self.dut.enable.value = 1
         self.enabled_at = now_s()
+
+    async def pulses(self, count, after_ns=6.0):
+        """Spurious feedback pulses in the low half of the divider's cycle, which the edge counters take as a slip."""
+        await RisingEdge(self.dut.clk_ref)
+        for pulse in range(count):
+            start = int(round((after_ns + pulse) * 1e3))
+            cocotb.start_soon(self._edge(start, 1))
+            cocotb.start_soon(self._edge(start + 500, 0))
 
     async def write(self, address, data):
         dut = self.dut
@@ -188,6 +206,35 @@ async def cold_start(dut, plant, limit_ns=60000):
     if waited is None or harness.outputs()["cal_fail"]:
         return harness, None
     return harness, (now_s() - harness.enabled_at) * 1e9
+
+
+async def override_start(dut, plant, lock_count=None, limit_cycles=2000):
+    """Cold start with the band and tail overrides (CTRL = 0x07) at the nearest band; returns the harness and cycles to locked."""
+    harness = Harness(dut, plant)
+    await harness.start()
+    await harness.write(0x5, nearest_band(plant))
+    await harness.write(0x6, 22)
+    if lock_count is not None:
+        await harness.write(0x2, lock_count)
+    await harness.write(0x0, 0x07)
+    await harness.enable()
+    waited = await harness.until(lambda out: out["locked"] or out["cal_fail"], limit_cycles)
+    if waited is None or harness.outputs()["cal_fail"]:
+        return harness, None
+    return harness, waited
+
+
+def near_run(rows, index, code):
+    """Consecutive cycles up to rows[index] with near and the pump running at the given code."""
+    run = 0
+    while index - run >= 0 and rows[index - run]["near"] and rows[index - run]["cp_en"] and rows[index - run]["icp"] == code:
+        run += 1
+    return run
+
+
+def first_row(rows, key, start=0):
+    """Index of the first row from start on where key is set, or None."""
+    return next((index for index in range(start, len(rows)) if rows[index][key]), None)
 
 
 def settled_after(errors, start):
@@ -350,10 +397,14 @@ async def loss_of_lock(dut):
 
 @bench_test
 async def standby_relock(dut):
-    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge."""
+    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge.
+
+    relock_ready must follow the boost and exactly the least count of near cycles at the default pump code.
+    """
     plant = Plant(parameters("tt"))
     harness, took = await cold_start(dut, plant)
     codes = {key: harness.history[-1][key] for key in ("band", "tail")}
+    boost = await harness.read(0x4)
     await FallingEdge(dut.clk_ref)
     dut.standby.value = 1
     await harness.cycles(100)
@@ -379,15 +430,24 @@ async def standby_relock(dut):
     await harness.cycles(300)
     rows = harness.since(exit_time)
     icp_codes = [row["icp"] for row in rows if row["cp_en"]]
+    # div_rstb leads by one cycle, because the divider's flop passes it on the next falling edge with cp_en
     order_ok = (set(times) == {"vco_en", "div_rstb", "cp_en", "relock_ready"} and times["vco_en"] < times["div_rstb"]
-                and times["div_rstb"] == times["cp_en"] and clock["cp_en"] == 0)
-    boost_ok = icp_codes[:96] == [3] * 96 and icp_codes[96:100] == [0] * 4
+                and abs(times["cp_en"] - times["div_rstb"] - PERIOD_NS * 1e-9) < 1e-12 and clock["cp_en"] == 0)
+    wake_ok = order_ok and times["cp_en"] - times["vco_en"] >= WAKE_CYCLES * PERIOD_NS * 1e-9
+    boosted = icp_codes.index(0) if 0 in icp_codes else len(icp_codes)
+    boost_ok = 0 < boosted <= boost and set(icp_codes[:boosted]) == {3} and set(icp_codes[boosted:]) == {0}
     ready_ns = (times.get("relock_ready", float("inf")) - exit_time) * 1e9
+    ready = first_row(rows, "relock_ready")
+    run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
     settled, final = settled_after(plant.errors, times.get("cp_en", exit_time))
     settled_ns = (times.get("cp_en", exit_time) + settled - exit_time) * 1e9
-    passed = took is not None and standby_ok and order_ok and boost_ok and ready_ns <= RELOCK_READY_LIMIT_NS and settled_ns <= ready_ns
-    report("standby_relock", passed, standby_ok=int(standby_ok), order_ok=int(order_ok), boost_ok=int(boost_ok),
-           relock_ready_ns=ready_ns, settled_ns=settled_ns, final_error_ps=final * 1e12)
+    no_lol = not any(row["lol"] for row in rows)
+    trace(harness, "standby_relock")
+    passed = (took is not None and standby_ok and wake_ok and boost_ok and ready_ns <= READY_TARGET_NS and run is not None
+              and run >= NEAR_FLOOR and no_lol)
+    report("standby_relock", passed, standby_ok=int(standby_ok), order_ok=int(order_ok), wake_ok=int(wake_ok), boost_ok=int(boost_ok),
+           boost_cycles=boosted, relock_ready_ns=ready_ns, near_cycles=run, lol=int(not no_lol), settled_ns=settled_ns,
+           final_error_ps=final * 1e12)
 
 
 async def track(harness, cycles, change):
@@ -417,7 +477,7 @@ async def temperature_ramp(dut):
     for _ in range(24):
         out = harness.history[-1]
         swing = plant.amplitude(out["tail"])
-        inside = plant.threshold(plant.p.setpoint) - plant.p.hysteresis <= swing <= plant.threshold(plant.p.setpoint + 1)
+        inside = plant.threshold(plant.p.setpoint) - plant.moved("hysteresis") <= swing <= plant.threshold(plant.p.setpoint + 1)
         if inside:
             break
         await harness.cycles(1024)
@@ -440,7 +500,7 @@ async def amplitude_drift(dut):
         await harness.cycles(10 * 1024)
         out = harness.history[-1]
         swing = plant.amplitude(out["tail"])
-        results[name] = (out["tail"], plant.threshold(plant.p.setpoint) - plant.p.hysteresis <= swing <= plant.threshold(plant.p.setpoint + 1))
+        results[name] = (out["tail"], plant.threshold(plant.p.setpoint) - plant.moved("hysteresis") <= swing <= plant.threshold(plant.p.setpoint + 1))
     rows = harness.since(0)
     moved = start_tail - results["down"][0] >= 3 and results["up"][0] - results["down"][0] >= 3
     passed = took is not None and moved and results["down"][1] and results["up"][1] and harness.history[-1]["locked"]
@@ -449,7 +509,316 @@ async def amplitude_drift(dut):
     del rows
 
 
-RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: 0x60, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00}
+async def run_override_start(dut, corner):
+    plant = Plant(parameters(corner))
+    harness, waited = await override_start(dut, plant)
+    rows = harness.history
+    oscillator = first_row(rows, "vco_en")
+    divider = first_row(rows, "div_rstb")
+    wake = None if oscillator is None or divider is None else divider - oscillator
+    slipped = any(row["lol"] or row["cal_fail"] for row in rows)
+    passed = waited is not None and wake is not None and wake >= WAKE_CYCLES and not slipped
+    took = None if waited is None else (now_s() - harness.enabled_at) * 1e6
+    trace(harness, f"cold_start_overrides_{corner}")
+    report(f"cold_start_overrides_{corner}", passed, cold_start_us=took, wake_cycles=wake, lol=int(slipped),
+           band=rows[-1]["band"], state=STATES[rows[-1]["state"]])
+    harness.task.cancel()
+
+
+@bench_test
+async def cold_start_overrides(dut):
+    """Both overrides (CTRL = 0x07): the oscillator wakes before the divider and pump start, and the loop locks clean."""
+    for corner in ("tt", "ss", "ff"):
+        await run_override_start(dut, corner)
+
+
+@bench_test
+async def lock_count_floor(dut):
+    """LOCK_COUNT 0 and 1 still need eight consecutive cycles of near before locked."""
+    for value in (0, 1):
+        plant = Plant(parameters("tt"))
+        harness, waited = await override_start(dut, plant, lock_count=value)
+        rows = harness.history
+        rise = first_row(rows, "locked")
+        run = None if rise is None else near_run(rows, rise - NEAR_LAG, 0)
+        passed = waited is not None and run is not None and run >= NEAR_FLOOR
+        report(f"lock_count_{value}", passed, near_cycles=run, locked=int(rise is not None))
+        harness.task.cancel()
+
+
+async def exit_standby(harness, standby_cycles=50, after_cycles=120):
+    """Standby from a locked loop and back; returns the exit time and the rows from the exit on."""
+    dut = harness.dut
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await harness.cycles(standby_cycles)
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 0
+    exit_time = now_s()
+    harness.plant.errors = []
+    await harness.cycles(after_cycles)
+    return exit_time, harness.since(exit_time)
+
+
+@bench_test
+async def ready_count(dut):
+    """relock_ready follows the boost and READY_COUNT (8 to 16) consecutive near cycles at the default pump code."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    await harness.write(0x4, 48)
+    boost = await harness.read(0x4)
+    for value in (8, 3, 16, 255):
+        await harness.write(0xB, value)
+        count = await harness.read(0xB)
+        exit_time, rows = await exit_standby(harness)
+        ready = first_row(rows, "relock_ready")
+        boost_end = next((index for index, row in enumerate(rows) if row["cp_en"] and row["icp"] == 0), None)
+        run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
+        ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
+        boosted = sum(1 for row in rows[:ready] if row["cp_en"] and row["icp"] == 3) if ready is not None else None
+        passed = (waited is not None and ready is not None and boost_end is not None and ready > boost_end and 0 < boosted <= boost
+                  and count == min(max(value, NEAR_FLOOR), READY_LIMIT) and run is not None and run >= count
+                  and ready_ns <= RELOCK_READY_LIMIT_NS and not any(row["lol"] for row in rows))
+        report(f"ready_count_{value}", passed, count=count, near_cycles=run, relock_ready_ns=ready_ns, boost_cycles=boosted)
+        await harness.until(lambda out: out["locked"], 1000)
+    harness.task.cancel()
+
+
+@bench_test
+async def ready_after_slip(dut):
+    """A slip after relock_ready drops it and raises lol; it rises again only after a fresh count of near cycles."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    exit_time, rows = await exit_standby(harness, after_cycles=100)
+    ready = first_row(rows, "relock_ready")
+    before = harness.history[-1]
+    await harness.pulses(2)
+    await harness.cycles(40)
+    rows = harness.since(exit_time)
+    fall = None if ready is None else next((index for index in range(ready, len(rows)) if not rows[index]["relock_ready"]), None)
+    again = None if fall is None else first_row(rows, "relock_ready", fall)
+    lol = fall is not None and rows[fall]["lol"]
+    gap = None if again is None else again - fall
+    passed = (waited is not None and ready is not None and before["relock_ready"] and not before["locked"] and lol and gap == NEAR_FLOOR
+              and rows[-1]["state"] == STATES.index("SETTLE"))
+    report("ready_after_slip", passed, fell=int(fall is not None), lol=int(bool(lol)), cycles_to_ready=gap, state=STATES[rows[-1]["state"]])
+    harness.task.cancel()
+
+
+@bench_test
+async def relock_timeout(dut):
+    """A relock that never comes near raises lol within 1 us of the exit and keeps the loop running."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    plant.p.near_window = [1e-15, 1e-15]
+    exit_time, rows = await exit_standby(harness)
+    rise = first_row(rows, "lol")
+    lol_ns = None if rise is None else (rows[rise]["time"] - exit_time) * 1e9
+    running = rise is not None and all(row["cp_en"] and row["state"] == STATES.index("SETTLE") for row in rows[rise:])
+    passed = (waited is not None and lol_ns is not None and 0.95 * RELOCK_READY_LIMIT_NS <= lol_ns <= RELOCK_READY_LIMIT_NS
+              and running and not any(row["relock_ready"] for row in rows))
+    report("relock_timeout", passed, lol_ns=lol_ns, running=int(running))
+    harness.task.cancel()
+
+
+@bench_test
+async def register_limits_relock(dut):
+    """BOOST and READY_COUNT at their limits, with near held off until the whole boost has run, still relock without lol."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    await harness.write(0x4, 0xFF)
+    await harness.write(0xB, 0xFF)
+    boost, count = await harness.read(0x4), await harness.read(0xB)
+    window = list(plant.p.near_window)
+
+    # Hold near off through the boost, so it runs its whole length
+    async def hold_near():
+        plant.p.near_window = [1e-15, 1e-15]
+        await harness.until(lambda out: out["cp_en"] and out["icp"] == 0, 400)
+        plant.p.near_window = window
+
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await harness.cycles(50)
+    holder = cocotb.start_soon(hold_near())
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 0
+    exit_time = now_s()
+    await harness.cycles(150)
+    holder.cancel()
+    plant.p.near_window = window
+    rows = harness.since(exit_time)
+    boosted = sum(1 for row in rows if row["cp_en"] and row["icp"] == 3)
+    ready = first_row(rows, "relock_ready")
+    ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
+    lol = any(row["lol"] for row in rows)
+    passed = (waited is not None and boost == BOOST_LIMIT and count == READY_LIMIT and boosted == boost and ready_ns is not None
+              and ready_ns <= RELOCK_READY_LIMIT_NS and not lol)
+    report("register_limits_relock", passed, boost=boost, ready_count=count, boost_cycles=boosted, relock_ready_ns=ready_ns,
+           lol=int(lol))
+    harness.task.cancel()
+
+
+@bench_test
+async def railed_relock(dut):
+    """A relock whose band reaches only 0.1 % below the target at the rail never raises relock_ready."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await harness.cycles(50)
+    plant.scale *= 0.999 * plant.p.target / plant.frequency(plant.p.vdd)
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 0
+    exit_time = now_s()
+    # Two and a half wraps of the slipping phase, each about 10 us
+    await harness.cycles(2500)
+    rows = harness.since(exit_time)
+    ready = any(row["relock_ready"] for row in rows)
+    lol = first_row(rows, "lol")
+    railed = max(row["vtune"] for row in rows)
+    passed = waited is not None and not ready and lol is not None and not any(row["locked"] for row in rows)
+    report("railed_relock", passed, relock_ready=int(ready), lol_ns=None if lol is None else (rows[lol]["time"] - exit_time) * 1e9,
+           vtune_max_v=railed)
+    harness.task.cancel()
+
+
+@bench_test
+async def slip_during_qualification(dut):
+    """A slip after the boost and before relock_ready restarts the count, and relock_ready needs a whole fresh count."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    await harness.cycles(50)
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 0
+    exit_time = now_s()
+    ended = await harness.until(lambda out: out["cp_en"] and out["icp"] == 0, 200)
+    await harness.cycles(4)
+    early = harness.history[-1]["relock_ready"]
+    slip = len(harness.history)
+    await harness.pulses(2)
+    await harness.cycles(120)
+    rows = harness.history
+    lol = first_row(rows, "lol", slip)
+    ready = first_row(rows, "relock_ready", slip)
+    run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
+    gap = None if ready is None else ready - slip
+    passed = (waited is not None and ended is not None and not early and lol is not None and ready is not None
+              and gap >= NEAR_FLOOR + NEAR_LAG and rows[ready]["time"] - exit_time <= RELOCK_READY_LIMIT_NS * 1e-9)
+    report("slip_during_qualification", passed, lol=int(lol is not None), cycles_to_ready=gap, near_cycles=run,
+           relock_ready_ns=None if ready is None else (rows[ready]["time"] - exit_time) * 1e9)
+    harness.task.cancel()
+
+
+@bench_test
+async def far_temperature_relock(dut):
+    """A relock after the temperature has crossed the whole range, with the plant at the far temperature."""
+    for corner in ("tt", "ss", "ff"):
+        found = parameters(corner)
+        plant = Plant(found)
+        harness, took = await cold_start(dut, plant)
+        exit_time, rows = await standby_exit(harness, temperature=found.far_temperature)
+        ready = first_row(rows, "relock_ready")
+        ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
+        try:
+            relock, final = settled_after(plant.errors, exit_time)
+        except ValueError:
+            relock, final = None, None
+        lol = any(row["lol"] for row in rows)
+        passed = (took is not None and ready_ns is not None and ready_ns <= READY_TARGET_NS and relock is not None
+                  and relock <= RELOCK_READY_LIMIT_NS * 1e-9 and not lol)
+        report(f"far_temperature_relock_{corner}", passed, temperature=found.far_temperature, relock_ready_ns=ready_ns,
+               relock_ns=None if relock is None else relock * 1e9, lol=int(lol))
+        harness.task.cancel()
+
+
+async def falls(dut, names, cycles):
+    """Times at which each named output falls within the given cycles, None where it stays."""
+    times = {name: None for name in names}
+
+    async def watch(name):
+        await FallingEdge(getattr(dut, name))
+        times[name] = now_s()
+
+    watchers = [cocotb.start_soon(watch(name)) for name in names]
+    for _ in range(cycles):
+        await RisingEdge(dut.clk_ref)
+    for watcher in watchers:
+        watcher.cancel()
+    return times
+
+
+STOPPED = ["cp_en", "div_running", "vco_en", "bias_en"]
+
+
+def stop_order(before, times):
+    """True when the pump and the divider stop before the oscillator, and the bias last."""
+    if not before["vco_en"] or times["vco_en"] is None:
+        return False
+    pump = times["cp_en"] if before["cp_en"] else -1.0
+    divider = times["div_running"] if before["div_running"] else -1.0
+    bias = times["bias_en"]
+    return (pump is not None and divider is not None and pump < times["vco_en"] and divider < times["vco_en"]
+            and (bias is None or bias >= times["vco_en"]))
+
+
+@bench_test
+async def enable_dropped(dut):
+    """Enable dropped in each state, and standby from lock: the pump and the divider stop before the oscillator."""
+    waits = {"BIAS_WAIT": ("vco_en", 1), "AMP_TRIM": ("state", STATES.index("AMP_TRIM")),
+             "BAND_SEARCH": ("div_running", 1), "SETTLE": ("cp_en", 1), "LOCKED": ("locked", 1)}
+    for name, (signal, value) in waits.items():
+        plant = Plant(parameters("tt"))
+        harness = Harness(dut, plant)
+        await harness.start()
+        await harness.enable()
+        reached = None
+        for count in range(8000):
+            await RisingEdge(dut.clk_ref)
+            await Timer(SAMPLE_PS + 1, unit="ps")
+            if int(getattr(dut, signal).value) == value:
+                reached = count
+                break
+        before = {key: int(getattr(dut, key).value) for key in STOPPED}
+        await FallingEdge(dut.clk_ref)
+        dut.enable.value = 0
+        times = await falls(dut, STOPPED, 6)
+        passed = reached is not None and stop_order(before, times)
+        report(f"enable_dropped_{name.lower()}", passed, reached=int(reached is not None),
+               **{f"{key}_fall_ns": None if times[key] is None else times[key] * 1e9 for key in STOPPED})
+        harness.task.cancel()
+
+    # Standby from lock
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+    before = {key: int(getattr(dut, key).value) for key in STOPPED}
+    await FallingEdge(dut.clk_ref)
+    dut.standby.value = 1
+    times = await falls(dut, STOPPED, 8)
+    passed = took is not None and stop_order(before, times) and times["bias_en"] is None
+    report("standby_stop_order", passed, **{f"{key}_fall_ns": None if times[key] is None else times[key] * 1e9 for key in STOPPED})
+    harness.task.cancel()
+
+    # Reset from lock clears every enable at once, so the pump stops no later than the oscillator
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+    harness.task.cancel()
+    watch = cocotb.start_soon(falls(dut, STOPPED, 4))
+    await Timer(3, unit="ns")
+    dut.rst_n.value = 0
+    times = await watch
+    dut.rst_n.value = 1
+    stopped = [times[key] for key in STOPPED]
+    passed = took is not None and None not in stopped and max(stopped[:2]) <= times["vco_en"] <= times["bias_en"]
+    report("reset_stop_order", passed, **{f"{key}_fall_ns": None if times[key] is None else times[key] * 1e9 for key in STOPPED})
+
+
+RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: BOOST_LIMIT, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00, 0xB: 0x08}
+# Written values that the register block limits, and what it keeps
+LIMITED = ((0x4, 0xFF, BOOST_LIMIT), (0x4, BOOST_LIMIT + 1, BOOST_LIMIT), (0xB, 0xFF, READY_LIMIT), (0xB, 0x03, NEAR_FLOOR),
+           (0xB, 0x00, NEAR_FLOOR))
 
 
 @bench_test
@@ -463,7 +832,12 @@ async def registers(dut):
         got = await harness.read(address)
         if got != value:
             wrong.append(f"reset {address:#x}: {got:#x} not {value:#x}")
-    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30)):
+    for address, value, kept in LIMITED:
+        await harness.write(address, value)
+        got = await harness.read(address)
+        if got != kept:
+            wrong.append(f"limit {address:#x}: {value:#x} kept as {got:#x}, not {kept:#x}")
+    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x0C)):
         await harness.write(address, value)
         got = await harness.read(address)
         if got != value:
@@ -472,7 +846,7 @@ async def registers(dut):
     await harness.write(0x6, 0x15)
     await harness.write(0x0, 0x07)
     await harness.enable()
-    await harness.cycles(210)
+    await harness.cycles(220)
     out = harness.history[-1]
     if (out["band"], out["tail"]) != (7, 0x15):
         wrong.append(f"override: band {out['band']} tail {out['tail']}")
@@ -485,7 +859,7 @@ async def registers(dut):
 @bench_test
 async def reset_outputs(dut):
     """From reset through the first cycles after its release, no output may be unknown."""
-    for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "fb_clk", "psel", "penable", "pwrite"):
+    for name in ("enable", "standby", "amp_high", "vt_low", "vt_high", "near", "fb_clk", "psel", "penable", "pwrite"):
         getattr(dut, name).value = 0
     dut.paddr.value = 0
     dut.pwdata.value = 0
@@ -526,16 +900,17 @@ async def model_cold_start(dut):
 
 @bench_test
 async def model_relock(dut):
-    """Standby exits with the synchroniser's wait swept, with the routed logic's fast and slow delays, at the
-    calibration temperature and after the range."""
+    """Standby exits with the synchroniser's wait swept, at the calibration temperature and after the range."""
     found = Parameters.load(os.environ["DRATANK_PLANT"])
     plant = Plant(found)
     harness, took = await cold_start(dut, plant)
     report("model_relock_cold_start", took is not None, cold_start_us=None if took is None else took / 1e3)
-    sweep = [(temperature, delay, float(wait)) for temperature in (found.temperature, found.far_temperature)
-             for delay in found.logic_delays for wait in np.linspace(0, found.sync_period, 6)]
-    for temperature, delay, wait in sweep:
-        exit_time, rows = await standby_exit(harness, temperature=temperature, sync_wait=wait, logic_delay=delay)
+    # The reference's duty cycle moves the release edge, so the wait is swept past both ends by that much.
+    # The divider's retiming flop takes the logic's own delay out of the start error.
+    sweep = [(temperature, float(wait)) for temperature in (found.temperature, found.far_temperature)
+             for wait in np.linspace(-REFERENCE_DUTY_S, found.sync_period + REFERENCE_DUTY_S, 6)]
+    for temperature, wait in sweep:
+        exit_time, rows = await standby_exit(harness, temperature=temperature, sync_wait=wait)
         enabled = [row["time"] for row in rows if row["cp_en"]]
         ready = [row["time"] for row in rows if row["relock_ready"]]
         try:
@@ -543,11 +918,29 @@ async def model_relock(dut):
             relock = settled
         except ValueError:
             relock, final = None, None
-        report(f"model_relock_{temperature:g}C_{delay * 1e12:.0f}ps_{wait * 1e12:.0f}ps", relock is not None,
+        report(f"model_relock_{temperature:g}C_{wait * 1e12:.0f}ps", relock is not None,
                relock_us=None if relock is None else relock * 1e6, final_error_ps=None if final is None else final * 1e12,
                start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None,
                enable_us=(enabled[0] - exit_time) * 1e6 if enabled else None,
-               relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12,
-               logic_delay_ps=delay * 1e12)
+               relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12)
         # Wait for lock again so that the next standby starts from LOCKED
         await harness.until(lambda out: out["locked"], 1000)
+
+
+@bench_test
+async def exit_sequence(dut):
+    """The logic's own standby exit against a plant, as cycles from the first pump cycle, for the transistor loop's sources."""
+    found = Parameters.load(os.environ["DRATANK_PLANT"])
+    plant = Plant(found)
+    harness, took = await cold_start(dut, plant)
+    wait = float(os.environ.get("DRATANK_SYNC_WAIT", found.sync_period))
+    exit_time, rows = await standby_exit(harness, sync_wait=wait, after_cycles=200)
+    pumped = [index for index, row in enumerate(rows) if row["cp_en"]]
+    first = pumped[0] if pumped else None
+    released = first_row(rows, "div_rstb")
+    boosted = None if first is None else next((index - first for index in pumped if rows[index]["icp"] != rows[first]["icp"]), None)
+    ready = first_row(rows, "relock_ready")
+    passed = took is not None and first is not None and released == first - 1 and boosted is not None and ready is not None
+    report("exit_sequence", passed, pump_cycle=first, release_cycle=released, boost_cycles=boosted,
+           ready_cycles=None if ready is None or first is None else ready - first, boost_code=None if first is None else rows[first]["icp"],
+           start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None, wait_ps=wait * 1e12)

@@ -36,7 +36,9 @@ def simulate(folder, tests, plants, extra_env=None, sources=(SOURCE,), defines=N
                      timescale=("1ns", "1ps"), build_args=["-g2012"], always=True, log_file=folder / "build.log")
     except RuntimeError as error:
         raise LogicError(f"Icarus could not build the logic: {error} (see {folder / 'build.log'})") from error
-    env = {"DRATANK_PLANTS": str(Path(plants).resolve()), "DRATANK_RESULTS": str(results), "PYTHONPATH": str(ROOT)}
+    env = {"DRATANK_PLANTS": str(Path(plants).resolve()), "DRATANK_RESULTS": str(results), "PYTHONPATH": str(ROOT),
+           # numpy's default threads took 2.5 cores for the plant's small matrices
+           "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
     env |= extra_env or {}
     # The runner exits when a cocotb test raised; such a test wrote no case record, which fails below.
     try:
@@ -80,7 +82,9 @@ def gate_level(folder, netlist, plants=CASES):
 
 LOGIC_TESTS = ["reset_outputs", "registers", "cold_start_tt", "cold_start_ss", "cold_start_ff", "trial_band_targets",
                "setpoint_out_of_reach", "target_out_of_range", "railed_loop", "loss_of_lock", "standby_relock",
-               "temperature_ramp", "amplitude_drift"]
+               "temperature_ramp", "amplitude_drift", "cold_start_overrides", "lock_count_floor", "ready_count",
+               "ready_after_slip", "relock_timeout", "register_limits_relock", "railed_relock", "slip_during_qualification",
+               "far_temperature_relock", "enable_dropped"]
 
 
 def main(argv):

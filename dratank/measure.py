@@ -308,3 +308,19 @@ def step_time_constant(starts, amplitudes, step, end, settle):
     if outside[-1] + 1 >= times.size:
         raise MeasureError(f"the swing has not settled by {end:.4g} s")
     return float(times[outside[-1] + 1] - step)
+
+
+def near_run(t, near, reference, level, since, lead=1e-9):
+    """Reference cycles after since, ending at the last reference edge, in which near stayed high without a break.
+
+    near is read lead before each reference edge, late in the cycle that the edge closes, where the lock
+    detector's output has long settled.
+    """
+    t, near = _series(t, near)
+    reference = np.asarray(reference, dtype=float)
+    samples = reference[(reference - lead > since) & (reference - lead >= t[0])]
+    if samples.size == 0:
+        raise MeasureError("no reference edge falls after the start of the count")
+    high = np.interp(samples - lead, t, near) > level
+    breaks = np.nonzero(~high)[0]
+    return int(samples.size if breaks.size == 0 else samples.size - 1 - breaks[-1])

@@ -11,6 +11,16 @@ from . import model
 from .measure import MeasureError
 
 ICP_CODES_UA = (260.0, 350.0, 440.0, 530.0)
+# Fields that the plant takes at the far temperature too
+FAR_FIELDS = ("tuning", "threshold", "threshold_up", "hysteresis", "window", "pump", "boost", "r", "c1", "c2",
+              "divider_delay", "near_window", "osc_settle", "pump_wake")
+
+
+def _finite_numbers(value):
+    """Whether value is a finite number or nested lists of them."""
+    if isinstance(value, (list, tuple)):
+        return all(_finite_numbers(item) for item in value)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclasses.dataclass
@@ -36,6 +46,8 @@ class Parameters:
     c2: float
     divider_delay: float      # divider's first edge after its sampling edge, s
     logic_delays: list        # falling reference edge to the logic's enables at their pins, routed, at the fast and slow corners, s
+    retime_delay: float       # falling reference edge to the divider's release through its retiming flop, s
+    near_window: list         # lead and lag of the feedback edge inside which lock_detect gives near, s
     preload_counts: int       # divider clock periods that the TSPC counter starts at, off its first output period
     sync_period: float = 625e-12
     osc_settle: float = 0.0   # oscillator amplitude settling after vco_en, s
@@ -44,6 +56,7 @@ class Parameters:
     fref: float = 100e6
     divide: int = 32
     generated_by: str = ""
+    far: dict = None          # the FAR_FIELDS at far_temperature, same keys and shapes
 
     def __post_init__(self):
         if len(self.bands) != 32 or np.any(np.diff(self.bands) >= 0):
@@ -57,6 +70,36 @@ class Parameters:
             raise MeasureError(f"the window thresholds {self.window} are not inside the supply")
         if len(self.logic_delays) != 2 or not all(0 < delay < self.period_ref / 2 for delay in self.logic_delays):
             raise MeasureError(f"the logic delays {self.logic_delays} need a fast and a slow figure inside half a reference period")
+        if not 0 < self.retime_delay < self.period_ref / 2:
+            raise MeasureError(f"the retiming delay {self.retime_delay} is not inside half a reference period")
+        if len(self.near_window) != 2 or not all(value > 0 for value in self.near_window):
+            raise MeasureError(f"the near window {self.near_window} needs a positive lead and lag")
+        if self.far is not None:
+            self._check_far()
+
+    def _check_far(self):
+        if not isinstance(self.far, dict):
+            raise MeasureError(f"the far-temperature values must be a table, not {self.far!r}")
+        unknown = set(self.far) - set(FAR_FIELDS)
+        if unknown:
+            raise MeasureError(f"the far-temperature values have unknown keys {sorted(unknown)}")
+        missing = set(FAR_FIELDS) - set(self.far)
+        if missing:
+            raise MeasureError(f"the far-temperature values lack the keys {sorted(missing)}")
+        for name in FAR_FIELDS:
+            value = self.far[name]
+            if not _finite_numbers(value) or np.shape(value) != np.shape(getattr(self, name)):
+                raise MeasureError(f"the far {name} {value!r} is not a finite value shaped as the calibration's")
+        for name in ("tuning", "pump", "boost"):
+            if np.any(np.abs(np.array(self.far[name])[:, 0] - np.array(getattr(self, name))[:, 0]) > 1e-9):
+                raise MeasureError(f"the far {name} is not measured at the calibration's voltages")
+        if min(self.far[name] for name in ("r", "c1", "c2")) <= 0:
+            raise MeasureError("the far filter values must be positive")
+        if min(self.far[name] for name in ("divider_delay", "osc_settle", "pump_wake")) < 0:
+            raise MeasureError("the far delays must not be negative")
+
+        # Check the far values as a plant of their own
+        dataclasses.replace(self, **self.far, far=None)
 
     @classmethod
     def load(cls, path):
@@ -115,6 +158,22 @@ class Plant:
     dependence on the tail code (K_TAIL) is left out, because it moves the frequency by under 0.01 %
     a tail step. The divider's counter starts preload_counts periods of its 2/f clock into its count, so
     its first output period is that much shorter.
+
+    The divider's retiming flop passes div_rstb on the falling reference edge after the logic's, so the
+    divider starts and stops a cycle after div_rstb, retime_delay after that edge, whatever the logic's
+    own delay. The logic enables the pump on that same edge.
+
+    The oscillator clocks the divider only once bias_en and vco_en have both been set for osc_settle.
+    A divider released earlier waits for that clock, then for its synchroniser, and gives no feedback
+    edge until then. If the pump is already on, the PFD holds its up pulse through those cycles, so
+    vtune is pumped up at the full current. The detector still sees the settled swing at once.
+
+    near is the lock_detect output: 1 for the cycle after a reference edge whose feedback edge fell
+    within near_window (lead, lag) of it while the pump ran, so the logic samples it on the next edge.
+
+    temperature moves the band frequency and the swing by drift and amplitude_drift, and the fields of
+    FAR_FIELDS to their far values, each on a line from the calibration temperature to the far one.
+    Parameters without far values keep those fields at the calibration temperature.
     """
 
     def __init__(self, parameters, scale=1.0, sync_wait=0.0, temperature=None, logic_delay=None):
@@ -122,28 +181,43 @@ class Plant:
         self.scale = scale
         self.sync_wait = sync_wait
         self.logic_delay = max(parameters.logic_delays) if logic_delay is None else logic_delay
-        self.temperature = parameters.temperature if temperature is None else temperature
         self.amplitude_scale = 1.0
-        self.loop = model.Loop(icp=ICP_CODES_UA[0] * 1e-6, r=parameters.r, c1=parameters.c1, c2=parameters.c2,
-                               kvco=1e6, n=parameters.divide, fref=parameters.fref)
+        self.loop = None
         self.period = 1 / parameters.fref
         self.state = np.array([parameters.vmid, parameters.vmid])
         self.relock = None
         self.running = False
+        self.retimed = False
         self.next_rise = None
+        self.first_rise = None
+        self.clock_at = math.inf
+        self.judged = None
         self.enabled_at = -math.inf
         self.amp_high = False
         self.swing = 0.0
         self.band = 16
         self.errors = []
-        pump = np.array(parameters.pump)
-        boost = np.array(parameters.boost)
-        self._pump = pump
-        self._boost = boost
-        volts, ratios = np.array(parameters.tuning).T
-        self._volts, self._ratios = volts, ratios
         codes, amplitudes = np.array(parameters.amplitude).T
         self._codes, self._amplitudes = codes, amplitudes
+        self.temperature = parameters.temperature if temperature is None else temperature
+
+    @property
+    def temperature(self):
+        return self._temperature
+
+    @temperature.setter
+    def temperature(self, value):
+        self._temperature = value
+        self._pump, self._boost = self.moved("pump"), self.moved("boost")
+        self._volts, self._ratios = self.moved("tuning").T
+        r, c1, c2 = (self.moved(name) for name in ("r", "c1", "c2"))
+        loop = model.Loop(icp=ICP_CODES_UA[0] * 1e-6, r=r, c1=c1, c2=c2, kvco=1e6, n=self.p.divide, fref=self.p.fref)
+        # A running relock keeps the filter matrices it started with, so give it the moved filter's
+        if self.relock is not None and loop != self.loop:
+            self.relock.loop = loop
+            self.relock.a, self.relock.b = loop.filter_matrices()
+            self.relock._cache.clear()
+        self.loop = loop
 
     # Blocks
 
@@ -151,6 +225,13 @@ class Plant:
         """Share of the calibration-to-far temperature change that has happened."""
         span = self.p.far_temperature - self.p.temperature
         return 0.0 if span == 0 else (self.temperature - self.p.temperature) / span
+
+    def moved(self, name):
+        """A field of FAR_FIELDS at the present temperature, on the line from its calibration value to its far one."""
+        value = np.array(getattr(self.p, name), dtype=float)
+        if self.p.far is not None:
+            value = value + self.drift_fraction() * (np.array(self.p.far[name], dtype=float) - value)
+        return value if value.ndim else float(value)
 
     def frequency(self, vtune, band=None):
         band = self.band if band is None else band
@@ -172,7 +253,8 @@ class Plant:
 
     def threshold(self, code):
         """Rising threshold of a detector code, on the line through the two measured codes."""
-        return self.p.threshold + (code - self.p.setpoint) * (self.p.threshold_up - self.p.threshold)
+        threshold = self.moved("threshold")
+        return threshold + (code - self.p.setpoint) * (self.moved("threshold_up") - threshold)
 
     def pump_currents(self, code):
         """Up and down current functions of vout at a pump code, scaled between the measured codes 0 and 3."""
@@ -199,6 +281,13 @@ class Plant:
         """
         self.band = int(out["band"])
         vco_on = bool(out["bias_en"] and out["vco_en"])
+        self.judged = None
+
+        # Oscillator clock reaches the divider osc_settle after the enable
+        if not vco_on:
+            self.clock_at = math.inf
+        elif self.clock_at == math.inf:
+            self.clock_at = time + self.logic_delay + self.moved("osc_settle")
 
         # Preset gate holds vtune at vmid
         if out["vtune_preset"]:
@@ -215,48 +304,72 @@ class Plant:
         level = self.threshold(int(out["setpoint"]))
         if swing > level:
             self.amp_high = True
-        elif swing < level - self.p.hysteresis:
+        elif swing < level - self.moved("hysteresis"):
             self.amp_high = False
 
         edges = []
         if self.relock is not None and not out["cp_en"]:
             self.state = self.relock.state
             self.relock = None
-        if not (vco_on and out["div_rstb"]):
+        # The retiming flop beside the divider passes div_rstb on the falling edge after the logic's
+        retimed, self.retimed = self.retimed, bool(out["div_rstb"])
+        if not (vco_on and retimed):
             self.running = False
+            self.first_rise = None
             edges.append((time, 0))
         elif not self.running:
-            # Released on the last falling reference edge
+            # Released on the last falling reference edge, counted from the clock if that comes later
             self.running = True
-            release = time - self.period / 2 + self.logic_delay
+            release = time - self.period / 2 + self.p.retime_delay
             half = 0.5 * self.p.divide / self.frequency(self.vtune)
             preload = self.p.preload_counts * 2 / self.frequency(self.vtune)
-            first = release + self.sync_wait + self.p.divider_delay + half - preload
-            edges += [(first, 1), (first + half, 0)]
-            self.next_rise = first + 2 * half
+            self.first_rise = max(release, self.clock_at) + self.sync_wait + self.moved("divider_delay") + half - preload
             if out["cp_en"]:
                 self.relock = model.Relock(self.loop, self.vtune, self.frequency)
                 self.relock.state = self.state.copy()
                 self.enabled_at = time
-                self.errors.append((time, self.relock.start(first - time)))
-                edges += self._pump_cycle(time, int(out["icp"]))
+                edges += self._pump_start(time, int(out["icp"]))
             else:
+                first, self.first_rise = self.first_rise, None
+                edges += [(first, 1), (first + half, 0)]
+                self.next_rise = first + 2 * half
                 edges += self._free_cycle(time)
+        elif self.relock is not None and self.first_rise is not None:
+            edges += self._pump_start(time, int(out["icp"]))
         elif self.relock is not None:
             edges += self._pump_cycle(time, int(out["icp"]))
         else:
             edges += self._free_cycle(time)
 
-        low, high = self.p.window
+        low, high = self.moved("window")
         vtune = self.vtune
-        return {"amp_high": int(self.amp_high), "vt_low": int(vtune < low), "vt_high": int(vtune > high)}, edges
+        lead, lag = self.moved("near_window")
+        near = self.judged is not None and -lead <= self.judged <= lag
+        return {"amp_high": int(self.amp_high), "vt_low": int(vtune < low), "vt_high": int(vtune > high), "near": int(near)}, edges
 
-    def _pump_cycle(self, time, code):
-        """Edge of the next pair, after the pump has driven the filter for this cycle."""
-        if time < self.enabled_at + self.p.pump_wake:
+    def _set_pump(self, time, code):
+        if time < self.enabled_at + self.moved("pump_wake"):
             self.relock.pump = (lambda v: 0.0, lambda v: 0.0)
         else:
             self.relock.pump = self.pump_currents(code)
+
+    def _pump_start(self, time, code):
+        """First pair of a pump run, or a cycle of up current while the divider still waits for its clock."""
+        first = self.first_rise
+        if first >= time + self.period:
+            self._set_pump(time, code)
+            self.relock.state, _ = self.relock._segment(self.relock.state, 1, self.period)
+            self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)
+            return []
+        self.first_rise = None
+        half = 0.5 * self.p.divide / self.frequency(self.vtune)
+        self.errors.append((time, self.relock.start(first - time)))
+        return [(first, 1), (first + half, 0)] + self._pump_cycle(time, code)
+
+    def _pump_cycle(self, time, code):
+        """Edge of the next pair, after the pump has driven the filter for this cycle."""
+        self._set_pump(time, code)
+        self.judged = self.relock.error
         error = self.relock.step()
         # vtune stays between the rails, where the pump runs out of headroom
         self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)

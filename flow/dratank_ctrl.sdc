@@ -36,7 +36,7 @@ set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready}]
 set rise_outputs [get_ports {band[*] tail[*] setpoint[*] bias_en vco_en locked relock_ready lol cal_fail}]
 set fall_outputs [get_ports {div_rstb cp_en vtune_preset icp[*]}]
-set async_inputs [get_ports {enable standby amp_high vt_low vt_high}]
+set async_inputs [get_ports {enable standby amp_high vt_low vt_high near}]
 
 # Budget the APB on the rising reference edge
 set_input_delay -clock clk_ref -max 3.0 $apb_inputs
@@ -54,7 +54,7 @@ set_output_delay -clock clk_ref -clock_fall -min 0.0 $fall_outputs
 # They are given clk_ref at no delay, so their bounds below are timed as clocked paths.
 set input_first_stage [get_cells {in_meta*}]
 set reset_stages [get_cells {rst_meta* rst_sync*}]
-set_input_delay -clock clk_ref 0.0 [get_ports {enable standby amp_high vt_low vt_high rst_n}]
+set_input_delay -clock clk_ref 0.0 [get_ports {enable standby amp_high vt_low vt_high near rst_n}]
 # The PHY's requests and the comparators are sampled by two flops on clk_ref, so only the wire to the first stage is bounded.
 set_max_delay 2.0 -ignore_clock_latency -from $async_inputs -to $input_first_stage
 # An asynchronous input has no hold relation to clk_ref, and the second stage absorbs a sample taken late.
@@ -74,5 +74,6 @@ set_max_delay 8.7 -ignore_clock_latency -from $feedback_registers -to $gray_firs
 set_false_path -hold -from $feedback_registers -to $gray_first_stage
 
 # Release the feedback counters
-# div_rstb also holds the divider, so fb_clk is stopped around its release and the counters' recovery and removal checks have no edge to meet.
-set_false_path -from [get_cells {div_rstb*}] -to $feedback_registers
+# div_running changes on the same falling edge as the divider's retiming flop, so fb_clk is stopped around its release and the
+# counters' recovery and removal checks have no edge to meet.
+set_false_path -from [get_cells {div_running*}] -to $feedback_registers

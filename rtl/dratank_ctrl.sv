@@ -11,6 +11,7 @@ module dratank_ctrl (
     input  logic       amp_high,
     input  logic       vt_low,
     input  logic       vt_high,
+    input  logic       near,
     output logic [4:0] band,
     output logic [5:0] tail,
     output logic [3:0] setpoint,
@@ -42,9 +43,21 @@ module dratank_ctrl (
     localparam int COUNT_CYCLES = 4;       // counters still after the divider stops
     localparam int TRACK_CYCLES = 1024;    // tracking trim period while locked
     localparam int RAIL_CYCLES = 256;      // window comparator held before the rail flag
-    localparam int WAKE_CYCLES = 12;       // oscillator start after standby
-    localparam int READY_CYCLES = 84;      // pump enable to relock_ready, set from the relock model at ss
+    localparam int WAKE_CYCLES = 8;        // oscillator start, 80 ns against 54 ns at worst on the extracted core
+    localparam int NEAR_FLOOR = 8;         // least qualification count of lock and of relock_ready
+    localparam int BOOST_NEAR = 8;         // near cycles that end the boost early
     localparam int RETRIES = 3;            // failed acquisitions before CAL_FAIL
+
+    // The relock time-out counts from the first cycle that sees the standby pin low, which the
+    // synchroniser delays by up to two cycles, so 98 cycles end within 1 us of the pin.
+    localparam int RELOCK_CYCLES = 98;
+
+    // Register limits, so that the wake, the longest boost, its trail and the readiness count
+    // end at least DROPOUT_CYCLES before the time-out and no legal value forces lol
+    localparam int TRAIL_CYCLES = 3;
+    localparam int DROPOUT_CYCLES = 8;
+    localparam int READY_LIMIT = 16;
+    localparam int BOOST_LIMIT = RELOCK_CYCLES - WAKE_CYCLES - TRAIL_CYCLES - READY_LIMIT - DROPOUT_CYCLES;
 
     // Window count at the target, both edges of fb over 256 reference cycles
     localparam logic [9:0] COUNT_TARGET = 10'd512;
@@ -67,45 +80,50 @@ module dratank_ctrl (
         if (!rst_n) {rst_sync, rst_meta} <= 2'b00;
         else        {rst_sync, rst_meta} <= {rst_meta, 1'b1};
 
-    logic [4:0] in_meta, in_sync;
+    logic [5:0] in_meta, in_sync;
     always_ff @(posedge clk_ref or negedge rst_sync)
         if (!rst_sync) {in_sync, in_meta} <= '0;
         else begin
-            in_meta <= {enable, standby, amp_high, vt_low, vt_high};
+            in_meta <= {enable, standby, amp_high, vt_low, vt_high, near};
             in_sync <= in_meta;
         end
-    logic enable_s, standby_s, amp_s, vt_low_s, vt_high_s;
-    assign {enable_s, standby_s, amp_s, vt_low_s, vt_high_s} = in_sync;
+    logic enable_s, standby_s, amp_s, vt_low_s, vt_high_s, near_s;
+    assign {enable_s, standby_s, amp_s, vt_low_s, vt_high_s, near_s} = in_sync;
     wire window_out = vt_low_s | vt_high_s;
 
     // Enables, registered on the falling reference edge
-    logic div_run, pump_run, preset_hold;
+    // A flop beside the divider takes div_rstb on the next falling edge, so the divider runs one
+    // cycle behind it and div_running follows the divider. The pump and the preset wait for that
+    // edge, so the PFD's first reference edge still meets the divider's first edge.
+    logic div_run, pump_run, preset_hold, div_running;
     logic [1:0] icp_next;
     always_ff @(negedge clk_ref or negedge rst_sync)
         if (!rst_sync) begin
             div_rstb     <= 1'b0;
+            div_running  <= 1'b0;
             cp_en        <= 1'b0;
             vtune_preset <= 1'b1;
             icp          <= 2'd0;
         end else begin
             div_rstb     <= div_run;
-            cp_en        <= pump_run;
-            vtune_preset <= preset_hold;
+            div_running  <= div_rstb;
+            cp_en        <= pump_run && div_rstb;
+            vtune_preset <= preset_hold || !div_rstb;
             icp          <= icp_next;
         end
 
     // Feedback edge counters, Gray coded, held clear while the divider is stopped
     logic [9:0] rise_count, rise_gray, fall_count, fall_gray;
-    always_ff @(posedge fb_clk or negedge div_rstb)
-        if (!div_rstb) begin
+    always_ff @(posedge fb_clk or negedge div_running)
+        if (!div_running) begin
             rise_count <= '0;
             rise_gray  <= '0;
         end else begin
             rise_count <= rise_count + 10'd1;
             rise_gray  <= (rise_count + 10'd1) ^ ((rise_count + 10'd1) >> 1);
         end
-    always_ff @(negedge fb_clk or negedge div_rstb)
-        if (!div_rstb) begin
+    always_ff @(negedge fb_clk or negedge div_running)
+        if (!div_running) begin
             fall_count <= '0;
             fall_gray  <= '0;
         end else begin
@@ -145,24 +163,29 @@ module dratank_ctrl (
     wire [9:0] window_count = rise_edges + fall_edges;
 
     // Accumulated edge difference since the pump was enabled, never cleared while it runs
-    // rise_sync trails the reference count by one edge, which the offset removes.
+    // The decoded rising count is registered once more to keep the decode off the sequencer's paths,
+    // so it trails the reference count by two edges, which the offset removes.
     // Both counts wrap, so their difference is read modulo 1024.
-    logic [9:0] ref_edges;
+    logic [9:0] ref_edges, rise_decoded;
     logic       edges_valid;
     always_ff @(posedge clk_ref or negedge rst_sync)
         if (!rst_sync) begin
-            ref_edges   <= '0;
-            edges_valid <= 1'b0;
-        end else if (!cp_en) begin
-            ref_edges   <= '0;
-            edges_valid <= 1'b0;
+            ref_edges    <= '0;
+            rise_decoded <= '0;
+            edges_valid  <= 1'b0;
         end else begin
-            ref_edges <= ref_edges + 10'd1;
-            if (ref_edges == 10'd1) edges_valid <= 1'b1;
+            rise_decoded <= rise_edges;
+            if (!cp_en) begin
+                ref_edges   <= '0;
+                edges_valid <= 1'b0;
+            end else begin
+                ref_edges <= ref_edges + 10'd1;
+                if (ref_edges == 10'd2) edges_valid <= 1'b1;
+            end
         end
     // A re-acquisition without a band search keeps the counters and takes the slipped difference as its base.
     logic [9:0] difference_base;
-    wire [9:0] edge_difference = ref_edges - rise_edges - 10'd1;
+    wire [9:0] edge_difference = ref_edges - rise_decoded - 10'd2;
     wire [9:0] phase_difference = edge_difference - difference_base;
     wire in_lock_range = (phase_difference == 10'd0) || (phase_difference == 10'd1) || (phase_difference == 10'h3ff);
     wire cycle_slip = edges_valid && !in_lock_range;
@@ -170,7 +193,7 @@ module dratank_ctrl (
     // Registers
     logic       recal_en, band_override, tail_override, recal_request;
     logic [3:0] setpoint_reg;
-    logic [7:0] lock_count_reg, boost_reg;
+    logic [7:0] lock_count_reg, boost_reg, ready_count_reg;
     logic [1:0] icp_default, icp_boost;
     logic [4:0] band_reg;
     logic [5:0] tail_reg;
@@ -191,7 +214,8 @@ module dratank_ctrl (
             lock_count_reg <= 8'd64;
             icp_default    <= 2'd0;
             icp_boost      <= 2'd3;
-            boost_reg      <= 8'd96;
+            boost_reg      <= 8'(BOOST_LIMIT);
+            ready_count_reg <= 8'd8;
             band_reg       <= 5'd16;
             tail_reg       <= 6'd32;
         end else begin
@@ -202,9 +226,11 @@ module dratank_ctrl (
                     4'h1: setpoint_reg <= pwdata[3:0];
                     4'h2: lock_count_reg <= pwdata;
                     4'h3: {icp_boost, icp_default} <= pwdata[3:0];
-                    4'h4: boost_reg <= pwdata;
+                    4'h4: boost_reg <= (pwdata > 8'(BOOST_LIMIT)) ? 8'(BOOST_LIMIT) : pwdata;
                     4'h5: band_reg <= pwdata[4:0];
                     4'h6: tail_reg <= pwdata[5:0];
+                    4'hb: ready_count_reg <= (pwdata < 8'(NEAR_FLOOR)) ? 8'(NEAR_FLOOR) :
+                                             (pwdata > 8'(READY_LIMIT)) ? 8'(READY_LIMIT) : pwdata;
                     default: ;
                 endcase
         end
@@ -225,6 +251,7 @@ module dratank_ctrl (
                 4'h8: prdata = {5'd0, state};
                 4'h9: prdata = last_count[7:0];
                 4'ha: prdata = {6'd0, last_count[9:8]};
+                4'hb: prdata = ready_count_reg;
                 default: prdata = 8'h00;
             endcase
     end
@@ -234,7 +261,8 @@ module dratank_ctrl (
         STEP_SETTLE,     // code applied, waiting
         STEP_COUNT,      // divider running over the window
         STEP_DRAIN,      // divider stopped, counts crossing over
-        STEP_READ_HIGH   // detector at the set point plus one
+        STEP_READ_HIGH,  // detector at the set point plus one
+        STEP_WAKE        // oscillator on, divider and pump held
     } step_t;
 
     step_t      step;
@@ -247,7 +275,10 @@ module dratank_ctrl (
     logic [9:0] lock_timer;
     logic [8:0] rail_timer;
     logic [7:0] boost_timer;
-    logic [6:0] ready_timer;
+    logic [2:0] boost_trail;
+    logic [7:0] near_count, ready_count;
+    logic [6:0] relock_timer;
+    logic       relocking, relock_late;
     logic       setpoint_up;
 
     function automatic logic [9:0] distance(input logic [9:0] count);
@@ -265,38 +296,60 @@ module dratank_ctrl (
     wire [5:0] tracked_tail = (!amp_at_setpoint && !amp_s && tail != 6'd63) ? tail + 6'd1 :
                               (amp_at_setpoint && amp_s && tail != 6'd0) ? tail - 6'd1 : tail;
 
-    wire [9:0] lock_cycles = (lock_count_reg == 8'd0) ? 10'd4 : {lock_count_reg, 2'b00};
+    wire [9:0] lock_cycles = (lock_count_reg < 8'd2) ? 10'(NEAR_FLOOR) : {lock_count_reg, 2'b00};
+
+    // A near cycle counts only with both window comparators clear and no edge difference
+    wire near_held = near_s && !window_out && edges_valid && phase_difference == 10'd0 && (state == SETTLE || state == LOCKED);
+    wire boost_near = near_held && ({1'b0, near_count} + 9'd1 >= 9'(BOOST_NEAR));
+
+    // Near judges the pulses of three cycles back, so the ready count waits until those ran at the default code
+    wire boost_done = (boost_timer == 8'd0) && (boost_trail == 3'd0);
+    wire ready_held = near_held && boost_done;
+    wire near_ready = ready_held && ({1'b0, ready_count} + 9'd1 >= {1'b0, ready_count_reg});
+    wire ready_rise = relocking && !relock_late && near_ready && state == SETTLE && !standby_s && enable_s;
 
     assign setpoint = (setpoint_up && setpoint_reg != 4'hf) ? setpoint_reg + 4'd1 : setpoint_reg;
     assign locked = (state == LOCKED);
     assign cal_fail = (state == CAL_FAIL);
 
     // Codes and enables that each state drives
+    logic bias_next, vco_next;
     always_comb begin
-        bias_en     = (state != OFF);
-        vco_en      = 1'b0;
+        bias_next   = (state != OFF);
+        vco_next    = 1'b0;
         div_run     = 1'b0;
         pump_run    = 1'b0;
         preset_hold = 1'b1;
         icp_next    = icp_default;
         case (state)
-            AMP_TRIM: vco_en = 1'b1;
+            BIAS_WAIT: vco_next = (step == STEP_WAKE);
+            AMP_TRIM: vco_next = 1'b1;
             BAND_SEARCH: begin
-                vco_en  = 1'b1;
-                div_run = (step == STEP_COUNT);
+                vco_next = 1'b1;
+                div_run  = (step == STEP_COUNT);
             end
             SETTLE, LOCKED: begin
-                vco_en      = 1'b1;
+                vco_next    = 1'b1;
                 div_run     = 1'b1;
                 pump_run    = 1'b1;
                 preset_hold = 1'b0;
                 if (boost_timer != 8'd0) icp_next = icp_boost;
             end
-            STANDBY: vco_en = !standby_s;
-            CAL_FAIL: vco_en = 1'b1;
+            STANDBY: vco_next = !standby_s;
+            CAL_FAIL: vco_next = 1'b1;
             default: ;
         endcase
     end
+
+    // Bias and oscillator stay on until the pump and the divider have stopped
+    always_ff @(posedge clk_ref or negedge rst_sync)
+        if (!rst_sync) begin
+            bias_en <= 1'b0;
+            vco_en  <= 1'b0;
+        end else begin
+            bias_en <= bias_next || cp_en || div_rstb || div_running;
+            vco_en  <= vco_next || cp_en || div_rstb || div_running;
+        end
 
     task automatic start_trim();
         state      <= AMP_TRIM;
@@ -335,7 +388,6 @@ module dratank_ctrl (
         state       <= SETTLE;
         lock_timer  <= '0;
         boost_timer <= boost ? boost_reg : 8'd0;
-        ready_timer <= boost ? 7'(READY_CYCLES) : 7'd0;
         rail_timer  <= '0;
         timer       <= 11'(TRACK_CYCLES);
         step        <= STEP_SETTLE;
@@ -345,13 +397,17 @@ module dratank_ctrl (
     task automatic reacquire();
         state           <= SETTLE;
         lock_timer      <= '0;
+        near_count      <= '0;
+        ready_count     <= '0;
         difference_base <= edge_difference;
     endtask
 
     task automatic fail();
-        state <= CAL_FAIL;
-        band  <= 5'd16;
-        tail  <= 6'd32;
+        state        <= CAL_FAIL;
+        band         <= 5'd16;
+        tail         <= 6'd32;
+        relocking    <= 1'b0;
+        relock_timer <= '0;
     endtask
 
     always_ff @(posedge clk_ref or negedge rst_sync)
@@ -370,7 +426,12 @@ module dratank_ctrl (
             lock_timer      <= '0;
             rail_timer      <= '0;
             boost_timer     <= '0;
-            ready_timer     <= '0;
+            boost_trail     <= '0;
+            near_count      <= '0;
+            ready_count     <= '0;
+            relock_timer    <= '0;
+            relocking       <= 1'b0;
+            relock_late     <= 1'b0;
             setpoint_up     <= 1'b0;
             band            <= 5'd16;
             tail            <= 6'd32;
@@ -387,24 +448,52 @@ module dratank_ctrl (
             end
             if (timer != 11'd0) timer <= timer - 11'd1;
             if (!cp_en) difference_base <= '0;
-            if (boost_timer != 8'd0 && (state == SETTLE || state == LOCKED)) boost_timer <= boost_timer - 8'd1;
+            // End the boost after its count, or once near has held
+            if (boost_timer != 8'd0 && cp_en && (state == SETTLE || state == LOCKED))
+                boost_timer <= boost_near ? 8'd0 : boost_timer - 8'd1;
+            boost_trail <= {boost_trail[1:0], boost_timer != 8'd0};
+
+            // Count consecutive near cycles, and those after the boost
+            if (!near_held) near_count <= '0;
+            else if (near_count != 8'hff) near_count <= near_count + 8'd1;
+            if (!ready_held) ready_count <= '0;
+            else if (ready_count != 8'hff) ready_count <= ready_count + 8'd1;
+
+            // Time out a relock that has not raised relock_ready
+            if (relock_ready || ready_rise) relock_timer <= '0;
+            else if (relock_timer != 7'd0) begin
+                relock_timer <= relock_timer - 7'd1;
+                if (relock_timer == 7'd1) begin
+                    lol         <= 1'b1;
+                    lol_flag    <= 1'b1;
+                    relock_late <= 1'b1;
+                end
+            end
 
             if (!enable_s && state != OFF) begin
                 state        <= OFF;
                 relock_ready <= 1'b0;
                 setpoint_up  <= 1'b0;
+                relocking    <= 1'b0;
+                relock_late  <= 1'b0;
+                relock_timer <= '0;
             end else
                 case (state)
                     OFF:
                         if (enable_s) begin
                             state   <= BIAS_WAIT;
+                            step    <= STEP_SETTLE;
                             timer   <= 11'(BIAS_CYCLES);
                             retries <= '0;
                             lol     <= 1'b0;
                         end
 
+                    // Bias settling, then the oscillator wakes before any branch starts the divider
                     BIAS_WAIT:
-                        if (timer == 11'd0) begin
+                        if (timer == 11'd0 && step != STEP_WAKE) begin
+                            step  <= STEP_WAKE;
+                            timer <= 11'(WAKE_CYCLES);
+                        end else if (timer == 11'd0) begin
                             if (tail_override) begin
                                 tail <= tail_reg;
                                 if (band_override) begin
@@ -468,10 +557,11 @@ module dratank_ctrl (
                                     step  <= STEP_DRAIN;
                                     timer <= 11'(COUNT_CYCLES);
                                 end
-                            // The divider's reset clears the counters a cycle after the stop, so the count is
-                            // taken from the synchroniser while it still holds the value sampled at the stop.
+                            // The divider stops a cycle after div_rstb and its reset clears the counters a cycle
+                            // after that, so the count is taken from the synchroniser while it still holds the
+                            // value sampled at the stop.
                             STEP_DRAIN:
-                                if (timer == 11'(COUNT_CYCLES - 1))
+                                if (timer == 11'(COUNT_CYCLES - 2))
                                     last_count <= window_count;
                                 else if (timer == 11'd0) begin
                                     step  <= STEP_SETTLE;
@@ -511,10 +601,7 @@ module dratank_ctrl (
 
                     // Acquisition, and relock after standby
                     SETTLE: begin
-                        if (ready_timer != 7'd0) begin
-                            ready_timer <= ready_timer - 7'd1;
-                            if (ready_timer == 7'd1) relock_ready <= 1'b1;
-                        end
+                        if (ready_rise) relock_ready <= 1'b1;
                         if (cycle_slip) begin
                             lol <= 1'b1;
                             lol_flag <= 1'b1;
@@ -523,13 +610,14 @@ module dratank_ctrl (
                             if (retries == 2'(RETRIES - 1)) fail();
                             else if (recal_en && !band_override) start_search();
                             else reacquire();
-                        end else if (!in_lock_range || window_out || !edges_valid)
+                        end else if (!in_lock_range || window_out || !edges_valid || !near_s || !boost_done)
                             lock_timer <= '0;
                         else if (lock_timer + 10'd1 >= lock_cycles) begin
                             state        <= LOCKED;
                             lol          <= 1'b0;
                             retries      <= '0;
-                            relock_ready <= 1'b1;
+                            relock_ready <= !relock_late;
+                            relocking    <= 1'b0;
                             timer        <= 11'(TRACK_CYCLES);
                             step         <= STEP_SETTLE;
                         end else
@@ -588,16 +676,20 @@ module dratank_ctrl (
                     end
 
                     // Codes held; the oscillator wakes first, then the divider and pump start together
-                    STANDBY:
-                        if (standby_s)
-                            timer <= 11'(WAKE_CYCLES);
-                        else if (timer == 11'd0) begin
+                    STANDBY: begin
+                        relocking <= 1'b1;
+                        if (standby_s) begin
+                            timer        <= 11'(WAKE_CYCLES);
+                            relock_timer <= 7'(RELOCK_CYCLES);
+                            relock_late  <= 1'b0;
+                        end else if (timer == 11'd0) begin
                             if (rail_flag && !band_override) begin
                                 rail_flag <= 1'b0;
                                 start_search();
                             end else
                                 start_settle(1'b1);
                         end
+                    end
 
                     CAL_FAIL:
                         if (recal_request) begin

@@ -1,7 +1,7 @@
 * Dratank clock PLL
 .subckt dratank ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset
 + band4 band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0
-+ setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high vdd vss
++ setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd vss
 
 * bias
 xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd vss bias_gen
@@ -10,6 +10,7 @@ xbias en_bias ibias_vco ibias_cp ibias_cml ibias_pd vmid vdd vss bias_gen
 xpfd ref fb en_cp up upb dn dnb vdd vss pfd
 xcp up upb dn dnb en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd vss charge_pump
 xlf vtune vdd vss loop_filter
+xlock ref up dn en_cp near vdd vss lock_detect
 
 * oscillator and coil
 xvco outp outn vtune band4 band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 en_vco ibias_vco vdd vss vco_core
@@ -18,7 +19,8 @@ xcoil outp outn vdd vdd vss coil
 * feedback divider
 xdiv2 outp outn en_vco divp divn ibias_cml vdd vss cml_div2
 xdivconv divp divn divclk en_vco vdd vss cml_to_cmos
-xdiv16 divclk rstb fb vdd vss tspc_div16
+xretime ref rstb rstb_ref vdd vss ref_retime
+xdiv16 divclk rstb_ref fb vdd vss tspc_div16
 
 * clock output and amplitude detector
 xclkconv outp outn clk_out en_vco vdd vss cml_to_cmos
@@ -46,7 +48,11 @@ cw_vmid vmid vss 20f  $ 200 um, bias generator to pump
 cw_amp_high amp_high vss 10f  $ 100 um to the logic
 cw_vt_low vt_low vss 10f
 cw_vt_high vt_high vss 10f
+cw_near near vss 10f
 cw_en_cp en_cp vss 10f  $ 100 um from the logic
+cw_icp1 icp1 vss 10f  $ 100 um from the logic
+cw_icp0 icp0 vss 10f
 cw_rstb rstb vss 10f
+cw_rstb_ref rstb_ref vss 10f  $ 100 um, retiming flop to TSPC
 cw_preset preset vss 10f
 .ends dratank

@@ -8,8 +8,8 @@ Xmrst0_n rst0 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * reset synchronizer, a minimum LVT flop with its data held low
 * rstb clears it at once, and the first rising clk edge after rstb rises sets sync.
 * The counters are released just after that edge, so they always have a whole clock
-* low phase to recover, and the first output edge comes a fixed number of clk periods
-* plus a fixed delay after the sampling edge.
+* low phase to recover, and the first output edge comes eight clk periods plus a
+* fixed delay after the sampling edge.
 Xmsy_prs a_s rst0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmsy_p2 n1_s clk a_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmsy_nrs1 n1_s rst0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,14 +30,13 @@ Xmrst_n rst sync vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 Xmrstb_p rstbi rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmrstb_n rstbi rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Reset holds n1 low, n2 high and x low in stages 2 and 4. Holding n1 low keeps a stage
+* Reset holds n1 low, n2 high and x low in stages 1, 3 and 4. Holding n1 low keeps a stage
 * from evaluating when rstb rises during its clock high phase, so the first toggle
 * always waits for the next rising clock edge.
-* Stages 1 and 3 are preset instead (n1 low, n2 low, x high), so the count starts at 5
-* and the first output edge comes three clk periods after the sampling edge, not eight.
-* That takes 3.125 ns off the first feedback period, about the mean of the routed logic's
-* slow and fast delays, the synchroniser's wait and the first-edge delay, and so centres
-* a relock's start error.
+* Stage 2 is preset instead (n1 low, n2 low, x high), so the count starts at 2 and the
+* first output edge comes six clk periods after the sampling edge, not eight. That takes
+* 1.25 ns off the first feedback period, about the mean of the logic delay, the
+* synchroniser's wait and the first-edge delay, and so halves a relock's start error.
 
 * Stage 1 runs at up to 2 GHz, so it is built on LVT devices at 1 um NMOS and 2 um PMOS.
 * stage 1 input, clocked PMOS stack
@@ -50,14 +49,12 @@ Xmnrs1_1 n1_1 rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as
 Xmp3_1 n2_1 clk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmn2_1 n2_1 n1_1 c_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmn3_1 c_1 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* preset pull-down of n2, minimum
-Xmnps2_1 n2_1 rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmprs2_1 n2_1 rstbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 1 output, fed back as its own data
 Xmp4_1 x1 n2_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmn4_1 x1 clk e_1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmn5_1 e_1 n2_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* preset pull-up of x, minimum to keep the 2 GHz node light, since the output's own PMOS holds x high once n2 is low
-Xmpps3_1 x1 rstbi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmnrs3_1 x1 rst vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clock for stage 2, inverted so that the chain counts up
 Xmck2p ck2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xmck2n ck2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -73,12 +70,14 @@ Xmnrs1_2 n1_2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xmp3_2 n2_2 ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn2_2 n2_2 n1_2 c_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn3_2 c_2 ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmprs2_2 n2_2 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* preset pull-down of n2, minimum
+Xmnps2_2 n2_2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 2 output, fed back as its own data
 Xmp4_2 x2 n2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn4_2 x2 ck2 e_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn5_2 e_2 n2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmnrs3_2 x2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* preset pull-up of x, as strong as the output's own PMOS
+Xmpps3_2 x2 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * clock for stage 3, inverted so that the chain counts up
 Xmck3p ck3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmck3n ck3 x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,14 +92,12 @@ Xmnrs1_3 n1_3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 Xmp3_3 n2_3 ck3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn2_3 n2_3 n1_3 c_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn3_3 c_3 ck3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* preset pull-down of n2, minimum
-Xmnps2_3 n2_3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xmprs2_3 n2_3 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 3 output, fed back as its own data
 Xmp4_3 x3 n2_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmn4_3 x3 ck3 e_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn5_3 e_3 n2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* preset pull-up of x, as strong as the output's own PMOS
-Xmpps3_3 x3 rstbi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmnrs3_3 x3 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clock for stage 4, inverted so that the chain counts up
 Xmck4p ck4 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmck4n ck4 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from dratank import bench, decks
+
+from test_plant import parameters as small_plant
 from dratank.measure import MeasureError
 
 
@@ -135,3 +137,45 @@ def test_logic_delays_refuse_a_missing_or_garbled_file(tmp_path):
     ports = {"div_rstb": 0.4, "cp_en": 0.4, "icp": 0.4}
     with pytest.raises(decks.BenchError):
         bench.logic_delays(write_delays(tmp_path / "negative.json", ports, dict(ports, cp_en=-0.4)))
+
+
+def relock_records(ready_late=0.55, relock_late=0.9, order=1):
+    """Eight cold starts and twelve relocks at two temperatures, one relock and one relock_ready latest."""
+    records = [{"case": f"model_cold_start_{k}", "passed": True, "cold_start_us": 26.0 + k / 10} for k in range(8)]
+    for temperature in (27.0, 105.0):
+        for k in range(6):
+            records.append({"case": f"model_relock_{temperature:g}C_{k}", "passed": True, "relock_us": 0.5 + k / 100,
+                            "relock_ready_us": 0.4 + k / 100, "final_error_ps": 1.0, "start_error_ps": -100.0 + k,
+                            "enable_us": 0.115, "temperature": temperature, "wait_ps": 125.0 * k})
+    late = records[8 + 6 + 2] if order else records[8 + 3]
+    late["relock_us"] = relock_late
+    other = records[8 + 1] if order else records[8 + 6 + 4]
+    other["relock_ready_us"] = ready_late
+    return records
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_logic_rows_take_the_worst_relock_and_relock_ready(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(bench.logic, "simulate", lambda *args, **kwargs: relock_records(order=order))
+    corner = bench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    figures = bench.logic_rows(corner, small_plant())
+    assert figures["relock_us"] == pytest.approx(0.9)
+    assert figures["relock_margin_us"] == pytest.approx(0.1)
+    assert figures["relock_ready_us"] == pytest.approx(0.55)
+    assert figures["relock_ready_margin_us"] == pytest.approx(0.45)
+    assert figures["relock_ready_first_us"] == pytest.approx(0.4)
+    assert figures["cold_start_us"] == pytest.approx(26.7)
+    far, calibration = (figures["relock_far_us"], figures["relock_calibration_us"])
+    assert (far, calibration) == ((0.9, 0.55) if order else (0.55, 0.9))
+
+
+def test_logic_rows_fail_on_a_missing_relock_ready_or_a_short_sweep(monkeypatch, tmp_path):
+    corner = bench.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    records = relock_records()
+    records[10]["relock_ready_us"] = None
+    monkeypatch.setattr(bench.logic, "simulate", lambda *args, **kwargs: records)
+    with pytest.raises(bench.BenchError, match="relock_ready never rose"):
+        bench.logic_rows(corner, small_plant())
+    monkeypatch.setattr(bench.logic, "simulate", lambda *args, **kwargs: relock_records()[:-1])
+    with pytest.raises(bench.BenchError, match="not 8 and 12"):
+        bench.logic_rows(corner, small_plant())

@@ -56,3 +56,11 @@ def test_gate_level_run_of_a_synthesised_netlist(tmp_path):
     subprocess.run(["yosys", "-q", "-p", script], check=True)
     figures = logic.gate_level(tmp_path / "run", netlist)
     assert figures == {"gate_level_cases": 2, "gate_level_failures": 0, "gate_level_unknown_outputs": 0}
+
+def test_near_run_counts_only_near_cycles_at_the_code():
+    rows = [dict(near=near, cp_en=1, icp=icp) for near, icp in ((1, 3), (1, 3), (1, 0), (0, 0), (1, 0), (1, 0), (1, 0))]
+    assert ctrl_bench.near_run(rows, 6, 0) == 3
+    assert ctrl_bench.near_run(rows, 3, 0) == 0
+    assert ctrl_bench.near_run(rows, 2, 0) == 1
+    assert ctrl_bench.first_row(rows, "near", 3) == 4
+    assert ctrl_bench.first_row(rows, "icp", 7) is None

@@ -197,3 +197,42 @@ def test_trapezoid_slowing_refuses_garbled_time():
     for t, freq in (([0.0], 3.2e9), ([0.0, 2e-12, 1e-12], 3.2e9), ([0.0, 1e-12, float("nan")], 3.2e9), ([0.0, 1e-12], -1.0)):
         with pytest.raises(MeasureError):
             measure.trapezoid_slowing(t, freq)
+
+
+# Consecutive near cycles at the end of a run
+
+def _near_wave(pattern, period=10e-9, delay=0.3e-9):
+    """near rising or falling delay after each reference edge to the pattern's level for that cycle."""
+    t = np.arange(0, (len(pattern) + 1) * period, 10e-12)
+    near = np.zeros_like(t)
+    for index, level in enumerate(pattern):
+        near[(t >= index * period + delay) & (t < (index + 1) * period + delay)] = 1.8 * level
+    return t, near, period * np.arange(1, len(pattern) + 1)
+
+
+def test_near_run_counts_the_trailing_cycles():
+    t, near, reference = _near_wave([1, 1, 0, 1, 1, 1, 1, 1])
+    assert measure.near_run(t, near, reference, 0.9, 0.0) == 5
+
+
+def test_near_run_starts_at_since():
+    t, near, reference = _near_wave([1] * 12)
+    assert measure.near_run(t, near, reference, 0.9, 0.0) == 12
+    assert measure.near_run(t, near, reference, 0.9, 60e-9) == 6
+
+
+def test_near_run_is_zero_when_the_last_cycle_is_out():
+    t, near, reference = _near_wave([1, 1, 1, 1, 0])
+    assert measure.near_run(t, near, reference, 0.9, 0.0) == 0
+
+
+def test_near_run_needs_an_edge_after_since():
+    t, near, reference = _near_wave([1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.near_run(t, near, reference, 0.9, 1e-6)
+
+
+def test_near_run_rejects_a_garbled_wave():
+    t, near, reference = _near_wave([1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.near_run(t, near[:-3], reference, 0.9, 0.0)

@@ -1,0 +1,90 @@
+Relock within 0.8 us
+====================
+
+The relock row allows 1 us from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value. The design aims at 0.8 us at every corner and at both temperature ends, so that a logic delay or a reference duty cycle a little off the assumed values still meets the row. ``relock_ready`` is qualified on ``near`` after the boost has ended, and a relock not qualified within 1 us raises ``lol``, so the boost, the qualification and the relock share one microsecond.
+
+Every figure below comes from the logic under cocotb and Icarus against the plant models of the extraction that ``make plant-cases`` wrote (the worst of twelve standby exits, six start errors at the calibration temperature and six after the temperature range), except where a run is named otherwise. Scratch copies of the RTL and of the plant files carried each trial.
+
+Attempt 1: the boost length alone
+---------------------------------
+
+As built, the boost ran 96 cycles and ``relock_ready`` rose on a count, 0.985 us after the exit. The relock was 0.685, 0.985 and 0.585 us at tt, ss and ff. Once ``relock_ready`` must follow the end of the boost, a 96-cycle boost puts it at about 1.17 us, past the time-out. Ending the boost after 56 cycles gave a worst ss relock of 1.065 to 1.155 us, and 72 cycles 1.185 us. The loop leaves vmid with the band's frequency offset to remove, and after the first overshoot it spends most of the relock in a slow tail that recharges C1. Ending the boost divides the pump current by 1.5 in that tail, so its phase error grows by the same ratio and has to settle again at the lower gain. The loop alone can't reach 0.8 us at ss.
+
+Attempt 2: a preload of one count
+---------------------------------
+
+The start error is the logic delay (0.2 ns, assumed until the flow measures it), the synchroniser's wait (0 to 625 ps) and the divider's first-edge delay (0.34 to 0.65 ns). A preload of the TSPC counter takes whole periods of the divider clock (625 ps) off the first feedback period. In the plant, with one count taken off the first edge and the 96-cycle boost and 12-cycle wake of the logic as built, the relock was 0.535, 0.865 and 0.505 us. Still over 0.8 us at ss.
+
+Attempt 3: a preload of two counts, a shorter wake and the boost length
+-----------------------------------------------------------------------
+
+Two counts (1.25 ns) lie nearest the mean start error at ss (about 1.16 ns) and leave -0.71 to +0.23 ns over the corners. The oscillator settles within 54 ns of ``vco_en`` on the extracted core, so the wake went from 12 to 8 cycles. With these, the boost length was swept at ss in the logic copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boost cycles
+     - 40
+     - 50
+     - 60
+     - 64
+     - 66
+     - 68
+     - 72
+     - 96
+   * - Worst ss relock, us
+     - 0.925
+     - 0.945
+     - 0.955
+     - 0.955
+     - 0.945
+     - 0.695
+     - 0.695
+     - 0.695
+
+From 68 cycles on, the loop has come within 20 ps of its final error before the boost ends, and the step at its end stays inside the 20 ps. At tt and ff the relock was 0.545 and 0.465 us for any boost of 50 cycles or more. The design takes 72 cycles, four above the edge at ss.
+
+The preload went into ``spice/tspc_div16.spice`` as a preset of the second stage. The divider bench gives a division of 32 at every corner, with the first output edge 469, 658 and 350 ps after the sixth clock edge at tt, ss and ff, the same as the steady-state delay (``signoff sim signoff/dratank.toml divider``, schematic). The RTL, with relock_ready on ``near``, BOOST 72 and the start error swept past both ends by 100 ps for a reference duty cycle of 49 to 51 %, gave a worst relock of 0.565, 0.715 and 0.485 us on the plant files before their refresh, with relock_ready at 0.935 us at every corner.
+
+That version was withdrawn before it landed, because the transistor loop at ss stopped at the end of the boost. When it came back, the routed logic had replaced the assumed 0.2 ns logic delay with 0.93 to 3.61 ns, and the time-out and the register limits had to hold the boost, so the attempts below start again from there. They ran the RTL under cocotb against the committed plant models (``model_relock``, twelve exits at each corner: six synchroniser waits from -100 to 725 ps at the calibration temperature and after the range), with scratch copies of the RTL and plant files for each trial.
+
+Attempt 4: the boost ended by ``near``
+--------------------------------------
+
+With the wake, the longest boost, its trail, READY_COUNT and a slack of 8 cycles inside the 98-cycle time-out, the boost can run 63 cycles at most. Ending it at 63 cycles gave a worst ss relock of 1.185 us with the routed logic's delays and a preload of 5 counts, because the boost ended in the slow tail. Ending it once ``near`` had held for 16 cycles changed nothing at ss (1.185 us), since the start error of up to 1.5 ns dominated.
+
+Attempt 5: the divider's release retimed
+----------------------------------------
+
+A flip-flop beside the divider (``spice/ref_retime.spice``) takes ``div_rstb`` on the falling reference edge after the logic's, 114 to 176 ps later over the corners, and the logic enables the pump on that edge. The logic's own delay leaves the start error. With a preload of 2 counts and a retiming delay of 150 ps, the count of ``near`` cycles that ends the boost was swept at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near cycles that end the boost
+     - 8
+     - 16
+     - 24
+     - 32
+     - never (63-cycle boost)
+   * - Worst ss relock, us
+     - 0.925
+     - 0.935
+     - 0.955
+     - 0.975
+     - 0.985
+   * - Latest ``relock_ready`` at ss, us
+     - 0.535
+     - 0.615
+     - 0.695
+     - 0.775
+     - 0.845
+
+With 8 cycles the relock was 0.765 and 0.655 us at tt and ff, and ``relock_ready`` rose by 0.545 us at every corner. The worst ss exits are the long waits at 105 C, the calibration temperature, and the relock there moves strongly with the start error (0.645 us at -497 ps, 0.925 us at +328 ps).
+
+Attempt 6: the preload against the retimed release
+--------------------------------------------------
+
+With the boost ended after 8 cycles of ``near``, a preload of 3 counts gave a worst ss relock of 0.905 us (the shortest waits at -40 C became the worst), and a preload of 1 count with the 63-cycle boost gave 1.095 us. A preload of 3 counts moves the tt and ff start errors further negative, where the attempts above cost most. The design keeps 2 counts.
+
+The worst relock with the retimed release, the boost ended by 8 cycles of ``near`` and a preload of 2 counts is 0.765, 0.925 and 0.665 us at tt, ss and ff on the committed plant models (before their refresh), with ``relock_ready`` at 0.535, 0.535 and 0.545 us. The row's 1 us is met, and the 0.8 us aim is missed at ss. The plan's remaining lever, holding vtune on the filter through a short standby instead of presetting it to vmid, changes the standby's behaviour and is not tried here (``relock-margin`` in ``signoff/pending``).

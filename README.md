@@ -37,8 +37,9 @@ The figures below come from one whole `signoff run` of each configuration, made 
 | lock_typical and lock_corners, ps | at most 40 | 10.3 | 10.2 | 11.4 | loop, extraction |
 | model_agreement, % of the first error | at most 20 | 18.2 | 17.4 | 22.4 (missed) | loop, extraction against model |
 | power, mW | at most 36 at tt | 24.8 | 23.1 | 27.0 | loop, extraction |
-| relock, µs | at most 1 | 0.735 | 0.985 | 0.635 | model with the logic under cocotb and the routed logic's delays, extraction (`make plant-cases`) |
-| cold_start, µs | at most 40 | 26.46 | 26.46 | 26.46 | model with the logic under cocotb, extraction |
+| relock, µs | at most 1 | 0.765 | 0.925 | 0.665 | model with the logic under cocotb and the retimed divider release, extraction (`make plant-cases`) |
+| relock_ready (project's own), latest after the exit, µs | at most 0.9 | 0.535 | 0.535 | 0.545 | model with the logic under cocotb, extraction (`make plant-cases`) |
+| cold_start, µs | at most 40 | 26.98 | 26.93 | 26.95 | model with the logic under cocotb, extraction (`make plant-cases`) |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
 | logic_cases | at least 6 | 26 | | | logic bench |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
@@ -58,15 +59,20 @@ The stretch row of oscillator phase noise is met at tt and missed at ss and ff, 
 
 The model misses the transistor relock at ff by 22.4 % of the first error against 20 %, and meets the row at tt and ss (18.2 and 17.4 %). Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
 
-The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and on one falling reference edge the divider is released and the PFD and pump are enabled, the pump at its highest code (523 µA at tt) for 96 reference cycles and then at the default code 0 (258 µA). The release comes just after a rising edge of the divider clock, so the divider's synchroniser waits about a whole period. Sources in the deck drive these enables through kit-device drivers until the logic exists. The run stops a tenth past the model's relock and twelve cycles more, which is before the boost ends at every corner, so the lock at the default code after the boost is seen in the model only. The model starts from the same first error and the same voltages on C1 and vtune, with its tuning curve slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
+The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and the deck replays the logic's own exit: `div_rstb` rises one cycle early, the divider's retiming flop passes it on the next falling reference edge, and on that edge the PFD and pump are enabled, the pump at its highest code until the boost ends and then at the default code 0. The boost's length comes from the RTL under cocotb against the corner's committed plant model at the same synchroniser wait (the `exit_sequence` case), and the sources reach the pins after the routed logic's slow delay through kit-device drivers. The retimed release comes 250 ps ahead of a rising edge of the divider clock, so the synchroniser samples at once: with the counter's preload this shortest wait gives the largest start error, the feedback edge early by about 0.5 to 0.7 ns. The run lasts until twelve cycles past the end of the boost and the ready count, or a tenth past the model's relock and twelve cycles more if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
 
-| Loop figure | tt | ss | ff |
-|---|---|---|---|
-| First phase error, ps | 1214 | 1397 | 1101 |
-| Synchroniser wait, ps | 493 | 476 | 506 |
-| Relock to within 20 ps of the final error, transistors, µs | 0.275 | 0.395 | 0.265 |
-| Relock, model, µs | 0.255 | 0.445 | 0.315 |
-| Settled error on transistors, ps | -7.9 | -7.0 | -7.7 |
+The table below holds the loop bench at tt alone (`signoff sim signoff/dratank.toml loop --corner tt`, extraction, 39 CPU-minutes); the sign-off run gives the other corners in its report.
+
+| Loop figure | tt |
+|---|---|
+| First phase error, ps | -376 |
+| Synchroniser wait, ps | 156 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.485 |
+| Relock, model, µs | 0.395 |
+| Model error, % of the first error | 19.1 |
+| Settled error on transistors at the default code, ps | -1.2 |
+| Largest error over the last ten edges, ps | 2.5 |
+| Cycles of `near` after the boost | 24 |
 | Phase margin at the highest pump code, degrees (model) | 47.8 | 47.4 | 48.4 |
 | Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.11 | 1.22 |
 | Supply pushing at the lock point, MHz/V | -61.3 | -66.8 | -53.5 |
@@ -92,27 +98,31 @@ The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 
 
 ## Control logic
 
-`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and timing). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises 84 reference cycles after the divider and pump restart, 0.985 µs after `standby` falls.
+`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and the timing of the exit). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises once the boost has ended and `lock_detect` has reported the phase inside its window for READY_COUNT consecutive cycles (8), with both window comparators clear and no edge difference. The boost ends once `near` has held for 8 cycles, or after BOOST cycles (63 at most). A relock that has not qualified 98 cycles after the logic sees the exit raises `lol`, and `relock_ready` then stays low until the next standby. BOOST and READY_COUNT are limited when written so that no legal value can force `lol`.
 
-The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector and window thresholds, pump curves, filter, the drift of band and swing at the far end of the temperature range, and the standby-exit settling times) and runs the RTL against it under cocotb and Icarus. The logic's delay from the falling reference edge to `div_rstb`, `cp_en` and `icp` comes from the routed netlist (`tests/cases/logic_delays.json`, written by `make logic-delays`): the worst of the three is 3.33 ns at the slow corner and 1.21 ns at the fast one. The divider's counter starts 5 counts into its cycle, which takes 3.125 ns off its first period and so offsets most of that delay. The relock is the worst of 24 standby exits: six synchroniser waits from 0 to 625 ps, each with the slow and the fast logic delay, at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of this commit), and its plant models are committed in `tests/cases/`. At ss the relock takes 0.985 µs with the slow delay and the longest wait, 15 ns short of the microsecond, and `relock_ready` rises at the same time. With the same delays and no preload the relock at ss would take 1.565 µs (the ss plant model with its preload set to zero, outside CI).
+The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector, window and lock thresholds, pump curves, filter, wake and divider delays, the retiming flop's delay, and each of these again at the far end of the temperature range) and runs the RTL against it under cocotb and Icarus. The divider's start no longer depends on the routed logic's delay (0.93 to 3.61 ns over the corners), because the retiming flop beside the divider starts it 114 to 176 ps after a falling reference edge (`retime` bench, schematic). The divider's counter starts 2 counts into its cycle, which takes 1.25 ns off its first period. The relock is the worst of twelve standby exits: six synchroniser waits from -100 to 725 ps (0 to 625 ps widened by 100 ps each side for the reference's 49 to 51 % duty cycle), at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of this commit), and its plant models are committed in `tests/cases/`. The relock misses the design's aim of 0.8 µs at ss (`relock-margin` in `signoff/pending`, `doc/attempts/relock_target.rst`).
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Relock at the calibration temperature, µs | 0.735 | 0.985 | 0.635 |
-| Relock after the range, µs | 0.705 | 0.925 | 0.635 |
-| Relock with the fast logic delay (1.21 ns), µs | 0.735 | 0.745 | 0.635 |
-| Relock with the slow logic delay (3.33 ns), µs | 0.685 | 0.985 | 0.585 |
-| Pump enable after the exit, µs | 0.155 | 0.155 | 0.155 |
-| Oscillator settled after `vco_en` (standby-exit deck), ns | 49.5 | 53.4 | 45.9 |
-| Divider first edge after its sampling edge, ns | 0.494 | 0.688 | 0.370 |
-| First pump pulse's charge against the steady one, % | 99.1 | 100.3 | 100.3 |
+| Relock, worst of twelve exits, µs | 0.765 | 0.925 | 0.665 |
+| Relock at the calibration temperature, µs | 0.765 | 0.925 | 0.665 |
+| Relock after the range, µs | 0.725 | 0.645 | 0.645 |
+| `relock_ready` after the exit, latest of twelve, µs | 0.535 | 0.535 | 0.545 |
+| `relock_ready` after the exit, earliest of twelve, µs | 0.335 | 0.335 | 0.335 |
+| Margin of `relock_ready` to 1 µs, µs | 0.465 | 0.465 | 0.455 |
+| Start error of the worst relock, ps | -710 | +328 | -862 |
+| Pump enable after the exit, µs | 0.125 | 0.125 | 0.125 |
+| Retiming flop's delay (retime deck), ps | 139.6 | 176.2 | 113.8 |
+| Oscillator settled after `vco_en` (standby-exit deck), ns, calibration and far temperature | 49.8, 48.8 | 53.4, 56.7 | 45.9, 45.2 |
+| Divider first edge after its sixth clock edge, ns, calibration and far temperature | 0.494, 0.511 | 0.688, 0.652 | 0.371, 0.399 |
+| First pump pulse's charge against the steady one, % | 99.2 | 100.2 | 100.2 |
 | Band frequency change over the range with the codes held, % | +0.152 | -0.264 | +0.259 |
 | Swing time constant after a tail step (plant), ns | 1.19 | 1.34 | 1.26 |
 | Swing change over the range at the held tail code, % | +10.2 | -20.8 | +27.3 |
 
-The logic bench (`signoff sim signoff/dratank.toml logic`) runs 26 cases against the three plant models: cold start at each corner, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order and `relock_ready`, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 26 pass (5.2 minutes wall in the sign-off run). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
+The logic bench (`signoff sim signoff/dratank.toml logic`) runs 50 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost and `relock_ready` after READY_COUNT cycles of `near`, the floors and limits of LOCK_COUNT, BOOST and READY_COUNT (with both at their limits and `near` held off through the boost, no `lol`), a slip before and after `relock_ready`, a relock that never qualifies (`lol` within 1 µs), a relock railed 0.1 % off (never `relock_ready`), a relock at the far temperature at each corner, `enable` dropped in each state, standby and reset with the pump and divider stopping no later than the oscillator, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 50 pass against the plant models of `make plant-cases` (205 CPU-s, `python3 -m dratank.logic` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
-The transistor loop bench still drives the standby exit by sources. A run of the loop deck with the logic under `d_cosim` at tt gave a relock of 0.650 µs on transistors against 0.560 µs in the model and a model error of 55 %, at twice the CPU time, so it is not part of CI (`loop-logic` in `signoff/pending`).
+`make loop-logic` runs the whole loop at tt with the RTL itself under ngspice's `d_cosim` (built with Verilator), from reset through a short register sequence with both overrides into lock, standby and the exit, and writes its figures to `results/loop-logic-tt.txt`. It takes about 91 CPU-minutes on one thread, so it is not part of CI (`loop-logic` in `signoff/pending`). Its first run, on an intermediate state of the logic and the top level, did not relock.
 
 ## Setting up and running
 
