@@ -954,7 +954,7 @@ The logic is placed and routed on sky130hd by the kit's stock OpenROAD flow (``f
 
 The picture shows the routing layers (li1 to met5) of the routed block, drawn by ``make flow-png``.
 
-Every budget counts from the clock edge at the ``clk_ref`` pin, so the clock tree is part of each path. The figures below come from the ``flow`` bench (``signoff sim signoff/dratank.toml flow``, routed netlist with its extracted wiring).
+Every budget counts from the clock edge at the ``clk_ref`` pin, so the clock tree is part of each path. The figures below come from the ``flow`` bench in the clean-clone sign-off run of aeed996 (routed netlist with its extracted wiring).
 
 .. list-table::
    :header-rows: 1
@@ -964,17 +964,17 @@ Every budget counts from the clock edge at the ``clk_ref`` pin, so the clock tre
    * - Routing violations
      - 0
    * - Worst slack at slow (setup binds), ns
-     - 0.046
+     - 0.213
    * - Worst slack at fast (hold binds), ns
-     - 0.149
+     - 0.136
    * - Standard cells (taps left out), of them registers
-     - 2357, 258
+     - 2435, 298
    * - Core area, um²
-     - 43362
+     - 47746
    * - Utilisation, %
-     - 52.0
+     - 46.9
    * - Power at 100 MHz, fast corner, with the flow's default switching activity, mW
-     - 5.14
+     - 5.26
 
 .. list-table:: Delay from the ``clk_ref`` edge at its pin to the port, clock tree included, worst of both transitions, 5 % late derate
    :header-rows: 1
@@ -1000,7 +1000,7 @@ Known limits
 ------------
 
 - The model's worst relock at ss is 0.925 us, against the design's aim of 0.8 us (``relock-margin``). ``relock_ready`` rises before the phase error is within 20 ps in some exits, because ``near`` allows 60 to 91 ps.
-- The transistor loop bench replays the logic's exit by sources, with the boost length from the RTL under cocotb. The run with the logic under ``d_cosim`` (``make loop-logic``) is not part of CI (``loop-logic``).
+- The transistor loop bench replays the logic's exit by sources, with the boost length from the RTL under cocotb. The run with the logic itself under ``d_cosim`` (``make loop-logic``, 53 CPU-minutes at tt) is not part of CI; its one run relocked in 0.298 us with ``relock_ready`` at 0.501 us.
 - With the release and logic delay of an earlier version, the transistor loop deck at ss stopped at the first reference edge after the pump's code change, and the cause is not found (``doc/failures.rst``).
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.

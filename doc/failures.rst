@@ -255,7 +255,7 @@ The trim ran to code 0 in the temperature ramp
    The plant's swing table held only the codes that the model bench measures (16 and up), and it stayed flat below them, so the tracking trim found no code that lowered the swing. The plant now extends the lowest slope below the measured codes.
 
 The transistor loop under the logic disagreed with the model
-   With the logic under ``d_cosim`` performing the standby exit, the loop at tt relocked in 0.650 us against 0.560 us in the model started from the same first error, a model error of 55 %. The cause is not found yet, and that run stays outside CI (``loop-logic`` in ``signoff/pending``).
+   With the logic under ``d_cosim`` performing the standby exit, the loop at tt relocked in 0.650 us against 0.560 us in the model started from the same first error, a model error of 55 %. The cause was not found. The run stays outside CI as ``make loop-logic``, and with the divider's release retimed it relocked in 0.298 us (``results/loop-logic-tt.txt``); the comparison with the model was not repeated.
 
 Port buffers of the routed logic were delay cells
    Left to choose, the stock flow's ``buffer_ports`` placed the delay cell ``clkdlybuf4s15_1`` on every port, which added about 1 ns to each enable. ``flow/config.mk`` names ``sky130_fd_sc_hd__buf_4`` as the port buffer.

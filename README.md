@@ -34,21 +34,21 @@ The figures below come from one whole `signoff run` of each configuration, made 
 | jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.48 | | model, extraction, estimated |
 | oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.6 | -113.4 | -111.9 | model, extraction, estimated |
 | reference_spur, dBc | at most -40 | -80.2 | -80.6 | -71.5 | model, extraction |
-| lock_typical and lock_corners, ps | at most 40 | 10.3 | 10.2 | 11.4 | loop, extraction |
-| model_agreement, % of the first error | at most 20 | 18.2 | 17.4 | 22.4 (missed) | loop, extraction against model |
-| power, mW | at most 36 at tt | 24.8 | 23.1 | 27.0 | loop, extraction |
+| lock_typical and lock_corners, ps | at most 40 | 5.9 | 18.3 | 7.1 | loop, extraction (clean-clone run of aeed996) |
+| model_agreement, % of the first error | at most 20 | 18.7 | 24.2 (missed) | 22.5 (missed) | loop, extraction against model (clean-clone run of aeed996) |
+| power, mW | at most 36 at tt | 24.3 | 22.8 | 26.4 | loop, extraction (clean-clone run of aeed996) |
 | relock, µs | at most 1 | 0.765 | 0.925 | 0.665 | model with the logic under cocotb and the retimed divider release, extraction (`make plant-cases`) |
 | relock_ready (project's own), latest after the exit, µs | at most 0.9 | 0.535 | 0.535 | 0.545 | model with the logic under cocotb, extraction (`make plant-cases`) |
 | cold_start, µs | at most 40 | 26.98 | 26.93 | 26.95 | model with the logic under cocotb, extraction (`make plant-cases`) |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
-| logic_cases | at least 6 | 26 | | | logic bench |
+| logic_cases | at least 6 | 50 | | | logic bench (clean-clone run of aeed996) |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
 | tail_step_swing (project's own), least swing across a code step, % of settled | at least 90 | 98.5 | 98.2 | 97.3 | tail_step, extraction |
 | tail_step_edges (project's own), missing divider edges | 0 | 0 | 0 | 0 | tail_step, extraction |
 | tail_step_phase (project's own), largest divider period change, ps | at most 10 | 1.3 | 1.0 | 3.1 | tail_step, extraction |
 | flow_routing, violations after detailed routing | 0 | 0 | | | flow, routed netlist |
-| flow_slack_slow, worst setup or hold slack at slow, 5 % derate, ns | at least 0 | 0.046 | | | flow, routed netlist |
-| flow_slack_fast, worst setup or hold slack at fast, 5 % derate, ns | at least 0 | 0.149 | | | flow, routed netlist |
+| flow_slack_slow, worst setup or hold slack at slow, 5 % derate, ns | at least 0 | 0.213 | | | flow, routed netlist (clean-clone run of aeed996) |
+| flow_slack_fast, worst setup or hold slack at fast, 5 % derate, ns | at least 0 | 0.136 | | | flow, routed netlist (clean-clone run of aeed996) |
 | flow_gate_level (project's own), failed cases of the routed netlist | 0 | 0 | | | flow, routed netlist with the kit's cell models in Icarus |
 | flow_gate_level_reset (project's own), unknown outputs after reset | 0 | 0 | | | flow, routed netlist with the kit's cell models in Icarus |
 | flow_enable_delay (project's own), routed enable delay over the committed one, ps | at most 0 | 0 | | | flow, routed netlist |
@@ -94,7 +94,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | pump, each of the 16 runs a corner | 30 | under a minute wall a corner |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall |
 
-The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
+The whole `.ci/run` on a clean clone of commit aeed996 (empty HOME) took 93.5 minutes wall and 527 CPU-minutes on 8 cores and ended with 266 tests passing, `signoff/dratank.toml` SIGNOFF OPEN with 36 of 37 spec items met (model_agreement missed at ss and ff, pending) and its four faults caught in 504 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The `make loop-logic` run (one thread) overlapped its first 25 minutes. The model bench took 38 to 43 of its 45 minutes and the transistor loops 3420 to 3770 CPU-s a corner, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
 
 ## Control logic
 
@@ -122,7 +122,7 @@ The relock and cold start rows come from the model bench, which writes a plant m
 
 The logic bench (`signoff sim signoff/dratank.toml logic`) runs 50 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost and `relock_ready` after READY_COUNT cycles of `near`, the floors and limits of LOCK_COUNT, BOOST and READY_COUNT (with both at their limits and `near` held off through the boost, no `lol`), a slip before and after `relock_ready`, a relock that never qualifies (`lol` within 1 µs), a relock railed 0.1 % off (never `relock_ready`), a relock at the far temperature at each corner, `enable` dropped in each state, standby and reset with the pump and divider stopping no later than the oscillator, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 50 pass against the plant models of `make plant-cases` (205 CPU-s, `python3 -m dratank.logic` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
-`make loop-logic` runs the whole loop at tt with the RTL itself under ngspice's `d_cosim` (built with Verilator), from reset through a short register sequence with both overrides into lock, standby and the exit, and writes its figures to `results/loop-logic-tt.txt`. It takes about 91 CPU-minutes on one thread, so it is not part of CI (`loop-logic` in `signoff/pending`). Its first run, on an intermediate state of the logic and the top level, did not relock.
+`make loop-logic` runs the whole loop at tt with the RTL itself under ngspice's `d_cosim` (built with Verilator), from reset through a short register sequence with both overrides into lock, standby and the exit, and writes its figures to `results/loop-logic-tt.txt`. It takes 53 CPU-minutes on one thread, so it is not part of CI. Its run of this commit's logic and netlist relocked on transistors 0.298 µs after `standby` fell, ended the boost at 0.396 µs and raised `relock_ready` at 0.501 µs, with no `lol` and a lock error of 24.3 ps over the last ten edges (`results/loop-logic-tt.txt`, extraction of the core with the other blocks' schematics). A first run on an intermediate state of the logic and the top level, where the divider's release was not yet retimed, did not relock.
 
 ## Setting up and running
 
