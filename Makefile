@@ -41,7 +41,8 @@ signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	@status=0; pids=""; for config in $(OTHER_CONFIGS); do \
+	@rm -f build/ngspice-most.txt; $(PYTHON) -m dratank.decks watch build/ngspice-most.txt & watcher=$$!; \
+	status=0; pids=""; for config in $(OTHER_CONFIGS); do \
 		echo "signoff: signoff run $$config in the background, log in build/$$(basename $$config .toml).log"; \
 		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
@@ -51,7 +52,11 @@ signoff: layout
 	for config in $(OTHER_CONFIGS); do \
 		echo "signoff: signoff run $$config"; \
 		cat build/$$(basename $$config .toml).log; \
-	done; exit $$status
+	done; \
+	kill $$watcher; wait $$watcher 2>/dev/null; \
+	test -s build/ngspice-most.txt || { echo "signoff: the ngspice watcher wrote nothing"; exit 1; }; \
+	echo "signoff: at most $$(cat build/ngspice-most.txt) ngspice runs at once on $$(nproc) cores, sampled every 0.2 s"; \
+	exit $$status
 
 # Drawn oscillator core, written under build/ and never committed
 layout: $(CORE_GDS)
@@ -123,7 +128,7 @@ phase-noise:
 	cp build/signoff/phase-noise/spec/model/ss/phase_noise_ss.png $(RESULTS)/phase_noise_ss.png
 
 # Plant models of the logic bench, one from a model bench run at each corner, about 40 CPU-minutes a corner
-# Each file names the run that wrote it. The three runs go side by side, two decks at once each.
+# Each file names the run that wrote it. The three runs go side by side and share the ngspice queue.
 PLANT_CORNERS := tt ss ff
 plant-cases: layout
 	@mkdir -p tests/cases build

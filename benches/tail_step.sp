@@ -13,6 +13,7 @@
 .csparam tstop={tstop}
 .csparam step={step}
 .csparam t0={t0}
+.csparam seg={seg}
 .csparam tsettle={t0-10n}
 
 * supplies, the centre tap through its own source so the tail current can be read
@@ -103,9 +104,9 @@ ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn fb vtail_sense#branch
+save outp outn fb ibias_vco vtail_sense#branch
 tran $&step $&tstop 0 $&step
-wrdata tail_step.data v(outp)-v(outn) v(fb) i(vtail_sense)
+wrdata tail_step.data v(outp)-v(outn) v(fb) i(vtail_sense) v(ibias_vco)
 
 * print the settled swing before the first step, for a run by hand
 let swing = v(outp) - v(outn)
@@ -113,4 +114,67 @@ meas tran swing_max max swing from=$&tsettle to=$&t0
 meas tran swing_min min swing from=$&tsettle to=$&t0
 let amplitude_v = (swing_max - swing_min) / 2
 echo amplitude_v = $&amplitude_v
+
+* bias-line kick, the largest excursion of ibias after the first step from its mean before it
+meas tran ibias_before avg v(ibias_vco) from=$&tsettle to=$&t0
+meas tran ibias_ripple_high max v(ibias_vco) from=$&tsettle to=$&t0
+meas tran ibias_ripple_low min v(ibias_vco) from=$&tsettle to=$&t0
+meas tran ibias_high max v(ibias_vco) from=$&t0 to=$&tstop
+meas tran ibias_low min v(ibias_vco) from=$&t0 to=$&tstop
+let ibias_ripple_mv = 1000 * (ibias_ripple_high - ibias_ripple_low)
+let ibias_rise_mv = 1000 * (ibias_high - ibias_before)
+let ibias_fall_mv = 1000 * (ibias_before - ibias_low)
+echo ibias_ripple_mv = $&ibias_ripple_mv
+echo ibias_rise_mv = $&ibias_rise_mv
+echo ibias_fall_mv = $&ibias_fall_mv
+
+* Average the tail current over whole oscillator cycles, so its second-harmonic ripple drops out.
+* Windows of four cycles slide a cycle at a time through each step, and the settled means take 24 cycles
+* before the step and before the next one.
+meas tran cycles trig swing val=0 rise=1 td=$&tsettle targ swing val=0 rise=17 td=$&tsettle
+let period = cycles / 16
+let window = 4 * period
+let settled = 24 * period
+let tail_dip_ua = -1e9
+let tail_rise_ua = -1e9
+let edges = vector(2)
+let edges[0] = $&t0
+let edges[1] = $&t0 + $&seg
+let side = 0
+while side < 2
+  let start = edges[side]
+  let ta = start - settled
+  meas tran tail_before avg i(vtail_sense) from=$&ta to=$&start
+  let tb = start + $&seg
+  let ta = tb - settled
+  meas tran tail_after avg i(vtail_sense) from=$&ta to=$&tb
+  if side = 0
+    let tail_settled_ua = 1e6 * tail_before
+    let tail_change_ua = 1e6 * (tail_after - tail_before)
+  end
+  let low = tail_before
+  let high = tail_after
+  if tail_after < tail_before
+    let low = tail_after
+    let high = tail_before
+  end
+  let ta = start - period
+  let tb = ta + window
+  while tb < start + $&seg
+    meas tran tail_window avg i(vtail_sense) from=$&ta to=$&tb
+    if 1e6 * (low - tail_window) > tail_dip_ua
+      let tail_dip_ua = 1e6 * (low - tail_window)
+    end
+    if 1e6 * (tail_window - high) > tail_rise_ua
+      let tail_rise_ua = 1e6 * (tail_window - high)
+    end
+    let ta = ta + period
+    let tb = tb + period
+  end
+  let side = side + 1
+end
+echo tail_settled_ua = $&tail_settled_ua
+echo tail_change_ua = $&tail_change_ua
+echo tail_dip_ua = $&tail_dip_ua
+echo tail_rise_ua = $&tail_rise_ua
 .endc

@@ -216,11 +216,11 @@ The vco bench, with the core loaded by cml_div2 and its converter, the clk_out c
      - 2.51 / 2.51
      - 86.5
 
-The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. Each bit steers its units' drain current between the pair's tail and a dump node on vdd, so the units and their gates never change state and a code step moves the tail current by the step's own weight. The tail switch is four times the dump switch, and its driver turns it on fast and off slowly, so at a carry (31 to 32, where every bit changes) the arriving bits reach the tail before the leaving ones let go. A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point, because the series switches no longer hang the mirror array's capacitance on it. In standby, ``en`` opens a series switch in the tail and a PMOS switch in the dump path, and the bias line stays biased. The DAC always draws its whole 10 mA, the part that is not in the tail through the dump node, so the core takes about 18 mW at every code.
+The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. The three low bits switch groups of 1, 2 and 4 units, and a static decoder in the core turns the three high bits into seven segments of 8 units, so a carry that the tracking trim meets (15 to 16, 23 to 24, 31 to 32) moves 7 units out and 8 in. Each group has a series switch between its drain and the pair's tail, whose driver turns it on fast and off slowly, so arriving units reach the tail before leaving ones let go and the tail current never dips. A unit that leaves the tail draws nothing, so the DAC takes only the tail's own current. Its gate stays on the bias line, and the kick of its channel charge on that line is measured by the tail_step bench (table below). A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point. In standby, ``en`` opens a series switch in the tail and cuts the varactor bias divider, and the bias line stays biased.
 
 The tail_step bench runs the core with the coil, the divider chain and the detector at band 16, and steps the tail code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, each step and back 20 ns apart. It prints the least swing across the steps as a share of the settled swing, the largest change of the divider output's period against the period before the step, and the divider edges that went missing. The rows are the project's own (``signoff/dratank.toml``).
 
-The figures come from the clean-clone sign-off run of fa4efb4 (``tail_step`` bench, extraction).
+The figures come from ``signoff sim signoff/dratank.toml tail_step --corner CORNER`` of the segmented DAC, one corner at a time (extraction). The kick is the bias line's largest excursion against its mean before the step, and the tail current is averaged over four oscillator cycles.
 
 .. list-table::
    :header-rows: 1
@@ -230,23 +230,35 @@ The figures come from the clean-clone sign-off run of fa4efb4 (``tail_step`` ben
      - Least swing across a step, % of settled
      - Largest divider period change, ps
      - Missing divider edges
+     - Bias-line kick, one unit, mV
+     - Bias-line kick, carry, mV
+     - Core supply at the trimmed code, mW
    * - tt
      - 22
-     - 98.5
-     - 1.3
+     - 99.1
+     - 1.8
      - 0
+     - 1.95
+     - 13.0
+     - 7.0
    * - ss
      - 28
-     - 98.2
+     - 99.5
      - 1.0
      - 0
+     - 1.94
+     - 13.4
+     - 8.3
    * - ff
      - 19
-     - 97.3
-     - 3.1
+     - 99.4
+     - 2.4
      - 0
+     - 1.89
+     - 18.4
+     - 6.5
 
-The least swing comes at the carry from 31 to 32 at every corner. With the earlier gate-switched DAC the same bench left 19 to 25 % of the swing (the planted fault ``tail_dac_gate_switching``).
+The carry's kick is a spike of about 0.3 ns, while the arriving segment is on and the leaving units are not yet off. After it 1.5 to 4 mV remain, which the diode restores slowly. A step of one code moves the settled tail current by 168 to 185 uA, and the overlap at a carry raises the tail current by up to 1.26 mA over four cycles, which only raises the swing. With gate switching of the three low bits (the planted fault ``tail_dac_gate_switching``) the bias line falls by about 60 mV at a carry and the swing drops to 74.8 % at tt.
 
 The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). Its deck still holds vtune on a source, and the sweeps have not been rerun since the oscillator deck moved vtune onto the loop filter, which raised the swing at a given code by about 12 % at tt. On the extraction at tt the smallest K_TAIL is 0.87 MHz/mA at code 22 (3.91 mA, 0.772 V peak differential), from the sweep of the steering DAC with its 0.5 pF tail capacitor. Without that capacitor the null fell to code 10 (0.375 V). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
 
@@ -288,7 +300,7 @@ The oscillator core is the one drawn block. ``layout/vco_core.py`` draws it with
 .. image:: vco_core_layout.png
    :width: 300
 
-The tank axis runs up the middle of the cell, with the coil joining at the top edge on met5. From the top down come the fixed capacitors, the bank with each switch on the axis between its two halves, the varactor groups under their coupling capacitors, the pair, the tail array and, farthest from the tank, the bias resistors and the logic row. Each side's tank net is a met4 spine under a met5 strip, 6 um from the other side's, and met4 strips over the via3 rows join the top plates to it. The pair is an interdigitated array of two-finger units with dummies. The tail DAC's units are 18/1 um fingers in two rows of two-finger slots around their own drain strips, dealt to the bits in pairs mirrored through the array's centre, with the floor and the diode beside the rows. Above them a row holds each bit's tail and dump switches with their three inverters, then the enable and dump switches, all in one ptap ring, and the 0.5 pF tail MIM sits beside the strap from the enable switch to the pair. Each varactor group's gate resistor sits under its own coupling capacitor, so the gate node stays inside its group.
+The tank axis runs up the middle of the cell, with the coil joining at the top edge on met5. From the top down come the fixed capacitors, the bank with each switch on the axis between its two halves, the varactor groups under their coupling capacitors, the pair, the tail array and, farthest from the tank, the bias resistors and the logic row. Each side's tank net is a met4 spine under a met5 strip, 6 um from the other side's, and met4 strips over the via3 rows join the top plates to it. The pair is an interdigitated array of two-finger units with dummies. The tail DAC's units are 18/1 um fingers in two rows of two-finger slots around their own drain strips, dealt to the bits in pairs mirrored through the array's centre, with the floor and the diode beside the rows. The units are dealt to the three low bits and the seven segments in pairs mirrored through the array's centre, with ten drain buses a row and an li-only ptap under each row. Above them a row holds the floor cascode, the ten drain switches and the enable switch, with the switch drivers and the decoder gates in two rows beside it, all in one ptap ring, and the 0.5 pF tail MIM sits beside the strap from the enable switch to the pair. Each varactor group's gate resistor sits under its own coupling capacitor, so the gate node stays inside its group.
 
 .. list-table::
    :header-rows: 1

@@ -271,3 +271,15 @@ The preload could not hide the routed logic's spread
 
 The transistor loop stopped at the first reference edge after the pump's code change at ss
    The loop deck at ss, with the release (22.234 ns) and logic delay (0.2 ns) of fbacac5, stopped at 747.209 ns with "Timestep too small", trouble with node ``m.xdut.xcp.xdna.msky130_fd_pr__nfet_01v8#dbody`` (the ``loop`` deck of ``build/signoff/x-ss`` rerun by hand, schematic). That time is the corner of the reference source's rising edge, 4.8 ns after the change from code 3 to code 0, and nothing in the pump moves at it. After the change, the body nodes of the sink devices (``xdna``, ``xdnb``, ``xdnc``) and the code line ``icp0`` flip sign at every step under the trapezoidal rule, which they did not do at code 3. With the routed logic delay (3.33 ns) the same deck passes the change, which then comes 1.6 ns before a reference edge. A 10 fF load on each code line, as the top level gives the other enables, still stopped at the same point (trouble with ``#source`` of the same device). The top level now carries that load as its wire estimate, not as a fix. The cause is not found yet. ``benches/code_change.sp`` crosses the change near lock in 70 ns but passes with the present pump.
+
+The DAC's drain buses reached under its ring
+   With ten drain buses a row, the lowest unit row's buses ran below the DAC's ptap ring, so their strip drops landed on the ring's met1, shorted the drain nets to vss (LVS failed) and broke met1 spacing. The array now sits 3.2 um higher inside the ring.
+
+The wider unit rows broke the latch-up spacing
+   At the 31.9 um pitch of the segmented array, the lower half of each unit row lay more than 15 um from a ptap (LU.2). An li-only ptap now runs under each row, and the drain strips cross it on met1.
+
+The twin oscillators differed before the lag step
+   The first cut of the lag deck held one twin at the start voltage and fitted 110 ns after the step, 1000 to 1300 CPU-s a run. Its check that the twins agree before the step counted a zero crossing that the start-up kick gave one twin alone, and stopped the ff loop bench ("the twins differ by 73.7 MHz"). The check now reads only the 1.5 ns before the step. The deck now holds the second twin at the voltage the first steps to, so their difference ends at zero and 25 ns after the step fix the time constant (210 CPU-s at tt, share 0.124 and 49.4 ns against 0.134 and 49.9 ns from the 110 ns record, extraction).
+
+The gain bench timed out behind the loop benches in the queue
+   While every deck of the loop bench went ahead of all others in the machine's ngspice queue, a gain bench started beside two loop benches spent its 30 minutes waiting. Only the transistor relock deck now goes ahead, and every other deck starts in arrival order.

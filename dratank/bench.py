@@ -189,6 +189,23 @@ def filter_values(corner, deck, params, temperature=None):
     return measure.fit_filter(freq, real + 1j * imag)
 
 
+LAG_STEP_V = 0.05            # vtune step of vtune_step.sp, small beside the tuning curve's bends
+LAG_STEP_S = 3e-9            # start of the step, whose 20 ps ramp is taken at its middle
+LAG_STOP_S = 28e-9           # end of the record, half a lag time constant after the step, which the fit to zero allows
+
+
+def tuning_lag(corner, band, tail, vtune):
+    """Late share and time constant of the tuning gain, from a step of vtune on twin loaded oscillators."""
+    params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune), "step": LAG_STEP_V,
+              "tstep": LAG_STEP_S, "tstop": LAG_STOP_S}
+    run = run_deck(corner, "vtune_step", params)
+    t, stepped, held = measure.read_columns(run.folder / "step.data")[:3]
+    share, tau, size = measure.tuning_lag(t, stepped, held, LAG_STEP_S + 10e-12)
+    say(f"tuning lag at {vtune:.3f} V: {size / 1e6:.3f} MHz for {LAG_STEP_V * 1e3:.0f} mV, late share {share:.3f}, "
+        f"{tau * 1e9:.1f} ns, {run.cpu:.0f} CPU-s")
+    return share, tau
+
+
 def tuning_ripple(corner, vtune, tuning_capacitance):
     """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
     run = run_deck(corner, "ripple", {"icp": ICP_DEFAULT, "vstart": float(vtune), "ctune": float(tuning_capacitance)})
@@ -217,6 +234,8 @@ class Characterisation:
     bands: dict = None        # band code: Hz at vmid, of the bands the search measured
     swings: dict = None       # tail code: peak differential amplitude at band 16, V
     beside: object = None     # what characterise ran beside the tuning curve
+    lag_share: float = None   # share of the tuning gain that arrives through the varactor bias lag
+    lag_tau: float = None     # time constant of that lag, s
 
     def pump_up(self, vout):
         return float(np.interp(vout, self.pump[:, 0], self.pump[:, 1]))
@@ -258,7 +277,8 @@ class Characterisation:
         return float((hertz[i + 1] - hertz[i]) / (volts[i + 1] - volts[i]))
 
     def loop(self, icp=None):
-        return model.Loop(icp=icp or self.icp, r=self.r, c1=self.c1, c2=self.c2, kvco=self.kvco, n=DIVIDE, fref=REFERENCE_HZ)
+        return model.Loop(icp=icp or self.icp, r=self.r, c1=self.c1, c2=self.c2, kvco=self.kvco, lag_share=self.lag_share,
+                          lag_tau=self.lag_tau, n=DIVIDE, fref=REFERENCE_HZ)
 
 
 AMPLITUDE_SETPOINT_V = 0.80  # threshold of SETPOINT_DEFAULT at tt, peak differential
@@ -332,16 +352,19 @@ def characterise(corner, full=True, beside=None):
         raise BenchError(f"the pump currents at the lock point are {found.icp_up:.3g} A up and {found.icp_dn:.3g} A down")
     if beside is not None:
         found.beside = done[-1]
+
+    # Measure the tuning lag at the lock point, and the spur and the pushing beside it
+    say("characterise: tuning lag" + (", tuning ripple and supply pushing" if full else ""))
+    calls = [lambda: tuning_lag(corner, band, tail, found.vtune_lock)]
+    if full:
+        found.tuning_capacitance = c2 - first[4][2]
+        calls += [lambda: tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance),
+                  *(lambda sign=sign: oscillate(corner, band, tail, found.vtune_lock, f"push{sign}", vdd=corner.vdd + sign * PUSHING_STEP_V).freq
+                    for sign in (1, -1))]
+    (found.lag_share, found.lag_tau), *rest = side_by_side(*calls)
     if not full:
         return found
-
-    # Measure the spur and the pushing at the lock point
-    say("characterise: tuning ripple and supply pushing")
-    found.tuning_capacitance = c2 - first[4][2]
-    ripple, high, low = side_by_side(
-        lambda: tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance),
-        *(lambda sign=sign: oscillate(corner, band, tail, found.vtune_lock, f"push{sign}", vdd=corner.vdd + sign * PUSHING_STEP_V).freq
-          for sign in (1, -1)))
+    ripple, high, low = rest
     found.spur = measure.spur_dbc(*ripple, REFERENCE_HZ, found.kvco)
     found.pushing = (high - low) / (2 * PUSHING_STEP_V)
     return found
@@ -351,6 +374,7 @@ def loop_figures(found):
     """Codes, pump current, filter and oscillator gain at the lock point, with the sampled loop's bandwidth and margin."""
     loop = found.loop()
     boosted = found.loop(found.icp_boost)
+    unlagged = dataclasses.replace(loop, lag_share=0.0)
     return {
         "tail_code": found.tail,
         "amplitude_v": found.amplitude,
@@ -369,6 +393,10 @@ def loop_figures(found):
         "phase_margin_deg": model.phase_margin(loop),
         "bandwidth_boost_mhz": model.bandwidth(boosted) / 1e6,
         "phase_margin_boost_deg": model.phase_margin(boosted),
+        "lag_share": found.lag_share,
+        "lag_tau_ns": found.lag_tau * 1e9,
+        "bandwidth_no_lag_mhz": model.bandwidth(unlagged) / 1e6,
+        "phase_margin_no_lag_deg": model.phase_margin(unlagged),
     }
 
 
@@ -430,7 +458,8 @@ START_WINDOW_S = 1e-9        # record before the first reference edge whose mean
 def model_relock(found, error0, cycles, start=None, slowing=0.0, boost_cycles=BOOST_LIMIT):
     """Phase error at each reference edge of the model's relock, boost code for boost_cycles first.
 
-    start, the voltages on C1 and on vtune at the first reference edge, defaults to vmid on both. slowing
+    start, the voltages on C1 and on vtune at the first reference edge, defaults to vmid on both, and the
+    varactor bias lag starts settled at that vtune, since vtune was held until the release. slowing
     scales the tuning curve down by that share, as a transient run at a coarser step integrates the tank.
     """
     c1_voltage, vtune = start if start is not None else (found.vmid, found.vmid)
@@ -467,7 +496,7 @@ def transistor_loop(corner, found):
     boost_end = release + slow_logic + boost_cycles / REFERENCE_HZ
     stop = max(release + 1.1 * settled, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + 12 / REFERENCE_HZ
     say(f"loop: release at {release * 1e9:.3f} ns, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop, boost_cycles))
+    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop, boost_cycles), first=True)
     t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")
@@ -650,7 +679,7 @@ def plant_parameters(corner, found, temperature):
         drift=moved.freq / calibrated.freq - 1, amplitude=sorted((int(code), float(swing)) for code, swing in found.swings.items()),
         amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT, **levels,
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
-        logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS, swing_settle=settle, **wake_fields(wake),
+        lag_share=found.lag_share, lag_tau=found.lag_tau, logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS, swing_settle=settle, **wake_fields(wake),
         generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}",
         far=levels_far | blocks_far | wake_fields(wake_far) | {"tuning": tuning})
     figures = (wake | {"swing_settle_ns": settle * 1e9, "retime_delay_ps": retime * 1e12}
@@ -747,6 +776,7 @@ TAIL_STEP_T0_S = 25e-9
 TAIL_STEP_SEG_S = 20e-9
 TAIL_STEP_SETTLE_S = 8e-9    # window before each step, and before the next, over which the swing counts as settled
 TAIL_STEP_SLOTS = 5          # the three fixed pairs and the trim search, then the two pairs about the trimmed code
+KICK_FIGURES = ("ibias_rise_mv", "ibias_fall_mv", "tail_settled_ua", "tail_change_ua", "tail_dip_ua", "tail_rise_ua")  # printed by tail_step.sp
 
 
 def step_figures(t, swing, fb, vdd, codes, t0=TAIL_STEP_T0_S, seg=TAIL_STEP_SEG_S):
@@ -770,21 +800,35 @@ def step_figures(t, swing, fb, vdd, codes, t0=TAIL_STEP_T0_S, seg=TAIL_STEP_SEG_
 
 
 def tail_step_run(corner, codes, vmid, name):
-    """Time, differential swing and divider output of one tail_step.sp run from codes[0] to codes[1] and back."""
+    """Time, differential swing and divider output of one tail_step.sp run from codes[0] to codes[1] and back, with its kick figures."""
     params = {"c0": codes[0], "c1": codes[1], "vtune": vmid, "t0": TAIL_STEP_T0_S, "seg": TAIL_STEP_SEG_S}
     run = run_deck(corner, "tail_step", params, name)
-    return measure.read_columns(run.folder / "tail_step.data")[:3]
+    return measure.read_columns(run.folder / "tail_step.data")[:3], printed_figures(run.log, KICK_FIGURES)
 
 
 def code_steps(corner, codes, vmid):
-    """One tail_step.sp run from codes[0] to codes[1] and back, measured."""
-    t, swing, fb = tail_step_run(corner, codes, vmid, f"tail_step_{codes[0]}_{codes[1]}")
-    return step_figures(t, swing, fb, corner.vdd, codes)
+    """One tail_step.sp run from codes[0] to codes[1] and back, measured, with the deck's kick figures."""
+    (t, swing, fb), kick = tail_step_run(corner, codes, vmid, f"tail_step_{codes[0]}_{codes[1]}")
+    say(f"tail step {codes[0]} to {codes[1]} and back: bias line {kick['ibias_rise_mv']:.2f} mV up and {kick['ibias_fall_mv']:.2f} mV down, "
+        f"tail current {kick['tail_change_ua']:.1f} uA settled change, {kick['tail_dip_ua']:.1f} uA below and {kick['tail_rise_ua']:.1f} uA above its settled values")
+    return (*step_figures(t, swing, fb, corner.vdd, codes), kick)
+
+
+def worst_kick(kicks):
+    """Largest bias-line excursion either way in mV, and the largest tail-current dip and rise in uA, over the runs' kick figures."""
+    if not kicks:
+        raise BenchError("no tail-step run gave kick figures")
+    try:
+        return {"ibias_kick_max_mv": max(max(k["ibias_rise_mv"], k["ibias_fall_mv"]) for k in kicks),
+                "tail_dip_max_ua": max(k["tail_dip_ua"] for k in kicks),
+                "tail_rise_max_ua": max(k["tail_rise_ua"] for k in kicks)}
+    except KeyError as error:
+        raise BenchError(f"a tail-step run gave no {error.args[0]}") from error
 
 
 def swing_settle(corner, tail, vmid):
     """Time constant of the swing after a step from the trimmed tail code to the code above, at band 16."""
-    t, swing, _ = tail_step_run(corner, (tail, tail + 1), vmid, "swing_settle")
+    (t, swing, _), _ = tail_step_run(corner, (tail, tail + 1), vmid, "swing_settle")
     starts, amplitudes = measure.cycle_swings(t, swing)
     step = TAIL_STEP_T0_S
     return measure.step_time_constant(starts, amplitudes, step, step + TAIL_STEP_SEG_S, TAIL_STEP_SETTLE_S)
@@ -806,8 +850,12 @@ def tail_step_bench(corner):
     done = side_by_side(*(lambda codes=codes: code_steps(corner, codes, vmid) for codes in ((15, 16), (23, 24), (31, 32))), about_trim)
     trim, *around = done[-1]
     results = done[:-1] + around
-    return {"tail_code": trim, "swing_share_min_pct": 100 * min(r[0] for r in results),
-            "period_change_max_ps": 1e12 * max(r[1] for r in results), "missing_edges": sum(r[2] for r in results)}
+    # The run from the trimmed code to the one above starts at the set point, and the core's supply is its tail current
+    power = corner.vdd * around[0][3]["tail_settled_ua"] * 1e-3
+    say(f"tail step: core supply at the trimmed code {power:.2f} mW")
+    return {"tail_code": trim, "core_power_mw": power, "swing_share_min_pct": 100 * min(r[0] for r in results),
+            "period_change_max_ps": 1e12 * max(r[1] for r in results), "missing_edges": sum(r[2] for r in results),
+            **worst_kick([r[3] for r in results])}
 
 
 BENCHES = {"model": model_bench, "loop": loop_bench, "gain": gain_bench, "tail_step": tail_step_bench}

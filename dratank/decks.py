@@ -1,11 +1,14 @@
 """Deck runs of the command benches."""
 
+import contextlib
 import dataclasses
+import fcntl
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,16 +20,108 @@ SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_
 ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
 ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 
-# Decks of one bench run side by side, one ngspice thread each. Three corners of a bench run at
-# once under signoff, so each takes a third of the machine's cores.
-WORKERS = max(1, (os.cpu_count() or 1) // 3)
-_slots = threading.BoundedSemaphore(WORKERS)
+# Every deck of every bench waits in one queue for the machine's cores. A deck starts only while fewer
+# ngspice runs than cores are on the machine, signoff's own deck runs and other benches' included, so
+# the benches and signoff together never oversubscribe it. The queue lives in POOL, shared by all
+# processes of the user. Decks start in arrival order, except the few long ones that set the
+# sign-off's wall time, which go ahead of the rest.
+CORES = len(os.sched_getaffinity(0))
+POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-pool-{os.getuid()}"))
+POLL_S = 0.2
+_slots = threading.BoundedSemaphore(CORES)
 
 
 def use_slots(count):
-    """Let the bench run up to count decks at once, before any deck of it starts."""
+    """Let the bench run up to count of its own decks at once, before any deck of it starts."""
     global _slots
     _slots = threading.BoundedSemaphore(max(1, count))
+
+
+STAT = re.compile(r"\d+ \((.*)\) ([A-Za-z]) ", re.S)
+
+
+def ngspice_runs(proc=Path("/proc")):
+    """ngspice processes alive on the machine, of every user and parent."""
+    count = 0
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        match = STAT.match(stat)
+        if match is None:
+            raise BenchError(f"{entry / 'stat'} can't be read: {stat[:80]!r}")
+        if match.group(1) == "ngspice" and match.group(2) not in "ZX":
+            count += 1
+    return count
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+def first_in_queue(queue, ticket):
+    """Whether ticket heads the queue folder, by rank and then arrival; tickets of ended processes are dropped."""
+    waiting = []
+    for entry in queue.iterdir():
+        match = re.fullmatch(r"(\d+)-(\d+)-(\d+)-\d+", entry.name)
+        if match is None:
+            raise BenchError(f"{entry} is not a queue ticket")
+        if not _alive(int(match.group(3))):
+            entry.unlink(missing_ok=True)
+            continue
+        waiting.append((int(match.group(1)), int(match.group(2)), entry.name))
+    return bool(waiting) and min(waiting)[2] == ticket.name
+
+
+@contextlib.contextmanager
+def _door():
+    with open(POOL / "door", "a") as door:
+        fcntl.flock(door, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(door, fcntl.LOCK_UN)
+
+
+def start_in_pool(argv, first=False, **options):
+    """Popen(argv) once the ticket heads the queue and a core is free of ngspice; also the runs on the machine after.
+
+    first puts the ticket ahead of every one not so marked.
+    """
+    queue = POOL / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{0 if first else 1}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            # Start under the door, so that two benches can't both take the last core
+            with _door():
+                if first_in_queue(queue, ticket) and ngspice_runs() < CORES:
+                    process = subprocess.Popen(argv, **options)
+                    return process, ngspice_runs()
+            time.sleep(POLL_S)
+    finally:
+        ticket.unlink(missing_ok=True)
+
+
+def watch(path, cores=CORES):
+    """Write the most ngspice runs seen at once to path, sampling until stopped."""
+    most = -1
+    while True:
+        now = ngspice_runs()
+        if now > most:
+            most = now
+            path.write_text(f"{most}\n")
+        time.sleep(POLL_S)
 
 
 class BenchError(RuntimeError):
@@ -105,8 +200,11 @@ def deck_text(corner, deck, params, temperature=None):
     return f"{lines[0]}\n.include {corner.header}\n{moved}.include {corner.netlist}\n{body}\n"
 
 
-def run_deck(corner, deck, params=None, name=None, temperature=None):
-    """Run benches/DECK.sp with parameters in a folder of its own under the corner's; any ngspice error fails the bench."""
+def run_deck(corner, deck, params=None, name=None, temperature=None, first=False):
+    """Run benches/DECK.sp with parameters in a folder of its own under the corner's; any ngspice error fails the bench.
+
+    first queues the deck ahead of the others, for a long run on the sign-off's critical path.
+    """
     name = name or deck
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -114,14 +212,14 @@ def run_deck(corner, deck, params=None, name=None, temperature=None):
     path.write_text(deck_text(corner, deck, params or {}, temperature))
     log_path = folder / f"{name}.log"
     with _slots, open(log_path, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
-                                   stderr=subprocess.STDOUT)
+        process, running = start_in_pool(["ngspice", "-b", path.name], first, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                         stderr=subprocess.STDOUT)
         # Wait for this child alone, so its own CPU time is read while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
-    say(f"deck {name}: {cpu:.1f} CPU-s")
+    say(f"deck {name}: {cpu:.1f} CPU-s, started as ngspice run {running} of {CORES} cores on the machine")
     errors = simulation_errors(log)
     if process.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name}: {(errors or [f'exit {process.returncode}'])[0].strip()}")
@@ -154,3 +252,15 @@ def printed_figures(log, names):
     if missing:
         raise BenchError(f"the deck printed no {', '.join(missing)}")
     return found
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] != "watch":
+        print("usage: python3 -m dratank.decks watch FILE", file=sys.stderr)
+        return 2
+    say(f"decks: the most ngspice runs at once on {CORES} cores go to {argv[1]}")
+    watch(Path(argv[1]))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

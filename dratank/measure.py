@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 
 class MeasureError(ValueError):
@@ -324,3 +324,64 @@ def near_run(t, near, reference, level, since, lead=1e-9):
     high = np.interp(samples - lead, t, near) > level
     breaks = np.nonzero(~high)[0]
     return int(samples.size if breaks.size == 0 else samples.size - 1 - breaks[-1])
+
+
+def cycle_frequency(t, v):
+    """Middle and frequency of every whole cycle between rising zero crossings."""
+    edges = crossings(t, v, 0.0, "rise")
+    if edges.size < 3:
+        raise MeasureError("fewer than three rising zero crossings")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
+def tuning_lag(t, stepped, held, step, skip=1e-9, before=1.5e-9):
+    """Late share a, time constant tau and size dF of an oscillator's response to a step of vtune at time step.
+
+    stepped and held are the differential outputs of twin oscillators. The stepped twin's vtune rises at
+    step to the voltage at which the held twin sat from the start, so before the step their frequencies
+    differ by the whole settled response dF, and after it by the late part alone, a dF exp(-(t - step) / tau),
+    which ends at zero. Both twins drift alike as their varactor gates settle from the start, so the
+    difference leaves the drift out. The fit starts skip after the step, past the step's own phase kick.
+    """
+    t, stepped = _series(t, stepped)
+    held = _series(t, held)[1]
+    middle, freq = cycle_frequency(t, stepped)
+    held_middle, held_freq = cycle_frequency(t, held)
+    difference = np.interp(middle, held_middle, held_freq) - freq
+    period = float(np.median(np.diff(middle)))
+
+    # Take the cycles wholly inside the window before the step and those from skip after it
+    whole = difference[(middle - period / 2 >= step - before) & (middle + period / 2 < step)]
+    keep = middle - period / 2 > step + skip
+    x, y = middle[keep] - step, difference[keep]
+    if whole.size < 3 or y.size < 20:
+        raise MeasureError(f"the record holds {whole.size} cycles before the step and {y.size} after it, 3 and 20 needed")
+    size = float(np.mean(whole))
+    if not size > 0:
+        raise MeasureError(f"the held twin runs {size / 1e6:.3g} MHz above the stepped one before the step, so vtune does not raise the frequency")
+    if np.std(whole) > 0.05 * size:
+        raise MeasureError(f"the twins' difference before the step wanders by {np.std(whole) / 1e6:.3g} MHz")
+
+    def fit(log_tau):
+        basis = np.exp(-x / math.exp(log_tau))
+        late = float(basis @ y / (basis @ basis))
+        return late, y - late * basis
+
+    # Search tau on a log grid from a few cycles to a hundred records, then refine about the best
+    span = float(x[-1])
+    grid = np.linspace(math.log(4 * period), math.log(100 * span), 600)
+    errors = [np.sum(fit(value)[1] ** 2) for value in grid]
+    index = int(np.argmin(errors))
+    if index in (0, grid.size - 1):
+        raise MeasureError("the late part's time constant lies at the end of the search")
+    result = minimize_scalar(lambda value: np.sum(fit(value)[1] ** 2), bounds=(grid[index - 1], grid[index + 1]), method="bounded")
+    tau = math.exp(result.x)
+    late, residual = fit(result.x)
+    if np.sqrt(np.mean(residual ** 2)) > 0.05 * size:
+        raise MeasureError(f"the response does not fit one lag: {100 * np.sqrt(np.mean(residual ** 2)) / size:.1f} % of the step off")
+    if span < 0.3 * tau:
+        raise MeasureError(f"the record after the step ({span * 1e9:.1f} ns) is shorter than 0.3 time constants ({tau * 1e9:.1f} ns)")
+    share = late / size
+    if not 0 < share < 1:
+        raise MeasureError(f"the late share {share:.3g} is not between 0 and 1")
+    return float(share), float(tau), size

@@ -16,14 +16,19 @@ class Loop:
     c1: float                 # filter series capacitor, F
     c2: float                 # filter shunt capacitor with the pump and tuning loads, F
     kvco: float               # oscillator gain at lock, Hz/V
+    lag_share: float          # share of the tuning gain that reaches the tank through the varactor bias lag
+    lag_tau: float            # time constant of that lag, s
     n: int = 32
     fref: float = 100e6
 
     def __post_init__(self):
-        for name in ("icp", "r", "c1", "c2", "kvco", "n", "fref"):
+        for name in ("icp", "r", "c1", "c2", "kvco", "lag_tau", "n", "fref"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise MeasureError(f"loop parameter {name} must be positive and finite, not {value!r}")
+        share = self.lag_share
+        if not (isinstance(share, (int, float)) and math.isfinite(share) and -1 < share < 1):
+            raise MeasureError(f"the lag share must lie between -1 and 1, not {share!r}")
 
     @property
     def period(self):
@@ -34,12 +39,19 @@ class Loop:
         """Seconds of feedback edge moved by one volt-second of tuning."""
         return self.kvco / (self.n * self.fref)
 
-    def filter_matrices(self):
-        """State (v1 on C1, v2 = vtune) as dx/dt = a x + b i."""
-        a = np.array([[-1 / (self.r * self.c1), 1 / (self.r * self.c1)],
-                      [1 / (self.r * self.c2), -1 / (self.r * self.c2)]])
-        b = np.array([0.0, 1 / self.c2])
-        return a, b
+    def state_matrices(self):
+        """State x = (v1 on C1, vtune, v_lag) as dx/dt = a x + b i, and the tank's vtune_eff = c x.
+
+        The varactors see vtune_eff = (1 - share) vtune + share v_lag, where v_lag follows vtune
+        through the bias network's first-order lag, dv_lag/dt = (vtune - v_lag) / tau.
+        """
+        rc1, rc2, tau = self.r * self.c1, self.r * self.c2, self.lag_tau
+        a = np.array([[-1 / rc1, 1 / rc1, 0.0],
+                      [1 / rc2, -1 / rc2, 0.0],
+                      [0.0, 1 / tau, -1 / tau]])
+        b = np.array([0.0, 1 / self.c2, 0.0])
+        c = np.array([0.0, 1 - self.lag_share, self.lag_share])
+        return a, b, c
 
 
 def _propagators(a, duration):
@@ -54,13 +66,12 @@ def _propagators(a, duration):
 
 def loop_gain(loop, frequencies):
     """Open-loop gain of the sampled loop, with the pump charge taken as an impulse at the reference edge."""
-    a, b = loop.filter_matrices()
+    a, b, c = loop.state_matrices()
     step, integral = _propagators(a, loop.period)
-    c = np.array([0.0, 1.0])
     z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * loop.period)
     gain = []
     for one in np.atleast_1d(z):
-        h = one * c @ integral @ np.linalg.solve(one * np.eye(2) - step, b)
+        h = one * c @ integral @ np.linalg.solve(one * np.eye(a.shape[0]) - step, b)
         gain.append(loop.timing_gain * loop.icp * h / (one - 1))
     return np.array(gain)
 
@@ -113,14 +124,14 @@ class Relock:
 
     The pump drives the filter for the width of each error, so large errors are modelled as they happen:
     up from a reference edge to a late feedback edge, down from an early feedback edge to the next
-    reference edge. tuning(v) gives the oscillator frequency against vtune; without it the gain is linear
-    about the start voltage vtune0. pump, a pair of functions of vtune, gives the up and down currents
-    as the pump's compliance shapes them; without it both are loop.icp. The tuning curve and the pump
-    may be swapped between edges, as a relock's pump code or a temperature change does. C1 starts at
-    c1_voltage, or at vtune0 when that is not given.
+    reference edge. tuning(v) gives the oscillator frequency against the tank's vtune_eff; without it the
+    gain is linear about the start voltage vtune0. pump, a pair of functions of vtune, gives the up and
+    down currents as the pump's compliance shapes them; without it both are loop.icp. The tuning curve
+    and the pump may be swapped between edges, as a relock's pump code or a temperature change does.
+    C1 starts at c1_voltage and the lag at lag_voltage, each at vtune0 when not given.
     """
 
-    def __init__(self, loop, vtune0=0.0, tuning=None, pump=None, substeps=24, c1_voltage=None):
+    def __init__(self, loop, vtune0=0.0, tuning=None, pump=None, substeps=24, c1_voltage=None, lag_voltage=None):
         self.loop = loop
         self.target = loop.n * loop.fref
         self.period = loop.period
@@ -132,8 +143,9 @@ class Relock:
                 return self.target + loop.kvco * (v - vtune0)
 
         self.tuning = tuning
-        self.a, self.b = loop.filter_matrices()
-        self.state = np.array([vtune0 if c1_voltage is None else c1_voltage, vtune0], dtype=float)
+        self.a, self.b, self.c = loop.state_matrices()
+        self.state = np.array([vtune0 if c1_voltage is None else c1_voltage, vtune0,
+                               vtune0 if lag_voltage is None else lag_voltage], dtype=float)
         self.carried = 0.0
         self.error = 0.0
         self._cache = {}
@@ -141,6 +153,11 @@ class Relock:
     @property
     def vtune(self):
         return float(self.state[1])
+
+    @property
+    def tank_vtune(self):
+        """vtune_eff, the tuning voltage that the varactors see through the lag."""
+        return float(self.c @ self.state)
 
     def _current(self, direction, v):
         if direction == 0:
@@ -159,11 +176,11 @@ class Relock:
             propagator, integral = _propagators(self.a, step)
             self._cache[key] = propagator, integral @ self.b
         propagator, drive = self._cache[key]
-        values = [state[1]]
+        tank = [self.c @ state]
         for _ in range(self.substeps):
             state = propagator @ state + drive * self._current(direction, state[1])
-            values.append(state[1])
-        excess = np.array([self.tuning(v) for v in values]) - self.target
+            tank.append(self.c @ state)
+        excess = np.array([self.tuning(v) for v in tank]) - self.target
         return state, float(np.trapezoid(excess, dx=step))
 
     def _interval(self, up, down):
@@ -200,14 +217,15 @@ class Relock:
         return following
 
 
-def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None, c1_voltage=None):
+def settle(loop, error0, cycles, tuning=None, vtune0=None, substeps=24, pump=None, boost=None, c1_voltage=None, lag_voltage=None):
     """Phase error at each reference edge after a start with error0, as Relock steps it.
 
     boost, a count and a pair of pump functions, gives the currents of the first count reference
     cycles, as a relock runs them at a higher pump code; pump gives them afterwards.
     """
     boost_cycles, boost_pump = boost if boost is not None else (0, None)
-    relock = Relock(loop, 0.0 if vtune0 is None else vtune0, tuning, boost_pump if boost_cycles > 0 else pump, substeps, c1_voltage)
+    relock = Relock(loop, 0.0 if vtune0 is None else vtune0, tuning, boost_pump if boost_cycles > 0 else pump, substeps, c1_voltage,
+                    lag_voltage)
     errors = [relock.start(error0)]
     for cycle in range(cycles):
         if cycle == boost_cycles:

@@ -44,6 +44,8 @@ class Parameters:
     r: float
     c1: float
     c2: float
+    lag_share: float          # share of the tuning gain that reaches the tank through the varactor bias lag
+    lag_tau: float            # time constant of that lag, s
     divider_delay: float      # divider's first edge after its sampling edge, s
     logic_delays: list        # falling reference edge to the logic's enables at their pins, routed, at the fast and slow corners, s
     retime_delay: float       # falling reference edge to the divider's release through its retiming flop, s
@@ -74,6 +76,9 @@ class Parameters:
             raise MeasureError(f"the retiming delay {self.retime_delay} is not inside half a reference period")
         if len(self.near_window) != 2 or not all(value > 0 for value in self.near_window):
             raise MeasureError(f"the near window {self.near_window} needs a positive lead and lag")
+        if not (_finite_numbers(self.lag_share) and -1 < self.lag_share < 1 and _finite_numbers(self.lag_tau) and self.lag_tau > 0):
+            raise MeasureError(f"the tuning lag needs a share between -1 and 1 and a positive time constant, not {self.lag_share!r} "
+                               f"and {self.lag_tau!r}")
         if self.far is not None:
             self._check_far()
 
@@ -174,6 +179,10 @@ class Plant:
     temperature moves the band frequency and the swing by drift and amplitude_drift, and the fields of
     FAR_FIELDS to their far values, each on a line from the calibration temperature to the far one.
     Parameters without far values keep those fields at the calibration temperature.
+
+    The oscillator runs at the tuning curve's frequency for vtune as the varactors see it through
+    their bias lag, which is measured at the calibration temperature only and held across the range.
+    The lag, like the filter, stands still while the pump is off.
     """
 
     def __init__(self, parameters, scale=1.0, sync_wait=0.0, temperature=None, logic_delay=None):
@@ -184,7 +193,7 @@ class Plant:
         self.amplitude_scale = 1.0
         self.loop = None
         self.period = 1 / parameters.fref
-        self.state = np.array([parameters.vmid, parameters.vmid])
+        self.state = np.full(3, parameters.vmid)
         self.relock = None
         self.running = False
         self.retimed = False
@@ -211,11 +220,12 @@ class Plant:
         self._pump, self._boost = self.moved("pump"), self.moved("boost")
         self._volts, self._ratios = self.moved("tuning").T
         r, c1, c2 = (self.moved(name) for name in ("r", "c1", "c2"))
-        loop = model.Loop(icp=ICP_CODES_UA[0] * 1e-6, r=r, c1=c1, c2=c2, kvco=1e6, n=self.p.divide, fref=self.p.fref)
+        loop = model.Loop(icp=ICP_CODES_UA[0] * 1e-6, r=r, c1=c1, c2=c2, kvco=1e6, lag_share=self.p.lag_share, lag_tau=self.p.lag_tau,
+                          n=self.p.divide, fref=self.p.fref)
         # A running relock keeps the filter matrices it started with, so give it the moved filter's
         if self.relock is not None and loop != self.loop:
             self.relock.loop = loop
-            self.relock.a, self.relock.b = loop.filter_matrices()
+            self.relock.a, self.relock.b, self.relock.c = loop.state_matrices()
             self.relock._cache.clear()
         self.loop = loop
 
@@ -271,6 +281,11 @@ class Plant:
     def vtune(self):
         return self.relock.vtune if self.relock is not None else float(self.state[1])
 
+    @property
+    def tank_vtune(self):
+        """vtune as the varactors see it through the bias lag."""
+        return self.relock.tank_vtune if self.relock is not None else float(self.loop.state_matrices()[2] @ self.state)
+
     # One reference cycle
 
     def cycle(self, time, out):
@@ -291,7 +306,7 @@ class Plant:
 
         # Preset gate holds vtune at vmid
         if out["vtune_preset"]:
-            self.state = np.array([self.p.vmid, self.p.vmid])
+            self.state = np.full(3, self.p.vmid)
             self.relock = None
 
         # Swing after the tail code's step response, and the detector with hysteresis
@@ -321,8 +336,8 @@ class Plant:
             # Released on the last falling reference edge, counted from the clock if that comes later
             self.running = True
             release = time - self.period / 2 + self.p.retime_delay
-            half = 0.5 * self.p.divide / self.frequency(self.vtune)
-            preload = self.p.preload_counts * 2 / self.frequency(self.vtune)
+            half = 0.5 * self.p.divide / self.frequency(self.tank_vtune)
+            preload = self.p.preload_counts * 2 / self.frequency(self.tank_vtune)
             self.first_rise = max(release, self.clock_at) + self.sync_wait + self.moved("divider_delay") + half - preload
             if out["cp_en"]:
                 self.relock = model.Relock(self.loop, self.vtune, self.frequency)
@@ -362,7 +377,7 @@ class Plant:
             self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)
             return []
         self.first_rise = None
-        half = 0.5 * self.p.divide / self.frequency(self.vtune)
+        half = 0.5 * self.p.divide / self.frequency(self.tank_vtune)
         self.errors.append((time, self.relock.start(first - time)))
         return [(first, 1), (first + half, 0)] + self._pump_cycle(time, code)
 
@@ -375,13 +390,13 @@ class Plant:
         self.relock.state = np.clip(self.relock.state, 0.0, self.p.vdd)
         rise = time + self.period + error
         self.errors.append((time + self.period, error))
-        half = 0.5 * self.p.divide / self.frequency(self.vtune)
+        half = 0.5 * self.p.divide / self.frequency(self.tank_vtune)
         self.next_rise = rise + 2 * half
         return [(rise, 1), (rise + half, 0)]
 
     def _free_cycle(self, time):
         """Edges of a divider that runs with the pump off and vtune held."""
-        fb_period = self.p.divide / self.frequency(self.vtune)
+        fb_period = self.p.divide / self.frequency(self.tank_vtune)
         edges = []
         while self.next_rise < time + self.period:
             edges += [(self.next_rise, 1), (self.next_rise + fb_period / 2, 0)]

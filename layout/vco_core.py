@@ -13,17 +13,6 @@ LAYERS = {
     "rpm": (86, 20), "polyres": (66, 13), "capm": (89, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
-METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
-
-# Cut, size, space, enclosure below and above, for each metal from its own cut
-CUTS = {
-    "met1": ("mcon", 0.17, 0.19, 0.0, 0.06),
-    "met2": ("via1", 0.15, 0.17, 0.085, 0.085),
-    "met3": ("via2", 0.2, 0.2, 0.085, 0.065),
-    "met4": ("via3", 0.2, 0.2, 0.09, 0.065),
-    "met5": ("via4", 0.8, 0.8, 0.19, 0.31),
-}
-SMALLEST = {"li": 0.33, "met1": 0.32, "met2": 0.32, "met3": 0.5, "met4": 0.5, "met5": 2.0}
 SD = 0.29  # source or drain strip between two gates
 STRIP_PITCH, STRIP_WIDTH = 4.8, 0.5
 SPINE = (3.0, 5.0)
@@ -64,17 +53,6 @@ class Canvas:
                 x, y = snap(left + i * pitch), snap(bottom + j * pitch)
                 self.box(layer, x, y, x + size, y + size)
 
-    def stack(self, low, high, x1, y1, x2, y2):
-        """Pads from low to high metal over one box, with as many cuts as fit."""
-        levels = METALS[METALS.index(low):METALS.index(high) + 1]
-        for level in levels:
-            grow = max(0, SMALLEST[level] - (x2 - x1)) / 2, max(0, SMALLEST[level] - (y2 - y1)) / 2
-            self.box(level, x1 - grow[0], y1 - grow[1], x2 + grow[0], y2 + grow[1])
-        for level in levels[1:]:
-            cut, size, space, below, above = CUTS[level]
-            margin = max(below, above)
-            self.cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
-
     def wire(self, layer, width, *points):
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             half = width / 2
@@ -93,48 +71,42 @@ def via2(c, x, y):
     c.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-def tap(c, x1, y1, x2, y2, kind="p"):
+def tap(c, x1, y1, x2, y2, kind="p", metal=True):
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     c.box("tap", x1, y1, x2, y2)
     c.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if x2 - x1 > y2 - y1:
-        middle = (y1 + y2) / 2
-        c.cuts("licon", x1 + 0.12, middle - 0.085, x2 - 0.12, middle + 0.085, 0.17, 0.19)
-        c.box("li", x1 + 0.04, middle - 0.085, x2 - 0.04, middle + 0.085)
-        c.cuts("mcon", x1 + 0.12, middle - 0.085, x2 - 0.12, middle + 0.085, 0.17, 0.19)
-        c.box("met1", x1 + 0.06, middle - 0.145, x2 - 0.06, middle + 0.145)
-    else:
-        middle = (x1 + x2) / 2
-        c.cuts("licon", middle - 0.085, y1 + 0.12, middle + 0.085, y2 - 0.12, 0.17, 0.19)
-        c.box("li", middle - 0.085, y1 + 0.04, middle + 0.085, y2 - 0.04)
-        c.cuts("mcon", middle - 0.085, y1 + 0.12, middle + 0.085, y2 - 0.12, 0.17, 0.19)
-        c.box("met1", middle - 0.145, y1 + 0.06, middle + 0.145, y2 - 0.06)
+    along = x2 - x1 > y2 - y1
+    middle = (y1 + y2) / 2 if along else (x1 + x2) / 2
+    for layer, inset, half in (("licon", 0.12, 0.085), ("li", 0.04, 0.085), ("mcon", 0.12, 0.085), ("met1", 0.06, 0.145))[:4 if metal else 2]:
+        box = (x1 + inset, middle - half, x2 - inset, middle + half) if along else (middle - half, y1 + inset, middle + half, y2 - inset)
+        if layer in ("li", "met1"):
+            c.box(layer, *box)
+        else:
+            c.cuts(layer, *box, 0.17, 0.19)
 
 
-def ring(c, x1, y1, x2, y2, kind="p", width=0.41):
-    """Tap ring around the box."""
-    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
-    sides = [(x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
-             (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)]
-    implant = "psdm" if kind == "p" else "nsdm"
-    for left, bottom, right, top in sides:
-        c.box("tap", left, bottom, right, top)
-    for layer, inset in (("li", 0.04), ("met1", 0.06)):
-        c.box(layer, outer[0] + inset, outer[1] + inset, outer[2] - inset, y1 - inset)
-        c.box(layer, outer[0] + inset, y2 + inset, outer[2] - inset, outer[3] - inset)
-        c.box(layer, outer[0] + inset, outer[1] + inset, x1 - inset, outer[3] - inset)
-        c.box(layer, x2 + inset, outer[1] + inset, outer[2] - inset, outer[3] - inset)
-    c.box(implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, y1 + 0.125)
-    c.box(implant, outer[0] - 0.125, y2 - 0.125, outer[2] + 0.125, outer[3] + 0.125)
-    c.box(implant, outer[0] - 0.125, y1, x1 + 0.125, y2)
-    c.box(implant, x2 - 0.125, y1, outer[2] + 0.125, y2)
-    middle = width / 2
-    for along in ((x1, y1 - middle, x2, y1 - middle), (x1, y2 + middle, x2, y2 + middle)):
-        for layer in ("licon", "mcon"):
-            c.cuts(layer, along[0], along[1] - 0.085, along[2], along[3] + 0.085, 0.17, 0.19)
-    for along in ((x1 - middle, y1, x1 - middle, y2), (x2 + middle, y1, x2 + middle, y2)):
-        for layer in ("licon", "mcon"):
-            c.cuts(layer, along[0] - 0.085, along[1], along[2] + 0.085, along[3], 0.17, 0.19)
+def tie(c, x, y1, y2, rail, kind="p"):
+    """Tap column from y1 to y2, its met1 run on to a met2 rail."""
+    tap(c, x - 0.205, y1, x + 0.205, y2, kind)
+    c.box("met1", x - 0.145, min(rail, y1 + 0.06), x + 0.145, max(rail, y2 - 0.06))
+    via1(c, x, rail)
+
+
+def ring(c, lanes, x1, y1, x2, y2, tie_y, width=0.41):
+    """Tap ring around the box, tied to the left vss lane at tie_y."""
+    for layer, grow in (("tap", 0.0), ("li", -0.04), ("met1", -0.06), ("psdm", 0.125)):
+        left, bottom, right, top = x1 - width - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow
+        c.box(layer, left, bottom, right, y1 + grow)
+        c.box(layer, left, y2 - grow, right, top)
+        c.box(layer, left, y1 + grow, x1 + grow, y2 - grow)
+        c.box(layer, x2 - grow, y1 + grow, right, y2 - grow)
+    for layer in ("licon", "mcon"):
+        for y in (y1 - width / 2, y2 + width / 2):
+            c.cuts(layer, x1, y - 0.085, x2, y + 0.085, 0.17, 0.19)
+        for x in (x1 - width / 2, x2 + width / 2):
+            c.cuts(layer, x - 0.085, y1, x + 0.085, y2, 0.17, 0.19)
+    via1(c, x1 - width / 2, tie_y)
+    lanes.join("vss", -1, x1 - width / 2, tie_y)
 
 
 class Mos:
@@ -187,42 +159,31 @@ class Mos:
             for offset in ((0.0,) if drops == 1 else (-0.16, 0.16)):
                 via1(c, x, y + offset)
 
-        # Join each run of like gates in one contacted bar
+        # Join each run of like gates in one contacted bar, and raise each dummy to a head of its own
         bar = (w + 0.25, w + 0.58)
-        end = -0.13
         runs = []
         for i, net in enumerate(gates):
-            if runs and runs[-1][0] == net and runs[-1][2] == i - 1 and not split:
+            if runs and runs[-1][0] == net and runs[-1][2] == i - 1 and net and not split:
                 runs[-1][2] = i
             else:
                 runs.append([net, i, i])
         self.heads, self.dummies = [], []
         for net, first, last in runs:
-            if net is None:
-                for i in range(first, last + 1):
-                    x = self.gate_x[i]
-                    head = (bar[1] + 0.25, bar[1] + 0.58)
-                    c.box("poly", x - l / 2, end, x + l / 2, head[1])
-                    c.box("poly", x - 0.165, head[0], x + 0.165, head[1])
-                    c.box("licon", x - 0.085, head[0] + 0.08, x + 0.085, head[1] - 0.08)
-                    c.box("li", x - 0.115, head[0], x + 0.115, head[1])
-                    c.box("mcon", x - 0.085, head[0] + 0.08, x + 0.085, head[1] - 0.08)
-                    c.box("met1", x - 0.145, head[0] + 0.02, x + 0.145, head[1] - 0.02)
-                    self.dummies.append((x, (head[0] + head[1]) / 2))
-                continue
             left, right = self.gate_x[first] - l / 2, self.gate_x[last] + l / 2
             middle = (left + right) / 2
+            low, high = bar if net else (bar[1] + 0.25, bar[1] + 0.58)
             for i in range(first, last + 1):
-                c.box("poly", self.gate_x[i] - l / 2, end, self.gate_x[i] + l / 2, bar[0])
-            left, right = min(left, middle - 0.165), max(right, middle + 0.165)
-            c.box("poly", left, bar[0], right, bar[1])
-            c.box("licon", middle - 0.085, bar[0] + 0.08, middle + 0.085, bar[1] - 0.08)
-            c.box("li", middle - 0.115, bar[0], middle + 0.115, bar[1])
-            c.box("mcon", middle - 0.085, bar[0] + 0.08, middle + 0.085, bar[1] - 0.08)
-            self.heads.append((net, middle))
-            y = gate_buses[net]
-            c.box("met1", middle - 0.145, min(bar[0] + 0.02, y), middle + 0.145, max(bar[1] - 0.02, y))
-            via1(c, middle, y)
+                c.box("poly", self.gate_x[i] - l / 2, -0.13, self.gate_x[i] + l / 2, low)
+            c.box("poly", min(left, middle - 0.165), low, max(right, middle + 0.165), high)
+            for layer, half, inset in (("licon", 0.085, 0.08), ("li", 0.115, 0.0), ("mcon", 0.085, 0.08)):
+                c.box(layer, middle - half, low + inset, middle + half, high - inset)
+            y = gate_buses[net] if net else (low + high) / 2
+            c.box("met1", middle - 0.145, min(low + 0.02, y), middle + 0.145, max(high - 0.02, y))
+            if net:
+                self.heads.append((net, middle))
+                via1(c, middle, y)
+            else:
+                self.dummies.append((middle, y))
         # Open the nitride over every poly contact in one box
         npc = [x for _, x in self.heads] + [x for x, _ in self.dummies]
         reach_y = [bar[0] - 0.02, bar[1] + 0.02] + [y + sign * 0.265 for _, y in self.dummies for sign in (-1, 1)]
@@ -300,7 +261,7 @@ class Channels:
     def x(self, net, side):
         if (net, side) not in self.spines:
             count = sum(1 for key in self.spines if key[1] == side)
-            self.spines[net, side] = [side * (self.edge + 0.6 + count * self.pitch), [], None]
+            self.spines[net, side] = [side * (self.edge + 0.6 + count * self.pitch), []]
         return self.spines[net, side][0]
 
     def join(self, net, side, x, y, width=0.3):
@@ -311,17 +272,16 @@ class Channels:
         self.spines[net, side][1].append(y)
 
     def finish(self):
-        for (net, side), (x, heights, _) in self.spines.items():
+        for (net, side), (x, heights) in self.spines.items():
             self.c.box("met3", x - 0.2, min(heights) - 0.3, x + 0.2, max(heights) + 0.3)
 
 
-def logic_row(c, lanes, y0, ports):
+def logic_row(c, lanes, ports):
     """Every logic device in one row: sources and drains on tracks below, gates on tracks above."""
-    devices = [("p", 1, "en", "vdd", "enb")]
-    devices += [("p", 1, f"band{k}", "vdd", f"bandb{k}") for k in range(5)]
-    devices += [("n", 0.5, "en", "vss", "enb"), ("n", 2, "en", "vss", "vdiv")]
+    devices = [("p", 1, f"band{k}", "vdd", f"bandb{k}") for k in range(5)]
+    devices += [("n", 2, "en", "vss", "vdiv")]
     devices += [("n", 0.5, f"band{k}", "vss", f"bandb{k}") for k in range(5)]
-    below = ["vss", "vdd", "vdiv", "enb"] + [f"bandb{k}" for k in range(5)]
+    below = ["vss", "vdd", "vdiv"] + [f"bandb{k}" for k in range(5)]
     above = ["en"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
     low = {net: -1.0 - 0.5 * i for i, net in enumerate(below)}
     high = {net: 3.4 + 0.5 * i for i, net in enumerate(above)}
@@ -331,67 +291,63 @@ def logic_row(c, lanes, y0, ports):
 
     # Tie the nwell and substrate at the start of each half, with spare ties every six devices
     well_start = x - 1.4
-    tap(c, x - 1.0, -0.2, x - 0.59, 1.2, "n")
-    c.box("met1", x - 0.94, low["vdd"], x - 0.65, 0.0)
-    via1(c, x - 0.795, low["vdd"])
+    tie(c, x - 0.795, -0.2, 1.2, low["vdd"], "n")
     for index, (kind, width, gate, source, drain) in enumerate(devices):
         if index == count_p:
             c.box("nwell", well_start, -0.6, x - 0.6, 1.6)
             x += 1.6
-            tap(c, x - 1.0, -0.2, x - 0.59, 1.2, "p")
-            c.box("met1", x - 0.94, low["vss"], x - 0.65, 0.0)
-            via1(c, x - 0.795, low["vss"])
+            tie(c, x - 0.795, -0.2, 1.2, low["vss"])
         Mos(c.placed(x, 0), width, 0.15, [gate], [source, drain], low, kind=kind, gate_buses=high)
         x += pitch
         if index % 6 == 5 and index != count_p - 1:
             tap(c, x - 0.5, -0.2, x - 0.09, 1.2, "n" if kind == "p" else "p")
             x += 1.0
 
-    # Run every track across the cell, and jump nets found on both channels
-    left, right = -lanes.edge, lanes.edge
-    for table in (low, high):
-        for net, y in table.items():
-            c.box("met2", left, y - 0.15, right, y + 0.15)
-    for i, net in enumerate(sorted(set(below) & set(above))):
-        xj = start - 3.0 - 0.8 * i
-        via2(c, xj, low[net])
-        via2(c, xj, high[net])
-        c.box("met3", xj - 0.15, low[net], xj + 0.15, high[net])
+    # Run every track across the cell, and take the rails, inputs and bank biases to the lanes
+    for y in [*low.values(), *high.values()]:
+        c.box("met2", -lanes.edge, y - 0.15, lanes.edge, y + 0.15)
     for net in ports:
-        if net in high:
-            c.label("met2", net, start + 0.3, high[net])
-    return low, high
+        c.label("met2", net, start + 0.3, high[net])
+    left = ["vss", "vdd", "vdiv", "en"] + [f"tail{k}" for k in range(6)] + [f"{name}{k}" for k in range(5) for name in ("bandb", "band")]
+    right = ["vss", "vdd", "en"] + [f"bandb{k}" for k in range(5)]
+    for side, nets in ((-1, left), (1, right)):
+        for net in nets:
+            lanes.join(net, side, side * lanes.edge, low[net] if net in low else high[net])
 
 
-def resistor_farm(c, x0, y0):
-    """Divider resistors, bodies from one base line, heads on met2 tracks above and below."""
+def resistor_farm(c, lanes, x0, y0):
+    """Divider resistors, bodies from one base line, heads on met2 tracks above and below: returns the top track."""
     bars = [(4.98, "vdd", "vb3"), (16.68, "vb2", "vb3"), (16.68, "vb2", "vb1"), (21.66, "vdiv", "vb1")]
-    tops = sorted({top for _, top, _ in bars}, key=lambda net: [b[1] for b in bars].index(net))
-    bottoms = sorted({bottom for _, _, bottom in bars}, key=lambda net: [b[2] for b in bars].index(net))
-    high = {net: y0 + 21.66 + 2.08 + 0.8 + 0.5 * i for i, net in enumerate(tops)}
-    low = {net: y0 - 2.08 - 0.8 - 0.5 * i for i, net in enumerate(bottoms)}
+    high = {net: y0 + 21.66 + 2.08 + 0.8 + 0.5 * i for i, net in enumerate(dict.fromkeys(b[1] for b in bars))}
+    low = {net: y0 - 2.08 - 0.8 - 0.5 * i for i, net in enumerate(dict.fromkeys(b[2] for b in bars))}
     for i, (length, top, bottom) in enumerate(bars):
         x = x0 + 0.85 * i
-        (_, yb), (_, yt) = resistor(c, x, y0, length)
-        c.box("met1", x - 0.145, low[bottom], x + 0.145, yb)
-        via1(c, x, low[bottom])
-        c.box("met1", x - 0.145, yt, x + 0.145, high[top])
-        via1(c, x, high[top])
+        for (_, y), track in zip(resistor(c, x, y0, length), (low[bottom], high[top])):
+            c.box("met1", x - 0.145, y, x + 0.145, track)
+            via1(c, x, track)
     implant_resistors(c, x0 - 0.7, y0 - 2.3, x0 + 0.85 * (len(bars) - 1) + 0.7, y0 + 21.66 + 2.3)
-    return low, high, x0 + 0.85 * len(bars)
+
+    # Run the tracks out to the left lanes
+    for table in (high, low):
+        for net, y in table.items():
+            c.box("met2", x0 - 0.4, y - 0.15, x0 + 0.85 * len(bars), y + 0.15)
+            lanes.join(net, -1, x0 - 0.4, y)
+    return max(high.values())
 
 
 # m1 and mf appear in row 0 only, m0 and ibias in row 1 only, so each two share a height
-ARRAY_BUSES = {"vss": -0.9, "m5": -1.7, "m4": -2.5, "m3": -3.3, "m2": -4.1, "m1": -4.9, "m0": -4.9, "mf": -5.7, "ibias": -5.7}
-SWITCH_BUSES = {"tail": -1.05, "vdd": -3.15, "tsum": -5.25, "dump": -7.35}
-STRAPS = {"m5": 2.0, "m4": 1.2, "m3": 0.8}  # met3 width for the bit's current, 0.6 um for the rest
+SEGMENTS = [f"mh{j}" for j in range(1, 8)]
+ARRAY_BUSES = {"vss": -0.9, **{net: -1.7 - 0.8 * i for i, net in enumerate(SEGMENTS)}, "m2": -7.3, "m1": -8.1, "m0": -8.1, "mf": -8.9, "ibias": -8.9}
+ROW_PITCH = 31.9  # room under row 1 for its ten buses
+SWITCH_BUSES = {"tail": -1.05, "tsum": -5.25, "drain": -9.45}
+STRAPS = dict.fromkeys(SEGMENTS, 0.8)  # met3 width for a segment's 1.2 mA, 0.6 um for the rest
 
 
 def tail_pattern(slots=16):
     """Drain net of each two-finger slot in two rows, None for the dummy slot.
 
-    Slots are taken in pairs mirrored through the array centre and dealt out to bits 2 to 5 in proportion,
-    nearest the centre first and from alternate halves at each step out, so no bit crowds one half of a row.
+    Slots are taken in pairs mirrored through the array centre and dealt out to bit 2 and the seven segments in proportion,
+    nearest the centre first and from alternate halves at each step out, so no segment crowds one half of a row.
     The pair nearest the centre holds bit 1 and the dummy, and bit 0 stands alone at the end of row 1.
     """
     def order(pair):
@@ -401,7 +357,7 @@ def tail_pattern(slots=16):
 
     pairs = sorted(([(0, j), (1, slots - 1 - j)] for j in range(slots)), key=order)
     grid = {pairs[0][0]: "m1", pairs[0][1]: None}
-    weight = {f"m{k}": 2 ** (k - 2) for k in range(2, 6)}
+    weight = {"m2": 1} | dict.fromkeys(SEGMENTS, 2)
     need, credit = dict(weight), dict.fromkeys(weight, 0.0)
     for pair in pairs[1:]:
         for net in credit:
@@ -423,7 +379,7 @@ def tail_array(c, lanes, y0, straps):
     grid = tail_pattern()
     pitch = 1 + SD
     gate_bus, vss_gate = 19.8, 20.4
-    row_y = (y0, y0 + 28.7)
+    row_y = (y0, y0 + ROW_PITCH)
     x_row = (-(17 * pitch + SD / 2), -(18 * pitch + SD / 2))
     nets_in_row = []
     for r in range(2):
@@ -474,7 +430,7 @@ def tail_array(c, lanes, y0, straps):
     diode_x = x_row[1] - 1.5 - (pitch + SD)
     diode = Mos(c.placed(diode_x, row_y[1]), 6, 1, ["ibias"], ["vss", "ibias"], ARRAY_BUSES,
                 bus_height=0.64, gate_buses={"ibias": gate_bus}, drops=2)
-    for device, y in ((floor, row_y[0]), (diode, row_y[1])):
+    for device in (floor, diode):
         for (net, yb), (a, b) in device.bus.items():
             if net == "ibias" and yb != gate_bus:
                 lanes.join(net, -1, a.x, a.y)
@@ -497,160 +453,159 @@ def tail_array(c, lanes, y0, straps):
 
 
 # Heights above the switch row for its gate buses, the driver rows and their buses
-SWITCH_GATES = {"s": 21.3, "d": 21.8, "vdd": 21.3, "en": 22.3, "enb": 22.8}
-DRIVER_RAILS = {"vss": 23.5, "tailb": 24.0, "vdd": 46.8, "s_top": 47.3, "d_top": 47.8, "tailb_top": 48.3}
+SWITCH_GATES = {"s": 21.3, "vdd": 21.3, "en": 22.3}
+DRIVER_RAILS = {"vss": 23.5, "tailb": 24.0, "vdd": 46.8, "s_top": 47.3, "tailb_top": 48.3}
 DRIVER_GATES = {"tailb": 34.1, "tail": 34.6}
+DECODER_GATES = {"n": 29.6, "p": 39.6}  # tail3 to tail5 a step of 0.5 um up from each, one bus for each row's heads
 NMOS_BASE, PMOS_TOP, SWITCH_TOP = 24.8, 46.0, 49.2
+ENABLE_MIDDLE = 21.5  # leaves the tail capacitor room between the enable switch and the right lanes
+
+# Decoder gate of each segment as fingers on one diffusion: input bits, then strip nets with None inside a stack
+DECODER = {
+    1: (([5, 4, 3], ["vss", "hb", "vss", "hb"]), ([5, 4, 3], ["hb", None, None, "vdd"])),
+    2: (([5, 4], ["vss", "hb", "vss"]), ([5, 4], ["hb", None, "vdd"])),
+    3: (([5, 4, 3], ["vss", "hb", None, "vss"]), ([4, 5, 5, 3], ["vdd", None, "hb", None, "vdd"])),
+    4: (([5], ["hb", "vss"]), ([5], ["hb", "vdd"])),
+    5: (([4, 5, 5, 3], ["vss", None, "hb", None, "vss"]), ([5, 4, 3], ["vdd", "hb", None, "vdd"])),
+    6: (([5, 4], ["hb", None, "vss"]), ([5, 4], ["vdd", "hb", "vdd"])),
+    7: (([5, 4, 3], ["hb", None, None, "vss"]), ([5, 4, 3], ["vdd", "hb", "vdd", "hb"])),
+}
+DECODER_NFET = {1: 1, 2: 1, 3: 2, 4: 1, 5: 2, 6: 2, 7: 3}  # width of every nfet finger, each pfet finger is 1 um
+DECODER_SD = 0.5  # strips wide enough to keep the poly heads of unlike neighbours apart
+
+
+# Drain, switch gate, first-stage output and switch fingers of bits 0 to 2, then of the segments
+GROUPS = [(f"m{k}", f"s{k}", f"tailb{k}", 1) for k in range(3)] + [(f"mh{j}", f"sh{j}", f"hb{j}", 2) for j in range(1, 8)]
+
+
+def first_stage(gate):
+    """The bit's inverter or the segment's decoder gate, n and p parts as (width, gate nets, strip nets, strip width)."""
+    if not gate.startswith("sh"):
+        return [(1, [f"tail{gate[1:]}"], [f"tailb{gate[1:]}", rail], SD) for rail in ("vss", "vdd")]
+    j = int(gate[2:])
+    return [(width, [f"tail{b}" for b in bits], [f"hb{j}" if s == "hb" else s for s in strips], DECODER_SD)
+            for (bits, strips), width in zip(DECODER[j], (DECODER_NFET[j], 1))]
+
+
+def stage_length(part):
+    return len(part[1]) * (0.15 + part[3]) + part[3]
 
 
 def tail_switches(c, lanes, y0):
-    """Floor cascode, the steering and dump switch of each bit, enable switch and dump switch in one row.
+    """Floor cascode, the series switch of each bit and segment, and the enable switch in one row.
 
-    Returns the strap of each drain net, the tail band, the row's extent and the columns of the bits.
+    Returns the strap of each drain net, the tail band, the row's extent and the place of each switch.
+    Each column is as wide as the drivers above its switch, and the row is placed so that the enable switch
+    stands at ENABLE_MIDDLE.
     """
     sd = 1.0  # wide strips, so each met1 strip and its via1 array carry two fingers' current
-    steer_fingers, dump_fingers = [1, 1, 1, 2, 4, 8], [1, 1, 1, 1, 1, 2]
-    buses = dict(SWITCH_BUSES)
-    buses.update({net: -9.45 for net in ("mf", "m0", "m1", "m2", "m3", "m4", "m5")})
+    length = lambda count: count * (0.15 + sd) + sd
+    buses = SWITCH_BUSES | dict.fromkeys(["mf"] + [group[0] for group in GROUPS], SWITCH_BUSES["drain"])
 
-    # Set out the row from the left, then centre it on the axis
-    length = lambda count, strip=sd: count * (0.15 + strip) + strip
+    # Set out the row from the left, then move it so that the enable switch lands on its place
     x, columns = length(1) + 1.0, []
-    for k in range(6):
-        steer, dump = length(steer_fingers[k]), length(dump_fingers[k])
-        columns.append((x, steer, x + steer + 0.65, dump))
-        x += steer + 0.65 + dump + 1.0
-    enable_x = x
-    dump_x = enable_x + length(10) + 1.6
-    well = dump_x + length(4, 1.8) + 0.6
-    shift = -(well + 0.5) / 2
-    enable_x, dump_x, well = enable_x + shift, dump_x + shift, well + shift
-    columns = [(a + shift, b, d + shift, e) for a, b, d, e in columns]
+    for drain, gate, _, count in GROUPS:
+        columns.append(x)
+        drivers = 1.075 + 1.435 + max(stage_length(part) for part in first_stage(gate)) + 0.55
+        x += max(length(count), drivers)
+    enable_x = x + 0.9
+    shift = ENABLE_MIDDLE - (enable_x + length(10) / 2)
+    if shift - 1.0 < -lanes.edge:
+        raise ValueError("the tail switch row reaches into the lanes")
+    enable_x += shift
+    columns = [a + shift for a in columns]
 
-    devices = [(shift, "n", 13.3, ["vdd"], ["tsum", "mf"], sd, False)]
-    for k, (steer_x, _, dump_switch_x, _) in enumerate(columns):
-        count = steer_fingers[k]
-        devices.append((steer_x, "n", 4.0 * 2 ** k / count, [f"s{k}"] * count,
-                        ["tsum", f"m{k}"] * (count // 2) + (["tsum", f"m{k}"] if count == 1 else ["tsum"]), sd, True))
-        count = dump_fingers[k]
-        devices.append((dump_switch_x, "n", 1.0 * 2 ** k / count, [f"d{k}"] * count,
-                        [f"m{k}", "dump"] if count == 1 else ["dump", f"m{k}", "dump"], sd, False))
-    devices.append((enable_x, "n", 20, ["en"] * 10, ["tsum", "tail"] * 5 + ["tsum"], sd, False))
-    # Give the dump switch strips of 1.8 um, since each inner strip carries half of the 9.5 mA at code 0
-    devices.append((dump_x, "p", 20, ["enb"] * 4, ["vdd", "dump", "vdd", "dump", "vdd"], 1.8, False))
+    devices = [(shift, 13.3, ["vdd"], ["tsum", "mf"], False)]
+    for (drain, gate, _, count), switch_x in zip(GROUPS, columns):
+        strips = ["tsum", drain] if count == 1 else ["tsum", drain, "tsum"]
+        devices.append((switch_x, 4.0 * (2 ** int(drain[1:]) if count == 1 else 8) / count, [gate] * count, strips, True))
+    devices.append((enable_x, 20, ["en"] * 10, ["tsum", "tail"] * 5 + ["tsum"], False))
 
-    straps, ends, reach = {}, {}, {}
-    for x, kind, w, gates, strips, strip, split in devices:
-        gate_buses = {net: SWITCH_GATES[net.rstrip("012345")] for net in gates}
-        device = Mos(c.placed(x, y0), w, 0.15, gates, strips, buses, kind=kind, bus_height=1.8,
-                     gate_buses=gate_buses, sd=strip, split=split)
+    straps, ends = {}, {}
+    for x, w, gates, strips, split in devices:
+        gate_buses = {net: SWITCH_GATES["s" if net.startswith("s") else net] for net in gates}
+        device = Mos(c.placed(x, y0), w, 0.15, gates, strips, buses, bus_height=1.8, gate_buses=gate_buses, sd=sd, split=split)
         for (net, yb), (a, b) in device.bus.items():
             if net in gate_buses and yb == gate_buses[net]:
-                if net in ("en", "enb"):
+                if net == "en":
                     lanes.join(net, 1, b.x, b.y)
                 elif net == "vdd":
                     lanes.join(net, -1, a.x, a.y)
             elif net.startswith("m"):
-                low, high = reach.get(net, (a.x, b.x))
-                reach[net] = (min(low, a.x), max(high, b.x))
+                straps[net] = ((a.x + b.x) / 2, y0 + buses[net] + 0.9, STRAPS.get(net, 0.6))
             else:
                 low, high = ends.get(net, (a.x, b.x))
                 ends[net] = (min(low, a.x), max(high, b.x))
 
-    # Join each bit's drain across its two switches, then hand the bus centre to the array strap
-    for net, (low, high) in reach.items():
-        y = y0 + buses[net]
-        c.box("met2", low, y - 0.9, high, y + 0.9)
-        straps[net] = ((low + high) / 2, y + 0.9, STRAPS.get(net, 0.6))
-
-    # Tie the dump switch's well beside it
-    tap(c, well, y0, well + 0.41, y0 + 20, "n")
-    c.box("nwell", dump_x - 0.18, y0 - 0.18, well + 0.59, y0 + 20.18)
-    middle, vdd = well + 0.205, y0 + buses["vdd"]
-    c.box("met1", middle - 0.145, vdd, middle + 0.145, y0 + 0.06)
-    via1(c, middle, vdd)
-    c.box("met2", ends["vdd"][1] - 0.1, vdd - 0.9, middle + 0.16, vdd + 0.9)
-    lanes.join("vdd", 1, middle, vdd, 1.0)
-
-    # Lay met3 over the tail, tsum and dump buses, with via2 along their whole length
-    for net in ("tail", "tsum", "dump"):
+    # Lay met3 over the tail and tsum buses, with via2 along their whole length
+    for net in ("tail", "tsum"):
         low, high = ends[net]
         y = y0 + buses[net]
         c.box("met2", low, y - 0.9, high, y + 0.9)
         c.box("met3", low, y - 0.9, high, y + 0.9)
         via2_rows(c, low, y - 0.9, high, y + 0.9)
     band = (ends["tail"][0], ends["tail"][1], y0 + buses["tail"])
-    return straps, band, (shift - 1.0, well + 1.5), columns
+    return straps, band, (shift - 1.0, enable_x + length(10) + 1.0), columns
 
 
 def tail_drivers(c, lanes, y0, columns):
-    """Three inverters a bit above its switches: nfets in one row, pfets mirrored in the row above.
+    """Two stages a switch above it: nfets in one row, pfets mirrored in the row above.
 
-    Each pfet stands over the nfet of its own inverter, so the gate heads of both meet on the gate buses
-    between the rows. Xi_s sits over the centre of its tail switch and Xi_d over the dump switch.
+    Each pfet stands over the nfet of its own stage, so the gate heads of both meet on the gate buses
+    between the rows. The inverter that drives the switch sits over the switch's first gate head, and
+    the first stage beside it is an inverter of the bit or the segment's decoder gate. The decoder
+    gates' heads reach the input buses from their own row only, since their nfet and pfet fingers differ.
     """
     spans = {}
 
-    def reach(net, x, y, half=0.15):
+    def reach(net, x, y, half):
         y = round(y, 3)
         low, high = spans.get((net, y), (x, x))
         spans[net, y] = (min(low, x - half), max(high, x + half))
 
-    def device(x, canvas, kind, w, l, count, gate, strips, buses, gates):
-        length = count * (l + SD) + SD
-        mos = Mos(canvas(x - length / 2), w, l, [gate] * count, strips, buses, kind=kind, gate_buses=gates)
+    def device(x, canvas, kind, w, l, gates, strips, buses, heights, sd=SD):
+        length = len(gates) * (l + sd) + sd
+        mos = Mos(canvas(x - length / 2), w, l, gates, strips, buses, kind=kind, gate_buses=heights, sd=None if sd == SD else sd)
         for (net, _), (a, b) in mos.bus.items():
             reach(net, a.x, a.y, 0)
             reach(net, b.x, b.y, 0)
-        return kind, x - length / 2, x + length / 2, w
+        return x - length / 2, x + length / 2, w
 
+    # Canvas, base and direction of each row, the pfet row mirrored
+    rows = {"n": (lambda x: c.placed(x, y0 + NMOS_BASE), NMOS_BASE, 1),
+            "p": (lambda x: Canvas(c.cell, c.trans * db.DCplxTrans(1.0, 0.0, True, x, y0 + PMOS_TOP)), PMOS_TOP, -1)}
     blocks = []
-    for k, (steer_x, steer, dump_x, dump) in enumerate(columns):
-        nets = {"s": f"s{k}", "d": f"d{k}", "tailb": f"tailb{k}", "tail": f"tail{k}"}
-        low = {"vss": DRIVER_RAILS["vss"], nets["tailb"]: DRIVER_RAILS["tailb"], nets["s"]: SWITCH_GATES["s"], nets["d"]: SWITCH_GATES["d"]}
-        high = {"vdd": DRIVER_RAILS["vdd"], nets["tailb"]: DRIVER_RAILS["tailb_top"], nets["s"]: DRIVER_RAILS["s_top"], nets["d"]: DRIVER_RAILS["d_top"]}
-        gates = {nets["tailb"]: DRIVER_GATES["tailb"], nets["tail"]: DRIVER_GATES["tail"] + 0.5 * k}
-        lower = lambda x: c.placed(x, y0 + NMOS_BASE)
-        upper = lambda x: Canvas(c.cell, c.trans * db.DCplxTrans(1.0, 0.0, True, x, y0 + PMOS_TOP))
-        n_buses = {net: y - NMOS_BASE for net, y in low.items()}
-        n_gates = {net: y - NMOS_BASE for net, y in gates.items()}
-        p_buses = {net: PMOS_TOP - y for net, y in high.items()}
-        p_gates = {net: PMOS_TOP - y for net, y in gates.items()}
+    for (_, gate, middle, _), switch_x in zip(GROUPS, columns):
+        rails = {"n": {"vss": DRIVER_RAILS["vss"], middle: DRIVER_RAILS["tailb"], gate: SWITCH_GATES["s"]},
+                 "p": {"vdd": DRIVER_RAILS["vdd"], middle: DRIVER_RAILS["tailb_top"], gate: DRIVER_RAILS["s_top"]}}
+        if gate.startswith("sh"):
+            inputs = {kind: {f"tail{k}": DECODER_GATES[kind] + 0.5 * (k - 3) for k in range(3, 6)} for kind in "np"}
+        else:
+            inputs = dict.fromkeys("np", {f"tail{gate[1:]}": DRIVER_GATES["tail"] + 0.5 * int(gate[1:])})
 
-        # Land the nfet output strips of Xi_s and Xi_d on a gate head of their switch, so the two share one via
-        count = round((steer - 1.0) / 1.15)
-        head_s = steer_x + 1.075 + 1.15 * ((count - 1) // 2)
-        head_d = dump_x + dump / 2
-        centre_s, centre_d = head_s + 0.395, head_d + 0.395
-
-        # Size the pfets to their loads, with Xi_a's nfet as wide as its pfet and the other two nfets long and narrow
-        first = max(1.0, 2 ** k / 8)
-        second = max(1.0, 2 ** k / 2)
-        second_count = 2 if second > 8 else 1
+        # Land the nfet output strip of the switch's inverter on the switch's first gate head, so the two share one via,
+        # and stand the first stage beside it, its output riser just right of it
+        centre_s = switch_x + 1.075 + 0.395
+        wp = 4 if gate.startswith("sh") else max(1, 2 ** int(gate[1:]) // 2)
+        stage = first_stage(gate)
+        span = max(stage_length(part) for part in stage)
+        centre_1 = centre_s + 0.54 + 0.5 + span / 2
         parts = []
-        for x, net, strips_n, strips_p, sizes in (
-                (centre_s, nets["tailb"], [nets["s"], "vss"], [nets["s"], "vdd"] if second_count == 1 else ["vdd", nets["s"], "vdd"],
-                 (0.42, 0.5, 1, second / second_count, second_count)),
-                (centre_d, nets["tail"], [nets["d"], "vss"], [nets["d"], "vdd"], (0.42, 0.5, 1, first, 1))):
-            wn, ln, count_n, wp, count_p = sizes
-            parts.append(device(x, lower, "n", wn, ln, count_n, net, strips_n, n_buses, n_gates))
-            parts.append(device(x, upper, "p", wp, 0.15, count_p, net, strips_p, p_buses, p_gates))
-        centre_a = (max(parts[0][2], parts[1][2]) + min(parts[2][1], parts[3][1])) / 2
-        parts.append(device(centre_a, lower, "n", first, 0.15, 1, nets["tail"], [nets["tailb"], "vss"], n_buses, n_gates))
-        parts.append(device(centre_a, upper, "p", first, 0.15, 1, nets["tail"], [nets["tailb"], "vdd"], p_buses, p_gates))
-        blocks.append((min(part[1] for part in parts), max(part[2] for part in parts)))
+        for kind, implant, rail, (w, l), (w1, gates, strips, sd) in zip("np", ("nsdm", "psdm"), ("vss", "vdd"), ((0.42, 0.5), (wp, 0.15)), stage):
+            canvas, base, sign = rows[kind]
+            buses = {net: sign * (y - base) for net, y in rails[kind].items()}
+            heights = {net: sign * (y - base) for net, y in {middle: DRIVER_GATES["tailb"], **inputs[kind]}.items()}
+            row = [device(centre_s, canvas, kind, w, l, [middle], [gate, rail], buses, heights),
+                   device(centre_1, canvas, kind, w1, 0.15, gates, strips, buses, heights, sd)]
 
-        # Cover each row of the block with one implant, since the gaps between its devices are below the implant spacing
-        for kind, layer in (("n", "nsdm"), ("p", "psdm")):
-            row = [part for part in parts if part[0] == kind]
-            left, right, w = min(part[1] for part in row), max(part[2] for part in row), max(part[3] for part in row)
-            bottom, top = (NMOS_BASE, NMOS_BASE + w) if kind == "n" else (PMOS_TOP - w, PMOS_TOP)
-            c.box(layer, left - 0.125, y0 + bottom - 0.125, right + 0.125, y0 + top + 0.125)
+            # Cover the row with one implant, since the gaps between its devices are below the implant spacing
+            canvas(0).box(implant, min(part[0] for part in row) - 0.125, -0.125, max(part[1] for part in row) + 0.125, max(part[2] for part in row) + 0.125)
+            parts += row
+        blocks.append((min(part[0] for part in parts), max(part[1] for part in parts)))
 
         # Rise on met3 from each output's lower bus to its upper one, clear of the via1 on the strips
-        risers = ((centre_s + 0.35, nets["s"], (SWITCH_GATES["s"], DRIVER_RAILS["s_top"])),
-                  (centre_a + 0.45, nets["tailb"], (DRIVER_RAILS["tailb"], DRIVER_GATES["tailb"], DRIVER_RAILS["tailb_top"])),
-                  (centre_d + 0.35, nets["d"], (SWITCH_GATES["d"], DRIVER_RAILS["d_top"])))
+        risers = ((centre_s + 0.35, gate, (SWITCH_GATES["s"], DRIVER_RAILS["s_top"])),
+                  (centre_1 + span / 2 + 0.085, middle, (DRIVER_RAILS["tailb"], DRIVER_GATES["tailb"], DRIVER_RAILS["tailb_top"])))
         for x, net, heights in risers:
             for height in heights:
                 via2(c, x, y0 + height)
@@ -660,12 +615,8 @@ def tail_drivers(c, lanes, y0, columns):
     # Tie the nfets to the substrate and the pfets to one nwell, with a tap in every gap between blocks
     taps = [blocks[0][0] - 0.705] + [(a[1] + b[0]) / 2 for a, b in zip(blocks, blocks[1:])] + [blocks[-1][1] + 0.705]
     for x in taps:
-        tap(c, x - 0.205, y0 + NMOS_BASE, x + 0.205, y0 + NMOS_BASE + 2.0)
-        c.box("met1", x - 0.145, y0 + DRIVER_RAILS["vss"], x + 0.145, y0 + NMOS_BASE + 0.06)
-        via1(c, x, y0 + DRIVER_RAILS["vss"])
-        tap(c, x - 0.205, y0 + PMOS_TOP - 2.0, x + 0.205, y0 + PMOS_TOP, "n")
-        c.box("met1", x - 0.145, y0 + PMOS_TOP - 0.06, x + 0.145, y0 + DRIVER_RAILS["vdd"])
-        via1(c, x, y0 + DRIVER_RAILS["vdd"])
+        tie(c, x, y0 + NMOS_BASE, y0 + NMOS_BASE + 2.0, y0 + DRIVER_RAILS["vss"])
+        tie(c, x, y0 + PMOS_TOP - 2.0, y0 + PMOS_TOP, y0 + DRIVER_RAILS["vdd"], "n")
     c.box("nwell", taps[0] - 0.4, y0 + PMOS_TOP - 8.18, taps[-1] + 0.4, y0 + PMOS_TOP + 0.18)
 
     # Run the rails and every local bus across its reach, and take the rails and inputs to the lanes
@@ -679,25 +630,21 @@ def tail_drivers(c, lanes, y0, columns):
 
 def tail_dac(c, lanes, y0):
     """Tail DAC in one ptap ring: unit array below, switch row and drivers above: returns its top and the tail band."""
-    switch_y = y0 + 6.6 + 28.7 + 33.1
+    array_y = y0 + 9.8
+    switch_y = array_y + ROW_PITCH + 33.1
     straps, band, (left, right), columns = tail_switches(c, lanes, switch_y)
     tail_drivers(c, lanes, switch_y, columns)
-    taps, (array_left, array_right) = tail_array(c, lanes, y0 + 6.6, straps)
+    taps, (array_left, array_right) = tail_array(c, lanes, array_y, straps)
     left, right = min(left, array_left), max(right, array_right)
 
     # Tie the substrate above each row of units, since the ring alone leaves the rows too far from a tap
     for y in taps:
         tap(c, left + 0.8, y, right - 0.8, y + 0.41)
 
-    # Tie it again just under the switches, in li only, because their strips cross it on met1
-    y = switch_y - 1.1
-    c.box("tap", left + 0.8, y, right - 0.8, y + 0.41)
-    c.box("psdm", left + 0.675, y - 0.125, right - 0.675, y + 0.535)
-    c.cuts("licon", left + 0.92, y + 0.12, right - 0.92, y + 0.29, 0.17, 0.19)
-    c.box("li", left + 0.84, y + 0.12, right - 0.84, y + 0.29)
-    ring(c, left, y0, right, switch_y + SWITCH_TOP)
-    via1(c, left - 0.205, switch_y + 10.0)
-    lanes.join("vss", -1, left - 0.205, switch_y + 10.0)
+    # Tie it again just under each row and under the switches, in li only, because their strips cross it on met1
+    for y in (array_y - 0.8, array_y + ROW_PITCH - 0.8, switch_y - 1.1):
+        tap(c, left + 0.8, y, right - 0.8, y + 0.41, metal=False)
+    ring(c, lanes, left, y0, right, switch_y + SWITCH_TOP, switch_y + 10.0)
     return switch_y + SWITCH_TOP + 0.8, band
 
 
@@ -756,10 +703,7 @@ def pair(c, lanes, y0):
     so each side sees the same drain and gate wiring. One dummy finger stands at each end.
     """
     gates = [None] + ["outn", "outn", "outp", "outp"] * 3 + [None]
-    strips = ["tail", "tail"]
-    for unit in range(6):
-        strips += ["outp" if unit % 2 == 0 else "outn", "tail"]
-    strips += ["tail"]
+    strips = ["tail", "tail"] + ["outp", "tail", "outn", "tail"] * 3 + ["tail"]
     buses = {"outp": -0.8, "outn": -1.6, "tail": -2.4}
     gate_buses = {"outn": 6.3, "outp": 7.1}
     length = 14 * (0.15 + SD) + SD
@@ -774,7 +718,7 @@ def pair(c, lanes, y0):
         pc.wire("met1", 0.29, (x, yd), (edge, yd), (edge, buses["tail"]))
         via1(pc, edge, buses["tail"])
         pc.wire("met2", 0.5, (edge, buses["tail"]), (length / 2, buses["tail"]))
-    ring(c, *inner)
+    ring(c, lanes, *inner, y0 + 2.0)
 
     # Meet drains and opposite gates on met3 beside the pair, then rise to the tank
     joins = {}
@@ -784,7 +728,8 @@ def pair(c, lanes, y0):
             c.wire("met2", 0.5 if y < 0 else 0.3, (0, y0 + y), (xv, y0 + y))
             via2(c, xv, y0 + y)
         c.box("met3", xv - 0.5, y0 + buses[net] - 0.25, xv + 0.5, y0 + gate_buses[net] + 0.25)
-        c.stack("met3", "met4", xv - 0.5, y0 + 1.0, xv + 0.5, y0 + 4.0)
+        c.box("met4", xv - 0.5, y0 + 1.0, xv + 0.5, y0 + 4.0)
+        c.cuts("via3", xv - 0.41, y0 + 1.09, xv + 0.41, y0 + 3.91, 0.2, 0.2)
         joins[net] = xv
     return joins, inner
 
@@ -794,27 +739,24 @@ def varactors(c, lanes, y0):
 
     The outer column sits 0.6 um higher than the inner one, so their buses pass each other at different heights.
     """
-    sizes = {1: 15.2, 2: 13.9, 3: 15.2, 4: 13.9}
-    counts = {1: 7, 2: 6, 3: 7, 4: 4}
-    place = {1: (0, 1), 2: (1, 1), 3: (0, 0), 4: (1, 0)}
+    # Plate size, finger count, column, row and bias net of each group
+    groups = {1: (15.2, 7, 0, 1, "vb1"), 2: (13.9, 6, 1, 1, "vb2"), 3: (15.2, 7, 0, 0, "vb3"), 4: (13.9, 4, 1, 0, "vb3")}
     row_height = 29.0
     tops = []
     for side, name in ((-1, "p"), (1, "n")):
-        for group, (column, row) in place.items():
-            size, count = sizes[group], counts[group]
+        for group, (size, count, column, row, bias) in groups.items():
             shift = 0.6 * column
             xi = SPINE[1] + 0.4 + column * 17.5
             yb = y0 + row * row_height + shift
             well = "vtune" if group < 4 else "vb2"
-            bias = {1: "vb1", 2: "vb2", 3: "vb3", 4: "vb3"}[group]
             gate = f"vg{name}{group}"
 
             # Draw the fingers, taps to the well net below and gates to the bus above
             length = count * (0.25 + 0.67) + 0.67
             xo = side * xi if side > 0 else -xi - length
             array = Mos(c.placed(xo, yb), 9, 0.25, [gate] * count, [well] * (count + 1), {well: -0.7, gate: 10.3}, kind="var")
-            (a, _), = [v for k, v in array.bus.items() if k[0] == well]
-            lanes.join(well, side, a.x if side < 0 else _.x, yb - 0.7)
+            a, b = array.bus[well, -0.7]
+            lanes.join(well, side, (a if side < 0 else b).x, yb - 0.7)
 
             # Hang the gate resistor beside the fingers, gate head on the gate bus
             # The body reaches down under the row below, so the gate node stays inside its group and only the quiet bias net leaves it.
@@ -856,6 +798,7 @@ def bank(c, lanes, y0):
         y += unit + (gap if r > 0 and rows[r - 1] == rows[r] else apart)
     inner = 7.4
     column_x = [inner + col * (unit + gap) for col in range(4)]
+    edge = column_x[3] + unit
     tops = []
 
     # Place the switches so that their bus heights fall inside their own bit's plates
@@ -867,12 +810,12 @@ def bank(c, lanes, y0):
         length = nf * (0.15 + SD) + SD
         sw = Mos(c.placed(xs - length / 2, ys), 6, 0.15, [f"band{bit}"] * nf, strips,
                  {f"sp{bit}": -0.6, f"sn{bit}": -1.2}, gate_buses={f"band{bit}": 7.0})
-        heights[bit] = {"sp": ys - 0.6, "sn": ys - 1.2, "band": ys + 7.0}
+        heights[bit] = {"sp": ys - 0.6, "sn": ys - 1.2}
         for (net, yb), (a, b) in sw.bus.items():
             if net.startswith("sn"):
-                c.wire("met2", 0.3, (b.x, b.y), (inner + 3 * (unit + gap) + unit, b.y))
+                c.wire("met2", 0.3, (b.x, b.y), (edge, b.y))
             elif net.startswith("sp"):
-                c.wire("met2", 0.3, (a.x, a.y), (-(inner + 3 * (unit + gap) + unit), a.y))
+                c.wire("met2", 0.3, (a.x, a.y), (-edge, a.y))
             else:
                 lanes.join(net, -1, a.x, a.y)
 
@@ -900,7 +843,7 @@ def bank(c, lanes, y0):
 
     # Hang each bias resistor as a hairpin of two 25 um bodies beside its half, feet on its own bus height,
     # which keeps the long resistors off the switch node and costs no met3 run along the cell
-    outer = inner + 3 * (unit + gap) + unit + 1.6
+    outer = edge + 1.6
     for side, name in ((-1, "sp"), (1, "sn")):
         strips = []
         for bit in range(5):
@@ -909,7 +852,7 @@ def bank(c, lanes, y0):
             _, (_, bend) = resistor(c, near, y + 1.0, 25)
             resistor(c, far, y + 1.0, 25)
             c.box("met1", min(near, far) - 0.145, bend - 0.15, max(near, far) + 0.145, bend + 0.15)
-            c.wire("met2", 0.3, (side * (outer - 1.6), y), (near, y))
+            c.wire("met2", 0.3, (side * edge, y), (near, y))
             via1(c, near, y)
             via1(c, far, y)
             lanes.join(f"bandb{bit}", side, far, y)
@@ -940,8 +883,9 @@ def fixed(c, y0):
         # Cross the axis on a 3 um strap only, because the own side's spine above it couples the two tank nodes
         middle = y + size / 2
         c.box("met3", -side * (SPINE[1] + 0.2), middle - 1.5, side * near, middle + 1.5)
-        c.cuts("via3", min(-side * SPINE[0], -side * SPINE[1]), middle - 1.3, max(-side * SPINE[0], -side * SPINE[1]), middle + 1.3, 0.2, 0.2)
-        pads.append((-side, min(-side * SPINE[0], -side * SPINE[1]), middle - 1.5, max(-side * SPINE[0], -side * SPINE[1]), middle + 1.5))
+        low, high = sorted((-side * SPINE[0], -side * SPINE[1]))
+        c.cuts("via3", low, middle - 1.3, high, middle + 1.3, 0.2, 0.2)
+        pads.append((-side, low, middle - 1.5, high, middle + 1.5))
     return tops, pads, y0 + 2 * (size + 2.4)
 
 
@@ -954,36 +898,14 @@ def build(path):
 
     # Keep the logic and bias resistors at the bottom, far from the tank
     print("drawing logic and bias resistors")
-    ports = ["en"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
-    low, high = logic_row(c, lanes, 0, ports)
-    for net in ("vss", "vdd"):
-        for side in (-1, 1):
-            lanes.join(net, side, side * 41.0, low[net])
-    for net in ("vdiv", "en") + tuple(f"tail{k}" for k in range(6)):
-        lanes.join(net, -1, -41.0, low[net] if net in low else high[net])
-    lanes.join("en", 1, 41.0, high["en"])
-    lanes.join("enb", 1, 41.0, low["enb"])
-    for k in range(5):
-        lanes.join(f"bandb{k}", -1, -41.0, low[f"bandb{k}"])
-        lanes.join(f"bandb{k}", 1, 41.0, low[f"bandb{k}"])
-        lanes.join(f"band{k}", -1, -41.0, high[f"band{k}"])
-    x0 = -30.0
-    bottoms, tops, x1 = resistor_farm(c, x0, 20.0)
-    for table in (bottoms, tops):
-        for net, y in table.items():
-            c.box("met2", x0 - 0.4, y - 0.15, x1, y + 0.15)
-    for net, y in tops.items():
-        lanes.join(net, -1, x0 - 0.4, y)
-    for net, y in bottoms.items():
-        lanes.join(net, -1, x0 - 0.4, y)
+    logic_row(c, lanes, ["en"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)])
+    farm_top = resistor_farm(c, lanes, -30.0, 20.0)
 
     # Stack the tail DAC and the pair on the axis, the tail joined by a wide met3 strap
     print("drawing tail DAC and pair")
-    y, band = tail_dac(c, lanes, max(tops.values()) + 6.0)
+    y, band = tail_dac(c, lanes, farm_top + 6.0)
     y += 6.0
     joins, inner = pair(c, lanes, y)
-    via1(c, inner[0] - 0.205, y + 2.0)
-    lanes.join("vss", -1, inner[0] - 0.205, y + 2.0)
     pair_tail(c, y, band)
     tail_cap(c, lanes, y, band)
     tank_bottom = y + 1.0
@@ -1011,8 +933,8 @@ def build(path):
         xv = joins[net]
         c.box("met4", min(xv - 0.5, side * spine_inner), tank_bottom, max(xv + 0.5, side * spine_inner), tank_bottom + 3.0)
         c.box("met5", side * spine_inner, tank_bottom, side * (spine_outer + 1.0), y_top + 2.0)
-        c.cuts("via4", min(side * (spine_inner + 0.2), side * (spine_outer - 0.2)), tank_bottom + 0.4,
-               max(side * (spine_inner + 0.2), side * (spine_outer - 0.2)), y_top - 0.4, 0.8, 0.8)
+        low, high = sorted((side * (spine_inner + 0.2), side * (spine_outer - 0.2)))
+        c.cuts("via4", low, tank_bottom + 0.4, high, y_top - 0.4, 0.8, 0.8)
         c.label("met5", net, side * (spine_inner + 1.5), y_top + 1.0)
 
     # Cross the shared bias nets under the logic row, then draw the spines
@@ -1021,7 +943,7 @@ def build(path):
             lanes.join(net, side, 0.0, -13.0 - 0.6 * i)
     lanes.finish()
     for net in ("ibias", "vtune", "vdd", "vss"):
-        x, heights, _ = lanes.spines[net, -1]
+        x, heights = lanes.spines[net, -1]
         c.label("met3", net, x, min(heights))
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)

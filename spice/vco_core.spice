@@ -6,76 +6,106 @@ Xm_pair_p outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.3
 Xm_pair_n outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=16.74 ps=22.32  $ twin of Xm_pair_p
 
 * enable
-* The mirror gates stay on the bias line in standby; en cuts the current's two paths instead.
-Xi_enp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ logic inverter, small
-Xi_enn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08  $ logic inverter, small
+* The mirror gates stay on the bias line in standby, and en opens the tail path instead.
 Xc_tail tail vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8  $ 0.5 pF on the tail, which brings the K_TAIL null back near the 0.8 V set point
 Xm_en tail en tsum vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=29 as=30.45 pd=110 ps=115.8  $ tail path, 10 mA at a drop of about 0.1 V
-Xm_dump dump enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=4 ad=11.6 as=12.18 pd=43 ps=48.3  $ dump path, 9.5 mA at code 0 keeps dump above 1.4 V
 
 * tail DAC, 150 uA units whose gates never leave the bias line
-* Each unit steers its drain current between the tail and the dump node, so a code step moves
-* the tail current by the step's own weight and draws no charge from the bias line. The tail
-* switch is four times the dump switch, so while both are on the tail keeps the current. Its
-* driver turns it on fast and off slowly, so at a carry the arriving bits reach the tail before
-* the leaving ones let go and the tail current never dips.
+* A series switch joins each group's drain to the tail or cuts it, so the DAC draws the tail's own
+* current and no more. Bits 0 to 2 are binary groups of 1, 2 and 4 units, and the three high bits
+* are decoded into seven segments of 8 units, so a carry moves 7 units out and 8 in. Every switch
+* driver turns its switch on fast and off slowly, so at a carry the arriving units reach the tail
+* before the leaving ones let go and the tail current never dips.
 Xm_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58  $ 50 uA reference, L of 1 um, far above minimum, for low flicker noise
 Xm_floor mf ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=11.6 as=11.6 pd=42.3 ps=42.3  $ 0.5 mA always on, so code 0 is a defined floor
-Xm_floor_c tsum vdd mf vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 nf=1 ad=1.929 as=1.929 pd=15.3 ps=15.3  $ cascode at the tail switches' density, so the floor sees their drain voltage
+Xm_floor_c tsum vdd mf vss sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 nf=1 ad=1.929 as=1.929 pd=15.3 ps=15.3  $ cascode at the switches' density, so the floor sees their drain voltage
 Xm_unit0 m0 ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=1 ad=2.61 as=2.61 pd=20 ps=20  $ 1 unit of 18/1, bit weight of 0.15 mA
-Xm_steer0 tsum s0 m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw0 dump d0 m0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
-Xi_a0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s0p s0 tailb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the tail switch gate
-Xi_s0n s0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d0p d0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d0n d0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_switch0 tsum s0 m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ 4 um a unit, in triode at the tail's headroom
+Xi_a0p tailb0 tail0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the switch
+Xi_a0n tailb0 tail0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's switch turns on early
+Xi_s0p s0 tailb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the switch gate
+Xi_s0n s0 tailb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's switch turns off late
 Xm_unit1 m1 ibias vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=2 ad=5.22 as=5.22 pd=40 ps=40  $ 2 units of 18/1, bit weight of 0.3 mA
-Xm_steer1 tsum s1 m1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw1 dump d1 m1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
-Xi_a1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s1p s1 tailb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the tail switch gate
-Xi_s1n s1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d1p d1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d1n d1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_switch1 tsum s1 m1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ 4 um a unit, in triode at the tail's headroom
+Xi_a1p tailb1 tail1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the switch
+Xi_a1n tailb1 tail1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's switch turns on early
+Xi_s1p s1 tailb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ sized to the switch gate
+Xi_s1n s1 tailb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's switch turns off late
 Xm_unit2 m2 ibias vss vss sky130_fd_pr__nfet_01v8 w=72 l=1 nf=4 ad=10.44 as=10.44 pd=80 ps=80  $ 4 units of 18/1, bit weight of 0.6 mA
-Xm_steer2 tsum s2 m2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw2 dump d2 m2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
-Xi_a2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s2p s2 tailb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ sized to the tail switch gate
-Xi_s2n s2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d2p d2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d2n d2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
-Xm_unit3 m3 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ 8 units of 18/1, bit weight of 1.2 mA
-Xm_steer3 tsum s3 m3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw3 dump d3 m3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a3p tailb3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the tail switch
-Xi_a3n tailb3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s3p s3 tailb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the tail switch gate
-Xi_s3n s3 tailb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d3p d3 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d3n d3 tail3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
-Xm_unit4 m4 ibias vss vss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=16 ad=41.76 as=41.76 pd=320 ps=320  $ 16 units of 18/1, bit weight of 2.4 mA
-Xm_steer4 tsum s4 m4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=4 ad=9.28 as=9.28 pd=72 ps=72  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw4 dump d4 m4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a4p tailb4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ first stage to the tail switch
-Xi_a4n tailb4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s4p s4 tailb4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=1.16 as=1.16 pd=10 ps=10  $ sized to the tail switch gate
-Xi_s4n s4 tailb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d4p d4 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d4n d4 tail4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
-Xm_unit5 m5 ibias vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=32 ad=83.52 as=83.52 pd=640 ps=640  $ 32 units of 18/1, bit weight of 4.8 mA
-Xm_steer5 tsum s5 m5 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=8 ad=18.56 as=18.56 pd=144 ps=144  $ 4 um a unit, in triode at the tail's headroom
-Xm_dumpsw5 dump d5 m5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 1 um a unit, holds the unit's drain near 0.7 V when steered away
-Xi_a5p tailb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ first stage to the tail switch
-Xi_a5n tailb5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ as wide as the pfet, so an arriving bit's tail switch turns on early
-Xi_s5p s5 tailb5 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ sized to the tail switch gate
-Xi_s5n s5 tailb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's tail switch turns off late
-Xi_d5p d5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ turns the dump switch on ahead of the tail switch's fall
-Xi_d5n d5 tail5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so the dump switch turns off after the tail switch is on
+Xm_switch2 tsum s2 m2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=2.32 as=2.32 pd=18 ps=18  $ 4 um a unit, in triode at the tail's headroom
+Xi_a2p tailb2 tail2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ first stage to the switch
+Xi_a2n tailb2 tail2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ as wide as the pfet, so an arriving bit's switch turns on early
+Xi_s2p s2 tailb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ sized to the switch gate
+Xi_s2n s2 tailb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving bit's switch turns off late
+
+* segments of the three high bits, each on when the code's top three bits reach its number
+* Each decoder gate gives the segment's complement, so the switch driver keeps the binary bits' skew.
+* Its pull-down turns the segment on and is at least as strong as a 1 um nfet. Its pull-up turns
+* the segment off, where slow is wanted.
+Xm_seg1 mh1 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh1 tsum sh1 mh1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_1p1 hb1 tail5 hb1_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ nor3, on from code 8, series pull-up, slow off is wanted
+Xd_1p2 hb1_p1 tail4 hb1_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_1p3 hb1_p2 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_1n1 hb1 tail5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-down, 1 um
+Xd_1n2 hb1 tail4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-down, 1 um
+Xd_1n3 hb1 tail3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-down, 1 um
+Xi_h1p sh1 hb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h1n sh1 hb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg2 mh2 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh2 tsum sh2 mh2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_2p1 hb2 tail5 hb2_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ nor2, on from code 16, series pull-up, slow off is wanted
+Xd_2p2 hb2_p1 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_2n1 hb2 tail5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-down, 1 um
+Xd_2n2 hb2 tail4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-down, 1 um
+Xi_h2p sh2 hb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h2n sh2 hb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg3 mh3 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh3 tsum sh3 mh3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_3p1 hb3 tail5 hb3_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ aoi21, on from code 24, pull-up of tail5 in series with tail4 or tail3
+Xd_3p2 hb3_p1 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_3p3 hb3 tail5 hb3_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ second branch of the tail5 pull-up
+Xd_3p4 hb3_p2 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_3n1 hb3 tail5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ as wide as the series pair, so the gate's nfets share one diffusion
+Xd_3n2 hb3 tail4 hb3_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xd_3n3 hb3_n1 tail3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xi_h3p sh3 hb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h3n sh3 hb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg4 mh4 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh4 tsum sh4 mh4 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_4p1 hb4 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ inverter, on from code 32, pull-up
+Xd_4n1 hb4 tail5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ pull-down, 1 um
+Xi_h4p sh4 hb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h4n sh4 hb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg5 mh5 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh5 tsum sh5 mh5 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_5p1 hb5 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ oai21, on from code 40, parallel pull-up
+Xd_5p2 hb5 tail4 hb5_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ pull-up of tail4 and tail3 in series
+Xd_5p3 hb5_p1 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ series pull-up
+Xd_5n1 hb5 tail5 hb5_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ pull-down of tail5 in series with tail4 or tail3
+Xd_5n2 hb5_n1 tail4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xd_5n3 hb5 tail5 hb5_n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ second branch of the tail5 pull-down
+Xd_5n4 hb5_n2 tail3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xi_h5p sh5 hb5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h5n sh5 hb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg6 mh6 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh6 tsum sh6 mh6 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_6p1 hb6 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ nand2, on from code 48, parallel pull-up
+Xd_6p2 hb6 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-up
+Xd_6n1 hb6 tail5 hb6_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xd_6n2 hb6_n1 tail4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.29 pd=4 ps=4  $ two in series, twice as wide
+Xi_h6p sh6 hb6 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h6n sh6 hb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
+Xm_seg7 mh7 ibias vss vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=8 ad=20.88 as=20.88 pd=160 ps=160  $ segment of 8 units of 18/1, 1.2 mA
+Xm_switchh7 tsum sh7 mh7 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=2 ad=4.64 as=4.64 pd=36 ps=36  $ 4 um a unit, in triode at the tail's headroom
+Xd_7p1 hb7 tail5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ nand3, on from code 56, parallel pull-up
+Xd_7p2 hb7 tail4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-up
+Xd_7p3 hb7 tail3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.145 as=0.145 pd=3 ps=3  $ parallel pull-up
+Xd_7n1 hb7 tail5 hb7_n1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=5 ps=5  $ three in series, three times as wide
+Xd_7n2 hb7_n1 tail4 hb7_n2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=5 ps=5  $ three in series, three times as wide
+Xd_7n3 hb7_n2 tail3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.435 pd=5 ps=5  $ three in series, three times as wide
+Xi_h7p sh7 hb7 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.58 pd=6 ps=6  $ sized to the switch gate
+Xi_h7n sh7 hb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.0609 as=0.0609 pd=2.42 ps=2.42  $ long and narrow, so a leaving segment's switch turns off late
 
 * varactor bias divider
 Xr_div0 vdd vb3 vss sky130_fd_pr__res_high_po w=0.35 l=4.98  $ about 30 uA, taps at 0.36, 0.64, 0.92 of vdd

@@ -1,19 +1,20 @@
 """Characterisation arithmetic of the loop bench, on made-up block figures."""
 
+import dataclasses
 import json
 
 import numpy as np
 import pytest
 
-from dratank import bench, decks
+from dratank import bench, decks, model
 
 from test_plant import parameters as small_plant
 from dratank.measure import MeasureError
 
 
-def characterisation(tuning, icp_up=350e-6, icp_dn=340e-6):
+def characterisation(tuning, icp_up=350e-6, icp_dn=340e-6, lag_share=0.1, lag_tau=45e-9):
     return bench.Characterisation(vmid=0.9, tail=20, amplitude=0.8, k_tail={20: 0.1}, band=17, tuning=tuning,
-                                  icp_up=icp_up, icp_dn=icp_dn, r=27e3, c1=8.8e-12, c2=0.68e-12)
+                                  icp_up=icp_up, icp_dn=icp_dn, r=27e3, c1=8.8e-12, c2=0.68e-12, lag_share=lag_share, lag_tau=lag_tau)
 
 
 def test_lock_voltage_and_gain_of_a_two_slope_curve():
@@ -41,6 +42,22 @@ def test_pump_current_is_the_mean_of_up_and_down():
     found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.225e9)])
     assert found.icp == pytest.approx(345e-6)
     assert found.loop().icp == pytest.approx(345e-6)
+
+
+def test_loop_carries_the_measured_lag_and_refuses_to_go_without_it():
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.225e9)], lag_share=0.12, lag_tau=40e-9)
+    assert (found.loop().lag_share, found.loop().lag_tau) == (0.12, 40e-9)
+    with pytest.raises(MeasureError, match="lag"):
+        characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.225e9)], lag_share=None, lag_tau=None).loop()
+
+
+def test_loop_figures_give_the_margin_with_and_without_the_lag():
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.225e9)])
+    found.boost = np.array([[0.2, 530e-6, 530e-6], [1.6, 530e-6, 530e-6]])
+    figures = bench.loop_figures(found)
+    assert figures["lag_share"] == 0.1 and figures["lag_tau_ns"] == pytest.approx(45)
+    assert figures["phase_margin_deg"] < figures["phase_margin_no_lag_deg"]
+    assert figures["phase_margin_no_lag_deg"] == pytest.approx(model.phase_margin(dataclasses.replace(found.loop(), lag_share=0.0)))
 
 
 def test_bits_put_the_least_significant_bit_at_zero():

@@ -117,3 +117,122 @@ def test_side_by_side_keeps_the_order_and_raises_after_all_end():
     with pytest.raises(decks.BenchError):
         decks.side_by_side(broken, slow)
     assert finished.is_set()
+
+
+def fake_proc(tmp_path, stats):
+    proc = tmp_path / "proc"
+    proc.mkdir()
+    (proc / "self").mkdir()
+    for pid, stat in stats.items():
+        (proc / str(pid)).mkdir()
+        if stat is not None:
+            (proc / str(pid) / "stat").write_text(stat)
+    return proc
+
+
+def test_ngspice_runs_counts_live_ngspice_only(tmp_path):
+    print("ngspice_runs: live ngspice processes counted, zombies, other commands and ended processes left out")
+    proc = fake_proc(tmp_path, {10: "10 (ngspice) R 1 2 3\n", 11: "11 (ngspice) Z 1 2 3\n", 12: "12 (python3) S 1 2 3\n",
+                                13: "13 (ngspice) S 1 2 3\n", 14: "14 (ng spice) R 1\n", 15: None})
+    assert decks.ngspice_runs(proc) == 2
+
+
+def test_ngspice_runs_fails_on_a_garbled_stat(tmp_path):
+    print("ngspice_runs: a stat line that can't be read fails")
+    with pytest.raises(decks.BenchError):
+        decks.ngspice_runs(fake_proc(tmp_path, {10: "10 (ngspice) R 1\n", 11: "garbage\n"}))
+
+
+def ended_pid():
+    import subprocess
+    process = subprocess.Popen(["true"])
+    process.wait()
+    return process.pid
+
+
+def test_queue_takes_rank_then_arrival(tmp_path):
+    import os
+    print("first_in_queue: the lower rank heads the queue whatever the arrival, then the earlier arrival")
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    late_urgent, early_plain = queue / f"0-200-{os.getpid()}-1", queue / f"2-100-{os.getpid()}-2"
+    for ticket in (early_plain, late_urgent):
+        ticket.touch()
+    assert decks.first_in_queue(queue, late_urgent) and not decks.first_in_queue(queue, early_plain)
+    late_urgent.unlink()
+    later_plain = queue / f"2-300-{os.getpid()}-3"
+    later_plain.touch()
+    assert decks.first_in_queue(queue, early_plain) and not decks.first_in_queue(queue, later_plain)
+    earlier_plain = queue / f"2-50-{os.getpid()}-4"
+    earlier_plain.touch()
+    assert decks.first_in_queue(queue, earlier_plain) and not decks.first_in_queue(queue, early_plain)
+
+
+def test_queue_drops_tickets_of_ended_processes_and_fails_on_a_stray_file(tmp_path):
+    import os
+    print("first_in_queue: a ticket left by an ended process is removed, a file that is no ticket fails")
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    orphan, mine = queue / f"0-1-{ended_pid()}-1", queue / f"2-2-{os.getpid()}-1"
+    orphan.touch()
+    mine.touch()
+    assert decks.first_in_queue(queue, mine) and not orphan.exists()
+    (queue / "notes.txt").touch()
+    with pytest.raises(decks.BenchError):
+        decks.first_in_queue(queue, mine)
+
+
+def test_start_in_pool_waits_for_a_free_core(tmp_path, monkeypatch):
+    import subprocess
+    print("start_in_pool: with one core, the run starts only once no ngspice runs, and its ticket leaves the queue")
+    seen = iter([1, 1, 0, 1])
+    calls = []
+
+    def runs():
+        calls.append(1)
+        return next(seen)
+
+    monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
+    monkeypatch.setattr(decks, "CORES", 1)
+    monkeypatch.setattr(decks, "POLL_S", 0)
+    monkeypatch.setattr(decks, "ngspice_runs", runs)
+    process, running = decks.start_in_pool(["true"], stdin=subprocess.DEVNULL)
+    assert process.wait() == 0
+    assert len(calls) == 4 and running == 1
+    assert list((tmp_path / "pool" / "queue").iterdir()) == []
+
+
+def test_watch_keeps_the_most(tmp_path, monkeypatch):
+    print("watch: the file holds the most runs seen at once, not the last")
+    seen = iter([2, 5, 3])
+
+    class Stop(Exception):
+        pass
+
+    def runs():
+        try:
+            return next(seen)
+        except StopIteration:
+            raise Stop from None
+
+    monkeypatch.setattr(decks, "ngspice_runs", runs)
+    monkeypatch.setattr(decks, "POLL_S", 0)
+    with pytest.raises(Stop):
+        decks.watch(tmp_path / "most.txt")
+    assert (tmp_path / "most.txt").read_text() == "5\n"
+
+
+def test_start_in_pool_puts_a_first_deck_ahead_of_earlier_ones(tmp_path, monkeypatch):
+    import os
+    import subprocess
+    print("start_in_pool: a deck marked first starts ahead of a deck that queued earlier, which keeps its place")
+    queue = tmp_path / "pool" / "queue"
+    queue.mkdir(parents=True)
+    earlier = queue / f"1-1-{os.getpid()}-99"
+    earlier.touch()
+    monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
+    monkeypatch.setattr(decks, "CORES", 2)
+    monkeypatch.setattr(decks, "ngspice_runs", lambda: 0)
+    process, _ = decks.start_in_pool(["true"], True, stdin=subprocess.DEVNULL)
+    assert process.wait() == 0
+    assert [entry.name for entry in queue.iterdir()] == [earlier.name]

@@ -236,3 +236,62 @@ def test_near_run_rejects_a_garbled_wave():
     t, near, reference = _near_wave([1, 1])
     with pytest.raises(measure.MeasureError):
         measure.near_run(t, near[:-3], reference, 0.9, 0.0)
+
+
+def twins(share, tau, size=3.6e6, step=3e-9, stop=28e-9, drift=0.4e6, base=3.137e9):
+    """Twin oscillators at 3.137 GHz that drift alike from the start; the held one sits size above until the other steps to it."""
+    t = np.arange(0, stop, 5e-12)
+    common = base - drift * (1 - np.exp(-t / 40e-9))
+    after = np.clip(t - step, 0, None)
+    behind = np.where(t > step, share * size * np.exp(-after / tau), size)
+
+    def wave(freq):
+        phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
+        return 0.7 * np.sin(phase + 0.2)
+
+    return t, wave(common - behind), wave(common)
+
+
+@pytest.mark.parametrize("share, tau", [(0.12, 45e-9), (0.12, 22e-9), (0.3, 30e-9), (0.06, 70e-9)])
+def test_tuning_lag_recovers_a_known_share_and_time_constant(share, tau):
+    print(f"twins with a late share of {share} and {tau * 1e9:.0f} ns under a common drift give them back")
+    t, stepped, held = twins(share, tau)
+    found_share, found_tau, size = measure.tuning_lag(t, stepped, held, 3e-9)
+    assert found_share == pytest.approx(share, rel=0.03)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+    assert size == pytest.approx(3.6e6, rel=0.01)
+
+
+def test_tuning_lag_leaves_out_a_start_up_glitch_of_one_twin():
+    print("a zero crossing of the stepped twin's kick alone, before the window, changes nothing")
+    t, stepped, held = twins(0.12, 45e-9)
+    stepped[t < 0.2e-9] = np.where(t[t < 0.2e-9] < 0.1e-9, -0.3, 0.3)
+    share, tau, _ = measure.tuning_lag(t, stepped, held, 3e-9)
+    assert share == pytest.approx(0.12, rel=0.03) and tau == pytest.approx(45e-9, rel=0.05)
+
+
+def test_tuning_lag_refuses_swapped_twins():
+    print("twins given in the wrong order, or a tuning input that lowers the frequency, fail")
+    t, stepped, held = twins(0.12, 45e-9)
+    with pytest.raises(MeasureError, match="does not raise"):
+        measure.tuning_lag(t, held, stepped, 3e-9)
+
+
+def test_tuning_lag_refuses_a_short_record():
+    t, stepped, held = twins(0.12, 45e-9, stop=12e-9)
+    with pytest.raises(MeasureError):
+        measure.tuning_lag(t, stepped, held, 3e-9)
+
+
+def test_tuning_lag_refuses_no_step_a_late_part_that_grows_or_a_garbled_wave():
+    t, stepped, held = twins(0.12, 45e-9, size=0.0)
+    with pytest.raises(MeasureError):
+        measure.tuning_lag(t, stepped, held, 3e-9)
+    t, stepped, held = twins(-0.12, 45e-9)
+    with pytest.raises(MeasureError):
+        measure.tuning_lag(t, stepped, held, 3e-9)
+    t, stepped, held = twins(0.12, 45e-9)
+    broken = stepped.copy()
+    broken[3000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tuning_lag(t, broken, held, 3e-9)

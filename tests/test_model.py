@@ -8,7 +8,8 @@ import pytest
 from dratank import model
 from dratank.measure import MeasureError
 
-NOMINAL = dict(icp=350e-6, r=27e3, c1=8.8e-12, c2=0.68e-12, kvco=50e6)
+NOMINAL = dict(icp=350e-6, r=27e3, c1=8.8e-12, c2=0.68e-12, kvco=50e6, lag_share=0.0, lag_tau=45e-9)
+LAGGED = NOMINAL | {"lag_share": 0.1}
 
 
 def test_crossover_matches_the_continuous_loop():
@@ -59,7 +60,8 @@ def test_settle_follows_a_tuning_curve():
     assert (1e-9 - curve[1]) == pytest.approx(2 * (1e-9 - linear[1]), rel=0.02)
 
 
-@pytest.mark.parametrize("name, value", [("icp", 0.0), ("kvco", -50e6), ("r", float("nan"))])
+@pytest.mark.parametrize("name, value", [("icp", 0.0), ("kvco", -50e6), ("r", float("nan")), ("lag_tau", 0.0), ("lag_share", 1.0),
+                                         ("lag_share", float("nan"))])
 def test_loop_refuses_bad_parameters(name, value):
     with pytest.raises(MeasureError):
         model.Loop(**NOMINAL | {name: value})
@@ -110,3 +112,68 @@ def test_settle_starts_from_a_charged_c1():
     cycles = loop.kvco * 0.05 * share * (loop.period - tau * (1 - math.exp(-loop.period / tau)))
     assert higher[1] == pytest.approx(-cycles / (loop.n * loop.fref), rel=0.05)
     assert lower[1] == pytest.approx(cycles / (loop.n * loop.fref), rel=0.05)
+
+
+def lag_factor(loop, frequency):
+    """The lag's s-domain factor (1 - a) + a / (1 + s tau)."""
+    s = 2j * math.pi * frequency
+    return (1 - loop.lag_share) + loop.lag_share / (1 + s * loop.lag_tau)
+
+
+def unlagged(loop):
+    return model.Loop(**NOMINAL | {name: getattr(loop, name) for name in ("icp", "r", "c1", "c2", "kvco")})
+
+
+def test_a_lag_of_share_zero_gives_the_old_loop():
+    print("a share of zero leaves the gain, margin, bandwidth and relock as they were, whatever the time constant")
+    plain = model.Loop(**NOMINAL)
+    other = model.Loop(**NOMINAL | {"lag_tau": 200e-9})
+    frequencies = np.logspace(5, 7.5, 30)
+    assert np.allclose(model.loop_gain(other, frequencies), model.loop_gain(plain, frequencies), rtol=1e-9, atol=0)
+    assert model.phase_margin(other) == pytest.approx(model.phase_margin(plain), abs=1e-9)
+    assert model.bandwidth(other) == pytest.approx(model.bandwidth(plain), rel=1e-9)
+    assert np.allclose(model.settle(other, 1e-9, 40, vtune0=0.9), model.settle(plain, 1e-9, 40, vtune0=0.9), atol=1e-18)
+
+
+@pytest.mark.parametrize("share, tau", [(0.1, 45e-9), (0.3, 20e-9), (-0.1, 45e-9)])
+def test_lag_scales_the_gain_by_its_s_domain_factor(share, tau):
+    print(f"a lag of share {share} and {tau * 1e9:.0f} ns multiplies the sampled gain by (1 - a) + a / (1 + s tau) below fref/30")
+    loop = model.Loop(**NOMINAL | {"lag_share": share, "lag_tau": tau})
+    frequencies = np.array([0.3e6, 1e6, 3.5e6])
+    ratio = model.loop_gain(loop, frequencies) / model.loop_gain(unlagged(loop), frequencies)
+    assert np.allclose(ratio, lag_factor(loop, frequencies), rtol=0.01, atol=0)
+
+
+def test_lag_moves_the_margin_as_the_s_domain_formula_says():
+    print("the margin with a lag is the unlagged gain times the lag's factor, read at its own crossover")
+    loop = model.Loop(**LAGGED)
+    plain = unlagged(loop)
+    grid = np.logspace(5.5, 7.5, 4000)
+    gain = model.loop_gain(plain, grid) * lag_factor(loop, grid)
+    i = np.nonzero(np.abs(gain) < 1)[0][0]
+    expected = 180 + math.degrees(np.angle(gain[i]))
+    assert model.phase_margin(loop) == pytest.approx(expected, abs=0.3)
+    # A late tenth of the gain with its pole near the crossover costs a few degrees and lowers the crossover
+    assert 1.0 < model.phase_margin(plain) - model.phase_margin(loop) < 6.0
+    assert model.crossover(loop) < model.crossover(plain)
+
+
+def test_relock_sees_the_lagged_share_late():
+    print("a step of C1 above vtune moves the tank by (1 - a) of vtune at once and the rest through the lag")
+    loop = model.Loop(**NOMINAL | {"lag_share": 0.5, "lag_tau": 1e-6})
+    relock = model.Relock(loop, 0.9, c1_voltage=0.95)
+    relock.start(0.0)
+    relock.step()
+    assert relock.tank_vtune - 0.9 == pytest.approx(0.5 * (relock.vtune - 0.9), rel=0.02)
+    # A lag started away from vtune pulls the tank toward it with the lag alone
+    held = model.Relock(loop, 0.9, c1_voltage=0.9, lag_voltage=0.8)
+    assert held.tank_vtune == pytest.approx(0.85)
+    early = model.settle(loop, 0.0, 2, vtune0=0.9, c1_voltage=0.9, lag_voltage=0.8)
+    assert early[1] > 0
+
+
+def test_settle_with_a_lag_corrects_less_in_the_first_cycle():
+    lagged = model.settle(model.Loop(**LAGGED), 1e-9, 1)
+    plain = model.settle(model.Loop(**NOMINAL), 1e-9, 1)
+    # Over one 10 ns cycle the late share adds under a tenth of its part
+    assert (1e-9 - lagged[1]) == pytest.approx(0.9 * (1e-9 - plain[1]), rel=0.03)

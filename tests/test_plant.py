@@ -20,7 +20,7 @@ def parameters(**changes):
                   tuning=[(0.45, 0.99), (0.9, 1.0), (1.35, 1.01)], drift=-0.002,
                   amplitude=[(0, 0.0), (20, 0.75), (24, 0.89), (63, 1.9)], amplitude_drift=-0.1, setpoint=5,
                   threshold=0.80, threshold_up=0.88, hysteresis=0.02, window=[0.45, 1.35], pump=pump, boost=boost,
-                  r=27e3, c1=8.8e-12, c2=0.9e-12, divider_delay=0.46e-9, logic_delays=[0.1e-9, 0.2e-9],
+                  r=27e3, c1=8.8e-12, c2=0.9e-12, lag_share=0.1, lag_tau=45e-9, divider_delay=0.46e-9, logic_delays=[0.1e-9, 0.2e-9],
                   retime_delay=0.15e-9, near_window=[100e-12, 100e-12],
                   preload_counts=0)
     return plant.Parameters(**(values | changes))
@@ -167,8 +167,8 @@ def test_parameters_refuse_logic_delays_out_of_range():
             parameters(logic_delays=delays)
 
 
-def test_parameters_without_the_logic_delays_or_preload_fail_to_load(tmp_path):
-    for key in ("logic_delays", "preload_counts"):
+def test_parameters_without_the_logic_delays_preload_or_lag_fail_to_load(tmp_path):
+    for key in ("logic_delays", "preload_counts", "lag_share", "lag_tau"):
         data = dataclasses.asdict(parameters())
         del data[key]
         (tmp_path / "old.json").write_text(json.dumps(data))
@@ -364,7 +364,7 @@ def test_running_relock_takes_the_moved_filter():
     model.relock = plant.model.Relock(model.loop, 0.9, model.frequency)
     model.temperature = 105.0
     assert model.relock.loop.r == 30e3
-    assert np.array_equal(model.relock.a, model.loop.filter_matrices()[0])
+    assert np.array_equal(model.relock.a, model.loop.state_matrices()[0])
 
 
 def test_parameters_round_trip_with_far_values(tmp_path):
@@ -418,3 +418,31 @@ def test_far_tuning_ratios_take_their_own_vmid():
         bench.tuning_ratios([(0.12, 3.16e9)] + points[1:], 0.9, 3.2e9)
     with pytest.raises(bench.BenchError):
         bench.tuning_ratios([points[0], (0.45, 3.21e9)] + points[2:], 0.9, 3.2e9)
+
+
+@pytest.mark.parametrize("changes", [{"lag_share": 1.0}, {"lag_share": float("nan")}, {"lag_tau": 0.0}, {"lag_tau": -45e-9},
+                                     {"lag_tau": "45 ns"}])
+def test_parameters_refuse_a_garbled_lag(changes):
+    with pytest.raises(MeasureError, match="lag"):
+        parameters(**changes)
+
+
+def test_relock_reads_the_tuning_curve_through_the_lag():
+    print("a pump run moves the plant's frequency by the fast share at once and by the rest through the lag")
+    lagged = plant.Plant(parameters(lag_share=0.5, lag_tau=1e-6))
+    lagged.relock = plant.model.Relock(lagged.loop, 0.9, lagged.frequency)
+    lagged.relock.state = np.array([1.0, 1.0, 0.9])
+    assert lagged.tank_vtune == pytest.approx(0.95)
+    lagged.relock = None
+    lagged.state = np.array([1.0, 1.0, 0.9])
+    assert lagged.tank_vtune == pytest.approx(0.95)
+
+    # The same relock corrects less in its first cycles with a larger late share
+    fast = plant.Plant(parameters(lag_share=0.0), scale=3.2e9 / parameters().bands[16] / 1.003)
+    slow = plant.Plant(parameters(lag_share=0.5), scale=3.2e9 / parameters().bands[16] / 1.003)
+    running = dict(OFF, div_rstb=1, cp_en=1, vtune_preset=0)
+    for model in (fast, slow):
+        model.cycle(0.0, OFF)
+        for cycle in range(1, 6):
+            model.cycle(cycle * 10e-9, running)
+    assert abs(slow.errors[-1][1] - slow.errors[0][1]) < abs(fast.errors[-1][1] - fast.errors[0][1])

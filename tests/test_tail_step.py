@@ -1,12 +1,14 @@
 """Tail-code step measurements."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dratank import bench, measure
+from dratank.decks import printed_figures
 from dratank.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,3 +147,80 @@ def test_step_time_constant_needs_a_step_that_settles():
     ramp = np.where(starts < 25e-9, 1.0, 1.0 + 0.01 * (starts - 25e-9) / 1e-9)
     with pytest.raises(MeasureError):
         measure.step_time_constant(starts, ramp, 25e-9, 45e-9, 8e-9)
+
+
+KICK = {"ibias_rise_mv": 12.0, "ibias_fall_mv": 3.0, "tail_settled_ua": 3600.0, "tail_change_ua": 150.0,
+        "tail_dip_ua": 20.0, "tail_rise_ua": 800.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kick_takes_the_largest_of_the_runs(order):
+    print("worst_kick: the largest bias excursion either way, dip and rise, whichever run comes first")
+    other = KICK | {"ibias_rise_mv": 2.0, "ibias_fall_mv": 5.0, "tail_dip_ua": 40.0, "tail_rise_ua": 40.0}
+    worst = bench.worst_kick([KICK, other][::order])
+    assert worst == {"ibias_kick_max_mv": 12.0, "tail_dip_max_ua": 40.0, "tail_rise_max_ua": 800.0}
+    falling = KICK | {"ibias_rise_mv": 1.0, "ibias_fall_mv": 7.0}
+    assert bench.worst_kick([falling, other][::order])["ibias_kick_max_mv"] == 7.0
+
+
+def test_worst_kick_refuses_a_missing_figure_or_no_runs():
+    print("worst_kick: a run without a kick figure, or no run at all, fails")
+    with pytest.raises(bench.BenchError):
+        bench.worst_kick([KICK, {name: value for name, value in KICK.items() if name != "tail_dip_ua"}])
+    with pytest.raises(bench.BenchError):
+        bench.worst_kick([])
+
+
+def kick_deck(tail_rise, tail_dip, ibias_rise, ibias_fall):
+    """The deck's kick measures on made-up waves with known kicks, steps at 25 and 45 ns as in tail_step.sp."""
+    deck = (ROOT / "benches" / "tail_step.sp").read_text()
+    measures = deck[deck.index("* bias-line kick"):deck.index(".endc")]
+    t0, seg, up = 25e-9, 20e-9, 150e-6
+    tail = [(0, 3.6e-3), (t0, 3.6e-3), (t0 + 0.1e-9, 3.6e-3 + up + tail_rise), (t0 + 3e-9, 3.6e-3 + up + tail_rise),
+            (t0 + 3.1e-9, 3.6e-3 + up), (t0 + seg, 3.6e-3 + up), (t0 + seg + 0.1e-9, 3.6e-3 - tail_dip),
+            (t0 + seg + 3e-9, 3.6e-3 - tail_dip), (t0 + seg + 3.1e-9, 3.6e-3)]
+    ibias = [(0, 0.85), (t0, 0.85), (t0 + 0.2e-9, 0.85 + ibias_rise), (t0 + 1e-9, 0.85), (t0 + seg, 0.85),
+             (t0 + seg + 0.2e-9, 0.85 - ibias_fall), (t0 + seg + 1e-9, 0.85)]
+    pwl = lambda points: " ".join(f"{t:.4g} {v:.6g}" for t, v in points)
+    return f"""* kick measures on known waves
+.csparam tstop=65n
+.csparam t0=25n
+.csparam seg=20n
+.csparam tsettle=15n
+vdd vdd 0 1.8
+vtail_sense vdd ct 0
+itail ct 0 pwl({pwl(tail)})
+iripple ct 0 sin(0 1m 6.4g)
+voutp outp 0 sin(0.9 0.35 3.2g)
+voutn outn 0 sin(0.9 -0.35 3.2g)
+vibias ibias_vco 0 pwl({pwl(ibias)})
+.control
+set num_threads=1
+tran 2p 65n 0 2p
+let swing = v(outp) - v(outn)
+{measures}.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("kicks", [(500e-6, 300e-6, 10e-3, 4e-3), (100e-6, 600e-6, 2e-3, 8e-3)])
+def test_kick_measures_of_the_deck_read_known_kicks(tmp_path, kicks):
+    print("tail_step.sp: the kick measures find a known tail rise and dip and a known bias rise and fall")
+    tail_rise, tail_dip, ibias_rise, ibias_fall = kicks
+    (tmp_path / "kick.sp").write_text(kick_deck(*kicks))
+    done = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    found = printed_figures(done.stdout, bench.KICK_FIGURES)
+    assert found["tail_settled_ua"] == pytest.approx(3600, abs=10)
+    assert found["tail_change_ua"] == pytest.approx(150, abs=10)
+    assert found["tail_rise_ua"] == pytest.approx(tail_rise * 1e6, abs=15)
+    assert found["tail_dip_ua"] == pytest.approx(tail_dip * 1e6, abs=15)
+    assert found["ibias_rise_mv"] == pytest.approx(ibias_rise * 1e3, abs=0.1)
+    assert found["ibias_fall_mv"] == pytest.approx(ibias_fall * 1e3, abs=0.1)
+
+
+def test_deck_prints_every_kick_figure():
+    print("tail_step.sp: every kick figure that the bench reads is echoed once")
+    deck = (ROOT / "benches" / "tail_step.sp").read_text()
+    for name in bench.KICK_FIGURES:
+        assert deck.count(f"echo {name} = $&{name}") == 1

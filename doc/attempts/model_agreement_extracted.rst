@@ -57,4 +57,15 @@ A step of vtune from 0.9 to 1.0 V in the oscillator deck moves the frequency by 
 
 Neither change went into the product model. The lag needs a step run at each corner in every bench that uses the model, and it also bends the loop gain near the crossover (a pole at about 3.5 MHz and a zero at about 3.9 MHz), which the gain bench's bandwidth and margin must then include. A bench that measures the pump's charge in the loop's surroundings has not been written.
 
-The row stays in ``signoff/pending`` with its best figure.
+Attempt 4: the varactor bias lag in the product model
+-----------------------------------------------------
+
+The lag is now measured at every corner and carried by the model.
+
+The model's ``Loop`` carries the late share a and its time constant tau as a third state beside the filter's two. The oscillator sees vtune_eff = (1 - a) vtune + a v_lag, with dv_lag/dt = (vtune - v_lag)/tau, and the tuning curve is read at vtune_eff, so the loop gain, crossover, phase margin, bandwidth and relock all include the lag. In the s domain the oscillator gain becomes K_VCO ((1 - a) + a/(1 + s tau)). Every ``Loop`` needs both values, and so does the plant of the logic bench, which holds the lag at its calibration-temperature value.
+
+The step deck ``benches/vtune_step.sp`` holds two loaded oscillators, each set up as in the oscillator deck, with vtune on ideal sources at the lock band, the trimmed tail code and the lock voltage. One starts 25 mV below the lock voltage and steps 50 mV up at 3 ns, and the other sits at the upper voltage from the start. A single oscillator is not enough, because the gates' bias also settles from the start: at tt a held oscillator drifts down by 0.4 MHz over the first 100 ns with about the lag's own time constant. Both twins drift alike, so the difference of their cycle frequencies is the whole response dF before the step and its late part a dF exp(-(t - ts)/tau) after it, which ends at zero. ``measure.tuning_lag`` fits that late part from 1 ns after the step. Because the fit ends at zero, a record of 25 ns after the step (half a time constant) fixes tau, and the run costs 210 CPU-s at tt.
+
+A first cut held the second twin at the start voltage and fitted dF (1 - a exp(-(t - ts)/tau)) over 107 ns, 950 to 1215 CPU-s a corner. Its figures on the extraction were 0.125 and 41.6 ns at tt (band 13, tail code 22, 1.002 V, gain bench), 0.090 and 41.4 ns at ss (band 7, tail 28, 0.974 V) and 0.161 and 36.0 ns at ff (band 21, tail 19, 0.979 V), the last two from the loop bench at each corner. At band 16, tail code 18 and 0.9 V at tt, that deck gave 0.134 and 49.9 ns, and the present deck 0.124 and 49.4 ns (``signoff sim signoff/dratank.toml vtune_step --corner tt`` on a copy of the tree, extraction).
+
+The lag bends the loop gain below the crossover and costs phase margin. The gain bench at tt with the first deck gave a bandwidth of 3.949 MHz and a margin of 50.92 degrees, against 4.037 MHz and 54.12 degrees without the lag. From the sampled model with each corner's share and time constant, the lag costs 3.3, 2.4 and 4.0 degrees at tt, ss and ff, which would take ff from 52.1 to about 48 degrees, below the row's 50. The ripple capacitor of ``spice/loop_filter.spice`` therefore went from 385 to 100 fF, which moves the filter's pole from about 9.3 to about 16 MHz and gives back about 6 degrees. The reference spur, at -71.5 dBc at ff before, rises by about 4.6 dB against its -40 dBc row.

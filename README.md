@@ -159,7 +159,7 @@ The main command was run on a clean clone of commit 011a1dc with an empty HOME w
 
 CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
-Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop) runs its independent decks side by side, one ngspice thread each and a third of the machine's cores for each bench, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time.
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`) and starts only while fewer ngspice runs than cores are on the machine, signoff's own deck runs included, so the benches never oversubscribe it. Decks start in arrival order, except the transistor relock of the loop bench, which goes ahead because it sets the sign-off's wall time. `make check` prints the most ngspice runs that it saw at once, sampled every 0.2 s by `python3 -m dratank.decks watch`.
 
 ## Layout of the project
 
