@@ -41,7 +41,7 @@ signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	@rm -f build/ngspice-most.txt; $(PYTHON) -m dratank.decks watch build/ngspice-most.txt & watcher=$$!; \
+	@rm -f build/ngspice-most.txt; $(PYTHON) -m dratank.decks keep build/ngspice-most.txt & keeper=$$!; \
 	status=0; pids=""; for config in $(OTHER_CONFIGS); do \
 		echo "signoff: signoff run $$config in the background, log in build/$$(basename $$config .toml).log"; \
 		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -53,9 +53,9 @@ signoff: layout
 		echo "signoff: signoff run $$config"; \
 		cat build/$$(basename $$config .toml).log; \
 	done; \
-	kill $$watcher; wait $$watcher 2>/dev/null; \
-	test -s build/ngspice-most.txt || { echo "signoff: the ngspice watcher wrote nothing"; exit 1; }; \
-	echo "signoff: at most $$(cat build/ngspice-most.txt) ngspice runs at once on $$(nproc) cores, sampled every 0.2 s"; \
+	kill $$keeper; wait $$keeper 2>/dev/null; \
+	read going seen < build/ngspice-most.txt || { echo "signoff: the ngspice keeper wrote nothing"; exit 1; }; \
+	echo "signoff: at most $$going ngspice runs going at once on $$(nproc) cores, sampled every 0.05 s after the keeper's pauses ($$seen at a sample before them)"; \
 	exit $$status
 
 # Drawn oscillator core, written under build/ and never committed

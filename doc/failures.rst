@@ -283,3 +283,12 @@ The twin oscillators differed before the lag step
 
 The gain bench timed out behind the loop benches in the queue
    While every deck of the loop bench went ahead of all others in the machine's ngspice queue, a gain bench started beside two loop benches spent its 30 minutes waiting. Only the transistor relock deck now goes ahead, and every other deck starts in arrival order.
+
+The loop deck at ss stopped in the tail of the relock
+   In the clean-clone run of f2eef8b the transistor loop at ss ended at 0.466 us with its last ten errors at -50 to -57 ps, so lock_corners read 57.1 ps against 40. The model showed the same tail (-56 to -68 ps from 0.25 to 0.43 us). The preset vmid lies 33 mV above the lock voltage at ss, and C1 takes up that offset through the filter's zero at 0.52 MHz after the boost, so the error holds a slow tail whose size depends on the sign of the start error. The run's length came from the model at a guessed start error of -374 ps, where the tail is small, while the deck started at +381 ps. The run now lasts until the model, started at either sign of the guess, holds within 25 ps of zero, and 14 cycles more.
+
+The model bench at ff timed out and the clean-clone run went over CI's limit
+   In the clean-clone run of f2eef8b the model bench at ff reached its 45 minutes, because its decks queued in arrival order behind those of eight other benches, and the loop bench at ff started its transistor relock only 58 minutes in, behind the same queue, so the benches were still running 125 minutes in. Every deck of the loop bench now goes ahead of the other benches' decks (behind the relock decks themselves), the model bench has 110 minutes, and the gain and tail_step benches, which wait longer behind the loop benches, have 45 and 60.
+
+signoff's own runs took the machine past its cores
+   In the same run the queue held the benches' decks to the machine's 8 cores, but signoff starts its own deck runs (the vco and pump benches, and the core benches of the second configuration) outside it, and 11 ngspice runs were seen at once. ``make check`` now runs a keeper (``python3 -m dratank.decks keep``) that pauses the youngest of the benches' runs while more ngspice runs than cores go on, and resumes the oldest paused run once a core is free. signoff's own runs are never paused.

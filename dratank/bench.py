@@ -11,7 +11,7 @@ import numpy as np
 
 from . import flow, logic, measure, model, noise, plant, plots, post, standby
 from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner,
-                    printed_figures, run_deck, say, side_by_side, use_slots)
+                    printed_figures, queue_ahead, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
 BOOST_LIMIT = 63             # the BOOST register's default and limit, the longest boost
@@ -448,6 +448,20 @@ def relock_time(times, errors, release):
     return float(times[first] - release), final
 
 
+def lock_reached(times, errors, aim):
+    """Time of the first edge from which the phase error stays within aim of zero; a record that ends outside fails."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size < 2 or times.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("a lock time needs two edges or more, each with a finite error")
+    outside = np.nonzero(np.abs(errors) >= aim)[0]
+    if outside.size and outside[-1] == times.size - 1:
+        raise MeasureError(f"the phase error ends {errors[-1] * 1e12:.1f} ps from zero, outside {aim * 1e12:.1f} ps")
+    return float(times[outside[-1] + 1] if outside.size else times[0])
+
+
+LOCK_AIM_PS = 25.0           # the run goes on until the model's error stays this close to zero, under the lock rows' 40 ps
+LOCK_WINDOW_CYCLES = 14      # cycles after that: the rows' last ten and four for the deck's own drift from the model
 RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
 LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
 FIRST_EDGE_MAX_S = 0.7e-9    # divider's first-edge delay at ss (0.66 ns), rounded up
@@ -485,16 +499,20 @@ def transistor_loop(corner, found):
     sequence = exit_sequence(corner, 0.0)
     boost_cycles = sequence["boost_cycles"]
 
-    # Run until the model, slowed as the deck's step will slow the tank, has settled, a tenth of that again and twelve cycles
-    # more, and at least twelve cycles past the end of the boost, so the last ten edges and the near count are at the default code
-    # Guess the start error of the shortest wait, for the run's length only
+    # Run until the model, slowed as the deck's step will slow the tank, stays within LOCK_AIM_PS of zero, then
+    # LOCK_WINDOW_CYCLES more, and at least twelve cycles past the end of the boost, so the last ten edges and the near
+    # count are at the default code. The start error of the shortest wait is guessed for the run's length only, and
+    # its sign is not known, so the later of the two signs sets the length: the tail after the boost, as C1 takes up
+    # the offset of the lock voltage from the preset vmid, is larger for one sign than for the other
     guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
-    guess = model_relock(found, guess_error, 150, slowing=measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ),
-                         boost_cycles=boost_cycles)
-    guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
-    settled, _ = relock_time(guess_times, guess, release)
+    slowing_guess = measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ)
+    reached = 0.0
+    for sign in (1, -1):
+        guess = model_relock(found, sign * abs(guess_error), 150, slowing=slowing_guess, boost_cycles=boost_cycles)
+        guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
+        reached = max(reached, lock_reached(guess_times, guess, LOCK_AIM_PS * 1e-12))
     boost_end = release + slow_logic + boost_cycles / REFERENCE_HZ
-    stop = max(release + 1.1 * settled, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + 12 / REFERENCE_HZ
+    stop = max(reached, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + LOCK_WINDOW_CYCLES / REFERENCE_HZ
     say(f"loop: release at {release * 1e9:.3f} ns, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
     run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop, boost_cycles), first=True)
     t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
@@ -761,7 +779,11 @@ def model_bench(corner):
 
 
 def loop_bench(corner):
-    """Loop parameters, then the whole loop on transistors compared with the model."""
+    """Loop parameters, then the whole loop on transistors compared with the model.
+
+    Its decks queue ahead of the other benches', so that the long transistor relock starts early in a sign-off run.
+    """
+    queue_ahead()
     found = characterise(corner, full=False, beside=lambda band, tail: divider_clock_edges(corner, band, tail))
     return loop_figures(found) | transistor_loop(corner, found)
 

@@ -5,6 +5,7 @@ import dataclasses
 import fcntl
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -23,12 +24,20 @@ ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 # Every deck of every bench waits in one queue for the machine's cores. A deck starts only while fewer
 # ngspice runs than cores are on the machine, signoff's own deck runs and other benches' included, so
 # the benches and signoff together never oversubscribe it. The queue lives in POOL, shared by all
-# processes of the user. Decks start in arrival order, except the few long ones that set the
-# sign-off's wall time, which go ahead of the rest.
+# processes of the user. Decks start by rank, then in arrival order: the long relock decks that set
+# the sign-off's wall time first, then the decks of the bench that leads to them, then the rest.
 CORES = len(os.sched_getaffinity(0))
 POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-pool-{os.getuid()}"))
 POLL_S = 0.2
 _slots = threading.BoundedSemaphore(CORES)
+RANK_FIRST, RANK_AHEAD, RANK_REST = 0, 1, 2
+_rank = RANK_REST
+
+
+def queue_ahead():
+    """Queue every deck of this bench ahead of the other benches' decks, behind those marked first."""
+    global _rank
+    _rank = RANK_AHEAD
 
 
 def use_slots(count):
@@ -95,11 +104,11 @@ def _door():
 def start_in_pool(argv, first=False, **options):
     """Popen(argv) once the ticket heads the queue and a core is free of ngspice; also the runs on the machine after.
 
-    first puts the ticket ahead of every one not so marked.
+    first puts the ticket ahead of every one not so marked, and queue_ahead the bench's others ahead of the rest.
     """
     queue = POOL / "queue"
     queue.mkdir(parents=True, exist_ok=True)
-    ticket = queue / f"{0 if first else 1}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    ticket = queue / f"{RANK_FIRST if first else _rank}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
     try:
         while True:
@@ -113,15 +122,83 @@ def start_in_pool(argv, first=False, **options):
         ticket.unlink(missing_ok=True)
 
 
-def watch(path, cores=CORES):
-    """Write the most ngspice runs seen at once to path, sampling until stopped."""
-    most = -1
+MARK = b"DRATANK_DECK=1"      # in the environment of every ngspice run that run_deck starts
+KEEP_S = 0.05                # the keeper's sampling period
+
+
+def ngspice_processes(proc=Path("/proc")):
+    """(pid, state, start in clock ticks, started by run_deck) of every live ngspice process on the machine."""
+    found = []
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        match = STAT.match(stat)
+        if match is None:
+            raise BenchError(f"{entry / 'stat'} can't be read: {stat[:80]!r}")
+        if match.group(1) != "ngspice" or match.group(2) in "ZX":
+            continue
+        fields = stat[match.end():].split()
+        try:
+            ours = MARK in (entry / "environ").read_bytes().split(b"\0")
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        found.append((int(entry.name), match.group(2), int(fields[18]), ours))
+    return found
+
+
+def keep_step(processes, cores, signal_to):
+    """Pause the youngest of our runs while more ngspice runs than cores go on; resume the oldest paused ones while fewer do.
+
+    signal_to(pid, stop) sends the signal. Returns the runs going on before and after.
+    """
+    going = [p for p in processes if p[1] not in "Tt"]
+    paused = sorted((p for p in processes if p[1] in "Tt" and p[3]), key=lambda p: p[2])
+    before = len(going)
+    if before > cores:
+        for pid, _, _, _ in sorted((p for p in going if p[3]), key=lambda p: -p[2])[:before - cores]:
+            signal_to(pid, True)
+            going = [p for p in going if p[0] != pid]
+    elif before < cores:
+        for pid, _, _, _ in paused[:cores - before]:
+            signal_to(pid, False)
+            going.append((pid, "R", 0, True))
+    return before, len(going)
+
+
+def _signal_to(pid, stop):
+    try:
+        os.kill(pid, signal.SIGSTOP if stop else signal.SIGCONT)
+    except ProcessLookupError:
+        pass
+
+
+def keep(path, cores=CORES):
+    """Hold the machine to its cores, sampling until stopped, and write the most ngspice runs seen at once to path.
+
+    Signoff's own deck runs start outside the queue, so a run of ours pauses (SIGSTOP) while they would
+    oversubscribe the machine, and resumes (SIGCONT) once a core is free. path gets the most runs going
+    at once after each sample's pauses, then the most seen at a sample before them.
+    """
+    most = [-1, -1]
+
+    def resume_all(*_):
+        for pid, state, _, ours in ngspice_processes():
+            if ours and state in "Tt":
+                _signal_to(pid, False)
+        sys.exit(0)
+
+    signal.signal(signal.SIGTERM, resume_all)
+    signal.signal(signal.SIGINT, resume_all)
     while True:
-        now = ngspice_runs()
-        if now > most:
-            most = now
-            path.write_text(f"{most}\n")
-        time.sleep(POLL_S)
+        seen, going = keep_step(ngspice_processes(), cores, _signal_to)
+        if going > most[0] or seen > most[1]:
+            most = [max(most[0], going), max(most[1], seen)]
+            path.write_text(f"{most[0]} {most[1]}\n")
+        time.sleep(KEEP_S)
 
 
 class BenchError(RuntimeError):
@@ -213,7 +290,7 @@ def run_deck(corner, deck, params=None, name=None, temperature=None, first=False
     log_path = folder / f"{name}.log"
     with _slots, open(log_path, "w") as stream:
         process, running = start_in_pool(["ngspice", "-b", path.name], first, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
-                                         stderr=subprocess.STDOUT)
+                                         stderr=subprocess.STDOUT, env=os.environ | {MARK.decode().split("=")[0]: "1"})
         # Wait for this child alone, so its own CPU time is read while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -255,11 +332,11 @@ def printed_figures(log, names):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] != "watch":
-        print("usage: python3 -m dratank.decks watch FILE", file=sys.stderr)
+    if len(argv) != 2 or argv[0] != "keep":
+        print("usage: python3 -m dratank.decks keep FILE", file=sys.stderr)
         return 2
-    say(f"decks: the most ngspice runs at once on {CORES} cores go to {argv[1]}")
-    watch(Path(argv[1]))
+    say(f"decks: the machine held to {CORES} ngspice runs at once, the most seen going to {argv[1]}")
+    keep(Path(argv[1]))
 
 
 if __name__ == "__main__":

@@ -196,3 +196,26 @@ def test_logic_rows_fail_on_a_missing_relock_ready_or_a_short_sweep(monkeypatch,
     monkeypatch.setattr(bench.logic, "simulate", lambda *args, **kwargs: relock_records()[:-1])
     with pytest.raises(bench.BenchError, match="not 8 and 12"):
         bench.logic_rows(corner, small_plant())
+
+
+def test_lock_reached_is_the_first_edge_of_the_run_that_stays_inside():
+    times = np.arange(30) * 10e-9
+    errors = np.where(np.arange(30) < 12, 60e-12, 10e-12)
+    errors[5] = -80e-12
+    assert bench.lock_reached(times, errors, 25e-12) == pytest.approx(times[12])
+    # A negative tail counts as much as a positive one, and a late excursion moves the time
+    errors[20] = -30e-12
+    assert bench.lock_reached(times, errors, 25e-12) == pytest.approx(times[21])
+    assert bench.lock_reached(times, errors * 0.1, 25e-12) == pytest.approx(times[0])
+
+
+def test_lock_reached_refuses_a_record_that_ends_outside_or_is_garbled():
+    times = np.arange(30) * 10e-9
+    with pytest.raises(MeasureError):
+        bench.lock_reached(times, np.full(30, 30e-12), 25e-12)
+    with pytest.raises(MeasureError):
+        bench.lock_reached(times, np.full(29, 1e-12), 25e-12)
+    errors = np.full(30, 1e-12)
+    errors[3] = np.nan
+    with pytest.raises(MeasureError):
+        bench.lock_reached(times, errors, 25e-12)

@@ -202,24 +202,28 @@ def test_start_in_pool_waits_for_a_free_core(tmp_path, monkeypatch):
     assert list((tmp_path / "pool" / "queue").iterdir()) == []
 
 
-def test_watch_keeps_the_most(tmp_path, monkeypatch):
-    print("watch: the file holds the most runs seen at once, not the last")
-    seen = iter([2, 5, 3])
+def test_keep_writes_the_most_going_after_its_pauses_and_seen_before(tmp_path, monkeypatch):
+    print("keep: the file holds the most runs going after the pauses and the most seen before, not the last")
+    def runs(count):
+        return [(pid, "R", pid, True) for pid in range(1, count + 1)]
+
+    seen = iter([runs(2), runs(5), runs(3)])
 
     class Stop(Exception):
         pass
 
-    def runs():
+    def processes():
         try:
             return next(seen)
         except StopIteration:
             raise Stop from None
 
-    monkeypatch.setattr(decks, "ngspice_runs", runs)
-    monkeypatch.setattr(decks, "POLL_S", 0)
+    monkeypatch.setattr(decks, "ngspice_processes", processes)
+    monkeypatch.setattr(decks, "_signal_to", lambda pid, stop: None)
+    monkeypatch.setattr(decks, "KEEP_S", 0)
     with pytest.raises(Stop):
-        decks.watch(tmp_path / "most.txt")
-    assert (tmp_path / "most.txt").read_text() == "5\n"
+        decks.keep(tmp_path / "most.txt", cores=4)
+    assert (tmp_path / "most.txt").read_text() == "4 5\n"
 
 
 def test_start_in_pool_puts_a_first_deck_ahead_of_earlier_ones(tmp_path, monkeypatch):
@@ -236,3 +240,33 @@ def test_start_in_pool_puts_a_first_deck_ahead_of_earlier_ones(tmp_path, monkeyp
     process, _ = decks.start_in_pool(["true"], True, stdin=subprocess.DEVNULL)
     assert process.wait() == 0
     assert [entry.name for entry in queue.iterdir()] == [earlier.name]
+
+
+def test_ngspice_processes_marks_our_runs_by_their_environment(tmp_path):
+    print("ngspice_processes: live ngspice with its state and start, ours told by DRATANK_DECK=1 in its environment")
+    tail = " 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 {start} 20\n"
+    proc = fake_proc(tmp_path, {10: "10 (ngspice) R" + tail.format(start=500), 11: "11 (ngspice) T" + tail.format(start=700),
+                                12: "12 (ngspice) Z" + tail.format(start=800), 13: "13 (python3) S" + tail.format(start=900)})
+    (proc / "10" / "environ").write_bytes(b"HOME=/x\0DRATANK_DECK=1\0")
+    (proc / "11" / "environ").write_bytes(b"HOME=/x\0DRATANK_DECK=10\0")
+    assert sorted(decks.ngspice_processes(proc)) == [(10, "R", 500, True), (11, "T", 700, False)]
+
+
+def test_keep_step_pauses_our_youngest_and_resumes_our_oldest():
+    print("keep_step: with 2 cores, 4 runs going pause our two youngest; 1 going resumes our oldest paused run")
+    sent = []
+    going = [(1, "R", 100, False), (2, "S", 400, True), (3, "R", 300, True), (4, "R", 200, True)]
+    assert decks.keep_step(going, 2, lambda pid, stop: sent.append((pid, stop))) == (4, 2)
+    assert sent == [(2, True), (3, True)]
+    # Signoff's own run is never paused, even when it is the youngest
+    sent.clear()
+    assert decks.keep_step([(1, "R", 900, False), (2, "R", 100, True), (3, "R", 50, True)], 2,
+                           lambda pid, stop: sent.append((pid, stop))) == (3, 2)
+    assert sent == [(2, True)]
+    sent.clear()
+    paused = [(1, "R", 100, False), (5, "T", 600, True), (6, "T", 500, True), (7, "T", 50, False)]
+    assert decks.keep_step(paused, 2, lambda pid, stop: sent.append((pid, stop))) == (1, 2)
+    assert sent == [(6, False)]
+    sent.clear()
+    assert decks.keep_step([(1, "R", 1, True), (2, "R", 2, True)], 2, lambda pid, stop: sent.append((pid, stop))) == (2, 2)
+    assert sent == []

@@ -59,7 +59,7 @@ The stretch row of oscillator phase noise is met at tt and missed at ss and ff, 
 
 The model misses the transistor relock at ff by 22.4 % of the first error against 20 %, and meets the row at tt and ss (18.2 and 17.4 %). Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
 
-The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and the deck replays the logic's own exit: `div_rstb` rises one cycle early, the divider's retiming flop passes it on the next falling reference edge, and on that edge the PFD and pump are enabled, the pump at its highest code until the boost ends and then at the default code 0. The boost's length comes from the RTL under cocotb against the corner's committed plant model at the same synchroniser wait (the `exit_sequence` case), and the sources reach the pins after the routed logic's slow delay through kit-device drivers. The retimed release comes 250 ps ahead of a rising edge of the divider clock, so the synchroniser samples at once: with the counter's preload this shortest wait gives the largest start error, the feedback edge early by about 0.5 to 0.7 ns. The run lasts until twelve cycles past the end of the boost and the ready count, or a tenth past the model's relock and twelve cycles more if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
+The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and the deck replays the logic's own exit: `div_rstb` rises one cycle early, the divider's retiming flop passes it on the next falling reference edge, and on that edge the PFD and pump are enabled, the pump at its highest code until the boost ends and then at the default code 0. The boost's length comes from the RTL under cocotb against the corner's committed plant model at the same synchroniser wait (the `exit_sequence` case), and the sources reach the pins after the routed logic's slow delay through kit-device drivers. The retimed release comes 250 ps ahead of a rising edge of the divider clock, so the synchroniser samples at once: with the counter's preload this shortest wait gives the largest start error, the feedback edge early by about 0.5 to 0.7 ns. The run lasts until the model, started at the guessed start error with either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost and the ready count if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The preset vmid lies off the lock voltage by up to half a band step (33 mV at ss), and C1 takes up that offset through the filter's zero at about 0.5 MHz after the boost, so the error keeps a slow tail of 40 to 60 ps that lasts to 0.5 to 0.7 us, larger for one sign of the start error than the other (`doc/failures.rst`). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
 
 The table below holds the loop bench at tt alone (`signoff sim signoff/dratank.toml loop --corner tt`, extraction, 39 CPU-minutes); the sign-off run gives the other corners in its report.
 
@@ -159,7 +159,7 @@ The main command was run on a clean clone of commit 011a1dc with an empty HOME w
 
 CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
-Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`) and starts only while fewer ngspice runs than cores are on the machine, signoff's own deck runs included, so the benches never oversubscribe it. Decks start in arrival order, except the transistor relock of the loop bench, which goes ahead because it sets the sign-off's wall time. `make check` prints the most ngspice runs that it saw at once, sampled every 0.2 s by `python3 -m dratank.decks watch`.
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`) and starts only while fewer ngspice runs than cores are on the machine, signoff's own deck runs included. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop bench, then the rest. signoff starts its own deck runs outside the queue, so `make check` also runs a keeper (`python3 -m dratank.decks keep`) that pauses (SIGSTOP) the youngest of the benches' ngspice runs while more ngspice runs than cores go on and resumes (SIGCONT) the oldest paused one once a core is free; signoff's own runs are never paused. `make check` prints the most ngspice runs going at once after the keeper's pauses, sampled every 0.05 s, and the most seen at a sample before them.
 
 ## Layout of the project
 
