@@ -291,4 +291,4 @@ The model bench at ff timed out and the clean-clone run went over CI's limit
    In the clean-clone run of f2eef8b the model bench at ff reached its 45 minutes, because its decks queued in arrival order behind those of eight other benches, and the loop bench at ff started its transistor relock only 58 minutes in, behind the same queue, so the benches were still running 125 minutes in. Every deck of the loop bench now goes ahead of the other benches' decks (behind the relock decks themselves), the model bench has 110 minutes, and the gain and tail_step benches, which wait longer behind the loop benches, have 45 and 60.
 
 signoff's own runs took the machine past its cores
-   In the same run the queue held the benches' decks to the machine's 8 cores, but signoff starts its own deck runs (the vco and pump benches, and the core benches of the second configuration) outside it, and 11 ngspice runs were seen at once. ``make check`` now runs a keeper (``python3 -m dratank.decks keep``) that pauses the youngest of the benches' runs while more ngspice runs than cores go on, and resumes the oldest paused run once a core is free. signoff's own runs are never paused.
+   In the same run the queue held the benches' decks to the machine's 8 cores, but signoff starts its own deck runs (the vco and pump benches, and the core benches of the second configuration) outside it, and 11 ngspice runs were seen at once. A first keeper (``python3 -m dratank.decks keep``, run by ``make check``) paused the youngest of the benches' runs while more ngspice runs than cores went on, and still saw 11 going at once 10 minutes into the clean-clone run of a175fa9, because the two configurations' own deck runs (the vco and pump benches beside the core benches of ``signoff/vco_core.toml``) alone took more than the 8 cores. The keeper now pauses signoff's youngest runs too once the benches' are all paused, and resumes the oldest paused run once a core is free.

@@ -151,15 +151,16 @@ def ngspice_processes(proc=Path("/proc")):
 
 
 def keep_step(processes, cores, signal_to):
-    """Pause the youngest of our runs while more ngspice runs than cores go on; resume the oldest paused ones while fewer do.
+    """Pause runs while more ngspice runs than cores go on, the benches' youngest first and then signoff's
+    youngest; resume the oldest paused runs while fewer go on.
 
     signal_to(pid, stop) sends the signal. Returns the runs going on before and after.
     """
     going = [p for p in processes if p[1] not in "Tt"]
-    paused = sorted((p for p in processes if p[1] in "Tt" and p[3]), key=lambda p: p[2])
+    paused = sorted((p for p in processes if p[1] in "Tt"), key=lambda p: p[2])
     before = len(going)
     if before > cores:
-        for pid, _, _, _ in sorted((p for p in going if p[3]), key=lambda p: -p[2])[:before - cores]:
+        for pid, _, _, _ in sorted(going, key=lambda p: (not p[3], -p[2]))[:before - cores]:
             signal_to(pid, True)
             going = [p for p in going if p[0] != pid]
     elif before < cores:
@@ -179,15 +180,16 @@ def _signal_to(pid, stop):
 def keep(path, cores=CORES):
     """Hold the machine to its cores, sampling until stopped, and write the most ngspice runs seen at once to path.
 
-    Signoff's own deck runs start outside the queue, so a run of ours pauses (SIGSTOP) while they would
-    oversubscribe the machine, and resumes (SIGCONT) once a core is free. path gets the most runs going
-    at once after each sample's pauses, then the most seen at a sample before them.
+    Signoff's own deck runs start outside the queue, and two configurations run side by side, so a run
+    pauses (SIGSTOP) while the runs would oversubscribe the machine, the benches' own first, and resumes
+    (SIGCONT) once a core is free. A pause only delays a run: its result and CPU time are its own. path
+    gets the most runs going at once after each sample's pauses, then the most seen at a sample before them.
     """
     most = [-1, -1]
 
     def resume_all(*_):
-        for pid, state, _, ours in ngspice_processes():
-            if ours and state in "Tt":
+        for pid, state, _, _ in ngspice_processes():
+            if state in "Tt":
                 _signal_to(pid, False)
         sys.exit(0)
 

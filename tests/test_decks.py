@@ -258,15 +258,20 @@ def test_keep_step_pauses_our_youngest_and_resumes_our_oldest():
     going = [(1, "R", 100, False), (2, "S", 400, True), (3, "R", 300, True), (4, "R", 200, True)]
     assert decks.keep_step(going, 2, lambda pid, stop: sent.append((pid, stop))) == (4, 2)
     assert sent == [(2, True), (3, True)]
-    # Signoff's own run is never paused, even when it is the youngest
+    # Signoff's own run pauses only after all of ours, even when it is the youngest
     sent.clear()
     assert decks.keep_step([(1, "R", 900, False), (2, "R", 100, True), (3, "R", 50, True)], 2,
                            lambda pid, stop: sent.append((pid, stop))) == (3, 2)
     assert sent == [(2, True)]
     sent.clear()
+    assert decks.keep_step([(1, "R", 900, False), (2, "R", 100, True), (8, "R", 300, False), (9, "R", 800, False)], 1,
+                           lambda pid, stop: sent.append((pid, stop))) == (4, 1)
+    assert sent == [(2, True), (1, True), (9, True)]
+    # The oldest paused runs resume first, signoff's as well as ours
+    sent.clear()
     paused = [(1, "R", 100, False), (5, "T", 600, True), (6, "T", 500, True), (7, "T", 50, False)]
-    assert decks.keep_step(paused, 2, lambda pid, stop: sent.append((pid, stop))) == (1, 2)
-    assert sent == [(6, False)]
+    assert decks.keep_step(paused, 3, lambda pid, stop: sent.append((pid, stop))) == (1, 3)
+    assert sent == [(7, False), (6, False)]
     sent.clear()
     assert decks.keep_step([(1, "R", 1, True), (2, "R", 2, True)], 2, lambda pid, stop: sent.append((pid, stop))) == (2, 2)
     assert sent == []

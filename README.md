@@ -159,7 +159,7 @@ The main command was run on a clean clone of commit 011a1dc with an empty HOME w
 
 CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
-Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`) and starts only while fewer ngspice runs than cores are on the machine, signoff's own deck runs included. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop bench, then the rest. signoff starts its own deck runs outside the queue, so `make check` also runs a keeper (`python3 -m dratank.decks keep`) that pauses (SIGSTOP) the youngest of the benches' ngspice runs while more ngspice runs than cores go on and resumes (SIGCONT) the oldest paused one once a core is free; signoff's own runs are never paused. `make check` prints the most ngspice runs going at once after the keeper's pauses, sampled every 0.05 s, and the most seen at a sample before them.
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`) and starts only while fewer ngspice runs than cores are on the machine, signoff's own deck runs included. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop bench, then the rest. signoff starts its own deck runs outside the queue, and the two configurations run side by side, so `make check` also runs a keeper (`python3 -m dratank.decks keep`) that pauses (SIGSTOP) ngspice runs while more of them than cores go on, the benches' youngest first and then signoff's youngest, and resumes (SIGCONT) the oldest paused one once a core is free. A pause only delays a run. `make check` prints the most ngspice runs going at once after the keeper's pauses, sampled every 0.05 s, and the most seen at a sample before them.
 
 ## Layout of the project
 
