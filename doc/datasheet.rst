@@ -73,7 +73,7 @@ The corners are the locked ones: tt (1.8 V, 27 C), ss (1.71 V, 105 C, high resis
 Results
 -------
 
-The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit fa4efb4, with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
+The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit 8b6125a (the logic rows from that of fa4efb4), with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -85,19 +85,19 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - ff
    * - band_low_edge: lowest frequency, GHz
      - at most 3.12
-     - 2.871
-     - 2.738
+     - 2.870
+     - 2.736
      - 3.014
    * - band_high_edge: highest frequency, GHz
      - at least 3.28
-     - 3.526
-     - 3.392
-     - 3.669
+     - 3.523
+     - 3.389
+     - 3.665
    * - band_overlap: least overlap of adjacent bands, %
      - at least 30
-     - 67.8
-     - 57.3
-     - 74.2
+     - 68.2
+     - 57.5
+     - 74.5
    * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps (pump, schematic)
      - -40 to 40
      - 6.9
@@ -110,59 +110,59 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - -24.0 to 26.8
    * - bandwidth, MHz
      - 2.5 to 5
-     - 4.05
-     - 3.74
-     - 4.27
+     - 4.00
+     - 3.55
+     - 4.26
    * - phase_margin, degrees
      - at least 50
-     - 54.1
-     - 55.4
-     - 52.1
+     - 55.8
+     - 58.6
+     - 51.2
    * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
      - at most 1.5 at ss
      - 0.45
      - 0.48
-     - 0.43
+     - 0.45
    * - oscillator phase noise at 1 MHz, dBc/Hz (stretch, estimated)
      - -115
-     - -115.6
-     - -113.4
-     - -111.9
+     - -115.3
+     - -114.5
+     - -110.0
    * - reference_spur, dBc
      - at most -40
-     - -80.2
-     - -80.6
-     - -71.5
+     - -76.8
+     - -83.3
+     - -68.7
    * - lock_error: largest phase error over the last ten cycles, ps
      - at most 40
-     - 10.3
-     - 10.2
-     - 11.4
+     - 14.8
+     - 12.1
+     - 19.0
    * - model_error: model against transistors, % of the first error
      - at most 20
-     - 18.2
-     - 17.4
-     - 22.4 (missed)
+     - 13.7
+     - 17.5
+     - 17.1
    * - power of the locked loop, mW
      - at most 36 at tt
-     - 24.8
-     - 23.1
-     - 27.0
+     - 13.1
+     - 13.4
+     - 13.3
    * - relock, us (``make plant-cases``)
      - at most 1
-     - 0.565
-     - 0.715
-     - 0.485
+     - 0.775
+     - 0.875
+     - 0.665
    * - cold_start, us
      - at most 40
-     - 26.46
-     - 26.46
-     - 26.46
+     - 26.98
+     - 26.91
+     - 26.93
    * - tail_step_swing (project's own): least swing across a tail-code step, % of settled
      - at least 90
-     - 98.5
-     - 98.2
-     - 97.3
+     - 99.4
+     - 99.6
+     - 99.5
    * - tail_step_edges (project's own): divider edges missing across the steps
      - 0
      - 0
@@ -170,9 +170,9 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - 0
    * - tail_step_phase (project's own): largest change of the divider period, ps
      - at most 10
+     - 2.3
      - 1.3
-     - 1.0
-     - 3.1
+     - 2.6
    * - logic bench: failed cases, cases, unknown outputs after reset
      - 0, at least 6, 0
      - 0, 26, 0 (one run, no corner)
@@ -442,7 +442,9 @@ The gain bench measures the pump current against vout at the default and the hig
 
 The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 72 reference cycles and then at code 0. The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until twelve cycles past the end of the boost, or a tenth past the model's relock and twelve cycles more if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
+About a tenth of the tuning gain reaches the tank late. The varactors' gates are AC-coupled and biased through high-value taps, so a step of vtune moves the frequency by most of its step at once and by the rest with a time constant of tens of nanoseconds. ``benches/vtune_step.sp`` measures it at each corner's lock band, trimmed tail code and lock voltage on two loaded oscillators, one stepped by 50 mV and one held at the end voltage, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), in the gain, model and loop benches alike. In the clean-clone run of 8b6125a (gain bench, extraction) a is 0.108, 0.095 and 0.183 and tau 48.5, 63.4 and 32.9 ns at tt, ss and ff. The lag costs 3.1, 2.7 and 4.6 degrees of phase margin (55.8, 58.6 and 51.2 degrees against 58.9, 61.3 and 55.8 without it) and 0.06 to 0.11 MHz of bandwidth (4.00, 3.55 and 4.26 MHz). To keep the ff margin above the row's 50 degrees, the filter's ripple capacitor went from 385 to 100 fF, which moves the filter's pole from about 9.3 to about 16 MHz. The tables of this section predate that change.
+
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 72 reference cycles and then at code 0. The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until the model, started at the guessed start error with either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 
 .. list-table::
    :header-rows: 1
@@ -485,6 +487,8 @@ The loop bench runs the whole loop on transistors, every analog block of ``spice
      - 27.5
 
 The settled error on transistors is larger than the pump bench's static phase error. The pump bench found that the divider's old output stage gave a slow feedback edge (64 ps against 26 ps on ref), which the PFD read 13 ps late, and the stage now matches the reference driver. The loop still settles at the error in the table, and the rest of the difference has not been isolated. The pump bench holds vout at a fixed voltage, while in the loop vtune moves during each pump pulse. The relock row itself needs the logic and the model's relock, which are not built yet.
+
+The lock transient and the tuning curves below are from the loop and vco benches of the clean-clone run of 8b6125a at tt (extraction), drawn by ``python3 -m dratank.plots``; the tail sweep predates the DAC without a dump.
 
 .. image:: ../results/lock_tt.png
 
@@ -1018,8 +1022,8 @@ Known limits
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
 - The peak detector's thresholds move by up to 38 % at three corner crossings, and the pump misses at slow and cold.
 - The oscillator phase noise stretch row is met at tt and misses at ss and ff on the extraction, by 1.6 and 3.1 dB.
-- On the extraction the model misses the transistor relock by 22.4 % at ff, against the 20 % row (``doc/attempts/model_agreement_extracted.rst``).
+- The varactors' bias lag (a tenth of the tuning gain, 33 to 63 ns) costs 2.7 to 4.6 degrees of phase margin, and the smaller ripple capacitor that gives it back raises the reference spur at ff from -71.5 to -68.7 dBc and moves the oscillator's phase noise estimate at 1 MHz at ff from -111.9 to -110.0 dBc/Hz (clean-clone runs of fa4efb4 and 8b6125a).
 - Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.
-- During the pump's boost the sampled loop keeps 47.4 to 48.4 degrees of phase margin on the extraction, against 52.6 to 53.4 on the schematic.
-- The whole sign-off run takes 66 minutes and 384 CPU-minutes on 8 cores, over the 60 minutes and 240 CPU-minutes that CI aims at (``doc/attempts/ci_time.rst``).
-- The tail DAC draws its whole 10 mA at every code, so the loop takes 24.8 mW at tt against the 36 mW row.
+- During the pump's boost the sampled loop keeps 51.4, 53.3 and 48.4 degrees of phase margin at tt, ss and ff on the extraction with the varactor lag (gain bench, clean-clone run of 8b6125a).
+- The whole sign-off run took 121.7 minutes and 722 CPU-minutes on 8 cores on a clean clone of 8b6125a, over CI's 120 minutes and the 60 minutes and 240 CPU-minutes that CI aims at, mostly in the three transistor relocks (``doc/attempts/ci_time.rst``).
+- The tail DAC's carries of the three binary bits (15 to 16, 23 to 24, 31 to 32) kick the bias line by about 13 mV and raise the tail current by up to 1.04 mA for a few nanoseconds at tt, since the new segment turns on before the binary units turn off; the swing stays above 99.4 % of settled.

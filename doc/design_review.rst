@@ -224,12 +224,12 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land
      - A short gain bench gives the bandwidth and margin rows, so the filter fault reruns minutes. The command benches run their independent decks side by side, one ngspice thread each, with a third of the cores each. The two configurations run side by side. Each deck's CPU time is logged.
-     - Partly closed. Clean-clone runs took 57 and 61 minutes (95 before) and, with the tail_step bench and its fault added, 66 minutes and 384 CPU-minutes (commit fa4efb4). The runs stay over 240 CPU-minutes, two faults take 7.0 and 7.4 minutes because each runs its bench at two corners and then the third, and the model bench at ff took 66 % of its limit under the load of that run (``ci-time`` and ``bench-time`` in ``signoff/pending``; ``doc/attempts/ci_time.rst``; the README's bench table).
+     - Partly closed. Every deck of every bench now waits in one queue for the machine's cores, the loop bench's decks ahead, and ``make check`` runs a keeper that pauses ngspice runs while more than the cores go on. In the clean-clone run of 8b6125a at most 8 ngspice runs went on at once after the keeper's pauses (10 seen at a sample before a pause). That run took 121.7 minutes wall and 722 CPU-minutes, over CI's 120 minutes and the 240 CPU-minutes it aims at, because the transistor relocks now run until the model holds within 25 ps of lock (0.62 to 0.78 us, 59 to 63 CPU-minutes each) and the loop bench at ff started 24 minutes in (``ci-time`` and ``bench-time`` in ``signoff/pending``, ``doc/attempts/ci_time.rst``).
    * - T
      - The model's tuning curve came from the oscillator deck with an ideal source on vtune and a 5 ps step, while the loop runs vtune on the filter at 6 ps, so the transistor loop settled 69, 37 and 178 mV above the model's lock voltage and model_agreement missed at tt and ff.
      - the model's relock, cold start and ready count rest on a model that misses its row
      - The oscillator, vco and core decks hold vtune on the loop filter, the oscillator deck's frequencies drop the trapezoidal rule's slowing, and the loop bench compares the transistors with the model slowed by the loop deck's own step and started from the same filter state.
-     - Partly closed. The model's curve agrees with the loop deck's free-running oscillator within 0.04 %, and model_agreement is met at tt and ss (18.2 and 17.4 %) and missed at ff (22.4 %, clean-clone run of fa4efb4). The remaining difference is in the first boosted cycles (``doc/attempts/model_agreement_extracted.rst``, ``dratank:spec:model_agreement`` in ``signoff/pending``).
+     - Closed. The varactors' bias lag is measured at every corner (``benches/vtune_step.sp``) and carried by the model in the gain, model and loop benches, and the ripple capacitor went from 385 to 100 fF to keep the margin. model_agreement is met at every corner in the clean-clone run of 8b6125a: 13.7, 17.5 and 17.14 % at tt, ss and ff (``doc/attempts/model_agreement_extracted.rst``, fourth attempt).
 
 Review of the steering DAC and the phase-qualified lock
 -------------------------------------------------------
@@ -259,7 +259,7 @@ A reviewer read the steering tail DAC, its ``tail_step`` bench and fault, the de
      - The steering DAC draws its whole 10 mA at every code, 11.1 mW of it in the dump at tt.
      - budget: the core takes twice its plan
      - A DAC with no standing dump.
-     - Open. The loop takes 24.8 mW at tt (clean-clone run of 011a1dc).
+     - Closed. Units that leave the tail are cut at their drains: bits 0 to 2 are binary units with series drain switches, and bits 3 to 5 are decoded inside the core into seven thermometer segments of 8 units, so no step of one code moves more than one segment and the three binary units (the carries 15 to 16, 23 to 24 and 31 to 32 of the tail_step bench are the worst that tracking meets). The dump, its switches and drivers have left the netlist and the layout. In the clean-clone run of 8b6125a (extraction) the core takes 7.01, 8.02 and 6.22 mW at tt, ss and ff (tail_step bench) and the loop 13.08, 13.40 and 13.30 mW (loop bench), against 24.8 mW at tt before. The tail_step rows are met at every corner (least swing 99.4, 99.6 and 99.5 % of settled, period change at most 2.3, 1.3 and 2.6 ps, no missing divider edge). One unit's step kicks the bias line by 2.0 to 2.6 mV at tt and the worst carry (15 to 16) by 13.0 mV, with the tail current up to 1.04 mA above its settled value for a few nanoseconds, since the new segment turns on before the binary units turn off. The fault ``tail_dac_gate_switching``, rewritten to gate-switch bits 0 to 2, is caught: the swing falls to 74.9 to 80.3 % of settled across the steps at the three corners (770 s).
    * - X
      - The transistor loop at ss stopped with "Timestep too small" at the first reference edge after the pump's code change.
      - blocks the phase-qualified lock

@@ -22,7 +22,18 @@ The tail trim and the band search of every characterisation run two trial codes 
 
 That run took 66 minutes wall and 384 CPU-minutes. It holds the new ``tail_step`` bench (2422 CPU-s over the three corners) and its fault (1876 CPU-s), and the model bench grew from 3838 to 5227 CPU-s with the searches' extra deck, the tail step of the plant runs and the longer set-point deck. Every bench also took more CPU time than alone: the gain bench at ss took 206 CPU-s during design, with at most seven decks on the eight cores, and 412 CPU-s in the sign-off run, where more decks ran at once than the machine has cores. The faults ``tail_dac_gate_switching`` and ``filter_resistor_width`` took 7.4 and 7.0 minutes, each running its bench at two corners first and the third after them, and the model bench at ff took 29.5 minutes, 66 % of its 45-minute limit.
 
+Attempt 4: one queue for the machine's cores
+--------------------------------------------
+
+Every bench took more CPU time in the sign-off run than alone, because the benches' own pools and signoff's runs together ran more ngspice processes than the machine has cores (16 at once in one clean-clone run, and the clean-clone run of aeed996 took 93.5 minutes and 527 CPU-minutes with the load above 13 at times).
+
+Every deck of every command bench now waits in one queue on the machine (``dratank/decks.py``, ``/tmp/dratank-pool-UID``): a ticket file a deck, a lock around the start, and a deck starts only while fewer ngspice processes than cores are alive on the machine, signoff's own included. The tickets start by rank and then in arrival order: the transistor relocks first, then the other decks of the loop bench, then the rest. signoff starts its own deck runs outside that queue, and ``signoff/vco_core.toml`` runs beside ``signoff/dratank.toml``, so ``make check`` runs a keeper beside them that pauses (SIGSTOP) ngspice runs while more than the cores go on, the benches' youngest first and then signoff's, and resumes (SIGCONT) the oldest paused run once a core is free. ``make check`` prints the most runs going at once after the keeper's pauses and the most seen at a sample before them.
+
+The clean-clone run of f2eef8b, with the queue but without the ranks and the keeper, ran at most 11 ngspice processes at once on the 8 cores, and was still in its benches 125 minutes in: the model bench at ff timed out at its 45 minutes behind the queue, and the loop bench at ff started its transistor relock 58 minutes in. That commit also added the varactor lag deck to the loop, gain and model benches (200 to 300 CPU-s a corner each), and its filter change lengthened the relocks to 0.47 to 0.85 us (2290 to 4610 CPU-s). A first keeper that paused only the benches' runs still saw 11 going at once 10 minutes into the clean-clone run of a175fa9, which was stopped there.
+
+The clean-clone run of 8b6125a, with the ranks and the keeper, ran at most 8 ngspice processes at once after the keeper's pauses (10 at a sample before a pause, until the keeper's next sample 0.05 s later), and took 121.7 minutes wall and 722 CPU-minutes on 8 cores. Its benches ended about 103 minutes in and its four faults took 18.1 minutes side by side, the longest the filter fault (1083 s), which reruns the gain bench, tuning lag included, at the three corners on 2 cores. The command benches started 10 minutes in, after pytest, the layout, the extraction and signoff's own vco and pump decks. The transistor relocks of tt and ss started 11 and 12 minutes later, and the loop bench at ff only 24 minutes in, because signoff hands its threads to the benches in the order of the rows, where the loop rows come after the model rows; its relock ran from 44 to 104 minutes. The relocks now run to 0.62 to 0.78 us, until the model holds within 25 ps of lock (``doc/failures.rst``), and took 3751, 3589 and 3512 CPU-s: each costs 4.6 to 5.7 CPU-s a nanosecond, against 2.9 in the run of fa4efb4, and the cause of that rise (the DAC's decoder and segment switches in the extraction, or the smaller ripple capacitor) is not isolated. The model bench took 48 to 59 minutes of its 110, and the tail_step bench at tt 31 of its 60, most of it waiting in the queue.
+
 Where it stands
 ---------------
 
-The budget is not met: 66 minutes against 60, 384 CPU-minutes against 240, two faults over 5 minutes and one bench over 40 % of its limit (``ci-time`` and ``bench-time`` in ``signoff/pending``). The largest shares are the three transistor relocks (93 CPU-minutes), the model bench (87) and the tail_step bench with its fault (72). What has not been tried: a longer time step in the loop deck, whose trapezoidal error the model comparison already corrects; fewer decks at once, so that each keeps a whole core; and a tail_step bench whose trim comes from its own runs.
+The budget is not met: the clean-clone run of 8b6125a took 121.7 minutes against 60 and CI's 120, and 722 CPU-minutes against 240, and the loop, model and tail_step benches are over 40 % of their limits (``ci-time`` and ``bench-time`` in ``signoff/pending``). The machine is no longer oversubscribed. The largest shares are the three transistor relocks (181 CPU-minutes) and the model bench (178). What has not been tried: finding why the relock deck costs twice as much a nanosecond as before the DAC's redraw; a longer time step in the loop deck, whose trapezoidal error the model comparison already corrects; running the tuning lag deck beside the transistor relock rather than before it; a preset nearer the lock voltage, which would shorten the relock's tail; and a tail_step bench whose trim comes from its own runs.

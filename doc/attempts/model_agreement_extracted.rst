@@ -69,3 +69,14 @@ The step deck ``benches/vtune_step.sp`` holds two loaded oscillators, each set u
 A first cut held the second twin at the start voltage and fitted dF (1 - a exp(-(t - ts)/tau)) over 107 ns, 950 to 1215 CPU-s a corner. Its figures on the extraction were 0.125 and 41.6 ns at tt (band 13, tail code 22, 1.002 V, gain bench), 0.090 and 41.4 ns at ss (band 7, tail 28, 0.974 V) and 0.161 and 36.0 ns at ff (band 21, tail 19, 0.979 V), the last two from the loop bench at each corner. At band 16, tail code 18 and 0.9 V at tt, that deck gave 0.134 and 49.9 ns, and the present deck 0.124 and 49.4 ns (``signoff sim signoff/dratank.toml vtune_step --corner tt`` on a copy of the tree, extraction).
 
 The lag bends the loop gain below the crossover and costs phase margin. The gain bench at tt with the first deck gave a bandwidth of 3.949 MHz and a margin of 50.92 degrees, against 4.037 MHz and 54.12 degrees without the lag. From the sampled model with each corner's share and time constant, the lag costs 3.3, 2.4 and 4.0 degrees at tt, ss and ff, which would take ff from 52.1 to about 48 degrees, below the row's 50. The ripple capacitor of ``spice/loop_filter.spice`` therefore went from 385 to 100 fF, which moves the filter's pole from about 9.3 to about 16 MHz and gives back about 6 degrees. The reference spur, at -71.5 dBc at ff before, rises by about 4.6 dB against its -40 dBc row.
+
+With the lag in the model and the smaller ripple capacitor, the gain bench of the clean-clone run of 8b6125a gives a share of 0.108, 0.095 and 0.183 and a time constant of 48.5, 63.4 and 32.9 ns at tt, ss and ff (band 13, 6 and 21, tail codes 22, 27 and 18), a bandwidth of 4.00, 3.55 and 4.26 MHz and a margin of 55.8, 58.6 and 51.2 degrees, against 58.9, 61.3 and 55.8 degrees with the lag left out of the same model (extraction).
+
+The first clean-clone run with the lag, of f2eef8b, gave 13.73 % at tt and 17.48 % at ss and did not reach the end of the ff relock. Its loop deck at ss stopped while the relock was still in its slow tail, so lock_corners read 57.1 ps there (``doc/failures.rst``). The loop bench at ff alone, with the run lengthened to hold the model within 25 ps of lock, gave 17.14 % (``signoff sim signoff/dratank.toml loop --corner ff`` during design on the tree of a175fa9, extraction, 4204 CPU-s for the transistor relock to 0.617 us).
+
+In the clean-clone run of 8b6125a the model misses the transistor relock by 13.73, 17.48 and 17.14 % of the first error at tt, ss and ff (first errors -436, +381 and -574 ps), against 18.68, 24.16 and 22.55 % in the clean-clone run of aeed996 without the lag (loop bench, extraction against the model). The relocks now run to 0.767, 0.777 and 0.617 us, and the lock rows read 14.8, 12.1 and 19.0 ps.
+
+Where it stands
+---------------
+
+model_agreement is met at every corner in the clean-clone run of 8b6125a, with the varactor bias lag measured at each corner and carried in the model. The largest differences still lie in the first boosted cycles, where the transistor pump delivers less charge than its DC curve gives (attempt 3).

@@ -18,37 +18,37 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit fa4efb4 with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF OPEN` with the flow rows and model_agreement at ff open, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` with Magic's licon.16 markers open. Every failing item stands in `signoff/pending`, so the design is not signed off. The relock row and the flow rows come from later runs, named in their rows: the relock from `make plant-cases` with the routed logic's delays and the divider's preload, and the flow rows from the `flow` bench (`signoff sim signoff/dratank.toml flow`). The loop bench's figures below predate the preload. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 8b6125a with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF PASS` with all 37 spec items met and its four faults caught, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` on its one `tool:` row (Magic's licon.16 markers on the varactors). Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| band_high_edge of the drawn core, GHz | at least 3.28 | 3.520 | 3.388 | 3.663 | core of `signoff/vco_core.toml`, extraction |
-| band_low_edge, GHz | at most 3.12 | 2.871 | 2.738 | 3.014 | vco, extraction |
-| band_high_edge, GHz | at least 3.28 | 3.526 | 3.392 | 3.669 | vco, extraction |
-| band_overlap, % | at least 30 | 67.8 | 57.3 | 74.2 | vco, extraction |
+| band_high_edge of the drawn core, GHz | at least 3.28 | 3.516 | 3.385 | 3.658 | core of `signoff/vco_core.toml`, extraction |
+| band_low_edge, GHz | at most 3.12 | 2.870 | 2.736 | 3.014 | vco, extraction |
+| band_high_edge, GHz | at least 3.28 | 3.523 | 3.389 | 3.665 | vco, extraction |
+| band_overlap, % | at least 30 | 68.2 | 57.5 | 74.5 | vco, extraction |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | 6.9 | 8.0 | -5.2 | pump, schematic |
 | static_phase_error_mismatch (mean ± 3σ, 15 samples), ps | -40 to 40 | -21.2 to 28.8 | -20.9 to 32.9 | -24.0 to 26.8 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 4.05 | 3.74 | 4.27 | gain, model on extraction figures |
-| phase_margin, degrees | at least 50 | 54.1 | 55.4 | 52.1 | gain, model on extraction figures |
-| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.45 | 0.48 | 0.43 | model, extraction, estimated |
+| bandwidth, MHz | 2.5 to 5 | 4.00 | 3.55 | 4.26 | gain, model on extraction figures, with the varactor lag |
+| phase_margin, degrees | at least 50 | 55.8 | 58.6 | 51.2 | gain, model on extraction figures, with the varactor lag |
+| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss | 0.45 | 0.48 | 0.45 | model, extraction, estimated |
 | jitter_stretch, ps rms | 1.2 at ss (stretch) | | 0.48 | | model, extraction, estimated |
-| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.6 | -113.4 | -111.9 | model, extraction, estimated |
-| reference_spur, dBc | at most -40 | -80.2 | -80.6 | -71.5 | model, extraction |
-| lock_typical and lock_corners, ps | at most 40 | 5.9 | 18.3 | 7.1 | loop, extraction (clean-clone run of aeed996) |
-| model_agreement, % of the first error | at most 20 | 18.7 | 24.2 (missed) | 22.5 (missed) | loop, extraction against model (clean-clone run of aeed996) |
-| power, mW | at most 36 at tt | 24.3 | 22.8 | 26.4 | loop, extraction (clean-clone run of aeed996) |
-| relock, µs | at most 1 | 0.765 | 0.925 | 0.665 | model with the logic under cocotb and the retimed divider release, extraction (`make plant-cases`) |
-| relock_ready (project's own), latest after the exit, µs | at most 0.9 | 0.535 | 0.535 | 0.545 | model with the logic under cocotb, extraction (`make plant-cases`) |
-| cold_start, µs | at most 40 | 26.98 | 26.93 | 26.95 | model with the logic under cocotb, extraction (`make plant-cases`) |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -115.3 | -114.5 | -110.0 | model, extraction, estimated |
+| reference_spur, dBc | at most -40 | -76.8 | -83.3 | -68.7 | model, extraction |
+| lock_typical and lock_corners, ps | at most 40 | 14.8 | 12.1 | 19.0 | loop, extraction |
+| model_agreement, % of the first error | at most 20 | 13.7 | 17.5 | 17.1 | loop, extraction against model |
+| power, mW | at most 36 at tt | 13.1 | 13.4 | 13.3 | loop, extraction |
+| relock, µs | at most 1 | 0.775 | 0.875 | 0.665 | model with the logic under cocotb and the retimed divider release, extraction |
+| relock_ready (project's own), latest after the exit, µs | at most 0.9 | 0.555 | 0.515 | 0.555 | model with the logic under cocotb, extraction |
+| cold_start, µs | at most 40 | 26.98 | 26.91 | 26.93 | model with the logic under cocotb, extraction |
 | logic_bench, failed cases | 0 | 0 | | | logic bench, RTL against the plant models |
-| logic_cases | at least 6 | 50 | | | logic bench (clean-clone run of aeed996) |
+| logic_cases | at least 6 | 50 | | | logic bench |
 | logic_reset, unknown outputs | 0 | 0 | | | logic bench |
-| tail_step_swing (project's own), least swing across a code step, % of settled | at least 90 | 98.5 | 98.2 | 97.3 | tail_step, extraction |
+| tail_step_swing (project's own), least swing across a code step, % of settled | at least 90 | 99.4 | 99.6 | 99.5 | tail_step, extraction |
 | tail_step_edges (project's own), missing divider edges | 0 | 0 | 0 | 0 | tail_step, extraction |
-| tail_step_phase (project's own), largest divider period change, ps | at most 10 | 1.3 | 1.0 | 3.1 | tail_step, extraction |
+| tail_step_phase (project's own), largest divider period change, ps | at most 10 | 2.3 | 1.3 | 2.6 | tail_step, extraction |
 | flow_routing, violations after detailed routing | 0 | 0 | | | flow, routed netlist |
-| flow_slack_slow, worst setup or hold slack at slow, 5 % derate, ns | at least 0 | 0.213 | | | flow, routed netlist (clean-clone run of aeed996) |
-| flow_slack_fast, worst setup or hold slack at fast, 5 % derate, ns | at least 0 | 0.136 | | | flow, routed netlist (clean-clone run of aeed996) |
+| flow_slack_slow, worst setup or hold slack at slow, 5 % derate, ns | at least 0 | 0.213 | | | flow, routed netlist |
+| flow_slack_fast, worst setup or hold slack at fast, 5 % derate, ns | at least 0 | 0.136 | | | flow, routed netlist |
 | flow_gate_level (project's own), failed cases of the routed netlist | 0 | 0 | | | flow, routed netlist with the kit's cell models in Icarus |
 | flow_gate_level_reset (project's own), unknown outputs after reset | 0 | 0 | | | flow, routed netlist with the kit's cell models in Icarus |
 | flow_enable_delay (project's own), routed enable delay over the committed one, ps | at most 0 | 0 | | | flow, routed netlist |
@@ -57,68 +57,72 @@ The bandwidth and phase margin rows come from the gain bench, which measures the
 
 The stretch row of oscillator phase noise is met at tt and missed at ss and ff, by 1.6 and 3.1 dB. A stretch row gates nothing.
 
-The model misses the transistor relock at ff by 22.4 % of the first error against 20 %, and meets the row at tt and ss (18.2 and 17.4 %). Its tuning curve now agrees with the loop deck's own free-running oscillator within 0.04 %, and the rest of the difference lies in the first 100 ns of the relock, where the transistor loop corrects more slowly than the model: the pump delivers about a fifth less charge than its DC curves give in the first boosted cycles, and a tenth of the tuning gain arrives with a 45 ns lag through the varactors' bias network. Three attempts are recorded in `doc/attempts/model_agreement_extracted.rst`, and the row stays in `signoff/pending`.
+The model meets model_agreement at every corner in the clean-clone run of 8b6125a: 13.7, 17.5 and 17.1 % of the first error at tt, ss and ff, against 18.7, 24.2 and 22.5 % in that of aeed996. About a tenth of the tuning gain reaches the tank through the varactors' coupling and bias network with a lag of 33 to 63 ns, and the model now carries it, measured at each corner by `benches/vtune_step.sp`. Its tuning curve agrees with the loop deck's own free-running oscillator within 0.05 %, and the largest difference left lies in the first boosted cycles, where the pump delivers less charge than its DC curves give. Four attempts are recorded in `doc/attempts/model_agreement_extracted.rst`.
 
 The loop bench runs the whole loop on transistors as a relock from standby starts. The band and tail codes are held, vtune is preset at vmid and released, and the deck replays the logic's own exit: `div_rstb` rises one cycle early, the divider's retiming flop passes it on the next falling reference edge, and on that edge the PFD and pump are enabled, the pump at its highest code until the boost ends and then at the default code 0. The boost's length comes from the RTL under cocotb against the corner's committed plant model at the same synchroniser wait (the `exit_sequence` case), and the sources reach the pins after the routed logic's slow delay through kit-device drivers. The retimed release comes 250 ps ahead of a rising edge of the divider clock, so the synchroniser samples at once: with the counter's preload this shortest wait gives the largest start error, the feedback edge early by about 0.5 to 0.7 ns. The run lasts until the model, started at the guessed start error with either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost and the ready count if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The preset vmid lies off the lock voltage by up to half a band step (33 mV at ss), and C1 takes up that offset through the filter's zero at about 0.5 MHz after the boost, so the error keeps a slow tail of 40 to 60 ps that lasts to 0.5 to 0.7 us, larger for one sign of the start error than the other (`doc/failures.rst`). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %).
 
-The table below holds the loop bench at tt alone (`signoff sim signoff/dratank.toml loop --corner tt`, extraction, 39 CPU-minutes); the sign-off run gives the other corners in its report.
+The table below holds the loop bench of the clean-clone run of 8b6125a at each corner (extraction). The relock times are to within 20 ps of each run's own final error.
 
-| Loop figure | tt |
-|---|---|
-| First phase error, ps | -376 |
-| Synchroniser wait, ps | 156 |
-| Relock to within 20 ps of the final error, transistors, µs | 0.485 |
-| Relock, model, µs | 0.395 |
-| Model error, % of the first error | 19.1 |
-| Settled error on transistors at the default code, ps | -1.2 |
-| Largest error over the last ten edges, ps | 2.5 |
-| Cycles of `near` after the boost | 24 |
-| Phase margin at the highest pump code, degrees (model) | 47.8 | 47.4 | 48.4 |
-| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.11 | 1.22 |
-| Supply pushing at the lock point, MHz/V | -61.3 | -66.8 | -53.5 |
-| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.42 | 0.47 | 0.36 |
+| Loop figure | tt | ss | ff |
+|---|---|---|---|
+| First phase error, ps | -436 | +381 | -574 |
+| Synchroniser wait, ps | 153 | 130 | 169 |
+| Relock to within 20 ps of the final error, transistors, µs | 0.575 | 0.555 | 0.265 |
+| Relock, model, µs | 0.565 | 0.535 | 0.255 |
+| Model error, % of the first error | 13.7 | 17.5 | 17.1 |
+| Settled error on transistors at the default code, ps | 9.2 | -8.0 | 12.5 |
+| Largest error over the last ten edges, ps | 14.8 | 12.1 | 19.0 |
+| Cycles of `near` after the boost | 42 | 55 | 27 |
+| Run length, µs, and CPU of the transistor run, s | 0.767, 3751 | 0.777, 3589 | 0.617, 3512 |
 
-The tail trim settles at codes 22, 28, 19 at tt, ss and ff, with 65, 56, 70 % of the codes to spare, and K_TAIL at the trimmed codes is -0.10, -0.62, +1.35 MHz/mA (model bench). The tail sweep at tt in `results/` was rerun on the steering DAC and still holds vtune on a source. The tail_step bench steps the code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, and back, with the divider chain and detector running: the swing never falls below 97.3 % of its settled value, the divider period moves by at most 3.1 ps and no divider edge is missing. The loop takes 24.8 mW at tt, against 13.4 mW before, because the DAC draws its whole 10 mA in operation and dumps what the tail does not take.
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| Phase margin at the highest pump code, degrees (model, with the varactor lag) | 51.4 | 53.3 | 48.4 |
+| Loop gain Icp R K_VCO against the plan's 472 MHz | 1.18 | 1.07 | 1.22 |
+| Supply pushing at the lock point, MHz/V | -62.6 | -54.6 | -55.2 |
+| Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.42 | 0.38 | 0.37 |
+
+The tail trim settles at codes 22, 27, 18 at tt, ss and ff, with 65, 57, 71 % of the codes to spare, and K_TAIL at the trimmed codes is +0.32, -0.38, +1.91 MHz/mA (model bench of the clean-clone run of 8b6125a). The tail sweep at tt in `results/` predates the DAC without a standing dump and still holds vtune on a source. The tail DAC has no dump: units that leave the tail are cut at their drains, bits 0 to 2 are binary units with drain switches and bits 3 to 5 are decoded in the core into seven segments of 8 units. The tail_step bench steps the code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, and back, with the divider chain and detector running: the swing never falls below 99.4 % of its settled value, the divider period moves by at most 2.6 ps and no divider edge is missing (clean-clone run of 8b6125a). A step of one unit kicks the bias line by 2.0 to 2.6 mV at tt and the worst carry (15 to 16) by 13.0 mV. The core takes 7.0, 8.0 and 6.2 mW and the loop 13.1, 13.4 and 13.3 mW at tt, ss and ff, against 24.8 mW at tt with the dump.
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
-| Bench | Limit, minutes | Time a corner in the sign-off run (tt, ss, ff) |
+| Bench | Limit, minutes | Time a corner in the clean-clone run of 8b6125a (tt, ss, ff), wall from the bench's start to its end, queue waits and pauses included |
 |---|---|---|
-| loop, characterisation and the transistor relock | 120 | 46, 47 and 46 minutes wall (2322, 2446, 2503 CPU-s, `bench_cpu_s`), of which the transistor run is 1790, 1958, 1864 CPU-s (`loop_cpu_s`) |
-| model, characterisation, noise estimate, plant runs and the logic's cold start and relock | 45 | 25, 25 and 29.5 minutes wall (1609, 1546, 2072 CPU-s) |
-| gain, pump current, filter and tuning curve at the lock point | 30 | 7.2, 6.3 and 8.9 minutes wall (431, 412, 582 CPU-s) |
-| tail_step, tail trim and five runs of a code step and back | 30 | 6.8, 6.3 and 8.3 minutes wall (750, 650, 1022 CPU-s) |
-| logic, 26 cocotb cases | 30 | 5.2 minutes wall, one run (171 CPU-s) |
-| flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 9.7 minutes wall alone, one run (925 CPU-s, `flow_cpu_s`) |
-| vco, 78 oscillator runs of 2.4 ns | 25 | 6.6, 6.1 and 9.2 minutes wall |
-| pump, each of the 16 runs a corner | 30 | under a minute wall a corner |
-| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall |
+| loop, characterisation, tuning lag and the transistor relock | 120 | 77.9, 75.4 and 79.8 minutes wall (4649, 4461, 4641 CPU-s, `bench_cpu_s`), of which the transistor run is 3751, 3589, 3512 CPU-s (`loop_cpu_s`) for runs to 0.767, 0.777 and 0.617 us |
+| model, characterisation, tuning lag, noise estimate, plant runs and the logic's cold start and relock | 110 | 54.6, 48.2 and 58.5 minutes wall (3453, 3194, 4024 CPU-s) |
+| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 13.4, 13.5 and 19.6 minutes wall (689, 676, 1000 CPU-s) |
+| tail_step, tail trim and five runs of a code step and back | 60 | 31.2, 18.3 and 12.2 minutes wall (927, 831, 1351 CPU-s) |
+| logic, 50 cocotb cases | 30 | 4.6 minutes wall, one run |
+| flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 20.5 minutes wall under the run's load, one run (1568 CPU-s, `flow_cpu_s`); 9.7 minutes alone in an earlier run |
+| vco, 78 oscillator runs of 2.4 ns | 25 | 6.6, 6.1 and 9.2 minutes wall (sign-off run of fa4efb4) |
+| pump, each of the 16 runs a corner | 30 | under a minute wall a corner (sign-off run of fa4efb4) |
+| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall (sign-off run of fa4efb4) |
 
-The whole `.ci/run` on a clean clone of commit aeed996 (empty HOME) took 93.5 minutes wall and 527 CPU-minutes on 8 cores and ended with 266 tests passing, `signoff/dratank.toml` SIGNOFF OPEN with 36 of 37 spec items met (model_agreement missed at ss and ff, pending) and its four faults caught in 504 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The `make loop-logic` run (one thread) overlapped its first 25 minutes. The model bench took 38 to 43 of its 45 minutes and the transistor loops 3420 to 3770 CPU-s a corner, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
+The whole `.ci/run` on a clean clone of commit 8b6125a (empty HOME) took 121.7 minutes wall and 722 CPU-minutes on 8 cores, 1.7 minutes over CI's 120, and ended with 309 tests passing, `signoff/dratank.toml` SIGNOFF PASS (37 of 37 spec items, four faults caught in 1085 s) and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. At most 8 ngspice runs went on at once after the keeper's pauses (10 at a sample before a pause). The three transistor relocks took 181 CPU-minutes and the loop benches 75 to 80 minutes wall, and the loop bench at ff started 24 minutes in, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit aeed996 (empty HOME) took 93.5 minutes wall and 527 CPU-minutes on 8 cores and ended with 266 tests passing, `signoff/dratank.toml` SIGNOFF OPEN with 36 of 37 spec items met (model_agreement missed at ss and ff, pending) and its four faults caught in 504 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The `make loop-logic` run (one thread) overlapped its first 25 minutes. The model bench took 38 to 43 of its 45 minutes and the transistor loops 3420 to 3770 CPU-s a corner, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
 
 ## Control logic
 
 `rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and the timing of the exit). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises once the boost has ended and `lock_detect` has reported the phase inside its window for READY_COUNT consecutive cycles (8), with both window comparators clear and no edge difference. The boost ends once `near` has held for 8 cycles, or after BOOST cycles (63 at most). A relock that has not qualified 98 cycles after the logic sees the exit raises `lol`, and `relock_ready` then stays low until the next standby. BOOST and READY_COUNT are limited when written so that no legal value can force `lol`.
 
-The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector, window and lock thresholds, pump curves, filter, wake and divider delays, the retiming flop's delay, and each of these again at the far end of the temperature range) and runs the RTL against it under cocotb and Icarus. The divider's start no longer depends on the routed logic's delay (0.93 to 3.61 ns over the corners), because the retiming flop beside the divider starts it 114 to 176 ps after a falling reference edge (`retime` bench, schematic). The divider's counter starts 2 counts into its cycle, which takes 1.25 ns off its first period. The relock is the worst of twelve standby exits: six synchroniser waits from -100 to 725 ps (0 to 625 ps widened by 100 ps each side for the reference's 49 to 51 % duty cycle), at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from `make plant-cases` (the model bench at each corner on the extracted core, with the decks and scripts of this commit), and its plant models are committed in `tests/cases/`. The relock misses the design's aim of 0.8 µs at ss (`relock-margin` in `signoff/pending`, `doc/attempts/relock_target.rst`).
+The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector, window and lock thresholds, pump curves, filter, wake and divider delays, the retiming flop's delay, and each of these again at the far end of the temperature range) and runs the RTL against it under cocotb and Icarus. The divider's start no longer depends on the routed logic's delay (0.93 to 3.61 ns over the corners), because the retiming flop beside the divider starts it 114 to 176 ps after a falling reference edge (`retime` bench, schematic). The divider's counter starts 2 counts into its cycle, which takes 1.25 ns off its first period. The relock is the worst of twelve standby exits: six synchroniser waits from -100 to 725 ps (0 to 625 ps widened by 100 ps each side for the reference's 49 to 51 % duty cycle), at the calibration temperature and after the temperature has crossed the whole range with the codes held. The figures in the table below come from the model bench of the clean-clone run of 8b6125a at each corner on the extracted core. `make plant-cases` runs the same bench and wrote the plant models committed in `tests/cases/`, with the same relock figures. The relock misses the design's aim of 0.8 µs at ss (`relock-margin` in `signoff/pending`, `doc/attempts/relock_target.rst`).
 
 | Model bench figure | tt | ss | ff |
 |---|---|---|---|
-| Relock, worst of twelve exits, µs | 0.765 | 0.925 | 0.665 |
-| Relock at the calibration temperature, µs | 0.765 | 0.925 | 0.665 |
-| Relock after the range, µs | 0.725 | 0.645 | 0.645 |
-| `relock_ready` after the exit, latest of twelve, µs | 0.535 | 0.535 | 0.545 |
+| Relock, worst of twelve exits, µs | 0.775 | 0.875 | 0.665 |
+| Relock at the calibration temperature, µs | 0.775 | 0.875 | 0.665 |
+| Relock after the range, µs | 0.745 | 0.675 | 0.645 |
+| `relock_ready` after the exit, latest of twelve, µs | 0.555 | 0.515 | 0.555 |
 | `relock_ready` after the exit, earliest of twelve, µs | 0.335 | 0.335 | 0.335 |
-| Margin of `relock_ready` to 1 µs, µs | 0.465 | 0.465 | 0.455 |
-| Start error of the worst relock, ps | -710 | +328 | -862 |
+| Margin of `relock_ready` to 1 µs, µs | 0.445 | 0.485 | 0.445 |
+| Start error of the worst relock, ps | -707 | +330 | -859 |
 | Pump enable after the exit, µs | 0.125 | 0.125 | 0.125 |
 | Retiming flop's delay (retime deck), ps | 139.6 | 176.2 | 113.8 |
-| Oscillator settled after `vco_en` (standby-exit deck), ns, calibration and far temperature | 49.8, 48.8 | 53.4, 56.7 | 45.9, 45.2 |
+| Oscillator settled after `vco_en` (standby-exit deck), ns, calibration and far temperature | 24.4, 20.1 | 23.9, 35.5 | 24.0, 18.7 |
 | Divider first edge after its sixth clock edge, ns, calibration and far temperature | 0.494, 0.511 | 0.688, 0.652 | 0.371, 0.399 |
 | First pump pulse's charge against the steady one, % | 99.2 | 100.2 | 100.2 |
-| Band frequency change over the range with the codes held, % | +0.152 | -0.264 | +0.259 |
-| Swing time constant after a tail step (plant), ns | 1.19 | 1.34 | 1.26 |
-| Swing change over the range at the held tail code, % | +10.2 | -20.8 | +27.3 |
+| Band frequency change over the range with the codes held, % | +0.140 | -0.240 | +0.247 |
+| Swing time constant after a tail step (plant), ns | 0.88 | 0.69 | 0.68 |
+| Swing change over the range at the held tail code, % | +9.5 | -20.5 | +25.4 |
 
 The logic bench (`signoff sim signoff/dratank.toml logic`) runs 50 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost and `relock_ready` after READY_COUNT cycles of `near`, the floors and limits of LOCK_COUNT, BOOST and READY_COUNT (with both at their limits and `near` held off through the boost, no `lol`), a slip before and after `relock_ready`, a relock that never qualifies (`lol` within 1 µs), a relock railed 0.1 % off (never `relock_ready`), a relock at the far temperature at each corner, `enable` dropped in each state, standby and reset with the pump and divider stopping no later than the oscillator, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 50 pass against the plant models of `make plant-cases` (205 CPU-s, `python3 -m dratank.logic` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
