@@ -49,9 +49,8 @@ def use_slots(count):
 STAT = re.compile(r"\d+ \((.*)\) ([A-Za-z]) ", re.S)
 
 
-def ngspice_runs(proc=Path("/proc")):
-    """ngspice processes alive on the machine, of every user and parent."""
-    count = 0
+def _live_ngspice(proc):
+    """(entry, state, the stat fields after the state) of every ngspice process alive on the machine."""
     for entry in proc.iterdir():
         if not entry.name.isdigit():
             continue
@@ -63,8 +62,12 @@ def ngspice_runs(proc=Path("/proc")):
         if match is None:
             raise BenchError(f"{entry / 'stat'} can't be read: {stat[:80]!r}")
         if match.group(1) == "ngspice" and match.group(2) not in "ZX":
-            count += 1
-    return count
+            yield entry, match.group(2), stat[match.end():].split()
+
+
+def ngspice_runs(proc=Path("/proc")):
+    """ngspice processes alive on the machine, of every user and parent."""
+    return sum(1 for _ in _live_ngspice(proc))
 
 
 def _alive(pid):
@@ -122,31 +125,20 @@ def start_in_pool(argv, first=False, **options):
         ticket.unlink(missing_ok=True)
 
 
-MARK = b"DRATANK_DECK=1"      # in the environment of every ngspice run that run_deck starts
+MARK_NAME = "DRATANK_DECK"    # set to 1 in the environment of every ngspice run that run_deck starts
+MARK = f"{MARK_NAME}=1".encode()
 KEEP_S = 0.05                # the keeper's sampling period
 
 
 def ngspice_processes(proc=Path("/proc")):
     """(pid, state, start in clock ticks, started by run_deck) of every live ngspice process on the machine."""
     found = []
-    for entry in proc.iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            stat = (entry / "stat").read_text()
-        except (FileNotFoundError, ProcessLookupError):
-            continue
-        match = STAT.match(stat)
-        if match is None:
-            raise BenchError(f"{entry / 'stat'} can't be read: {stat[:80]!r}")
-        if match.group(1) != "ngspice" or match.group(2) in "ZX":
-            continue
-        fields = stat[match.end():].split()
+    for entry, state, fields in _live_ngspice(proc):
         try:
             ours = MARK in (entry / "environ").read_bytes().split(b"\0")
         except (FileNotFoundError, ProcessLookupError):
             continue
-        found.append((int(entry.name), match.group(2), int(fields[18]), ours))
+        found.append((int(entry.name), state, int(fields[18]), ours))
     return found
 
 
@@ -157,17 +149,16 @@ def keep_step(processes, cores, signal_to):
     signal_to(pid, stop) sends the signal. Returns the runs going on before and after.
     """
     going = [p for p in processes if p[1] not in "Tt"]
-    paused = sorted((p for p in processes if p[1] in "Tt"), key=lambda p: p[2])
     before = len(going)
     if before > cores:
-        for pid, _, _, _ in sorted(going, key=lambda p: (not p[3], -p[2]))[:before - cores]:
+        stopping = sorted(going, key=lambda p: (not p[3], -p[2]))[:before - cores]
+        for pid, _, _, _ in stopping:
             signal_to(pid, True)
-            going = [p for p in going if p[0] != pid]
-    elif before < cores:
-        for pid, _, _, _ in paused[:cores - before]:
-            signal_to(pid, False)
-            going.append((pid, "R", 0, True))
-    return before, len(going)
+        return before, before - len(stopping)
+    resuming = sorted((p for p in processes if p[1] in "Tt"), key=lambda p: p[2])[:max(0, cores - before)]
+    for pid, _, _, _ in resuming:
+        signal_to(pid, False)
+    return before, before + len(resuming)
 
 
 def _signal_to(pid, stop):
@@ -292,7 +283,7 @@ def run_deck(corner, deck, params=None, name=None, temperature=None, first=False
     log_path = folder / f"{name}.log"
     with _slots, open(log_path, "w") as stream:
         process, running = start_in_pool(["ngspice", "-b", path.name], first, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
-                                         stderr=subprocess.STDOUT, env=os.environ | {MARK.decode().split("=")[0]: "1"})
+                                         stderr=subprocess.STDOUT, env=os.environ | {MARK_NAME: "1"})
         # Wait for this child alone, so its own CPU time is read while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
