@@ -23,7 +23,8 @@ RESULT_RUN := build/signoff/results-$(CORNER)
 results: layout
 	@mkdir -p $(RESULTS)
 	@echo "results: benches $(RESULT_BENCHES) at $(CORNER), side by side, log in $(RESULTS)/benches-$(CORNER).txt"
-	-signoff sim $(CONFIG) $(RESULT_BENCHES) --corner $(CORNER) -j $(RESULT_JOBS) --out $(RESULT_RUN) 2>&1 | tee $(RESULTS)/benches-$(CORNER).txt
+	-$(call share,$(RESULT_JOBS)); signoff sim $(CONFIG) $(RESULT_BENCHES) --corner $(CORNER) -j $(RESULT_JOBS) --out $(RESULT_RUN) 2>&1 \
+		| tee $(RESULTS)/benches-$(CORNER).txt; rm -f $(DRATANK_POOL)/shares/$$$$-$(RESULT_JOBS)
 	$(PYTHON) -m dratank.results $(CORNER) $(foreach bench,$(RESULT_BENCHES),$(bench) $(RESULT_RUN)/spec/values.csv)
 	$(PYTHON) -m dratank.plots $(RESULT_RUN) $(RESULT_RUN) $(RESULTS) $(CORNER)
 
@@ -34,28 +35,24 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The smaller configurations run in the background beside the first, each into its own log.
-FIRST_CONFIG := $(firstword $(CONFIGS))
-OTHER_CONFIGS := $(filter-out $(FIRST_CONFIG),$(CONFIGS))
+# Every configuration runs in turn with all the cores as signoff's share, which the deck queue of the
+# command benches counts (dratank/decks.py), so that signoff's decks and the benches' never run more
+# ngspice than cores. Each run registers its share under the queue's folder for as long as it runs.
+# Both configurations run, and the target fails if either does.
+export DRATANK_POOL ?= /tmp/dratank-pool-$(shell id -u)
+SIGNOFF_CORES ?= $(shell nproc)
+share = mkdir -p $(DRATANK_POOL)/shares && touch $(DRATANK_POOL)/shares/$$$$-$(1)
 signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
-	@mkdir -p build
-	@rm -f build/ngspice-most.txt; $(PYTHON) -m dratank.decks keep build/ngspice-most.txt & keeper=$$!; \
-	status=0; pids=""; for config in $(OTHER_CONFIGS); do \
-		echo "signoff: signoff run $$config in the background, log in build/$$(basename $$config .toml).log"; \
-		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	@rm -f $(DRATANK_POOL)/most
+	@status=0; $(call share,$(SIGNOFF_CORES)); \
+	for config in $(CONFIGS); do \
+		echo "signoff: signoff run $$config -j $(SIGNOFF_CORES)"; \
+		signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
 	done; \
-	echo "signoff: signoff run $(FIRST_CONFIG)"; \
-	signoff run $(FIRST_CONFIG) || status=1; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(OTHER_CONFIGS); do \
-		echo "signoff: signoff run $$config"; \
-		cat build/$$(basename $$config .toml).log; \
-	done; \
-	kill $$keeper; wait $$keeper 2>/dev/null; \
-	read going seen < build/ngspice-most.txt || { echo "signoff: the ngspice keeper wrote nothing"; exit 1; }; \
-	echo "signoff: at most $$going ngspice runs going at once on $$(nproc) cores, sampled every 0.05 s after the keeper's pauses ($$seen at a sample before them)"; \
+	rm -f $(DRATANK_POOL)/shares/$$$$-$(SIGNOFF_CORES); \
+	$(PYTHON) -m dratank.decks most || status=1; \
 	exit $$status
 
 # Drawn oscillator core, written under build/ and never committed
@@ -132,10 +129,10 @@ phase-noise:
 PLANT_CORNERS := tt ss ff
 plant-cases: layout
 	@mkdir -p tests/cases build
-	@for corner in $(PLANT_CORNERS); do \
+	@$(call share,$(words $(PLANT_CORNERS))); for corner in $(PLANT_CORNERS); do \
 		echo "plant-cases: model bench at $$corner"; \
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/plant-$$corner > build/plant-$$corner.txt 2>&1 & \
-	done; wait
+	done; wait; rm -f $(DRATANK_POOL)/shares/$$$$-$(words $(PLANT_CORNERS))
 	@for corner in $(PLANT_CORNERS); do \
 		cp build/signoff/plant-$$corner/spec/model/$$corner/plant.json tests/cases/plant_$$corner.json || exit 1; \
 		echo "plant-cases: tests/cases/plant_$$corner.json"; \

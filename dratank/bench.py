@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import flow, logic, measure, model, noise, plant, plots, post, standby
-from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner,
+from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner, command_bench,
                     printed_figures, queue_ahead, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
@@ -889,7 +889,8 @@ def main(argv):
         return 2
     started = time.process_time()
     try:
-        figures = BENCHES[argv[0]](Corner.from_environment())
+        with command_bench():
+            figures = BENCHES[argv[0]](Corner.from_environment())
     except (BenchError, MeasureError, RuntimeError) as error:
         print(f"Error: {error}")
         return 1

@@ -5,7 +5,6 @@ import dataclasses
 import fcntl
 import os
 import re
-import signal
 import subprocess
 import sys
 import threading
@@ -21,11 +20,15 @@ SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_
 ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
 ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 
-# Every deck of every bench waits in one queue for the machine's cores. A deck starts only while fewer
-# ngspice runs than cores are on the machine, signoff's own deck runs and other benches' included, so
-# the benches and signoff together never oversubscribe it. The queue lives in POOL, shared by all
-# processes of the user. Decks start by rank, then in arrival order: the long relock decks that set
-# the sign-off's wall time first, then the decks of the bench that leads to them, then the rest.
+# Every deck of every bench waits in one queue of the user's own runs, kept in POOL. A signoff run
+# started with -j N may run N benches at once, and a command bench holds one of those slots while its
+# decks run here, so signoff itself runs at most N less the live command benches as decks of its own.
+# The queue therefore starts a deck only while its own runs stay under the cores less the registered
+# shares plus the live command benches, and the two together never run more ngspice than cores. The
+# Makefile registers each signoff run's share; a bench under a signoff run that registered none takes
+# signoff's default share, all the cores. Decks start by rank, then in arrival order: the long relock
+# decks that set the sign-off's wall time first, then the decks of the bench that leads to them, then
+# the rest. Nothing here looks at or signals a process that the project did not start.
 CORES = len(os.sched_getaffinity(0))
 POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-pool-{os.getuid()}"))
 POLL_S = 0.2
@@ -46,56 +49,72 @@ def use_slots(count):
     _slots = threading.BoundedSemaphore(max(1, count))
 
 
-STAT = re.compile(r"\d+ \((.*)\) ([A-Za-z]) ", re.S)
-
-
-def _live_ngspice(proc):
-    """(entry, state, the stat fields after the state) of every ngspice process alive on the machine."""
-    for entry in proc.iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            stat = (entry / "stat").read_text()
-        except (FileNotFoundError, ProcessLookupError):
-            continue
-        match = STAT.match(stat)
-        if match is None:
-            raise BenchError(f"{entry / 'stat'} can't be read: {stat[:80]!r}")
-        if match.group(1) == "ngspice" and match.group(2) not in "ZX":
-            yield entry, match.group(2), stat[match.end():].split()
-
-
-def ngspice_runs(proc=Path("/proc")):
-    """ngspice processes alive on the machine, of every user and parent."""
-    return sum(1 for _ in _live_ngspice(proc))
-
-
 def _alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        pass
-    return True
+    return Path(f"/proc/{pid}").exists()
+
+
+def live_entries(folder, pattern):
+    """Matches of the names in folder that pattern takes, whose group pid is a live process.
+
+    Entries of ended processes are removed. A name that pattern does not take fails.
+    """
+    found = []
+    if not folder.is_dir():
+        return found
+    for entry in folder.iterdir():
+        match = re.fullmatch(pattern, entry.name)
+        if match is None:
+            raise BenchError(f"{entry} is not an entry of the deck queue")
+        if _alive(int(match.group("pid"))):
+            found.append(match)
+        else:
+            entry.unlink(missing_ok=True)
+    return found
+
+
+TICKET = r"(?P<rank>\d+)-(?P<arrival>\d+)-(?P<pid>\d+)-\d+"
+SHARE = r"(?P<pid>\d+)-(?P<cores>\d+)"
+PID = r"(?P<pid>\d+)"
 
 
 def first_in_queue(queue, ticket):
     """Whether ticket heads the queue folder, by rank and then arrival; tickets of ended processes are dropped."""
-    waiting = []
-    for entry in queue.iterdir():
-        match = re.fullmatch(r"(\d+)-(\d+)-(\d+)-\d+", entry.name)
-        if match is None:
-            raise BenchError(f"{entry} is not a queue ticket")
-        if not _alive(int(match.group(3))):
-            entry.unlink(missing_ok=True)
-            continue
-        waiting.append((int(match.group(1)), int(match.group(2)), entry.name))
+    waiting = [(int(m["rank"]), int(m["arrival"]), m.group(0)) for m in live_entries(queue, TICKET)]
     return bool(waiting) and min(waiting)[2] == ticket.name
+
+
+def signoff_share(pool=None):
+    """Cores of the live signoff runs' -j shares, or all the cores for a bench under a run that registered none."""
+    shares = live_entries((pool or POOL) / "shares", SHARE)
+    if shares:
+        return sum(int(m["cores"]) for m in shares)
+    return CORES if os.environ.get("SIGNOFF_DIR") else 0
+
+
+def pool_state(pool=None):
+    """The queue's own live ngspice runs and how many it may run: the cores less the shares plus the live command benches."""
+    pool = pool or POOL
+    running = len(live_entries(pool / "running", PID))
+    benches = len(live_entries(pool / "benches", PID))
+    return running, max(1, CORES - signoff_share(pool) + benches), benches
+
+
+def record_most(pool, running, benches):
+    """Keep in pool/most the most runs of the queue at once, and the most that signoff's decks could add to them."""
+    most = pool / "most"
+    try:
+        own, together = (int(word) for word in most.read_text().split())
+    except FileNotFoundError:
+        own, together = 0, 0
+    except ValueError as error:
+        raise BenchError(f"{most} can't be read: {error}") from error
+    beside = max(0, signoff_share(pool) - benches)
+    most.write_text(f"{max(own, running)} {max(together, running + beside)}\n")
 
 
 @contextlib.contextmanager
 def _door():
+    POOL.mkdir(parents=True, exist_ok=True)
     with open(POOL / "door", "a") as door:
         fcntl.flock(door, fcntl.LOCK_EX)
         try:
@@ -105,93 +124,44 @@ def _door():
 
 
 def start_in_pool(argv, first=False, **options):
-    """Popen(argv) once the ticket heads the queue and a core is free of ngspice; also the runs on the machine after.
+    """Popen(argv) once the ticket heads the queue and the queue may run one more; also the queue's runs after.
 
     first puts the ticket ahead of every one not so marked, and queue_ahead the bench's others ahead of the rest.
+    The caller removes the run's entry in POOL/running once it has waited for the process.
     """
     queue = POOL / "queue"
     queue.mkdir(parents=True, exist_ok=True)
+    (POOL / "running").mkdir(exist_ok=True)
     ticket = queue / f"{RANK_FIRST if first else _rank}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
     ticket.touch()
     try:
         while True:
             # Start under the door, so that two benches can't both take the last core
             with _door():
-                if first_in_queue(queue, ticket) and ngspice_runs() < CORES:
+                running, allowed, benches = pool_state()
+                if running < allowed and first_in_queue(queue, ticket):
                     process = subprocess.Popen(argv, **options)
-                    return process, ngspice_runs()
+                    (POOL / "running" / str(process.pid)).touch()
+                    record_most(POOL, running + 1, benches)
+                    return process, running + 1
             time.sleep(POLL_S)
     finally:
         ticket.unlink(missing_ok=True)
 
 
-MARK_NAME = "DRATANK_DECK"    # set to 1 in the environment of every ngspice run that run_deck starts
-MARK = f"{MARK_NAME}=1".encode()
-KEEP_S = 0.05                # the keeper's sampling period
-
-
-def ngspice_processes(proc=Path("/proc")):
-    """(pid, state, start in clock ticks, started by run_deck) of every live ngspice process on the machine."""
-    found = []
-    for entry, state, fields in _live_ngspice(proc):
-        try:
-            ours = MARK in (entry / "environ").read_bytes().split(b"\0")
-        except (FileNotFoundError, ProcessLookupError):
-            continue
-        found.append((int(entry.name), state, int(fields[18]), ours))
-    return found
-
-
-def keep_step(processes, cores, signal_to):
-    """Pause runs while more ngspice runs than cores go on, the benches' youngest first and then signoff's
-    youngest; resume the oldest paused runs while fewer go on.
-
-    signal_to(pid, stop) sends the signal. Returns the runs going on before and after.
-    """
-    going = [p for p in processes if p[1] not in "Tt"]
-    before = len(going)
-    if before > cores:
-        stopping = sorted(going, key=lambda p: (not p[3], -p[2]))[:before - cores]
-        for pid, _, _, _ in stopping:
-            signal_to(pid, True)
-        return before, before - len(stopping)
-    resuming = sorted((p for p in processes if p[1] in "Tt"), key=lambda p: p[2])[:max(0, cores - before)]
-    for pid, _, _, _ in resuming:
-        signal_to(pid, False)
-    return before, before + len(resuming)
-
-
-def _signal_to(pid, stop):
+@contextlib.contextmanager
+def command_bench():
+    """Count this process in POOL/benches while it runs as a signoff command bench, which holds one of its slots."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        yield
+        return
+    entry = POOL / "benches" / str(os.getpid())
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    entry.touch()
     try:
-        os.kill(pid, signal.SIGSTOP if stop else signal.SIGCONT)
-    except ProcessLookupError:
-        pass
-
-
-def keep(path, cores=CORES):
-    """Hold the machine to its cores, sampling until stopped, and write the most ngspice runs seen at once to path.
-
-    Signoff's own deck runs start outside the queue, and two configurations run side by side, so a run
-    pauses (SIGSTOP) while the runs would oversubscribe the machine, the benches' own first, and resumes
-    (SIGCONT) once a core is free. A pause only delays a run: its result and CPU time are its own. path
-    gets the most runs going at once after each sample's pauses, then the most seen at a sample before them.
-    """
-    most = [-1, -1]
-
-    def resume_all(*_):
-        for pid, state, _, _ in ngspice_processes():
-            if state in "Tt":
-                _signal_to(pid, False)
-        sys.exit(0)
-
-    signal.signal(signal.SIGTERM, resume_all)
-    signal.signal(signal.SIGINT, resume_all)
-    while True:
-        seen, going = keep_step(ngspice_processes(), cores, _signal_to)
-        if going > most[0] or seen > most[1]:
-            most = [max(most[0], going), max(most[1], seen)]
-            path.write_text(f"{most[0]} {most[1]}\n")
-        time.sleep(KEEP_S)
+        yield
+    finally:
+        entry.unlink(missing_ok=True)
 
 
 class BenchError(RuntimeError):
@@ -283,13 +253,14 @@ def run_deck(corner, deck, params=None, name=None, temperature=None, first=False
     log_path = folder / f"{name}.log"
     with _slots, open(log_path, "w") as stream:
         process, running = start_in_pool(["ngspice", "-b", path.name], first, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
-                                         stderr=subprocess.STDOUT, env=os.environ | {MARK_NAME: "1"})
+                                         stderr=subprocess.STDOUT, env=os.environ)
         # Wait for this child alone, so its own CPU time is read while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+        (POOL / "running" / str(process.pid)).unlink(missing_ok=True)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
-    say(f"deck {name}: {cpu:.1f} CPU-s, started as ngspice run {running} of {CORES} cores on the machine")
+    say(f"deck {name}: {cpu:.1f} CPU-s, started as the queue's run {running} on {CORES} cores")
     errors = simulation_errors(log)
     if process.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name}: {(errors or [f'exit {process.returncode}'])[0].strip()}")
@@ -325,11 +296,16 @@ def printed_figures(log, names):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[0] != "keep":
-        print("usage: python3 -m dratank.decks keep FILE", file=sys.stderr)
+    if argv != ["most"]:
+        print("usage: python3 -m dratank.decks most", file=sys.stderr)
         return 2
-    say(f"decks: the machine held to {CORES} ngspice runs at once, the most seen going to {argv[1]}")
-    keep(Path(argv[1]))
+    try:
+        own, together = (int(word) for word in (POOL / "most").read_text().split())
+    except (FileNotFoundError, ValueError) as error:
+        print(f"Error: the queue's count in {POOL / 'most'} can't be read: {error}")
+        return 1
+    print(f"decks: at most {own} ngspice runs of the queue at once, and at most {together} with signoff's own share, on {CORES} cores")
+    return 0 if together <= CORES else 1
 
 
 if __name__ == "__main__":

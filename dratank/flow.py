@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from . import logic
+from .decks import command_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run"
@@ -352,7 +353,8 @@ def write_delays(work, path):
 
 def main(argv):
     if not argv:
-        return bench()
+        with command_bench():
+            return bench()
     if argv[0] == "delays" and len(argv) == 3:
         try:
             write_delays(argv[1], argv[2])

@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+from .decks import command_bench
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "dratank_ctrl.sv"
 CASES = ROOT / "tests" / "cases"
@@ -92,7 +94,8 @@ def main(argv):
     plants = Path(argv[0]) if argv else CASES
     started = time.process_time()
     try:
-        records = simulate(folder, LOGIC_TESTS, plants)
+        with command_bench():
+            records = simulate(folder, LOGIC_TESTS, plants)
     except LogicError as error:
         print(f"Error: {error}")
         return 1

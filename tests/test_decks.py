@@ -119,30 +119,6 @@ def test_side_by_side_keeps_the_order_and_raises_after_all_end():
     assert finished.is_set()
 
 
-def fake_proc(tmp_path, stats):
-    proc = tmp_path / "proc"
-    proc.mkdir()
-    (proc / "self").mkdir()
-    for pid, stat in stats.items():
-        (proc / str(pid)).mkdir()
-        if stat is not None:
-            (proc / str(pid) / "stat").write_text(stat)
-    return proc
-
-
-def test_ngspice_runs_counts_live_ngspice_only(tmp_path):
-    print("ngspice_runs: live ngspice processes counted, zombies, other commands and ended processes left out")
-    proc = fake_proc(tmp_path, {10: "10 (ngspice) R 1 2 3\n", 11: "11 (ngspice) Z 1 2 3\n", 12: "12 (python3) S 1 2 3\n",
-                                13: "13 (ngspice) S 1 2 3\n", 14: "14 (ng spice) R 1\n", 15: None})
-    assert decks.ngspice_runs(proc) == 2
-
-
-def test_ngspice_runs_fails_on_a_garbled_stat(tmp_path):
-    print("ngspice_runs: a stat line that can't be read fails")
-    with pytest.raises(decks.BenchError):
-        decks.ngspice_runs(fake_proc(tmp_path, {10: "10 (ngspice) R 1\n", 11: "garbage\n"}))
-
-
 def ended_pid():
     import subprocess
     process = subprocess.Popen(["true"])
@@ -182,96 +158,161 @@ def test_queue_drops_tickets_of_ended_processes_and_fails_on_a_stray_file(tmp_pa
         decks.first_in_queue(queue, mine)
 
 
-def test_start_in_pool_waits_for_a_free_core(tmp_path, monkeypatch):
+def live_pid():
+    import os
+    return os.getpid()
+
+
+def test_live_entries_drops_ended_processes_and_fails_on_a_stray_name(tmp_path):
+    print("live_entries: entries of live processes kept, those of ended ones removed, a stray name fails")
+    folder = tmp_path / "running"
+    folder.mkdir()
+    (folder / str(live_pid())).touch()
+    (folder / str(ended_pid())).touch()
+    assert [m["pid"] for m in decks.live_entries(folder, decks.PID)] == [str(live_pid())]
+    assert sorted(entry.name for entry in folder.iterdir()) == [str(live_pid())]
+    assert decks.live_entries(tmp_path / "absent", decks.PID) == []
+    (folder / "notes.txt").touch()
+    with pytest.raises(decks.BenchError):
+        decks.live_entries(folder, decks.PID)
+
+
+def pool_with(tmp_path, monkeypatch, cores, shares=(), benches=0, running=0, dead_shares=()):
+    pool = tmp_path / "pool"
+    for folder in ("shares", "benches", "running", "queue"):
+        (pool / folder).mkdir(parents=True)
+    # A live pid can stand for several entries only under distinct names, so each entry gets a child that waits
     import subprocess
-    print("start_in_pool: with one core, the run starts only once no ngspice runs, and its ticket leaves the queue")
-    seen = iter([1, 1, 0, 1])
-    calls = []
+    children = []
+    for folder, count in (("benches", benches), ("running", running)):
+        for _ in range(count):
+            child = subprocess.Popen(["sleep", "30"])
+            children.append(child)
+            (pool / folder / str(child.pid)).touch()
+    for share in shares:
+        child = subprocess.Popen(["sleep", "30"])
+        children.append(child)
+        (pool / "shares" / f"{child.pid}-{share}").touch()
+    for share in dead_shares:
+        (pool / "shares" / f"{ended_pid()}-{share}").touch()
+    monkeypatch.setattr(decks, "POOL", pool)
+    monkeypatch.setattr(decks, "CORES", cores)
+    return pool, children
 
-    def runs():
-        calls.append(1)
-        return next(seen)
 
-    monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
-    monkeypatch.setattr(decks, "CORES", 1)
-    monkeypatch.setattr(decks, "POLL_S", 0)
-    monkeypatch.setattr(decks, "ngspice_runs", runs)
-    process, running = decks.start_in_pool(["true"], stdin=subprocess.DEVNULL)
-    assert process.wait() == 0
-    assert len(calls) == 4 and running == 1
-    assert list((tmp_path / "pool" / "queue").iterdir()) == []
+def stop(children):
+    for child in children:
+        child.terminate()
+        child.wait()
 
 
-def test_keep_writes_the_most_going_after_its_pauses_and_seen_before(tmp_path, monkeypatch):
-    print("keep: the file holds the most runs going after the pauses and the most seen before, not the last")
-    def runs(count):
-        return [(pid, "R", pid, True) for pid in range(1, count + 1)]
+def test_pool_runs_the_cores_less_the_shares_plus_the_command_benches(tmp_path, monkeypatch):
+    print("pool_state: 8 cores, a share of 8 and 3 command benches allow 3 runs; shares of 6 and 2 with 5 benches allow 5")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,), benches=3, running=2)
+    try:
+        assert decks.pool_state(pool) == (2, 3, 3)
+    finally:
+        stop(children)
+    pool, children = pool_with(tmp_path / "second", monkeypatch, 8, shares=(6, 2), benches=5, dead_shares=(4,))
+    try:
+        assert decks.pool_state(pool) == (0, 5, 5)
+    finally:
+        stop(children)
 
-    seen = iter([runs(2), runs(5), runs(3)])
 
-    class Stop(Exception):
-        pass
+def test_pool_takes_signoff_default_share_under_a_run_that_registered_none(tmp_path, monkeypatch):
+    print("signoff_share: no share registered gives all the cores under signoff and none outside it; the pool keeps one run")
+    pool, children = pool_with(tmp_path, monkeypatch, 8, benches=2)
+    try:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        assert decks.signoff_share(pool) == 8 and decks.pool_state(pool) == (0, 2, 2)
+        monkeypatch.delenv("SIGNOFF_DIR")
+        assert decks.signoff_share(pool) == 0 and decks.pool_state(pool) == (0, 10, 2)
+    finally:
+        stop(children)
+    pool, children = pool_with(tmp_path / "second", monkeypatch, 4, shares=(4, 4))
+    try:
+        assert decks.pool_state(pool) == (0, 1, 0)
+    finally:
+        stop(children)
 
-    def processes():
-        try:
-            return next(seen)
-        except StopIteration:
-            raise Stop from None
 
-    monkeypatch.setattr(decks, "ngspice_processes", processes)
-    monkeypatch.setattr(decks, "_signal_to", lambda pid, stop: None)
-    monkeypatch.setattr(decks, "KEEP_S", 0)
-    with pytest.raises(Stop):
-        decks.keep(tmp_path / "most.txt", cores=4)
-    assert (tmp_path / "most.txt").read_text() == "4 5\n"
+def test_record_most_keeps_the_largest_of_each_count(tmp_path, monkeypatch):
+    print("record_most: the most runs of the queue and the most with signoff's room beside them, not the last")
+    pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,))
+    try:
+        decks.record_most(pool, 2, 3)
+        assert (pool / "most").read_text() == "2 7\n"
+        decks.record_most(pool, 5, 8)
+        assert (pool / "most").read_text() == "5 7\n"
+        decks.record_most(pool, 1, 1)
+        assert (pool / "most").read_text() == "5 8\n"
+        (pool / "most").write_text("five\n")
+        with pytest.raises(decks.BenchError):
+            decks.record_most(pool, 1, 1)
+    finally:
+        stop(children)
+
+
+def test_start_in_pool_waits_for_a_free_run_and_counts_its_own(tmp_path, monkeypatch):
+    import subprocess
+    print("start_in_pool: with no room the run waits until a queue run ends, then starts and is counted in POOL/running")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    pool, children = pool_with(tmp_path, monkeypatch, 2, shares=(2,), benches=1, running=1)
+    monkeypatch.setattr(decks, "POLL_S", 0.05)
+    import threading
+    busy = [child for child in children if (pool / "running" / str(child.pid)).exists()]
+    threading.Timer(0.3, lambda: stop(busy)).start()
+    try:
+        process, running = decks.start_in_pool(["sleep", "0.2"], stdin=subprocess.DEVNULL)
+        assert busy[0].poll() is not None, "the run started while the queue was full"
+        assert running == 1 and (pool / "running" / str(process.pid)).exists()
+        assert process.wait() == 0
+        assert list((pool / "queue").iterdir()) == []
+        assert (pool / "most").read_text() == "1 2\n"
+    finally:
+        stop(children)
 
 
 def test_start_in_pool_puts_a_first_deck_ahead_of_earlier_ones(tmp_path, monkeypatch):
     import os
     import subprocess
     print("start_in_pool: a deck marked first starts ahead of a deck that queued earlier, which keeps its place")
-    queue = tmp_path / "pool" / "queue"
-    queue.mkdir(parents=True)
-    earlier = queue / f"1-1-{os.getpid()}-99"
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    pool, children = pool_with(tmp_path, monkeypatch, 2)
+    earlier = pool / "queue" / f"1-1-{os.getpid()}-99"
     earlier.touch()
+    try:
+        process, _ = decks.start_in_pool(["true"], True, stdin=subprocess.DEVNULL)
+        assert process.wait() == 0
+        assert [entry.name for entry in (pool / "queue").iterdir()] == [earlier.name]
+    finally:
+        stop(children)
+
+
+def test_command_bench_is_counted_only_under_signoff(tmp_path, monkeypatch):
+    import os
+    print("command_bench: the bench's entry stands in POOL/benches while it runs under signoff, and never outside it")
     monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
-    monkeypatch.setattr(decks, "CORES", 2)
-    monkeypatch.setattr(decks, "ngspice_runs", lambda: 0)
-    process, _ = decks.start_in_pool(["true"], True, stdin=subprocess.DEVNULL)
-    assert process.wait() == 0
-    assert [entry.name for entry in queue.iterdir()] == [earlier.name]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with decks.command_bench():
+        assert (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
+    assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with decks.command_bench():
+        assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
 
 
-def test_ngspice_processes_marks_our_runs_by_their_environment(tmp_path):
-    print("ngspice_processes: live ngspice with its state and start, ours told by DRATANK_DECK=1 in its environment")
-    tail = " 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 {start} 20\n"
-    proc = fake_proc(tmp_path, {10: "10 (ngspice) R" + tail.format(start=500), 11: "11 (ngspice) T" + tail.format(start=700),
-                                12: "12 (ngspice) Z" + tail.format(start=800), 13: "13 (python3) S" + tail.format(start=900)})
-    (proc / "10" / "environ").write_bytes(b"HOME=/x\0DRATANK_DECK=1\0")
-    (proc / "11" / "environ").write_bytes(b"HOME=/x\0DRATANK_DECK=10\0")
-    assert sorted(decks.ngspice_processes(proc)) == [(10, "R", 500, True), (11, "T", 700, False)]
-
-
-def test_keep_step_pauses_our_youngest_and_resumes_our_oldest():
-    print("keep_step: with 2 cores, 4 runs going pause our two youngest; 1 going resumes our oldest paused run")
-    sent = []
-    going = [(1, "R", 100, False), (2, "S", 400, True), (3, "R", 300, True), (4, "R", 200, True)]
-    assert decks.keep_step(going, 2, lambda pid, stop: sent.append((pid, stop))) == (4, 2)
-    assert sent == [(2, True), (3, True)]
-    # Signoff's own run pauses only after all of ours, even when it is the youngest
-    sent.clear()
-    assert decks.keep_step([(1, "R", 900, False), (2, "R", 100, True), (3, "R", 50, True)], 2,
-                           lambda pid, stop: sent.append((pid, stop))) == (3, 2)
-    assert sent == [(2, True)]
-    sent.clear()
-    assert decks.keep_step([(1, "R", 900, False), (2, "R", 100, True), (8, "R", 300, False), (9, "R", 800, False)], 1,
-                           lambda pid, stop: sent.append((pid, stop))) == (4, 1)
-    assert sent == [(2, True), (1, True), (9, True)]
-    # The oldest paused runs resume first, signoff's as well as ours
-    sent.clear()
-    paused = [(1, "R", 100, False), (5, "T", 600, True), (6, "T", 500, True), (7, "T", 50, False)]
-    assert decks.keep_step(paused, 3, lambda pid, stop: sent.append((pid, stop))) == (1, 3)
-    assert sent == [(7, False), (6, False)]
-    sent.clear()
-    assert decks.keep_step([(1, "R", 1, True), (2, "R", 2, True)], 2, lambda pid, stop: sent.append((pid, stop))) == (2, 2)
-    assert sent == []
+def test_most_fails_on_a_missing_or_garbled_count_and_on_too_many(tmp_path, monkeypatch, capsys):
+    print("main most: a missing or garbled count fails, as does a count over the cores")
+    monkeypatch.setattr(decks, "POOL", tmp_path)
+    monkeypatch.setattr(decks, "CORES", 8)
+    assert decks.main(["most"]) == 1
+    (tmp_path / "most").write_text("3\n")
+    assert decks.main(["most"]) == 1
+    (tmp_path / "most").write_text("3 9\n")
+    assert decks.main(["most"]) == 1
+    (tmp_path / "most").write_text("6 8\n")
+    assert decks.main(["most"]) == 0
+    assert "at most 6 ngspice runs of the queue" in capsys.readouterr().out
