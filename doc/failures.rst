@@ -292,3 +292,6 @@ The model bench at ff timed out and the clean-clone run went over CI's limit
 
 signoff's own runs took the machine past its cores
    In the same run the queue held the benches' decks to the machine's 8 cores, but signoff starts its own deck runs (the vco and pump benches, and the core benches of the second configuration) outside it, and 11 ngspice runs were seen at once. A first keeper (``python3 -m dratank.decks keep``, run by ``make check``) paused the youngest of the benches' runs while more ngspice runs than cores went on, and still saw 11 going at once 10 minutes into the clean-clone run of a175fa9, because the two configurations' own deck runs (the vco and pump benches beside the core benches of ``signoff/vco_core.toml``) alone took more than the 8 cores. The keeper now pauses signoff's youngest runs too once the benches' are all paused, and resumes the oldest paused run once a core is free.
+
+The keeper paused processes that the project did not start
+   The keeper sampled every ngspice process on the machine, of every user, and paused and resumed them by name. As root it could stop another user's run and resume one that its owner had stopped, and as another user it stopped on the first ``/proc`` file that it could not read and left its paused runs paused. signoff's own runs also lost wall time against their limits while paused. The keeper is gone. The queue now counts only the runs that it started, and bounds them by construction: every signoff run registers its ``-j`` share in the queue's folder, every command bench registers itself while it holds one of signoff's slots, and the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. The two configurations run one after the other.
