@@ -33,6 +33,63 @@ The clean-clone run of f2eef8b, with the queue but without the ranks and the kee
 
 The clean-clone run of 8b6125a, with the ranks and the keeper, ran at most 8 ngspice processes at once after the keeper's pauses (10 at a sample before a pause, until the keeper's next sample 0.05 s later), and took 121.7 minutes wall and 722 CPU-minutes on 8 cores. Its benches ended about 103 minutes in and its four faults took 18.1 minutes side by side, the longest the filter fault (1083 s), which reruns the gain bench, tuning lag included, at the three corners on 2 cores. The command benches started 10 minutes in, after pytest, the layout, the extraction and signoff's own vco and pump decks. The transistor relocks of tt and ss started 11 and 12 minutes later, and the loop bench at ff only 24 minutes in, because signoff hands its threads to the benches in the order of the rows, where the loop rows come after the model rows; its relock ran from 44 to 104 minutes. The relocks now run to 0.62 to 0.78 us, until the model holds within 25 ps of lock (``doc/failures.rst``), and took 3751, 3589 and 3512 CPU-s: each costs 4.6 to 5.7 CPU-s a nanosecond, against 2.9 in the run of fa4efb4, and the cause of that rise (the DAC's decoder and segment switches in the extraction, or the smaller ripple capacitor) is not isolated. The model bench took 48 to 59 minutes of its 110, and the tail_step bench at tt 31 of its 60, most of it waiting in the queue.
 
+Attempt 5: the relock's cost a nanosecond, and the queue by construction
+-----------------------------------------------------------------------
+
+The transistor relock had cost 2.9 CPU-s a simulated nanosecond in the run of fa4efb4 and 4.6 to 5.7 in the run of 8b6125a, so the DAC without a dump (f2eef8b) looked like the cause. The same stretch of the loop deck was run at ss on its parent (378d9e4) and on f2eef8b, then with each part of that change alone, and ngspice's own counts were read (``rusage all`` after the transient). Every run used band 6 and tail code 27, the deck's defaults (release at 22 ns, 6 ps step), signoff's start-up file, and the extracted core of its own commit. The stretch after the release is the run to 72 ns less the run to 22 ns. The runs were made by hand on copies of the decks that ``signoff sim signoff/dratank.toml loop_deck --corner ss`` wrote, at most four at once on the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time points to 72 ns
+     - Rejected steps
+     - Newton iterations
+     - CPU-s, CPU-s/ns
+     - After the release: points, rejected, iterations, CPU-s (CPU-s/ns)
+   * - 378d9e4, before
+     - 12106
+     - 1
+     - 44607
+     - 173.8, 2.41
+     - 8395, 0, 31143, 116.1 (2.32)
+   * - f2eef8b, after
+     - 12109
+     - 1
+     - 44900
+     - 191.8, 2.66
+     - 8398, 0, 31330, 121.3 (2.43)
+   * - the DAC of f2eef8b with the old ripple capacitor (13.72 um)
+     - 12106
+     - 1
+     - 44559
+     - 204.9, 2.85
+     - 8395, 0, 31118, 136.3 (2.73)
+   * - the core of 378d9e4 with the new ripple capacitor (7 um)
+     - 12106
+     - 1
+     - 44859
+     - 194.7, 2.70
+     - 8395, 0, 31230, 118.7 (2.37)
+   * - 378d9e4 to 750 ns, across the boost's end
+     - 125886
+     - 3
+     - 467158
+     - 1924, 2.57
+     - 50 ns windows from 2.05 to 3.04 CPU-s/ns
+   * - f2eef8b to 750 ns, across the boost's end
+     - 125886
+     - 3
+     - 470176
+     - 1970, 2.63
+     - 50 ns windows from 2.11 to 3.11 CPU-s/ns
+
+The deck and the top level are the same in both commits, and the matrix grew by 1.9 % (4015 to 4091 equations). Both commits take the same time points, rejected steps and iterations within 1 %, and every run is held by the deck's largest step of 6 ps (about 168 points and 3.7 iterations a nanosecond). The CPU time of one and the same deck moved by 30 % between repeats on this machine (173.8, 197.0 and 189.0 CPU-s for three runs of 378d9e4, 191.8, 196.6, 182.1 and 163.0 for f2eef8b), which is more than any difference between the variants. So the change did not make the relock dearer. The 2.9 CPU-s/ns of fa4efb4 belongs to a loop without ``lock_detect`` and the retiming flop (110.9 against 134.1 CPU-s on the same stretch in one batch), the clean-clone run of aeed996, whose circuit and deck are those of 378d9e4, already took 3420 to 3770 CPU-s a corner, and the run of 8b6125a measured its relocks with 8 to 10 ngspice processes going at once and the keeper's pauses. The rise is not in the circuit but in the conditions of the runs (the machine and its load), which these hand runs could not separate, so nothing is mended in the circuit. The decoder's series pull-ups leave some midpoints held only by leakage (``hb1_p2`` at code 27), but with the codes held they cost no rejected step and no iteration.
+
+A step of 8 ps took 131.7 CPU-s against 163.0 at 6 ps side by side, but the step control then rejected 528 steps, the free-running frequency fell from 3.2027 to 3.1999 GHz and the first phase errors moved from -100.9 to -77.5 ps and from -66.6 to -27.2 ps, so the 6 ps step stays.
+
+The keeper of attempt 4 is gone. The queue counts only its own runs, and each signoff run registers its ``-j`` share in the queue's folder, so the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. signoff itself can run at most its share less the live command benches as deck runs of its own, so the two together never run more ngspice than cores. ``signoff/vco_core.toml`` runs after ``signoff/dratank.toml``. The locked table now lists the loop rows first, so signoff starts the loop bench at every corner before any other bench. The filter fault and the DAC fault aim at one-corner rows of their figures (``bandwidth_low_typical`` and ``tail_step_swing_typical``), so each reruns one bench at tt: alone during design, the gain bench at tt took 4.6 minutes with three decks at once, and the tail_step bench at tt 2.7 minutes with four.
+
 Where it stands
 ---------------
 
