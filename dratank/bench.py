@@ -764,9 +764,14 @@ def logic_rows(corner, parameters):
 
 
 def model_bench(corner):
-    """Characterisation, noise estimate, plant runs, and the logic's cold start and relock against the plant."""
+    """Characterisation, noise estimate, plant runs, and the logic's cold start and relock against the plant.
+
+    Its decks queue ahead of the shorter benches' decks beside the loop bench's, because its chain of
+    rounds is the longest after the transistor relock, and signoff starts it only once a slot is free.
+    """
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("SIGNOFF_TEMP is unset, so the calibration temperature is unknown")
+    queue_ahead()
     found = characterise(corner)
     figures = model_figures(found)
     say("model: phase noise estimate beside the plant runs")

@@ -27,8 +27,9 @@ ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 # shares plus the live command benches, and the two together never run more ngspice than cores. The
 # Makefile registers each signoff run's share; a bench under a signoff run that registered none takes
 # signoff's default share, all the cores. Decks start by rank, then in arrival order: the long relock
-# decks that set the sign-off's wall time first, then the decks of the bench that leads to them, then
-# the rest. Nothing here looks at or signals a process that the project did not start.
+# decks that set the sign-off's wall time first, then the decks of the loop and model benches, whose
+# chains of rounds are the longest, then the rest. Nothing here looks at or signals a process that the
+# project did not start.
 CORES = len(os.sched_getaffinity(0))
 POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-pool-{os.getuid()}"))
 POLL_S = 0.2
