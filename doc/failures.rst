@@ -295,3 +295,9 @@ signoff's own runs took the machine past its cores
 
 The keeper paused processes that the project did not start
    The keeper sampled every ngspice process on the machine, of every user, and paused and resumed them by name. As root it could stop another user's run and resume one that its owner had stopped, and as another user it stopped on the first ``/proc`` file that it could not read and left its paused runs paused. signoff's own runs also lost wall time against their limits while paused. The keeper is gone. The queue now counts only the runs that it started, and bounds them by construction: every signoff run registers its ``-j`` share in the queue's folder, every command bench registers itself while it holds one of signoff's slots, and the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. The two configurations run one after the other.
+
+A bench that ended lent its slot to decks that were still running
+   In the clean-clone run of 82cef43 the queue started decks on the slots of every live command bench. When the model benches at tt and ss ended 44 minutes in, signoff gave their slots to the lock_detect decks at once, while the decks that other benches had started on those slots still ran, and 9 ngspice runs went on at once for a few seconds on the 8 cores (a count of the clone's ngspice processes every second, and the queue's own record of 9). A command bench now moves to ``leaving`` in the queue's folder when it ends and keeps its signoff slot until the queue's runs fit without it.
+
+The filter fault was not caught at the typical corner
+   In the same run the filter fault aimed at a row of the bandwidth at tt alone, where the halved resistor takes the bandwidth from 4.00 to 2.57 MHz, still above 2.5 MHz (the phase margin fell to 42.5 degrees). The fault now aims at the same limit at ss, the corner of the lowest bandwidth.

@@ -93,14 +93,20 @@ def signoff_share(pool=None):
 
 
 def pool_state(pool=None):
-    """The queue's own live ngspice runs and how many it may run: the cores less the shares plus the live command benches."""
+    """The queue's own live ngspice runs, its room, the command benches that hold signoff slots, and the shares.
+
+    The room is the cores less the shares plus the active command benches. A bench that is leaving still
+    holds its slot, so it counts among the holders but lends the queue nothing.
+    """
     pool = pool or POOL
     running = len(live_entries(pool / "running", PID))
-    benches = len(live_entries(pool / "benches", PID))
-    return running, max(1, CORES - signoff_share(pool) + benches), benches
+    active = len(live_entries(pool / "benches", PID))
+    leaving = len(live_entries(pool / "leaving", PID))
+    share = signoff_share(pool)
+    return running, CORES - share + active, active + leaving, share
 
 
-def record_most(pool, running, benches):
+def record_most(pool, running, holders, share):
     """Keep in pool/most the most runs of the queue at once, and the most that signoff's decks could add to them."""
     most = pool / "most"
     try:
@@ -109,7 +115,7 @@ def record_most(pool, running, benches):
         own, together = 0, 0
     except ValueError as error:
         raise BenchError(f"{most} can't be read: {error}") from error
-    beside = max(0, signoff_share(pool) - benches)
+    beside = max(0, share - holders)
     most.write_text(f"{max(own, running)} {max(together, running + beside)}\n")
 
 
@@ -139,11 +145,12 @@ def start_in_pool(argv, first=False, **options):
         while True:
             # Start under the door, so that two benches can't both take the last core
             with _door():
-                running, allowed, benches = pool_state()
-                if running < allowed and first_in_queue(queue, ticket):
+                running, room, holders, share = pool_state()
+                # One run at least, so that a bench can't wait for ever where the shares exceed the cores
+                if running < max(1, room) and first_in_queue(queue, ticket):
                     process = subprocess.Popen(argv, **options)
                     (POOL / "running" / str(process.pid)).touch()
-                    record_most(POOL, running + 1, benches)
+                    record_most(POOL, running + 1, holders, share)
                     return process, running + 1
             time.sleep(POLL_S)
     finally:
@@ -152,17 +159,31 @@ def start_in_pool(argv, first=False, **options):
 
 @contextlib.contextmanager
 def command_bench():
-    """Count this process in POOL/benches while it runs as a signoff command bench, which holds one of its slots."""
+    """Count this process in POOL/benches while it runs as a signoff command bench, which holds one of its slots.
+
+    Other benches' decks may run on the slot, so on the way out the bench moves to POOL/leaving and keeps
+    its slot until the queue's runs fit without it. signoff can then give the slot to a deck of its own.
+    """
     if not os.environ.get("SIGNOFF_DIR"):
         yield
         return
     entry = POOL / "benches" / str(os.getpid())
+    leaving = POOL / "leaving" / entry.name
     entry.parent.mkdir(parents=True, exist_ok=True)
+    leaving.parent.mkdir(parents=True, exist_ok=True)
     entry.touch()
     try:
         yield
     finally:
-        entry.unlink(missing_ok=True)
+        with _door():
+            entry.rename(leaving)
+        while True:
+            with _door():
+                running, room, _, _ = pool_state()
+                if running <= max(0, room):
+                    leaving.unlink(missing_ok=True)
+                    break
+            time.sleep(POLL_S)
 
 
 class BenchError(RuntimeError):

@@ -177,14 +177,14 @@ def test_live_entries_drops_ended_processes_and_fails_on_a_stray_name(tmp_path):
         decks.live_entries(folder, decks.PID)
 
 
-def pool_with(tmp_path, monkeypatch, cores, shares=(), benches=0, running=0, dead_shares=()):
+def pool_with(tmp_path, monkeypatch, cores, shares=(), benches=0, running=0, dead_shares=(), leaving=0):
     pool = tmp_path / "pool"
-    for folder in ("shares", "benches", "running", "queue"):
+    for folder in ("shares", "benches", "leaving", "running", "queue"):
         (pool / folder).mkdir(parents=True)
     # A live pid can stand for several entries only under distinct names, so each entry gets a child that waits
     import subprocess
     children = []
-    for folder, count in (("benches", benches), ("running", running)):
+    for folder, count in (("benches", benches), ("running", running), ("leaving", leaving)):
         for _ in range(count):
             child = subprocess.Popen(["sleep", "30"])
             children.append(child)
@@ -207,16 +207,22 @@ def stop(children):
 
 
 def test_pool_runs_the_cores_less_the_shares_plus_the_command_benches(tmp_path, monkeypatch):
-    print("pool_state: 8 cores, a share of 8 and 3 command benches allow 3 runs; shares of 6 and 2 with 5 benches allow 5")
+    print("pool_state: 8 cores, a share of 8 and 3 active benches give room for 3; shares of 6 and 2 with 5 benches, 5;"
+          " a leaving bench holds its slot and lends nothing")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,), benches=3, running=2)
     try:
-        assert decks.pool_state(pool) == (2, 3, 3)
+        assert decks.pool_state(pool) == (2, 3, 3, 8)
     finally:
         stop(children)
     pool, children = pool_with(tmp_path / "second", monkeypatch, 8, shares=(6, 2), benches=5, dead_shares=(4,))
     try:
-        assert decks.pool_state(pool) == (0, 5, 5)
+        assert decks.pool_state(pool) == (0, 5, 5, 8)
+    finally:
+        stop(children)
+    pool, children = pool_with(tmp_path / "third", monkeypatch, 8, shares=(8,), benches=2, leaving=1, running=1)
+    try:
+        assert decks.pool_state(pool) == (1, 2, 3, 8)
     finally:
         stop(children)
 
@@ -226,14 +232,14 @@ def test_pool_takes_signoff_default_share_under_a_run_that_registered_none(tmp_p
     pool, children = pool_with(tmp_path, monkeypatch, 8, benches=2)
     try:
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-        assert decks.signoff_share(pool) == 8 and decks.pool_state(pool) == (0, 2, 2)
+        assert decks.signoff_share(pool) == 8 and decks.pool_state(pool) == (0, 2, 2, 8)
         monkeypatch.delenv("SIGNOFF_DIR")
-        assert decks.signoff_share(pool) == 0 and decks.pool_state(pool) == (0, 10, 2)
+        assert decks.signoff_share(pool) == 0 and decks.pool_state(pool) == (0, 10, 2, 0)
     finally:
         stop(children)
     pool, children = pool_with(tmp_path / "second", monkeypatch, 4, shares=(4, 4))
     try:
-        assert decks.pool_state(pool) == (0, 1, 0)
+        assert decks.pool_state(pool) == (0, -4, 0, 8)
     finally:
         stop(children)
 
@@ -242,15 +248,15 @@ def test_record_most_keeps_the_largest_of_each_count(tmp_path, monkeypatch):
     print("record_most: the most runs of the queue and the most with signoff's room beside them, not the last")
     pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,))
     try:
-        decks.record_most(pool, 2, 3)
+        decks.record_most(pool, 2, 3, 8)
         assert (pool / "most").read_text() == "2 7\n"
-        decks.record_most(pool, 5, 8)
+        decks.record_most(pool, 5, 8, 8)
         assert (pool / "most").read_text() == "5 7\n"
-        decks.record_most(pool, 1, 1)
+        decks.record_most(pool, 1, 1, 8)
         assert (pool / "most").read_text() == "5 8\n"
         (pool / "most").write_text("five\n")
         with pytest.raises(decks.BenchError):
-            decks.record_most(pool, 1, 1)
+            decks.record_most(pool, 1, 1, 8)
     finally:
         stop(children)
 
@@ -299,6 +305,7 @@ def test_command_bench_is_counted_only_under_signoff(tmp_path, monkeypatch):
     with decks.command_bench():
         assert (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
     assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
+    assert not (tmp_path / "pool" / "leaving" / str(os.getpid())).exists()
     monkeypatch.delenv("SIGNOFF_DIR")
     with decks.command_bench():
         assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
@@ -316,3 +323,29 @@ def test_most_fails_on_a_missing_or_garbled_count_and_on_too_many(tmp_path, monk
     (tmp_path / "most").write_text("6 8\n")
     assert decks.main(["most"]) == 0
     assert "at most 6 ngspice runs of the queue" in capsys.readouterr().out
+
+
+def test_command_bench_keeps_its_slot_until_the_queue_fits_without_it(tmp_path, monkeypatch):
+    import os
+    import threading
+    print("command_bench: leaving with 2 queue runs on room for 1 without it, the bench waits in POOL/leaving until one ends")
+    pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,), benches=1, running=2)
+    monkeypatch.setattr(decks, "POLL_S", 0.05)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = [child for child in children if (pool / "running" / str(child.pid)).exists()]
+    seen = []
+
+    def end_one():
+        seen.append((pool / "leaving" / str(os.getpid())).exists())
+        stop(runs[:1])
+
+    timer = threading.Timer(0.4, end_one)
+    try:
+        with decks.command_bench():
+            timer.start()
+        assert seen == [True], "the bench left before the queue fitted without it"
+        assert runs[0].poll() is not None
+        assert not (pool / "leaving" / str(os.getpid())).exists()
+    finally:
+        timer.cancel()
+        stop(children)

@@ -88,7 +88,7 @@ The deck and the top level are the same in both commits, and the matrix grew by 
 
 A step of 8 ps took 131.7 CPU-s against 163.0 at 6 ps side by side, but the step control then rejected 528 steps, the free-running frequency fell from 3.2027 to 3.1999 GHz and the first phase errors moved from -100.9 to -77.5 ps and from -66.6 to -27.2 ps, so the 6 ps step stays.
 
-The keeper of attempt 4 is gone. The queue counts only its own runs, and each signoff run registers its ``-j`` share in the queue's folder, so the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. signoff itself can run at most its share less the live command benches as deck runs of its own, so the two together never run more ngspice than cores. ``signoff/vco_core.toml`` runs after ``signoff/dratank.toml``. The locked table now lists the loop rows first, so signoff starts the loop bench at every corner before any other bench. The filter fault and the DAC fault aim at one-corner rows of their figures (``bandwidth_low_typical`` and ``tail_step_swing_typical``), so each reruns one bench at tt: alone during design, the gain bench at tt took 4.6 minutes with three decks at once, and the tail_step bench at tt 2.7 minutes with four.
+The keeper of attempt 4 is gone. The queue counts only its own runs, and each signoff run registers its ``-j`` share in the queue's folder, so the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. signoff itself can run at most its share less the live command benches as deck runs of its own, so the two together never run more ngspice than cores. ``signoff/vco_core.toml`` runs after ``signoff/dratank.toml``. The locked table now lists the loop rows first, so signoff starts the loop bench at every corner before any other bench. The filter fault and the DAC fault aim at one-corner rows of their figures (``bandwidth_low_slow`` and ``tail_step_swing_typical``), so each reruns one bench at one corner (ss for the filter, the corner of the lowest bandwidth, and tt for the DAC): alone during design, the gain bench at tt took 4.6 minutes with three decks at once, and the tail_step bench at tt 2.7 minutes with four.
 
 Where it stands
 ---------------
