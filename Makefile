@@ -24,7 +24,7 @@ results: layout
 	@mkdir -p $(RESULTS)
 	@echo "results: benches $(RESULT_BENCHES) at $(CORNER), side by side, log in $(RESULTS)/benches-$(CORNER).txt"
 	-$(call share,$(RESULT_JOBS)); signoff sim $(CONFIG) $(RESULT_BENCHES) --corner $(CORNER) -j $(RESULT_JOBS) --out $(RESULT_RUN) 2>&1 \
-		| tee $(RESULTS)/benches-$(CORNER).txt; rm -f $(DRATANK_POOL)/shares/$$$$-$(RESULT_JOBS)
+		| tee $(RESULTS)/benches-$(CORNER).txt; $(call unshare,$(RESULT_JOBS))
 	$(PYTHON) -m dratank.results $(CORNER) $(foreach bench,$(RESULT_BENCHES),$(bench) $(RESULT_RUN)/spec/values.csv)
 	$(PYTHON) -m dratank.plots $(RESULT_RUN) $(RESULT_RUN) $(RESULTS) $(CORNER)
 
@@ -39,9 +39,11 @@ test:
 # command benches counts (dratank/decks.py), so that signoff's decks and the benches' never run more
 # ngspice than cores. Each run registers its share under the queue's folder for as long as it runs.
 # Both configurations run, and the target fails if either does.
-export DRATANK_POOL ?= /tmp/dratank-pool-$(shell id -u)
+export DRATANK_POOL ?= /tmp/dratank-decks-$(shell id -u)
 SIGNOFF_CORES ?= $(shell nproc)
-share = mkdir -p $(DRATANK_POOL)/shares && touch $(DRATANK_POOL)/shares/$$$$-$(1)
+# The entry names the shell's pid and start time, so a later process that takes the pid is not taken for it
+share = mkdir -p $(DRATANK_POOL)/shares && touch $(DRATANK_POOL)/shares/$$$$-$$(cut -d' ' -f22 /proc/$$$$/stat)-$(1)
+unshare = rm -f $(DRATANK_POOL)/shares/$$$$-*-$(1)
 signoff: layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
@@ -51,7 +53,7 @@ signoff: layout
 		echo "signoff: signoff run $$config -j $(SIGNOFF_CORES)"; \
 		signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
 	done; \
-	rm -f $(DRATANK_POOL)/shares/$$$$-$(SIGNOFF_CORES); \
+	$(call unshare,$(SIGNOFF_CORES)); \
 	$(PYTHON) -m dratank.decks most || status=1; \
 	exit $$status
 
@@ -132,7 +134,7 @@ plant-cases: layout
 	@$(call share,$(words $(PLANT_CORNERS))); for corner in $(PLANT_CORNERS); do \
 		echo "plant-cases: model bench at $$corner"; \
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/plant-$$corner > build/plant-$$corner.txt 2>&1 & \
-	done; wait; rm -f $(DRATANK_POOL)/shares/$$$$-$(words $(PLANT_CORNERS))
+	done; wait; $(call unshare,$(words $(PLANT_CORNERS)))
 	@for corner in $(PLANT_CORNERS); do \
 		cp build/signoff/plant-$$corner/spec/model/$$corner/plant.json tests/cases/plant_$$corner.json || exit 1; \
 		echo "plant-cases: tests/cases/plant_$$corner.json"; \

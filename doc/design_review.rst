@@ -224,7 +224,7 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land
      - A short gain bench gives the bandwidth and margin rows, so the filter fault reruns minutes. The command benches run their independent decks side by side, one ngspice thread each, with a third of the cores each. The two configurations run side by side. Each deck's CPU time is logged.
-     - Partly closed. Every deck of every bench now waits in one queue for the machine's cores, the loop bench's decks ahead, and ``make check`` runs a keeper that pauses ngspice runs while more than the cores go on. In the clean-clone run of 8b6125a at most 8 ngspice runs went on at once after the keeper's pauses (10 seen at a sample before a pause). That run took 121.7 minutes wall and 722 CPU-minutes, over CI's 120 minutes and the 240 CPU-minutes it aims at, because the transistor relocks now run until the model holds within 25 ps of lock (0.62 to 0.78 us, 59 to 63 CPU-minutes each) and the loop bench at ff started 24 minutes in (``ci-time`` and ``bench-time`` in ``signoff/pending``, ``doc/attempts/ci_time.rst``).
+     - Partly closed. Every deck of every bench waits in one queue that counts only its own runs against the registered shares of the signoff runs (finding AB below), with the transistor relocks first and the loop and model benches' other decks ahead of the rest, and the locked table lists the loop rows first, so the loop bench starts at every corner before any other. The clean-clone runs and their times stand in ``doc/attempts/ci_time.rst``, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending``.
    * - T
      - The model's tuning curve came from the oscillator deck with an ideal source on vtune and a 5 ps step, while the loop runs vtune on the filter at 6 ps, so the transistor loop settled 69, 37 and 178 mV above the model's lock voltage and model_agreement missed at tt and ff.
      - the model's relock, cold start and ready count rest on a model that misses its row
@@ -266,3 +266,23 @@ A reviewer read the steering tail DAC, its ``tail_step`` bench and fault, the de
      - Find the node and mend the circuit or the drive that makes it stiff, and keep a short deck across the code change.
      - Open. The stop was reproduced with the release and logic delay of that version (747.209 ns, trouble at a body node of the pump's fixed down sink ``xdna``, on the corner of the reference source's edge 4.8 ns after the change). A 10 fF wire load on each code line, now in the top level as its wire estimate, did not move it, and its cause is not found (``doc/failures.rst``, ``loop-code-change-stop`` in ``signoff/pending``). With the retimed release, the logic's own boost (30 cycles) and the routed delays, the loop bench at ss crossed the end of the boost, read 39 cycles of ``near`` at the default code and met the lock row at 29.8 ps (``signoff sim`` of the loop bench during design, longest synchroniser wait, extraction). ``benches/code_change.sp`` crosses the change near lock in 66 ns at ss and passes, so it does not reproduce the stop.
 
+
+Review of the routed logic, the phase-qualified lock and the DAC without a dump
+-------------------------------------------------------------------------------
+
+The routed logic, the phase-qualified lock, the tail DAC without a dump, the varactor lag and the benches' ngspice queue were read together. The findings Y, Z and AA (the varactors' bias through standby, the rail flag's exit and ``relock_ready`` against the 20 ps settle) are taken up by the next change to the relock and are not repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status and cover
+   * - AB
+     - The keeper sampled every ngspice process on the machine, of every user, and paused and resumed them by name. As root it could stop other users' runs, as another user it stopped on the first ``/proc`` file it could not read and left its paused runs paused, and signoff's runs lost wall time against their limits while paused.
+     - a check that stops processes that it did not start
+     - Remove the keeper and bound the concurrency by construction.
+     - Closed. The keeper is gone and nothing in the project signals a process. The queue counts only its own runs: every signoff run registers its ``-j`` share, every command bench registers itself while it holds a slot and keeps the slot on its way out until the queue's runs fit without it, and the queue starts a deck only while its own runs stay under the cores less the shares plus the active benches. The two configurations run one after the other. ``make check`` prints the queue's own count and fails when its runs and signoff's share could exceed the cores (``tests/test_decks.py``). RESULT_AB

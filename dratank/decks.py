@@ -31,7 +31,7 @@ ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
 # chains of rounds are the longest, then the rest. Nothing here looks at or signals a process that the
 # project did not start.
 CORES = len(os.sched_getaffinity(0))
-POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-pool-{os.getuid()}"))
+POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-decks-{os.getuid()}"))
 POLL_S = 0.2
 _slots = threading.BoundedSemaphore(CORES)
 RANK_FIRST, RANK_AHEAD, RANK_REST = 0, 1, 2
@@ -50,14 +50,26 @@ def use_slots(count):
     _slots = threading.BoundedSemaphore(max(1, count))
 
 
-def _alive(pid):
-    return Path(f"/proc/{pid}").exists()
+def process_start(pid):
+    """Start time of a live process in clock ticks since boot, or None once it has ended."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+    return int(stat[stat.rindex(")") + 2:].split()[19])
+
+
+def own_name(pid=None):
+    """PID-START of a process, which stays unique when the kernel hands the pid to a later process."""
+    pid = pid or os.getpid()
+    return f"{pid}-{process_start(pid)}"
 
 
 def live_entries(folder, pattern):
-    """Matches of the names in folder that pattern takes, whose group pid is a live process.
+    """Matches of the names in folder that pattern takes, whose groups pid and start name a live process.
 
-    Entries of ended processes are removed. A name that pattern does not take fails.
+    Entries of ended processes are removed, those of a pid that a later process took among them. A name that
+    pattern does not take fails.
     """
     found = []
     if not folder.is_dir():
@@ -66,16 +78,16 @@ def live_entries(folder, pattern):
         match = re.fullmatch(pattern, entry.name)
         if match is None:
             raise BenchError(f"{entry} is not an entry of the deck queue")
-        if _alive(int(match.group("pid"))):
+        if process_start(int(match["pid"])) == int(match["start"]):
             found.append(match)
         else:
             entry.unlink(missing_ok=True)
     return found
 
 
-TICKET = r"(?P<rank>\d+)-(?P<arrival>\d+)-(?P<pid>\d+)-\d+"
-SHARE = r"(?P<pid>\d+)-(?P<cores>\d+)"
-PID = r"(?P<pid>\d+)"
+TICKET = r"(?P<rank>\d+)-(?P<arrival>\d+)-(?P<pid>\d+)-(?P<start>\d+)-\d+"
+SHARE = r"(?P<pid>\d+)-(?P<start>\d+)-(?P<cores>\d+)"
+PID = r"(?P<pid>\d+)-(?P<start>\d+)"
 
 
 def first_in_queue(queue, ticket):
@@ -134,12 +146,12 @@ def start_in_pool(argv, first=False, **options):
     """Popen(argv) once the ticket heads the queue and the queue may run one more; also the queue's runs after.
 
     first puts the ticket ahead of every one not so marked, and queue_ahead the bench's others ahead of the rest.
-    The caller removes the run's entry in POOL/running once it has waited for the process.
+    The caller removes process.entry, the run's entry in POOL/running, once it has waited for the process.
     """
     queue = POOL / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     (POOL / "running").mkdir(exist_ok=True)
-    ticket = queue / f"{RANK_FIRST if first else _rank}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    ticket = queue / f"{RANK_FIRST if first else _rank}-{time.time_ns()}-{own_name()}-{threading.get_ident()}"
     ticket.touch()
     try:
         while True:
@@ -149,7 +161,8 @@ def start_in_pool(argv, first=False, **options):
                 # One run at least, so that a bench can't wait for ever where the shares exceed the cores
                 if running < max(1, room) and first_in_queue(queue, ticket):
                     process = subprocess.Popen(argv, **options)
-                    (POOL / "running" / str(process.pid)).touch()
+                    process.entry = POOL / "running" / own_name(process.pid)
+                    process.entry.touch()
                     record_most(POOL, running + 1, holders, share)
                     return process, running + 1
             time.sleep(POLL_S)
@@ -167,7 +180,7 @@ def command_bench():
     if not os.environ.get("SIGNOFF_DIR"):
         yield
         return
-    entry = POOL / "benches" / str(os.getpid())
+    entry = POOL / "benches" / own_name()
     leaving = POOL / "leaving" / entry.name
     entry.parent.mkdir(parents=True, exist_ok=True)
     leaving.parent.mkdir(parents=True, exist_ok=True)
@@ -279,7 +292,7 @@ def run_deck(corner, deck, params=None, name=None, temperature=None, first=False
         # Wait for this child alone, so its own CPU time is read while other decks run beside it
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        (POOL / "running" / str(process.pid)).unlink(missing_ok=True)
+        process.entry.unlink(missing_ok=True)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
     say(f"deck {name}: {cpu:.1f} CPU-s, started as the queue's run {running} on {CORES} cores")

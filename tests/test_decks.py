@@ -63,6 +63,7 @@ def deck_folder(tmp_path, monkeypatch, deck):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "netlist.spice").write_text("* netlist\n")
     monkeypatch.setattr(decks, "ROOT", tmp_path)
+    monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
     return decks.Corner("tt", 1.8, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
 
 
@@ -131,15 +132,15 @@ def test_queue_takes_rank_then_arrival(tmp_path):
     print("first_in_queue: the lower rank heads the queue whatever the arrival, then the earlier arrival")
     queue = tmp_path / "queue"
     queue.mkdir()
-    late_urgent, early_plain = queue / f"0-200-{os.getpid()}-1", queue / f"2-100-{os.getpid()}-2"
+    late_urgent, early_plain = queue / f"0-200-{decks.own_name()}-1", queue / f"2-100-{decks.own_name()}-2"
     for ticket in (early_plain, late_urgent):
         ticket.touch()
     assert decks.first_in_queue(queue, late_urgent) and not decks.first_in_queue(queue, early_plain)
     late_urgent.unlink()
-    later_plain = queue / f"2-300-{os.getpid()}-3"
+    later_plain = queue / f"2-300-{decks.own_name()}-3"
     later_plain.touch()
     assert decks.first_in_queue(queue, early_plain) and not decks.first_in_queue(queue, later_plain)
-    earlier_plain = queue / f"2-50-{os.getpid()}-4"
+    earlier_plain = queue / f"2-50-{decks.own_name()}-4"
     earlier_plain.touch()
     assert decks.first_in_queue(queue, earlier_plain) and not decks.first_in_queue(queue, early_plain)
 
@@ -149,7 +150,7 @@ def test_queue_drops_tickets_of_ended_processes_and_fails_on_a_stray_file(tmp_pa
     print("first_in_queue: a ticket left by an ended process is removed, a file that is no ticket fails")
     queue = tmp_path / "queue"
     queue.mkdir()
-    orphan, mine = queue / f"0-1-{ended_pid()}-1", queue / f"2-2-{os.getpid()}-1"
+    orphan, mine = queue / f"0-1-{ended_pid()}-0-1", queue / f"2-2-{decks.own_name()}-1"
     orphan.touch()
     mine.touch()
     assert decks.first_in_queue(queue, mine) and not orphan.exists()
@@ -158,19 +159,21 @@ def test_queue_drops_tickets_of_ended_processes_and_fails_on_a_stray_file(tmp_pa
         decks.first_in_queue(queue, mine)
 
 
-def live_pid():
-    import os
-    return os.getpid()
+def live_name():
+    return decks.own_name()
 
 
 def test_live_entries_drops_ended_processes_and_fails_on_a_stray_name(tmp_path):
-    print("live_entries: entries of live processes kept, those of ended ones removed, a stray name fails")
+    print("live_entries: entries of live processes kept, those of ended ones and of a pid taken by a later process removed,"
+          " a stray name fails")
     folder = tmp_path / "running"
     folder.mkdir()
-    (folder / str(live_pid())).touch()
-    (folder / str(ended_pid())).touch()
-    assert [m["pid"] for m in decks.live_entries(folder, decks.PID)] == [str(live_pid())]
-    assert sorted(entry.name for entry in folder.iterdir()) == [str(live_pid())]
+    import os
+    (folder / live_name()).touch()
+    (folder / f"{ended_pid()}-0").touch()
+    (folder / f"{os.getpid()}-1").touch()
+    assert [m.group(0) for m in decks.live_entries(folder, decks.PID)] == [live_name()]
+    assert sorted(entry.name for entry in folder.iterdir()) == [live_name()]
     assert decks.live_entries(tmp_path / "absent", decks.PID) == []
     (folder / "notes.txt").touch()
     with pytest.raises(decks.BenchError):
@@ -188,13 +191,13 @@ def pool_with(tmp_path, monkeypatch, cores, shares=(), benches=0, running=0, dea
         for _ in range(count):
             child = subprocess.Popen(["sleep", "30"])
             children.append(child)
-            (pool / folder / str(child.pid)).touch()
+            (pool / folder / decks.own_name(child.pid)).touch()
     for share in shares:
         child = subprocess.Popen(["sleep", "30"])
         children.append(child)
-        (pool / "shares" / f"{child.pid}-{share}").touch()
+        (pool / "shares" / f"{decks.own_name(child.pid)}-{share}").touch()
     for share in dead_shares:
-        (pool / "shares" / f"{ended_pid()}-{share}").touch()
+        (pool / "shares" / f"{ended_pid()}-0-{share}").touch()
     monkeypatch.setattr(decks, "POOL", pool)
     monkeypatch.setattr(decks, "CORES", cores)
     return pool, children
@@ -268,12 +271,12 @@ def test_start_in_pool_waits_for_a_free_run_and_counts_its_own(tmp_path, monkeyp
     pool, children = pool_with(tmp_path, monkeypatch, 2, shares=(2,), benches=1, running=1)
     monkeypatch.setattr(decks, "POLL_S", 0.05)
     import threading
-    busy = [child for child in children if (pool / "running" / str(child.pid)).exists()]
+    busy = [child for child in children if (pool / "running" / decks.own_name(child.pid)).exists()]
     threading.Timer(0.3, lambda: stop(busy)).start()
     try:
         process, running = decks.start_in_pool(["sleep", "0.2"], stdin=subprocess.DEVNULL)
         assert busy[0].poll() is not None, "the run started while the queue was full"
-        assert running == 1 and (pool / "running" / str(process.pid)).exists()
+        assert running == 1 and process.entry == pool / "running" / decks.own_name(process.pid) and process.entry.exists()
         assert process.wait() == 0
         assert list((pool / "queue").iterdir()) == []
         assert (pool / "most").read_text() == "1 2\n"
@@ -287,7 +290,7 @@ def test_start_in_pool_puts_a_first_deck_ahead_of_earlier_ones(tmp_path, monkeyp
     print("start_in_pool: a deck marked first starts ahead of a deck that queued earlier, which keeps its place")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     pool, children = pool_with(tmp_path, monkeypatch, 2)
-    earlier = pool / "queue" / f"1-1-{os.getpid()}-99"
+    earlier = pool / "queue" / f"1-1-{decks.own_name()}-99"
     earlier.touch()
     try:
         process, _ = decks.start_in_pool(["true"], True, stdin=subprocess.DEVNULL)
@@ -303,12 +306,12 @@ def test_command_bench_is_counted_only_under_signoff(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "POOL", tmp_path / "pool")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with decks.command_bench():
-        assert (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
-    assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
-    assert not (tmp_path / "pool" / "leaving" / str(os.getpid())).exists()
+        assert (tmp_path / "pool" / "benches" / decks.own_name()).exists()
+    assert not (tmp_path / "pool" / "benches" / decks.own_name()).exists()
+    assert not (tmp_path / "pool" / "leaving" / decks.own_name()).exists()
     monkeypatch.delenv("SIGNOFF_DIR")
     with decks.command_bench():
-        assert not (tmp_path / "pool" / "benches" / str(os.getpid())).exists()
+        assert not (tmp_path / "pool" / "benches" / decks.own_name()).exists()
 
 
 def test_most_fails_on_a_missing_or_garbled_count_and_on_too_many(tmp_path, monkeypatch, capsys):
@@ -332,11 +335,11 @@ def test_command_bench_keeps_its_slot_until_the_queue_fits_without_it(tmp_path, 
     pool, children = pool_with(tmp_path, monkeypatch, 8, shares=(8,), benches=1, running=2)
     monkeypatch.setattr(decks, "POLL_S", 0.05)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    runs = [child for child in children if (pool / "running" / str(child.pid)).exists()]
+    runs = [child for child in children if (pool / "running" / decks.own_name(child.pid)).exists()]
     seen = []
 
     def end_one():
-        seen.append((pool / "leaving" / str(os.getpid())).exists())
+        seen.append((pool / "leaving" / decks.own_name()).exists())
         stop(runs[:1])
 
     timer = threading.Timer(0.4, end_one)
@@ -345,7 +348,7 @@ def test_command_bench_keeps_its_slot_until_the_queue_fits_without_it(tmp_path, 
             timer.start()
         assert seen == [True], "the bench left before the queue fitted without it"
         assert runs[0].poll() is not None
-        assert not (pool / "leaving" / str(os.getpid())).exists()
+        assert not (pool / "leaving" / decks.own_name()).exists()
     finally:
         timer.cancel()
         stop(children)

@@ -163,7 +163,7 @@ The main command was run on a clean clone of commit 011a1dc with an empty HOME w
 
 CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
-Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue of your own runs (`/tmp/dratank-pool-UID`, or `DRATANK_POOL`). A `signoff run -j N` may run N benches at once, and a command bench holds one of those N slots while its decks run in the queue, so signoff itself can run at most N less the live command benches as deck runs of its own. The queue starts a deck only while its own runs stay under the cores less the shares of the live signoff runs plus the live command benches, so signoff's decks and the queue's never run more ngspice than cores between them. Other benches' decks may run on a command bench's slot, so a bench that ends keeps its slot until the queue's runs fit without it, since signoff hands a freed slot to one of its own decks at once. `make check`, `make results` and `make plant-cases` register each signoff run's share in the queue's folder for as long as it runs, and a command bench under a signoff run that registered none (a `signoff sim` typed by hand) takes signoff's default share, all the cores, so its decks then run one at a time beside its own slot. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop and model benches, whose chains of rounds are the longest, then the rest. The queue counts only the runs that it started itself and never signals a process. `make check` runs `signoff/dratank.toml` and then `signoff/vco_core.toml`, each with all the cores, and prints the most ngspice runs of the queue at once and the most that signoff's own share could have added to them, which must not exceed the cores.
+Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue of your own runs (`/tmp/dratank-decks-UID`, or `DRATANK_POOL`). A `signoff run -j N` may run N benches at once, and a command bench holds one of those N slots while its decks run in the queue, so signoff itself can run at most N less the live command benches as deck runs of its own. The queue starts a deck only while its own runs stay under the cores less the shares of the live signoff runs plus the live command benches, so signoff's decks and the queue's never run more ngspice than cores between them. Other benches' decks may run on a command bench's slot, so a bench that ends keeps its slot until the queue's runs fit without it, since signoff hands a freed slot to one of its own decks at once. `make check`, `make results` and `make plant-cases` register each signoff run's share in the queue's folder for as long as it runs, and a command bench under a signoff run that registered none (a `signoff sim` typed by hand) takes signoff's default share, all the cores, so its decks then run one at a time beside its own slot. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop and model benches, whose chains of rounds are the longest, then the rest. The queue counts only the runs that it started itself and never signals a process. `make check` runs `signoff/dratank.toml` and then `signoff/vco_core.toml`, each with all the cores, and prints the most ngspice runs of the queue at once and the most that signoff's own share could have added to them, which must not exceed the cores.
 
 ## Layout of the project
 
