@@ -1025,5 +1025,5 @@ Known limits
 - The varactors' bias lag (a tenth of the tuning gain, 33 to 63 ns) costs 2.7 to 4.6 degrees of phase margin, and the smaller ripple capacitor that gives it back raises the reference spur at ff from -71.5 to -68.7 dBc and moves the oscillator's phase noise estimate at 1 MHz at ff from -111.9 to -110.0 dBc/Hz (clean-clone runs of fa4efb4 and 8b6125a).
 - Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.
 - During the pump's boost the sampled loop keeps 51.4, 53.3 and 48.4 degrees of phase margin at tt, ss and ff on the extraction with the varactor lag (gain bench, clean-clone run of 8b6125a).
-- The whole sign-off run took 121.7 minutes and 722 CPU-minutes on 8 cores on a clean clone of 8b6125a, over CI's 120 minutes and the 60 minutes and 240 CPU-minutes that CI aims at, mostly in the three transistor relocks (``doc/attempts/ci_time.rst``).
+- The whole sign-off run took 63.9 minutes and 396 CPU-minutes on 8 cores on a clean clone of 073bc5b, inside CI's 120 minutes but over the 60 minutes and 240 CPU-minutes that CI aims at, mostly in the three transistor relocks and the model benches (``doc/attempts/ci_time.rst``).
 - The tail DAC's carries of the three binary bits (15 to 16, 23 to 24, 31 to 32) kick the bias line by about 13 mV and raise the tail current by up to 1.04 mA for a few nanoseconds at tt, since the new segment turns on before the binary units turn off; the swing stays above 99.4 % of settled.

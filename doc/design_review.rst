@@ -285,4 +285,4 @@ The routed logic, the phase-qualified lock, the tail DAC without a dump, the var
      - The keeper sampled every ngspice process on the machine, of every user, and paused and resumed them by name. As root it could stop other users' runs, as another user it stopped on the first ``/proc`` file it could not read and left its paused runs paused, and signoff's runs lost wall time against their limits while paused.
      - a check that stops processes that it did not start
      - Remove the keeper and bound the concurrency by construction.
-     - Closed. The keeper is gone and nothing in the project signals a process. The queue counts only its own runs: every signoff run registers its ``-j`` share, every command bench registers itself while it holds a slot and keeps the slot on its way out until the queue's runs fit without it, and the queue starts a deck only while its own runs stay under the cores less the shares plus the active benches. The two configurations run one after the other. ``make check`` prints the queue's own count and fails when its runs and signoff's share could exceed the cores (``tests/test_decks.py``). RESULT_AB
+     - Closed. The keeper is gone and nothing in the project signals a process. The queue counts only its own runs: every signoff run registers its ``-j`` share, every command bench registers itself while it holds a slot and keeps the slot on its way out until the queue's runs fit without it, and the queue starts a deck only while its own runs stay under the cores less the shares plus the active benches. The two configurations run one after the other. ``make check`` prints the queue's own count and fails when its runs and signoff's share could exceed the cores (``tests/test_decks.py``). In the clean-clone run of 073bc5b the queue recorded at most 8 runs of its own at once and at most 8 with signoff's share beside them, and a count of the clone's ngspice processes every second never saw more than 8 (``doc/attempts/ci_time.rst``).

@@ -90,7 +90,250 @@ A step of 8 ps took 131.7 CPU-s against 163.0 at 6 ps side by side, but the step
 
 The keeper of attempt 4 is gone. The queue counts only its own runs, and each signoff run registers its ``-j`` share in the queue's folder, so the queue starts a deck only while its own runs stay under the cores less the shares plus the live command benches. signoff itself can run at most its share less the live command benches as deck runs of its own, so the two together never run more ngspice than cores. ``signoff/vco_core.toml`` runs after ``signoff/dratank.toml``. The locked table now lists the loop rows first, so signoff starts the loop bench at every corner before any other bench. The filter fault and the DAC fault aim at one-corner rows of their figures (``bandwidth_low_slow`` and ``tail_step_swing_typical``), so each reruns one bench at one corner (ss for the filter, the corner of the lowest bandwidth, and tt for the DAC): alone during design, the gain bench at tt took 4.6 minutes with three decks at once, and the tail_step bench at tt 2.7 minutes with four.
 
+Two clean-clone runs of ``.ci/run`` (empty HOME) were made on one machine after these changes, nothing else running on it. The run of 82cef43 took 88.3 minutes wall and 447 CPU-minutes. Its 39 spec items passed, but it ended SIGNOFF FAIL, because the filter fault then aimed at the bandwidth at tt, which the fault leaves at 2.57 MHz, and a count of the clone's ngspice processes every second saw 9 at once for a few seconds 44 minutes in, when two model benches ended and signoff gave their slots to decks while other benches' decks still ran on them (``doc/failures.rst``). Its model bench at ff started only 19.3 minutes in, behind the gain benches in signoff's order, and its decks then waited behind the shorter benches' decks, so it ended 77.2 minutes in and set the end of the benches. The fixes went into 073bc5b: the filter fault aims at ss, a bench keeps its slot until the queue's runs fit without it, and the model bench's decks queue beside the loop bench's.
+
+The run of 073bc5b took 63.9 minutes wall and 396 CPU-minutes, against 88.3 and 447 for 82cef43. Both configurations ended as before: ``signoff/dratank.toml`` SIGNOFF PASS with 39 of 39 spec items and 4 of 4 faults caught, and ``signoff/vco_core.toml`` SIGNOFF OPEN on its ``tool:`` row, with 311 tests passing. Every figure equals the one of the clean-clone run of 8b6125a to the digits that the README prints. The queue recorded at most 8 runs of its own at once and at most 8 with signoff's share beside them, and the count of the clone's ngspice processes every second never saw more than 8. Against the clean-clone run of 8b6125a (121.7 minutes and 722 CPU-minutes) that is 52 % of the wall time and 55 % of the CPU time. Against the clean-clone run of 24e35de on another machine of the same kind (80.6 minutes and 477 CPU-minutes, figures taken as reported for that run), it is 79 % and 83 %. No run of 24e35de was made on this machine, so the share against it on one machine is not measured.
+
+The table holds every bench and fault of the run of 073bc5b. Start and end are minutes from the start of ``.ci/run`` (pytest and the layout took the first half minute), read from the first and last file that each run folder holds. A command bench's CPU is its own ``bench_cpu_s`` (its ngspice runs included), and a deck bench is one ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Corner
+     - Wall, minutes
+     - CPU, minutes
+     - Share of its limit
+     - Start
+     - End
+   * - pump
+     - ss
+     - 0.6
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 0.5
+     - 1.1
+   * - pump
+     - tt
+     - 0.6
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 0.5
+     - 1.1
+   * - vco
+     - tt
+     - 5.5
+     - about the wall, one ngspice run
+     - 22 % of 25
+     - 0.5
+     - 6.0
+   * - vco
+     - ff
+     - 7.4
+     - about the wall, one ngspice run
+     - 30 % of 25
+     - 0.5
+     - 8.0
+   * - vco
+     - ss
+     - 5.2
+     - about the wall, one ngspice run
+     - 21 % of 25
+     - 0.5
+     - 5.8
+   * - loop
+     - tt
+     - 50.6
+     - 46.2
+     - 42 % of 120
+     - 0.5
+     - 51.1
+   * - loop
+     - ss
+     - 47.3
+     - 43.6
+     - 39 % of 120
+     - 0.5
+     - 47.8
+   * - loop
+     - ff
+     - 49.7
+     - 48.9
+     - 41 % of 120
+     - 0.5
+     - 50.3
+   * - pump
+     - ff
+     - 0.7
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 1.1
+     - 1.7
+   * - gain
+     - tt
+     - 18.6
+     - 7.3
+     - 41 % of 45
+     - 9.6
+     - 28.2
+   * - gain
+     - ss
+     - 18.2
+     - 6.6
+     - 40 % of 45
+     - 9.9
+     - 28.1
+   * - gain
+     - ff
+     - 21.9
+     - 10.0
+     - 49 % of 45
+     - 9.9
+     - 31.8
+   * - model
+     - ss
+     - 18.1
+     - 35.1
+     - 16 % of 110
+     - 10.1
+     - 28.2
+   * - model
+     - tt
+     - 19.1
+     - 35.2
+     - 17 % of 110
+     - 10.2
+     - 29.3
+   * - model
+     - ff
+     - 25.4
+     - 39.6
+     - 23 % of 110
+     - 28.1
+     - 53.5
+   * - logic
+     - tt
+     - 3.3
+     - 2.7
+     - 11 % of 30
+     - 28.2
+     - 31.4
+   * - flow
+     - tt
+     - 13.4
+     - 16.9
+     - 22 % of 60
+     - 28.2
+     - 41.6
+   * - tail_step
+     - tt
+     - 8.7
+     - 7.7
+     - 14 % of 60
+     - 29.3
+     - 38.0
+   * - tail_step
+     - ss
+     - 6.8
+     - 7.5
+     - 11 % of 60
+     - 31.4
+     - 38.2
+   * - tail_step
+     - ff
+     - 19.6
+     - 13.7
+     - 33 % of 60
+     - 31.9
+     - 51.5
+   * - lock_detect
+     - tt
+     - 0.5
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 38.0
+     - 38.5
+   * - lock_detect
+     - ss
+     - 0.5
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 38.2
+     - 38.7
+   * - lock_detect
+     - ff
+     - 0.5
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 38.5
+     - 39.1
+   * - retime
+     - tt
+     - 0.3
+     - about the wall, one ngspice run
+     - 1 % of 30
+     - 38.7
+     - 39.0
+   * - retime
+     - ss
+     - 0.5
+     - about the wall, one ngspice run
+     - 2 % of 30
+     - 39.0
+     - 39.4
+   * - retime
+     - ff
+     - 0.3
+     - about the wall, one ngspice run
+     - 1 % of 30
+     - 39.1
+     - 39.4
+   * - pump, 45 mismatch samples
+     - tt, ss, ff
+     - 9.1
+     - about the wall of each run
+     - under 4 % of 30 each
+     - 1.1
+     - 10.2
+   * - fault filter_resistor_width
+     - ss
+     - 8.0
+     - not read
+     - 160 % of the 5-minute aim
+     - 53.5
+     - 61.5
+   * - fault lock_counter_cleared
+     - tt
+     - 2.6
+     - not read
+     - 52 % of the 5-minute aim
+     - 53.5
+     - 56.1
+   * - fault pfd_fb_buffer_width
+     - tt, ss, ff
+     - 1.0
+     - not read
+     - 21 % of the 5-minute aim
+     - 53.5
+     - 54.5
+   * - fault tail_dac_gate_switching
+     - tt
+     - 3.9
+     - not read
+     - 78 % of the 5-minute aim
+     - 53.5
+     - 57.4
+   * - signoff/vco_core.toml, whole (extraction, DRC, LVS, core bench, fault)
+     - tt, ss, ff
+     - 2.5
+     - not read
+     - core bench under 10 % of 30
+     - 61.5
+     - 63.9
+
+The transistor relocks started 11 to 12.5 minutes in and took 2048 to 2198 CPU-s of ngspice each (``loop_cpu_s``), so the loop benches ended 47.8 to 51.1 minutes in. The model bench at ff started only when a gain bench gave up its slot 28 minutes in, and ended 53.5 minutes in. The faults then took 8.0 minutes side by side, the filter fault the longest: it reruns the gain bench at ss, whose chain of trim, search, tuning curve and tuning lag takes about 5 minutes even with every deck it wants, and in the fault runs the queue has room for only 3 decks at once (four faults of 2 signoff slots each, of which 3 hold command benches). ``signoff/vco_core.toml`` took 2.5 minutes after it.
+
 Where it stands
 ---------------
 
-The budget is not met: the clean-clone run of 8b6125a took 121.7 minutes against 60 and CI's 120, and 722 CPU-minutes against 240, and the loop, model and tail_step benches are over 40 % of their limits (``ci-time`` and ``bench-time`` in ``signoff/pending``). The machine is no longer oversubscribed. The largest shares are the three transistor relocks (181 CPU-minutes) and the model bench (178). What has not been tried: finding why the relock deck costs twice as much a nanosecond as before the DAC's redraw; a longer time step in the loop deck, whose trapezoidal error the model comparison already corrects; running the tuning lag deck beside the transistor relock rather than before it; a preset nearer the lock voltage, which would shorten the relock's tail; and a tail_step bench whose trim comes from its own runs.
+The budget is not met: the clean-clone run of 073bc5b took 63.9 minutes against the 60 that CI aims at, and 396 CPU-minutes against 240, though it stays well inside CI's 120 minutes on 8 cores. The machine is never oversubscribed, and nothing in the project signals a process. The cost of the relock a nanosecond did not rise with the DAC without a dump (attempt 5). The largest shares are the three transistor relocks (105 CPU-minutes of ngspice) and the three model benches (110 CPU-minutes), and the critical path runs through the loop bench (about 11 minutes of characterisation, then the relock) and the model bench at ff, which signoff starts only once a gain bench has ended. The loop bench takes 39 to 42 % of its 120 minutes, and the gain bench 40 to 49 % of its 45, most of it waiting in the queue behind the model bench's decks, which now go ahead. The filter fault takes 8.0 minutes against the 5 that a fault aims at (``ci-time`` and ``bench-time`` in ``signoff/pending``). What has not been tried: a relock that starts nearer its lock voltage, which shortens the transistor run and the model's exits alike; a tuning lag deck beside the transistor relock rather than before it; a shorter chain for the gain bench, whose tuning lag alone takes about 2 minutes; and a model bench whose far-temperature decks start beside its characterisation.

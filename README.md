@@ -18,7 +18,7 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 8b6125a with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF PASS` with all 37 spec items met and its four faults caught, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` on its one `tool:` row (Magic's licon.16 markers on the varactors). Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from one whole `signoff run` of each configuration, made by `.ci/run` on a clean clone of commit 8b6125a with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The clean-clone run of 073bc5b, after the changes to the deck queue and the faults' rows, gave every figure of this section again to the printed digits (the same deterministic decks). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. `signoff/dratank.toml` ended `SIGNOFF PASS` with all 37 spec items met and its four faults caught, and `signoff/vco_core.toml` ended `SIGNOFF OPEN` on its one `tool:` row (Magic's licon.16 markers on the varactors). Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -86,19 +86,19 @@ The tail trim settles at codes 22, 27, 18 at tt, ss and ff, with 65, 57, 71 % of
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
-| Bench | Limit, minutes | Time a corner in the clean-clone run of 8b6125a (tt, ss, ff), wall from the bench's start to its end, queue waits and pauses included |
+| Bench | Limit, minutes | Time a corner in the clean-clone run of 073bc5b (tt, ss, ff), wall from the bench's start to its end with queue waits included, and the bench's own CPU |
 |---|---|---|
-| loop, characterisation, tuning lag and the transistor relock | 120 | 77.9, 75.4 and 79.8 minutes wall (4649, 4461, 4641 CPU-s, `bench_cpu_s`), of which the transistor run is 3751, 3589, 3512 CPU-s (`loop_cpu_s`) for runs to 0.767, 0.777 and 0.617 us |
-| model, characterisation, tuning lag, noise estimate, plant runs and the logic's cold start and relock | 110 | 54.6, 48.2 and 58.5 minutes wall (3453, 3194, 4024 CPU-s) |
-| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 13.4, 13.5 and 19.6 minutes wall (689, 676, 1000 CPU-s) |
-| tail_step, tail trim and five runs of a code step and back | 60 | 31.2, 18.3 and 12.2 minutes wall (927, 831, 1351 CPU-s) |
-| logic, 50 cocotb cases | 30 | 4.6 minutes wall, one run |
-| flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 20.5 minutes wall under the run's load, one run (1568 CPU-s, `flow_cpu_s`); 9.7 minutes alone in an earlier run |
-| vco, 78 oscillator runs of 2.4 ns | 25 | 6.6, 6.1 and 9.2 minutes wall (sign-off run of fa4efb4) |
-| pump, each of the 16 runs a corner | 30 | under a minute wall a corner (sign-off run of fa4efb4) |
-| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 3.8, 4.0 and 4.1 minutes wall (sign-off run of fa4efb4) |
+| loop, characterisation, tuning lag and the transistor relock | 120 | 50.6, 47.3 and 49.7 minutes wall (2771, 2614, 2933 CPU-s, `bench_cpu_s`), of which the transistor run is 2198, 2063, 2048 CPU-s (`loop_cpu_s`) for runs to 0.767, 0.777 and 0.617 us |
+| model, characterisation, tuning lag, noise estimate, plant runs and the logic's cold start and relock | 110 | 19.1, 18.1 and 25.4 minutes wall (2113, 2104, 2376 CPU-s) |
+| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 18.6, 18.2 and 21.9 minutes wall (441, 399, 598 CPU-s), most of it waiting in the queue |
+| tail_step, tail trim and five runs of a code step and back | 60 | 8.7, 6.8 and 19.6 minutes wall (465, 449, 823 CPU-s) |
+| logic, 50 cocotb cases | 30 | 3.3 minutes wall, one run (162 CPU-s) |
+| flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 13.4 minutes wall under the run's load, one run (1013 CPU-s, `flow_cpu_s`) |
+| vco, 78 oscillator runs of 2.4 ns | 25 | 5.5, 5.2 and 7.4 minutes wall, one ngspice run each |
+| pump, each of the 16 runs a corner | 30 | under a minute wall each |
+| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.1, 2.2 and 2.4 minutes wall |
 
-The whole `.ci/run` on a clean clone of commit 8b6125a (empty HOME) took 121.7 minutes wall and 722 CPU-minutes on 8 cores, 1.7 minutes over CI's 120, and ended with 309 tests passing, `signoff/dratank.toml` SIGNOFF PASS (37 of 37 spec items, four faults caught in 1085 s) and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. At most 8 ngspice runs went on at once after the keeper's pauses (10 at a sample before a pause). The three transistor relocks took 181 CPU-minutes and the loop benches 75 to 80 minutes wall, and the loop bench at ff started 24 minutes in, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit aeed996 (empty HOME) took 93.5 minutes wall and 527 CPU-minutes on 8 cores and ended with 266 tests passing, `signoff/dratank.toml` SIGNOFF OPEN with 36 of 37 spec items met (model_agreement missed at ss and ff, pending) and its four faults caught in 504 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The `make loop-logic` run (one thread) overlapped its first 25 minutes. The model bench took 38 to 43 of its 45 minutes and the transistor loops 3420 to 3770 CPU-s a corner, so `ci-time` and `bench-time` stay in `signoff/pending`. The whole `.ci/run` on a clean clone of commit fa4efb4 took 66 minutes wall and 384 CPU-minutes on 8 cores and ended with pytest passing and both configurations `SIGNOFF OPEN`. `signoff/vco_core.toml` ran beside `signoff/dratank.toml` and was done within 5 minutes. The benches of `signoff/dratank.toml` took 58 minutes, most of it the three transistor relocks, which started 11 to 19 minutes in. Its four faults then took 7.4 minutes side by side: `tail_dac_gate_switching` 7.4 minutes, `filter_resistor_width` 7.0, `lock_counter_cleared` 4.0 and `pfd_fb_buffer_width` 2.3. The two longest run their bench at two corners first and at the third after them. The run of 63bdb26 took 61 minutes and 271 CPU-minutes. The tail_step bench and its fault add about 4300 CPU-s, and every bench took more CPU time than when it ran alone: the gain bench took 206 CPU-s at ss during design, with at most seven decks on the eight cores, and 412 CPU-s in this run, where more decks ran at once than the machine has cores. The core's extraction now holds 362 devices against 445, mostly because the DAC's units are 18/1 fingers instead of 6/1, but the transistor relock did not get cheaper (1790 against 1696 CPU-s at tt). A second clean-clone run, of commit caab815 with nothing else on the machine, took 55 minutes wall and 321 CPU-minutes, with the same verdicts and figures. So the run is over the 240 CPU-minutes that CI aims at, and at 55 to 66 minutes around its 60, two faults are over their 5 minutes, and the model bench at ff took 66 % of its limit (`ci-time` and `bench-time` in `signoff/pending`, `doc/attempts/ci_time.rst`).
+The whole `.ci/run` on a clean clone of commit 073bc5b (empty HOME), with nothing else running on the machine, took 63.9 minutes wall and 396 CPU-minutes on 8 cores and ended with 311 tests passing, `signoff/dratank.toml` SIGNOFF PASS (39 of 39 spec items, four faults caught in 8.0 minutes side by side) and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row, with every figure equal to that of the run of 8b6125a in the table above. The queue recorded at most 8 ngspice runs of its own at once and at most 8 with signoff's share beside them, and a count of the clone's ngspice processes every second never saw more than 8. The loop bench starts first at every corner, its relocks 11 to 12.5 minutes in, and the benches ended 53.5 minutes in with the model bench at ff. The run is over the 60 minutes and 240 CPU-minutes that CI aims at, the loop and gain benches take 39 to 49 % of their limits and the filter fault 8 minutes, so `ci-time` and `bench-time` stay in `signoff/pending` (`doc/attempts/ci_time.rst` has every bench and fault of the run). Earlier clean-clone runs took 88.3 minutes and 447 CPU-minutes (82cef43, on the same machine), 121.7 minutes and 722 CPU-minutes (8b6125a), 93.5 and 527 (aeed996), 66 and 384 (fa4efb4) and 55 and 321 (caab815), the last before the tail_step bench and the far-temperature decks existed.
 
 ## Control logic
 
@@ -159,9 +159,9 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
 
-The main command was run on a clean clone of commit 011a1dc with an empty HOME while a whole `.ci/run` ran beside it on the same 8 cores. Its vco, pump, gain, tail_step, logic and flow benches ran to their ends with every row met (the flow bench 28 minutes wall under that load, with the same figures as alone), and the loop and model benches were stopped 40 minutes in, before their ends, to let the `.ci/run` finish, so the command ended with those rows unmeasured and exit 1. Its whole time alone is therefore not measured. The loop bench sets it: that bench took 42 minutes alone at ss in a design run with the first preload.
+The main command's whole time has not been measured on a clean clone of this commit. It runs the typical corner of every bench side by side with `-j 4`, so the loop bench at tt sets it: that bench took 50.6 minutes wall in the clean-clone sign-off run of 073bc5b, where it shared the 8 cores with every other bench. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it, most of it the transistor relock at tt on one core.
 
-CI needs the 8-core machine. The three transistor relocks alone take about 95 CPU-minutes and the whole run 270 to 380 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
+CI needs the 8-core machine. The three transistor relocks alone take about 105 CPU-minutes and the whole run about 400 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue of your own runs (`/tmp/dratank-decks-UID`, or `DRATANK_POOL`). A `signoff run -j N` may run N benches at once, and a command bench holds one of those N slots while its decks run in the queue, so signoff itself can run at most N less the live command benches as deck runs of its own. The queue starts a deck only while its own runs stay under the cores less the shares of the live signoff runs plus the live command benches, so signoff's decks and the queue's never run more ngspice than cores between them. Other benches' decks may run on a command bench's slot, so a bench that ends keeps its slot until the queue's runs fit without it, since signoff hands a freed slot to one of its own decks at once. `make check`, `make results` and `make plant-cases` register each signoff run's share in the queue's folder for as long as it runs, and a command bench under a signoff run that registered none (a `signoff sim` typed by hand) takes signoff's default share, all the cores, so its decks then run one at a time beside its own slot. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop and model benches, whose chains of rounds are the longest, then the rest. The queue counts only the runs that it started itself and never signals a process. `make check` runs `signoff/dratank.toml` and then `signoff/vco_core.toml`, each with all the cores, and prints the most ngspice runs of the queue at once and the most that signoff's own share could have added to them, which must not exceed the cores.
 
