@@ -331,7 +331,7 @@ The table holds every bench and fault of the run of 073bc5b. Start and end are m
      - 61.5
      - 63.9
 
-The transistor relocks started 11 to 12.5 minutes in and took 2048 to 2198 CPU-s of ngspice each (``loop_cpu_s``), so the loop benches ended 47.8 to 51.1 minutes in. The model bench at ff started only when a gain bench gave up its slot 28 minutes in, and ended 53.5 minutes in. The faults then took 8.0 minutes side by side, the filter fault the longest: it reruns the gain bench at ss, whose chain of trim, search, tuning curve and tuning lag takes about 5 minutes even with every deck it wants, and in the fault runs the queue has room for only 3 decks at once (four faults of 2 signoff slots each, of which 3 hold command benches). ``signoff/vco_core.toml`` took 2.5 minutes after it.
+The transistor relocks started 11 to 13 minutes in and took 2048 to 2198 CPU-s of ngspice each (``loop_cpu_s``), so the loop benches ended 47.8 to 51.1 minutes in. The model bench at ff started only when a gain bench gave up its slot 28 minutes in, and ended 53.5 minutes in. The faults then took 8.0 minutes side by side, the filter fault the longest: it reruns the gain bench at ss, whose chain of trim, search, tuning curve and tuning lag takes about 5 minutes even with every deck it wants, and in the fault runs the queue has room for only 3 decks at once (four faults of 2 signoff slots each, of which 3 hold command benches). ``signoff/vco_core.toml`` took 2.5 minutes after it.
 
 Where it stands
 ---------------
