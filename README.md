@@ -136,7 +136,7 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, draws the oscillator core, runs the loop, model, vco, pump, gain, tail_step, logic and flow benches at the typical corner side by side in one `signoff sim` (its whole time is not measured yet, see below), which prints each bench as it ends, writes its log to `results/benches-tt.txt` and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
+| `make setup results` | installs the Python packages, draws the oscillator core, runs the loop, model, vco, pump, gain, tail_step, logic and flow benches at the typical corner side by side in one `signoff sim` (about 32 minutes on 8 cores, see below), which prints each bench as it ends, writes its log to `results/benches-tt.txt` and the plots to `results/`, and lists every row with its figure. A row left unmeasured must stand in `signoff/pending`, and any other (a failed simulation) fails the command. |
 | `make setup check` | installs the Python packages and runs the tests: pytest, then draws the oscillator core and runs the whole `signoff run` of every configuration in `signoff/` over every corner, `signoff/dratank.toml` for the whole PLL and then `signoff/vco_core.toml` for the drawn core (see the timing below) |
 
 `.ci/run` installs `make`, `ngspice` and `iverilog` with apt and KLayout's Python module with pip where they are missing, stops with a message when `signoff`, OpenROAD, Yosys or the stock flow is missing (nothing here can install them), and then runs `make setup check`.
@@ -159,7 +159,7 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
 
-The main command's whole time has not been measured on a clean clone of this commit. It runs the typical corner of every bench side by side with `-j 4`, so the loop bench at tt sets it: that bench took 50.6 minutes wall in the clean-clone sign-off run of 073bc5b, where it shared the 8 cores with every other bench. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it, most of it the transistor relock at tt on one core.
+The main command, `make setup results`, took 31.7 minutes wall and 105 CPU-minutes on a fresh clone of a4035d5 with an empty HOME and nothing else running on the 8 cores, and ended with exit 0, every row at tt measured and met. The transistor relock at tt on one core sets its length. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it.
 
 CI needs the 8-core machine. The three transistor relocks alone take about 105 CPU-minutes and the whole run about 400 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
 
