@@ -279,10 +279,10 @@ class Channels:
 def logic_row(c, lanes, ports):
     """Every logic device in one row: sources and drains on tracks below, gates on tracks above."""
     devices = [("p", 1, f"band{k}", "vdd", f"bandb{k}") for k in range(5)]
-    devices += [("n", 2, "en", "vss", "vdiv")]
+    devices += [("n", 2, "ibias", "vss", "vdiv")] * 4
     devices += [("n", 0.5, f"band{k}", "vss", f"bandb{k}") for k in range(5)]
     below = ["vss", "vdd", "vdiv"] + [f"bandb{k}" for k in range(5)]
-    above = ["en"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
+    above = ["en", "ibias"] + [f"tail{k}" for k in range(6)] + [f"band{k}" for k in range(5)]
     low = {net: -1.0 - 0.5 * i for i, net in enumerate(below)}
     high = {net: 3.4 + 0.5 * i for i, net in enumerate(above)}
     pitch, count_p = 1.6, sum(1 for d in devices if d[0] == "p")
@@ -308,7 +308,7 @@ def logic_row(c, lanes, ports):
         c.box("met2", -lanes.edge, y - 0.15, lanes.edge, y + 0.15)
     for net in ports:
         c.label("met2", net, start + 0.3, high[net])
-    left = ["vss", "vdd", "vdiv", "en"] + [f"tail{k}" for k in range(6)] + [f"{name}{k}" for k in range(5) for name in ("bandb", "band")]
+    left = ["vss", "vdd", "vdiv", "en", "ibias"] + [f"tail{k}" for k in range(6)] + [f"{name}{k}" for k in range(5) for name in ("bandb", "band")]
     right = ["vss", "vdd", "en"] + [f"bandb{k}" for k in range(5)]
     for side, nets in ((-1, left), (1, right)):
         for net in nets:

@@ -112,7 +112,12 @@ Xr_div0 vdd vb3 vss sky130_fd_pr__res_high_po w=0.35 l=4.98  $ about 30 uA, taps
 Xr_div1 vb3 vb2 vss sky130_fd_pr__res_high_po w=0.35 l=16.68  $ sets its tap
 Xr_div2 vb2 vb1 vss sky130_fd_pr__res_high_po w=0.35 l=16.68  $ sets its tap
 Xr_div3 vb1 vdiv vss sky130_fd_pr__res_high_po w=0.35 l=21.66  $ sets its tap
-Xm_div vdiv en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ cuts the divider current when disabled
+* The divider follows the bias line, not en, so the taps stay put through a standby and fall only
+* when the bias core is off. Four switches keep the drop near 8 mV at the bias line's 0.7 V.
+Xm_div0 vdiv ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ one of four, about 1.1 kOhm each at the bias line's gate voltage
+Xm_div1 vdiv ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ as Xm_div0
+Xm_div2 vdiv ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ as Xm_div0
+Xm_div3 vdiv ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ as Xm_div0
 
 * varactor groups, staggered bias to flatten the tuning gain
 * Seven, six and seven a side keep 1.13 band steps of reach each side of vmid at ss on the
