@@ -9,8 +9,8 @@
 * supply
 vdd vdd 0 {vdd}
 
-* reference, 100 MHz through the loop's reference driver, falling at 7 ns and every 10 ns after
-vrefsrc refsrc 0 pulse(0 {vdd} 2n {edge} {edge} {5n-edge} 10n)
+* reference, 100 MHz through the loop's reference driver, rising at 7 ns and every 10 ns after
+vrefsrc refsrc 0 pulse({vdd} 0 2n {edge} {edge} {5n-edge} 10n)
 rrefsrc refsrc refin 50
 xrefdrive refin refline vdd 0 clock_driver
 cw_ref refline 0 15f
@@ -18,11 +18,11 @@ cw_ref refline 0 15f
 * reference pin of the flop, through a sense source for its charge
 vrefpin refline ref 0
 
-* data, through the same driver, each step timed from a falling reference edge
-* rise 3.4 ns after fall 2, fall 3.4 ns after fall 4 (slow logic)
-* rise 0.9 ns after fall 6, fall 0.9 ns after fall 8 (fast logic)
-* rise 1 ns before fall 10, fall 3.4 ns after fall 11
-* rise 0.3 ns after fall 13
+* data, through the same driver, each step timed from a rising reference edge
+* rise 3.4 ns after edge 2, fall 3.4 ns after edge 4 (slow logic)
+* rise 0.9 ns after edge 6, fall 0.9 ns after edge 8 (fast logic)
+* rise 1 ns before edge 10, fall 3.4 ns after edge 11
+* rise 0.3 ns after edge 13
 vdsrc dsrc 0 pwl(0 0 20.4n 0 {20.4n+edge} {vdd} 40.4n {vdd} {40.4n+edge} 0
 + 57.9n 0 {57.9n+edge} {vdd} 77.9n {vdd} {77.9n+edge} 0
 + 96n 0 {96n+edge} {vdd} 110.4n {vdd} {110.4n+edge} 0
@@ -49,14 +49,14 @@ set level = "$&value"
 
 tran 1p 140n
 
-* falling reference edges at the pin, 1 to 14
+* rising reference edges at the pin, 1 to 14
 let edges = vector(15)
 let n = 1
 while n < 15
   let found = -1
-  meas tran found when v(ref)=$half fall=$&n > meas.log
+  meas tran found when v(ref)=$half rise=$&n > meas.log
   if found < 0
-    echo error: falling reference edge $&n not found
+    echo error: rising reference edge $&n not found
     quit 1
   end
   let edges[n] = found
@@ -106,7 +106,7 @@ if level3 < -0.5 or level10 < -0.5 or level13 < -0.5
   quit 1
 end
 
-* delays from the falling reference crossing to the q crossing
+* delays from the rising reference crossing to the q crossing
 let delay_ps = (rise3 - edges[3]) * 1e12
 let delay_fall_ps = (fall5 - edges[5]) * 1e12
 let delay_early_ps = (rise7 - edges[7]) * 1e12
@@ -129,11 +129,11 @@ let setup_ok = taken and held and (level3 lt $half)
 echo retime_setup_ok = $&setup_ok
 
 * The load is the charge into the ref pin over a whole edge divided by the swing, the larger
-* of the rising edge at 22 ns and the falling edge at 27 ns.
+* of the falling edge at 22 ns and the rising edge at 27 ns.
 let charge_rise = 0
 let charge_fall = 0
-meas tran charge_rise integ i(vrefpin) from=21.5n to=23.5n > meas.log
-meas tran charge_fall integ i(vrefpin) from=26.5n to=28.5n > meas.log
+meas tran charge_rise integ i(vrefpin) from=26.5n to=28.5n > meas.log
+meas tran charge_fall integ i(vrefpin) from=21.5n to=23.5n > meas.log
 if charge_rise le 0 or charge_fall ge 0
   echo error: no charge into the reference pin
   quit 1

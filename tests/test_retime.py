@@ -22,14 +22,26 @@ cg g s 1f
 .ends
 .model bridge_in adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1e-12 fall_delay=1e-12)
 .model bridge_out dac_bridge(out_low=0 out_high=1.8 t_rise=1e-12 t_fall=1e-12)
+.model buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)
 .model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model flop d_dff(clk_delay=100e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 """
 
-# falling-edge flop, 103 ps from the ref crossing to q, with a load on ref
-FALLING = """
+# rising-edge flop, 103 ps from the ref crossing to q, with a load on ref
+RISING = """
 .subckt ref_retime ref d q vdd vss
 {load}
+abridge [ref d] [refd dd] bridge_in
+abuffer refd clock buffer
+aflop dd clock null null qd null flop
+aout [qd] [q] bridge_out
+.ends ref_retime
+"""
+
+# the same flop on the falling edge
+FALLING = """
+.subckt ref_retime ref d q vdd vss
+cref ref vss 2f
 abridge [ref d] [refd dd] bridge_in
 ainvert refd clock invert
 aflop dd clock null null qd null flop
@@ -44,7 +56,7 @@ SLOW_SETUP = """
 cref ref vss 2f
 abridge [ref] [refd] bridge_in
 alate [d] [dd] late_in
-ainvert refd clock invert
+abuffer refd clock buffer
 aflop dd clock null null qd null flop
 aout [qd] [q] bridge_out
 .ends ref_retime
@@ -52,11 +64,11 @@ aout [qd] [q] bridge_out
 
 # clock seen 0.5 ns late, so d 0.3 ns after an edge is still taken on it
 SLOW_HOLD = """
-.model late_clock d_inverter(rise_delay=0.5e-9 fall_delay=0.5e-9)
+.model late_clock d_buffer(rise_delay=0.5e-9 fall_delay=0.5e-9)
 .subckt ref_retime ref d q vdd vss
 cref ref vss 2f
 abridge [ref d] [refd dd] bridge_in
-ainvert refd clock late_clock
+abuffer refd clock late_clock
 aflop dd clock null null qd null flop
 aout [qd] [q] bridge_out
 .ends ref_retime
@@ -84,7 +96,7 @@ def run(tmp_path, standin):
 
 
 def test_ideal_flop_gives_its_own_delay_on_both_data_timings(tmp_path):
-    done, figures = run(tmp_path, FALLING.format(load="cref ref vss 2f"))
+    done, figures = run(tmp_path, RISING.format(load="cref ref vss 2f"))
     assert done.returncode == 0, done.stdout + done.stderr
     for name in ("retime_delay_ps", "retime_delay_fall_ps", "retime_delay_early_ps", "retime_delay_early_fall_ps"):
         assert figures[name] == pytest.approx(103.5, abs=3)
@@ -95,9 +107,17 @@ def test_ideal_flop_gives_its_own_delay_on_both_data_timings(tmp_path):
 @pytest.mark.parametrize("rise, fall", [("3e-15", "2e-15"), ("2e-15", "3e-15")])
 def test_ref_load_takes_the_larger_edge_charge(tmp_path, rise, fall):
     load = f"bref ref vss i = {fall}*ddt(v(ref)) + ({rise} - {fall})*ddt(v(ref))*u(ddt(v(ref)))"
-    done, figures = run(tmp_path, FALLING.format(load=load))
+    done, figures = run(tmp_path, RISING.format(load=load))
     assert done.returncode == 0, done.stdout + done.stderr
     assert figures["retime_ref_load_ff"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_falling_edge_flop_misses_the_rising_edges(tmp_path):
+    done, figures = run(tmp_path, FALLING)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["retime_delay_ps"] > 5000
+    assert figures["retime_delay_fall_ps"] > 5000
+    assert figures["retime_setup_ok"] == 0
 
 
 @pytest.mark.parametrize("standin", [SLOW_SETUP, SLOW_HOLD])
