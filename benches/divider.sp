@@ -63,8 +63,8 @@ cfb2 fb2 0 5f
 .control
 set num_threads=1
 
-* run the chain to the third output edge
-tran 6p 28.5n 0 6p
+* run the chain to the third rising output edge
+tran 6p 33n 0 6p
 meas tran vsup avg v(vdd_div) from=1n to=2n
 let vh = vsup / 2
 set vhalf = "$&vh"
@@ -86,29 +86,41 @@ let div_out_mhz = 1e-6 / (fb3_t - fb2_t)
 let div_ratio = (fb3_t - fb2_t) / tin
 print div_out_mhz div_ratio
 
-* reset release and first output edge
-* The sampling edge is the last clk edge before the reset synchronizer sets. The first
-* output edge is timed from the sixth edge after it, because stage 2 starts preset.
+* reset release and first rising output edge
+* The sampling edge is the last clk edge before the reset synchronizer sets. The output
+* starts high, and its first rising edge is timed from the fourteenth clk edge after the
+* sampling edge, because stage 2 starts preset.
 meas tran rstb_t when v(rstb)=$vhalf rise=1
 meas tran sync_t when v(xtspc.sync)=$vhalf rise=1
 let win = sync_t - 2 * tin
 meas tran ck0_t when v(ck)=$vhalf rise=last from=$&win to=$&sync_t
 let win = ck0_t - 10e-12
-meas tran ck6_t when v(ck)=$vhalf rise=7 from=$&win
-meas tran ck38_t when v(ck)=$vhalf rise=39 from=$&win
+let ck14_t = -1
+let fb1_t = -1
+meas tran ck14_t when v(ck)=$vhalf rise=15 from=$&win
+meas tran ck46_t when v(ck)=$vhalf rise=47 from=$&win
 meas tran fb1_t when v(fb)=$vhalf rise=1
+
+* stop if the output starts low or does not rise after clk edge 14
+let fb_reset = -1
+meas tran fb_reset find v(fb) at=$&rstb_t > meas.log
+if fb_reset < $vhalf or ck14_t < 0 or fb1_t < ck14_t
+  echo error: fb is not high in reset or does not rise after clk edge 14
+  quit 1
+end
+
 let rstb_setup_ps = 1e12 * (ck0_t - rstb_t)
-let tspc_first_edge_delay_ps = 1e12 * (fb1_t - ck6_t)
-let tspc_delay_ps = 1e12 * (fb3_t - ck38_t)
+let tspc_first_edge_delay_ps = 1e12 * (fb1_t - ck14_t)
+let tspc_delay_ps = 1e12 * (fb3_t - ck46_t)
 print rstb_setup_ps tspc_first_edge_delay_ps tspc_delay_ps
 
 * chain delay from the input crossing that clocks the slave latch
-let win = ck38_t - 2 * tin
-meas tran div2_t when vdiv=0 rise=last from=$&win to=$&ck38_t
+let win = ck46_t - 2 * tin
+meas tran div2_t when vdiv=0 rise=last from=$&win to=$&ck46_t
 let win = div2_t - tin
 meas tran in_t when vin=0 fall=last from=$&win to=$&div2_t
 let div2_delay_ps = 1e12 * (div2_t - in_t)
-let c2c_delay_ps = 1e12 * (ck38_t - div2_t)
+let c2c_delay_ps = 1e12 * (ck46_t - div2_t)
 let div_delay_ps = 1e12 * (fb3_t - in_t)
 print div2_delay_ps c2c_delay_ps div_delay_ps
 

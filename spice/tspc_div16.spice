@@ -8,8 +8,8 @@ Xmrst0_n rst0 rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * reset synchronizer, a minimum LVT flop with its data held low
 * rstb clears it at once, and the first rising clk edge after rstb rises sets sync.
 * The counters are released just after that edge, so they always have a whole clock
-* low phase to recover, and the first output edge comes eight clk periods plus a
-* fixed delay after the sampling edge.
+* low phase to recover, and every output edge comes a whole number of clk periods
+* plus a fixed delay after the sampling edge.
 Xmsy_prs a_s rst0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmsy_p2 n1_s clk a_s vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xmsy_nrs1 n1_s rst0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -34,9 +34,10 @@ Xmrstb_n rstbi rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * from evaluating when rstb rises during its clock high phase, so the first toggle
 * always waits for the next rising clock edge.
 * Stage 2 is preset instead (n1 low, n2 low, x high), so the count starts at 2 and the
-* first output edge comes six clk periods after the sampling edge, not eight. That takes
-* 1.25 ns off the first feedback period, about the mean of the logic delay, the
-* synchroniser's wait and the first-edge delay, and so halves a relock's start error.
+* first rising output edge comes fourteen clk periods after the sampling edge, not
+* sixteen. That takes 1.25 ns off the first feedback period, about the mean of the
+* retiming delay, the synchroniser's wait and the first-edge delay, and so halves a
+* relock's start error.
 
 * Stage 1 runs at up to 2 GHz, so it is built on LVT devices at 1 um NMOS and 2 um PMOS.
 * stage 1 input, clocked PMOS stack
@@ -123,8 +124,15 @@ Xmnrs3_4 x4 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * The PFD's balance point moves with the slope of its inputs, so fb must reach the
 * PFD through 15 fF of wire with the same edge as ref. The first loop's 1.26/0.64 um
 * stage gave a 130 ps edge there against 40 ps on ref, and locked 24 ps early.
-Xmo1p xb x4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xmo1n xb x4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* The buffer inverts, so out is high in reset, falls six clk periods after the sampling
+* edge and first rises at fourteen, near the reference edge after a rising-edge release.
+* polarity inverter, minimum, the same load on x4 as the clock inverters put on x2 and x3
+Xmo0p xo x4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xmo0n xo x4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first buffer stage, fan-out of about three into the last
+Xmo1p xb xo vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xmo1n xb xo vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* last stage, drives the PFD and logic through 15 fF
 Xmo2p out xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmo2n out xb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
