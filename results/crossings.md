@@ -29,13 +29,13 @@ The generator starts from en and from the supply ramp at every crossing, and vmi
 
 | Corner | Output (MHz) | TSPC at 2.0 GHz (MHz) | Least input (V) | 2.9 and 3.5 GHz | clk_out duty (%) | clk_out swing (V) | First edge (ps) | Chain delay (ps) | ibias_cml (µA) | cml_div2 (mW) | cml_to_cmos (mW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100.00 | 125.0 | 0.15 | divide | 51.5 | 1.83 | 467 | 688 | 49.9 | 1.04 | 3.09 |
-| ss | 100.00 | 125.0 | 0.15 | divide | 50.6 | 1.60 | 655 | 940 | 50.5 | 1.01 | 2.68 |
-| ff | 100.00 | 125.0 | 0.15 | divide | 50.3 | 1.96 | 349 | 513 | 49.8 | 1.08 | 3.53 |
-| ss_cold | 100.00 | 125.0 | 0.15 | divide | 50.0 | 1.64 | 618 | 1031 | 33.6 | 0.67 | 2.41 |
-| ff_hot | 100.00 | 125.0 | 0.30 | divide | 50.7 | 1.71 | 427 | 619 | 75.8 | 1.50 | 3.01 |
-| ss_low_rc | 100.00 | 125.0 | 0.40 | divide | 50.5 | 1.60 | 655 | 903 | 82.9 | 1.62 | 2.68 |
-| ff_high_rc | 100.00 | 125.0 | 0.10 | divide | 50.3 | 1.96 | 349 | 541 | 31.6 | 0.69 | 3.53 |
+| tt | 100.00 | 125.0 | 0.15 | divide | 51.5 | 1.83 | 455 | 676 | 49.9 | 1.04 | 3.09 |
+| ss | 100.00 | 125.0 | 0.15 | divide | 50.6 | 1.60 | 644 | 929 | 50.5 | 1.01 | 2.68 |
+| ff | 100.00 | 125.0 | 0.15 | divide | 50.3 | 1.96 | 336 | 500 | 49.8 | 1.08 | 3.53 |
+| ss_cold | 100.00 | 125.0 | 0.15 | divide | 50.0 | 1.64 | 599 | 1012 | 33.6 | 0.67 | 2.41 |
+| ff_hot | 100.00 | 125.0 | 0.30 | divide | 50.7 | 1.71 | 416 | 608 | 75.8 | 1.50 | 3.01 |
+| ss_low_rc | 100.00 | 125.0 | 0.40 | divide | 50.5 | 1.60 | 644 | 892 | 82.9 | 1.62 | 2.68 |
+| ff_high_rc | 100.00 | 125.0 | 0.10 | divide | 50.3 | 1.96 | 336 | 529 | 31.6 | 0.69 | 3.53 |
 
 The least input is the smallest peak differential tank swing, in steps of 0.5, 0.4, 0.3, 0.2, 0.15 and 0.1 V, at which the converter's output spans exactly twelve input periods. The chain divides by 32 at every crossing, the first TSPC stage divides at 2.0 GHz, and clk_out keeps its duty cycle within 50 ±1 % into 100 fF at every crossing, so the chain works there. Note that the least input rises to 0.3 V at ff_hot and 0.4 V at ss_low_rc. There the CML tails carry 1.5 to 1.7 times their current and the load resistors are at their low corner, so the latch swings harder and needs a larger clock to flip. The set-point swing of the oscillator (0.65 V or more at every sign-off corner) still leaves a margin of 1.6 times.
 
