@@ -36,7 +36,7 @@ The top level is ``spice/dratank.spice``.
      - enables of the bias, the oscillator and dividers, the PFD and pump
    * - ``rstb``
      - in
-     - divider reset, active low; a flip-flop beside the divider passes it on the next falling ``ref`` edge, 114 to 176 ps after that edge over the corners, so the divider starts and stops one reference cycle after ``rstb``; the TSPC counter starts at 2 of its 16 counts, so the first output edge comes 1.25 ns early
+     - divider reset, active low; a flip-flop beside the divider passes it on the next rising ``ref`` edge, 86 to 145 ps after that edge over the corners (``retime`` bench, schematic); ``fb`` is high in reset, falls 6 and first rises 14 divider-clock periods after the synchroniser's sampling edge, because the TSPC counter starts at 2 of its 16 counts, which brings the first rising edge 1.25 ns early
    * - ``preset``
      - in
      - shorts vtune to vmid
