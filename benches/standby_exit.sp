@@ -118,14 +118,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en_vco clk_out xdut.divclk xdut.rstb_ref xdut.xdiv16.sync fb ref_pump en_pump vhold_pump#branch
+* the core's slow nodes, written to standby_nodes.data for finding what still settles after the
+* enable; no measure reads them
+save vtune xdut.ibias_vco xdut.xvco.tail xdut.xvco.tsum xdut.xvco.vb1 xdut.xvco.vb2 xdut.xvco.vb3
+save xdut.xvco.vgp1 xdut.xvco.vgp2 xdut.xvco.vgp3 xdut.xvco.vgp4 xdut.xvco.vgn1
 tran $&step $&tstop 0 $&step
 
-* waveforms for the Python measures
+* waveforms for the Python measures, at the simulator's own time points: the frequency measure
+* corrects each window for the trapezoidal rule's lag from those steps, so never linearize them
 let diff = v(outp) - v(outn)
 let divclk = v(xdut.divclk)
 let i_pump = i(vhold_pump)
 let rstb = v(xdut.rstb_ref)
 wrdata standby_exit.data diff en_vco clk_out divclk rstb ref_pump en_pump i_pump
+let cm = (v(outp) + v(outn)) / 2
+wrdata standby_nodes.data cm v(vtune) v(xdut.ibias_vco) v(xdut.xvco.tail) v(xdut.xvco.tsum) v(xdut.xvco.vb1) v(xdut.xvco.vb2) v(xdut.xvco.vb3) v(xdut.xvco.vgp1) v(xdut.xvco.vgp2) v(xdut.xvco.vgp3) v(xdut.xvco.vgp4) v(xdut.xvco.vgn1)
 
 * release, sampling edge of the synchroniser and first divider edge
 let rstb_t = -1

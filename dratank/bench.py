@@ -613,19 +613,21 @@ def far_standby_exit(corner, band, tail, temperature):
 
 
 def standby_wake(folder, vdd):
-    """Oscillator settling and pump wake of a standby exit written in folder, as standby.waveform_figures gives them."""
+    """Oscillator settling, frequency offsets and pump wake of a standby exit written in folder, as standby.waveform_figures gives them."""
     t, diff, en_vco, _, _, rstb, ref_pump, en_pump, i_pump = measure.read_columns(Path(folder) / standby.DATA,
                                                                                    ("time",) + standby.COLUMNS)
     half = vdd / 2
     enable = standby.first_rise(t, en_vco, half)
-    settle, _ = standby.oscillator_settle(t, diff, enable, standby.first_rise(t, rstb, half))
+    release = standby.first_rise(t, rstb, half)
+    settle, _ = standby.oscillator_settle(t, diff, enable, release)
+    offsets = standby.offset_figures(t, diff, enable, enable + settle, release)
 
     # Take the pump's charge a cycle at a time from its enable
     pump_on = standby.first_rise(t, en_pump, half)
     edges = measure.crossings(t, ref_pump, half, "rise")
     edges = edges[(edges > pump_on) & (edges + standby.PUMP_LEAD_S < t[-1])]
     wake, first = standby.pump_wake(edges[:-1], standby.cycle_charges(t, i_pump, edges), pump_on)
-    return {"osc_settle_ns": settle * 1e9, "pump_wake_ns": wake * 1e9, "pump_first_charge_pct": first}
+    return {"osc_settle_ns": settle * 1e9, "pump_wake_ns": wake * 1e9, "pump_first_charge_pct": first} | offsets
 
 
 def wake_fields(wake):

@@ -29,6 +29,16 @@ FINAL_CYCLES = 20            # cycles at the end of a record that give a convert
 PUMP_LEAD_S = 1e-9           # a pump cycle's charge is integrated from this long before its reference edge
 PUMP_STEADY_CYCLES = 2       # the last cycles, whose mean is the steady charge
 PUMP_STEADY_SHARE = 0.01     # those cycles must agree within this share
+# The frequency that the divider sees after a standby exit, against the requirement's 0.05 %
+FREQ_WINDOW_S = 4e-9         # each window of the frequency spans the whole cycles nearest this long
+SETTLED_SPAN_S = 20e-9       # the settled frequency is the mean over the whole cycles of this stretch before the release
+SETTLED_DRIFT_SHARE = 1e-4   # and the two halves of that stretch must agree within this share, a fifth of the requirement
+EXIT_RELEASE_S = 80e-9       # the exit releases the divider 8 reference cycles after vco_en, the deck later
+# The deck integrates with the trapezoidal rule (.options method=trap), which runs a tank slow by about
+# (w h)^2 / 12 at a time step h: 0.31 % at its 10 ps steps at 3.2 GHz, 0.24 % once its steps shorten about
+# 10 ns before the release. That step alone is 0.08 %, above the requirement, so each window's frequency is
+# corrected for the steps that the simulator took inside it.
+DECK_TRAPEZOIDAL = True
 DATA = "standby_exit.data"
 COLUMNS = ("diff", "en_vco", "clk_out", "divclk", "rstb", "ref_pump", "en_pump", "i_pump")
 DECK_FIGURES = ("sync_wait_ns", "divider_first_edge_ns")
@@ -196,6 +206,143 @@ def pump_wake(edges, charges, enable, share=SETTLE_SHARE):
     return float(edges[first] - enable), 100 * float(charges[0] / steady)
 
 
+def _rising_edges(t, diff):
+    t, diff = _checked(t, diff)
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    if edges.size < 2:
+        raise MeasureError("the differential tank voltage has fewer than two rising zero crossings")
+    return edges
+
+
+def trapezoid_lag(steps, first, last, hertz):
+    """Share by which the trapezoidal rule slows a tank at hertz over [first, last], from the simulator's time points.
+
+    The rule advances a lossless LC tank's phase by 2 atan(w h / 2) in a step h, short of the true w h. The
+    share is the lost phase over the whole phase of the steps whose middles lie in each window. first, last
+    and hertz are arrays of the windows; steps is the simulator's time points in order.
+    """
+    steps = np.asarray(steps, dtype=float)
+    first, last, hertz = (np.atleast_1d(np.asarray(x, dtype=float)) for x in (first, last, hertz))
+    middle = 0.5 * (steps[1:] + steps[:-1])
+    h = np.diff(steps)
+    lost = []
+    for a, b, f in zip(first, last, hertz):
+        inside = h[(middle >= a) & (middle <= b)]
+        if inside.size == 0:
+            raise MeasureError(f"no simulator step lies from {a * 1e9:.2f} to {b * 1e9:.2f} ns")
+        advance = 2 * np.pi * f * inside
+        lost.append(np.sum(advance - 2 * np.arctan(advance / 2)) / np.sum(advance))
+    return np.array(lost)
+
+
+def trapezoid_corrected(steps, first, last, hertz, rounds=4):
+    """The frequencies that the trapezoidal rule ran at hertz over the windows [first, last] would have had, Hz.
+
+    The lag grows with the square of the true frequency, so it is found by a few rounds of
+    f = hertz / (1 - lag(f)), each of which shrinks the error by twice the lag.
+    """
+    hertz = np.atleast_1d(np.asarray(hertz, dtype=float))
+    true = hertz
+    for _ in range(rounds):
+        true = hertz / (1 - trapezoid_lag(steps, first, last, true))
+    return true
+
+
+def mean_frequency(edges, start, stop, steps=None):
+    """Mean frequency over the whole cycles between the first and last rising crossing in [start, stop], Hz.
+
+    With steps, the simulator's time points of a trapezoidal run, the frequency is corrected for the rule's lag.
+    Returns (frequency, first crossing, last crossing).
+    """
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two rising crossings from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    hertz = (inside.size - 1) / (inside[-1] - inside[0])
+    if steps is not None:
+        hertz = trapezoid_corrected(steps, inside[0], inside[-1], hertz)[0]
+    return float(hertz), float(inside[0]), float(inside[-1])
+
+
+def window_frequencies(edges, start, stop, span=FREQ_WINDOW_S, steps=None):
+    """Mean frequency of consecutive windows from start to stop, each the whole cycles nearest span long.
+
+    The windows run from one rising crossing to another, so each frequency counts whole cycles and no
+    duty-cycle or offset error enters it. With steps, as in mean_frequency, each is corrected for the
+    trapezoidal rule's lag. Returns (window starts, window ends, Hz), all arrays.
+    """
+    if not span > 0 or not stop > start:
+        raise MeasureError("the windows need a positive span and a stop after their start")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three rising crossings from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    count = max(1, int(round(span / float(np.median(np.diff(inside))))))
+    index = np.arange(0, inside.size - count, count)
+    if index.size == 0:
+        raise MeasureError(f"the stretch from {start * 1e9:.1f} to {stop * 1e9:.1f} ns holds no whole window of {count} cycles")
+    first, last = inside[index], inside[index + count]
+    hertz = count / (last - first)
+    if steps is not None:
+        hertz = trapezoid_corrected(steps, first, last, hertz)
+    return first, last, hertz
+
+
+def settled_frequency(edges, release, span=SETTLED_SPAN_S, drift=SETTLED_DRIFT_SHARE, steps=None):
+    """Frequency the oscillator has settled to before the release: the mean over the last span before it, Hz.
+
+    The two halves of the stretch must agree within drift, or the frequency is still moving there and the
+    record is too short to give a settled value. steps as in mean_frequency.
+    """
+    if edges[0] > release - span:
+        raise MeasureError(f"the oscillator runs for less than {span * 1e9:.0f} ns before the release")
+    settled, first, last = mean_frequency(edges, release - span, release, steps)
+    middle = 0.5 * (first + last)
+    early = mean_frequency(edges, first, middle, steps)[0]
+    late = mean_frequency(edges, middle, last, steps)[0]
+    if abs(late / early - 1) > drift:
+        raise MeasureError(f"the frequency still moves by {100 * (late / early - 1):+.4f} % across the last "
+                           f"{span * 1e9:.0f} ns before the release, so it has not settled there")
+    return settled
+
+
+def frequency_offsets(t, diff, enable, settled_at, release, trapezoidal=False, exit_release=EXIT_RELEASE_S, span=FREQ_WINDOW_S):
+    """Offsets of the oscillator's frequency from its settled value, from its settling to the divider's release.
+
+    enable is the oscillator's enable, settled_at the time its amplitude has settled (the plant starts the
+    divider's clock then), release the deck's release of the divider; exit_release is the real exit's
+    release after the enable. Each window of about span from settled_at to release is compared with the
+    settled frequency, the mean over the last SETTLED_SPAN_S before the release. Returns a dict of the settled
+    frequency (Hz), the offset of largest magnitude and the middle of its window after the enable (s), and the
+    offset of the window that starts at the exit's release (offsets as shares, signed). With trapezoidal, t is
+    taken as the simulator's own time points and every frequency is corrected for the trapezoidal rule's lag.
+    """
+    edges = _rising_edges(t, diff)
+    steps = np.asarray(t, dtype=float) if trapezoidal else None
+    if not enable <= settled_at < release:
+        raise MeasureError("the oscillator must settle after its enable and before the release")
+    at_exit = enable + exit_release
+    if not settled_at <= at_exit <= release - span:
+        raise MeasureError(f"the exit's release {exit_release * 1e9:.0f} ns after the enable does not leave a window "
+                           "between the oscillator's settling and the deck's release")
+    settled = settled_frequency(edges, release, steps=steps)
+    first, last, hertz = window_frequencies(edges, settled_at, release, span, steps)
+    offsets = hertz / settled - 1
+    worst = int(np.argmax(np.abs(offsets)))
+    exit_hertz = window_frequencies(edges, at_exit, at_exit + span * 1.5, span, steps)[2][0]
+    return {"settled": settled, "largest": float(offsets[worst]),
+            "largest_at": float(0.5 * (first[worst] + last[worst]) - enable), "exit": float(exit_hertz / settled - 1)}
+
+
+def offset_figures(t, diff, enable, settled_at, release, trapezoidal=DECK_TRAPEZOIDAL):
+    """The standby exit's frequency figures: largest and exit-release offsets in per cent (magnitudes), with their context."""
+    found = frequency_offsets(t, diff, enable, settled_at, release, trapezoidal)
+    return {
+        "standby_frequency_offset_pct": 100 * abs(found["largest"]),
+        "standby_release_offset_pct": 100 * abs(found["exit"]),
+        "standby_frequency_offset_at_ns": found["largest_at"] * 1e9,
+        "standby_settled_ghz": found["settled"] * 1e-9,
+    }
+
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -217,6 +364,7 @@ def waveform_figures(folder, vdd):
     enable = first_rise(t, en_vco, half)
     release = first_rise(t, rstb, half)
     settle, _ = oscillator_settle(t, diff, enable, release)
+    offsets = offset_figures(t, diff, enable, enable + settle, release)
     converter = max(full_swing_time(t, clk_out, vdd), full_swing_time(t, divclk, vdd))
     pump_on = first_rise(t, en_pump, half)
     edges = measure.crossings(t, ref_pump, half, "rise")
@@ -228,7 +376,7 @@ def waveform_figures(folder, vdd):
         "converter_wake_ns": (converter - enable) * 1e9,
         "pump_wake_ns": wake * 1e9,
         "pump_first_charge_pct": first,
-    }
+    } | offsets
 
 
 def standby_exit(corner, band, tail):

@@ -167,6 +167,19 @@ def test_figures_of_a_synthetic_exit(tmp_path):
     assert found["converter_wake_ns"] == pytest.approx(20.0, abs=0.05)
     assert found["pump_wake_ns"] == pytest.approx(14.8, abs=0.05)
     assert found["pump_first_charge_pct"] == pytest.approx(50.0, abs=0.5)
+    # The 5 ps record is read as the trapezoidal rule's points, which would have run it slow by 0.084 %
+    true = 3.2
+    for _ in range(6):
+        x = 2 * np.pi * true * 1e9 * 5e-12
+        true = 3.2 * x / (2 * np.arctan(x / 2))
+    assert found["standby_settled_ghz"] == pytest.approx(true, rel=1e-6)
+    assert found["standby_frequency_offset_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert found["standby_release_offset_pct"] == pytest.approx(0.0, abs=1e-4)
+    # The far-temperature exit of the model bench takes the same figures from its folder
+    from dratank import bench
+    far = bench.standby_wake(tmp_path, VDD)
+    for name in ("osc_settle_ns", "standby_frequency_offset_pct", "standby_release_offset_pct", "standby_settled_ghz"):
+        assert far[name] == pytest.approx(found[name])
 
 
 def test_figures_fail_without_the_waveforms(tmp_path):
@@ -181,3 +194,145 @@ def test_post_fails_outside_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert standby.main([]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+# Frequency after the exit: a sine whose phase follows a known frequency law
+F0 = 3.2e9
+RELEASE = 145e-9
+
+
+def chirp(phase_cycles, stop=RELEASE + 5e-9, step=5e-12, amplitude=0.8):
+    """Differential tank voltage whose phase in cycles is phase_cycles(t)."""
+    t = np.arange(0, stop, step)
+    return t, amplitude * np.sin(2 * np.pi * phase_cycles(t) + 0.3)
+
+
+def stepped(share, at):
+    """Frequency F0 until at, then F0 (1 + share)."""
+    return lambda t: F0 * t + F0 * share * np.maximum(t - at, 0.0)
+
+
+def decaying(share, tau, start=ENABLE):
+    """Frequency F0 (1 + share exp(-(t - start) / tau)) from start."""
+    return lambda t: F0 * t + F0 * share * tau * (1 - np.exp(-np.maximum(t - start, 0.0) / tau))
+
+
+def mean_of_decay(share, tau, a, b, start=ENABLE):
+    """Mean frequency of decaying(share, tau) over [a, b]."""
+    phase = decaying(share, tau, start)
+    return (phase(b) - phase(a)) / (b - a)
+
+
+def test_window_frequencies_of_a_steady_sine():
+    t, diff = chirp(lambda t: F0 * t)
+    edges = standby._rising_edges(t, diff)
+    first, last, hertz = standby.window_frequencies(edges, 20e-9, 140e-9, 4e-9)
+    assert hertz == pytest.approx(F0, rel=1e-7)
+    assert np.diff(first) == pytest.approx(np.full(first.size - 1, 13 / F0), rel=1e-6)
+    assert last[-1] <= 140e-9
+    assert standby.settled_frequency(edges, RELEASE) == pytest.approx(F0, rel=1e-7)
+
+
+@pytest.mark.parametrize("share", [2e-3, -2e-3])
+def test_offsets_of_a_step_either_way(share):
+    """A step of share at 60 ns: every window before it is off by 1 / (1 + share) - 1, those after by nothing."""
+    t, diff = chirp(stepped(share, 60e-9))
+    found = standby.frequency_offsets(t, diff, ENABLE, 20e-9, RELEASE)
+    assert found["settled"] == pytest.approx(F0 * (1 + share), rel=1e-7)
+    assert found["largest"] == pytest.approx(1 / (1 + share) - 1, rel=1e-4)
+    assert found["largest_at"] < 60e-9 - ENABLE
+    assert found["exit"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("share", [3e-3, -3e-3])
+def test_offsets_of_a_decay_either_way(share):
+    """A frequency that decays from share off: the first window is the worst, and the exit's window is off by the known mean."""
+    tau = 15e-9
+    t, diff = chirp(decaying(share, tau))
+    settle = 20e-9
+    found = standby.frequency_offsets(t, diff, ENABLE, settle, RELEASE)
+    edges = standby._rising_edges(t, diff)
+    settled, a, b = standby.mean_frequency(edges, RELEASE - standby.SETTLED_SPAN_S, RELEASE)
+    assert settled == pytest.approx(mean_of_decay(share, tau, a, b), rel=1e-7)
+    assert found["settled"] == pytest.approx(settled, rel=1e-9)
+    first = edges[edges >= settle][:14]
+    assert found["largest"] == pytest.approx(mean_of_decay(share, tau, first[0], first[-1]) / settled - 1, rel=1e-3)
+    assert np.sign(found["largest"]) == np.sign(share)
+    assert found["largest_at"] == pytest.approx(0.5 * (first[0] + first[-1]) - ENABLE, abs=1e-12)
+    at_exit = edges[edges >= ENABLE + standby.EXIT_RELEASE_S][:14]
+    assert found["exit"] == pytest.approx(mean_of_decay(share, tau, at_exit[0], at_exit[-1]) / settled - 1, abs=5e-7)
+    figures = standby.offset_figures(t, diff, ENABLE, settle, RELEASE, trapezoidal=False)
+    assert figures["standby_frequency_offset_pct"] == pytest.approx(100 * abs(found["largest"]))
+    assert figures["standby_release_offset_pct"] == pytest.approx(100 * abs(found["exit"]))
+    assert figures["standby_settled_ghz"] == pytest.approx(settled * 1e-9)
+
+
+def test_offsets_take_the_worst_of_both_signs():
+    """A frequency that starts low and overshoots: the overshoot's larger magnitude is the figure, with its sign."""
+    tau = 10e-9
+    down, up = decaying(-1e-3, tau), decaying(2e-3, 2 * tau, 40e-9)
+    t, diff = chirp(lambda t: down(t) + up(t) - F0 * t)
+    found = standby.frequency_offsets(t, diff, ENABLE, 10e-9, RELEASE)
+    assert found["largest"] > 1.5e-3
+    assert 40e-9 < found["largest_at"] + ENABLE < 46e-9
+
+
+def test_settled_frequency_refuses_a_drifting_or_short_record():
+    t, diff = chirp(decaying(2e-2, 60e-9))
+    edges = standby._rising_edges(t, diff)
+    with pytest.raises(MeasureError):
+        standby.settled_frequency(edges, RELEASE)
+    t, diff = chirp(lambda t: F0 * t)
+    edges = standby._rising_edges(t, diff)
+    with pytest.raises(MeasureError):
+        standby.settled_frequency(edges[edges > 130e-9], RELEASE)
+
+
+def test_frequency_offsets_refuse_missing_or_garbled_input():
+    t, diff = chirp(lambda t: F0 * t)
+    with pytest.raises(MeasureError):
+        standby.frequency_offsets(t, np.zeros_like(t), ENABLE, 20e-9, RELEASE)
+    garbled = diff.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(MeasureError):
+        standby.frequency_offsets(t, garbled, ENABLE, 20e-9, RELEASE)
+    with pytest.raises(MeasureError):
+        standby.frequency_offsets(t[::-1], diff, ENABLE, 20e-9, RELEASE)
+    with pytest.raises(MeasureError):
+        standby.frequency_offsets(t, diff, ENABLE, 150e-9, RELEASE)
+    with pytest.raises(MeasureError):
+        # the exit's release would come after the deck's
+        standby.frequency_offsets(t, diff, ENABLE, 20e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        standby.window_frequencies(standby._rising_edges(t, diff), 20e-9, 20.5e-9, 4e-9)
+
+
+def trapezoidal_tank(steps, hertz=F0):
+    """A lossless tank at hertz integrated by the trapezoidal rule over the time points steps."""
+    w = 2 * np.pi * hertz
+    a = np.array([[0.0, 1.0], [-w * w, 0.0]])
+    state = np.array([0.0, 0.8 * w])
+    x = [state[0]]
+    for h in np.diff(steps):
+        state = np.linalg.solve(np.eye(2) - 0.5 * h * a, (np.eye(2) + 0.5 * h * a) @ state)
+        x.append(state[0])
+    return np.array(x)
+
+
+def test_trapezoid_lag_corrects_a_change_of_step():
+    """Steps of 10 ps that shorten to 6 ps at 135 ns, as the deck's do: the rule's tank speeds up by 0.21 %, the correction leaves it at F0."""
+    steps = np.concatenate([10e-12 * np.arange(13500), 135e-9 + 6e-12 * np.arange(2500)])
+    diff = trapezoidal_tank(steps)
+    edges = standby._rising_edges(steps, diff)
+    raw = standby.window_frequencies(edges, 20e-9, RELEASE, 4e-9)[2]
+    kept = [2 * np.arctan(np.pi * F0 * h) / (2 * np.pi * F0 * h) for h in (10e-12, 6e-12)]
+    assert raw[-1] / raw[0] - 1 == pytest.approx(kept[1] / kept[0] - 1, rel=5e-3)
+    assert standby.window_frequencies(edges, 20e-9, RELEASE, 4e-9, steps)[2] == pytest.approx(F0, rel=5e-6)
+    found = standby.frequency_offsets(steps, diff, ENABLE, 20e-9, RELEASE, trapezoidal=True)
+    assert found["settled"] == pytest.approx(F0, rel=2e-6)
+    assert abs(found["largest"]) < 5e-6
+    uncorrected = standby.frequency_offsets(steps, diff, ENABLE, 20e-9, 130e-9)
+    assert abs(uncorrected["largest"]) < 5e-6
+    with pytest.raises(MeasureError):
+        # uncorrected, the step in the last 20 ns before the release reads as a frequency still moving
+        standby.frequency_offsets(steps, diff, ENABLE, 20e-9, RELEASE)
