@@ -12,7 +12,7 @@
 .param hold=50p
 .param edge=50p
 .param step=10p
-.param tstop={release+7.5n}
+.param tstop={release+12.5n}
 .param ref_first={release-10n*floor(release/10n)}
 .csparam tstop={tstop}
 .csparam step={step}
@@ -42,7 +42,7 @@ vsetpoint0 setpoint0 0 {vdd*(setpoint-2*floor(setpoint/2))}
 vicp1 icp1 0 {vdd*floor(icp/2)}
 vicp0 icp0 0 {vdd*(icp-2*floor(icp/2))}
 
-* oscillator enable, then the release on the falling reference edge at release
+* oscillator enable, then the release on the rising reference edge at release
 * div_rstb comes a cycle early, and the retiming flop passes it on that edge.
 .include $ROOT/benches/clock_driver.spice
 .param on={release+logic_delay}
@@ -56,8 +56,8 @@ xrstb_drive rstb_src rstb vdd_drive 0 clock_driver
 xen_cp_drive en_cp_src en_cp vdd_drive 0 clock_driver
 xpreset_drive preset_src preset vdd_drive 0 clock_driver
 
-* reference, 100 MHz with its falling edges on release, through the reference driver
-vrefsrc refsrc 0 pulse({vdd} 0 {ref_first-edge/2} {edge} {edge} {5n-edge} 10n)
+* reference, 100 MHz with its rising edges on release, through the reference driver
+vrefsrc refsrc 0 pulse(0 {vdd} {ref_first-edge/2} {edge} {edge} {5n-edge} 10n)
 rrefsrc refsrc refin 50
 xrefdrive refin ref vdd_drive 0 clock_driver
 
@@ -74,7 +74,7 @@ cphy clk_out 0 100f
 * mirror has charged and the pair has gain, so the noise runs all the time.
 itank_noise outn outp dc 0 trrandom(2 {hold} 0 {noise} 0)
 
-* pump wake on a copy of the PFD and pump, enabled on the first falling reference edge
+* pump wake on a copy of the PFD and pump, enabled on the first rising reference edge
 * The loop's own pump sees one reference edge before the run ends, so the copy, with its own
 * bias generator, a fixed skew and its output held at vdd/2, gives the charge of each cycle.
 .param pump_on={ref_first+logic_delay}
@@ -83,7 +83,7 @@ vpreset_pump_src preset_pump_src 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on+edge} 0)
 xen_pump_drive en_pump_src en_pump vdd_drive 0 clock_driver
 xpreset_pump_drive preset_pump_src preset_pump vdd_drive 0 clock_driver
 xref_pump_drive refin ref_pump vdd_drive 0 clock_driver
-vfbsrc fbsrc 0 pulse({vdd} 0 {ref_first-edge/2+skew} {edge} {edge} {5n-edge} 10n)
+vfbsrc fbsrc 0 pulse(0 {vdd} {ref_first-edge/2+skew} {edge} {edge} {5n-edge} 10n)
 rfbsrc fbsrc fbin 50
 xfb_pump_drive fbin fb_pump vdd_drive 0 clock_driver
 xbias_pump en_bias ibias_vco_pump ibias_cp_pump ibias_cml_pump ibias_pd_pump vmid_pump vdd 0 bias_gen
@@ -118,10 +118,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn en_vco clk_out xdut.divclk xdut.rstb_ref xdut.xdiv16.sync fb ref_pump en_pump vhold_pump#branch
-* the core's slow nodes, written to standby_nodes.data for finding what still settles after the
-* enable; no measure reads them
-save vtune xdut.ibias_vco xdut.xvco.tail xdut.xvco.tsum xdut.xvco.vb1 xdut.xvco.vb2 xdut.xvco.vb3
-save xdut.xvco.vgp1 xdut.xvco.vgp2 xdut.xvco.vgp3 xdut.xvco.vgp4 xdut.xvco.vgn1
 tran $&step $&tstop 0 $&step
 
 * waveforms for the Python measures, at the simulator's own time points: the frequency measure
@@ -131,30 +127,28 @@ let divclk = v(xdut.divclk)
 let i_pump = i(vhold_pump)
 let rstb = v(xdut.rstb_ref)
 wrdata standby_exit.data diff en_vco clk_out divclk rstb ref_pump en_pump i_pump
-let cm = (v(outp) + v(outn)) / 2
-wrdata standby_nodes.data cm v(vtune) v(xdut.ibias_vco) v(xdut.xvco.tail) v(xdut.xvco.tsum) v(xdut.xvco.vb1) v(xdut.xvco.vb2) v(xdut.xvco.vb3) v(xdut.xvco.vgp1) v(xdut.xvco.vgp2) v(xdut.xvco.vgp3) v(xdut.xvco.vgp4) v(xdut.xvco.vgn1)
 
 * release, sampling edge of the synchroniser and first divider edge
 let rstb_t = -1
 let sync_t = -1
 let ck0_t = -1
-let ck6_t = -1
+let ck14_t = -1
 let fb1_t = -1
 meas tran rstb_t when v(xdut.rstb_ref)=$&half rise=1
 meas tran sync_t when v(xdut.xdiv16.sync)=$&half rise=1
 let from = sync_t - 1.5e-9
 meas tran ck0_t when v(xdut.divclk)=$&half rise=last from=$&from to=$&sync_t
 let from = ck0_t - 10e-12
-meas tran ck6_t when v(xdut.divclk)=$&half rise=7 from=$&from
-* The retiming flop has no reset, so before the first falling reference edge it can let the
+meas tran ck14_t when v(xdut.divclk)=$&half rise=15 from=$&from
+* The retiming flop has no reset, so before the first rising reference edge it can let the
 * divider run a few cycles. The first edge is therefore looked for after the sampling edge.
 meas tran fb1_t when v(fb)=$&half rise=1 from=$&ck0_t
-if rstb_t < 0 or sync_t < rstb_t or ck0_t < rstb_t or ck6_t < ck0_t or fb1_t < ck6_t
+if rstb_t < 0 or sync_t < rstb_t or ck0_t < rstb_t or ck14_t < ck0_t or fb1_t < ck14_t
   echo error: the release, the synchroniser or the first divider edge is missing
   quit 1
 end
 let sync_wait_ns = (ck0_t - rstb_t) * 1e9
-let divider_first_edge_ns = (fb1_t - ck6_t) * 1e9
+let divider_first_edge_ns = (fb1_t - ck14_t) * 1e9
 echo sync_wait_ns = $&sync_wait_ns
 echo divider_first_edge_ns = $&divider_first_edge_ns
 quit 0

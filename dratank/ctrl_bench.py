@@ -19,16 +19,21 @@ CODES = ["band", "tail", "setpoint", "icp", "bias_en", "vco_en", "div_rstb", "cp
          "locked", "relock_ready", "lol", "cal_fail"]
 STATES = ["OFF", "BIAS_WAIT", "AMP_TRIM", "BAND_SEARCH", "SETTLE", "LOCKED", "STANDBY", "CAL_FAIL"]
 RELOCK_READY_LIMIT_NS = 1000.0
-READY_TARGET_NS = 900.0      # relock_ready after the exit at every corner and both temperature ends
+READY_TARGET_NS = 800.0      # relock_ready after the exit at every corner and both temperature ends
+READY_LIMITS_TARGET_NS = 900.0   # the same with BOOST and READY_COUNT at their limits
 COLD_START_LIMIT_NS = 40000.0
 SETTLED_S = 20e-12
 SAMPLE_PS = 10               # outputs are read this long after a rising reference edge, past the flops' delay in a gate-level run
-REFERENCE_DUTY_S = 100e-12   # 49 to 51 % reference duty cycle, the pin requirement, as a shift of the falling edge
+REFERENCE_DUTIES = (0.45, 0.55)   # ends of the reference's duty-cycle range, the pin requirement
+HOLD_CYCLES = 1000           # standby cycles through which the logic holds vtune on the filter
+SHORT_STANDBY_NS = 2000      # a standby that keeps the hold
+LONG_STANDBY_NS = (HOLD_CYCLES + 100) * PERIOD_NS
 WAKE_CYCLES = 8
+RAIL_CYCLES = 256            # window comparator held in lock before the rail flag
 NEAR_FLOOR = 8
 BOOST_LIMIT = 63             # register limits of BOOST and READY_COUNT
-READY_LIMIT = 16
-BOOST_NEAR = 8               # near cycles that end the boost early
+READY_LIMIT = 10
+BOOST_CODE = 1               # pump code of the boost, the reset value of its register
 # near of a reference edge reaches the logic's decision three edges later, after lock_detect's cycle and the synchroniser
 NEAR_LAG = 3
 
@@ -44,6 +49,18 @@ def parameters(corner):
 
 CURRENT = {"test": None}
 CLOCKED = {"test": None}
+REFERENCE = {"duty": 0.5}
+
+
+async def reference_clock(dut):
+    """The reference at PERIOD_NS with the duty cycle of REFERENCE, which a case may change between cycles."""
+    period_ps = PERIOD_NS * 1000
+    while True:
+        high_ps = int(round(REFERENCE["duty"] * period_ps))
+        dut.clk_ref.value = 1
+        await Timer(high_ps, unit="ps")
+        dut.clk_ref.value = 0
+        await Timer(period_ps - high_ps, unit="ps")
 
 
 def bench_test(function):
@@ -105,7 +122,8 @@ class Harness:
         dut.rst_n.value = 0
         # Start the reference once a test, since a test may reset the logic for several runs
         if CLOCKED["test"] != CURRENT["test"]:
-            cocotb.start_soon(Clock(dut.clk_ref, PERIOD_NS, unit="ns").start())
+            REFERENCE["duty"] = 0.5
+            cocotb.start_soon(reference_clock(dut))
             CLOCKED["test"] = CURRENT["test"]
         await Timer(25, unit="ns")
         dut.rst_n.value = 1
@@ -224,10 +242,10 @@ async def override_start(dut, plant, lock_count=None, limit_cycles=2000):
     return harness, waited
 
 
-def near_run(rows, index, code):
-    """Consecutive cycles up to rows[index] with near and the pump running at the given code."""
+def near_run(rows, index):
+    """Consecutive cycles up to rows[index] with near and the pump running."""
     run = 0
-    while index - run >= 0 and rows[index - run]["near"] and rows[index - run]["cp_en"] and rows[index - run]["icp"] == code:
+    while index - run >= 0 and rows[index - run]["near"] and rows[index - run]["cp_en"]:
         run += 1
     return run
 
@@ -397,9 +415,9 @@ async def loss_of_lock(dut):
 
 @bench_test
 async def standby_relock(dut):
-    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one falling edge.
+    """Standby holds the codes; the exit wakes the oscillator, then starts divider and pump on one rising edge.
 
-    relock_ready must follow the boost and exactly the least count of near cycles at the default pump code.
+    relock_ready must follow the boost and its trail and at least the least count of near cycles.
     """
     plant = Plant(parameters("tt"))
     harness, took = await cold_start(dut, plant)
@@ -410,7 +428,7 @@ async def standby_relock(dut):
     await harness.cycles(100)
     held = harness.history[-1]
     standby_ok = (held["state"] == STATES.index("STANDBY") and not held["locked"] and not held["vco_en"] and not held["cp_en"]
-                  and not held["div_rstb"] and held["vtune_preset"] and held["bias_en"] and held["band"] == codes["band"]
+                  and not held["div_rstb"] and not held["vtune_preset"] and held["bias_en"] and held["band"] == codes["band"]
                   and held["tail"] == codes["tail"])
     await FallingEdge(dut.clk_ref)
     dut.standby.value = 0
@@ -429,16 +447,17 @@ async def standby_relock(dut):
         cocotb.start_soon(watch(name))
     await harness.cycles(300)
     rows = harness.since(exit_time)
-    icp_codes = [row["icp"] for row in rows if row["cp_en"]]
-    # div_rstb leads by one cycle, because the divider's flop passes it on the next falling edge with cp_en
+    # The cycle that enables the pump compares no edge, so the boost is counted from the next
+    icp_codes = [row["icp"] for row in rows if row["cp_en"]][1:]
+    # div_rstb leads by one cycle, because the divider's flop passes it on the next rising edge with cp_en
     order_ok = (set(times) == {"vco_en", "div_rstb", "cp_en", "relock_ready"} and times["vco_en"] < times["div_rstb"]
-                and abs(times["cp_en"] - times["div_rstb"] - PERIOD_NS * 1e-9) < 1e-12 and clock["cp_en"] == 0)
+                and abs(times["cp_en"] - times["div_rstb"] - PERIOD_NS * 1e-9) < 1e-12 and clock["cp_en"] == 1)
     wake_ok = order_ok and times["cp_en"] - times["vco_en"] >= WAKE_CYCLES * PERIOD_NS * 1e-9
     boosted = icp_codes.index(0) if 0 in icp_codes else len(icp_codes)
-    boost_ok = 0 < boosted <= boost and set(icp_codes[:boosted]) == {3} and set(icp_codes[boosted:]) == {0}
+    boost_ok = 0 < boosted <= boost and set(icp_codes[:boosted]) == {BOOST_CODE} and set(icp_codes[boosted:]) == {0}
     ready_ns = (times.get("relock_ready", float("inf")) - exit_time) * 1e9
     ready = first_row(rows, "relock_ready")
-    run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
+    run = None if ready is None else near_run(rows, ready - NEAR_LAG)
     settled, final = settled_after(plant.errors, times.get("cp_en", exit_time))
     settled_ns = (times.get("cp_en", exit_time) + settled - exit_time) * 1e9
     no_lol = not any(row["lol"] for row in rows)
@@ -540,7 +559,7 @@ async def lock_count_floor(dut):
         harness, waited = await override_start(dut, plant, lock_count=value)
         rows = harness.history
         rise = first_row(rows, "locked")
-        run = None if rise is None else near_run(rows, rise - NEAR_LAG, 0)
+        run = None if rise is None else near_run(rows, rise - NEAR_LAG)
         passed = waited is not None and run is not None and run >= NEAR_FLOOR
         report(f"lock_count_{value}", passed, near_cycles=run, locked=int(rise is not None))
         harness.task.cancel()
@@ -562,7 +581,7 @@ async def exit_standby(harness, standby_cycles=50, after_cycles=120):
 
 @bench_test
 async def ready_count(dut):
-    """relock_ready follows the boost and READY_COUNT (8 to 16) consecutive near cycles at the default pump code."""
+    """relock_ready follows the boost and READY_COUNT (8 to 16) consecutive near cycles, which may start in the boost."""
     plant = Plant(parameters("tt"))
     harness, waited = await override_start(dut, plant)
     await harness.write(0x4, 48)
@@ -573,9 +592,9 @@ async def ready_count(dut):
         exit_time, rows = await exit_standby(harness)
         ready = first_row(rows, "relock_ready")
         boost_end = next((index for index, row in enumerate(rows) if row["cp_en"] and row["icp"] == 0), None)
-        run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
+        run = None if ready is None else near_run(rows, ready - NEAR_LAG)
         ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
-        boosted = sum(1 for row in rows[:ready] if row["cp_en"] and row["icp"] == 3) if ready is not None else None
+        boosted = sum(1 for row in rows[:ready] if row["cp_en"] and row["icp"] == BOOST_CODE) - 1 if ready is not None else None
         passed = (waited is not None and ready is not None and boost_end is not None and ready > boost_end and 0 < boosted <= boost
                   and count == min(max(value, NEAR_FLOOR), READY_LIMIT) and run is not None and run >= count
                   and ready_ns <= RELOCK_READY_LIMIT_NS and not any(row["lol"] for row in rows))
@@ -648,12 +667,12 @@ async def register_limits_relock(dut):
     holder.cancel()
     plant.p.near_window = window
     rows = harness.since(exit_time)
-    boosted = sum(1 for row in rows if row["cp_en"] and row["icp"] == 3)
+    boosted = sum(1 for row in rows if row["cp_en"] and row["icp"] == BOOST_CODE) - 1
     ready = first_row(rows, "relock_ready")
     ready_ns = None if ready is None else (rows[ready]["time"] - exit_time) * 1e9
     lol = any(row["lol"] for row in rows)
     passed = (waited is not None and boost == BOOST_LIMIT and count == READY_LIMIT and boosted == boost and ready_ns is not None
-              and ready_ns <= RELOCK_READY_LIMIT_NS and not lol)
+              and ready_ns <= READY_LIMITS_TARGET_NS and not lol)
     report("register_limits_relock", passed, boost=boost, ready_count=count, boost_cycles=boosted, relock_ready_ns=ready_ns,
            lol=int(lol))
     harness.task.cancel()
@@ -685,7 +704,7 @@ async def railed_relock(dut):
 
 @bench_test
 async def slip_during_qualification(dut):
-    """A slip after the boost and before relock_ready restarts the count, and relock_ready needs a whole fresh count."""
+    """A slip late in the boost, before relock_ready, restarts the count, and relock_ready needs a whole fresh count."""
     plant = Plant(parameters("tt"))
     harness, waited = await override_start(dut, plant)
     await FallingEdge(dut.clk_ref)
@@ -694,8 +713,8 @@ async def slip_during_qualification(dut):
     await FallingEdge(dut.clk_ref)
     dut.standby.value = 0
     exit_time = now_s()
-    ended = await harness.until(lambda out: out["cp_en"] and out["icp"] == 0, 200)
-    await harness.cycles(4)
+    ended = await harness.until(lambda out: out["cp_en"], 200)
+    await harness.cycles(BOOST_LIMIT - 6)
     early = harness.history[-1]["relock_ready"]
     slip = len(harness.history)
     await harness.pulses(2)
@@ -703,12 +722,84 @@ async def slip_during_qualification(dut):
     rows = harness.history
     lol = first_row(rows, "lol", slip)
     ready = first_row(rows, "relock_ready", slip)
-    run = None if ready is None else near_run(rows, ready - NEAR_LAG, 0)
+    run = None if ready is None else near_run(rows, ready - NEAR_LAG)
     gap = None if ready is None else ready - slip
     passed = (waited is not None and ended is not None and not early and lol is not None and ready is not None
               and gap >= NEAR_FLOOR + NEAR_LAG and rows[ready]["time"] - exit_time <= RELOCK_READY_LIMIT_NS * 1e-9)
     report("slip_during_qualification", passed, lol=int(lol is not None), cycles_to_ready=gap, near_cycles=run,
            relock_ready_ns=None if ready is None else (rows[ready]["time"] - exit_time) * 1e9)
+    harness.task.cancel()
+
+
+@bench_test
+async def rail_flag_exit(dut):
+    """The rail flag set in lock makes the next standby exit a recalibration: no lol, and relock_ready rises with locked.
+
+    A cold start afterwards clears a flag that was set again.
+    """
+    plant = Plant(parameters("tt"))
+    harness, took = await cold_start(dut, plant)
+
+    # Hold vt_high past the rail count while the loop stays phase locked
+    async def set_flag():
+        window = list(plant.p.window)
+        plant.p.window = [window[0], 0.05]
+        await harness.cycles(RAIL_CYCLES + 50)
+        plant.p.window = window
+        await harness.cycles(4)
+        return bool((await harness.read(0x7)) & 0x08)
+
+    flagged = await set_flag()
+    exit_time, rows = await standby_exit(harness, after_cycles=6000)
+    locked = first_row(rows, "locked")
+    ready = first_row(rows, "relock_ready")
+    searched = any(row["state"] == STATES.index("BAND_SEARCH") for row in rows)
+    lol = any(row["lol"] for row in rows)
+    cleared = not (await harness.read(0x7)) & 0x08
+
+    # Set the flag again, then drop enable and start cold
+    again = await set_flag()
+    dut.enable.value = 0
+    await harness.cycles(20)
+    dut.enable.value = 1
+    await harness.cycles(20)
+    cold_cleared = not (await harness.read(0x7)) & 0x08
+    passed = (took is not None and flagged and searched and not lol and locked is not None and ready == locked and cleared and again
+              and cold_cleared)
+    report("rail_flag_exit", passed, flagged=int(flagged), searched=int(searched), lol=int(lol),
+           locked_us=None if locked is None else (rows[locked]["time"] - exit_time) * 1e6,
+           relock_ready_us=None if ready is None else (rows[ready]["time"] - exit_time) * 1e6, cleared=int(cleared),
+           cold_start_cleared=int(cold_cleared))
+    harness.task.cancel()
+
+
+@bench_test
+async def hold_dropped(dut):
+    """A short standby keeps vtune on the filter; a long one, or a window comparator in standby, presets it."""
+    plant = Plant(parameters("tt"))
+    harness, waited = await override_start(dut, plant)
+    results = {}
+    for name, cycles in (("short", 100), ("long", HOLD_CYCLES + 20), ("window", 100)):
+        window = list(plant.p.window)
+        await FallingEdge(dut.clk_ref)
+        dut.standby.value = 1
+        if name == "window":
+            await harness.cycles(40)
+            plant.p.window = [window[0], 0.05]
+            await harness.cycles(cycles - 40)
+        else:
+            await harness.cycles(cycles)
+        held = harness.history[-1]["vtune_preset"] == 0
+        plant.p.window = window
+        await FallingEdge(dut.clk_ref)
+        dut.standby.value = 0
+        await harness.until(lambda out: out["cp_en"], 40)
+        boosted = harness.history[-1]["icp"] == BOOST_CODE
+        results[name] = (held, boosted)
+        await harness.until(lambda out: out["locked"], 1000)
+    passed = waited is not None and results == {"short": (True, True), "long": (False, False), "window": (False, False)}
+    report("hold_dropped", passed, **{f"{name}_held": int(held) for name, (held, _) in results.items()},
+           **{f"{name}_boosted": int(boosted) for name, (_, boosted) in results.items()})
     harness.task.cancel()
 
 
@@ -784,7 +875,7 @@ async def enable_dropped(dut):
         before = {key: int(getattr(dut, key).value) for key in STOPPED}
         await FallingEdge(dut.clk_ref)
         dut.enable.value = 0
-        times = await falls(dut, STOPPED, 6)
+        times = await falls(dut, STOPPED, 8)
         passed = reached is not None and stop_order(before, times)
         report(f"enable_dropped_{name.lower()}", passed, reached=int(reached is not None),
                **{f"{key}_fall_ns": None if times[key] is None else times[key] * 1e9 for key in STOPPED})
@@ -815,7 +906,7 @@ async def enable_dropped(dut):
     report("reset_stop_order", passed, **{f"{key}_fall_ns": None if times[key] is None else times[key] * 1e9 for key in STOPPED})
 
 
-RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: 0x0C, 0x4: BOOST_LIMIT, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00, 0xB: 0x08}
+RESET_VALUES = {0x0: 0x01, 0x1: 0x05, 0x2: 0x40, 0x3: BOOST_CODE << 2, 0x4: BOOST_LIMIT, 0x5: 0x10, 0x6: 0x20, 0x8: 0x00, 0xB: 0x08}
 # Written values that the register block limits, and what it keeps
 LIMITED = ((0x4, 0xFF, BOOST_LIMIT), (0x4, BOOST_LIMIT + 1, BOOST_LIMIT), (0xB, 0xFF, READY_LIMIT), (0xB, 0x03, NEAR_FLOOR),
            (0xB, 0x00, NEAR_FLOOR))
@@ -837,7 +928,7 @@ async def registers(dut):
         got = await harness.read(address)
         if got != kept:
             wrong.append(f"limit {address:#x}: {value:#x} kept as {got:#x}, not {kept:#x}")
-    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x0C)):
+    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x09)):
         await harness.write(address, value)
         got = await harness.read(address)
         if got != value:
@@ -900,29 +991,40 @@ async def model_cold_start(dut):
 
 @bench_test
 async def model_relock(dut):
-    """Standby exits with the synchroniser's wait swept, at the calibration temperature and after the range."""
+    """Standby exits with the synchroniser's wait swept, at the calibration temperature and after the range.
+
+    A short standby holds vtune on the filter and a long one presets it to vmid, so both paths run at each
+    temperature. The temperature crosses the range during a long standby, as it can only do in one.
+    """
     found = Parameters.load(os.environ["DRATANK_PLANT"])
     plant = Plant(found)
     harness, took = await cold_start(dut, plant)
     report("model_relock_cold_start", took is not None, cold_start_us=None if took is None else took / 1e3)
-    # The reference's duty cycle moves the release edge, so the wait is swept past both ends by that much.
-    # The divider's retiming flop takes the logic's own delay out of the start error.
-    sweep = [(temperature, float(wait)) for temperature in (found.temperature, found.far_temperature)
-             for wait in np.linspace(-REFERENCE_DUTY_S, found.sync_period + REFERENCE_DUTY_S, 6)]
-    for temperature, wait in sweep:
-        exit_time, rows = await standby_exit(harness, temperature=temperature, sync_wait=wait)
+
+    # Sweep the synchroniser's wait over its whole range at both ends of the reference's duty-cycle range
+    waits = [float(wait) for wait in np.linspace(0.0, found.sync_period, 5)]
+    exits = [(duty, wait) for duty in REFERENCE_DUTIES for wait in waits]
+    sweep = [(found.temperature, "hold") + one for one in exits] + [(found.temperature, "preset") + one for one in exits]
+    sweep += [(found.far_temperature, "preset") + one for one in exits] + [(found.far_temperature, "hold") + one for one in exits]
+    for temperature, path, duty, wait in sweep:
+        standby_ns = SHORT_STANDBY_NS if path == "hold" else LONG_STANDBY_NS
+        REFERENCE["duty"] = duty
+        exit_time, rows = await standby_exit(harness, standby_ns=standby_ns, temperature=temperature, sync_wait=wait)
         enabled = [row["time"] for row in rows if row["cp_en"]]
         ready = [row["time"] for row in rows if row["relock_ready"]]
+        preset = bool(rows[0]["vtune_preset"])
         try:
-            settled, final = settled_after(plant.errors, exit_time)
-            relock = settled
+            relock, final = settled_after(plant.errors, exit_time)
         except ValueError:
             relock, final = None, None
-        report(f"model_relock_{temperature:g}C_{wait * 1e12:.0f}ps", relock is not None,
+        passed = relock is not None and preset == (path == "preset")
+        report(f"model_relock_{path}_{temperature:g}C_{100 * duty:.0f}pct_{wait * 1e12:.0f}ps", passed,
                relock_us=None if relock is None else relock * 1e6, final_error_ps=None if final is None else final * 1e12,
                start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None,
                enable_us=(enabled[0] - exit_time) * 1e6 if enabled else None,
-               relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12)
+               relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12,
+               duty_pct=100 * duty, path=path, preset=int(preset), lol=int(any(row["lol"] for row in rows)))
+
         # Wait for lock again so that the next standby starts from LOCKED
         await harness.until(lambda out: out["locked"], 1000)
 

@@ -86,7 +86,7 @@ LOGIC_TESTS = ["reset_outputs", "registers", "cold_start_tt", "cold_start_ss", "
                "setpoint_out_of_reach", "target_out_of_range", "railed_loop", "loss_of_lock", "standby_relock",
                "temperature_ramp", "amplitude_drift", "cold_start_overrides", "lock_count_floor", "ready_count",
                "ready_after_slip", "relock_timeout", "register_limits_relock", "railed_relock", "slip_during_qualification",
-               "far_temperature_relock", "enable_dropped"]
+               "far_temperature_relock", "rail_flag_exit", "hold_dropped", "enable_dropped"]
 
 
 def main(argv):

@@ -164,9 +164,11 @@ class Plant:
     a tail step. The divider's counter starts preload_counts periods of its 2/f clock into its count, so
     its first output period is that much shorter.
 
-    The divider's retiming flop passes div_rstb on the falling reference edge after the logic's, so the
+    The divider's retiming flop passes div_rstb on the rising reference edge after the logic's, so the
     divider starts and stops a cycle after div_rstb, retime_delay after that edge, whatever the logic's
-    own delay. The logic enables the pump on that same edge.
+    own delay. The logic enables the pump on that same edge, and the PFD's first reference edge is the
+    next one. The divider's output is high while it is held, falls half a period before its first
+    rising edge and first rises a whole period less the preload after its sampling edge.
 
     The oscillator clocks the divider only once bias_en and vco_en have both been set for osc_settle.
     A divider released earlier waits for that clock, then for its synchroniser, and gives no feedback
@@ -326,24 +328,25 @@ class Plant:
         if self.relock is not None and not out["cp_en"]:
             self.state = self.relock.state
             self.relock = None
-        # The retiming flop beside the divider passes div_rstb on the falling edge after the logic's
+        # The retiming flop beside the divider passes div_rstb on the rising edge after the logic's
         retimed, self.retimed = self.retimed, bool(out["div_rstb"])
         if not (vco_on and retimed):
             self.running = False
             self.first_rise = None
-            edges.append((time, 0))
+            edges.append((time, 1))
         elif not self.running:
-            # Released on the last falling reference edge, counted from the clock if that comes later
+            # Released on this rising reference edge, counted from the clock if that comes later
             self.running = True
-            release = time - self.period / 2 + self.p.retime_delay
+            release = time + self.p.retime_delay
             half = 0.5 * self.p.divide / self.frequency(self.tank_vtune)
             preload = self.p.preload_counts * 2 / self.frequency(self.tank_vtune)
-            self.first_rise = max(release, self.clock_at) + self.sync_wait + self.moved("divider_delay") + half - preload
+            self.first_rise = max(release, self.clock_at) + self.sync_wait + self.moved("divider_delay") + 2 * half - preload
+            edges.append((self.first_rise - half, 0))
             if out["cp_en"]:
+                # The PFD wakes after this edge, so the first pair is judged on the next one
                 self.relock = model.Relock(self.loop, self.vtune, self.frequency)
                 self.relock.state = self.state.copy()
                 self.enabled_at = time
-                edges += self._pump_start(time, int(out["icp"]))
             else:
                 first, self.first_rise = self.first_rise, None
                 edges += [(first, 1), (first + half, 0)]

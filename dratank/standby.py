@@ -14,7 +14,7 @@ from .measure import MeasureError
 
 SETTLE_SHARE = 0.05          # the oscillator's amplitude and the pump's charge count as settled within this share
 # Release to just before the loop's first PFD pulse. With the divider's preload the first feedback edge
-# can come ahead of the reference edge, about 4.2 ns after the retimed release at the earliest (ff,
+# can come ahead of the reference edge, about 9.2 ns after the retimed release at the earliest (ff,
 # shortest wait), and its pulse moves vtune and with it the swing.
 FIRST_PULSE_S = 2.0e-9
 FINAL_WINDOW_S = 10e-9       # end of the record that sets the amplitude the oscillator has grown to

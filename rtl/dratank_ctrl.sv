@@ -45,19 +45,19 @@ module dratank_ctrl (
     localparam int RAIL_CYCLES = 256;      // window comparator held before the rail flag
     localparam int WAKE_CYCLES = 8;        // oscillator start, 80 ns against 54 ns at worst on the extracted core
     localparam int NEAR_FLOOR = 8;         // least qualification count of lock and of relock_ready
-    localparam int BOOST_NEAR = 8;         // near cycles that end the boost early
     localparam int RETRIES = 3;            // failed acquisitions before CAL_FAIL
+    localparam int HOLD_CYCLES = 1000;     // standby that keeps vtune on the filter, leakage drift under 10 mV
 
     // The relock time-out counts from the first cycle that sees the standby pin low, which the
     // synchroniser delays by up to two cycles, so 98 cycles end within 1 us of the pin.
     localparam int RELOCK_CYCLES = 98;
 
-    // Register limits, so that the wake, the longest boost, its trail and the readiness count
-    // end at least DROPOUT_CYCLES before the time-out and no legal value forces lol
-    localparam int TRAIL_CYCLES = 3;
-    localparam int DROPOUT_CYCLES = 8;
-    localparam int READY_LIMIT = 16;
-    localparam int BOOST_LIMIT = RELOCK_CYCLES - WAKE_CYCLES - TRAIL_CYCLES - READY_LIMIT - DROPOUT_CYCLES;
+    // Register limits
+    // A held relock needs the whole 63-cycle boost to settle. With near held off through it, the
+    // readiness count then ends 80 cycles plus the count after the standby pin, so a count of 10
+    // keeps relock_ready within 0.9 us, 8 cycles ahead of the time-out, and no legal value forces lol.
+    localparam int BOOST_LIMIT = 63;
+    localparam int READY_LIMIT = 10;
 
     // Window count at the target, both edges of fb over 256 reference cycles
     localparam logic [9:0] COUNT_TARGET = 10'd512;
@@ -91,13 +91,14 @@ module dratank_ctrl (
     assign {enable_s, standby_s, amp_s, vt_low_s, vt_high_s, near_s} = in_sync;
     wire window_out = vt_low_s | vt_high_s;
 
-    // Enables, registered on the falling reference edge
-    // A flop beside the divider takes div_rstb on the next falling edge, so the divider runs one
+    // Enables
+    // A flop beside the divider takes div_rstb on the next rising edge, so the divider runs one
     // cycle behind it and div_running follows the divider. The pump and the preset wait for that
-    // edge, so the PFD's first reference edge still meets the divider's first edge.
-    logic div_run, pump_run, preset_hold, div_running;
+    // edge. The divider's first rising edge comes a whole period after it, so the PFD's first
+    // reference edge meets it whatever the reference's duty cycle.
+    logic div_run, pump_run, preset_hold, div_running, count_hold, vtune_held;
     logic [1:0] icp_next;
-    always_ff @(negedge clk_ref or negedge rst_sync)
+    always_ff @(posedge clk_ref or negedge rst_sync)
         if (!rst_sync) begin
             div_rstb     <= 1'b0;
             div_running  <= 1'b0;
@@ -108,22 +109,28 @@ module dratank_ctrl (
             div_rstb     <= div_run;
             div_running  <= div_rstb;
             cp_en        <= pump_run && div_rstb;
-            vtune_preset <= preset_hold || !div_rstb;
+            vtune_preset <= preset_hold || (!div_rstb && !vtune_held);
             icp          <= icp_next;
         end
 
+    // Keep the counts half a cycle past the divider's stop, until the first synchroniser stage has taken them
+    always_ff @(negedge clk_ref or negedge rst_sync)
+        if (!rst_sync) count_hold <= 1'b0;
+        else           count_hold <= div_running;
+    wire counting = div_running || count_hold;
+
     // Feedback edge counters, Gray coded, held clear while the divider is stopped
     logic [9:0] rise_count, rise_gray, fall_count, fall_gray;
-    always_ff @(posedge fb_clk or negedge div_running)
-        if (!div_running) begin
+    always_ff @(posedge fb_clk or negedge counting)
+        if (!counting) begin
             rise_count <= '0;
             rise_gray  <= '0;
         end else begin
             rise_count <= rise_count + 10'd1;
             rise_gray  <= (rise_count + 10'd1) ^ ((rise_count + 10'd1) >> 1);
         end
-    always_ff @(negedge fb_clk or negedge div_running)
-        if (!div_running) begin
+    always_ff @(negedge fb_clk or negedge counting)
+        if (!counting) begin
             fall_count <= '0;
             fall_gray  <= '0;
         end else begin
@@ -213,7 +220,7 @@ module dratank_ctrl (
             setpoint_reg   <= 4'd5;
             lock_count_reg <= 8'd64;
             icp_default    <= 2'd0;
-            icp_boost      <= 2'd3;
+            icp_boost      <= 2'd1;
             boost_reg      <= 8'(BOOST_LIMIT);
             ready_count_reg <= 8'd8;
             band_reg       <= 5'd16;
@@ -276,9 +283,10 @@ module dratank_ctrl (
     logic [8:0] rail_timer;
     logic [7:0] boost_timer;
     logic [2:0] boost_trail;
-    logic [7:0] near_count, ready_count;
+    logic [7:0] ready_count;
     logic [6:0] relock_timer;
     logic       relocking, relock_late;
+    logic [$clog2(HOLD_CYCLES + 1) - 1:0] hold_timer;
     logic       setpoint_up;
 
     function automatic logic [9:0] distance(input logic [9:0] count);
@@ -300,12 +308,11 @@ module dratank_ctrl (
 
     // A near cycle counts only with both window comparators clear and no edge difference
     wire near_held = near_s && !window_out && edges_valid && phase_difference == 10'd0 && (state == SETTLE || state == LOCKED);
-    wire boost_near = near_held && ({1'b0, near_count} + 9'd1 >= 9'(BOOST_NEAR));
 
-    // Near judges the pulses of three cycles back, so the ready count waits until those ran at the default code
+    // relock_ready needs the boost and its trail over, since near judges the pulses of three cycles back,
+    // but the near count runs through the boost, so a settled loop is ready as the boost ends
     wire boost_done = (boost_timer == 8'd0) && (boost_trail == 3'd0);
-    wire ready_held = near_held && boost_done;
-    wire near_ready = ready_held && ({1'b0, ready_count} + 9'd1 >= {1'b0, ready_count_reg});
+    wire near_ready = near_held && boost_done && ({1'b0, ready_count} + 9'd1 >= {1'b0, ready_count_reg});
     wire ready_rise = relocking && !relock_late && near_ready && state == SETTLE && !standby_s && enable_s;
 
     assign setpoint = (setpoint_up && setpoint_reg != 4'hf) ? setpoint_reg + 4'd1 : setpoint_reg;
@@ -335,7 +342,10 @@ module dratank_ctrl (
                 preset_hold = 1'b0;
                 if (boost_timer != 8'd0) icp_next = icp_boost;
             end
-            STANDBY: vco_next = !standby_s;
+            STANDBY: begin
+                vco_next    = !standby_s;
+                preset_hold = !vtune_held;
+            end
             CAL_FAIL: vco_next = 1'b1;
             default: ;
         endcase
@@ -397,7 +407,6 @@ module dratank_ctrl (
     task automatic reacquire();
         state           <= SETTLE;
         lock_timer      <= '0;
-        near_count      <= '0;
         ready_count     <= '0;
         difference_base <= edge_difference;
     endtask
@@ -427,7 +436,6 @@ module dratank_ctrl (
             rail_timer      <= '0;
             boost_timer     <= '0;
             boost_trail     <= '0;
-            near_count      <= '0;
             ready_count     <= '0;
             relock_timer    <= '0;
             relocking       <= 1'b0;
@@ -441,6 +449,8 @@ module dratank_ctrl (
             rail_flag       <= 1'b0;
             difference_base <= '0;
             last_count      <= '0;
+            vtune_held      <= 1'b0;
+            hold_timer      <= '0;
         end else begin
             if (status_clear) begin
                 if (pwdata[1]) lol_flag <= 1'b0;
@@ -448,15 +458,13 @@ module dratank_ctrl (
             end
             if (timer != 11'd0) timer <= timer - 11'd1;
             if (!cp_en) difference_base <= '0;
-            // End the boost after its count, or once near has held
+            // End the boost after its whole count, since an early end leaves the loop a step to settle
             if (boost_timer != 8'd0 && cp_en && (state == SETTLE || state == LOCKED))
-                boost_timer <= boost_near ? 8'd0 : boost_timer - 8'd1;
+                boost_timer <= boost_timer - 8'd1;
             boost_trail <= {boost_trail[1:0], boost_timer != 8'd0};
 
-            // Count consecutive near cycles, and those after the boost
-            if (!near_held) near_count <= '0;
-            else if (near_count != 8'hff) near_count <= near_count + 8'd1;
-            if (!ready_held) ready_count <= '0;
+            // Count consecutive near cycles
+            if (!near_held) ready_count <= '0;
             else if (ready_count != 8'hff) ready_count <= ready_count + 8'd1;
 
             // Time out a relock that has not raised relock_ready
@@ -470,8 +478,12 @@ module dratank_ctrl (
                 end
             end
 
+            // Hold vtune only through a standby and its exit; every other path presets it
+            if (state != STANDBY && state != SETTLE && state != LOCKED) vtune_held <= 1'b0;
+
             if (!enable_s && state != OFF) begin
                 state        <= OFF;
+                vtune_held   <= 1'b0;
                 relock_ready <= 1'b0;
                 setpoint_up  <= 1'b0;
                 relocking    <= 1'b0;
@@ -481,11 +493,12 @@ module dratank_ctrl (
                 case (state)
                     OFF:
                         if (enable_s) begin
-                            state   <= BIAS_WAIT;
-                            step    <= STEP_SETTLE;
-                            timer   <= 11'(BIAS_CYCLES);
-                            retries <= '0;
-                            lol     <= 1'b0;
+                            state     <= BIAS_WAIT;
+                            step      <= STEP_SETTLE;
+                            timer     <= 11'(BIAS_CYCLES);
+                            retries   <= '0;
+                            lol       <= 1'b0;
+                            rail_flag <= 1'b0;
                         end
 
                     // Bias settling, then the oscillator wakes before any branch starts the divider
@@ -557,11 +570,11 @@ module dratank_ctrl (
                                     step  <= STEP_DRAIN;
                                     timer <= 11'(COUNT_CYCLES);
                                 end
-                            // The divider stops a cycle after div_rstb and its reset clears the counters a cycle
-                            // after that, so the count is taken from the synchroniser while it still holds the
-                            // value sampled at the stop.
+                            // The divider stops a cycle after div_rstb, and the counters clear on the falling
+                            // edge after that, once the first synchroniser stage has sampled them. The count
+                            // is taken from the synchroniser while it still holds that sample.
                             STEP_DRAIN:
-                                if (timer == 11'(COUNT_CYCLES - 2))
+                                if (timer == 11'(COUNT_CYCLES - 3))
                                     last_count <= window_count;
                                 else if (timer == 11'd0) begin
                                     step  <= STEP_SETTLE;
@@ -627,6 +640,8 @@ module dratank_ctrl (
                             relock_ready <= 1'b0;
                             setpoint_up  <= 1'b0;
                             timer        <= 11'(WAKE_CYCLES);
+                            vtune_held   <= 1'b1;
+                            hold_timer   <= $bits(hold_timer)'(HOLD_CYCLES);
                         end
                     end
 
@@ -672,22 +687,31 @@ module dratank_ctrl (
                             relock_ready <= 1'b0;
                             setpoint_up  <= 1'b0;
                             timer        <= 11'(WAKE_CYCLES);
+                            vtune_held   <= 1'b1;
+                            hold_timer   <= $bits(hold_timer)'(HOLD_CYCLES);
                         end
                     end
 
                     // Codes held; the oscillator wakes first, then the divider and pump start together
+                    // A long standby or a window comparator drops the hold, and vtune goes to the preset
                     STANDBY: begin
                         relocking <= 1'b1;
+                        if (hold_timer != '0) hold_timer <= hold_timer - $bits(hold_timer)'(1);
+                        if (hold_timer == $bits(hold_timer)'(1) || window_out) vtune_held <= 1'b0;
                         if (standby_s) begin
                             timer        <= 11'(WAKE_CYCLES);
                             relock_timer <= 7'(RELOCK_CYCLES);
                             relock_late  <= 1'b0;
                         end else if (timer == 11'd0) begin
+                            // The rail flag's exit is a recalibration, timed and reported as a cold start
                             if (rail_flag && !band_override) begin
-                                rail_flag <= 1'b0;
+                                rail_flag    <= 1'b0;
+                                relocking    <= 1'b0;
+                                relock_timer <= '0;
+                                vtune_held   <= 1'b0;
                                 start_search();
                             end else
-                                start_settle(1'b1);
+                                start_settle(vtune_held);
                         end
                     end
 

@@ -57,10 +57,12 @@ def test_gate_level_run_of_a_synthesised_netlist(tmp_path):
     figures = logic.gate_level(tmp_path / "run", netlist)
     assert figures == {"gate_level_cases": 2, "gate_level_failures": 0, "gate_level_unknown_outputs": 0}
 
-def test_near_run_counts_only_near_cycles_at_the_code():
-    rows = [dict(near=near, cp_en=1, icp=icp) for near, icp in ((1, 3), (1, 3), (1, 0), (0, 0), (1, 0), (1, 0), (1, 0))]
-    assert ctrl_bench.near_run(rows, 6, 0) == 3
-    assert ctrl_bench.near_run(rows, 3, 0) == 0
-    assert ctrl_bench.near_run(rows, 2, 0) == 1
-    assert ctrl_bench.first_row(rows, "near", 3) == 4
-    assert ctrl_bench.first_row(rows, "icp", 7) is None
+def test_near_run_counts_near_cycles_with_the_pump_on_at_any_code():
+    rows = [dict(near=near, cp_en=pump, icp=icp) for near, pump, icp in
+            ((1, 0, 3), (1, 1, 3), (1, 1, 3), (1, 1, 0), (0, 1, 0), (1, 1, 0), (1, 1, 0), (1, 1, 0))]
+    assert ctrl_bench.near_run(rows, 7) == 3
+    assert ctrl_bench.near_run(rows, 4) == 0
+    assert ctrl_bench.near_run(rows, 3) == 3
+    assert ctrl_bench.near_run(rows, 0) == 0
+    assert ctrl_bench.first_row(rows, "near", 4) == 5
+    assert ctrl_bench.first_row(rows, "icp", 3) is None

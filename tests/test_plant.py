@@ -123,13 +123,16 @@ def test_free_running_divider_edges_follow_the_period():
     edges = []
     for cycle in range(1, 30):
         edges += model.cycle(cycle * 10e-9, released)[1]
-    rises = np.array([t for t, level in edges if level == 1])
-    falls = np.array([t for t, level in edges if level == 0])
+    # the held output is high until the release
+    assert edges[0] == (10e-9, 1)
+    rises = np.array([t for t, level in edges[1:] if level == 1])
+    falls = np.array([t for t, level in edges[1:] if level == 0])
     period = 32 / model.p.bands[16]
     assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, period), rel=1e-9)
     assert falls[falls > rises[0]][0] - rises[0] == pytest.approx(period / 2)
-    # first edge: div_rstb seen at 10 ns, retimed on the falling edge at 15 ns, then the divider delay and half a period
-    assert rises[0] == pytest.approx(15e-9 + 0.15e-9 + 0.46e-9 + period / 2)
+    # first rise: div_rstb seen at 10 ns, retimed on the rising edge at 20 ns, then the divider delay and a period
+    assert rises[0] == pytest.approx(20e-9 + 0.15e-9 + 0.46e-9 + period)
+    assert falls[0] == pytest.approx(rises[0] - period / 2)
 
 
 def test_retiming_flop_moves_the_first_edge_and_the_logic_delay_does_not():
@@ -137,7 +140,7 @@ def test_retiming_flop_moves_the_first_edge_and_the_logic_delay_does_not():
     for retime, delay in ((0.1e-9, 0.2e-9), (0.3e-9, 0.2e-9), (0.1e-9, 3.5e-9)):
         model = plant.Plant(parameters(retime_delay=retime, logic_delays=[0.2e-9, 3.5e-9]), logic_delay=delay)
         model.cycle(0.0, OFF)
-        assert [level for _, level in model.cycle(10e-9, dict(OFF, div_rstb=1))[1]] == [0]
+        assert [level for _, level in model.cycle(10e-9, dict(OFF, div_rstb=1))[1]] == [1]
         first[retime, delay] = model.cycle(20e-9, dict(OFF, div_rstb=1))[1][0][0]
     assert first[0.3e-9, 0.2e-9] - first[0.1e-9, 0.2e-9] == pytest.approx(0.2e-9)
     assert first[0.1e-9, 3.5e-9] == pytest.approx(first[0.1e-9, 0.2e-9])
@@ -187,10 +190,10 @@ def test_pump_pulls_the_loop_toward_lock():
     assert model.frequency(model.vtune) == pytest.approx(3.2e9, rel=1e-5)
 
 
-def test_stopped_divider_drives_the_feedback_low():
+def test_stopped_divider_holds_the_feedback_high():
     model = plant.Plant(parameters())
     inputs, edges = model.cycle(0.0, dict(OFF, vco_en=0))
-    assert edges == [(0.0, 0)]
+    assert edges == [(0.0, 1)]
     assert inputs == {"amp_high": 0, "vt_low": 0, "vt_high": 0, "near": 0}
 
 
@@ -223,14 +226,15 @@ def test_divider_released_with_the_oscillator_waits_for_its_clock():
     edges = []
     for cycle in range(1, 6):
         edges += model.cycle(cycle * 10e-9, RUNNING)[1]
-    assert [t for t, level in edges if level == 1] == []
+    assert [t for t, level in edges if level == 1 and t > 10e-9] == []
     # the PFD holds up through the wait, so vtune has been pumped up
     assert model.vtune > model.p.vmid + 0.1
     edges += model.cycle(60e-9, RUNNING)[1]
-    rises = [t for t, level in edges if level == 1]
+    edges += model.cycle(70e-9, RUNNING)[1]
+    rises = [t for t, level in edges if level == 1 and t > 10e-9]
     half = 16 / model.p.bands[16]
-    # clock 50 ns after the enable at 10 ns and its logic delay, then the divider delay and half a period
-    assert rises[0] == pytest.approx(10e-9 + 0.2e-9 + 50e-9 + 0.46e-9 + half)
+    # clock 50 ns after the enable at 10 ns and its logic delay, then the divider delay and a whole period
+    assert rises[0] == pytest.approx(10e-9 + 0.2e-9 + 50e-9 + 0.46e-9 + 2 * half)
 
 
 def test_divider_released_after_the_wake_starts_at_once():
@@ -238,9 +242,10 @@ def test_divider_released_after_the_wake_starts_at_once():
     for cycle in range(8):
         model.cycle(cycle * 10e-9, OFF)
     model.cycle(80e-9, dict(RUNNING, cp_en=0, vtune_preset=1))
-    edges = model.cycle(90e-9, RUNNING)[1]
     half = 16 / model.p.bands[16]
-    assert edges[0] == (pytest.approx(85e-9 + 0.15e-9 + 0.46e-9 + half), 1)
+    # released on the rising edge at 90 ns: the output falls first, and the first pair is judged at 100 ns
+    assert model.cycle(90e-9, RUNNING)[1] == [(pytest.approx(90e-9 + 0.15e-9 + 0.46e-9 + half), 0)]
+    assert model.cycle(100e-9, RUNNING)[1][0] == (pytest.approx(90e-9 + 0.15e-9 + 0.46e-9 + 2 * half), 1)
 
 
 
@@ -261,16 +266,18 @@ def test_near_takes_a_lead_and_a_lag_window(error, near):
     model.cycle(0.0, OFF)
     model.cycle(10e-9, dict(RUNNING, cp_en=0, vtune_preset=1))
     model.cycle(20e-9, RUNNING)
+    model.cycle(30e-9, RUNNING)
     model.relock.error = error
-    assert model.cycle(30e-9, RUNNING)[0]["near"] == near
+    assert model.cycle(40e-9, RUNNING)[0]["near"] == near
 
 
 def test_near_judges_the_pair_of_its_own_reference_edge():
     model = plant.Plant(parameters(), scale=3.2e9 / parameters().bands[16] / 1.003)
     model.cycle(0.0, OFF)
     model.cycle(10e-9, dict(RUNNING, cp_en=0, vtune_preset=1))
+    assert model.cycle(20e-9, RUNNING)[0]["near"] == 0
     judged = []
-    for cycle in range(2, 200):
+    for cycle in range(3, 200):
         judged.append((cycle * 10e-9, model.cycle(cycle * 10e-9, RUNNING)[0]["near"]))
     errors = dict((round(t * 1e12), error) for t, error in model.errors)
     expected = [int(abs(errors[round(t * 1e12)]) <= 100e-12) for t, _ in judged]
@@ -294,7 +301,7 @@ def first_feedback_rise(model):
     """Time of the first rising feedback edge after the oscillator and the pump are enabled together."""
     model.cycle(0.0, dict(OFF, vco_en=0))
     for cycle in range(1, 30):
-        rises = [t for t, level in model.cycle(cycle * 10e-9, RUNNING)[1] if level == 1]
+        rises = [t for t, level in model.cycle(cycle * 10e-9, RUNNING)[1] if level == 1 and model.running]
         if rises:
             return rises[0]
     raise AssertionError("no feedback edge in 30 cycles")
@@ -334,7 +341,8 @@ def test_far_wake_and_divider_delay_move_the_first_feedback_edge():
     delayed = first_feedback_rise(plant.Plant(parameters(far=same | {"divider_delay": 0.76e-9}), temperature=105.0))
     woken = first_feedback_rise(plant.Plant(parameters(far=same | {"osc_settle": 35e-9}), temperature=105.0))
     assert delayed - base == pytest.approx(0.3e-9)
-    assert woken > base + 30e-9
+    # the clock comes 35 ns after the enable at 10 ns, 25 ns past the release at 20 ns
+    assert woken > base + 24e-9
 
 
 def test_far_pump_wake_holds_the_pump_off():
