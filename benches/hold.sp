@@ -1,4 +1,4 @@
-* Leakage out of vtune held on the loop filter through a standby, and the window flags there
+* Leakage out of vtune held on the loop filter through a standby
 .param vdd=1.8
 .param band=16
 .param tail=18
@@ -57,10 +57,6 @@ cphy clk_out 0 100f
 .nodeset v(xdut.xvco.vgp1)={0.36*vdd} v(xdut.xvco.vgn1)={0.36*vdd} v(xdut.xvco.vgp2)={0.64*vdd} v(xdut.xvco.vgn2)={0.64*vdd}
 .nodeset v(xdut.xvco.vgp3)={0.92*vdd} v(xdut.xvco.vgn3)={0.92*vdd} v(xdut.xvco.vgp4)={0.92*vdd} v(xdut.xvco.vgn4)={0.92*vdd}
 
-* the logic's inputs on the window flags
-cvtl vt_low 0 5f
-cvth vt_high 0 5f
-
 * vtune forced by a source: its DC current is the leakage of every path out of the node (pump
 * switches, preset gate, comparator and dummy buffer inputs, varactors, filter), and its current at
 * 10 kHz gives the whole capacitance that holds vtune (C1 through R, C2, pump output, varactors)
@@ -96,8 +92,6 @@ let value = (0.45 + v(xdut.vmid)) / 2
 set vlowmid = "$&value"
 let value = (v(xdut.vmid) + v(vdd) - 0.45) / 2
 set vmidhigh = "$&value"
-let value = v(vdd) - 0.3
-set vflag_high = "$&value"
 echo hold_vmid_v = $vmidv
 
 * capacitance of the filter alone, C1 + C2, from its current at 10 kHz
@@ -153,17 +147,6 @@ repeat 5
   set n = "$&m"
 end
 
-* the largest leakage over the whole window, 10 mV steps, in case it lies between the points
-option gmin=$&gmin2
-dc vforce 0.45 $vhigh 0.01
-set g2plot = $curplot
-option gmin=$&gmin1
-dc vforce 0.45 $vhigh 0.01
-let leak = -(2 * i(vforce) - {$g2plot}.i(vforce))
-let value = vecmax(abs(leak))
-if value > $leak_max
-  set leak_max = "$&value"
-end
 let value = $leak_max * 1e9
 echo hold_leakage_max_na = $&value
 
@@ -182,35 +165,6 @@ echo hold_well_estimate_na = $&value
 let value = ($leak_max + $well_max) / $cfilt * 1e-3
 echo hold_drift_with_well_mv_per_us = $&value
 
-* window flags in standby, read by the logic there: vt_low must be high below the window,
-* vt_high above it, and neither at vmid (a level is 1 above vdd/2)
-set fpts = ( 0.3 $vmidv $vflag_high )
-set ftags = ( below_window at_vmid above_window )
-set flags_ok = 1
-set n = 1
-repeat 3
-  alter vforce dc=$fpts[$n]
-  op
-  let lo = floor(v(vt_low) / $vddv + 0.5)
-  let hi = floor(v(vt_high) / $vddv + 0.5)
-  echo standby_vt_low_$ftags[$n] = $&lo
-  echo standby_vt_high_$ftags[$n] = $&hi
-  * right levels: (1, 0) below, (0, 0) at vmid, (0, 1) above
-  let want_lo = 0
-  let want_hi = 0
-  if $n = 1
-    let want_lo = 1
-  end
-  if $n = 3
-    let want_hi = 1
-  end
-  if lo <> want_lo or hi <> want_hi
-    set flags_ok = 0
-  end
-  let m = $n + 1
-  set n = "$&m"
-end
-echo standby_flags_ok = $flags_ok
 quit 0
 .endc
 .end

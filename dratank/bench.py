@@ -630,6 +630,17 @@ def standby_wake(folder, vdd):
     return {"osc_settle_ns": settle * 1e9, "pump_wake_ns": wake * 1e9, "pump_first_charge_pct": first} | offsets
 
 
+HOLD_S = 20e-6               # longest standby through which the logic holds vtune on the filter, HOLD_CYCLES
+
+
+def hold_leakage(corner, band, tail, temperature=None):
+    """Leakage out of vtune held on the filter in standby, and its drift over the hold time with the well estimate, mV."""
+    suffix = "" if temperature is None else "_far"
+    run = run_deck(corner, "hold", {"band": int(band), "tail": int(tail)}, f"hold{suffix}", temperature)
+    figures = printed_figures(run.log, ["hold_leakage_max_na", "hold_well_estimate_na", "hold_drift_with_well_mv_per_us"])
+    return figures | {"hold_drift_mv": figures["hold_drift_with_well_mv_per_us"] * HOLD_S * 1e6}
+
+
 def wake_fields(wake):
     """The plant's wake and divider delay from the figures of a standby exit, s."""
     return {"divider_delay": wake["divider_first_edge_ns"] * 1e-9, "osc_settle": wake["osc_settle_ns"] * 1e-9,
@@ -675,7 +686,7 @@ def plant_parameters(corner, found, temperature):
     say(f"plant: detector, window and lock thresholds, standby exit and tail step, and the blocks again at {far:g} C")
 
     # Run the calibration and far decks side by side, the two standby exits, the longest, first
-    wake, wake_far, settle, calibrated, moved, levels, levels_far, (blocks_far, tuning_far), retime = side_by_side(
+    wake, wake_far, settle, calibrated, moved, levels, levels_far, (blocks_far, tuning_far), retime, hold, hold_far = side_by_side(
         lambda: standby.standby_exit(corner, found.band, found.tail),
         lambda: far_standby_exit(corner, found.band, found.tail, far),
         lambda: swing_settle(corner, found.tail, found.vmid),
@@ -684,7 +695,9 @@ def plant_parameters(corner, found, temperature):
         lambda: detector_thresholds(corner),
         lambda: detector_thresholds(corner, far, hotter=far > temperature),
         lambda: far_blocks(corner, found, far),
-        lambda: retime_delay(corner))
+        lambda: retime_delay(corner),
+        lambda: hold_leakage(corner, found.band, found.tail),
+        lambda: hold_leakage(corner, found.band, found.tail, far))
 
     volts, hertz = np.array(found.tuning).T
     at_vmid = found.frequency(found.vmid)
@@ -699,11 +712,12 @@ def plant_parameters(corner, found, temperature):
         drift=moved.freq / calibrated.freq - 1, amplitude=sorted((int(code), float(swing)) for code, swing in found.swings.items()),
         amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT, **levels,
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
-        lag_share=found.lag_share, lag_tau=found.lag_tau, logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS, swing_settle=settle, **wake_fields(wake),
+        lag_share=found.lag_share, lag_tau=found.lag_tau, logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS,
+        hold_drift=1e-3 * max(hold["hold_drift_mv"], hold_far["hold_drift_mv"]), swing_settle=settle, **wake_fields(wake),
         generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}",
         far=levels_far | blocks_far | wake_fields(wake_far) | {"tuning": tuning})
-    figures = (wake | {"swing_settle_ns": settle * 1e9, "retime_delay_ps": retime * 1e12}
-               | {f"far_{name}": value for name, value in wake_far.items()})
+    figures = (wake | {"swing_settle_ns": settle * 1e9, "retime_delay_ps": retime * 1e12} | hold
+               | {f"far_{name}": value for name, value in wake_far.items()} | {f"far_{name}": value for name, value in hold_far.items()})
     return parameters, figures
 
 
@@ -723,8 +737,16 @@ def retime_delay(corner):
     return printed_figures(run.log, ["retime_delay_ps"])["retime_delay_ps"] * 1e-12
 
 
+RELOCK_EXITS = 40            # the model's standby exits: two paths, two temperatures, two duty cycles, five waits
+
+
 def logic_rows(corner, parameters):
-    """cold_start_us and relock_us of the logic against the plant model, with the figures behind them."""
+    """cold_start_us and relock_us of the logic against the plant model, with the figures behind them.
+
+    A short standby holds vtune and a long one presets it, so the relock and relock_ready figures are
+    also given for the held exits alone. relock_ready_early_us is the largest lead of relock_ready over
+    the 20 ps settle, which is at most 0 when relock_ready never comes before the settle.
+    """
     path = corner.folder / "plant.json"
     parameters.save(path)
     say("model: cold start and relock of the logic under cocotb")
@@ -735,23 +757,34 @@ def logic_rows(corner, parameters):
         raise BenchError(f"the logic did not lock or settle in {', '.join(failed)}")
     starts = [record["cold_start_us"] for record in records if record["case"].startswith("model_cold_start_")]
     relocks = [record for record in records if record["case"].startswith("model_relock_") and "relock_us" in record]
-    if len(starts) != 8 or len(relocks) != 12:
-        raise BenchError(f"the logic runs gave {len(starts)} cold starts and {len(relocks)} relocks, not 8 and 12")
+    if len(starts) != 8 or len(relocks) != RELOCK_EXITS:
+        raise BenchError(f"the logic runs gave {len(starts)} cold starts and {len(relocks)} relocks, not 8 and {RELOCK_EXITS}")
     unready = [record["case"] for record in relocks if record["relock_ready_us"] is None]
     if unready:
         raise BenchError(f"relock_ready never rose in {', '.join(unready)}")
+    held = [record for record in relocks if record["path"] == "hold"]
+    preset = [record for record in relocks if record["path"] == "preset"]
+    if not held or not preset:
+        raise BenchError(f"the relocks hold {len(held)} held exits and {len(preset)} from the preset; each path needs some")
     calibration = [record for record in relocks if record["temperature"] == parameters.temperature]
     moved = [record for record in relocks if record["temperature"] != parameters.temperature]
     worst = max(relocks, key=lambda record: record["relock_us"])
     ready = max(record["relock_ready_us"] for record in relocks)
+
+    def early(records):
+        return max(record["relock_us"] - record["relock_ready_us"] for record in records)
+
     return {
         "cold_start_us": max(starts),
         "cold_start_best_us": min(starts),
         "relock_us": worst["relock_us"],
         "relock_margin_us": 1.0 - worst["relock_us"],
+        "relock_hold_us": max(record["relock_us"] for record in held),
+        "relock_preset_us": max(record["relock_us"] for record in preset),
         "relock_calibration_us": max(record["relock_us"] for record in calibration),
         "relock_far_us": max(record["relock_us"] for record in moved),
         "relock_worst_wait_ps": worst["wait_ps"],
+        "relock_worst_duty_pct": worst["duty_pct"],
         "relock_worst_start_error_ps": worst["start_error_ps"],
         "relock_final_error_ps": max((record["final_error_ps"] for record in relocks), key=abs),
         "relock_ready_us": ready,
@@ -759,6 +792,9 @@ def logic_rows(corner, parameters):
         "relock_ready_first_us": min(record["relock_ready_us"] for record in relocks),
         "relock_ready_calibration_us": max(record["relock_ready_us"] for record in calibration),
         "relock_ready_far_us": max(record["relock_ready_us"] for record in moved),
+        "relock_ready_early_us": early(relocks),
+        "relock_ready_early_hold_us": early(held),
+        "relock_ready_early_preset_us": early(preset),
         "pump_enable_us": worst["enable_us"],
         "band_drift_pct": 100 * parameters.drift,
         "swing_drift_pct": 100 * parameters.amplitude_drift,

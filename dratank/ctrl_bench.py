@@ -25,7 +25,7 @@ COLD_START_LIMIT_NS = 40000.0
 SETTLED_S = 20e-12
 SAMPLE_PS = 10               # outputs are read this long after a rising reference edge, past the flops' delay in a gate-level run
 REFERENCE_DUTIES = (0.45, 0.55)   # ends of the reference's duty-cycle range, the pin requirement
-HOLD_CYCLES = 1000           # standby cycles through which the logic holds vtune on the filter
+HOLD_CYCLES = 2000           # standby cycles through which the logic holds vtune on the filter
 SHORT_STANDBY_NS = 2000      # a standby that keeps the hold
 LONG_STANDBY_NS = (HOLD_CYCLES + 100) * PERIOD_NS
 WAKE_CYCLES = 8
@@ -269,12 +269,16 @@ def settled_after(errors, start):
     return float(times[first] - start), final
 
 
-async def standby_exit(harness, standby_ns=2000, after_cycles=400, temperature=None, sync_wait=None, logic_delay=None):
-    """Standby with the codes held, then exit; returns the exit time and the histories of the exit."""
+async def standby_exit(harness, standby_ns=2000, after_cycles=400, temperature=None, sync_wait=None, logic_delay=None, drift=0.0):
+    """Standby with the codes held, then exit; returns the exit time and the histories of the exit.
+
+    drift moves vtune and the filter's and lag's states by that many volts before the exit, as leakage would.
+    """
     dut, plant = harness.dut, harness.plant
     await FallingEdge(dut.clk_ref)
     dut.standby.value = 1
     await Timer(standby_ns, unit="ns")
+    plant.state = plant.state + drift
     if temperature is not None:
         plant.temperature = temperature
     if sync_wait is not None:
@@ -775,29 +779,22 @@ async def rail_flag_exit(dut):
 
 @bench_test
 async def hold_dropped(dut):
-    """A short standby keeps vtune on the filter; a long one, or a window comparator in standby, presets it."""
+    """A short standby keeps vtune on the filter and boosts the exit; a longer one than the hold time presets it and does not."""
     plant = Plant(parameters("tt"))
     harness, waited = await override_start(dut, plant)
     results = {}
-    for name, cycles in (("short", 100), ("long", HOLD_CYCLES + 20), ("window", 100)):
-        window = list(plant.p.window)
+    for name, cycles in (("short", 100), ("edge", HOLD_CYCLES - 20), ("long", HOLD_CYCLES + 20)):
         await FallingEdge(dut.clk_ref)
         dut.standby.value = 1
-        if name == "window":
-            await harness.cycles(40)
-            plant.p.window = [window[0], 0.05]
-            await harness.cycles(cycles - 40)
-        else:
-            await harness.cycles(cycles)
+        await harness.cycles(cycles)
         held = harness.history[-1]["vtune_preset"] == 0
-        plant.p.window = window
         await FallingEdge(dut.clk_ref)
         dut.standby.value = 0
         await harness.until(lambda out: out["cp_en"], 40)
         boosted = harness.history[-1]["icp"] == BOOST_CODE
         results[name] = (held, boosted)
         await harness.until(lambda out: out["locked"], 1000)
-    passed = waited is not None and results == {"short": (True, True), "long": (False, False), "window": (False, False)}
+    passed = waited is not None and results == {"short": (True, True), "edge": (True, True), "long": (False, False)}
     report("hold_dropped", passed, **{f"{name}_held": int(held) for name, (held, _) in results.items()},
            **{f"{name}_boosted": int(boosted) for name, (_, boosted) in results.items()})
     harness.task.cancel()
@@ -994,7 +991,9 @@ async def model_relock(dut):
     """Standby exits with the synchroniser's wait swept, at the calibration temperature and after the range.
 
     A short standby holds vtune on the filter and a long one presets it to vmid, so both paths run at each
-    temperature. The temperature crosses the range during a long standby, as it can only do in one.
+    temperature. The temperature crosses the range during a long standby, as it can only do in one. A held
+    exit starts with vtune moved by the plant's largest drift over the hold time, down at the low duty
+    cycle and up at the high one.
     """
     found = Parameters.load(os.environ["DRATANK_PLANT"])
     plant = Plant(found)
@@ -1009,7 +1008,8 @@ async def model_relock(dut):
     for temperature, path, duty, wait in sweep:
         standby_ns = SHORT_STANDBY_NS if path == "hold" else LONG_STANDBY_NS
         REFERENCE["duty"] = duty
-        exit_time, rows = await standby_exit(harness, standby_ns=standby_ns, temperature=temperature, sync_wait=wait)
+        drift = (found.hold_drift if duty > 0.5 else -found.hold_drift) if path == "hold" else 0.0
+        exit_time, rows = await standby_exit(harness, standby_ns=standby_ns, temperature=temperature, sync_wait=wait, drift=drift)
         enabled = [row["time"] for row in rows if row["cp_en"]]
         ready = [row["time"] for row in rows if row["relock_ready"]]
         preset = bool(rows[0]["vtune_preset"])
@@ -1017,13 +1017,14 @@ async def model_relock(dut):
             relock, final = settled_after(plant.errors, exit_time)
         except ValueError:
             relock, final = None, None
-        passed = relock is not None and preset == (path == "preset")
+        lol = any(row["lol"] for row in rows)
+        passed = relock is not None and preset == (path == "preset") and not lol
         report(f"model_relock_{path}_{temperature:g}C_{100 * duty:.0f}pct_{wait * 1e12:.0f}ps", passed,
                relock_us=None if relock is None else relock * 1e6, final_error_ps=None if final is None else final * 1e12,
                start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None,
                enable_us=(enabled[0] - exit_time) * 1e6 if enabled else None,
                relock_ready_us=(ready[0] - exit_time) * 1e6 if ready else None, temperature=temperature, wait_ps=wait * 1e12,
-               duty_pct=100 * duty, path=path, preset=int(preset), lol=int(any(row["lol"] for row in rows)))
+               duty_pct=100 * duty, path=path, preset=int(preset), lol=int(lol))
 
         # Wait for lock again so that the next standby starts from LOCKED
         await harness.until(lambda out: out["locked"], 1000)

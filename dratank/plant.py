@@ -51,6 +51,7 @@ class Parameters:
     retime_delay: float       # falling reference edge to the divider's release through its retiming flop, s
     near_window: list         # lead and lag of the feedback edge inside which lock_detect gives near, s
     preload_counts: int       # divider clock periods that the TSPC counter starts at, off its first output period
+    hold_drift: float         # vtune's largest move on the filter over the longest standby that holds it, V
     sync_period: float = 625e-12
     osc_settle: float = 0.0   # oscillator amplitude settling after vco_en, s
     pump_wake: float = 0.0    # pump's full charge after cp_en, s
@@ -72,6 +73,8 @@ class Parameters:
             raise MeasureError(f"the window thresholds {self.window} are not inside the supply")
         if len(self.logic_delays) != 2 or not all(0 < delay < self.period_ref / 2 for delay in self.logic_delays):
             raise MeasureError(f"the logic delays {self.logic_delays} need a fast and a slow figure inside half a reference period")
+        if not (_finite_numbers(self.hold_drift) and 0 <= self.hold_drift < 0.1 * self.vdd):
+            raise MeasureError(f"the hold drift {self.hold_drift!r} is not a voltage between 0 and a tenth of the supply")
         if not 0 < self.retime_delay < self.period_ref / 2:
             raise MeasureError(f"the retiming delay {self.retime_delay} is not inside half a reference period")
         if len(self.near_window) != 2 or not all(value > 0 for value in self.near_window):
@@ -359,11 +362,14 @@ class Plant:
         else:
             edges += self._free_cycle(time)
 
+        # The window comparators are held off with the pump
         low, high = self.moved("window")
         vtune = self.vtune
+        pumping = bool(out["cp_en"])
         lead, lag = self.moved("near_window")
         near = self.judged is not None and -lead <= self.judged <= lag
-        return {"amp_high": int(self.amp_high), "vt_low": int(vtune < low), "vt_high": int(vtune > high), "near": int(near)}, edges
+        return {"amp_high": int(self.amp_high), "vt_low": int(pumping and vtune < low), "vt_high": int(pumping and vtune > high),
+                "near": int(near)}, edges
 
     def _set_pump(self, time, code):
         if time < self.enabled_at + self.moved("pump_wake"):

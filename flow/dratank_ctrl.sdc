@@ -34,8 +34,7 @@ foreach bit {0 1 2 3 4} {
 # Every budget counts from the clock edge at the clk_ref pin, so the clock tree is part of each path.
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready}]
-set rise_outputs [get_ports {band[*] tail[*] setpoint[*] bias_en vco_en locked relock_ready lol cal_fail}]
-set fall_outputs [get_ports {div_rstb cp_en vtune_preset icp[*]}]
+set rise_outputs [get_ports {band[*] tail[*] setpoint[*] bias_en vco_en locked relock_ready lol cal_fail div_rstb cp_en vtune_preset icp[*]}]
 set async_inputs [get_ports {enable standby amp_high vt_low vt_high near}]
 
 # Budget the APB on the rising reference edge
@@ -47,8 +46,6 @@ set_output_delay -clock clk_ref -min 0.0 $apb_outputs
 # Settle the codes, enables and status within half a period of their launching edge
 set_output_delay -clock clk_ref -max 5.0 $rise_outputs
 set_output_delay -clock clk_ref -min 0.0 $rise_outputs
-set_output_delay -clock clk_ref -clock_fall -max 5.0 $fall_outputs
-set_output_delay -clock clk_ref -clock_fall -min 0.0 $fall_outputs
 
 # Bound the asynchronous inputs to their synchronisers
 # They are given clk_ref at no delay, so their bounds below are timed as clocked paths.
@@ -74,6 +71,9 @@ set_max_delay 8.7 -ignore_clock_latency -from $feedback_registers -to $gray_firs
 set_false_path -hold -from $feedback_registers -to $gray_first_stage
 
 # Release the feedback counters
-# div_running changes on the same falling edge as the divider's retiming flop, so fb_clk is stopped around its release and the
-# counters' recovery and removal checks have no edge to meet.
-set_false_path -from [get_cells {div_running*}] -to $feedback_registers
+# div_running leaves reset on the rising edge on which the retiming flop releases the divider, whose first edge comes
+# 4.2 ns after that edge at the earliest, so the release is bounded at 3 ns from the clk_ref pin and the recovery stays timed.
+# The counts clear on count_hold's falling edge, once the divider has stopped, so removal has no fb_clk edge to meet.
+set counter_resets [get_cells {div_running* count_hold*}]
+set_max_delay 3.0 -from $counter_resets -to $feedback_registers
+set_false_path -hold -from $counter_resets -to $feedback_registers

@@ -46,7 +46,7 @@ module dratank_ctrl (
     localparam int WAKE_CYCLES = 8;        // oscillator start, 80 ns against 54 ns at worst on the extracted core
     localparam int NEAR_FLOOR = 8;         // least qualification count of lock and of relock_ready
     localparam int RETRIES = 3;            // failed acquisitions before CAL_FAIL
-    localparam int HOLD_CYCLES = 1000;     // standby that keeps vtune on the filter, leakage drift under 10 mV
+    localparam int HOLD_CYCLES = 2000;     // standby that keeps vtune on the filter, 20 us, so leakage moves it 5 mV at most
 
     // The relock time-out counts from the first cycle that sees the standby pin low, which the
     // synchroniser delays by up to two cycles, so 98 cycles end within 1 us of the pin.
@@ -693,11 +693,12 @@ module dratank_ctrl (
                     end
 
                     // Codes held; the oscillator wakes first, then the divider and pump start together
-                    // A long standby or a window comparator drops the hold, and vtune goes to the preset
+                    // A standby longer than the hold time drops the hold, and vtune goes to the preset
+                    // The window comparators are off with the pump, so only the time bounds the drift.
                     STANDBY: begin
                         relocking <= 1'b1;
                         if (hold_timer != '0) hold_timer <= hold_timer - $bits(hold_timer)'(1);
-                        if (hold_timer == $bits(hold_timer)'(1) || window_out) vtune_held <= 1'b0;
+                        if (hold_timer == $bits(hold_timer)'(1)) vtune_held <= 1'b0;
                         if (standby_s) begin
                             timer        <= 11'(WAKE_CYCLES);
                             relock_timer <= 7'(RELOCK_CYCLES);

@@ -157,16 +157,22 @@ def test_logic_delays_refuse_a_missing_or_garbled_file(tmp_path):
 
 
 def relock_records(ready_late=0.55, relock_late=0.9, order=1):
-    """Eight cold starts and twelve relocks at two temperatures, one relock and one relock_ready latest."""
+    """Eight cold starts and forty relocks, one relock and one relock_ready latest.
+
+    Every exit settles 0.1 us before its relock_ready, but for the late relock, which settles after it.
+    """
     records = [{"case": f"model_cold_start_{k}", "passed": True, "cold_start_us": 26.0 + k / 10} for k in range(8)]
     for temperature in (27.0, 105.0):
-        for k in range(6):
-            records.append({"case": f"model_relock_{temperature:g}C_{k}", "passed": True, "relock_us": 0.5 + k / 100,
-                            "relock_ready_us": 0.4 + k / 100, "final_error_ps": 1.0, "start_error_ps": -100.0 + k,
-                            "enable_us": 0.115, "temperature": temperature, "wait_ps": 125.0 * k})
-    late = records[8 + 6 + 2] if order else records[8 + 3]
+        for path in ("hold", "preset"):
+            for k in range(10):
+                records.append({"case": f"model_relock_{path}_{temperature:g}C_{k}", "passed": True, "relock_us": 0.3 + k / 100,
+                                "relock_ready_us": 0.4 + k / 100, "final_error_ps": 1.0, "start_error_ps": -100.0 + k,
+                                "enable_us": 0.115, "temperature": temperature, "wait_ps": 125.0 * (k % 5),
+                                "duty_pct": 45.0 if k < 5 else 55.0, "path": path, "preset": int(path == "preset"), "lol": 0})
+    # the late relock is a held exit at 105 C in one order, and an exit from the preset at 27 C in the other
+    late = records[8 + 20 + 2] if order else records[8 + 10 + 3]
     late["relock_us"] = relock_late
-    other = records[8 + 1] if order else records[8 + 6 + 4]
+    other = records[8 + 1] if order else records[8 + 30 + 4]
     other["relock_ready_us"] = ready_late
     return records
 
@@ -183,7 +189,14 @@ def test_logic_rows_take_the_worst_relock_and_relock_ready(monkeypatch, tmp_path
     assert figures["relock_ready_first_us"] == pytest.approx(0.4)
     assert figures["cold_start_us"] == pytest.approx(26.7)
     far, calibration = (figures["relock_far_us"], figures["relock_calibration_us"])
-    assert (far, calibration) == ((0.9, 0.55) if order else (0.55, 0.9))
+    assert (far, calibration) == ((0.9, 0.39) if order else (0.39, 0.9))
+    held, preset = figures["relock_hold_us"], figures["relock_preset_us"]
+    assert (held, preset) == ((0.9, 0.39) if order else (0.39, 0.9))
+    # the late relock settles 0.9 - (0.4 + k / 100) after its relock_ready, on its own path only
+    early = 0.9 - (0.42 if order else 0.43)
+    assert figures["relock_ready_early_us"] == pytest.approx(early)
+    assert figures["relock_ready_early_hold_us"] == pytest.approx(early if order else -0.1)
+    assert figures["relock_ready_early_preset_us"] == pytest.approx(-0.1 if order else early)
 
 
 def test_logic_rows_fail_on_a_missing_relock_ready_or_a_short_sweep(monkeypatch, tmp_path):
@@ -194,7 +207,7 @@ def test_logic_rows_fail_on_a_missing_relock_ready_or_a_short_sweep(monkeypatch,
     with pytest.raises(bench.BenchError, match="relock_ready never rose"):
         bench.logic_rows(corner, small_plant())
     monkeypatch.setattr(bench.logic, "simulate", lambda *args, **kwargs: relock_records()[:-1])
-    with pytest.raises(bench.BenchError, match="not 8 and 12"):
+    with pytest.raises(bench.BenchError, match="not 8 and 40"):
         bench.logic_rows(corner, small_plant())
 
 

@@ -22,7 +22,7 @@ def parameters(**changes):
                   threshold=0.80, threshold_up=0.88, hysteresis=0.02, window=[0.45, 1.35], pump=pump, boost=boost,
                   r=27e3, c1=8.8e-12, c2=0.9e-12, lag_share=0.1, lag_tau=45e-9, divider_delay=0.46e-9, logic_delays=[0.1e-9, 0.2e-9],
                   retime_delay=0.15e-9, near_window=[100e-12, 100e-12],
-                  preload_counts=0)
+                  preload_counts=0, hold_drift=0.004)
     return plant.Parameters(**(values | changes))
 
 
@@ -313,14 +313,31 @@ def test_plant_at_the_far_temperature_takes_the_far_values():
     up, down = hot.pump_currents(0)
     assert (up(0.9), down(0.9)) == (pytest.approx(300e-6), pytest.approx(280e-6))
     assert hot.pump_currents(3)[0](0.9) == pytest.approx(600e-6)
-    assert hot.cycle(0.0, OFF)[0]["vt_low"] == 1
+    assert hot.cycle(0.0, dict(OFF, cp_en=1))[0]["vt_low"] == 1
     assert (hot.threshold(5), hot.threshold(6)) == (pytest.approx(0.70), pytest.approx(0.76))
     assert (hot.loop.r, hot.loop.c1, hot.loop.c2) == (30e3, 9.6e-12, 1.0e-12)
     assert hot.frequency(1.35, 16) == pytest.approx(1.02 * 0.998 * hot.p.bands[16])
     cold = plant.Plant(parameters(far=far_values()))
-    assert cold.cycle(0.0, OFF)[0]["vt_low"] == 0
+    assert cold.cycle(0.0, dict(OFF, cp_en=1))[0]["vt_low"] == 0
     assert cold.frequency(1.35, 16) == pytest.approx(1.01 * cold.p.bands[16])
     assert cold.loop.r == 27e3
+
+
+def test_window_flags_are_held_off_with_the_pump():
+    model = plant.Plant(parameters())
+    held = dict(OFF, vtune_preset=0)
+    model.state[:] = 0.3
+    assert model.cycle(0.0, held)[0]["vt_low"] == 0
+    assert model.cycle(10e-9, dict(held, cp_en=1))[0]["vt_low"] == 1
+    model.state[:] = 1.5
+    assert model.cycle(20e-9, held)[0]["vt_high"] == 0
+    assert model.cycle(30e-9, dict(held, cp_en=1))[0]["vt_high"] == 1
+
+
+def test_parameters_refuse_a_hold_drift_out_of_range():
+    for drift in (-1e-3, 0.5, float("nan")):
+        with pytest.raises(MeasureError, match="hold drift"):
+            parameters(hold_drift=drift)
 
 
 def test_far_values_follow_a_temperature_set_later_on_a_line():
