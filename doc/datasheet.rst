@@ -216,7 +216,7 @@ The vco bench, with the core loaded by cml_div2 and its converter, the clk_out c
      - 2.51 / 2.51
      - 86.5
 
-The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. The three low bits switch groups of 1, 2 and 4 units, and a static decoder in the core turns the three high bits into seven segments of 8 units, so a carry that the tracking trim meets (15 to 16, 23 to 24, 31 to 32) moves 7 units out and 8 in. Each group has a series switch between its drain and the pair's tail, whose driver turns it on fast and off slowly, so arriving units reach the tail before leaving ones let go and the tail current never dips. A unit that leaves the tail draws nothing, so the DAC takes only the tail's own current. Its gate stays on the bias line, and the kick of its channel charge on that line is measured by the tail_step bench (table below). A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point. In standby, ``en`` opens a series switch in the tail and cuts the varactor bias divider, and the bias line stays biased.
+The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. The three low bits switch groups of 1, 2 and 4 units, and a static decoder in the core turns the three high bits into seven segments of 8 units, so a carry that the tracking trim meets (15 to 16, 23 to 24, 31 to 32) moves 7 units out and 8 in. Each group has a series switch between its drain and the pair's tail, whose driver turns it on fast and off slowly, so arriving units reach the tail before leaving ones let go and the tail current never dips. A unit that leaves the tail draws nothing, so the DAC takes only the tail's own current. Its gate stays on the bias line, and the kick of its channel charge on that line is measured by the tail_step bench (table below). A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point. In standby, ``en`` opens a series switch in the tail, and the bias line and the varactor bias divider stay biased, so the varactors' gates hold their bias and the oscillator comes back at its settled frequency. The divider's switches take their gate from the bias line, so the divider draws its 30 uA while the bias generator runs and nothing when it is off.
 
 The tail_step bench runs the core with the coil, the divider chain and the detector at band 16, and steps the tail code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, each step and back 20 ns apart. It prints the least swing across the steps as a share of the settled swing, the largest change of the divider output's period against the period before the step, and the divider edges that went missing. The rows are the project's own (``signoff/dratank.toml``).
 
@@ -442,7 +442,7 @@ The gain bench measures the pump current against vout at the default and the hig
 
 The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
-About a tenth of the tuning gain reaches the tank late. The varactors' gates are AC-coupled and biased through high-value taps, so a step of vtune moves the frequency by most of its step at once and by the rest with a time constant of tens of nanoseconds. ``benches/vtune_step.sp`` measures it at each corner's lock band, trimmed tail code and lock voltage on two loaded oscillators, one stepped by 50 mV and one held at the end voltage, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), in the gain, model and loop benches alike. In the clean-clone run of 8b6125a (gain bench, extraction) a is 0.108, 0.095 and 0.183 and tau 48.5, 63.4 and 32.9 ns at tt, ss and ff. The lag costs 3.1, 2.7 and 4.6 degrees of phase margin (55.8, 58.6 and 51.2 degrees against 58.9, 61.3 and 55.8 without it) and 0.06 to 0.11 MHz of bandwidth (4.00, 3.55 and 4.26 MHz). To keep the ff margin above the row's 50 degrees, the filter's ripple capacitor went from 385 to 100 fF, which moves the filter's pole from about 9.3 to about 16 MHz. The tables of this section predate that change.
+About a tenth of the tuning gain reaches the tank late. The varactors' gates are AC-coupled and biased through high-value taps, so a step of vtune moves the frequency by most of its step at once and by the rest with a time constant of tens of nanoseconds. ``benches/vtune_step.sp`` measures it at each corner's lock band, trimmed tail code and lock voltage on two loaded oscillators, one stepped by 50 mV and one held at the end voltage, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), in the gain, model and loop benches alike. In the clean-clone run of 8b6125a (gain bench, extraction) a is 0.108, 0.095 and 0.183 and tau 48.5, 63.4 and 32.9 ns at tt, ss and ff. The lag costs 3.1, 2.7 and 4.6 degrees of phase margin (55.8, 58.6 and 51.2 degrees against 58.9, 61.3 and 55.8 without it) and 0.06 to 0.11 MHz of bandwidth (4.00, 3.55 and 4.26 MHz). To keep the ff margin above the row's 50 degrees, the filter's ripple capacitor went from 385 to 100 fF. With the pump output, the tuning input and the wiring, the benches fit C2 at 0.72, 0.67 and 0.78 pF and the filter's pole at 9.2, 8.3 and 10.5 MHz at tt, ss and ff (``tests/cases/plant_*.json``, model bench on the extraction before the varactor divider was kept on through standby). The tables of this section predate that change.
 
 The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock from standby starts. The band and tail codes are held, and vtune is held at vmid by the preset. On one falling reference edge the preset lets go, the divider is released and the PFD and pump are enabled, the pump at code 3 for 72 reference cycles and then at code 0. The release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers until the logic exists, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until the model, started at the guessed start error with either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 

@@ -301,3 +301,18 @@ A bench that ended lent its slot to decks that were still running
 
 The filter fault was not caught at the typical corner
    In the same run the filter fault aimed at a row of the bandwidth at tt alone, where the halved resistor takes the bandwidth from 4.00 to 2.57 MHz, still above 2.5 MHz (the phase margin fell to 42.5 degrees). The fault now aims at the same limit at ss, the corner of the lowest bandwidth.
+
+Holding vtune left the relock at the reference's duty cycle
+   With vtune held on the filter through a short standby and the release still on the falling reference edge, the model's worst relock was 0.795, 0.855 and 0.735 us at tt, ss and ff once the sweep covered a 45 to 55 % reference duty cycle (model sweep against the plant models of b4c00c7, the boost ended by 8 cycles of ``near``). The falling edge moves by ±0.5 ns with the duty cycle, and that start error, not the preset's frequency offset, set the tail. The divider is now released on the rising reference edge, and its output starts high, so its first rising edge comes a whole period later and the duty cycle no longer enters the start error.
+
+A boost cut short left the loop a step to settle
+   Ending the boost before the loop had settled, after 8 to 32 cycles of ``near`` or after 40 to 56 cycles, halved the pump current in the middle of the correction, and the loop then settled again at the lower gain: 0.865 to 0.895 us at ss against 0.546 us with the whole 63-cycle boost (model sweeps of the rising-edge release). A held exit now runs its whole boost, and the ``near`` count runs through it.
+
+The whole boost slowed the exit from the preset
+   After a long standby, vtune starts at vmid, and the whole 63-cycle boost ended while C1 still took up the band's offset. The worst relock at ss rose to 0.996 us at -40 C, against 0.925 us with no boost (model sweeps of the rising-edge release). An exit from the preset now runs at the default pump code from its first cycle.
+
+The window comparators are off in standby
+   The plan dropped the hold when a window comparator saw vtune leave the window in standby. The hold deck (``benches/hold.sp``) found both flags low at every corner whatever vtune was, because the pump's enable holds the comparators off, as ``pump_dc.sp`` checks. The logic drops the hold after 20 us of standby alone, sized from the leakage that the same deck measures.
+
+The standby-exit deck read a frequency step that the oscillator did not make
+   The first frequency windows of the standby-exit deck showed a jump of about 0.08 % 10 ns before the release, when the reference driver's edges shortened ngspice's steps from 9.8 to 6.2 ps. The trapezoidal rule runs a tank slow by about (wh)²/12, so shorter steps read faster. Each window is now corrected for the steps that the simulator took in it, which leaves 0.002 to 0.009 % at the three corners.

@@ -10,11 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from . import flow, logic, measure, model, noise, plant, plots, post, standby
-from .decks import (DIVIDE, ICP_BOOST, ICP_DEFAULT, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner, command_bench,
+from .decks import (DIVIDE, ICP_BOOST, ICP_CODES_UA, ICP_DEFAULT, RELOCK_BOOST, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner, command_bench,
                     printed_figures, queue_ahead, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
 BOOST_LIMIT = 63             # the BOOST register's default and limit, the longest boost
+BOOST_SHARE = (ICP_CODES_UA[RELOCK_BOOST] - ICP_CODES_UA[ICP_DEFAULT]) / (ICP_CODES_UA[ICP_BOOST] - ICP_CODES_UA[ICP_DEFAULT])
 PRELOAD_COUNTS = 2           # divider clock periods that the TSPC counter starts at (stage 2 preset)
 SYNC_SETUP_S = 250e-12       # retimed divider release ahead of a rising divider clock edge, so its synchroniser samples at once
 READY_CYCLES = 8             # consecutive near cycles after the boost that qualify relock_ready, the floor of READY_COUNT
@@ -253,9 +254,21 @@ class Characterisation:
     def icp(self):
         return 0.5 * (self.icp_up + self.icp_dn)
 
+    def relock_up(self, vout):
+        """Up current of the relock's boost code, scaled between the measured default and highest codes as the plant does."""
+        return self.pump_up(vout) + BOOST_SHARE * (self.boost_up(vout) - self.pump_up(vout))
+
+    def relock_down(self, vout):
+        return self.pump_down(vout) + BOOST_SHARE * (self.boost_down(vout) - self.pump_down(vout))
+
+    @property
+    def icp_highest(self):
+        return 0.5 * (self.boost_up(self.vmid) + self.boost_down(self.vmid))
+
     @property
     def icp_boost(self):
-        return 0.5 * (self.boost_up(self.vmid) + self.boost_down(self.vmid))
+        """Pump current of the relock's boost code at vmid."""
+        return 0.5 * (self.relock_up(self.vmid) + self.relock_down(self.vmid))
 
     def frequency(self, vtune):
         """Oscillator frequency at vtune, piecewise linear through the measured points and straight beyond them."""
@@ -430,7 +443,7 @@ def divider_clock_edges(corner, band, tail):
 
 def loop_params(band, tail, release, stop, boost_cycles=BOOST_LIMIT):
     return {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
-            "icp_boost": ICP_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
+            "icp_boost": RELOCK_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
             "tstop": float(stop), "step": LOOP_STEP_S}
 
 
@@ -479,7 +492,7 @@ def model_relock(found, error0, cycles, start=None, slowing=0.0, boost_cycles=BO
     c1_voltage, vtune = start if start is not None else (found.vmid, found.vmid)
     return model.settle(found.loop(), error0, cycles, tuning=lambda v: found.frequency(v) * (1 - slowing), vtune0=vtune,
                         c1_voltage=c1_voltage, pump=(found.pump_up, found.pump_down),
-                        boost=(boost_cycles, (found.boost_up, found.boost_down)))
+                        boost=(boost_cycles, (found.relock_up, found.relock_down)))
 
 
 def transistor_loop(corner, found):

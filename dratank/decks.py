@@ -18,7 +18,9 @@ DIVIDE = 32
 TARGET_HZ = DIVIDE * REFERENCE_HZ
 SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_TAIL null of the typical-corner sweep
 ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
-ICP_BOOST = 3                # 530 uA, the relock's code for its first cycles
+ICP_BOOST = 3                # 530 uA, the highest code, whose pump curve the plant scales the others from
+RELOCK_BOOST = 1             # 350 uA, the code of a held relock's boost, which keeps 50 degrees of margin at ff
+ICP_CODES_UA = (260.0, 350.0, 440.0, 530.0)
 
 # Every deck of every bench waits in one queue of the user's own runs, kept in POOL. A signoff run
 # started with -j N may run N benches at once, and a command bench holds one of those slots while its

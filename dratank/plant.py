@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .decks import ICP_CODES_UA
 from .measure import MeasureError
 
-ICP_CODES_UA = (260.0, 350.0, 440.0, 530.0)
 # Fields that the plant takes at the far temperature too
 FAR_FIELDS = ("tuning", "threshold", "threshold_up", "hysteresis", "window", "pump", "boost", "r", "c1", "c2",
               "divider_delay", "near_window", "osc_settle", "pump_wake")

@@ -19,8 +19,9 @@ xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 
 * ripple capacitor, about 100 fF
-* The varactors' bias lag takes about 4 degrees of margin at ff, so the pole moved up from 9.3 to
-* about 16 MHz. The pump output (20 fF) and the oscillator input (275 fF at vmid) make up most of C2.
-xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ C2 about 0.4 pF with the pump and the varactors
+* The pump output, the oscillator's tuning input and the wiring make up most of C2. The gain and
+* model benches fit C2 at 0.67 to 0.78 pF and the pole at 8.3 to 10.5 MHz over the corners, which
+* leaves the ff margin above 50 degrees with the varactors' bias lag.
+xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, the smallest C2 the loop's ripple allows
 
 .ends loop_filter

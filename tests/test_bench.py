@@ -53,8 +53,11 @@ def test_loop_carries_the_measured_lag_and_refuses_to_go_without_it():
 
 def test_loop_figures_give_the_margin_with_and_without_the_lag():
     found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.225e9)])
+    found.pump = np.array([[0.2, 260e-6, 260e-6], [1.6, 260e-6, 260e-6]])
     found.boost = np.array([[0.2, 530e-6, 530e-6], [1.6, 530e-6, 530e-6]])
     figures = bench.loop_figures(found)
+    # the relock's boost is code 1, a third of the way from the default code to the highest
+    assert figures["icp_boost_ua"] == pytest.approx(350.0)
     assert figures["lag_share"] == 0.1 and figures["lag_tau_ns"] == pytest.approx(45)
     assert figures["phase_margin_deg"] < figures["phase_margin_no_lag_deg"]
     assert figures["phase_margin_no_lag_deg"] == pytest.approx(model.phase_margin(dataclasses.replace(found.loop(), lag_share=0.0)))

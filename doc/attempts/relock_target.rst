@@ -88,3 +88,28 @@ Attempt 6: the preload against the retimed release
 With the boost ended after 8 cycles of ``near``, a preload of 3 counts gave a worst ss relock of 0.905 us (the shortest waits at -40 C became the worst), and a preload of 1 count with the 63-cycle boost gave 1.095 us. A preload of 3 counts moves the tt and ff start errors further negative, where the attempts above cost most. The design keeps 2 counts.
 
 The worst relock with the retimed release, the boost ended by 8 cycles of ``near`` and a preload of 2 counts is 0.765, 0.925 and 0.665 us at tt, ss and ff on the committed plant models (before their refresh), with ``relock_ready`` at 0.535, 0.535 and 0.545 us. The row's 1 us is met, and the 0.8 us aim is missed at ss. The plan's remaining lever, holding vtune on the filter through a short standby instead of presetting it to vmid, changes the standby's behaviour and is not tried here (``relock-margin`` in ``signoff/pending``).
+
+Relock within 0.6 us
+====================
+
+The varactors' bias now stays on through a standby, and the aim of a relock after a short standby is 0.6 us at every corner, both temperature ends and over the model's whole sweep, with a reference duty cycle anywhere from 45 to 55 %. A standby long enough for vtune to drift on the filter presets it to vmid, and that relock is held to the row's 1 us. ``relock_ready`` must rise after the 20 ps settle and within 0.8 us. Attempts 7 to 10 ran the logic's ``model_relock`` case against the plant models of b4c00c7 (``tests/cases/plant_*.json``, extraction), with scratch copies of the RTL, 40 exits a corner: held and preset exits at both temperature ends, at 45 and 55 % duty cycle and five synchroniser waits.
+
+Attempt 7: vtune held through a short standby
+---------------------------------------------
+
+The logic keeps the preset open through a standby shorter than its hold time, so the filter holds the lock voltage. With the release on the falling reference edge and the boost at code 3 ended by 8 cycles of ``near``, the worst held relock was 0.795, 0.855 and 0.735 us at tt, ss and ff, and the preset exits 0.845, 0.975 and 0.725 us. With the duty cycle at 49 to 51 %, the held relock was 0.705, 0.695 and 0.655 us. The hold removes the preset's frequency offset, but the falling edge moves ±0.5 ns with the duty cycle, and the start error of up to 1.2 ns then sets the tail.
+
+Attempt 8: the whole boost, and its code
+----------------------------------------
+
+Running the whole 63-cycle boost on a held exit gave 0.615, 0.635 and 0.575 us at code 3. Code 3 leaves 48.4 degrees of margin at ff, under the 50 that the boosted loop must keep. Code 2 (about 49.5 degrees at ff by the sampled model) gave 0.655, 0.685 and 0.605 us, and code 1 (about 51 degrees) 0.695, 0.755 and 0.625 us. A boost of 40, 50 or 56 cycles ended inside the correction and cost more: 0.855 to 0.895 us at ss.
+
+Attempt 9: the release on the rising reference edge
+---------------------------------------------------
+
+The retiming flop now takes ``div_rstb`` on a rising reference edge, and the TSPC divider's output starts high, so its first rising edge comes a whole reference period after the release and the duty cycle leaves the start error (start errors of -386 to +239 ps at ss). With the whole boost at code 1 on held exits, the worst held relock was 0.576, 0.546 and 0.525 us, and ``relock_ready`` rose at 0.796 us at every corner, 0.22 to 0.27 us after the settle. A vtune moved 10 or 20 mV by leakage before the exit gave 0.595 and 0.606 us at tt, so the hold is limited to 20 us, over which the measured leakage with an estimate of the varactor wells' junction moves vtune by 4.3 mV at most.
+
+Attempt 10: the exit from the preset
+------------------------------------
+
+A preset exit starts at vmid with the band's offset to take up on C1. With no boost its worst relock was 0.705, 0.925 and 0.565 us; with the whole boost 0.665, 0.996 and 0.525 us, and with a boost ended after 8, 16 or 32 cycles of ``near`` 0.986 to 0.996 us at ss. The preset exit now runs at the default code. Its ``relock_ready`` comes 0.26, 0.24 and 0.11 us before its settle at tt, ss and ff, since ``near`` holds through the slow tail. A longer count on that path alone put ``relock_ready`` past the time-out (40 more cycles) or still ahead of the settle at tt (24 more), so the ``relock_ready_settled`` row is met on held exits and stays open on preset exits (``signoff/pending``).

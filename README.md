@@ -1,6 +1,6 @@
 # Dratank
 
-Dratank is a 3.2 GHz LC clock PLL for the DRAM PHY of a SKY130 memory controller. It multiplies a 100 MHz reference by 32 and clocks the command, data and strobe paths at 6400 MT/s. The oscillator is an NMOS cross-coupled LC core whose tail current is trimmed to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL is smallest, because above that amplitude the upconverted tail noise grows faster than the carrier (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle reads the amplitude, so its own switched noise stays low (same work, section 5.11). The tail DAC steers each 150 µA unit's current between the tail and a dump node, so the tracking trim's code steps move the tail current by their own weight and never disturb the oscillation.
+Dratank is a 3.2 GHz LC clock PLL for the DRAM PHY of a SKY130 memory controller. It multiplies a 100 MHz reference by 32 and clocks the command, data and strobe paths at 6400 MT/s. The oscillator is an NMOS cross-coupled LC core whose tail current is trimmed to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL is smallest, because above that amplitude the upconverted tail noise grows faster than the carrier (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle reads the amplitude, so its own switched noise stays low (same work, section 5.11). The tail DAC switches 150 µA units into the tail at their drains, with their gates held on the bias line, so the tracking trim's code steps move the tail current by their own weight and never disturb the oscillation, and a unit out of the tail draws no current.
 
 Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 % from -40 to 105 °C.
 
@@ -82,7 +82,7 @@ The table below holds the loop bench of the clean-clone run of 8b6125a at each c
 | Supply pushing at the lock point, MHz/V | -62.6 | -54.6 | -55.2 |
 | Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter) | 0.42 | 0.38 | 0.37 |
 
-The tail trim settles at codes 22, 27, 18 at tt, ss and ff, with 65, 57, 71 % of the codes to spare, and K_TAIL at the trimmed codes is +0.32, -0.38, +1.91 MHz/mA (model bench of the clean-clone run of 8b6125a). The tail sweep at tt in `results/` predates the DAC without a standing dump and still holds vtune on a source. The tail DAC has no dump: units that leave the tail are cut at their drains, bits 0 to 2 are binary units with drain switches and bits 3 to 5 are decoded in the core into seven segments of 8 units. The tail_step bench steps the code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, and back, with the divider chain and detector running: the swing never falls below 99.4 % of its settled value, the divider period moves by at most 2.6 ps and no divider edge is missing (clean-clone run of 8b6125a). A step of one unit kicks the bias line by 2.0 to 2.6 mV at tt and the worst carry (15 to 16) by 13.0 mV. The core takes 7.0, 8.0 and 6.2 mW and the loop 13.1, 13.4 and 13.3 mW at tt, ss and ff, against 24.8 mW at tt with the dump.
+The tail trim settles at codes 22, 27, 18 at tt, ss and ff, with 65, 57, 71 % of the codes to spare, and K_TAIL at the trimmed codes is +0.32, -0.38, +1.91 MHz/mA (model bench of the clean-clone run of 8b6125a). The tail sweep at tt in `results/` predates the present DAC and still holds vtune on a source. Units that leave the tail are cut at their drains, bits 0 to 2 are binary units with drain switches and bits 3 to 5 are decoded in the core into seven segments of 8 units. The tail_step bench steps the code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, and back, with the divider chain and detector running: the swing never falls below 99.4 % of its settled value, the divider period moves by at most 2.6 ps and no divider edge is missing (clean-clone run of 8b6125a). A step of one unit kicks the bias line by 2.0 to 2.6 mV at tt and the worst carry (15 to 16) by 13.0 mV. The core takes 7.0, 8.0 and 6.2 mW and the loop 13.1, 13.4 and 13.3 mW at tt, ss and ff, against 24.8 mW at tt with the dump.
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints.
 
