@@ -938,9 +938,13 @@ async def exit_sequence(dut):
     pumped = [index for index, row in enumerate(rows) if row["cp_en"]]
     first = pumped[0] if pumped else None
     released = first_row(rows, "div_rstb")
+    woken = first_row(rows, "vco_en")
     boosted = None if first is None else next((index - first for index in pumped if rows[index]["icp"] != rows[first]["icp"]), None)
     ready = first_row(rows, "relock_ready")
-    passed = took is not None and first is not None and released == first - 1 and boosted is not None and ready is not None
-    report("exit_sequence", passed, pump_cycle=first, release_cycle=released, boost_cycles=boosted,
+    # The oscillator must be off at the exit and wake before the divider's release
+    asleep = bool(rows) and not rows[0]["vco_en"]
+    passed = (took is not None and first is not None and released == first - 1 and boosted is not None and ready is not None
+              and asleep and woken is not None and woken < released)
+    report("exit_sequence", passed, vco_cycle=woken, pump_cycle=first, release_cycle=released, boost_cycles=boosted,
            ready_cycles=None if ready is None or first is None else ready - first, boost_code=None if first is None else rows[first]["icp"],
            start_error_ps=plant.errors[0][1] * 1e12 if plant.errors else None, wait_ps=wait * 1e12)
