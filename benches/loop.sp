@@ -6,8 +6,11 @@
 .param icp_default=0
 .param icp_boost=3
 .param boost_cycles=63
-.param release=22n
+.param release=100n
 .param logic_delay=0.2n
+.param vco_on={release-95n+logic_delay}
+.param vstart={vdd/2}
+.param vtune_hold=1
 .param edge=50p
 .param tstop=300n
 .param step=6p
@@ -18,9 +21,8 @@
 vdd vdd 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 
-* held codes, bias and oscillator on from the start
+* held codes, bias on from the start
 ven_bias en_bias 0 {vdd}
-ven_vco en_vco 0 {vdd}
 vband4 band4 0 {vdd*floor(band/16)}
 vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -37,21 +39,26 @@ vsetpoint2 setpoint2 0 {vdd*(floor(setpoint/4)-2*floor(setpoint/8))}
 vsetpoint1 setpoint1 0 {vdd*(floor(setpoint/2)-2*floor(setpoint/4))}
 vsetpoint0 setpoint0 0 {vdd*(setpoint-2*floor(setpoint/2))}
 
-* standby exit on the falling reference edge at release, after the logic's delay
-* The preset lets go of vtune, the divider starts and the PFD and pump are enabled at the
-* highest pump code, which drops to the default code boost_cycles reference cycles later.
-* div_rstb comes a cycle early, and the divider's retiming flop passes it on the edge at release.
-* Each enable reaches its pin through a driver of kit devices, as the logic's outputs will.
+* oscillator enable at vco_on, then the standby exit on the falling reference edge at release
+* The logic's vco_en leads the release by its wake, and the bench gives vco_on with the logic's
+* delay included. At release the divider starts and the PFD and pump are enabled at the highest
+* pump code, which drops to the default code boost_cycles reference cycles later. div_rstb comes
+* a cycle early, and the divider's retiming flop passes it on the edge at release. vtune_hold=1
+* leaves the preset open through standby, so vtune and C1 start at vstart; vtune_hold=0 presets
+* vtune to vmid until the release. Each enable reaches its pin through a driver of kit devices,
+* as the logic's outputs will.
 .include $ROOT/benches/clock_driver.spice
 .param on={release+logic_delay}
 .param rstb_on={release-10n+logic_delay}
 .param off={release+logic_delay+boost_cycles*10n}
+ven_vco_src en_vco_src 0 pwl(0 0 {vco_on} 0 {vco_on+edge} {vdd})
 vrstb_src rstb_src 0 pwl(0 0 {rstb_on} 0 {rstb_on+edge} {vdd})
 ven_cp_src en_cp_src 0 pwl(0 0 {on} 0 {on+edge} {vdd})
-vpreset_src preset_src 0 pwl(0 {vdd} {on} {vdd} {on+edge} 0)
+vpreset_src preset_src 0 pwl(0 {vdd*(1-vtune_hold)} {on} {vdd*(1-vtune_hold)} {on+edge} 0)
 vicp1_src icp1_src 0 pwl(0 {vdd*floor(icp_boost/2)} {off} {vdd*floor(icp_boost/2)} {off+edge} {vdd*floor(icp_default/2)})
 vicp0_src icp0_src 0 pwl(0 {vdd*(icp_boost-2*floor(icp_boost/2))} {off} {vdd*(icp_boost-2*floor(icp_boost/2))}
 + {off+edge} {vdd*(icp_default-2*floor(icp_default/2))})
+xen_vco_drive en_vco_src en_vco vdd_drive 0 clock_driver
 xrstb_drive rstb_src rstb vdd_drive 0 clock_driver
 xen_cp_drive en_cp_src en_cp vdd_drive 0 clock_driver
 xpreset_drive preset_src preset vdd_drive 0 clock_driver
@@ -69,11 +76,15 @@ xdut ref clk_out fb vtune outp outn en_bias en_vco en_cp rstb preset band4 band3
 + tail5 tail4 tail3 tail2 tail1 tail0 setpoint3 setpoint2 setpoint1 setpoint0 icp1 icp0 amp_high vt_low vt_high near vdd 0 dratank
 cphy clk_out 0 100f
 
-* start-up kick of about the settled tank charge, 0.9 pC in 35 ps, vtune at the preset
-* An initial condition of 0.3 V on each tank node in its place sent a varactor's charge out of
-* the range of cosh in the first steps at ss with band 6 and tail code 28.
-ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
-.ic v(vtune)={vdd/2} v(xdut.xlf.zero)={vdd/2}
+* start-up kick at the enable, about the settled tank charge, 0.9 pC in 35 ps
+* The kick starts the tank at the same phase of vco_on in every run, so a later vco_on moves
+* every oscillator edge by the same time. An initial condition of 0.3 V on each tank node in its
+* place sent a varactor's charge out of the range of cosh in the first steps at ss with band 6
+* and tail code 28.
+ikick outn outp pulse(0 25m {vco_on} 5p 5p 30p 1)
+
+* vtune and C1 as standby leaves them
+.ic v(vtune)={vstart} v(xdut.xlf.zero)={vstart}
 * A tighter truncation-error control, because with the default the step collapsed at the first
 * reference edge after the pump's code change.
 .options method=trap trtol=1
