@@ -233,7 +233,7 @@ class Characterisation:
     pushing: float = 0.0      # df/dvdd at the lock point, Hz/V
     bands: dict = None        # band code: Hz at vmid, of the bands the search measured
     swings: dict = None       # tail code: peak differential amplitude at band 16, V
-    beside: object = None     # what characterise ran beside the tuning curve
+    beside: object = None     # what characterise ran beside the tuning lag
     lag_share: float = None   # share of the tuning gain that arrives through the varactor bias lag
     lag_tau: float = None     # time constant of that lag, s
 
@@ -297,7 +297,8 @@ def characterise(corner, full=True, beside=None):
     """The loop's parameters at the corner, measured as the logic would set the codes.
 
     full adds the tail sensitivity, the tuning input, the reference spur and the supply pushing. beside, a
-    function of the band and tail codes, runs next to the tuning curve, and its result is kept as found.beside.
+    function of the characterisation with its lock voltage, runs next to the tuning lag, and its result is
+    kept as found.beside.
     """
     vmid = corner.vdd / 2
     say(f"characterise: tail trim at {corner.name}")
@@ -324,8 +325,6 @@ def characterise(corner, full=True, beside=None):
     codes = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp": ICP_DEFAULT}
     calls = [lambda vtune=vtune: oscillate(corner, band, tail, vtune, f"lock{band}_{vtune:.3f}").freq for vtune in points if vtune != vmid]
     calls.append(lambda: filter_values(corner, "filter_loop", codes))
-    if beside is not None:
-        calls.append(lambda: beside(band, tail))
     done = side_by_side(*calls)
     measured = iter(done)
     tuning = [(vtune, bands[band] if vtune == vmid else next(measured)) for vtune in points]
@@ -350,8 +349,6 @@ def characterise(corner, full=True, beside=None):
     found.icp_up, found.icp_dn = found.pump_up(found.vtune_lock), found.pump_down(found.vtune_lock)
     if min(found.icp_up, found.icp_dn) <= 0:
         raise BenchError(f"the pump currents at the lock point are {found.icp_up:.3g} A up and {found.icp_dn:.3g} A down")
-    if beside is not None:
-        found.beside = done[-1]
 
     # Measure the tuning lag at the lock point, and the spur and the pushing beside it
     say("characterise: tuning lag" + (", tuning ripple and supply pushing" if full else ""))
@@ -361,7 +358,12 @@ def characterise(corner, full=True, beside=None):
         calls += [lambda: tuning_ripple(corner, found.vtune_lock, found.tuning_capacitance),
                   *(lambda sign=sign: oscillate(corner, band, tail, found.vtune_lock, f"push{sign}", vdd=corner.vdd + sign * PUSHING_STEP_V).freq
                     for sign in (1, -1))]
-    (found.lag_share, found.lag_tau), *rest = side_by_side(*calls)
+    if beside is not None:
+        calls.append(lambda: beside(found))
+    done = side_by_side(*calls)
+    if beside is not None:
+        found.beside = done.pop()
+    (found.lag_share, found.lag_tau), *rest = done
     if not full:
         return found
     ripple, high, low = rest
@@ -417,21 +419,84 @@ PLANNED_LOOP_GAIN = 350e-6 * 27e3 * 50e6   # Icp R K_VCO of the loop plan, Hz
 
 # Whole loop on transistors, started as a relock from standby
 
-def divider_clock_edges(corner, band, tail):
-    """Rising edges of the divider clock before the earliest release, from a short run of the loop deck that stops there."""
-    stop = RELEASE_S + 2e-9
-    run = run_deck(corner, "loop", loop_params(band, tail, stop, stop), "loop_start")
+@dataclasses.dataclass
+class LoopStart:
+    release: float            # falling reference edge on which the divider and pump start, s
+    vco_on: float             # oscillator enable at its pin, s
+    lead: float               # the logic's enable lead on the release at the pins, s
+    retime: float             # falling reference edge to the divider's release through its retiming flop, s
+    boost_cycles: int         # boost of the logic's own exit
+
+
+def enable_lead(sequence, logic_delay):
+    """Time from vco_en at its pin to the release, s, from the cycles of the logic's exit.
+
+    vco_en is registered on the rising reference edge of its cycle and div_rstb on the falling edge before
+    its own, and the divider's retiming flop passes div_rstb on at the next falling edge, the release.
+    Both enables reach their pins logic_delay after their edges.
+    """
+    woken, released = sequence.get("vco_cycle"), sequence.get("release_cycle")
+    if not all(isinstance(cycle, int) and not isinstance(cycle, bool) for cycle in (woken, released)) or not 0 <= woken < released:
+        raise BenchError(f"the logic's exit raised vco_en in cycle {woken} and div_rstb in cycle {released}")
+    if not 0 <= logic_delay < 0.5 / REFERENCE_HZ:
+        raise BenchError(f"a logic delay of {logic_delay * 1e9:.3f} ns is not within half a reference period")
+    return (released - woken + 0.5) / REFERENCE_HZ - logic_delay
+
+
+def shifted_enable(edges, sample, vco_on):
+    """Oscillator enable that puts the first divider clock edge at or after sample exactly on it, s.
+
+    edges are the rising divider clock edges of a run enabled at vco_on. Every oscillator edge moves with
+    the enable, so the enable moves earlier by that edge's distance from sample, less than a clock period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 10 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the divider clock needs ten rising edges or more, in order")
+    before, after = edges[edges < sample], edges[edges >= sample]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"the divider clock has no edge on each side of {sample * 1e9:.3f} ns")
+    moved = vco_on - (after[0] - sample)
+    if moved <= 0:
+        raise MeasureError(f"the oscillator enable would move to {moved * 1e9:.3f} ns, before the run starts")
+    return float(moved)
+
+
+def divider_clock_edges(corner, found, release, vco_on, stop, boost_cycles):
+    """Rising edges of the divider clock from a short run of the loop deck that stops at stop."""
+    run = run_deck(corner, "loop", loop_params(found, release, vco_on, stop, boost_cycles), "loop_start")
     t, divclk = (measure.read_columns(run.folder / "loop.data")[k] for k in (0, 4))
     edges = measure.crossings(t, divclk, corner.vdd / 2, "rise")
     if edges.size < 10:
         raise BenchError(f"the divider clock gave {edges.size} edges in {stop * 1e9:.1f} ns")
+    say(f"loop: short run to {stop * 1e9:.3f} ns, {run.cpu:.0f} CPU-s")
     return edges
 
 
-def loop_params(band, tail, release, stop, boost_cycles=BOOST_LIMIT):
-    return {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
+def loop_start(corner, found):
+    """Release, oscillator enable and boost of the transistor loop, from the logic's exit and a short run.
+
+    The release sits on a falling reference edge with the enable at the logic's own lead before it. The
+    synchroniser's wait is then chosen by moving the enable by a fraction of the divider clock period.
+    """
+    sequence, retime = side_by_side(lambda: exit_sequence(corner, 0.0), lambda: retime_delay(corner))
+    lead = enable_lead(sequence, max(logic_delays()))
+    release = VCO_ON_S + lead
+    say(f"loop: vco_en in cycle {sequence['vco_cycle']} and div_rstb in cycle {sequence['release_cycle']} of the logic's exit, "
+        f"so the enable leads the release by {lead * 1e9:.3f} ns")
+
+    # Put the retimed release just ahead of a divider clock edge: with the counter's preload the shortest
+    # wait gives the largest start error
+    sample = release + retime + SYNC_SETUP_S
+    boost_cycles = sequence["boost_cycles"]
+    edges = divider_clock_edges(corner, found, release, VCO_ON_S, sample + SHORT_RUN_TAIL_S, boost_cycles)
+    vco_on = shifted_enable(edges, sample, VCO_ON_S)
+    return LoopStart(release, vco_on, lead, retime, boost_cycles)
+
+
+def loop_params(found, release, vco_on, stop, boost_cycles=BOOST_LIMIT):
+    return {"band": found.band, "tail": found.tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
             "icp_boost": ICP_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
-            "tstop": float(stop), "step": LOOP_STEP_S}
+            "vco_on": float(vco_on), "vstart": float(found.vtune_lock), "vtune_hold": 1, "tstop": float(stop), "step": LOOP_STEP_S}
 
 
 def relock_time(times, errors, release):
@@ -462,7 +527,8 @@ def lock_reached(times, errors, aim):
 
 LOCK_AIM_PS = 25.0           # the run goes on until the model's error stays this close to zero, under the lock rows' 40 ps
 LOCK_WINDOW_CYCLES = 14      # cycles after that: the rows' last ten and four for the deck's own drift from the model
-RELEASE_S = 22e-9            # earliest release, after the oscillator has settled from its kick
+VCO_ON_S = 1e-9              # oscillator enable of the short run, one divider clock period after the deck's start
+SHORT_RUN_TAIL_S = 1e-9      # short run past the synchroniser's sampling edge, over one divider clock period
 LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
 FIRST_EDGE_MAX_S = 0.7e-9    # divider's first-edge delay at ss (0.66 ns), rounded up
 FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
@@ -482,39 +548,39 @@ def model_relock(found, error0, cycles, start=None, slowing=0.0, boost_cycles=BO
                         boost=(boost_cycles, (found.boost_up, found.boost_down)))
 
 
-def transistor_loop(corner, found):
-    """The whole loop on transistors, from a standby exit with the codes held and vtune preset at vmid.
+def loop_stop(found, release, guess_error, boost_end, boost_cycles, start):
+    """End of the transistor loop's run, s, from the model's relock with its filter at start (C1, vtune).
 
-    found.beside holds the divider clock's edges before the earliest release.
+    The run goes on until the model, slowed as the deck's step will slow the tank, stays within LOCK_AIM_PS of
+    zero, then LOCK_WINDOW_CYCLES more, and at least twelve cycles past boost_end, so the last ten edges and the
+    near count are at the default code. The sign of the start error is not known, so the later sign sets the end.
     """
-    edges = found.beside
-    # Release just ahead of a divider clock edge: with the counter's preload the shortest wait gives the largest start error
-    retime = retime_delay(corner)
-    sample = edges[edges > RELEASE_S + SYNC_SETUP_S + retime][0]
-    release = sample - SYNC_SETUP_S - retime
-    first_reference = release + 0.5 / REFERENCE_HZ
-    slow_logic = max(logic_delays())
-
-    # Take the boost's length from the logic's own exit against the corner's plant at the shortest wait
-    sequence = exit_sequence(corner, 0.0)
-    boost_cycles = sequence["boost_cycles"]
-
-    # Run until the model, slowed as the deck's step will slow the tank, stays within LOCK_AIM_PS of zero, then
-    # LOCK_WINDOW_CYCLES more, and at least twelve cycles past the end of the boost, so the last ten edges and the near
-    # count are at the default code. The start error of the shortest wait is guessed for the run's length only, and
-    # its sign is not known, so the later of the two signs sets the length: the tail after the boost, as C1 takes up
-    # the offset of the lock voltage from the preset vmid, is larger for one sign than for the other
-    guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
-    slowing_guess = measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ)
+    slowing = measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ)
     reached = 0.0
     for sign in (1, -1):
-        guess = model_relock(found, sign * abs(guess_error), 150, slowing=slowing_guess, boost_cycles=boost_cycles)
-        guess_times = first_reference + np.arange(guess.size) / REFERENCE_HZ
-        reached = max(reached, lock_reached(guess_times, guess, LOCK_AIM_PS * 1e-12))
-    boost_end = release + slow_logic + boost_cycles / REFERENCE_HZ
-    stop = max(reached, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + LOCK_WINDOW_CYCLES / REFERENCE_HZ
-    say(f"loop: release at {release * 1e9:.3f} ns, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop", loop_params(found.band, found.tail, release, stop, boost_cycles), first=True)
+        guess = model_relock(found, sign * abs(guess_error), 150, start, slowing, boost_cycles)
+        times = release + (0.5 + np.arange(guess.size)) / REFERENCE_HZ
+        reached = max(reached, lock_reached(times, guess, LOCK_AIM_PS * 1e-12))
+    return max(reached, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + LOCK_WINDOW_CYCLES / REFERENCE_HZ
+
+
+def transistor_loop(corner, found):
+    """The whole loop on transistors, from a standby exit with the codes held and vtune held on the filter.
+
+    found.beside is the LoopStart of the run.
+    """
+    start = found.beside
+    release, retime, boost_cycles = start.release, start.retime, start.boost_cycles
+    first_reference = release + 0.5 / REFERENCE_HZ
+    boost_end = release + max(logic_delays()) + boost_cycles / REFERENCE_HZ
+
+    # Size the run from the model started where a short standby leaves the filter, at the lock voltage, and from
+    # the start error of the shortest wait
+    guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
+    stop = loop_stop(found, release, guess_error, boost_end, boost_cycles, (found.vtune_lock, found.vtune_lock))
+    say(f"loop: oscillator enabled at {start.vco_on * 1e9:.3f} ns, release at {release * 1e9:.3f} ns, vtune held at "
+        f"{found.vtune_lock:.3f} V, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
+    run = run_deck(corner, "loop", loop_params(found, release, start.vco_on, stop, boost_cycles), first=True)
     t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")
@@ -537,8 +603,8 @@ def transistor_loop(corner, found):
     slowing = measure.trapezoid_slowing(t[t > release], TARGET_HZ)
     # vtune carries the tank's second harmonic, so its start is the mean over the nanosecond before the first edge
     before = (t > times[0] - START_WINDOW_S) & (t <= times[0])
-    start = (float(np.interp(times[0], t, c1_node)), float(np.mean(vtune[before])))
-    simulated = model_relock(found, errors[0], times.size - 1, start, slowing, boost_cycles)
+    filter_start = (float(np.interp(times[0], t, c1_node)), float(np.mean(vtune[before])))
+    simulated = model_relock(found, errors[0], times.size - 1, filter_start, slowing, boost_cycles)
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times - release, errors, simulated]), delimiter=",",
                header="t_s,error_transistor_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)
@@ -553,8 +619,8 @@ def transistor_loop(corner, found):
     return {
         "start_error_ps": errors[0] * 1e12,
         "sync_wait_ps": (clock[0] - released) * 1e12,
-        "start_vtune_v": start[1],
-        "start_c1_v": start[0],
+        "start_vtune_v": filter_start[1],
+        "start_c1_v": filter_start[0],
         "relock_transistor_us": relock * 1e6,
         "relock_model_us": relock_model * 1e6,
         "settled_error_ps": final * 1e12,
@@ -563,11 +629,13 @@ def transistor_loop(corner, found):
         "boost_end_us": (boost_end - release) * 1e6,
         "boost_cycles": boost_cycles,
         "retime_delay_ps": retime * 1e12,
+        "vco_lead_ns": (release - start.vco_on) * 1e9,
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
         "step_slowing_pct": 100 * slowing,
         "free_run_offset_pct": 100 * (free_hz / (found.frequency(free_vtune) * (1 - slowing)) - 1),
         "power_mw": -float(np.mean(supply[last])) * corner.vdd * 1e3,
         "vtune_final_v": float(np.mean(vtune[last])),
+        "loop_run_ns": (t[-1] - release) * 1e9,
         "loop_cpu_s": run.cpu,
     }
 
@@ -789,7 +857,7 @@ def loop_bench(corner):
     Its decks queue ahead of the other benches', so that the long transistor relock starts early in a sign-off run.
     """
     queue_ahead()
-    found = characterise(corner, full=False, beside=lambda band, tail: divider_clock_edges(corner, band, tail))
+    found = characterise(corner, full=False, beside=lambda found: loop_start(corner, found))
     return loop_figures(found) | transistor_loop(corner, found)
 
 

@@ -6,7 +6,7 @@ import json
 import numpy as np
 import pytest
 
-from dratank import bench, decks, model
+from dratank import bench, ctrl_bench, decks, model
 
 from test_plant import parameters as small_plant
 from dratank.measure import MeasureError
@@ -219,3 +219,96 @@ def test_lock_reached_refuses_a_record_that_ends_outside_or_is_garbled():
     errors[3] = np.nan
     with pytest.raises(MeasureError):
         bench.lock_reached(times, errors, 25e-12)
+
+
+def test_enable_lead_counts_the_wake_from_the_rising_to_the_retimed_falling_edge():
+    print("enable lead: vco_en in cycle 2, div_rstb in cycle 11, a logic delay of 3.4 ns")
+    sequence = {"vco_cycle": 2, "release_cycle": 11}
+    assert bench.enable_lead(sequence, 3.4184e-9) == pytest.approx(91.5816e-9)
+    assert bench.enable_lead({"vco_cycle": 0, "release_cycle": 3}, 0.0) == pytest.approx(35e-9)
+
+
+@pytest.mark.parametrize("sequence, delay", [
+    ({"vco_cycle": None, "release_cycle": 11}, 1e-9),
+    ({"release_cycle": 11}, 1e-9),
+    ({"vco_cycle": 11, "release_cycle": 11}, 1e-9),
+    ({"vco_cycle": 12, "release_cycle": 11}, 1e-9),
+    ({"vco_cycle": 2.5, "release_cycle": 11}, 1e-9),
+    ({"vco_cycle": 2, "release_cycle": 11}, 6e-9),
+    ({"vco_cycle": 2, "release_cycle": 11}, -1e-9),
+])
+def test_enable_lead_refuses_a_missing_or_misordered_exit(sequence, delay):
+    with pytest.raises(decks.BenchError):
+        bench.enable_lead(sequence, delay)
+
+
+def test_logic_exit_wakes_the_oscillator_its_wake_cycles_before_the_release(tmp_path):
+    print("exit sequence: the logic's own exit at tt, vco_en to div_rstb")
+    corner = decks.Corner("tt", 1.8, tmp_path / "h", tmp_path / "n", tmp_path)
+    sequence = bench.exit_sequence(corner, 0.0)
+    assert sequence["vco_cycle"] >= 1
+    # The wake counts from the cycle after vco_en, and the state change starts the divider a cycle later
+    assert sequence["release_cycle"] - sequence["vco_cycle"] == ctrl_bench.WAKE_CYCLES + 1
+    assert bench.enable_lead(sequence, 1e-9) == pytest.approx((ctrl_bench.WAKE_CYCLES + 1.5) * 10e-9 - 1e-9)
+
+
+def test_shifted_enable_moves_the_next_divider_clock_edge_onto_the_sample():
+    print("shifted enable: edges every 625 ps from 1.4 ns, sampled at 20 ns")
+    edges = 1.4e-9 + np.arange(40) * 625e-12
+    # The first edge at or after 20 ns is 20.15 ns, so the enable moves 150 ps earlier
+    assert bench.shifted_enable(edges, 20e-9, 1e-9) == pytest.approx(0.85e-9)
+    assert bench.shifted_enable(edges, 20.1e-9, 1e-9) == pytest.approx(0.95e-9)
+    assert bench.shifted_enable(edges, 20.15e-9, 1e-9) == pytest.approx(1e-9)
+    assert bench.shifted_enable(edges, 20.16e-9, 1e-9) == pytest.approx(0.385e-9)
+
+
+def test_shifted_enable_refuses_a_short_garbled_or_early_record():
+    edges = 1.4e-9 + np.arange(40) * 625e-12
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(edges[:9], 5e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(edges[::-1], 20e-9, 1e-9)
+    garbled = edges.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(garbled, 20e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(edges, 30e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(edges, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        bench.shifted_enable(edges, 20e-9, 0.1e-9)
+
+
+def settling_model(outside):
+    """A model relock whose error leaves the 25 ps aim for the last time at cycle outside[sign], recording its starts."""
+    starts = []
+
+    def relock(found, error0, cycles, start, slowing, boost_cycles):
+        starts.append(start)
+        errors = np.full(cycles + 1, 1e-12)
+        errors[outside[1 if error0 > 0 else -1]] = 30e-12
+        return errors
+    return relock, starts
+
+
+@pytest.mark.parametrize("outside", [{1: 40, -1: 25}, {1: 25, -1: 40}])
+def test_loop_stop_takes_the_later_sign_and_the_given_start(monkeypatch, outside):
+    print("loop stop: the model leaves the aim last at cycle 40 for one sign and 25 for the other")
+    relock, starts = settling_model(outside)
+    monkeypatch.setattr(bench, "model_relock", relock)
+    stop = bench.loop_stop(None, 100e-9, 0.5e-9, 200e-9, 20, (0.8, 0.75))
+    # Edge 41 at 100 + 5 + 410 ns is the first inside, and fourteen cycles follow it
+    assert stop == pytest.approx(515e-9 + bench.LOCK_WINDOW_CYCLES * 10e-9)
+    assert starts == [(0.8, 0.75), (0.8, 0.75)]
+
+
+def test_loop_stop_runs_twelve_cycles_past_the_boost_and_refuses_an_unsettled_model(monkeypatch):
+    relock, _ = settling_model({1: 3, -1: 2})
+    monkeypatch.setattr(bench, "model_relock", relock)
+    stop = bench.loop_stop(None, 100e-9, 0.5e-9, 400e-9, 20, (0.8, 0.8))
+    assert stop == pytest.approx(400e-9 + (bench.READY_CYCLES + 4 + bench.LOCK_WINDOW_CYCLES) * 10e-9)
+    relock, _ = settling_model({1: 150, -1: 2})
+    monkeypatch.setattr(bench, "model_relock", relock)
+    with pytest.raises(MeasureError):
+        bench.loop_stop(None, 100e-9, 0.5e-9, 400e-9, 20, (0.8, 0.8))
