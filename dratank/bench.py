@@ -263,11 +263,15 @@ class Characterisation:
         i = int(np.clip(np.searchsorted(volts, vtune) - 1, 0, volts.size - 2))
         return float(hertz[i] + (vtune - volts[i]) * (hertz[i + 1] - hertz[i]) / (volts[i + 1] - volts[i]))
 
+    def lock_voltage(self, slowing=0.0):
+        """vtune at which the oscillator, slowed by that share, runs at N times the reference."""
+        volts, hertz = np.array(self.tuning).T
+        return measure.zero_crossing(volts, hertz * (1 - slowing) - TARGET_HZ)
+
     @property
     def vtune_lock(self):
         """vtune at which the oscillator runs at N times the reference."""
-        volts, hertz = np.array(self.tuning).T
-        return measure.zero_crossing(volts, hertz - TARGET_HZ)
+        return self.lock_voltage()
 
     @property
     def kvco(self):
@@ -422,6 +426,7 @@ PLANNED_LOOP_GAIN = 350e-6 * 27e3 * 50e6   # Icp R K_VCO of the loop plan, Hz
 @dataclasses.dataclass
 class LoopStart:
     release: float            # falling reference edge on which the divider and pump start, s
+    vstart: float             # vtune and C1 at the start, V
     vco_on: float             # oscillator enable at its pin, s
     lead: float               # the logic's enable lead on the release at the pins, s
     retime: float             # falling reference edge to the divider's release through its retiming flop, s
@@ -461,9 +466,9 @@ def shifted_enable(edges, sample, vco_on):
     return float(moved)
 
 
-def divider_clock_edges(corner, found, release, vco_on, stop, boost_cycles):
+def divider_clock_edges(corner, found, vstart, release, vco_on, stop, boost_cycles):
     """Rising edges of the divider clock from a short run of the loop deck that stops at stop."""
-    run = run_deck(corner, "loop", loop_params(found, release, vco_on, stop, boost_cycles), "loop_start")
+    run = run_deck(corner, "loop", loop_params(found, vstart, release, vco_on, stop, boost_cycles), "loop_start")
     t, divclk = (measure.read_columns(run.folder / "loop.data")[k] for k in (0, 4))
     edges = measure.crossings(t, divclk, corner.vdd / 2, "rise")
     if edges.size < 10:
@@ -477,10 +482,13 @@ def loop_start(corner, found):
 
     The release sits on a falling reference edge with the enable at the logic's own lead before it. The
     synchroniser's wait is then chosen by moving the enable by a fraction of the divider clock period.
+    vtune and C1 start where the deck's own loop would have locked before a short standby, at the lock
+    voltage of the tuning curve slowed as the deck's step slows the tank.
     """
     sequence, retime = side_by_side(lambda: exit_sequence(corner, 0.0), lambda: retime_delay(corner))
     lead = enable_lead(sequence, max(logic_delays()))
     release = VCO_ON_S + lead
+    vstart = found.lock_voltage(measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ))
     say(f"loop: vco_en in cycle {sequence['vco_cycle']} and div_rstb in cycle {sequence['release_cycle']} of the logic's exit, "
         f"so the enable leads the release by {lead * 1e9:.3f} ns")
 
@@ -488,15 +496,15 @@ def loop_start(corner, found):
     # wait gives the largest start error
     sample = release + retime + SYNC_SETUP_S
     boost_cycles = sequence["boost_cycles"]
-    edges = divider_clock_edges(corner, found, release, VCO_ON_S, sample + SHORT_RUN_TAIL_S, boost_cycles)
+    edges = divider_clock_edges(corner, found, vstart, release, VCO_ON_S, sample + SHORT_RUN_TAIL_S, boost_cycles)
     vco_on = shifted_enable(edges, sample, VCO_ON_S)
-    return LoopStart(release, vco_on, lead, retime, boost_cycles)
+    return LoopStart(release, vstart, vco_on, lead, retime, boost_cycles)
 
 
-def loop_params(found, release, vco_on, stop, boost_cycles=BOOST_LIMIT):
+def loop_params(found, vstart, release, vco_on, stop, boost_cycles=BOOST_LIMIT):
     return {"band": found.band, "tail": found.tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
             "icp_boost": ICP_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
-            "vco_on": float(vco_on), "vstart": float(found.vtune_lock), "vtune_hold": 1, "tstop": float(stop), "step": LOOP_STEP_S}
+            "vco_on": float(vco_on), "vstart": float(vstart), "vtune_hold": 1, "tstop": float(stop), "step": LOOP_STEP_S}
 
 
 def relock_time(times, errors, release):
@@ -574,13 +582,13 @@ def transistor_loop(corner, found):
     first_reference = release + 0.5 / REFERENCE_HZ
     boost_end = release + max(logic_delays()) + boost_cycles / REFERENCE_HZ
 
-    # Size the run from the model started where a short standby leaves the filter, at the lock voltage, and from
-    # the start error of the shortest wait
+    # Size the run from the model started where a short standby leaves the filter, and from the start error of
+    # the shortest wait
     guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
-    stop = loop_stop(found, release, guess_error, boost_end, boost_cycles, (found.vtune_lock, found.vtune_lock))
+    stop = loop_stop(found, release, guess_error, boost_end, boost_cycles, (start.vstart, start.vstart))
     say(f"loop: oscillator enabled at {start.vco_on * 1e9:.3f} ns, release at {release * 1e9:.3f} ns, vtune held at "
-        f"{found.vtune_lock:.3f} V, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop", loop_params(found, release, start.vco_on, stop, boost_cycles), first=True)
+        f"{start.vstart:.3f} V, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
+    run = run_deck(corner, "loop", loop_params(found, start.vstart, release, start.vco_on, stop, boost_cycles), first=True)
     t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
     half = corner.vdd / 2
     released = measure.crossings(t, rstb, half, "rise")

@@ -26,6 +26,17 @@ def test_lock_voltage_and_gain_of_a_two_slope_curve():
     assert found.kvco == pytest.approx(100e6)
 
 
+def test_lock_voltage_of_a_slowed_curve_lies_higher_by_the_share_over_the_gain():
+    print("lock voltage: 3.2 GHz at 0.9 V and 66.7 MHz/V, slowed by 0.1 % and sped up by 0.1 %")
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.2e9), (1.2, 3.220e9)])
+    assert found.lock_voltage() == pytest.approx(0.9)
+    # 3.2 GHz / 0.999 lies 3.203 MHz above 3.2 GHz, 48 mV up the curve
+    assert found.lock_voltage(1e-3) == pytest.approx(0.9 + 3.2e9 * (1 / 0.999 - 1) / (20e6 / 0.3))
+    assert found.lock_voltage(-1e-3) == pytest.approx(0.9 + 3.2e9 * (1 / 1.001 - 1) / (20e6 / 0.3))
+    with pytest.raises(MeasureError):
+        found.lock_voltage(0.01)
+
+
 def test_frequency_extends_the_end_slopes():
     found = characterisation([(0.6, 3.180e9), (0.9, 3.195e9), (1.2, 3.225e9)])
     assert found.frequency(0.3) == pytest.approx(3.165e9)
