@@ -444,7 +444,7 @@ The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filt
 
 About a tenth of the tuning gain reaches the tank late. The varactors' gates are AC-coupled and biased through high-value taps, so a step of vtune moves the frequency by most of its step at once and by the rest with a time constant of tens of nanoseconds. ``benches/vtune_step.sp`` measures it at each corner's lock band, trimmed tail code and lock voltage on two loaded oscillators, one stepped by 50 mV and one held at the end voltage, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), in the gain, model and loop benches alike. In the clean-clone run of 8b6125a (gain bench, extraction) a is 0.108, 0.095 and 0.183 and tau 48.5, 63.4 and 32.9 ns at tt, ss and ff. The lag costs 3.1, 2.7 and 4.6 degrees of phase margin (55.8, 58.6 and 51.2 degrees against 58.9, 61.3 and 55.8 without it) and 0.06 to 0.11 MHz of bandwidth (4.00, 3.55 and 4.26 MHz). To keep the ff margin above the row's 50 degrees, the filter's ripple capacitor went from 385 to 100 fF, which moves the filter's pole from about 9.3 to about 16 MHz. The tables of this section predate that change.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the lock voltage, where the logic holds them on the filter through a short standby. The oscillator is enabled at the logic's own lead on the release, 95 ns less the routed logic's delay, and starts from a kick at its enable. On one falling reference edge the divider is released and the PFD and pump are enabled, the pump at code 3 for the boost that the logic's own exit gives and then at code 0. The enable is moved by less than one divider clock period so that the retimed release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until the model, started at the lock voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them on the filter through a short standby. That voltage comes from the measured tuning curve slowed by the trapezoidal rule's error at the deck's step. The oscillator is enabled at the logic's own lead on the release, 95 ns less the routed logic's delay, and starts from a kick at its enable. On one falling reference edge the divider is released and the PFD and pump are enabled, the pump at code 3 for the boost that the logic's own exit gives and then at code 0. The enable is moved by less than one divider clock period so that the retimed release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until the model, started at the same voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
 
 .. list-table::
    :header-rows: 1
