@@ -61,7 +61,7 @@ The model meets model_agreement at every corner in the clean-clone run of 8b6125
 
 The loop bench runs the whole loop on transistors as a relock after a short standby. The band and tail codes are held, the bias is on and the oscillator is off (`en_vco` low), and vtune and C1 start where the deck's own loop settles, because the logic holds vtune on the filter through a short standby with the preset open. That voltage lies above the characterised lock voltage (`vtune_lock_v`), since the deck's 6 ps step slows the tank by about 0.12 %, and it is taken from the tuning curve slowed by that share (about 50 mV higher at ss). The deck replays the logic's own exit: `vco_en` rises first, `div_rstb` rises one cycle before the release, the divider's retiming flop passes it on the next falling reference edge, and on that edge the PFD and pump are enabled, the pump at its highest code until the boost ends and then at the default code 0. The enable's lead and the boost's length come from the RTL under cocotb against the corner's committed plant model (the `exit_sequence` case). `vco_en` is registered on the rising reference edge 9.5 cycles before the release: the 8 wake cycles, the cycle in which the state changes and `div_rstb` rises on the falling edge, and the retiming flop's cycle. Every source reaches its pin after the routed logic's slow delay through a kit-device driver, so the enable leads the release by 95 ns less that delay (91.6 ns with the committed 3.42 ns). The oscillator starts from a kick of about its settled tank charge at the enable, so its edges follow the enable exactly. A short run of the deck to just past the release gives the divider clock's edges, and the enable is then moved earlier by less than one divider clock period, with the release kept on its reference edge, so that the retimed release comes 250 ps ahead of a rising divider clock edge and the synchroniser samples at once. With the counter's preload this shortest wait gives the largest start error, the feedback edge early by about 0.5 to 0.7 ns. The run lasts until the model, started at that voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost and the ready count if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %). `loop_run_ns` is the simulated length after the release and `loop_cpu_s` the CPU time of that run. The deck's defaults run by hand (`signoff sim signoff/dratank.toml loop_deck --corner tt`), and `--at vtune_hold=0` presets vtune to vmid until the release instead.
 
-From the standby start, `signoff sim signoff/dratank.toml loop --corner ss` of 27d618d (extracted core, schematics of the other blocks) relocks in 0.205 us on transistors and 0.185 us in the model, from a first error of +387 ps with a synchroniser wait of 129 ps. The model error is 19.2 % of the first error, the free-running oscillator before the release lies 0.054 % below the slowed model, and the run lasts 595 ns after the release (2150 CPU-s). The same run started at the unslowed lock voltage (2eee4a3) began 0.17 % slow, relocked in 0.175 us against the model's 0.165 us, missed model_agreement at 21.2 % and needed 745 ns.
+From the standby start, `signoff sim signoff/dratank.toml loop --corner ss` of 27d618d (extracted core, schematics of the other blocks) relocks in 0.205 us on transistors and 0.185 us in the model, from a first error of +387 ps with a synchroniser wait of 129 ps. The model error is 19.2 % of the first error, the free-running oscillator before the release lies 0.054 % below the slowed model, and the run lasts 595 ns after the release (2150 CPU-s). The same run started at the unslowed lock voltage (17dc33e) began 0.17 % slow, relocked in 0.175 us against the model's 0.165 us, missed model_agreement at 21.2 % and needed 745 ns.
 
 The table below holds the loop bench of the clean-clone run of 8b6125a at each corner (extraction), which started with the oscillator running and vtune preset at vmid. The relock times are to within 20 ps of each run's own final error.
 
