@@ -134,14 +134,15 @@ let sync_t = -1
 let ck0_t = -1
 let ck14_t = -1
 let fb1_t = -1
-meas tran rstb_t when v(xdut.rstb_ref)=$&half rise=1
-meas tran sync_t when v(xdut.xdiv16.sync)=$&half rise=1
+meas tran rstb_t when v(xdut.rstb_ref)=$&half rise=last
+meas tran sync_t when v(xdut.xdiv16.sync)=$&half rise=1 from=$&rstb_t
 let from = sync_t - 1.5e-9
 meas tran ck0_t when v(xdut.divclk)=$&half rise=last from=$&from to=$&sync_t
 let from = ck0_t - 10e-12
 meas tran ck14_t when v(xdut.divclk)=$&half rise=15 from=$&from
 * The retiming flop has no reset, so before the first rising reference edge it can let the
-* divider run a few cycles. The first edge is therefore looked for after the sampling edge.
+* divider run a few cycles. The release is therefore its last rising edge, and the first edge
+* is looked for after the sampling edge.
 meas tran fb1_t when v(fb)=$&half rise=1 from=$&ck0_t
 if rstb_t < 0 or sync_t < rstb_t or ck0_t < rstb_t or ck14_t < ck0_t or fb1_t < ck14_t
   echo error: the release, the synchroniser or the first divider edge is missing

@@ -47,8 +47,8 @@ class Parameters:
     lag_share: float          # share of the tuning gain that reaches the tank through the varactor bias lag
     lag_tau: float            # time constant of that lag, s
     divider_delay: float      # divider's first edge after its sampling edge, s
-    logic_delays: list        # falling reference edge to the logic's enables at their pins, routed, at the fast and slow corners, s
-    retime_delay: float       # falling reference edge to the divider's release through its retiming flop, s
+    logic_delays: list        # rising reference edge to the logic's enables at their pins, routed, at the fast and slow corners, s
+    retime_delay: float       # rising reference edge to the divider's release through its retiming flop, s
     near_window: list         # lead and lag of the feedback edge inside which lock_detect gives near, s
     preload_counts: int       # divider clock periods that the TSPC counter starts at, off its first output period
     hold_drift: float         # vtune's largest move on the filter over the longest standby that holds it, V

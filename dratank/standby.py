@@ -64,6 +64,18 @@ def first_rise(t, v, level):
     return float(edges[0])
 
 
+def release_time(t, rstb, level):
+    """Time of the divider's release, the last rising crossing of its reset.
+
+    The retiming flop has no reset, so before the first rising reference edge its output can rise and
+    fall again at the start of a record.
+    """
+    edges = measure.crossings(t, rstb, level, "rise")
+    if edges.size == 0:
+        raise MeasureError(f"the divider's reset never rises through {level:.3g}")
+    return float(edges[-1])
+
+
 def cycles(t, v, level):
     """Start, end, maximum and minimum of each cycle between rising crossings of level."""
     t, v = _checked(t, v)
@@ -362,7 +374,7 @@ def waveform_figures(folder, vdd):
     t, diff, en_vco, clk_out, divclk, rstb, ref_pump, en_pump, i_pump = measure.read_columns(Path(folder) / DATA, ("time",) + COLUMNS)
     half = vdd / 2
     enable = first_rise(t, en_vco, half)
-    release = first_rise(t, rstb, half)
+    release = release_time(t, rstb, half)
     settle, _ = oscillator_settle(t, diff, enable, release)
     offsets = offset_figures(t, diff, enable, enable + settle, release)
     converter = max(full_swing_time(t, clk_out, vdd), full_swing_time(t, divclk, vdd))

@@ -336,3 +336,12 @@ def test_trapezoid_lag_corrects_a_change_of_step():
     with pytest.raises(MeasureError):
         # uncorrected, the step in the last 20 ns before the release reads as a frequency still moving
         standby.frequency_offsets(steps, diff, ENABLE, 20e-9, RELEASE)
+
+
+def test_release_is_the_last_rise_of_the_reset():
+    t = np.linspace(0, 200e-9, 20001)
+    rstb = np.where((t > 1.5e-9) & (t < 5.2e-9), 1.8, 0.0) + np.where(t > 145e-9, 1.8, 0.0)
+    assert standby.release_time(t, rstb, 0.9) == pytest.approx(145e-9, abs=2e-11)
+    assert standby.release_time(t, np.where(t > 145e-9, 1.8, 0.0), 0.9) == pytest.approx(145e-9, abs=2e-11)
+    with pytest.raises(MeasureError):
+        standby.release_time(t, np.zeros_like(t), 0.9)
