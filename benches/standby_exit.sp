@@ -75,6 +75,8 @@ cphy clk_out 0 100f
 itank_noise outn outp dc 0 trrandom(2 {hold} 0 {noise} 0)
 
 * pump wake on a copy of the PFD and pump, enabled on the first rising reference edge
+* As in the loop, the PFD wakes just after a reference edge, and its feedback input first rises a
+* period later, so the first pair that it compares is the next reference edge and that one.
 * The loop's own pump sees one reference edge before the run ends, so the copy, with its own
 * bias generator, a fixed skew and its output held at vdd/2, gives the charge of each cycle.
 .param pump_on={ref_first+logic_delay}
@@ -83,7 +85,7 @@ vpreset_pump_src preset_pump_src 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on+edge} 0)
 xen_pump_drive en_pump_src en_pump vdd_drive 0 clock_driver
 xpreset_pump_drive preset_pump_src preset_pump vdd_drive 0 clock_driver
 xref_pump_drive refin ref_pump vdd_drive 0 clock_driver
-vfbsrc fbsrc 0 pulse(0 {vdd} {ref_first-edge/2+skew} {edge} {edge} {5n-edge} 10n)
+vfbsrc fbsrc 0 pulse(0 {vdd} {ref_first+10n-edge/2+skew} {edge} {edge} {5n-edge} 10n)
 rfbsrc fbsrc fbin 50
 xfb_pump_drive fbin fb_pump vdd_drive 0 clock_driver
 xbias_pump en_bias ibias_vco_pump ibias_cp_pump ibias_cml_pump ibias_pd_pump vmid_pump vdd 0 bias_gen
