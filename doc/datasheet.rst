@@ -18,7 +18,7 @@ The top level is ``spice/dratank.spice``.
      - Description
    * - ``ref``
      - in
-     - 100 MHz reference, CMOS, duty cycle 49 to 51 % (the divider and pump start on its falling edge, so the duty cycle adds to a relock's start error, and the relock figures assume this range)
+     - 100 MHz reference, CMOS, duty cycle 45 to 55 %; the divider is released on a rising edge and first compared a period later, so the duty cycle does not enter a relock, and the model's relock sweep runs at both ends of this range
    * - ``clk_out``
      - out
      - 3.2 GHz clock, CMOS, drives 100 fF
@@ -39,7 +39,7 @@ The top level is ``spice/dratank.spice``.
      - divider reset, active low; a flip-flop beside the divider passes it on the next rising ``ref`` edge, 86 to 145 ps after that edge over the corners (``retime`` bench, schematic); ``fb`` is high in reset, falls 6 and first rises 14 divider-clock periods after the synchroniser's sampling edge, because the TSPC counter starts at 2 of its 16 counts, which brings the first rising edge 1.25 ns early
    * - ``preset``
      - in
-     - shorts vtune to vmid
+     - shorts vtune to vmid; open through a standby of up to 20 us, so the filter holds vtune
    * - ``band4`` to ``band0``
      - in
      - bank code, code up moves the frequency down
@@ -51,13 +51,13 @@ The top level is ``spice/dratank.spice``.
      - amplitude set point, 0.40 V plus 0.08 V a code (peak differential)
    * - ``icp1``, ``icp0``
      - in
-     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 3 runs after a standby exit until the boost ends
+     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 1 runs after a short standby until the boost ends
    * - ``amp_high``
      - out
      - swing above the set point, asynchronous
    * - ``vt_low``, ``vt_high``
      - out
-     - vtune below vdd/4 or above 3 vdd/4
+     - vtune below vdd/4 or above 3 vdd/4, held low while ``en_cp`` is low
    * - ``near``
      - out
      - the PFD's up and down pulses of the last reference edge both lay inside the phase-lock window (60 to 91 ps each side over the corners), held for the cycle
@@ -764,7 +764,7 @@ Control logic
      - the loop is locked; the PHY waits for it after a cold start
    * - ``relock_ready``
      - out
-     - after a standby exit, ``near`` for READY_COUNT consecutive cycles after the boost, with both window comparators clear and no edge difference, and only before the relock time-out; the PHY waits for it after a standby
+     - after a standby exit, ``near`` for READY_COUNT consecutive cycles, with both window comparators clear and no edge difference, once the boost and its 3-cycle trail are over, and only before the relock time-out; the PHY waits for it after a standby. After a standby with the rail flag set it rises with ``locked``
    * - ``lol``, ``cal_fail``
      - out
      - loss of lock since the last lock; calibration failed with the codes parked at band 16 and tail 32
@@ -801,13 +801,13 @@ Registers
    * - 0x3
      - ICP
      - [1:0] default code, [3:2] boost code
-     - 0x0C
-     - pump codes: 0 (260 uA) in lock, 3 (530 uA) after a standby exit
+     - 0x04
+     - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost after a short standby
    * - 0x4
      - BOOST
      - [7:0], 0 to 63
      - 0x3F
-     - longest boost after a standby exit, in pump cycles (63); the boost ends earlier once ``near`` has held for 8 cycles, and ``relock_ready`` never rises before it ends. A write above 63 keeps 63
+     - boost after a short standby, in pump cycles (63), run whole; ``relock_ready`` never rises before it and its trail end. An exit after a longer standby runs no boost. A write above 63 keeps 63
    * - 0x5
      - BAND
      - [4:0]
@@ -835,11 +835,11 @@ Registers
      - feedback edges counted in the last search window (512 at the target)
    * - 0xB
      - READY_COUNT
-     - [7:0], 8 to 16
+     - [7:0], 8 to 10
      - 0x08
-     - consecutive ``near`` cycles after the boost that raise ``relock_ready``. A write below 8 keeps 8 and one above 16 keeps 16
+     - consecutive ``near`` cycles, counted through the boost, that raise ``relock_ready`` once the boost is over. A write below 8 keeps 8 and one above 10 keeps 10
 
-BOOST and READY_COUNT are limited when written so that the wake (8 cycles), the longest boost, its trail (3 cycles), the longest count and 8 cycles for a dropout of ``near`` fit inside the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.935 us, no ``lol``).
+BOOST and READY_COUNT are limited when written so that, with ``near`` held off through the whole boost, ``relock_ready`` still rises within 0.9 us of the standby pin and 8 cycles ahead of the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.895 us, no ``lol``).
 
 Cold start
 ~~~~~~~~~~
@@ -896,47 +896,27 @@ These figures come from ``signoff sim signoff/dratank.toml lock_detect`` at each
 Standby
 ~~~~~~~
 
-While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, vtune is held at vmid by the preset, and the bias (with the pump reference) stays on. ``locked`` and ``relock_ready`` are low. Entering standby, the pump stops on the next falling reference edge, the divider one cycle later, and ``vco_en`` on the rising edge after that.
+While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, and the bias (with the pump reference and the varactors' bias divider) stays on. For the first 20 us (2000 reference cycles) of a standby the preset stays open and the loop filter holds vtune at the voltage that the loop left. After that the logic presets vtune to vmid, because leakage may have moved it. ``locked`` and ``relock_ready`` are low. Entering standby, the pump and the divider stop on the next rising reference edges, and ``vco_en`` falls after them.
 
 The exit follows a fixed order, counted in reference cycles from the first rising edge at which the synchronised ``standby`` is low (two edges after the pin falls):
 
 .. code-block:: text
 
-   cycle         0    1         8.5   9.5                    boost end   +3  +READY_COUNT
+   cycle         0    1          9    10                    73   76 (READY_COUNT near cycles held)
    standby_s  ‾‾\____________________________________________________________________________
    vco_en     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   div_rstb   _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   divider    _____________________/‾‾ runs from the retimed falling edge ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   div_rstb   ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   divider    _____________________/‾‾ runs from the retimed rising edge ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    cp_en      _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   icp        ___ 3 (boost) ____________________________ | 0 (default) ________________________
-   near       ________________________ counted ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   relock_ready ___________________________________________________________________/‾‾‾‾‾‾‾‾
+   icp        ___ 1 (boost, held exit) ___________________ | 0 (default) _____________________
+   near       ________________ counted ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   relock_ready __________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 
-``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 54 ns, standby-exit deck). ``div_rstb`` rises on the falling edge at 8.5, and on the falling edge at 9.5 the divider's retiming flop starts the divider, ``cp_en`` rises with the pump at the boost code and ``vtune_preset`` falls. The divider's first edge then trails the next rising reference edge by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The boost ends once ``near`` has held for 8 consecutive cycles with both window comparators clear and no edge difference, or after BOOST pump cycles. Three cycles later, because ``near`` judges the pulses of three edges back, the logic counts ``near`` again under the same conditions, and ``relock_ready`` rises when it has held for READY_COUNT cycles (8). If that has not happened 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit runs the band search instead, and ``relock_ready`` then rises with ``locked``.
+``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 45 to 54 ns, standby-exit deck). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the divider's retiming flop starts the divider and ``cp_en`` rises. The divider's output is high in reset, and its first rising edge comes a whole reference period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge, which trails it by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The reference's duty cycle does not enter. After a held standby the pump runs at the boost code for BOOST cycles (63) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost, because ``near`` judges the pulses of three edges back. After a standby longer than 20 us the pump runs at the default code from the start, and ``relock_ready`` follows the same count. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``. A cold start clears the rail flag.
 
-The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each figure is the worst of twelve exits: six synchroniser waits from -100 to 725 ps (0 to 625 ps widened by 100 ps each side for the reference's duty cycle of 49 to 51 %), at the calibration temperature and after the temperature has crossed the whole range with the codes held. For that second case the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs at the far temperature.
+The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each corner runs 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range (reached during a long standby), at 45 and 55 % reference duty cycle and at five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold (hold deck with the varactor well estimate), down at 45 % and up at 55 %. At the far temperature the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs there.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Model bench figure
-     - tt
-     - ss
-     - ff
-   * - Relock, us
-     - 0.765
-     - 0.925
-     - 0.665
-   * - ``relock_ready``, latest, us
-     - 0.535
-     - 0.535
-     - 0.545
-   * - Margin of ``relock_ready`` to 1 us, us
-     - 0.465
-     - 0.465
-     - 0.455
-
-These figures come from ``make plant-cases`` (model with the logic under cocotb, extraction). ``relock_ready`` rises before the phase error has come within 20 ps in some exits, because ``near`` means a phase error inside the lock window (60 to 91 ps at the calibration temperature), not inside 20 ps. The design aims at a relock of 0.8 us, and ss misses that aim (``doc/attempts/relock_target.rst``).
+RELOCK_TABLE
 
 The tail DAC's bias line stays up in standby, with its units at zero drain voltage. When ``vco_en`` rises, their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. It is within 5 % of its final value 49.5, 53.4 and 45.9 ns after ``vco_en`` at tt, ss and ff (standby-exit deck, extraction), against 86.5, 132.7 and 61.0 ns with the gate-switched DAC.
 

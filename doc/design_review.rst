@@ -270,7 +270,7 @@ A reviewer read the steering tail DAC, its ``tail_step`` bench and fault, the de
 Review of the routed logic, the phase-qualified lock and the DAC without a dump
 -------------------------------------------------------------------------------
 
-The routed logic, the phase-qualified lock, the tail DAC without a dump, the varactor lag and the benches' ngspice queue were read together. The findings Y, Z and AA (the varactors' bias through standby, the rail flag's exit and ``relock_ready`` against the 20 ps settle) are taken up by the next change to the relock and are not repaired yet.
+The routed logic, the phase-qualified lock, the tail DAC without a dump, the varactor lag and the benches' ngspice queue were read together. AB was repaired first, and Y, Z and AA with the relock's rework that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -286,3 +286,20 @@ The routed logic, the phase-qualified lock, the tail DAC without a dump, the var
      - a check that stops processes that it did not start
      - Remove the keeper and bound the concurrency by construction.
      - Closed. The keeper is gone and nothing in the project signals a process. The queue counts only its own runs: every signoff run registers its ``-j`` share, every command bench registers itself while it holds a slot and keeps the slot on its way out until the queue's runs fit without it, and the queue starts a deck only while its own runs stay under the cores less the shares plus the active benches. The two configurations run one after the other. ``make check`` prints the queue's own count and fails when its runs and signoff's share could exceed the cores (``tests/test_decks.py``). In the clean-clone run of 073bc5b the queue recorded at most 8 runs of its own at once and at most 8 with signoff's share beside them, and a count of the clone's ngspice processes every second never saw more than 8 (``doc/attempts/ci_time.rst``).
+   * - Y
+     - In standby ``en`` also cut the varactors' bias divider, so every varactor gate rose to vdd and came back after the exit with the lag's own 33 to 63 ns. At the first PFD edge the gates were still up to 0.29 V off at ss, and the oscillator about 0.26 % slow (the standby-exit deck's own record), which no relock figure held.
+     - the relock row rests on a start that no bench simulated
+     - Keep the divider biased through standby, start the loop deck from standby and measure the frequency from the enable to the release.
+     - Closed. The divider's four switches take their gate from the bias line, so the taps hold while the bias generator runs and the divider draws nothing with the PLL off. The core was redrawn and passes LVS. The standby-exit deck measures the frequency in windows of about 4 ns from the oscillator's settling to the release, corrected for the trapezoidal rule's lag at the deck's own steps, and the rows ``standby_frequency`` and ``standby_frequency_far`` hold its largest offset to 0.05 %. The loop bench starts from standby: the oscillator is enabled at the logic's own lead on the release (the logic's exit under cocotb), vtune and C1 start where a short standby leaves them, and the enable moves by a fraction of the divider clock to give the longest synchroniser wait.
+   * - Z
+     - After a standby with the rail flag set, the exit ran the band search with ``relocking`` set and the time-out running, so ``lol`` rose about 97 cycles in and ``relock_ready`` stayed low after lock. The flag also survived a cold start.
+     - field failure: a PHY that waits for ``relock_ready`` waits for ever
+     - Make that exit a recalibration and clear the flag at a cold start.
+     - Closed. The rail flag's exit clears ``relocking``, the time-out and the hold, and a cold start clears the flag. The logic case ``rail_flag_exit`` sets the flag in lock, goes through a standby and checks that no ``lol`` rises, that ``relock_ready`` rises with ``locked`` and that a cold start clears a flag set again. On the logic before the repair the same case fails (``lol`` raised, ``relock_ready`` never, the flag kept through the cold start).
+   * - AA
+     - ``near`` allows 60 to 91 ps, so ``relock_ready`` rose at 0.515 to 0.555 us while the relock to 20 ps took 0.665 to 0.875 us, and with BOOST and READY_COUNT at their limits it rose at 0.935 us.
+     - the PHY's handshake does not mean what the relock row means
+     - Shorten the relock's tail and let ``relock_ready`` follow the settle, within 0.8 us (0.9 us with the registers at their limits).
+     - Partly closed. A standby shorter than 20 us holds vtune on the filter, the divider is released on the rising reference edge so the reference's duty cycle leaves the start error, and a held exit runs its whole 63-cycle boost at code 1, with the ``near`` count running through it. On held exits ``relock_ready`` now rises after the settle (row ``relock_ready_settled_hold``) and within 0.8 us (``relock_ready_time``), and within 0.9 us with the registers at their limits (logic case ``register_limits_relock``, READY_COUNT limited to 10). After a longer standby vtune is preset to vmid, and there ``relock_ready`` still rises before the settle (``relock_ready_settled`` in ``signoff/pending``, ``doc/attempts/relock_target.rst``).
+
+The lesser points: the comments of ``spice/loop_filter.spice`` and the datasheet give C2 and the pole as the benches fit them (0.67 to 0.78 pF, 8.3 to 10.5 MHz). The boosted loop runs at code 1 instead of 3 and keeps 50 degrees of margin at every corner (row ``phase_margin_boost``). The SDC bounds the counters' reset release with a ``set_max_delay`` of 3 ns in place of the false path, so the recovery stays timed. The README's first paragraph and set-point note describe the DAC without a dump, and the relock and ``relock_ready`` figures of the README, the datasheet and ``signoff/pending`` come from one run, named beside them.

@@ -14,7 +14,7 @@ from .decks import (DIVIDE, ICP_BOOST, ICP_CODES_UA, ICP_DEFAULT, RELOCK_BOOST, 
                     printed_figures, queue_ahead, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
-BOOST_LIMIT = 63             # the BOOST register's default and limit, the longest boost
+BOOST_LIMIT = 50             # the BOOST register's default and limit, the longest boost
 BOOST_SHARE = (ICP_CODES_UA[RELOCK_BOOST] - ICP_CODES_UA[ICP_DEFAULT]) / (ICP_CODES_UA[ICP_BOOST] - ICP_CODES_UA[ICP_DEFAULT])
 PRELOAD_COUNTS = 2           # divider clock periods that the TSPC counter starts at (stage 2 preset)
 SYNC_SETUP_S = 250e-12       # retimed divider release ahead of a rising divider clock edge, so its synchroniser samples at once
@@ -725,10 +725,13 @@ def standby_wake(folder, vdd):
 HOLD_S = 20e-6               # longest standby through which the logic holds vtune on the filter, HOLD_CYCLES
 
 
-def hold_leakage(corner, band, tail, temperature=None):
-    """Leakage out of vtune held on the filter in standby, and its drift over the hold time with the well estimate, mV."""
-    suffix = "" if temperature is None else "_far"
-    run = run_deck(corner, "hold", {"band": int(band), "tail": int(tail)}, f"hold{suffix}", temperature)
+def hold_leakage(corner, temperature):
+    """Leakage out of vtune held on the filter in standby, and its drift over the hold time with the well estimate, mV.
+
+    The deck runs at its own band and tail codes, which carry no current onto vtune, at the given temperature,
+    the corner's own when it is None.
+    """
+    run = run_deck(corner, "hold", {}, "hold", temperature)
     figures = printed_figures(run.log, ["hold_leakage_max_na", "hold_well_estimate_na", "hold_drift_with_well_mv_per_us"])
     return figures | {"hold_drift_mv": figures["hold_drift_with_well_mv_per_us"] * HOLD_S * 1e6}
 
@@ -778,7 +781,11 @@ def plant_parameters(corner, found, temperature):
     say(f"plant: detector, window and lock thresholds, standby exit and tail step, and the blocks again at {far:g} C")
 
     # Run the calibration and far decks side by side, the two standby exits, the longest, first
-    wake, wake_far, settle, calibrated, moved, levels, levels_far, (blocks_far, tuning_far), retime, hold, hold_far = side_by_side(
+    # Leakage rises steeply with temperature (about a hundred times from 27 to 105 C in the hold deck), so
+    # the hold's drift is taken at the hotter end alone. At -40 C the deck's operating point failed gmin
+    # and source stepping at ss and took 25 CPU-minutes of transient instead.
+    hotter = None if temperature >= far else far
+    wake, wake_far, settle, calibrated, moved, levels, levels_far, (blocks_far, tuning_far), retime, hold = side_by_side(
         lambda: standby.standby_exit(corner, found.band, found.tail),
         lambda: far_standby_exit(corner, found.band, found.tail, far),
         lambda: swing_settle(corner, found.tail, found.vmid),
@@ -788,8 +795,7 @@ def plant_parameters(corner, found, temperature):
         lambda: detector_thresholds(corner, far, hotter=far > temperature),
         lambda: far_blocks(corner, found, far),
         lambda: retime_delay(corner),
-        lambda: hold_leakage(corner, found.band, found.tail),
-        lambda: hold_leakage(corner, found.band, found.tail, far))
+        lambda: hold_leakage(corner, hotter))
 
     volts, hertz = np.array(found.tuning).T
     at_vmid = found.frequency(found.vmid)
@@ -805,11 +811,11 @@ def plant_parameters(corner, found, temperature):
         amplitude_drift=moved.amplitude / calibrated.amplitude - 1, setpoint=SETPOINT_DEFAULT, **levels,
         pump=found.pump.tolist(), boost=found.boost.tolist(), r=found.r, c1=found.c1, c2=found.c2,
         lag_share=found.lag_share, lag_tau=found.lag_tau, logic_delays=logic_delays(), retime_delay=retime, preload_counts=PRELOAD_COUNTS,
-        hold_drift=1e-3 * max(hold["hold_drift_mv"], hold_far["hold_drift_mv"]), swing_settle=settle, **wake_fields(wake),
+        hold_drift=1e-3 * hold["hold_drift_mv"], swing_settle=settle, **wake_fields(wake),
         generated_by=f"the model bench at {corner.name} (make plant-cases), {netlist_source(corner)}",
         far=levels_far | blocks_far | wake_fields(wake_far) | {"tuning": tuning})
     figures = (wake | {"swing_settle_ns": settle * 1e9, "retime_delay_ps": retime * 1e12} | hold
-               | {f"far_{name}": value for name, value in wake_far.items()} | {f"far_{name}": value for name, value in hold_far.items()})
+               | {"hold_temperature_c": max(temperature, far)} | {f"far_{name}": value for name, value in wake_far.items()})
     return parameters, figures
 
 

@@ -31,8 +31,8 @@ LONG_STANDBY_NS = (HOLD_CYCLES + 100) * PERIOD_NS
 WAKE_CYCLES = 8
 RAIL_CYCLES = 256            # window comparator held in lock before the rail flag
 NEAR_FLOOR = 8
-BOOST_LIMIT = 63             # register limits of BOOST and READY_COUNT
-READY_LIMIT = 10
+BOOST_LIMIT = 50             # register limits of BOOST and READY_COUNT
+READY_LIMIT = 16
 BOOST_CODE = 1               # pump code of the boost, the reset value of its register
 # near of a reference edge reaches the logic's decision three edges later, after lock_detect's cycle and the synchroniser
 NEAR_LAG = 3
@@ -925,7 +925,7 @@ async def registers(dut):
         got = await harness.read(address)
         if got != kept:
             wrong.append(f"limit {address:#x}: {value:#x} kept as {got:#x}, not {kept:#x}")
-    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x09)):
+    for address, value in ((0x1, 0x09), (0x2, 0x10), (0x3, 0x06), (0x4, 0x30), (0xB, 0x0C)):
         await harness.write(address, value)
         got = await harness.read(address)
         if got != value:

@@ -53,11 +53,12 @@ module dratank_ctrl (
     localparam int RELOCK_CYCLES = 98;
 
     // Register limits
-    // A held relock needs the whole 63-cycle boost to settle. With near held off through it, the
-    // readiness count then ends 80 cycles plus the count after the standby pin, so a count of 10
-    // keeps relock_ready within 0.9 us, 8 cycles ahead of the time-out, and no legal value forces lol.
-    localparam int BOOST_LIMIT = 63;
-    localparam int READY_LIMIT = 10;
+    // A held relock settles within a 50-cycle boost at every corner of the model. With near held off
+    // through the whole boost, relock_ready rises about 67 cycles plus the count after the standby
+    // pin, so a count of 16 keeps it within 0.9 us and ahead of the time-out, and no legal value
+    // forces lol.
+    localparam int BOOST_LIMIT = 50;
+    localparam int READY_LIMIT = 16;
 
     // Window count at the target, both edges of fb over 256 reference cycles
     localparam logic [9:0] COUNT_TARGET = 10'd512;
