@@ -805,9 +805,9 @@ Registers
      - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost after a short standby
    * - 0x4
      - BOOST
-     - [7:0], 0 to 63
-     - 0x3F
-     - boost after a short standby, in pump cycles (63), run whole; ``relock_ready`` never rises before it and its trail end. An exit after a longer standby runs no boost. A write above 63 keeps 63
+     - [7:0], 0 to 50
+     - 0x32
+     - boost after a short standby, in pump cycles (50), run whole; ``relock_ready`` never rises before it and its trail end. An exit after a longer standby runs no boost. A write above 50 keeps 50
    * - 0x5
      - BAND
      - [4:0]
@@ -835,11 +835,11 @@ Registers
      - feedback edges counted in the last search window (512 at the target)
    * - 0xB
      - READY_COUNT
-     - [7:0], 8 to 10
+     - [7:0], 8 to 16
      - 0x08
-     - consecutive ``near`` cycles, counted through the boost, that raise ``relock_ready`` once the boost is over. A write below 8 keeps 8 and one above 10 keeps 10
+     - consecutive ``near`` cycles, counted through the boost, that raise ``relock_ready`` once the boost is over. A write below 8 keeps 8 and one above 16 keeps 16
 
-BOOST and READY_COUNT are limited when written so that, with ``near`` held off through the whole boost, ``relock_ready`` still rises within 0.9 us of the standby pin and 8 cycles ahead of the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.895 us, no ``lol``).
+BOOST and READY_COUNT are limited when written so that, with ``near`` held off through the whole boost, ``relock_ready`` still rises within 0.9 us of the standby pin and 8 cycles ahead of the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.825 us, no ``lol``).
 
 Cold start
 ~~~~~~~~~~
@@ -902,7 +902,7 @@ The exit follows a fixed order, counted in reference cycles from the first risin
 
 .. code-block:: text
 
-   cycle         0    1          9    10                    73   76 (READY_COUNT near cycles held)
+   cycle         0    1          9    10                    60   63 (READY_COUNT near cycles held)
    standby_s  ‾‾\____________________________________________________________________________
    vco_en     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    div_rstb   ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -912,7 +912,7 @@ The exit follows a fixed order, counted in reference cycles from the first risin
    near       ________________ counted ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    relock_ready __________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 
-``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 45 to 54 ns, standby-exit deck). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the divider's retiming flop starts the divider and ``cp_en`` rises. The divider's output is high in reset, and its first rising edge comes a whole reference period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge, which trails it by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The reference's duty cycle does not enter. After a held standby the pump runs at the boost code for BOOST cycles (63) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost, because ``near`` judges the pulses of three edges back. After a standby longer than 20 us the pump runs at the default code from the start, and ``relock_ready`` follows the same count. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``. A cold start clears the rail flag.
+``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 45 to 54 ns, standby-exit deck). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the divider's retiming flop starts the divider and ``cp_en`` rises. The divider's output is high in reset, and its first rising edge comes a whole reference period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge, which trails it by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The reference's duty cycle does not enter. After a held standby the pump runs at the boost code for BOOST cycles (50) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost, because ``near`` judges the pulses of three edges back. After a standby longer than 20 us the pump runs at the default code from the start, and ``relock_ready`` follows the same count. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``. A cold start clears the rail flag.
 
 The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each corner runs 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range (reached during a long standby), at 45 and 55 % reference duty cycle and at five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold (hold deck with the varactor well estimate), down at 45 % and up at 55 %. At the far temperature the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs there.
 
@@ -995,8 +995,9 @@ The routed netlist with the kit's cell models (``-DFUNCTIONAL``, a 1 ps clock-to
 Known limits
 ------------
 
-- The model's worst relock at ss is 0.925 us, against the design's aim of 0.8 us (``relock-margin``). ``relock_ready`` rises before the phase error is within 20 ps in some exits, because ``near`` allows 60 to 91 ps.
-- The transistor loop bench replays the logic's exit by sources, with the boost length from the RTL under cocotb. The run with the logic itself under ``d_cosim`` (``make loop-logic``, 53 CPU-minutes at tt) is not part of CI; its one run relocked in 0.298 us with ``relock_ready`` at 0.501 us.
+- After a standby longer than the 20 us hold, vtune starts at vmid, the relock takes up to LIMIT_PRESET and ``relock_ready`` rises up to 0.27 us before the phase error is within 20 ps, because ``near`` allows 60 to 91 ps through the slow tail (``relock_ready_settled`` in ``signoff/pending``). After such a standby a PHY that needs the 20 ps settle should wait 0.3 us more after ``relock_ready``, or for ``locked``.
+- The hold's 20 us comes from the leakage of the kit's models plus an estimate of the varactor wells' junction to the substrate, which the kit's varactor model leaves out (about 1.7 nA at 105 C, uncertain by several times). Without the estimate the kit's models would allow several milliseconds.
+- The transistor loop bench replays the logic's exit by sources, with the enable's lead and the boost length from the RTL under cocotb. The run with the logic itself under ``d_cosim`` (``make loop-logic``, 53 CPU-minutes at tt) is not part of CI, and its one run predates the rising-edge release and the hold.
 - With the release and logic delay of an earlier version, the transistor loop deck at ss stopped at the first reference edge after the pump's code change, and the cause is not found (``doc/failures.rst``).
 - The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
 - The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
@@ -1004,6 +1005,6 @@ Known limits
 - The oscillator phase noise stretch row is met at tt and misses at ss and ff on the extraction, by 1.6 and 3.1 dB.
 - The varactors' bias lag (a tenth of the tuning gain, 33 to 63 ns) costs 2.7 to 4.6 degrees of phase margin, and the smaller ripple capacitor that gives it back raises the reference spur at ff from -71.5 to -68.7 dBc and moves the oscillator's phase noise estimate at 1 MHz at ff from -111.9 to -110.0 dBc/Hz (clean-clone runs of fa4efb4 and 8b6125a).
 - Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.
-- During the pump's boost the sampled loop keeps 51.4, 53.3 and 48.4 degrees of phase margin at tt, ss and ff on the extraction with the varactor lag (gain bench, clean-clone run of 8b6125a).
+- The boost runs at pump code 1 (350 uA), where the sampled loop keeps 50 degrees of phase margin at every corner (``phase_margin_boost``). At code 3 it kept 51.4, 53.3 and 48.4 degrees at tt, ss and ff (gain bench, clean-clone run of 8b6125a).
 - The whole sign-off run took 63.9 minutes and 396 CPU-minutes on 8 cores on a clean clone of 073bc5b, inside CI's 120 minutes but over the 60 minutes and 240 CPU-minutes that CI aims at, mostly in the three transistor relocks and the model benches (``doc/attempts/ci_time.rst``).
 - The tail DAC's carries of the three binary bits (15 to 16, 23 to 24, 31 to 32) kick the bias line by about 13 mV and raise the tail current by up to 1.04 mA for a few nanoseconds at tt, since the new segment turns on before the binary units turn off; the swing stays above 99.4 % of settled.

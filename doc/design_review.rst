@@ -300,6 +300,6 @@ The routed logic, the phase-qualified lock, the tail DAC without a dump, the var
      - ``near`` allows 60 to 91 ps, so ``relock_ready`` rose at 0.515 to 0.555 us while the relock to 20 ps took 0.665 to 0.875 us, and with BOOST and READY_COUNT at their limits it rose at 0.935 us.
      - the PHY's handshake does not mean what the relock row means
      - Shorten the relock's tail and let ``relock_ready`` follow the settle, within 0.8 us (0.9 us with the registers at their limits).
-     - Partly closed. A standby shorter than 20 us holds vtune on the filter, the divider is released on the rising reference edge so the reference's duty cycle leaves the start error, and a held exit runs its whole 63-cycle boost at code 1, with the ``near`` count running through it. On held exits ``relock_ready`` now rises after the settle (row ``relock_ready_settled_hold``) and within 0.8 us (``relock_ready_time``), and within 0.9 us with the registers at their limits (logic case ``register_limits_relock``, READY_COUNT limited to 10). After a longer standby vtune is preset to vmid, and there ``relock_ready`` still rises before the settle (``relock_ready_settled`` in ``signoff/pending``, ``doc/attempts/relock_target.rst``).
+     - Partly closed. A standby shorter than 20 us holds vtune on the filter, the divider is released on the rising reference edge so the reference's duty cycle leaves the start error, and a held exit runs its whole 50-cycle boost at code 1, with the ``near`` count running through it. On held exits ``relock_ready`` now rises after the settle (row ``relock_ready_settled_hold``) and within 0.8 us (``relock_ready_time``), and within 0.9 us with the registers at their limits (logic case ``register_limits_relock``, 0.825 us). After a longer standby vtune is preset to vmid, and there ``relock_ready`` still rises before the settle (``relock_ready_settled`` in ``signoff/pending``, ``doc/attempts/relock_target.rst``).
 
 The lesser points: the comments of ``spice/loop_filter.spice`` and the datasheet give C2 and the pole as the benches fit them (0.67 to 0.78 pF, 8.3 to 10.5 MHz). The boosted loop runs at code 1 instead of 3 and keeps 50 degrees of margin at every corner (row ``phase_margin_boost``). The SDC bounds the counters' reset release with a ``set_max_delay`` of 3 ns in place of the false path, so the recovery stays timed. The README's first paragraph and set-point note describe the DAC without a dump, and the relock and ``relock_ready`` figures of the README, the datasheet and ``signoff/pending`` come from one run, named beside them.

@@ -306,7 +306,7 @@ Holding vtune left the relock at the reference's duty cycle
    With vtune held on the filter through a short standby and the release still on the falling reference edge, the model's worst relock was 0.795, 0.855 and 0.735 us at tt, ss and ff once the sweep covered a 45 to 55 % reference duty cycle (model sweep against the plant models of b4c00c7, the boost ended by 8 cycles of ``near``). The falling edge moves by ±0.5 ns with the duty cycle, and that start error, not the preset's frequency offset, set the tail. The divider is now released on the rising reference edge, and its output starts high, so its first rising edge comes a whole period later and the duty cycle no longer enters the start error.
 
 A boost cut short left the loop a step to settle
-   Ending the boost before the loop had settled, after 8 to 32 cycles of ``near`` or after 40 to 56 cycles, halved the pump current in the middle of the correction, and the loop then settled again at the lower gain: 0.865 to 0.895 us at ss against 0.546 us with the whole 63-cycle boost (model sweeps of the rising-edge release). A held exit now runs its whole boost, and the ``near`` count runs through it.
+   Ending the boost before the loop had settled, after 8 to 32 cycles of ``near`` or after 40 to 56 cycles, cut the pump current in the middle of the correction, and the loop then settled again at the lower gain: 0.855 to 0.895 us at ss with the release on the falling edge, and 0.676 us at ss after 40 cycles with the rising-edge release, against 0.576 us after 50 cycles or more (model sweeps against the plant models of b4c00c7 and of 3e206ab). A held exit now runs its whole boost of 50 cycles, and the ``near`` count runs through it.
 
 The whole boost slowed the exit from the preset
    After a long standby, vtune starts at vmid, and the whole 63-cycle boost ended while C1 still took up the band's offset. The worst relock at ss rose to 0.996 us at -40 C, against 0.925 us with no boost (model sweeps of the rising-edge release). An exit from the preset now runs at the default pump code from its first cycle.

@@ -107,9 +107,14 @@ Running the whole 63-cycle boost on a held exit gave 0.615, 0.635 and 0.575 us a
 Attempt 9: the release on the rising reference edge
 ---------------------------------------------------
 
-The retiming flop now takes ``div_rstb`` on a rising reference edge, and the TSPC divider's output starts high, so its first rising edge comes a whole reference period after the release and the duty cycle leaves the start error (start errors of -386 to +239 ps at ss). With the whole boost at code 1 on held exits, the worst held relock was 0.576, 0.546 and 0.525 us, and ``relock_ready`` rose at 0.796 us at every corner, 0.22 to 0.27 us after the settle. A vtune moved 10 or 20 mV by leakage before the exit gave 0.595 and 0.606 us at tt, so the hold is limited to 20 us, over which the measured leakage with an estimate of the varactor wells' junction moves vtune by 4.3 mV at most.
+The retiming flop now takes ``div_rstb`` on a rising reference edge, and the TSPC divider's output starts high, so its first rising edge comes a whole reference period after the release and the duty cycle leaves the start error (start errors of -386 to +239 ps at ss). With the whole 63-cycle boost at code 1 on held exits, the worst held relock was 0.576, 0.546 and 0.525 us, and ``relock_ready`` rose at 0.796 us at every corner, 0.22 to 0.27 us after the settle. A vtune moved 10 or 20 mV by leakage before the exit gave 0.595 and 0.606 us at tt, so the hold is limited to 20 us, over which the measured leakage with an estimate of the varactor wells' junction moves vtune by 4.3 mV at most.
 
 Attempt 10: the exit from the preset
 ------------------------------------
 
 A preset exit starts at vmid with the band's offset to take up on C1. With no boost its worst relock was 0.705, 0.925 and 0.565 us; with the whole boost 0.665, 0.996 and 0.525 us, and with a boost ended after 8, 16 or 32 cycles of ``near`` 0.986 to 0.996 us at ss. The preset exit now runs at the default code. Its ``relock_ready`` comes 0.26, 0.24 and 0.11 us before its settle at tt, ss and ff, since ``near`` holds through the slow tail. A longer count on that path alone put ``relock_ready`` past the time-out (40 more cycles) or still ahead of the settle at tt (24 more), so the ``relock_ready_settled`` row is met on held exits and stays open on preset exits (``signoff/pending``).
+
+Attempt 11: the boost's length with the rising-edge release
+-----------------------------------------------------------
+
+``make plant-cases`` on the tree of 3e206ab refreshed the plant models with the rising-edge release, the hold's measured drift and the pump copy's wake. Against them, the worst held relock with the whole boost at code 1 was 0.595, 0.576 and 0.525 us at tt, ss and ff for a boost of 50 or 63 cycles, 0.595 and 0.576 us at tt and ss for 45, and 0.686 and 0.676 us for 40. ``relock_ready`` rose at 0.796 us with 63 cycles, 0.666 us with 50 and 0.616 us with 45, and after the settle by at least 0.2, 0.07 and 0.02 us. The boost is now 50 cycles, its register's reset value and limit, which keeps the 0.6 us aim at every corner, ``relock_ready`` within 0.8 us and after the settle on every held exit, and shortens the transistor loop's run by 130 ns. With the boost at 50, READY_COUNT keeps its limit of 16, and ``relock_ready`` with both registers at their limits and ``near`` held off through the boost rises at 0.825 us. The worst held exits at tt are the shortest synchroniser waits, whose start error is -641 ps, since the preload of 1.25 ns now exceeds the mean first-edge delay there.

@@ -59,7 +59,7 @@ The stretch row of oscillator phase noise is met at tt and missed at ss and ff, 
 
 The model meets model_agreement at every corner in the clean-clone run of 8b6125a: 13.7, 17.5 and 17.1 % of the first error at tt, ss and ff, against 18.7, 24.2 and 22.5 % in that of aeed996. About a tenth of the tuning gain reaches the tank through the varactors' coupling and bias network with a lag of 33 to 63 ns, and the model now carries it, measured at each corner by `benches/vtune_step.sp`. Its tuning curve agrees with the loop deck's own free-running oscillator within 0.05 %, and the largest difference left lies in the first boosted cycles, where the pump delivers less charge than its DC curves give. Four attempts are recorded in `doc/attempts/model_agreement_extracted.rst`.
 
-The loop bench runs the whole loop on transistors as a relock after a short standby. The band and tail codes are held, the bias is on and the oscillator is off (`en_vco` low), and vtune and C1 start where the deck's own loop settles, because the logic holds vtune on the filter through a short standby with the preset open. That voltage lies above the characterised lock voltage (`vtune_lock_v`), since the deck's 6 ps step slows the tank by about 0.12 %, and it is taken from the tuning curve slowed by that share (about 50 mV higher at ss). The deck replays the logic's own exit: `vco_en` rises first, `div_rstb` rises one cycle before the release, the divider's retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at the boost code 1 until the boost ends and then at the default code 0. The PFD's first pair is the next reference edge and the divider's first rising edge, a whole period after the release, so the reference's duty cycle does not enter. The enable's lead and the boost's length come from the RTL under cocotb against the corner's committed plant model (the `exit_sequence` case). `vco_en` is registered on the rising reference edge 10 cycles before the release: the 8 wake cycles, the cycle in which the state changes, and `div_rstb`'s cycle before the retiming flop's edge. Every source reaches its pin after the routed logic's slow delay through a kit-device driver, so the enable leads the release by 100 ns less that delay (97.3 ns with the committed 2.67 ns). The oscillator starts from a kick of about its settled tank charge at the enable, so its edges follow the enable exactly. A short run of the deck to just past the release gives the divider clock's edges, and the enable is then moved earlier by less than one divider clock period, with the release kept on its reference edge, so that the retimed release comes 250 ps ahead of a rising divider clock edge and the synchroniser samples at once. With the counter's preload this shortest wait gives the largest start error. The run lasts until the model, started at that voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost and the ready count if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %). `loop_run_ns` is the simulated length after the release and `loop_cpu_s` the CPU time of that run. The deck's defaults run by hand (`signoff sim signoff/dratank.toml loop_deck --corner tt`), and `--at vtune_hold=0` presets vtune to vmid until the release instead.
+The loop bench runs the whole loop on transistors as a relock after a short standby. The band and tail codes are held, the bias is on and the oscillator is off (`en_vco` low), and vtune and C1 start where the deck's own loop settles, because the logic holds vtune on the filter through a short standby with the preset open. That voltage lies above the characterised lock voltage (`vtune_lock_v`), since the deck's 6 ps step slows the tank by about 0.12 %, and it is taken from the tuning curve slowed by that share (about 50 mV higher at ss). The deck replays the logic's own exit: `vco_en` rises first, `div_rstb` rises one cycle before the release, the divider's retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at the boost code 1 until the boost ends and then at the default code 0. The PFD's first pair is the next reference edge and the divider's first rising edge, a whole period after the release, so the reference's duty cycle does not enter. The enable's lead and the boost's length come from the RTL under cocotb against the corner's committed plant model (the `exit_sequence` case). `vco_en` is registered on the rising reference edge 10 cycles before the release: the 8 wake cycles, the cycle in which the state changes, and `div_rstb`'s cycle before the retiming flop's edge. Every source reaches its pin after the routed logic's slow delay through a kit-device driver, so the enable leads the release by 100 ns less that delay (97.4 ns with the committed 2.65 ns). The oscillator starts from a kick of about its settled tank charge at the enable, so its edges follow the enable exactly. A short run of the deck to just past the release gives the divider clock's edges, and the enable is then moved earlier by less than one divider clock period, with the release kept on its reference edge, so that the retimed release comes 250 ps ahead of a rising divider clock edge and the synchroniser samples at once. With the counter's preload this shortest wait gives the largest start error. The run lasts until the model, started at that voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost and the ready count if that is later, so the last ten edges are read at the default code and `lock_detect`'s `near` is counted after the boost (`near_cycles_after_boost`, at least 8). The model starts from the same first error and the same voltages on C1 and vtune, with the same boost, and its tuning curve is slowed by the trapezoidal rule's error at the loop deck's steps (0.106 to 0.121 %). `loop_run_ns` is the simulated length after the release and `loop_cpu_s` the CPU time of that run. The deck's defaults run by hand (`signoff sim signoff/dratank.toml loop_deck --corner tt`), and `--at vtune_hold=0` presets vtune to vmid until the release instead.
 
 LOOP_RUNS
 
@@ -104,7 +104,7 @@ The whole `.ci/run` on a clean clone of commit 073bc5b (empty HOME), with nothin
 
 ## Control logic
 
-`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and the timing of the exit). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises once `lock_detect` has reported the phase inside its window for READY_COUNT consecutive cycles (8), with both window comparators clear and no edge difference, counted through the boost, and once the boost and its three-cycle trail are over. A standby of up to 20 µs keeps the preset open, so the filter holds vtune where the loop left it, and its exit runs the whole boost (BOOST cycles, 63, at pump code 1). A longer standby presets vtune to vmid, since leakage may have moved it, and its exit runs no boost. A relock that has not qualified 98 cycles after the logic sees the exit raises `lol`, and `relock_ready` then stays low until the next standby. BOOST and READY_COUNT (8 to 10) are limited when written so that `relock_ready` rises within 0.9 µs even with both at their limits, and no legal value can force `lol`. A standby exit with the rail flag set recalibrates: no time-out, no `lol`, and `relock_ready` rises with `locked`. A cold start clears the flag.
+`rtl/dratank_ctrl.sv` calibrates and supervises the loop on the reference clock: bias wait, tail trim, nearest-band search, lock on the accumulated edge difference, tracking trim, standby and an APB register block (`doc/datasheet.rst` has the ports, registers and the timing of the exit). After a cold start the PHY waits for `locked`. After a standby it waits for `relock_ready`, which rises once `lock_detect` has reported the phase inside its window for READY_COUNT consecutive cycles (8), with both window comparators clear and no edge difference, counted through the boost, and once the boost and its three-cycle trail are over. A standby of up to 20 µs keeps the preset open, so the filter holds vtune where the loop left it, and its exit runs the whole boost (BOOST cycles, 50, at pump code 1). A longer standby presets vtune to vmid, since leakage may have moved it, and its exit runs no boost. A relock that has not qualified 98 cycles after the logic sees the exit raises `lol`, and `relock_ready` then stays low until the next standby. BOOST (up to 50) and READY_COUNT (8 to 16) are limited when written so that `relock_ready` rises within 0.9 µs even with both at their limits, and no legal value can force `lol`. A standby exit with the rail flag set recalibrates: no time-out, no `lol`, and `relock_ready` rises with `locked`. A cold start clears the flag.
 
 The relock and cold start rows come from the model bench, which writes a plant model of its corner (band table, tuning curve, swing against tail code, detector, window and lock thresholds, pump curves, filter, wake and divider delays, the retiming flop's delay, and each of these again at the far end of the temperature range) and runs the RTL against it under cocotb and Icarus. The divider's start does not depend on the routed logic's delay, because the retiming flop beside the divider starts it 86 to 145 ps after a rising reference edge (`retime` bench, schematic), and its output, high in reset, first rises a whole period later. The divider's counter starts 2 counts into its cycle, which takes 1.25 ns off its first period. The model runs 40 standby exits a corner: a 2 µs standby that holds vtune and a 21 µs one that presets it, at the calibration temperature and at the far end of the range, at 45 and 55 % reference duty cycle and five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the hold deck's largest leakage over 20 µs. `relock` is the worst of all 40, `relock_hold` the worst of the held exits. MODEL_RUN_NOTE
 
@@ -126,7 +126,7 @@ The relock and cold start rows come from the model bench, which writes a plant m
 | Swing time constant after a tail step (plant), ns | 0.88 | 0.69 | 0.68 |
 | Swing change over the range at the held tail code, % | +9.5 | -20.5 | +25.4 |
 
-The logic bench (`signoff sim signoff/dratank.toml logic`) runs 52 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost and `relock_ready` after READY_COUNT cycles of `near`, the floors and limits of LOCK_COUNT, BOOST and READY_COUNT (with both at their limits and `near` held off through the boost, no `lol`), a slip before and after `relock_ready`, a relock that never qualifies (`lol` within 1 µs), a relock railed 0.1 % off (never `relock_ready`), a relock at the far temperature at each corner, a standby exit with the rail flag set (a recalibration with no `lol` and `relock_ready` with `locked`, and a cold start that clears the flag), standbys shorter and longer than the hold, `enable` dropped in each state, standby and reset with the pump and divider stopping no later than the oscillator, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 52 pass against the plant models of `make plant-cases` (LOGIC_CPU CPU-s, `python3 -m dratank.logic` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
+The logic bench (`signoff sim signoff/dratank.toml logic`) runs 52 cases against the three plant models: cold start at each corner, and with both overrides set, the target within a tenth of a step of seven trial bands (both sides), a set point and a target out of reach (CAL_FAIL with the codes parked), a loop railed 0.2 % off frequency (never locked, `lol` raised), loss of lock and recovery, standby and relock with the enable order, the boost and `relock_ready` after READY_COUNT cycles of `near`, the floors and limits of LOCK_COUNT, BOOST and READY_COUNT (with both at their limits and `near` held off through the boost, no `lol`), a slip before and after `relock_ready`, a relock that never qualifies (`lol` within 1 µs), a relock railed 0.1 % off (never `relock_ready`), a relock at the far temperature at each corner, a standby exit with the rail flag set (a recalibration with no `lol` and `relock_ready` with `locked`, and a cold start that clears the flag), standbys shorter and longer than the hold, `enable` dropped in each state, standby and reset with the pump and divider stopping no later than the oscillator, a temperature ramp across the whole range in lock, a swing drift of several codes each way, registers, and the reset test. All 52 pass against the plant models of `make plant-cases` (186 CPU-s, `python3 -m dratank.logic` during design). The plant's swing follows a tail step with the time constant that its model bench measured on a step from the trimmed code to the code above.
 
 `make loop-logic` runs the whole loop at tt with the RTL itself under ngspice's `d_cosim` (built with Verilator), from reset through a short register sequence with both overrides into lock, standby and the exit, and writes its figures to `results/loop-logic-tt.txt`. It takes 53 CPU-minutes on one thread, so it is not part of CI. Its run of this commit's logic and netlist relocked on transistors 0.298 µs after `standby` fell, ended the boost at 0.396 µs and raised `relock_ready` at 0.501 µs, with no `lol` and a lock error of 24.3 ps over the last ten edges (`results/loop-logic-tt.txt`, extraction of the core with the other blocks' schematics). A first run on an intermediate state of the logic and the top level, where the divider's release was not yet retimed, did not relock. Neither run has the rising-edge release or the hold of vtune through a standby, and `make loop-logic` has not been rerun since.
 
