@@ -916,7 +916,55 @@ The exit follows a fixed order, counted in reference cycles from the first risin
 
 The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each corner runs 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range (reached during a long standby), at 45 and 55 % reference duty cycle and at five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold (hold deck with the varactor well estimate), down at 45 % and up at 55 %. At the far temperature the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs there.
 
-RELOCK_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench figure
+     - tt
+     - ss
+     - ff
+   * - Relock, every exit, us
+     - 0.7055
+     - 0.9355
+     - 0.5655
+   * - Relock after a held standby, us
+     - 0.5955
+     - 0.5755
+     - 0.5355
+   * - Relock after a preset standby, us
+     - 0.7055
+     - 0.9355
+     - 0.5655
+   * - Relock at the far temperature, us
+     - 0.6855
+     - 0.9255
+     - 0.5555
+   * - ``relock_ready``, latest, us
+     - 0.6655
+     - 0.6955
+     - 0.6655
+   * - ``relock_ready``, earliest, us
+     - 0.2345
+     - 0.5645
+     - 0.3245
+   * - ``relock_ready`` less the settle, held exits, largest, us
+     - -0.07
+     - -0.09
+     - -0.13
+   * - ``relock_ready`` less the settle, preset exits, largest, us
+     - +0.27
+     - +0.24
+     - +0.13
+   * - Start error of the worst relock, ps
+     - -641
+     - -392
+     - -793
+   * - vtune's drift over the 20 us hold, mV
+     - 3.79
+     - 3.38
+     - 4.28
+
+These figures come from the model bench of the clean-clone run of af8806b (model with the logic under cocotb, extraction). ``make plant-cases`` on the tree of 3e206ab wrote the committed plant models, with the 63-cycle boost of that tree.
 
 The tail DAC's bias line stays up in standby, with its units at zero drain voltage. When ``vco_en`` rises, their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. It is within 5 % of its final value 49.5, 53.4 and 45.9 ns after ``vco_en`` at tt, ss and ff (standby-exit deck, extraction), against 86.5, 132.7 and 61.0 ns with the gate-switched DAC.
 
@@ -995,7 +1043,7 @@ The routed netlist with the kit's cell models (``-DFUNCTIONAL``, a 1 ps clock-to
 Known limits
 ------------
 
-- After a standby longer than the 20 us hold, vtune starts at vmid, the relock takes up to LIMIT_PRESET and ``relock_ready`` rises up to 0.27 us before the phase error is within 20 ps, because ``near`` allows 60 to 91 ps through the slow tail (``relock_ready_settled`` in ``signoff/pending``). After such a standby a PHY that needs the 20 ps settle should wait 0.3 us more after ``relock_ready``, or for ``locked``.
+- After a standby longer than the 20 us hold, vtune starts at vmid, the relock takes up to 0.9355 us (ss, clean-clone run of af8806b) and ``relock_ready`` rises up to 0.27 us before the phase error is within 20 ps, because ``near`` allows 60 to 91 ps through the slow tail (``relock_ready_settled`` in ``signoff/pending``). After such a standby a PHY that needs the 20 ps settle should wait 0.3 us more after ``relock_ready``, or for ``locked``.
 - The hold's 20 us comes from the leakage of the kit's models plus an estimate of the varactor wells' junction to the substrate, which the kit's varactor model leaves out (about 1.7 nA at 105 C, uncertain by several times). Without the estimate the kit's models would allow several milliseconds.
 - The transistor loop bench replays the logic's exit by sources, with the enable's lead and the boost length from the RTL under cocotb. The run with the logic itself under ``d_cosim`` (``make loop-logic``, 53 CPU-minutes at tt) is not part of CI, and its one run predates the rising-edge release and the hold.
 - With the release and logic delay of an earlier version, the transistor loop deck at ss stopped at the first reference edge after the pump's code change, and the cause is not found (``doc/failures.rst``).
