@@ -18,11 +18,11 @@ Every block is a hand-written SPICE subcircuit on sky130 devices, at 1.8 V ±5 %
 
 ## Results
 
-The figures below come from the `signoff run` of `signoff/dratank.toml` that `.ci/run` made on a clean clone of commit af8806b with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. Its spec check passed 44 of 46 items: `relock_ready_settled` stood in `signoff/pending`, and `model_agreement` missed at ss by 20.98 % against 20 %, which the head now lists there too. The band edges of the drawn core come from `signoff/vco_core.toml` in the clean-clone run of 073bc5b, since the core's drawing changed only in its divider switches. Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
+The figures below come from the `signoff run` of `signoff/dratank.toml` that `.ci/run` made on a clean clone of commit af8806b with an empty HOME (the run that `make check` and CI make, called "the sign-off run" here), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below. The pump bench holds no core, so its figures are schematic. Its spec check passed 44 of 46 items: `relock_ready_settled` stood in `signoff/pending`, and `model_agreement` missed at ss by 20.98 % against 20 %, which the head now lists there too. The same run of `signoff/vco_core.toml` ended `SIGNOFF OPEN` on its one `tool:` row (Magic's licon.16 markers on the varactors), and its four faults of `signoff/dratank.toml` were caught. The whole run took 91.5 minutes and 539 CPU-minutes on 8 cores and ended with exit 2 on `model_agreement`. Every failing item stands in `signoff/pending`, so the design is not signed off. The datasheet (`doc/datasheet.rst`) gives the block figures, the drawn core and the plots. Jitter and phase noise are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| band_high_edge of the drawn core, GHz | at least 3.28 | 3.516 | 3.385 | 3.658 | core of `signoff/vco_core.toml`, extraction, clean-clone run of 073bc5b |
+| band_high_edge of the drawn core, GHz | at least 3.28 | 3.516 | 3.385 | 3.657 | core of `signoff/vco_core.toml`, extraction |
 | band_low_edge, GHz | at most 3.12 | 2.869 | 2.736 | 3.014 | vco, extraction |
 | band_high_edge, GHz | at least 3.28 | 3.523 | 3.389 | 3.665 | vco, extraction |
 | band_overlap, % | at least 30 | 68.4 | 57.6 | 74.7 | vco, extraction |
