@@ -21,7 +21,12 @@ xlcp ibias_cp ibias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 * tank and core
 xcoil outp outn ct vdd_core vss coil
 xcore outp outn vtune b4 b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 en ibias_vco vdd_core vss vco_core
-vtune vtune 0 {vtune}
+vtune hold 0 {vtune}
+
+* tuning input on the loop filter, held at vdd/2 through a large resistor as in the vco bench
+rhold hold vtune 1meg
+xlf vtune vdd_load vss loop_filter
+cw_vtune vtune 0 15f  $ 150 um at 0.1 fF/um
 
 * band and tail codes, static
 vb4 b4 0 {vdd*floor(band_bits/16)}
