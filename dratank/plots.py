@@ -53,7 +53,7 @@ def tail_sweep(sweep_csv, out):
     axes[2].semilogy(tail_ma, np.maximum(k_tail, 1e-3), ".-")
     axes[2].set_ylabel("|K_TAIL| (MHz/mA)")
     axes[2].set_xlabel("tail current (mA)")
-    axes[0].set_title("Tail sweep at band 16, vtune = vdd/2")
+    axes[0].set_title("Tail sweep at band 16, vtune on the loop filter at vdd/2")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     plt.close(figure)
