@@ -1,6 +1,6 @@
 # Results
 
-Every file here is generated and committed with its generator. `tuning_tt.png`, `lock_tt.png` and `phase_noise_ss.png` come from the sign-off run of commit fa4efb4 on the extraction of the drawn oscillator core (vco, loop and model benches, the phase noise as the model's estimate), with vtune on the loop filter. `tail_sweep_tt.*` comes from the extraction of the same core with its steering tail DAC, with vtune on a source. `peak-*.txt` and `crossings-peak-*.txt` come from the detector with its reordered set-point ladder, and the peak table of `crossings.md` was written again from them. The other files come from schematic simulations made before the core was drawn. The tail sweeps at ss and ff ran on the earlier core (six, five and six varactors a side, 0.77 pF of fixed MIM and the gate-switched DAC) and have not been rerun.
+Every file here is generated and committed with its generator. `tuning_tt.png`, `lock_tt.png` and `phase_noise_ss.png` come from the sign-off run of commit fa4efb4 on the extraction of the drawn oscillator core (vco, loop and model benches, the phase noise as the model's estimate), with vtune on the loop filter. `tail_sweep_tt.*`, `tail_sweep_ss.*` and `tail_sweep_ff.*` come from `make tail-sweep` at each corner on commit 8aea763 (the deck with vtune on the loop filter, held at vdd/2 through 1 MΩ as in the vco bench), run on the extraction of the drawn core with the other blocks as schematics. Their summaries were written again by `python3 -m dratank.sweep --table` of commit c1e9fb6. `peak-*.txt` and `crossings-peak-*.txt` come from the detector with its reordered set-point ladder, and the peak table of `crossings.md` was written again from them. The other files come from schematic simulations made before the core was drawn.
 
 | Files | Generator |
 |---|---|
