@@ -117,59 +117,6 @@ while code < 64
   let code = code + 1
 end
 
-* find the K_TAIL null at the frequency peak of largest swing among settled codes
-* K_TAIL is taken across four codes, because one code step moves the frequency by less
-* than the measurement resolves. A frequency dip is a null too, and so is a peak at a small
-* swing, but the set point uses the peak where the swing is largest. Without a peak the code
-* of least K_TAIL is taken.
-let k_four = vector(64)
-let usable = vector(64)
-let code = 2
-while code < 62
-  if settled[code-2] & settled[code-1] & settled[code] & settled[code+1] & settled[code+2]
-    let k_four[code] = (freq[code+2] - freq[code-2]) * 1e3 / (tail_ma[code+2] - tail_ma[code-2])
-    let usable[code] = 1
-  end
-  let code = code + 1
-end
-let set_code = -1
-let code = 3
-while code < 62
-  if usable[code-1] & usable[code]
-    if k_four[code-1] > 0 & k_four[code] <= 0
-      let set_code = code
-      if abs(k_four[code-1]) < abs(k_four[code])
-        let set_code = code - 1
-      end
-    end
-  end
-  let code = code + 1
-end
-if set_code < 0
-  let best = 0
-  let code = 2
-  while code < 62
-    if usable[code]
-      if set_code < 0 | abs(k_four[code]) < best
-        let best = abs(k_four[code])
-        let set_code = code
-      end
-    end
-    let code = code + 1
-  end
-end
-if set_code < 0
-  echo "Error: no tail code oscillates reliably"
-  quit 1
-end
-let set_k_tail = k_four[set_code]
-let set_amp = amplitude[set_code]
-let set_ma = tail_ma[set_code]
-let spare_pct = 100 * (63 - set_code) / 63
-echo "set_code = $&set_code"
-echo "set_amplitude_v = $&set_amp"
-echo "set_tail_ma = $&set_ma"
-echo "set_k_tail_mhz_per_ma = $&set_k_tail"
-echo "codes_spare_pct = $&spare_pct"
+* python3 -m dratank.sweep reads the null and the trim's code from the table
 .endc
 .end
