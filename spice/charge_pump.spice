@@ -94,12 +94,14 @@ xtdbp dum dnb dum vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 p
 * node that drifts off vout dumps charge from the source node into vout on every pulse
 * (38 ps of error at tt with vout at 3 vdd/4 in the first cut). Near 3 vdd/4 the up sources
 * lose compliance and the wide output device must source their deficit plus the sink.
+* The output device is LVT too. At ss and -40 C a standard device needed more gate drive
+* than the input pair's tail left it, and the dummy node fell 65 mV below vout at 3 vdd/4.
 xbt btail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb1 bload dum btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 xb2 bo1 vout btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 xbl1 bload bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbl2 bo1 bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbout dum bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86
+xbout dum bo1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86
 xbsink dum ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrbz bo1 bz vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcbc bz dum sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -118,12 +120,14 @@ xrw3 wmid tlo vss sky130_fd_pr__res_high_po w=0.35 l=105.4
 xrw4 tlo vss vss sky130_fd_pr__res_high_po w=0.35 l=105.4
 
 * high comparator, nmos pair, 2.5 uA tail
+* The loads and the second-stage device are LVT. With standard loads at ss and -40 C the
+* pair's drains sat 26 mV above its source, and the flag rose at 1.443 V against 1.283 V.
 xht htail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xh1 hload vout htail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xh2 hout thi htail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhl1 hload hload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhl2 hout hload vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhg hc hout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhl1 hload hload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhl2 hout hload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhg hc hout vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhs hc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * en low forces both flags low
 xhoff hc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
