@@ -147,6 +147,9 @@ The planted PFD fault voided its run instead of failing the row
 A skew point exactly at zero lost 0.9 fC to the time step
    The bench now steps the skew on a half-step grid.
 
+The pump missed at ss and -40 C
+   At that crossing the static phase error at 3 vdd/4 was 41.6 ps, vt_high rose at 1.443 V, and the first cycle after enable gave no charge. Slow PMOS devices there need 1.2 to 1.35 V of Vsg, and three circuits ran out of headroom. The PFD's precharge needed 2.7 ns to overcome its 0.84 um pull-down keeper and missed the first reference edge. The dummy buffer's standard-Vth output device could not get enough gate drive, so the dummy node fell 65 mV below vout. The high comparator's standard PMOS loads left its input pair in triode. The pull-down keepers are now 0.42 um, and the buffer's output device and the comparator's loads and second stage are LVT, which gives 19.3 ps, 1.285 V and +0.4 % there (``doc/attempts/crossing_pump_ss_cold.rst``).
+
 Corner crossings
 ----------------
 
