@@ -39,7 +39,13 @@ xlrefd lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.320 as=2.
 xlrefr lref lrefr vss sky130_fd_pr__res_high_po w=1 l=400
 xlrefen lrefr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlrefoff lref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.640 pd=34.32 ps=34.32
+xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 nf=4 ad=6.090 as=6.090 pd=44.82 ps=44.82
+
+* ladder sink from ibias, 2.5 uA at tt
+* The sink takes a share of ibias off the 10.5 uA source, so the 8 uA left in the ladder rises when
+* ibias falls and offsets the follower lag of a small tail. The sign-off corners keep ibias, so they keep the ladder.
+xlsink1 ref ngate lsink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
+xlsink2 lsink ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
 
 * set-point ladder from the replica up to the comparator input
 * Each bit shorts its own segment while it is low, so the reference is the top of the ladder.
