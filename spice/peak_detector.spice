@@ -18,12 +18,12 @@ xgateoff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Narrow followers keep the input near 2 fF a side.
 xfolp vdd outp source vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfoln vdd outn source vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail source ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xtail source tgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * replica follower at the tank common mode
 * Its tail carries half the main tail plus the ladder current, so the replica matches a follower at zero swing.
 xrep vdd vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreptail replica ngate vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xreptail replica tgate vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * average, 10 ns
 xravg source average vss sky130_fd_pr__res_high_po w=0.5 l=74
@@ -39,13 +39,15 @@ xlrefd lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.320 as=2.
 xlrefr lref lrefr vss sky130_fd_pr__res_high_po w=1 l=400
 xlrefen lrefr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlrefoff lref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=4 nf=4 ad=6.090 as=6.090 pd=44.82 ps=44.82
+xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.640 pd=34.32 ps=34.32
 
-* ladder sink from ibias, 2.5 uA at tt
-* The sink takes a share of ibias off the 10.5 uA source, so the 8 uA left in the ladder rises when
-* ibias falls and offsets the follower lag of a small tail. The sign-off corners keep ibias, so they keep the ladder.
-xlsink1 ref ngate lsink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
-xlsink2 lsink ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
+* follower tail reference, 20 uA from the ladder reference
+* The followers take their tail from the ladder's own (vdd - Vsg)/R current instead of ibias, so the
+* tail no longer follows the constant-gm spread of the crossings.
+xtrefo tref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10 ad=11.600 as=11.600 pd=85.80 ps=85.80
+xtdiode tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgaten tgate en tref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtgateoff tgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * set-point ladder from the replica up to the comparator input
 * Each bit shorts its own segment while it is low, so the reference is the top of the ladder.
