@@ -18,12 +18,12 @@ xgateoff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Narrow followers keep the input near 2 fF a side.
 xfolp vdd outp source vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfoln vdd outn source vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail source tgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xtail source ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * replica follower at the tank common mode
 * Its tail carries half the main tail plus the ladder current, so the replica matches a follower at zero swing.
 xrep vdd vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreptail replica tgate vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xreptail replica ngate vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.5 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * average, 10 ns
 xravg source average vss sky130_fd_pr__res_high_po w=0.5 l=74
@@ -39,15 +39,28 @@ xlrefd lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.320 as=2.
 xlrefr lref lrefr vss sky130_fd_pr__res_high_po w=1 l=400
 xlrefen lrefr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlrefoff lref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.640 pd=34.32 ps=34.32
+xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=4 nf=2 ad=3.045 as=3.045 pd=22.41 ps=22.41
 
-* follower tail reference, 20 uA from the ladder reference
-* The followers take their tail from the ladder's own (vdd - Vsg)/R current instead of ibias, so the
-* tail no longer follows the constant-gm spread of the crossings.
-xtrefo tref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10 ad=11.600 as=11.600 pd=85.80 ps=85.80
-xtdiode tref tref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtgaten tgate en tref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgateoff tgate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* second ladder current, 5 uA of Vgs/R from a low-threshold nfet
+* Half the ladder follows the nfet threshold, which rises at slow and cold as the other half falls.
+xvgs1 vgsd vgsg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvgs2 vgsp vgsd vgsg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvgsr vgsg vss vss sky130_fd_pr__res_high_po w=1 l=250
+xvgsp1 vgsp vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgsp2 vgsd vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgso ref vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up leak and disable
+* The loop also rests at zero current, so a weak long pfet feeds the nfet gate node while enabled.
+xvgsup vgsd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=40 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgsoff vgsd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgspoff vgsp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ladder sink from ibias, 2.5 uA at tt
+* The sink takes a share of ibias off the 10.5 uA source, so the 8 uA left in the ladder rises when
+* ibias falls and offsets the follower lag of a small tail. The sign-off corners keep ibias, so they keep the ladder.
+xlsink1 ref ngate lsink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
+xlsink2 lsink ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
 
 * set-point ladder from the replica up to the comparator input
 * Each bit shorts its own segment while it is low, so the reference is the top of the ladder.
