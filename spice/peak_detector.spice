@@ -51,8 +51,11 @@ xvgsp2 vgsd vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=
 xvgso ref vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up leak and disable
-* The loop also rests at zero current, so a weak long pfet feeds the nfet gate node while enabled.
-xvgsup vgsd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=40 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The loop also rests at zero current, so four long pfets in series feed the nfet gate node while enabled.
+xvgsup1 vgsup1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgsup2 vgsup2 enb vgsup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgsup3 vgsup3 enb vgsup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvgsup4 vgsd enb vgsup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xvgsoff vgsd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xvgspoff vgsp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
