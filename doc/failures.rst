@@ -151,7 +151,7 @@ Corner crossings
 ----------------
 
 Peak detector thresholds move by up to a third at three crossings (open)
-   At slow and cold the code 8 threshold falls 21 %, at fast and hot with 1.71 V and at slow with low passives it rises 18 and 16 % (``make crossings``). The follower tail follows the constant-gm current, which moves 0.63 to 1.67 times at the crossings because mobility and resistance no longer cancel, and the ladder current (vdd - Vsg)/R moves with supply and temperature. Three earlier tries (a replica carrying the whole tail, a Vgs/R ladder reference and a tail biased from the ladder reference) left no deck or figures. A ladder sink mirrored from ibias, the tail from the ladder reference and a ladder half made of Vgs/R were run at every corner and crossing, and none brings ss_cold inside the sign-off spread (``doc/attempts/crossing_peak_detector.rst``). The fix needs a reference that does not follow process, supply and temperature, which the architecture has no block for.
+   At slow and cold the code 8 threshold falls 21 %, at fast and hot with 1.71 V and at slow with low passives it rises 18 and 16 % (``make crossings``). The follower tail follows the constant-gm current, which moves 0.63 to 1.67 times at the crossings because mobility and resistance no longer cancel, and the ladder current (vdd - Vsg)/R moves with supply and temperature. Three earlier tries (a replica carrying the whole tail, a Vgs/R ladder reference and a tail biased from the ladder reference) left no deck or figures. A ladder sink mirrored from ibias, the tail from the ladder reference and a ladder half made of Vgs/R were run at every corner and crossing (``doc/attempts/crossing_peak_detector.rst``). The last brings code 8 at ss_cold and ff_hot within 3 % of its own typical, but leaves it at +9.3 % at ss_low_rc and moves the typical thresholds by 4.7 %, so none was kept. A fix at every crossing needs a reference that does not follow process, supply and temperature, which the architecture has no block for.
 
 Peak bench stopped at slow and cold
    Its sweeps covered 150 mV around the typical thresholds, and the ss_cold thresholds fall outside. Each code is now swept from 0.65 to 1.3 times its typical threshold.

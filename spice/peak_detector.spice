@@ -39,32 +39,7 @@ xlrefd lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=2.320 as=2.
 xlrefr lref lrefr vss sky130_fd_pr__res_high_po w=1 l=400
 xlrefen lrefr en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlrefoff lref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.7 l=4 nf=2 ad=3.103 as=3.103 pd=22.81 ps=22.81
-
-* second ladder current, 5 uA of Vgs/R from a low-threshold nfet
-* Half the ladder follows the nfet threshold, which rises at slow and cold as the other half falls.
-* The nfet is wide so that it runs below its zero-temperature-coefficient current, where Vgs rises when cold.
-xvgs1 vgsd vgsg vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvgs2 vgsp vgsd vgsg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvgsr vgsg vss vss sky130_fd_pr__res_high_po w=1 l=250
-xvgsp1 vgsp vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgsp2 vgsd vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgso ref vgsp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.26 l=2 ad=0.945 as=0.945 pd=7.10 ps=7.10
-
-* start-up leak and disable
-* The loop also rests at zero current, so four long pfets in series feed the nfet gate node while enabled.
-xvgsup1 vgsup1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvgsup2 vgsup2 enb vgsup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvgsup3 vgsup3 enb vgsup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvgsup4 vgsd enb vgsup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvgsoff vgsd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xvgspoff vgsp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ladder sink from ibias, 2.5 uA at tt
-* The sink takes a share of ibias off the 10.5 uA source, so the 8 uA left in the ladder rises when
-* ibias falls and offsets the follower lag of a small tail. The sign-off corners keep ibias, so they keep the ladder.
-xlsink1 ref ngate lsink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
-xlsink2 lsink ngate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=2.58 ps=2.58
+xlrefo ref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.640 as=4.640 pd=34.32 ps=34.32
 
 * set-point ladder from the replica up to the comparator input
 * Each bit shorts its own segment while it is low, so the reference is the top of the ladder.
