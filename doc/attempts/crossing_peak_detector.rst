@@ -167,14 +167,14 @@ Run: commit 8813a28, the seven corners one after the other.
      - 17.2
      - 0.275
 
-The sink takes code 8 from +18.0 to +5.2 % at ff_hot and from +15.7 to +6.9 % at ss_low_rc, and ff_high_rc moves inward as well. At ss_cold it gains only 2.8 points (-18.0 %). There the sink, at 0.67 times its current, adds back about 0.8 uA, while the PMOS source has lost 14 % of its 10.5 uA, so the ladder's own reference error grows by the same 1.3 times that the sink gains. The sign-off corners stay inside their former spread (ss and ff code 8 at +3.3 and +0.4 % against the attempt's own tt), and tt moved by -1.1 %, which a slightly wider PMOS output would take back. The duty and the power are unchanged.
+The sink takes code 8 from +18.0 to +5.2 % at ff_hot and from +15.7 to +6.9 % at ss_low_rc, and ff_high_rc moves inward as well. At ss_cold it gains only 2.8 points (-18.0 %). There the sink returns about 0.8 uA to the ladder, but the PMOS source, now 1.3 times larger, loses 14 % of 10.5 uA (1.5 uA instead of 1.1 uA), so the net gain is small. The sign-off corners stay inside their former spread (ss and ff code 8 at +3.3 and +0.4 % against the attempt's own tt), and tt moved by -1.1 %, which a slightly wider PMOS output would take back. The duty and the power are unchanged.
 
 Verdict: better at three crossings and no sign-off corner worse, but ss_cold stays at -18 % and ff_hot and ss_low_rc at +5 to +7 % for code 8 and +8 to +13 % for code 4, outside the target. Not kept.
 
 Attempt 5: the follower tail from the ladder reference, on record
 ------------------------------------------------------------------
 
-This repeats the third of the earlier tries so that it has a run and figures. A third PMOS output of the ladder reference (40/4 um, 20 uA at tt) feeds a new 2/0.5 um diode, and the follower tail and the replica's tail take their gate from it instead of from ``ibias_pd``. The comparator stays on ``ibias_pd``. The ladder is unchanged, without the sink of attempt 4.
+This repeats the third of the earlier tries so that it has a run and figures. A third PMOS output of the ladder reference (40/4 um, 20 uA at tt by design) feeds a new 2/0.5 um diode, and the follower tail and the replica's tail take their gate from it instead of from ``ibias_pd``. The comparator stays on ``ibias_pd``. The ladder is unchanged, without the sink of attempt 4.
 
 Run: commit 3f3730e, the seven corners one after the other.
 
@@ -246,7 +246,7 @@ Run: commit 3f3730e, the seven corners one after the other.
      - 49.9
      - 0.394
 
-Where the transistors and the passives pull apart (ss_low_rc, ff_high_rc) the tail now holds, code 8 comes within 3.4 % and the duty at 1.20 V returns to 50 to 52 %. At ss_cold nothing changes (-20.5 % and a duty of 44.6 %). There the (vdd - Vsg)/R current loses the supply, the PMOS threshold of slow devices at -40 C and the high, cold res_high_po all at once, so the tail falls about as far as the constant-gm current did. At ff_hot the tail is still 1.2 to 1.3 times typical and code 8 stays at +11.5 %. The extra branch adds 18 uW at tt.
+Where the transistors and the passives pull apart (ss_low_rc, ff_high_rc) the tail now holds, code 8 comes within 3.4 % and the duty at 1.20 V returns to 50 to 52 %. At ss_cold nothing changes (-20.5 % and a duty of 44.6 %). There the (vdd - Vsg)/R current loses the supply, the PMOS threshold of slow devices at -40 C and the high, cold res_high_po all at once, so the tail falls about as far as the constant-gm current did. At ff_hot the tail is still 1.2 to 1.3 times typical and code 8 stays at +11.5 %. The detector draws 18 uW more at tt.
 
 The sign-off corners get worse. At ss (1.71 V, 105 C, high resistors) the tail falls and the duty at 1.20 V drops from 51.3 to 47.4 %, below the half cycle that the design aims at. At ff (1.89 V, -40 C, low resistors) the tail rises, codes 12 and 15 move to +3.4 and +4.4 % (from +1.2 and +2.0 %), and the detector draws 0.514 mW instead of 0.415 mW.
 
@@ -257,7 +257,7 @@ Attempt 6: half the ladder current from Vgs/R
 
 The ladder step falls at ss_cold because (vdd - Vsg) falls there. A current of Vgs/R from a low-threshold nfet, whose threshold rises at slow and cold, can make up for it if it carries part of the ladder. A self-biased loop (two low-threshold nfets, a res_high_po and a low-threshold PMOS mirror, with four long pfets in series as a start-up leak that is off while disabled) feeds about half the ladder, and the ladder reference feeds the other half. The sink of attempt 4 stays.
 
-First version (commit 40820b3, with the start-up leak as one 40 um pfet, for which the kit has no bin, then 4d8049e with the four 8 um pfets). The nfet was 1/1 um and carried about 8 uA, so the ladder took about 10.6 uA at tt instead of 8 uA. At tt and ff_hot ``amp_high`` did not switch inside the sweeps, which reach 1.3 times the typical thresholds, and the run failed. At ss_cold code 8 switched at 1.264 V (+21.4 % of typical, ``corners/crossings.toml``, ss_cold, 4d8049e). The run gave no tt to compare with, so the operating points of the two ladder currents were taken by hand: the ladder reference and the Vgs/R loop alone, with the ladder top held at 1.4 V, in an ``ngspice -b`` operating point under the model and corner lines of the peak bench's own decks (schematic, in ``build/probe``, not committed). The step voltage of each half, its current times its resistor, against tt:
+First version (commit 40820b3, with the start-up leak as one 40 um pfet, for which the kit has no bin, then 4d8049e with the four 8 um pfets). The nfet was 1/1 um and carried about 8 uA, so the ladder took about 10.6 uA at tt instead of 8 uA. At tt and ff_hot ``amp_high`` did not switch inside the sweeps, which reach 1.3 times the typical thresholds, and the run failed. At ss_cold code 8 switched at 1.264 V (+21.4 % of typical, ``corners/crossings.toml``, ss_cold, 4d8049e). The run gave no tt to compare with, so the operating points of the two ladder currents were taken by hand: the ladder reference and the Vgs/R loop alone, with the ladder top held at 1.4 V, in an ``ngspice -b`` operating point under the model and corner lines of the peak bench's own decks (schematic, in ``build/probe``, not committed). The step voltage of each half is its current times its resistor, the resistance taken from the loop's own voltage and current. Against tt:
 
 .. list-table::
    :header-rows: 1
