@@ -392,7 +392,7 @@ Inside the detector only vdd (±5 %), MOS thresholds, resistors and the constant
 
 Each term can be matched at two or three of the seven corners, never at all of them, because each moves with one of process, supply, temperature or resistor corner and the crossings are exactly the corners where these no longer move together. A combination of attempts 5 and 6 is the one untried candidate. It would have to hold the ss duty that attempt 5 lost and would add a third fitted reference to the detector.
 
-What the detector needs is a bandgap reference: a voltage near 1.2 V from the kit's parasitic PNP (``sky130_fd_pr__pnp_05v5``) and MOS devices, giving the ladder a step of V_BG times a ratio of res_high_po lengths and the tail a current of V_BG/R, whose resistor corners (not 1/(µR²)) would remain. The architecture has no such block. ``bias_gen`` is a constant-gm core, and adding a reference changes the block list and the 0.9 mW budget of the bias and the detector (0.797 mW at tt now, ``results/bias-tt.txt`` and ``results/peak-tt.txt``), which the architecture's review must decide.
+What the detector needs is a bandgap reference: a voltage near 1.2 V from the kit's parasitic PNP (``sky130_fd_pr__pnp_05v5_W0p68L0p68``) and MOS devices, giving the ladder a step of V_BG times a ratio of res_high_po lengths and the tail a current of V_BG/R, whose resistor corners (not 1/(µR²)) would remain. The architecture has no such block. ``bias_gen`` is a constant-gm core, and adding a reference changes the block list and the 0.9 mW budget of the bias and the detector (0.797 mW at tt now, ``results/bias-tt.txt`` and ``results/peak-tt.txt``), which the architecture's review must decide.
 
 What it costs the design
 ------------------------
