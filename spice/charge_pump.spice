@@ -45,10 +45,8 @@ xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * copy into the sink mirror, eight units each side
 * The copy's mismatch sets most of the up and down current mismatch, so it has twice
 * the four units that the bias alone would need.
-xpcopy pcs pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
-xpcopyb ng pg pcs vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=36.64 ps=41.22
-xndiode ng ng nds vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
-xndiodeb nds ng vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
+xpcopy ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
+xndiode ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
 
 * trim gates, passed from the mirror gate or parked at the rail
 * The gates are static while a code is held, so one pass device a gate is enough, except
