@@ -22,7 +22,7 @@ xal1 aload aload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xal2 pg aload vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference branch, two 10 uA units into fifteen 3 kOhm filter segments
-xpref nref pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+xpref nref pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 xrr1 nref rr1 vss sky130_fd_pr__res_high_po w=1 l=8.06
 xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=1 l=8.06
 xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=1 l=8.06
@@ -45,7 +45,7 @@ xcpg pg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * copy into the sink mirror, eight units each side
 * The copy's mismatch sets most of the up and down current mismatch, so it has twice
 * the four units that the bias alone would need.
-xpcopy ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
+xpcopy ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=18.32 ps=22.9
 xndiode ng ng vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
 
 * trim gates, passed from the mirror gate or parked at the rail
@@ -64,9 +64,9 @@ xicp1np ng1 icp1 ng vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xicp1no ng1 icp1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * up sources, 10 uA units of 4/1 um: 26 fixed, 9 on icp0, 18 on icp1
-xupa pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=208 l=1 nf=26 ad=30.16 as=32.48 pd=111.54 ps=120.12
-xupb pu pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9 ad=11.6 as=11.6 pd=42.9 ps=42.9
-xupc pu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=1 nf=18 ad=20.88 as=23.2 pd=77.22 ps=85.8
+xupa pu pg vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=26 ad=15.08 as=16.24 pd=59.54 ps=64.12
+xupb pu pg0 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=22.9 ps=22.9
+xupc pu pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=10.44 as=11.6 pd=41.22 ps=45.8
 
 * down sinks, 10 uA units of 2/2 um in the same split
 xdna nd ng vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=26 ad=7.54 as=8.12 pd=33.54 ps=36.12
@@ -131,13 +131,13 @@ xhip vt_high hc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xhin vt_high hc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * low comparator, pmos pair for the low common mode, biased from the pump gate
-xlt ltail pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlt ltail pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl1 lload tlo ltail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 lout vout ltail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xll1 lload lload vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xll2 lout lload vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlg lc lout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xls lc pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xls lc pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xloff lout enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlip vt_low lc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xlin vt_low lc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
