@@ -95,10 +95,10 @@ xtdbp dum dnb dum vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 p
 * (38 ps of error at tt with vout at 3 vdd/4 in the first cut). Near 3 vdd/4 the up sources
 * lose compliance and the wide output device must source their deficit plus the sink.
 xbt btail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb1 bload dum btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xb2 bo1 vout btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
-xbl1 bload bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbl2 bo1 bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1 bload dum btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xb2 bo1 vout btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+xbl1 bload bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbl2 bo1 bload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbout dum bo1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=41.28 ps=43.86
 xbsink dum ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrbz bo1 bz vss sky130_fd_pr__res_high_po w=0.35 l=20
