@@ -161,13 +161,17 @@ save vdd#branch vm_vco#branch vm_div2#branch vm_divconv#branch vm_clkconv#branch
 
 * standby with vtune held on the filter, the whole supply
 * Each run averages two reference periods, because the reference keeps running in standby.
-* Both standby runs skip gmin stepping. At -40 C it took a varactor out of the range of cosh, which
-* voids the run, and source stepping finds the same point. The active run keeps it, because
-* source stepping fails there with the oscillator enabled.
+* Both standby runs skip gmin stepping except at ff. At -40 C gmin stepping took a varactor out of
+* the range of cosh at tt and ss, which voids the run, and source stepping did the same at ff. The
+* active run keeps gmin stepping, because source stepping fails there with the oscillator enabled.
+set standby_gmin = 0
+if vdd_now > 1.85
+  set standby_gmin = 1
+end
 alterparam active=0
 alterparam preset=0
 reset
-option gminsteps=0
+option gminsteps=$standby_gmin
 tran $&standby_step $&tstop 0 $&standby_step
 meas tran current avg i(vdd) from=$&from to=$&tstop
 let power = -current * vdd_now * 1e6
@@ -177,7 +181,7 @@ set hold_uw = $&power
 * standby with vtune preset to vmid, block by block
 alterparam preset=1
 reset
-option gminsteps=0
+option gminsteps=$standby_gmin
 tran $&standby_step $&tstop 0 $&standby_step
 set suffix = _standby_uw
 let total = 0
@@ -201,7 +205,7 @@ if $run_active > 0
   alterparam active=1
   alterparam preset=0
   reset
-  option gminsteps=10
+  option gminsteps=1
   tran $&step $&tstop 0 $&step
 
   * check that the divider chain runs through the window
