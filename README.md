@@ -94,7 +94,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 13.4 minutes wall under the run's load, one run (1013 CPU-s, `flow_cpu_s`) |
 | vco, 78 oscillator runs of 2.4 ns | 25 | 5.5, 5.2 and 7.4 minutes wall, one ngspice run each |
 | pump, each of the 16 runs a corner | 30 | under a minute wall each |
-| power_split, each block on its own supply meter, two standby runs and 40 ns of the running loop, and the standby runs alone at -40 and 105 °C | 20 | 137, 158 and 229 CPU-s at tt, ss and ff for the corner and its two temperature ends, one ngspice run at a time (`signoff sim` on the work tree, not yet in a clean-clone run); the run with the loop takes 75 to 115 CPU-s and each standby run at a temperature end 20 to 30 CPU-s |
+| power_split, each block on its own supply meter, two standby runs and 40 ns of the running loop, and the standby runs alone at -40 and 105 °C | 20 | 133, 160 and 229 CPU-s at tt, ss and ff for the corner and its two temperature ends, one ngspice run at a time (`signoff sim` on the tree of 0826511, not yet in a clean-clone run); the run with the loop takes 75 to 115 CPU-s and each standby run at a temperature end 20 to 30 CPU-s |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.1, 2.2 and 2.4 minutes wall |
 
 The whole `.ci/run` on a clean clone of commit 073bc5b (empty HOME), with nothing else running on the machine, took 63.9 minutes wall and 396 CPU-minutes on 8 cores and ended with 311 tests passing, `signoff/dratank.toml` SIGNOFF PASS (39 of 39 spec items, four faults caught in 8.0 minutes side by side) and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row, with every figure equal to that of the run of 8b6125a in the table above. The queue recorded at most 8 ngspice runs of its own at once and at most 8 with signoff's share beside them, and a count of the clone's ngspice processes every second never saw more than 8. The loop bench starts first at every corner, its relocks 11 to 13 minutes in, and the benches ended 53.5 minutes in with the model bench at ff. The run is over the 60 minutes and 240 CPU-minutes that CI aims at, the loop and gain benches take 39 to 49 % of their limits and the filter fault 8 minutes, so `ci-time` and `bench-time` stay in `signoff/pending` (`doc/attempts/ci_time.rst` has every bench and fault of the run). Earlier clean-clone runs took 88.3 minutes and 447 CPU-minutes (82cef43, on the same machine), 121.7 minutes and 722 CPU-minutes (8b6125a), 93.5 and 527 (aeed996), 66 and 384 (fa4efb4) and 55 and 321 (caab815), the last two before the far-temperature decks existed.
