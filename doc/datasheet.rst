@@ -1,79 +1,535 @@
 Dratank datasheet
 =================
 
-Dratank is an integer-N charge-pump PLL that multiplies a 100 MHz reference by 32 to a 3.2 GHz clock for a DRAM PHY. The oscillator is an NMOS cross-coupled LC core on a 2 nH centre-tapped coil, tuned by a 5-bit MIM bank and staggered accumulation varactors. Its tail current comes from a 6-bit DAC and is set to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL crosses zero, so tail-current noise barely reaches the phase (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle compares the swing with a 4-bit set point (same work, section 5.11). The feedback divider is a CML divide-by-2, a CML-to-CMOS converter and four TSPC stages. Every block is a SPICE subcircuit on sky130 devices in ``spice/``.
+Dratank is an integer-N charge-pump PLL that multiplies a 100 MHz reference by 32 to a 3.2 GHz clock for a DRAM PHY. The oscillator is an NMOS cross-coupled LC core on a 2 nH centre-tapped coil, tuned by a 5-bit MIM bank and staggered accumulation varactors. Its tail current comes from a 6-bit DAC and is trimmed to the amplitude where the tail sensitivity K_TAIL = df/dI_TAIL is smallest, so tail-current noise barely reaches the phase (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). A source-follower rectifier that conducts most of the cycle compares the swing with a 4-bit set point (same work, section 5.11). The feedback divider is a CML divide-by-2, a CML-to-CMOS converter and four TSPC stages. A control block in SystemVerilog calibrates the loop, qualifies lock and relock, and holds the registers.
 
-Every figure below says where it comes from. "Extraction" means a simulation in which the oscillator core, the one drawn block, is its extracted layout (capacitance only) and every other block is its hand-written netlist with estimated junction areas and wire loads. "Schematic" means the hand-written netlists alone, and "model" means the sampled loop model with parameters measured at that corner on the netlists that the same run simulates. Figures from before the core was drawn say "schematic". Phase noise and jitter are estimates from simulated sensitivities and device noise (``.noise``), because ngspice has no periodic noise analysis and its devices are silent in transient.
+The IP is delivered as two parts that you connect as shown under Pins: the analog top level ``spice/dratank.spice`` (every block a hand-written SPICE subcircuit on sky130 devices, the oscillator core drawn and extracted) and the control logic ``rtl/dratank_ctrl.sv``, which is placed and routed on sky130hd by the kit's stock OpenROAD flow.
+
+.. code-block:: text
+
+               +-----+ up/dn +-------------+ vtune +----------+ outp/outn +-----------+
+   clk_ref --->| pfd |------>| charge_pump |--+--->| vco_core |<----------| coil (pi) |
+               +-----+       +-------------+  |    +----------+           +-----------+
+                  ^          vt_low, vt_high loop_filter |
+                  | fb                                   +--> cml_to_cmos --> clk_out, 3.2 GHz
+             +------------+  +-------------+  +----------+--> peak_detector --> amp_high
+             | tspc_div16 |<-| cml_to_cmos |<-| cml_div2 |
+             +------------+  +-------------+  +----------+
+   ref_retime releases the divider, lock_detect reports near, bias_gen feeds every block
+
+   dratank_ctrl (clk_ref domain): bias wait, tail trim, band search, lock, tracking,
+   standby and relock, APB registers; drives every code and enable above
+
+Sources of the figures
+----------------------
+
+Each figure names its source. "Extraction" means a simulation in which the oscillator core, the one drawn block, is its extracted layout (capacitance only) and every other block is its hand-written netlist with estimated junction areas and wire loads. "Schematic" means the hand-written netlists alone. "Model" means the sampled loop model with parameters measured at that corner, in the same run, on the netlists that the run simulates. Phase noise, jitter and the spur are estimates from simulated sensitivities and device noise (``.noise``), because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Unless a table names another run, its figures come from the sign-off run: @SIGNOFF_RUN@
+
+The locked corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). The model bench also runs each corner's plant at the other end of the temperature range, where a relock after a long standby can find it.
 
 Pins
 ----
 
-The top level is ``spice/dratank.spice``.
+The PHY connects to the pins below. ``clk_ref`` feeds both parts: the logic's clock pin and the analog top level's ``ref``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 7 10 18 20 31
+
+   * - Pin
+     - Dir
+     - Domain
+     - Level
+     - Load or drive
+     - Timing against ``clk_ref``
+   * - ``clk_ref``
+     - in
+     - reference
+     - CMOS, 0 to vdd
+     - the logic's clock tree, and the analog ``ref`` pin: the PFD's input buffer and the retiming flop (2.9 fF, retime bench)
+     - 100 MHz; requirements in the next table
+   * - ``rst_n``
+     - in
+     - async
+     - CMOS, active low
+     - one sky130hd input
+     - asserted asynchronously, released through two flops on the rising edge; at most 2 ns of wire to them
+   * - ``enable``
+     - in
+     - async
+     - CMOS, active high
+     - one sky130hd input
+     - sampled by two flops on the rising edge (10 to 20 ns); a rise starts a cold start, a fall turns the PLL off
+   * - ``standby``
+     - in
+     - async
+     - CMOS, active high
+     - one sky130hd input
+     - sampled by two flops on the rising edge; the exit is counted from the first rising edge that sees it low
+   * - ``clk_out``
+     - out
+     - 3.2 GHz
+     - CMOS, 0 to vdd
+     - 100 fF (the PHY's clock input and wiring, simulated)
+     - no defined phase to ``clk_ref``; runs whenever the oscillator is on, so gate it until ``locked`` or ``relock_ready``
+   * - ``locked``
+     - out
+     - ``clk_ref``
+     - CMOS
+     - 60 fF of wire and one input, as constrained
+     - registered on the rising edge, settled within 5 ns
+   * - ``relock_ready``
+     - out
+     - ``clk_ref``
+     - CMOS
+     - as ``locked``
+     - registered on the rising edge, settled within 5 ns
+   * - ``lol``, ``cal_fail``
+     - out
+     - ``clk_ref``
+     - CMOS
+     - as ``locked``
+     - registered on the rising edge, settled within 5 ns
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[3:0]``, ``pwdata[7:0]``
+     - in
+     - ``clk_ref``
+     - CMOS
+     - one sky130hd input each
+     - APB, launched on a rising edge, settled within 3 ns of it and held until 1 ns after the next one
+   * - ``prdata[7:0]``, ``pready``
+     - out
+     - ``clk_ref``
+     - CMOS
+     - 70 fF, as constrained
+     - APB, zero wait states, valid within 7 ns of the rising edge, leaving 3 ns before the next one
+   * - ``vdd``, ``vss``
+     - supply
+     - analog
+     - 1.8 V ±5 %
+     - 13.1 mW locked at tt (section Power)
+     - see Supplies and decoupling
+   * - logic supply
+     - supply
+     - digital
+     - 1.8 V ±5 % (the slow and fast timing corners are 1.60 V and 1.95 V)
+     - 3.9 to 5.6 mW at 100 MHz (flow's estimate)
+     - sky130hd rails of the routed block
+   * - ``vtune``, ``outp``, ``outn``
+     - analog
+     - test
+     - n/a
+     - leave unconnected in the product
+     - observation only; any load on them moves the frequency and the loop
+
+The reference must meet the conditions below, which are the ones under which the figures of this datasheet were simulated.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin
-     - Direction
-     - Description
-   * - ``ref``
-     - in
-     - 100 MHz reference, CMOS, duty cycle 45 to 55 %; the divider is released on a rising edge and first compared a period later, so the duty cycle does not enter a relock, and the model's relock sweep runs at both ends of this range
-   * - ``clk_out``
-     - out
-     - 3.2 GHz clock, CMOS, drives 100 fF
-   * - ``fb``
-     - out
-     - divided clock at the PFD, for the logic's counters
-   * - ``vtune``
-     - analog
-     - tuning voltage, for test
-   * - ``outp``, ``outn``
-     - analog
-     - tank nodes, for test
-   * - ``en_bias``, ``en_vco``, ``en_cp``
-     - in
-     - enables of the bias, the oscillator and dividers, the PFD and pump
-   * - ``rstb``
-     - in
-     - divider reset, active low; a flip-flop beside the divider passes it on the next rising ``ref`` edge, 86 to 145 ps after that edge over the corners (``retime`` bench, schematic); ``fb`` is high in reset, falls 6 and first rises 14 divider-clock periods after the synchroniser's sampling edge, because the TSPC counter starts at 2 of its 16 counts, which brings the first rising edge 1.25 ns early
-   * - ``preset``
-     - in
-     - shorts vtune to vmid; open through a standby of up to 20 us, so the filter holds vtune
-   * - ``band4`` to ``band0``
-     - in
-     - bank code, code up moves the frequency down
-   * - ``tail5`` to ``tail0``
-     - in
+   * - Reference condition
+     - Value
+   * - Frequency
+     - 100 MHz (N = 32 gives 3.2 GHz)
+   * - Level
+     - CMOS, full swing from vss to vdd
+   * - Duty cycle
+     - 45 to 55 %. The divider is released on a rising edge and first compared a period later, so the duty cycle does not enter a relock; the relock sweep runs at both ends
+   * - Edges
+     - as from a sky130 inverter of fan-out two, fed through 50 Ohm with 50 ps edges (``benches/clock_driver.spice``); slower edges were not simulated
+   * - Phase noise profile that the jitter figure assumes
+     - -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -142 at 100 kHz, -145 from 1 MHz on
+   * - Spurs
+     - none assumed
+
+The logic and the analog top level are connected inside the IP as below. These wires were not drawn. The logic's timing assumes 60 fF of wire on each (300 um at 0.2 fF/um) plus the gates it drives, and the benches drive the analog pins through kit-device inverters after the routed logic's slow delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic port
+     - Analog pin
+     - What it does
+   * - ``band[4:0]``
+     - ``band4`` to ``band0``
+     - bank code; a higher code lowers the frequency by about 0.5 to 0.66 % a step
+   * - ``tail[5:0]``
+     - ``tail5`` to ``tail0``
      - tail DAC code, 0.5 mA plus about 0.15 mA a code
-   * - ``setpoint3`` to ``setpoint0``
-     - in
-     - amplitude set point, 0.40 V plus 0.08 V a code (peak differential)
-   * - ``icp1``, ``icp0``
-     - in
-     - pump current 260, 350, 440 or 530 uA for codes 0 to 3 (at tt); code 0 is the default and code 1 runs after a short standby until the boost ends
-   * - ``amp_high``
-     - out
-     - swing above the set point, asynchronous
-   * - ``vt_low``, ``vt_high``
-     - out
-     - vtune below vdd/4 or above 3 vdd/4, held low while ``en_cp`` is low
-   * - ``near``
-     - out
-     - the PFD's up and down pulses of the last reference edge both lay inside the phase-lock window (60 to 91 ps each side over the corners), held for the cycle
-   * - ``vdd``, ``vss``
-     - supply
-     - 1.8 V +-5 %
+   * - ``setpoint[3:0]``
+     - ``setpoint3`` to ``setpoint0``
+     - detector threshold, 0.40 V plus 0.08 V a code, peak differential
+   * - ``icp[1:0]``
+     - ``icp1``, ``icp0``
+     - pump current 260, 350, 440 or 530 uA at tt for codes 0 to 3
+   * - ``bias_en``, ``vco_en``, ``cp_en``
+     - ``en_bias``, ``en_vco``, ``en_cp``
+     - enables of the bias, of the oscillator with its dividers and detector, of the PFD and pump
+   * - ``div_rstb``
+     - ``rstb``
+     - divider reset, passed on by the retiming flop on the next rising ``ref`` edge
+   * - ``vtune_preset``
+     - ``preset``
+     - shorts vtune to vmid
+   * - ``fb_clk``
+     - ``fb``
+     - divided clock, counted by the logic
+   * - ``amp_high``, ``vt_low``, ``vt_high``, ``near``
+     - same names
+     - detector, tuning window comparators (vtune below vdd/4 or above 3 vdd/4) and phase-lock window; asynchronous, synchronised in the logic
 
-Operating conditions
---------------------
+Sequences
+---------
 
-The corners are the locked ones: tt (1.8 V, 27 C), ss (1.71 V, 105 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors).
+The logic runs every sequence on the rising edge of ``clk_ref``. The PHY waits for ``locked`` after a cold start and for ``relock_ready`` after a standby.
 
-Results
--------
+Power-up and cold start
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run`` on a clean clone of commit 8b6125a (the logic rows from that of fa4efb4), with the oscillator core as its extraction and the other blocks as schematics (called "the sign-off run on the extraction" below). The pump rows hold no core and are schematic. The jitter row is held at ss only, and the model bench prints it at every corner.
+Hold ``rst_n`` low until both supplies and ``clk_ref`` are stable, then release it and raise ``enable``. The logic turns on the bias, waits for it, wakes the oscillator, trims the tail at band 16, searches the band, refines the trim at the chosen band and closes the loop. ``locked`` rises once the accumulated difference of feedback and reference edges has stayed within ±1 for the qualification count (LOCK_COUNT, 256 cycles) with ``near`` in every cycle and both window comparators clear.
+
+.. code-block:: text
+
+   cycles      0    200  208      496           2152     2368              2660
+   enable    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   bias_en   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   vco_en    __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   state       BIAS_WAIT | AMP_TRIM | BAND_SEARCH    | trim refine | SETTLE  | LOCKED
+   cp_en     __________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾
+   locked    _____________________________________________________________________/‾‾
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+   * - bias wait
+     - 200
+   * - oscillator wake
+     - 8
+   * - tail trim, six steps of 48
+     - 288
+   * - band search, six windows of 16 + 256 + 4
+     - 1656
+   * - tail refinement, three steps of 48 + 24
+     - 216
+   * - acquisition and lock qualification (LOCK_COUNT)
+     - about 290
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cold start, model with the logic under cocotb, extraction
+     - tt
+     - ss
+     - ff
+   * - ``enable`` to ``locked``, worst of eight target positions across a band step, us (row ``cold_start``, at most 40)
+     - 27.005
+     - 27.045
+     - 26.955
+   * - the same, best position, us
+     - 26.865
+     - 26.675
+     - 26.925
+
+If the trim or the search ends at a code limit without a crossing, the logic enters CAL_FAIL: ``cal_fail`` rises and the codes are parked at band 16 and tail 32. Drop ``enable`` (or write recal) to try again.
+
+Standby entry and exit
+~~~~~~~~~~~~~~~~~~~~~~
+
+While ``standby`` is high the band and tail codes are held, the oscillator, the dividers and the pump are off, and the bias (with the pump reference and the varactors' bias divider) stays on. ``locked`` and ``relock_ready`` are low. Entering standby, the pump and the divider stop on the next rising edges, and ``vco_en`` falls after them. For the first 20 us (2000 cycles) of a standby the preset stays open and the loop filter holds vtune where the loop left it. After that the logic presets vtune to vmid, because leakage may have moved it.
+
+The exit is counted in reference cycles from the first rising edge at which the synchronised ``standby`` is low, two edges after the pin falls:
+
+.. code-block:: text
+
+   cycle          0    1          9    10                      60   63 + READY_COUNT
+   standby_s  ‾‾‾‾\_____________________________________________________________________
+   vco_en     _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   div_rstb   ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   divider    _________________________/‾ runs from the retimed rising edge ‾‾‾‾‾‾‾‾‾‾‾
+   cp_en      _________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   icp        ________________________ 1 (boost, held exits) __ | 0 (default) _________
+   near       ___________________________ counted ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   relock_ready ____________________________________________________________/‾‾‾‾‾‾‾‾
+
+``vco_en`` rises at cycle 1 and the oscillator has 8 cycles to wake; it settles within 38 to 53 ns (standby-exit deck, extraction). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the retiming flop beside the divider starts it and ``cp_en`` rises. The divider's output is high in reset and first rises a whole period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge. After a standby of up to 20 us the pump runs at the boost code for BOOST cycles (50) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost. After a longer standby the pump runs at the default code from the start. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``.
+
+The model bench measures each corner over 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range, at 45 and 55 % reference duty cycle and five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold. Times count from the falling edge of the ``standby`` pin. The relock is the time until the phase error stays within 20 ps of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Standby exit, model with the logic under cocotb, extraction
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Relock, every exit, us (row ``relock``)
+     - at most 1
+     - 0.7055
+     - 0.9355
+     - 0.5655
+   * - Relock after a standby of up to 20 us, us (row ``relock_hold``)
+     - at most 0.6
+     - 0.5955
+     - 0.5755
+     - 0.5355
+   * - Relock after a longer standby, us
+     -
+     - 0.7055
+     - 0.9355
+     - 0.5655
+   * - Relock at the far temperature, us
+     -
+     - 0.6855
+     - 0.9255
+     - 0.5555
+   * - ``relock_ready``, latest, us (row ``relock_ready_time``)
+     - at most 0.8
+     - 0.6655
+     - 0.6955
+     - 0.6655
+   * - ``relock_ready``, earliest, us
+     -
+     - 0.2345
+     - 0.5645
+     - 0.3245
+   * - ``relock_ready`` less the settle, held exits, largest, us (row ``relock_ready_settled_hold``)
+     - at most 0
+     - -0.07
+     - -0.09
+     - -0.13
+   * - ``relock_ready`` less the settle, every exit, largest, us (row ``relock_ready_settled``, open)
+     - at most 0
+     - +0.27
+     - +0.24
+     - +0.13
+   * - vtune's drift over the 20 us hold at the hotter end, mV (row ``hold_drift``)
+     - at most 5
+     - 3.79
+     - 3.38
+     - 4.28
+   * - Largest frequency offset before the release, calibration and far temperature, % (rows ``standby_frequency``, ``standby_frequency_far``)
+     - at most 0.05
+     - 0.0048, 0.0069
+     - 0.0012, 0.0027
+     - 0.0062, 0.0155
+
+After a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. If your PHY needs the 20 ps settle after such a standby, wait 0.3 us more after ``relock_ready``, or for ``locked``.
+
+Enable low, reset and loss of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the synchronised ``enable`` falls, the logic goes to OFF from any state: the pump and the divider stop on the next rising edges, then ``vco_en`` and ``bias_en`` fall, and every status output falls. ``rst_n`` low drops every enable at once and resets the registers. A later rise of ``enable`` is a cold start.
+
+The logic keeps the difference of feedback and reference edges from the moment the pump is enabled and never clears it. A difference of ±2 is a loss of lock: ``lol`` rises (sticky), ``locked`` falls and the band search restarts when recal_en is set. A window comparator alone never drops a locked clock. While locked, a comparator held for 256 cycles sets the rail flag, and the next standby exit recalibrates.
+
+Registers
+---------
+
+The registers sit on an APB slave with zero wait states. Addresses are word addresses on ``paddr[3:0]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 13 22 7 51
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Description
+   * - 0x0
+     - CTRL
+     - [0] recal_en, [1] band_override, [2] tail_override, [3] recal (write 1)
+     - 0x01
+     - a loss of lock restarts the band search when recal_en is set; an override uses the BAND or TAIL register instead of the search or trim; recal restarts the calibration from LOCKED or CAL_FAIL
+   * - 0x1
+     - SETPOINT
+     - [3:0]
+     - 0x05
+     - detector code of the amplitude set point, 0.40 V plus 0.08 V a code (code 5 is 0.80 V peak differential). The default comes from the typical-corner tail sweep (section Oscillator)
+   * - 0x2
+     - LOCK_COUNT
+     - [7:0]
+     - 0x40
+     - lock qualification in units of four cycles (256 cycles), with ``near`` in every one of them; 0 and 1 give the floor of 8 cycles
+   * - 0x3
+     - ICP
+     - [1:0] default code, [3:2] boost code
+     - 0x04
+     - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost. Code 1 keeps 50 degrees of phase margin at every corner, and a higher boost code is not covered by the sign-off
+   * - 0x4
+     - BOOST
+     - [7:0], 0 to 50
+     - 0x32
+     - boost after a standby of up to 20 us, in reference cycles, always run whole; a write above 50 keeps 50. A longer standby runs no boost
+   * - 0x5
+     - BAND
+     - [4:0]
+     - 0x10
+     - reads the band code; a write sets the override value
+   * - 0x6
+     - TAIL
+     - [5:0]
+     - 0x20
+     - reads the tail code; a write sets the override value
+   * - 0x7
+     - STATUS
+     - [0] locked, [1] lol, [2] cal_fail, [3] rail, [4] relock_ready, [5] amp_high, [6] vt_low, [7] vt_high
+     - 0x00
+     - lol and rail are sticky and are cleared by writing 1 to their bit; a cold start clears both. The others follow their state
+   * - 0x8
+     - STATE
+     - [2:0]
+     - 0x00
+     - OFF, BIAS_WAIT, AMP_TRIM, BAND_SEARCH, SETTLE, LOCKED, STANDBY, CAL_FAIL as 0 to 7
+   * - 0x9, 0xA
+     - COUNT
+     - [7:0], [1:0]
+     - 0x00
+     - feedback edges counted in the last search window (512 at the target)
+   * - 0xB
+     - READY_COUNT
+     - [7:0], 8 to 16
+     - 0x08
+     - consecutive ``near`` cycles that raise ``relock_ready`` once the boost is over; a write below 8 keeps 8 and one above 16 keeps 16
+
+BOOST and READY_COUNT are limited when written so that, with ``near`` held off through the whole boost, ``relock_ready`` still rises within 0.9 us of the standby pin and 8 cycles ahead of the 98-cycle relock time-out, so no legal value raises ``lol`` on a relock that works (logic case ``register_limits_relock``: ``relock_ready`` at 0.825 us, no ``lol``).
+
+Performance
+-----------
+
+The specification's rows at each corner, with the margin to each limit. A row held at one corner shows the other corners' figures for information.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 14
+
+   * - Row and figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Least margin
+     - Source
+   * - band_low_edge: lowest frequency, GHz
+     - at most 3.12
+     - 2.869
+     - 2.736
+     - 3.014
+     - 0.106 GHz (ff)
+     - vco, extraction
+   * - band_high_edge: highest frequency, GHz
+     - at least 3.28
+     - 3.523
+     - 3.389
+     - 3.665
+     - 0.109 GHz (ss)
+     - vco, extraction
+   * - band_overlap: least overlap of adjacent bands, %
+     - at least 30
+     - 68.4
+     - 57.6
+     - 74.7
+     - 27.6 points (ss)
+     - vco, extraction
+   * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps
+     - -40 to 40
+     - 6.9
+     - 8.0
+     - -5.2
+     - 32.0 ps (ss)
+     - pump, schematic
+   * - static_phase_error_mismatch: mean minus and plus 3 sigma of 15 samples, ps
+     - -40 to 40
+     - -21.2 to 28.8
+     - -20.9 to 32.9
+     - -24.0 to 26.8
+     - 7.1 ps (ss)
+     - pump, schematic
+   * - bandwidth_low and bandwidth_high, MHz
+     - 2.5 to 5
+     - 4.00
+     - 3.55
+     - 4.28
+     - 0.72 MHz (ff)
+     - gain, model
+   * - phase_margin, degrees
+     - at least 50
+     - 55.7
+     - 58.5
+     - 51.1
+     - 1.1 degrees (ff)
+     - gain, model
+   * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
+     - at most 1.5 at ss
+     - 0.61
+     - 0.62
+     - 0.69
+     - 0.88 ps (ss)
+     - model, estimated
+   * - reference_spur, dBc (estimated)
+     - at most -40
+     - -76.9
+     - -83.4
+     - -68.7
+     - 28.7 dB (ff)
+     - model, estimated
+   * - lock_typical and lock_corners: largest phase error over the last ten cycles, ps
+     - at most 40
+     - 2.8
+     - 1.9
+     - 5.9
+     - 34.1 ps (ff)
+     - loop, extraction
+   * - model_agreement: model against transistors, % of the first error
+     - at most 20
+     - 12.0
+     - 21.0
+     - 15.7
+     - missed by 1.0 (ss)
+     - loop against model
+   * - power of the locked loop, mW
+     - at most 36 at tt
+     - 13.1
+     - 13.4
+     - 13.3
+     - 22.9 mW (tt)
+     - loop, extraction
+   * - relock, us
+     - at most 1
+     - 0.7055
+     - 0.9355
+     - 0.5655
+     - 0.0645 us (ss)
+     - model
+   * - cold_start, us
+     - at most 40
+     - 27.005
+     - 27.045
+     - 26.955
+     - 12.96 us (ss)
+     - model
+   * - logic_bench, logic_cases, logic_reset: failed cases, cases, unknown outputs after reset
+     - 0, at least 6, 0
+     - 0, 52, 0
+     -
+     -
+     - one run
+     - RTL under cocotb
+   * - flow_routing, flow_slack_slow, flow_slack_fast: violations, worst slack at slow and fast, ns
+     - 0, at least 0, at least 0
+     - 0, 0.238, 0.110
+     -
+     -
+     - one run
+     - routed logic
+
+The stretch rows gate nothing. Jitter (at most 1.2 ps at ss) is met with 0.62 ps. The oscillator's phase noise at 1 MHz (at most -115 dBc/Hz) is -114.9, -114.3 and -109.9 dBc/Hz at tt, ss and ff, so it misses by 0.1, 0.7 and 5.1 dB. At tt and ss the varactors set it, and at ff the tail (section Phase noise and jitter).
+
+The project's own rows, which the sign-off run holds beside the specification's:
 
 .. list-table::
    :header-rows: 1
@@ -83,224 +539,166 @@ The figures come from one ``signoff run signoff/dratank.toml`` made by ``.ci/run
      - tt
      - ss
      - ff
-   * - band_low_edge: lowest frequency, GHz
-     - at most 3.12
-     - 2.870
-     - 2.736
-     - 3.014
-   * - band_high_edge: highest frequency, GHz
-     - at least 3.28
-     - 3.523
-     - 3.389
-     - 3.665
-   * - band_overlap: least overlap of adjacent bands, %
-     - at least 30
-     - 68.2
-     - 57.5
-     - 74.5
-   * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps (pump, schematic)
-     - -40 to 40
-     - 6.9
-     - 8.0
-     - -5.2
-   * - static_phase_error_mismatch: mean and 3 sigma of 15 samples, ps (pump, schematic)
-     - -40 to 40
-     - -21.2 to 28.8
-     - -20.9 to 32.9
-     - -24.0 to 26.8
-   * - bandwidth, MHz
-     - 2.5 to 5
-     - 4.00
-     - 3.55
-     - 4.26
-   * - phase_margin, degrees
+     - Source
+   * - phase_margin_boost: phase margin at the boost code 1, degrees
      - at least 50
-     - 55.8
-     - 58.6
-     - 51.2
-   * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
-     - at most 1.5 at ss
-     - 0.45
-     - 0.48
-     - 0.45
-   * - oscillator phase noise at 1 MHz, dBc/Hz (stretch, estimated)
-     - -115
-     - -115.3
-     - -114.5
-     - -110.0
-   * - reference_spur, dBc
-     - at most -40
-     - -76.8
-     - -83.3
-     - -68.7
-   * - lock_error: largest phase error over the last ten cycles, ps
-     - at most 40
-     - 14.8
-     - 12.1
-     - 19.0
-   * - model_error: model against transistors, % of the first error
-     - at most 20
-     - 13.7
-     - 17.5
-     - 17.1
-   * - power of the locked loop, mW
-     - at most 36 at tt
-     - 13.1
-     - 13.4
-     - 13.3
-   * - relock, us (``make plant-cases``)
-     - at most 1
-     - 0.775
-     - 0.875
-     - 0.665
-   * - cold_start, us
-     - at most 40
-     - 26.98
-     - 26.91
-     - 26.93
-   * - tail_step_swing (project's own): least swing across a tail-code step, % of settled
+     - 54.8
+     - 57.2
+     - 50.8
+     - gain, model
+   * - tail_step_swing: least swing across a tail-code step, % of settled
      - at least 90
-     - 99.4
-     - 99.6
-     - 99.5
-   * - tail_step_edges (project's own): divider edges missing across the steps
+     - 98.9
+     - 99.0
+     - 98.9
+     - tail_step, extraction
+   * - tail_step_edges: divider edges missing across the steps
      - 0
      - 0
      - 0
      - 0
-   * - tail_step_phase (project's own): largest change of the divider period, ps
+     - tail_step, extraction
+   * - tail_step_phase: largest change of the divider period, ps
      - at most 10
-     - 2.3
      - 1.3
+     - 1.1
      - 2.6
-   * - logic bench: failed cases, cases, unknown outputs after reset
-     - 0, at least 6, 0
-     - 0, 26, 0 (one run, no corner)
+     - tail_step, extraction
+   * - lock_window_lead and lock_window_lag: phase-lock window each side, ps
+     - 40 to 120
+     - 69.7, 70.7
+     - 90.7, 90.7
+     - 59.7, 60.9
+     - lock_detect, schematic
+   * - retime_delay: retiming flop, rising ``ref`` to the divider's release, ps
+     - 50 to 250
+     - 109.6
+     - 144.6
+     - 85.5
+     - retime, schematic
+   * - loop_near_qualified: cycles of ``near`` after the boost on transistors
+     - at least 8
+     - 26
+     - 26
+     - 26
+     - loop, extraction
+   * - relock_hold, relock_ready_time, relock_ready_settled, relock_ready_settled_hold, hold_drift, standby_frequency
+     - see Standby entry and exit
      -
      -
+     -
+     - model
+   * - standby_power: every block in its standby state, uW
+     - @STANDBY_LIMIT@
+     - @STANDBY_TT@
+     - @STANDBY_SS@
+     - @STANDBY_FF@
+     - power bench, extraction
 
-The stretch row of oscillator phase noise is met at tt and missed at ss and ff, by 1.6 and 3.1 dB. A stretch row gates nothing. The bandwidth and phase margin rows come from the gain bench, the pump current, filter and tuning curve measured at the lock point of each corner, with the same sampled model.
+Estimated figures
+~~~~~~~~~~~~~~~~~
 
-Oscillator
-----------
-
-The core has a 5-bit bank of 33.6 fF MIM units, three groups of accumulation varactors on vtune at staggered bias (seven, six and seven a side), a fourth group of four on fixed taps that brings the K_TAIL null back near 0.8 V, and 0.70 pF of fixed MIM. Its wiring comes from the extraction of the drawn cell (section Drawn core), and each tank line carries 30 fF of estimated wiring to the blocks outside it. The fixed MIM was sized on the extraction so that the lowest edge at ff and the highest at ss keep about equal margins.
-
-The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, which are the window comparators' thresholds vdd/4 and 3 vdd/4 (``signoff sim signoff/dratank.toml vco`` at each corner, extraction). vtune is held through 1 MOhm on the loop filter, as in the loop, because the filter's ripple capacitor takes part of the tank's second harmonic through the varactors, which moves the frequency by about 0.1 % against a source on vtune. The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - fmin margin, %
-     - fmax margin, %
-     - Band step
-     - Reach low / high, steps
-     - K_VCO at vmid, MHz/V
-   * - tt
-     - 8.0
-     - 7.5
-     - 0.59 % (18.9 MHz)
-     - 1.84 / 1.86
-     - 81.2
-   * - ss
-     - 12.2
-     - 3.4
-     - 0.73 % (23.3 MHz)
-     - 1.35 / 1.32
-     - 78.1
-   * - ff
-     - 3.4
-     - 11.9
-     - 0.50 % (15.9 MHz)
-     - 2.51 / 2.51
-     - 86.5
-
-The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. The three low bits switch groups of 1, 2 and 4 units, and a static decoder in the core turns the three high bits into seven segments of 8 units, so a carry that the tracking trim meets (15 to 16, 23 to 24, 31 to 32) moves 7 units out and 8 in. Each group has a series switch between its drain and the pair's tail, whose driver turns it on fast and off slowly, so arriving units reach the tail before leaving ones let go and the tail current never dips. A unit that leaves the tail draws nothing, so the DAC takes only the tail's own current. Its gate stays on the bias line, and the kick of its channel charge on that line is measured by the tail_step bench (table below). A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point. In standby, ``en`` opens a series switch in the tail, and the bias line and the varactor bias divider stay biased, so the varactors' gates hold their bias and the oscillator comes back at its settled frequency. The divider's switches take their gate from the bias line, so the divider draws its 30 uA while the bias generator runs and nothing when it is off.
-
-The tail_step bench runs the core with the coil, the divider chain and the detector at band 16, and steps the tail code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, each step and back 20 ns apart. It prints the least swing across the steps as a share of the settled swing, the largest change of the divider output's period against the period before the step, and the divider edges that went missing. The rows are the project's own (``signoff/dratank.toml``).
-
-The figures come from ``signoff sim signoff/dratank.toml tail_step --corner CORNER`` of the segmented DAC, one corner at a time (extraction). The kick is the bias line's largest excursion against its mean before the step, and the tail current is averaged over four oscillator cycles.
+The model bench estimates the phase noise of each source and shapes it by the sampled loop. The tank's share comes from its impulse sensitivity function, read from 20 small charge kicks in one transient at the lock point, times the tank's loss noise from ``.noise`` at eight points of the cycle. The tail's share is K_TAIL at the trimmed code times the tail DAC's noise current from ``.noise``, flicker included. The varactor, filter and pump shares are K_VCO times their noise on vtune, the pump gated by its on-time in each cycle. The dividers, PFD and output buffer add white edge noise from ``.noise`` at their switching points over the edge's slope. The reference follows the profile under Pins. The jitter is integrated from 10 kHz to 50 MHz. The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Trimmed code
-     - Least swing across a step, % of settled
-     - Largest divider period change, ps
-     - Missing divider edges
-     - Bias-line kick, one unit, mV
-     - Bias-line kick, carry, mV
-     - Core supply at the trimmed code, mW
-   * - tt
-     - 22
-     - 99.1
-     - 1.8
-     - 0
-     - 1.95
-     - 13.0
-     - 7.0
-   * - ss
-     - 28
-     - 99.5
-     - 1.0
-     - 0
-     - 1.94
-     - 13.4
-     - 8.3
-   * - ff
-     - 19
-     - 99.4
-     - 2.4
-     - 0
-     - 1.89
-     - 18.4
-     - 6.5
+   * - Estimate, model bench, extraction
+     - tt
+     - ss
+     - ff
+   * - Integrated jitter, ps rms
+     - 0.608
+     - 0.620
+     - 0.688
+   * - of it: tank
+     - 0.062
+     - 0.060
+     - 0.066
+   * - tail
+     - 0.023
+     - 0.032
+     - 0.111
+   * - varactor
+     - 0.081
+     - 0.092
+     - 0.071
+   * - filter resistor
+     - 0.067
+     - 0.080
+     - 0.053
+   * - pump and bias
+     - 0.284
+     - 0.336
+     - 0.239
+   * - dividers and PFD
+     - 0.418
+     - 0.407
+     - 0.530
+   * - output buffer
+     - 0.014
+     - 0.016
+     - 0.012
+   * - reference profile
+     - 0.314
+     - 0.293
+     - 0.332
+   * - Free-running oscillator at 1 MHz, dBc/Hz
+     - -114.9
+     - -114.3
+     - -109.9
+   * - of it: tank
+     - -120.7
+     - -121.2
+     - -120.1
+   * - tail (K_TAIL at the trimmed code)
+     - -125.0
+     - -122.9
+     - -111.2
+   * - varactor
+     - -116.9
+     - -116.2
+     - -118.0
+   * - K_TAIL at the trimmed code, MHz/mA
+     - +0.34
+     - -0.38
+     - +1.89
+   * - Pump on-time a cycle, ps
+     - 306
+     - 384
+     - 249
+   * - Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter, not added)
+     - 0.42
+     - 0.38
+     - 0.37
 
-The carry's kick is a spike of about 0.3 ns, while the arriving segment is on and the leaving units are not yet off. After it 1.5 to 4 mV remain, which the diode restores slowly. A step of one code moves the settled tail current by 168 to 185 uA, and the overlap at a carry raises the tail current by up to 1.26 mA over four cycles, which only raises the swing. With gate switching of the three low bits (the planted fault ``tail_dac_gate_switching``) the bias line falls by about 60 mV at a carry and the swing drops to 74.8 % at tt.
+At ff the trim settles at code 18 with 0.825 V of swing, where K_TAIL is still +1.89 MHz/mA, so the tail's noise reaches -111.2 dBc/Hz at 1 MHz and sets the oscillator's figure. The ff tail sweep (section Oscillator) puts the null at a larger swing than the set point. At tt and ss the varactors' noise through K_VCO sets it, 2 to 4 dB above the tank.
 
-The tail sweep runs the core at band 16 with vtune at vdd/2 over all 64 tail codes (``make tail-sweep``, results in ``results/tail_sweep_*``). Its deck still holds vtune on a source, and the sweeps have not been rerun since the oscillator deck moved vtune onto the loop filter, which raised the swing at a given code by about 12 % at tt. On the extraction at tt the smallest K_TAIL is 0.87 MHz/mA at code 22 (3.91 mA, 0.772 V peak differential), from the sweep of the steering DAC with its 0.5 pF tail capacitor. Without that capacitor the null fell to code 10 (0.375 V). The sweeps at ss and ff ran on the schematic of the earlier core, before the drawing added varactors, and have not been rerun. There the null was at code 16 (0.733 V) at ff, and at ss the frequency only fell with the swing above 0.3 V.
+.. figure:: ../results/phase_noise_ss.png
 
-The set-point register default is detector code 5 (0.80 V). It was chosen on the schematic as the detector code just below the typical null, and on the extraction the smallest K_TAIL at tt lies at 0.77 V, just below it. The loop and model benches trim the tail at each corner to the first code whose swing reaches 0.80 V, as the amplitude trim does. The table comes from the model bench at each corner on the extraction in the clean-clone sign-off run of fa4efb4, which gave the same figures as the runs that wrote ``tests/cases/plant_*.json``.
+   Estimated phase noise by source at ss, the corner of the jitter row (model bench of the sign-off run, extraction)
 
-.. list-table::
-   :header-rows: 1
+.. figure:: ../results/phase_noise_ff.png
 
-   * - Corner
-     - Trimmed tail code
-     - Tail current, mA
-     - Swing, V peak differential
-     - K_TAIL at the code, MHz/mA
-     - Codes to spare, %
-   * - tt
-     - 22
-     - 3.88
-     - 0.80
-     - -0.10
-     - 65
-   * - ss
-     - 28
-     - 4.85
-     - 0.82
-     - -0.62
-     - 56
-   * - ff
-     - 19
-     - 3.41
-     - 0.84
-     - +1.35
-     - 70
+   Estimated phase noise by source at ff, where the tail sets the oscillator's share (model bench of the sign-off run, extraction)
 
-Drawn core
-----------
+Power
+-----
 
-The oscillator core is the one drawn block. ``layout/vco_core.py`` draws it with klayout.db (``make layout`` writes ``build/layout/vco_core.gds``, and ``make layout-png`` draws ``doc/vco_core_layout.png`` from it with ``layout/plot.py``). Every bench of ``signoff/dratank.toml`` simulates its extraction, capacitance only, and the coil stays a pi model outside the cell.
+@POWER@
 
-.. image:: vco_core_layout.png
+Physical
+--------
+
+Drawn oscillator core
+~~~~~~~~~~~~~~~~~~~~~
+
+``layout/vco_core.py`` draws the core with klayout.db (``make layout`` writes ``build/layout/vco_core.gds``). Every bench of ``signoff/dratank.toml`` simulates its extraction, capacitance only, and the coil stays a pi model outside the cell. The tank axis runs up the middle of the cell, with the coil joining at the top edge on met5. From the top down come the fixed capacitors, the bank with each switch on the axis between its two halves, the varactor groups under their coupling capacitors, the pair, the tail array and, farthest from the tank, the bias resistors and the logic row.
+
+.. figure:: vco_core_layout.png
    :width: 300
 
-The tank axis runs up the middle of the cell, with the coil joining at the top edge on met5. From the top down come the fixed capacitors, the bank with each switch on the axis between its two halves, the varactor groups under their coupling capacitors, the pair, the tail array and, farthest from the tank, the bias resistors and the logic row. Each side's tank net is a met4 spine under a met5 strip, 6 um from the other side's, and met4 strips over the via3 rows join the top plates to it. The pair is an interdigitated array of two-finger units with dummies. The tail DAC's units are 18/1 um fingers in two rows of two-finger slots around their own drain strips, dealt to the bits in pairs mirrored through the array's centre, with the floor and the diode beside the rows. The units are dealt to the three low bits and the seven segments in pairs mirrored through the array's centre, with ten drain buses a row and an li-only ptap under each row. Above them a row holds the floor cascode, the ten drain switches and the enable switch, with the switch drivers and the decoder gates in two rows beside it, all in one ptap ring, and the 0.5 pF tail MIM sits beside the strap from the enable switch to the pair. Each varactor group's gate resistor sits under its own coupling capacitor, so the gate node stays inside its group.
+   Drawn oscillator core (``make layout-png`` from the GDS of ``make layout``)
 
 .. list-table::
    :header-rows: 1
@@ -312,264 +710,375 @@ The tank axis runs up the middle of the cell, with the coil joining at the top e
      - 112.4 x 330.6 um
      - ``make layout``
    * - Area (``vco_core.area_um2``, reported, no limit)
-     - 37,159 um2
-     - signoff lvs check
-   * - Devices matched by LVS
-     - 224 after merging, 18 ports
-     - signoff lvs check
-   * - Wiring capacitance (``vco_core.wiring_fF``), whole cell
-     - 2,450 fF
-     - signoff pex check
+     - 37,609 um2
+     - lvs check of ``signoff/vco_core.toml``, sign-off run
+   * - LVS
+     - match, 18 ports
+     - lvs check, sign-off run
+   * - DRC
+     - no error in the kit's KLayout deck; Magic's full rules mark 48 varactor channels as uncontacted taps (licon.16), a fault of the kit's Magic technology file (Limits of this release)
+     - drc check, sign-off run
+   * - Band edges of the core alone with its loads, fmin and fmax, GHz
+     - 2.868 and 3.516 at tt, 2.736 and 3.385 at ss, 3.010 and 3.657 at ff
+     - core bench of ``signoff/vco_core.toml``, extraction, sign-off run
 
-Before drawing, the floor plan gave an estimate of about 25 fF a side of tank wiring (150 um of spine and the straps to the pair, at about 0.15 fF/um), against the 40 fF a side that the schematic kept for it (15 fF of estimated tank wiring and an allowance of 25 fF). The nets inside the core kept the schematic's estimates. The extraction holds far more, mostly as capacitance between the tank and the nets beside it rather than to ground (``python3 -m dratank.wiring`` on the extracted core in the netlist of the clean-clone run of fa4efb4).
+The extraction holds more wiring than the schematic's estimates, mostly as capacitance between the tank and the nets beside it (``python3 -m dratank.wiring`` on the extracted core). The tank nodes carry about 124 fF each, the bank's switch nodes 237 fF in all, and the tail and the DAC's sum node 88 and 153 fF. Four attempts at the band edges with this wiring are recorded in ``doc/attempts/band_edges_extracted.rst``.
 
-.. list-table::
-   :header-rows: 1
+Routed control logic
+~~~~~~~~~~~~~~~~~~~~
 
-   * - Net
-     - Estimated, fF
-     - Extracted, fF
-     - Largest parts of the extraction
-   * - outp, outn
-     - 25 each
-     - 124 and 124
-     - 26 between them, 28 to vss, the rest to the switch and gate nodes under the spines
-   * - Switch nodes sp0..sp4, sn0..sn4
-     - 1.6 to 10.6 each, 47 in all
-     - 9 to 53 each, 237 in all
-     - the tank's met4 strips over the bottom plates, and 18 fF across the bit-4 switch
-   * - Varactor gate nodes vgp1..vgp4, vgn1..vgn4
-     - 2 each
-     - 16 to 22 each
-     - the tank's strips over the coupling capacitors' bottom plates, vss
-   * - tail, and the DAC's sum node tsum
-     - 10, and none
-     - 88 and 153
-     - not broken down for the steering DAC
+The logic is synthesised onto the slow Liberty and placed and routed on sky130hd by the stock OpenROAD flow (``flow/config.mk``, ``flow/dratank_ctrl.sdc``, ``flow/run``) at 40 % core utilisation. The picture shows its routing layers, li1 to met5 (``make flow-png``).
 
-The first drawing lowered fmax at ss from 3.421 GHz (schematic, no wire loads inside the core) to 3.190 GHz. Four attempts, recorded in ``doc/attempts/band_edges_extracted.rst``, brought it back: less wiring on the gate nodes and between the spines, the fixed MIM trimmed from 9.65 to 9.1 um squares, and one varactor more in each tuning group.
+.. figure:: dratank_ctrl_layout.png
+   :width: 300
 
-The core bench gives the band edges of the extracted core. It runs the core with the coil model, a 50 uA bench bias and the estimated loads of its next stages (30 fF and 11.6 kOhm a side, from an AC run of the divider, both converters and the detector at 3.2 GHz), with 30 fF of wiring to them, and holds vtune through 1 MOhm on an estimate of the loop filter and pump output (27 kOhm, 8.8 pF and 0.42 pF). The figures below come from ``signoff run signoff/vco_core.toml`` on this layout in the clean-clone run of fa4efb4 (extraction), which ended ``SIGNOFF OPEN`` with only Magic's licon.16 markers open.
+   Routed control logic, li1 to met5 (``make flow-png`` after ``make flow``)
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - fmin, GHz
-     - fmax, GHz (row: at least 3.28)
-     - Overlap, %
-   * - tt
-     - 2.868
-     - 3.520
-     - 67.7
-   * - ss
-     - 2.736
-     - 3.388
-     - 57.3
-   * - ff
-     - 3.010
-     - 3.663
-     - 73.9
+   * - Figure, flow bench of the sign-off run (routed netlist with its extracted wiring)
+     - Value
+   * - Die
+     - 221.5 x 221.5 um (49,069 um2), core 47,646 um2
+   * - Standard cells (taps left out), of them registers
+     - 2429, 303
+   * - Cell area and utilisation
+     - 22,655 um2, 47.5 %
+   * - Routing violations
+     - 0
+   * - Worst slack at slow (1.60 V, 100 °C) and fast (1.95 V, -40 °C), 5 % derate, ns
+     - 0.238 and 0.110
+   * - Power at 100 MHz with the flow's default switching activity, slow and fast, mW
+     - 3.85 and 5.57
+
+Blocks on schematic
+~~~~~~~~~~~~~~~~~~~
+
+Every block but the oscillator core is a schematic in this release, simulated with junction areas and the estimated wire loads below. The coil is a pi model (2.0 nH differential, Q of 10 at 3.2 GHz), placed outside the core with its centre tap on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net or block
+     - Estimated wire load in the benches
+   * - Tank lines from the core to the divider, the converters and the detector
+     - 30 fF each (200 um of 4 um upper metal)
+   * - vtune between the filter, the pump and the core
+     - 15 fF (150 um)
+   * - Divider outputs to the converter, converter to the TSPC input
+     - 5 fF each (50 um)
+   * - Logic outputs to the analog pins
+     - 60 fF each plus the gates driven (timing constraint of the logic)
+   * - Inside each block
+     - junction areas of every device, and the wire estimates marked in each ``spice/`` file
+
+Supplies and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench feeds vdd from an ideal source, so no supply network, package or decoupling was simulated. The oscillator's supply pushing at the lock point is -63, -55 and -56 MHz/V at tt, ss and ff (model bench), and 1 mV rms of white supply noise from 10 kHz to 50 MHz would add about 0.4 ps rms of jitter through it. Keep the noise on the analog vdd well under that, with on-chip decoupling beside the core and the pump, and keep the logic's switching supply apart from the analog vdd. The loop's supply current is 7.3 mA at tt, most of it steady (the tail and the CML stages), and the largest transient comes from the clk_out converter charging the PHY's 100 fF at 3.2 GHz.
+
+Limits of this release
+----------------------
+
+Every item below is open in this release. The first group are rows of ``signoff/pending``, which the sign-off run prints and which refuse a release run (section Release verdicts).
+
+Rows that are not met:
+
+- ``model_agreement`` at ss: the model follows the transistor relock within 21.0 % of the first error against 20 % (12.0 and 15.7 % at tt and ff). The deck's own oscillator runs 0.054 % slower than the model's tuning curve before the release, which adds to a positive first error. Four attempts and the analysis are in ``doc/attempts/model_agreement_extracted.rst``.
+- ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
+- ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
+- ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps on the tree of 1d68627), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
+- ``ci-time`` and ``bench-time``: the whole CI run takes about 90 minutes and 540 CPU-minutes on 8 cores, inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop and gain benches use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
+
+A row of the sign-off tool:
+
+- Magic's full rules mark every varactor channel of the drawn core as an uncontacted tap (licon.16). A varactor from Magic's own generator gets the same marker, so it is a fault of the kit's Magic technology file. The kit's KLayout deck, which holds the rule's intent, finds no error in the cell.
+
+Conditions that were not checked:
+
+- Only the oscillator core is drawn. Every other block, the coil and the wiring between blocks are schematics with estimated junction areas and wire loads (section Blocks on schematic), and the logic's routed block has not been joined to the analog blocks.
+- The coil is a pi model with a Q of 10. No inductor was drawn or simulated with a field solver.
+- No supply network, package, decoupling or substrate coupling was simulated. Every bench feeds vdd from an ideal source.
+- Mismatch is simulated only in the pump bench (15 samples a corner, one 100-sample run at ss). The oscillator, the detector, the divider and the lock window ran without mismatch.
+- Density and antenna rules were not run on the drawn core.
+- The block benches ran at the four corner crossings outside CI (section Corner crossings), and the loop and the model only at the three locked corners and the far temperature.
+- Reference edges slower than those of the clock driver, reference spurs, and reference jitter other than the stated profile were not simulated.
+- Phase noise, jitter and the spur are estimates from sensitivities and ``.noise``, not periodic noise analyses.
+- The hold's 20 us relies on an estimate of the varactor wells' junction leakage (about 1.7 nA at 105 °C, uncertain by several times), which the kit's varactor model leaves out.
+- The transistor loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``) is outside CI, and its last run is named in ``results/loop-logic-tt.txt``.
+- ``clk_out`` has no defined phase to ``clk_ref``.
+- The ICP register accepts boost codes 2 and 3, but the sign-off run holds the phase margin at the boost code 1 alone (``phase_margin_boost``).
+- Ageing, ESD and latch-up beyond the kit's spacing rules were not checked.
+
+Release verdicts
+----------------
+
+@RELEASE@
+
+Oscillator
+----------
+
+The core has a 5-bit bank of 33.6 fF MIM units, three groups of accumulation varactors on vtune at staggered bias (seven, six and seven a side), a fourth group of four on fixed taps that brings the K_TAIL null back near 0.8 V, and 0.70 pF of fixed MIM. Each tank line carries 30 fF of estimated wiring to the blocks outside it.
+
+The vco bench, with the core loaded by cml_div2 and its converter, the clk_out converter with 100 fF and the peak detector, gives the band table at both ends of the tuning window, the window comparators' thresholds vdd/4 and 3 vdd/4. vtune is held through 1 MOhm on the loop filter, as in the loop, because the filter's ripple capacitor takes part of the tank's second harmonic through the varactors. The reach is the least number of band steps from vmid to each window end over the bands that can hold 3.2 GHz, and it must be at least 1.13: 0.77 step of band-search error and 0.36 step of held-band drift over temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vco bench, extraction
+     - tt
+     - ss
+     - ff
+   * - fmin and fmax margin to the 3.12 to 3.28 GHz range, %
+     - 8.0, 7.4
+     - 12.3, 3.3
+     - 3.4, 11.7
+   * - Band step, % (MHz)
+     - 0.59 (18.8)
+     - 0.66 (21.3)
+     - 0.49 (15.8)
+   * - Reach low and high, steps
+     - 1.86, 1.91
+     - 1.37, 1.33
+     - 2.52, 2.57
+   * - K_VCO at vmid, MHz/V
+     - 81.9
+     - 80.3
+     - 89.0
+   * - Band that holds 3.2 GHz, and its frequency at vmid, GHz
+     - 13, 3.193
+     - 6, 3.209
+     - 21, 3.195
+
+.. figure:: ../results/tuning_tt.png
+
+   Band tuning lines at tt between the window ends (vco bench of the sign-off run, extraction)
+
+Tail DAC
+~~~~~~~~
+
+The tail current comes from a floor of 0.5 mA and 63 units of 150 uA (18/1 um nfets, long for low flicker noise), all on one bias line that a 6/1 um diode takes from the bias generator's 50 uA. The three low bits switch groups of 1, 2 and 4 units, and a static decoder in the core turns the three high bits into seven segments of 8 units. Each group has a series switch between its drain and the pair's tail, whose driver turns it on fast and off slowly, so arriving units reach the tail before leaving ones let go and the tail current never dips. A unit that leaves the tail draws nothing. A 0.5 pF MIM on the tail node keeps the K_TAIL null near the set point. In standby, ``en`` opens a series switch in the tail, and the bias line and the varactor bias divider stay biased, so the oscillator comes back at its settled frequency.
+
+The tail_step bench runs the core with the coil, the divider chain and the detector at band 16, and steps the tail code from 15 to 16, 23 to 24, 31 to 32 and from the trimmed code to one above and one below, each step and back 20 ns apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail_step bench, extraction
+     - tt
+     - ss
+     - ff
+   * - Trimmed code
+     - 22
+     - 27
+     - 18
+   * - Least swing across a step, % of settled
+     - 98.9
+     - 99.0
+     - 98.9
+   * - Largest divider period change, ps
+     - 1.3
+     - 1.1
+     - 2.6
+   * - Missing divider edges
+     - 0
+     - 0
+     - 0
+   * - Largest bias-line kick, mV
+     - 14.9
+     - 15.1
+     - 21.3
+   * - Largest rise of the tail current during a carry, mA
+     - 1.16
+     - 1.37
+     - 1.05
+   * - Core supply at the trimmed code, mW
+     - 7.0
+     - 8.0
+     - 6.2
+
+The largest kick comes at a carry, a spike of about 0.3 ns while the arriving segment is on and the leaving units are not yet off, and it only raises the swing. With gate switching of the three low bits (the planted fault ``tail_dac_gate_switching``) the swing drops below 81 % at a carry.
+
+K_TAIL null and the set point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail sweep runs the core at band 16, where the amplitude trim runs, over all 64 tail codes, with vtune held at vdd/2 through 1 MOhm on the loop filter as in the vco bench, and reads the frequency and the swing of each code. K_TAIL is taken across four codes, code - 2 to code + 2, because one code moves the frequency by less than the run resolves. The figures come from ``make tail-sweep CORNER=...`` on the tree of commit cede3cc (extraction of the same core as the sign-off run), written to ``results/tail_sweep_CORNER.csv``, ``.txt`` and ``.png`` by ``python3 -m dratank.sweep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail sweep, extraction
+     - tt
+     - ss
+     - ff
+   * - K_TAIL null: code, tail current (mA), swing (V peak differential)
+     - 20, 3.60, 0.753
+     - 32, 5.47, 0.942
+     - 13, 2.50, 0.625
+   * - K_TAIL at the null, MHz/mA
+     - 0.00
+     - +0.02
+     - +0.26
+   * - Trim at the 0.80 V set point: code, tail current (mA), swing (V)
+     - 22, 3.91, 0.820
+     - 27, 4.70, 0.801
+     - 18, 3.27, 0.824
+   * - K_TAIL at the trimmed code, MHz/mA
+     - +0.28
+     - -0.44
+     - +1.86
+   * - Codes above the null, %
+     - 68
+     - 49
+     - 79
+   * - Lowest code that oscillates
+     - 5
+     - 7
+     - 3
+
+At every corner the null is a dip of the frequency: below it the frequency falls as the tail current grows, and above it the frequency rises. The trimmed codes are those of the sign-off run's benches (22, 27 and 18), and K_TAIL there agrees with the model bench's one-code slope (+0.34, -0.38 and +1.89 MHz/mA). The null moves from 0.63 V at ff to 0.94 V at ss, so no single set point sits on it at every corner, and the tracking trim holds the swing, not K_TAIL.
+
+.. figure:: ../results/tail_sweep_tt.png
+
+   Tail sweep at tt, band 16 (``make tail-sweep`` on the tree of cede3cc, extraction)
+
+The set-point default stays at detector code 5 (0.80 V). The typical null, 0.753 V, lies between code 4 (0.72 V) and code 5. Code 4 would put the trim at the typical null, but the null only removes the tail's share, which at tt is already 8 dB under the varactors' (-125.0 against -116.9 dBc/Hz at 1 MHz, model bench), while the lower swing raises the tank's and the varactors' share against the carrier by about 0.7 to 1.2 dB. Scaled from the sign-off run's figures by each source's K_TAIL or swing (a calculation, not a run), code 4 would give about -114.7, -113.2 and -111.6 dBc/Hz at tt, ss and ff against -114.9, -114.3 and -109.9 with code 5. It would lose about 1 dB at ss, where the jitter row is held, and gain 1.7 dB at ff. Code 5 is therefore kept, the code just above the typical null.
 
 Loop
 ----
 
-The gain bench measures the pump current against vout at the default and the highest code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at seven points, and gives the bandwidth and phase margin of the sampled model at the lock point. The model bench measures the same and goes on to the noise, the plant and the logic. The tables of this section come from the sign-off run before the core was drawn (model from schematic figures, and the loop on schematics). The README gives the same rows and the loop figures from the sign-off run on the extraction.
+The gain bench measures the pump current against vout at the default and the boost code, fits R, C1 and C2 to the impedance at vtune with the pump and the oscillator on it, finds the lock band and its tuning curve at seven points, and gives the bandwidth and phase margin of the sampled model at the lock point. About a tenth of the tuning gain reaches the tank late, because the varactors' gates are AC-coupled and biased through high-value taps, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), measured by ``benches/vtune_step.sp``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - gain bench, model on extraction figures
      - tt
      - ss
      - ff
-   * - Pump current at vmid, code 0, uA
-     - 258
-     - 209
-     - 321
-   * - Pump current at vmid, code 3, uA
-     - 523
-     - 424
-     - 652
-   * - R, kOhm
-     - 26.3
-     - 31.2
-     - 21.7
-   * - C1, pF
-     - 8.85
-     - 9.90
-     - 7.86
-   * - C2 with pump and tuning input, pF
-     - 0.792
-     - 0.778
-     - 0.811
-   * - Lock band
-     - 13
-     - 6
-     - 22
-   * - vtune at lock, V
-     - 0.906
-     - 0.795
-     - 1.028
+   * - Tail code, swing (V peak differential)
+     - 22, 0.820
+     - 27, 0.802
+     - 18, 0.825
+   * - Lock band, vtune at lock (V)
+     - 13, 0.988
+     - 6, 0.754
+     - 21, 1.006
    * - K_VCO at lock, MHz/V
-     - 78.2
-     - 70.8
-     - 76.1
+     - 84.0
+     - 78.6
+     - 84.9
+   * - Pump current at code 0 and 1, uA
+     - 258, 346
+     - 209, 281
+     - 321, 431
+   * - R, kOhm; C1, pF; C2 with pump and tuning input, pF
+     - 25.9; 8.87; 0.73
+     - 30.8; 9.92; 0.67
+     - 21.2; 7.90; 0.79
    * - Icp R K_VCO against the plan (350 uA, 27 kOhm, 50 MHz/V)
-     - 1.12
-     - 0.98
-     - 1.12
+     - 1.19
+     - 1.07
+     - 1.22
    * - Crossover, MHz
-     - 2.42
-     - 2.11
      - 2.49
-   * - Bandwidth at code 0 / code 3, MHz
-     - 3.89 / 7.46
-     - 3.36 / 6.44
-     - 4.00 / 7.71
-   * - Phase margin at code 0 / code 3, degrees
-     - 57.7 / 52.6
-     - 59.4 / 53.4
-     - 55.1 / 53.2
-   * - Reference spur, dBc
-     - -78.8
-     - -85.7
-     - -69.9
-   * - Supply pushing at the lock point, MHz/V
-     - -52.6
-     - -48.0
-     - -48.2
+     - 2.24
+     - 2.61
+   * - Bandwidth at code 0 and code 1, MHz
+     - 4.00, 5.23
+     - 3.55, 4.69
+     - 4.28, 5.50
+   * - Phase margin at code 0 and code 1, degrees
+     - 55.7, 54.8
+     - 58.5, 57.2
+     - 51.1, 50.8
+   * - Tuning lag: share a, time constant tau (ns)
+     - 0.109, 50.0
+     - 0.095, 66.1
+     - 0.184, 33.6
+   * - Phase margin without the lag, degrees
+     - 58.8
+     - 61.2
+     - 55.7
 
-The spur is the 100 MHz component of the tuning ripple of the PFD, pump and filter on transistors with aligned inputs, times K_VCO at lock.
-
-About a tenth of the tuning gain reaches the tank late. The varactors' gates are AC-coupled and biased through high-value taps, so a step of vtune moves the frequency by most of its step at once and by the rest with a time constant of tens of nanoseconds. ``benches/vtune_step.sp`` measures it at each corner's lock band, trimmed tail code and lock voltage on two loaded oscillators, one stepped by 50 mV and one held at the end voltage, and the model carries it as K_VCO ((1 - a) + a/(1 + s tau)), in the gain, model and loop benches alike. In the clean-clone run of 8b6125a (gain bench, extraction) a is 0.108, 0.095 and 0.183 and tau 48.5, 63.4 and 32.9 ns at tt, ss and ff. The lag costs 3.1, 2.7 and 4.6 degrees of phase margin (55.8, 58.6 and 51.2 degrees against 58.9, 61.3 and 55.8 without it) and 0.06 to 0.11 MHz of bandwidth (4.00, 3.55 and 4.26 MHz). To keep the ff margin above the row's 50 degrees, the filter's ripple capacitor went from 385 to 100 fF. With the pump output, the tuning input and the wiring, the benches fit C2 at 0.72, 0.67 and 0.78 pF and the filter's pole at 9.2, 8.3 and 10.5 MHz at tt, ss and ff (``tests/cases/plant_*.json``, model bench on the extraction before the varactor divider was kept on through standby). The tables of this section predate that change.
-
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads between blocks, clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them on the filter through a short standby. That voltage comes from the measured tuning curve slowed by the trapezoidal rule's error at the deck's step. The oscillator is enabled at the logic's own lead on the release, 95 ns less the routed logic's delay, and starts from a kick at its enable. On one falling reference edge the divider is released and the PFD and pump are enabled, the pump at code 3 for the boost that the logic's own exit gives and then at code 0. The enable is moved by less than one divider clock period so that the retimed release comes 250 ps before a rising edge of the divider clock, so the synchroniser samples at once, which with the counter's preload is the largest start error (the feedback edge early). Sources drive the enables through kit-device drivers, and the reference comes through a 50 Ohm source and the clock driver. The run lasts until the model, started at the same voltage with the guessed start error of either sign, holds within 25 ps of zero, and 14 cycles more, or until twelve cycles past the end of the boost if that is later, with a 6 ps step, so the lock rows are read at the default code and ``near`` is counted after the boost. The model starts from the same first error and the same voltages on C1 and on vtune (the mean of the nanosecond before the first reference edge, since vtune carries the tank's second harmonic), the measured tuning curve slowed by the trapezoidal rule's error at the loop deck's own steps, the pump currents against vout and the same pump codes.
+The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads and clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them through a short standby. The deck replays the logic's exit: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at code 1 until the 50-cycle boost ends and then at code 0. The enable is moved by less than one divider clock period so that the synchroniser samples at once, the shortest wait, which with the counter's preload gives the largest start error. The model starts from the same first error and voltages, with the same boost.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - loop bench, extraction
      - tt
      - ss
      - ff
    * - First phase error, ps
-     - 1192
-     - 1362
-     - 1087
-   * - Synchroniser wait, ps
-     - 491
-     - 472
-     - 505
-   * - Relock to within 20 ps of the final error, transistors, us
-     - 0.455
-     - 0.645
-     - 0.335
-   * - Relock, model, us
-     - 0.435
-     - 0.625
-     - 0.315
-   * - Settled phase error (fb minus ref at the PFD pins), ps
-     - -10.8
-     - -12.9
-     - -11.3
-   * - Largest difference from the model, % of the first error
-     - 12.3
-     - 12.5
-     - 13.8
-   * - Supply power, locked, mW
+     - -492
+     - +343
+     - -624
+   * - Relock to within 20 ps of the final error after the release, transistors and model, us
+     - 0.440, 0.360
+     - 0.300, 0.320
+     - 0.350, 0.340
+   * - Largest difference of the model from the transistors, % of the first error
+     - 12.0
+     - 21.0
+     - 15.7
+   * - Settled error at the default code (fb minus ref at the PFD), ps
+     - -0.8
+     - +1.1
+     - -5.2
+   * - Largest error over the last ten edges, ps
+     - 2.8
+     - 1.9
+     - 5.9
+   * - Cycles of ``near`` after the boost
+     - 26
+     - 26
+     - 26
+   * - Loop power, mW
+     - 13.1
      - 13.4
-     - 13.6
-     - 13.7
-   * - CPU of the transistor run, minutes
-     - 20.8
-     - 26.3
-     - 27.5
+     - 13.3
 
-The settled error on transistors is larger than the pump bench's static phase error. The pump bench found that the divider's old output stage gave a slow feedback edge (64 ps against 26 ps on ref), which the PFD read 13 ps late, and the stage now matches the reference driver. The loop still settles at the error in the table, and the rest of the difference has not been isolated. The pump bench holds vout at a fixed voltage, while in the loop vtune moves during each pump pulse. The relock row itself needs the logic and the model's relock, which are not built yet.
+The settled errors agree with the pump bench's static phase error at vmid (-1.1, +0.7 and -5.2 ps) within 0.3 ps at every corner.
 
-The lock transient and the tuning curves below are from the loop and vco benches of the clean-clone run of 8b6125a at tt (extraction), drawn by ``python3 -m dratank.plots``; the tail sweep predates the DAC without a dump.
+.. figure:: ../results/lock_tt.png
 
-.. image:: ../results/lock_tt.png
+   Relock at tt after a short standby, transistors against the model (loop bench of the sign-off run, extraction)
 
-.. image:: ../results/tuning_tt.png
+Control logic
+-------------
 
-.. image:: ../results/tail_sweep_tt.png
+``rtl/dratank_ctrl.sv`` runs on the reference clock. Every code, enable and status output is registered on the rising edge. The feedback clock's rising and falling edges are counted in their own domain and cross into the reference domain in Gray code, sampled first on the falling reference edge, half a period away from locked feedback edges. ``div_rstb`` rises one cycle before ``cp_en``, because the retiming flop beside the divider passes it on the next rising edge, the one on which ``cp_en`` rises. The divider's start therefore depends on the flop's delay alone (86 to 145 ps, ``retime`` bench), not on the routed logic's. ``bias_en`` and ``vco_en`` stay high until ``cp_en``, ``div_rstb`` and the logic's copy of the divider's retimed reset have fallen, so every path that stops the oscillator stops the pump and the divider first.
 
-Phase noise and jitter
-----------------------
+While locked, every 1024 cycles the logic reads ``amp_high`` at the set point and, for 24 cycles, at the set point plus one. It steps the tail code up when the swing is below both, down when it is above both, and holds between them.
 
-The model bench estimates the phase noise of each source and shapes it by the sampled loop. The tables of this section come from the sign-off run before the core was drawn (model with schematic figures, estimated), and the README gives the rows from the run on the extraction. The tank's share comes from its impulse sensitivity function, read from 20 small charge kicks in one transient at the lock point, times the tank's loss noise from ``.noise`` at eight points of the cycle. The tail's share is K_TAIL at the trimmed code times the tail DAC's noise current from ``.noise``, flicker included (On the Development of Fully-Integrated LC-Tuned VCOs for Wireless Applications, sections 4.5 to 4.7). The varactor, filter and pump shares are K_VCO times their noise on vtune, the pump gated by its on-time in each cycle. The dividers, PFD and output buffer add white edge noise from ``.noise`` at their switching points over the edge's slope. The reference is an assumed profile that the design places on its reference input: -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -142 at 100 kHz and -145 dBc/Hz from 1 MHz on. The jitter is integrated from 10 kHz to 50 MHz.
+``lock_detect`` qualifies both status outputs on the phase. Each of the PFD's pulses, delayed by three minimum inverters, clocks a flip-flop that samples the other pulse, so the two flags say that the feedback edge lagged or led the reference edge by less than the delay. Their AND is registered on the next rising reference edge and held for the cycle.
 
-.. list-table::
+The logic bench (``signoff sim signoff/dratank.toml logic``) runs 52 cases under cocotb and Icarus against the plant models of the three corners in ``tests/cases/``: cold start, trial bands on both sides of seven codes, a set point and a target out of reach, a railed loop, loss of lock and recovery, standby and relock with the enable order and the boost, the register floors and limits, a slip before and after ``relock_ready``, a relock that never qualifies, a relock at the far temperature, a standby exit with the rail flag set, standbys shorter and longer than the hold, ``enable`` dropped in each state, a temperature ramp in lock, a swing drift, registers and the reset test. All 52 pass in the sign-off run.
+
+.. list-table:: Delay from the ``clk_ref`` edge at its pin to the port, clock tree included, flow bench of the sign-off run
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Integrated jitter, ps rms
-     - 0.436
-     - 0.461
-     - 0.409
-   * - tank
-     - 0.067
-     - 0.068
-     - 0.066
-   * - tail
-     - 0.012
-     - 0.049
-     - 0.012
-   * - varactor
-     - 0.075
-     - 0.086
-     - 0.061
-   * - filter resistor
-     - 0.062
-     - 0.074
-     - 0.048
-   * - pump and bias
-     - 0.268
-     - 0.314
-     - 0.220
-   * - dividers and PFD
-     - 0.092
-     - 0.116
-     - 0.079
-   * - output buffer
-     - 0.014
-     - 0.015
-     - 0.012
-   * - reference profile
-     - 0.308
-     - 0.285
-     - 0.320
-   * - Free-running oscillator at 1 MHz, dBc/Hz
-     - -115.7
-     - -114.1
-     - -116.8
-   * - Pump on-time a cycle, ps
-     - 307
-     - 384
-     - 249
-   * - Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter, not added)
-     - 0.35
-     - 0.34
-     - 0.32
+   * - Port
+     - Slow, ns
+     - Fast, ns
+   * - ``div_rstb``
+     - 2.647
+     - 0.977
+   * - ``cp_en``
+     - 2.458
+     - 0.905
+   * - ``icp``
+     - 2.253
+     - 0.806
 
-The supply noise of 1 mV rms, white from 10 kHz to 50 MHz, is a stated assumption, and its jitter covers only the oscillator's pushing, not the dividers or the buffer.
-
-.. image:: ../results/phase_noise_ss.png
-
-Corner crossings
-----------------
-
-Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow: ss transistors at -40 C, ff transistors at 105 C and 1.71 V, and ss and ff transistors with the other passive corner (``corners/crossings.toml``, ``make crossings``, ``results/crossings.md``, schematic). The bias generator and the divider chain work at every crossing. The oscillator meets its rows at every crossing, with its edge margins down to 1.3 % (fmin at ss with low passives) and 1.9 % (fmax at ff with high passives). The peak detector's thresholds move by up to 38 % at three crossings, and the pump misses at slow and cold (static phase error 41.6 ps at 3 vdd/4, vt_high at 1.443 V, almost no charge in the first cycle after enable). Both stay open in ``signoff/pending``.
+These delays are committed in ``tests/cases/logic_delays.json`` by ``make logic-delays``, and the relock model reads them. The ``flow`` bench fails its ``flow_enable_delay`` row when a routed delay grows past the committed figure. The routed netlist with the kit's cell models passes the reset test and the typical cold start in Icarus under cocotb.
 
 Block figures
 -------------
 
-These come from the block benches (``make blocks``, outputs in ``results/``, schematic).
+These come from the block benches, ``make blocks``, whose ``name = value`` lines are committed in ``results/BENCH-CORNER.txt`` (schematic). Each file was written after the last change to its block and its bench.
 
 .. list-table::
    :header-rows: 1
@@ -585,19 +1094,24 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
      - 32
      - divider
    * - Delay, input crossing to fb edge, ps
-     - 688
-     - 940
-     - 513
+     - 676
+     - 929
+     - 500
      - divider
-   * - First fb edge after rstb, beyond eight clock periods, ps
-     - 467
-     - 655
-     - 349
+   * - TSPC first edge after its fourteenth clock edge, ps
+     - 455
+     - 644
+     - 336
      - divider
    * - Least input swing that divides, V peak differential
      - 0.15
      - 0.15
      - 0.15
+     - divider
+   * - First TSPC stage at 2.0 GHz in, output MHz
+     - 125
+     - 125
+     - 125
      - divider
    * - clk_out duty cycle, %
      - 51.5
@@ -614,15 +1128,15 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
      - 1.01
      - 1.08
      - divider
-   * - Two cml_to_cmos with the PHY load, mW
-     - 3.08
-     - 2.68
-     - 3.53
+   * - clk_out converter with the PHY load, and the divider's converter, mW
+     - 2.30, 0.79
+     - 1.98, 0.70
+     - 2.57, 0.96
      - divider
    * - tspc_div16 power, mW
      - 0.18
-     - 0.16
-     - 0.19
+     - 0.17
+     - 0.20
      - divider
    * - ibias_vco and ibias_cml, uA
      - 49.9
@@ -639,30 +1153,20 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
      - 0.855 (9.0)
      - 0.945 (6.4)
      - bias
-   * - Bias start-up, ns
-     - 471
-     - 510
-     - 409
+   * - Bias start-up from en and from the supply ramp, ns
+     - 471, 319
+     - 510, 356
+     - 409, 264
      - bias
    * - Bias power, mW
      - 0.41
      - 0.38
      - 0.46
      - bias
-   * - Detector threshold, code 0, V
-     - 0.401
-     - 0.446
-     - 0.374
-     - peak
-   * - Detector threshold, code 4, V
-     - 0.721
-     - 0.763
-     - 0.705
-     - peak
-   * - Detector threshold, code 8, V
-     - 1.042
-     - 1.081
-     - 1.040
+   * - Detector threshold, codes 0, 4 and 8, V
+     - 0.401, 0.721, 1.042
+     - 0.446, 0.763, 1.081
+     - 0.374, 0.706, 1.040
      - peak
    * - Detector hysteresis at code 8, mV
      - 21.0
@@ -674,20 +1178,15 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
      - 17.4
      - 9.6
      - peak
-   * - Set-point step, worst time to within 1 mV of the settled reference (5 to 6, 7 to 8 and back), ns
-     - 30.0
-     - 34.0
-     - 26.1
-     - peak_setpoint
-   * - Detector power, mW
-     - 0.38
-     - 0.36
-     - 0.41
+   * - Detector power, enabled, mW, and disabled, uW
+     - 0.38, 1.7
+     - 0.36, 2.7
+     - 0.41, 1.0
      - peak
    * - Pump up and down at vmid, code 0, uA
      - 258 / 258
      - 209 / 209
-     - 320 / 322
+     - 321 / 322
      - pump_dc
    * - Pump up and down at vmid, code 3, uA
      - 523 / 523
@@ -714,345 +1213,19 @@ These come from the block benches (``make blocks``, outputs in ``results/``, sch
      - 142
      - 86
      - pump_dc
-   * - Charge gain at -15 / +15 ps of skew, % of the gain at the sweep end
-     - 101 / 102
-     - 104 / 103
-     - 104 / 107
-     - pump
    * - Pump and PFD power, enabled and in standby, mW
      - 0.93 / 0.71
      - 0.75 / 0.56
      - 1.16 / 0.91
      - pump_dc
 
-There is no dead zone: the charge gain at 15 ps of skew either way stays within 10 % of the gain at the end of the sweep at every corner, and the reset delay is at most 142 ps. The pump and PFD draw 0.93 mW at tt against the plan's 0.9 mW, because the dummy buffer's sink grew from 10 to 30 uA to hold the dummy branch at the window ends.
+There is no dead zone: the pump bench's charge gain at 15 ps of skew either way stays within 10 % of the gain at the end of the sweep at every corner (101 to 107 %, sign-off run), and the reset delay is at most 142 ps. The pump's reference and its dummy buffer stay on through a standby, which is most of the standby power (section Power).
 
-Control logic
--------------
+Corner crossings
+----------------
 
-``rtl/dratank_ctrl.sv`` runs on the reference clock. The feedback clock's rising and falling edges are counted in their own domain and cross into the reference domain in Gray code, sampled first on the falling reference edge, half a period away from locked feedback edges. The enables ``div_rstb``, ``cp_en``, ``vtune_preset`` and ``icp`` change on the falling reference edge. ``div_rstb`` rises one cycle before ``cp_en``, because the divider's retiming flop passes it on the next falling edge, the one on which ``cp_en`` rises and ``vtune_preset`` falls. The divider's start therefore depends on the flop's delay alone, not on the routed logic's. ``bias_en`` and ``vco_en`` are registered on the rising edge and stay high until ``cp_en``, ``div_rstb`` and the logic's copy of the divider's retimed reset have fallen, so every path that stops the oscillator stops the pump and the divider first. Under ``rst_n`` every enable falls at once.
+Each block's shortest bench ran once, outside CI, at the crossings that the specification's ranges allow: ss transistors at -40 °C, ff transistors at 105 °C and 1.71 V, and ss and ff transistors with the other passive corner (``corners/crossings.toml``, ``make crossings``, ``results/crossings.md``, schematic). The bias generator, the divider chain and the oscillator work at every crossing, the oscillator with its edge margins down to 1.3 % (fmin at ss with low passives) and 1.9 % (fmax at ff with high passives). The bias currents move from 0.63 to 1.67 times typical there, because the constant-gm core's mobility and resistance errors add instead of cancelling.
 
-.. list-table::
-   :header-rows: 1
+The pump bench at slow and cold (ss with -40 °C) gave 41.6 ps of static phase error, a vt_high threshold of 1.443 V and no charge in the first cycle after enable. Three circuits ran out of headroom with slow PMOS devices at -40 °C: the PFD's pull-down keepers fought the flip-flops' precharge, the dummy buffer's standard-threshold output device held its node 65 mV below vout, and the high comparator's diode loads left its input pair in triode. The keepers are now half as wide and those devices low-threshold, and the bench gives 19.3 ps, a mismatch range of -0.6 to 38.5 ps, a first cycle within 0.4 % and vt_high at 1.285 V there (``signoff sim signoff/dratank.toml pump --corner ss --at temp=-40`` and ``signoff sim corners/crossings.toml pump_dc --corner ss_cold`` on the tree of 1d68627, schematic; ``doc/attempts/crossing_pump_ss_cold.rst``).
 
-   * - Port
-     - Direction
-     - Description
-   * - ``clk_ref``, ``rst_n``
-     - in
-     - 100 MHz reference; reset, asserted asynchronously and released on the reference
-   * - ``fb_clk``
-     - in
-     - divider output ``fb``
-   * - ``enable``, ``standby``
-     - in
-     - PHY requests, synchronised
-   * - ``amp_high``, ``vt_low``, ``vt_high``
-     - in
-     - detector and tuning window comparators, synchronised
-   * - ``near``
-     - in
-     - phase-lock window of ``lock_detect``, synchronised
-   * - ``band[4:0]``, ``tail[5:0]``, ``setpoint[3:0]``, ``icp[1:0]``
-     - out
-     - analog codes
-   * - ``bias_en``, ``vco_en``, ``div_rstb``, ``cp_en``, ``vtune_preset``
-     - out
-     - enables
-   * - ``locked``
-     - out
-     - the loop is locked; the PHY waits for it after a cold start
-   * - ``relock_ready``
-     - out
-     - after a standby exit, ``near`` for READY_COUNT consecutive cycles, with both window comparators clear and no edge difference, once the boost and its 3-cycle trail are over, and only before the relock time-out; the PHY waits for it after a standby. After a standby with the rail flag set it rises with ``locked``
-   * - ``lol``, ``cal_fail``
-     - out
-     - loss of lock since the last lock; calibration failed with the codes parked at band 16 and tail 32
-   * - ``psel``, ``penable``, ``pwrite``, ``paddr[3:0]``, ``pwdata[7:0]``, ``prdata[7:0]``, ``pready``
-     - APB
-     - register block, zero wait states
-
-Registers
-~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Bits
-     - Reset
-     - Description
-   * - 0x0
-     - CTRL
-     - [0] recal_en, [1] band_override, [2] tail_override, [3] recal (write 1)
-     - 0x01
-     - a loss of lock restarts the band search when recal_en is set; an override uses the BAND or TAIL register instead of the search or trim; recal restarts the calibration from LOCKED or CAL_FAIL
-   * - 0x1
-     - SETPOINT
-     - [3:0]
-     - 0x05
-     - detector code of the amplitude set point (0.80 V peak differential at tt), from the typical-corner tail sweep
-   * - 0x2
-     - LOCK_COUNT
-     - [7:0]
-     - 0x40
-     - lock qualification in units of four reference cycles (256 cycles), with ``near`` in every one of them; values 0 and 1 give the floor of 8 cycles
-   * - 0x3
-     - ICP
-     - [1:0] default code, [3:2] boost code
-     - 0x04
-     - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost after a short standby
-   * - 0x4
-     - BOOST
-     - [7:0], 0 to 50
-     - 0x32
-     - boost after a short standby, in pump cycles (50), run whole; ``relock_ready`` never rises before it and its trail end. An exit after a longer standby runs no boost. A write above 50 keeps 50
-   * - 0x5
-     - BAND
-     - [4:0]
-     - 0x10
-     - reads the band code; a write sets the override value
-   * - 0x6
-     - TAIL
-     - [5:0]
-     - 0x20
-     - reads the tail code; a write sets the override value
-   * - 0x7
-     - STATUS
-     - [0] locked, [1] lol, [2] cal_fail, [3] rail, [4] relock_ready, [5] amp_high, [6] vt_low, [7] vt_high
-     - 0x00
-     - lol and rail are sticky and are cleared by writing 1; rail is set when a window comparator stays set for 256 cycles while locked
-   * - 0x8
-     - STATE
-     - [2:0]
-     - 0x00
-     - OFF, BIAS_WAIT, AMP_TRIM, BAND_SEARCH, SETTLE, LOCKED, STANDBY, CAL_FAIL as 0 to 7
-   * - 0x9, 0xA
-     - COUNT
-     - [7:0], [1:0]
-     - 0x00
-     - feedback edges counted in the last search window (512 at the target)
-   * - 0xB
-     - READY_COUNT
-     - [7:0], 8 to 16
-     - 0x08
-     - consecutive ``near`` cycles, counted through the boost, that raise ``relock_ready`` once the boost is over. A write below 8 keeps 8 and one above 16 keeps 16
-
-BOOST and READY_COUNT are limited when written so that, with ``near`` held off through the whole boost, ``relock_ready`` still rises within 0.9 us of the standby pin and 8 cycles ahead of the 98-cycle relock time-out. No legal value can therefore raise ``lol`` on a relock that works (logic case ``register_limits_relock``: both registers at their limits and ``near`` held off for the whole boost, ``relock_ready`` at 0.825 us, no ``lol``).
-
-Cold start
-~~~~~~~~~~
-
-When ``enable`` rises, the sequencer waits 200 cycles for the bias, then trims the tail code by a 6-step binary search at band 16 with vtune held at vmid (48 cycles a step). The band search follows, a 5-step binary search with vtune at vmid. Each step restarts the divider on a falling reference edge and counts both feedback edges over 256 cycles, and a count of 511 or more (of 512 at the target) raises the code, which lowers the frequency. A sixth window then counts the other band of the last pair and keeps the one nearer the target. Three steps of the two-threshold rule below refine the tail code at the chosen band. Then the divider and pump start on one falling edge at the default pump code, and ``locked`` rises once the accumulated difference of feedback and reference edges has stayed within ±1 for the qualification count with both window comparators clear. If the trim or the search ends at a code limit without a crossing, the logic enters CAL_FAIL with the codes parked.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Reference cycles
-   * - bias wait
-     - 200
-   * - tail trim, six steps of 48
-     - 288
-   * - band search, six windows of 16 + 256 + 4
-     - 1656
-   * - tail refinement, three steps of 48 + 24
-     - 216
-   * - acquisition and lock qualification
-     - about 290
-
-The model bench puts the cold start at 26.47 us at every corner (``make plant-cases``, model with the logic under cocotb), the same for each of eight target positions across one band step, because every step has a fixed length and no run slipped a cycle during acquisition.
-
-Lock and tracking
-~~~~~~~~~~~~~~~~~
-
-The edge difference is kept from the moment the pump is enabled and is never cleared. A difference of ±2 is a loss of lock: ``lol`` rises, ``locked`` falls and the band search restarts when recal_en is set. A window comparator never drops a locked clock, because a railed loop slips cycles and so reaches ±2 on its own. While locked, every 1024 cycles the logic reads ``amp_high`` at the set point and, for 24 cycles, at the set point plus one. It steps the tail code up when the swing is below both, down when it is above both, and holds between them.
-
-``lock_detect`` qualifies both status outputs on the phase. Each of the PFD's pulses, delayed by three minimum inverters, clocks a flip-flop that samples the other pulse, so the two flags say that the feedback edge lagged or led the reference edge by less than the delay. Their AND is registered on the next rising reference edge and held for the cycle, and ``en_cp`` low clears it. ``locked`` needs ``near`` in every cycle of the qualification count, and the count restarts on any cycle without it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lock_detect bench
-     - tt
-     - ss
-     - ff
-   * - window, feedback early, ps
-     - 69.7
-     - 90.7
-     - 59.7
-   * - window, feedback late, ps
-     - 70.7
-     - 90.7
-     - 60.9
-   * - supply current, uA
-     - 10.7
-     - 9.8
-     - 10.7
-
-These figures come from ``signoff sim signoff/dratank.toml lock_detect`` at each corner (schematic), which sweeps the feedback phase by 5 ps a cycle through the real PFD with the pump's switch-gate load on its outputs. Each input is one minimum inverter, 1.6 fF, which moves the PFD's balance by 0.02 ps.
-
-Standby
-~~~~~~~
-
-While ``standby`` is high, the band and tail codes are held, the oscillator, dividers and pump are off, and the bias (with the pump reference and the varactors' bias divider) stays on. For the first 20 us (2000 reference cycles) of a standby the preset stays open and the loop filter holds vtune at the voltage that the loop left. After that the logic presets vtune to vmid, because leakage may have moved it. ``locked`` and ``relock_ready`` are low. Entering standby, the pump and the divider stop on the next rising reference edges, and ``vco_en`` falls after them.
-
-The exit follows a fixed order, counted in reference cycles from the first rising edge at which the synchronised ``standby`` is low (two edges after the pin falls):
-
-.. code-block:: text
-
-   cycle         0    1          9    10                    60   63 (READY_COUNT near cycles held)
-   standby_s  ‾‾\____________________________________________________________________________
-   vco_en     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   div_rstb   ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   divider    _____________________/‾‾ runs from the retimed rising edge ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   cp_en      _____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   icp        ___ 1 (boost, held exit) ___________________ | 0 (default) _____________________
-   near       ________________ counted ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   relock_ready __________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-
-``vco_en`` rises at cycle 1, and the oscillator has 8 cycles to wake (it settles within 45 to 54 ns, standby-exit deck). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the divider's retiming flop starts the divider and ``cp_en`` rises. The divider's output is high in reset, and its first rising edge comes a whole reference period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge, which trails it by the flop's delay, the synchroniser's wait of 0 to 625 ps and the divider's own first-edge delay, less the 1.25 ns preload. The reference's duty cycle does not enter. After a held standby the pump runs at the boost code for BOOST cycles (50) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost, because ``near`` judges the pulses of three edges back. After a standby longer than 20 us the pump runs at the default code from the start, and ``relock_ready`` follows the same count. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. A slip restarts the count and raises ``lol``. Every path that turns the oscillator on waits the same 8 cycles before the divider and pump start, the cold start included. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``. A cold start clears the rail flag.
-
-The relock is measured by the model bench from the falling edge of ``standby`` until the phase error stays within 20 ps of its final value, and ``relock_ready`` from the same edge. Each corner runs 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range (reached during a long standby), at 45 and 55 % reference duty cycle and at five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold (hold deck with the varactor well estimate), down at 45 % and up at 55 %. At the far temperature the plant takes its band, swing, pump, window and detector thresholds, lock window, wake, divider delay, filter and tuning curve from the model bench's own runs there.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Model bench figure
-     - tt
-     - ss
-     - ff
-   * - Relock, every exit, us
-     - 0.7055
-     - 0.9355
-     - 0.5655
-   * - Relock after a held standby, us
-     - 0.5955
-     - 0.5755
-     - 0.5355
-   * - Relock after a preset standby, us
-     - 0.7055
-     - 0.9355
-     - 0.5655
-   * - Relock at the far temperature, us
-     - 0.6855
-     - 0.9255
-     - 0.5555
-   * - ``relock_ready``, latest, us
-     - 0.6655
-     - 0.6955
-     - 0.6655
-   * - ``relock_ready``, earliest, us
-     - 0.2345
-     - 0.5645
-     - 0.3245
-   * - ``relock_ready`` less the settle, held exits, largest, us
-     - -0.07
-     - -0.09
-     - -0.13
-   * - ``relock_ready`` less the settle, preset exits, largest, us
-     - +0.27
-     - +0.24
-     - +0.13
-   * - Start error of the worst relock, ps
-     - -641
-     - -392
-     - -793
-   * - vtune's drift over the 20 us hold, mV
-     - 3.79
-     - 3.38
-     - 4.28
-
-These figures come from the model bench of the clean-clone run of af8806b (model with the logic under cocotb, extraction). ``make plant-cases`` on the tree of 3e206ab wrote the committed plant models, with the 63-cycle boost of that tree.
-
-The tail DAC's bias line stays up in standby, with its units at zero drain voltage. When ``vco_en`` rises, their drains come up and return channel charge to the bias line, so the swing overshoots to about 1.2 V peak differential about 10 ns after the enable and falls back to its final value with a time constant of 14 to 21 ns. It is within 5 % of its final value 49.5, 53.4 and 45.9 ns after ``vco_en`` at tt, ss and ff (standby-exit deck, extraction), against 86.5, 132.7 and 61.0 ns with the gate-switched DAC.
-
-Routed logic
-~~~~~~~~~~~~
-
-The logic is placed and routed on sky130hd by the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/dratank_ctrl.sdc``, ``flow/run``), synthesised onto the slow Liberty and timed at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) corners with a 5 % derate, early and late. ``make flow`` runs it into ``build/flow`` in about 10 minutes on 2 cores, and the ``flow`` bench of ``signoff/dratank.toml`` runs it again on every sign-off.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Clock or port group
-     - Constraint
-   * - ``clk_ref``
-     - 10 ns, both edges used (the enables and the first Gray synchroniser stage are on the falling edge)
-   * - ``fb_clk``
-     - 8.7 ns, the highest band at ff (3.669 GHz) divided by 32
-   * - Gray counts into the reference domain
-     - at most one ``fb_clk`` period (8.7 ns) from any ``fb_clk`` register to the first synchroniser stage, no hold check
-   * - ``div_running`` to the feedback counters
-     - not timed, because ``div_running`` changes on the same falling edge as the divider's retiming flop, so ``fb_clk`` is stopped across its release
-   * - ``enable``, ``standby``, ``amp_high``, ``vt_low``, ``vt_high``, ``near``, ``rst_n``
-     - asynchronous, at most 2 ns of wire to the first synchroniser stage, no hold check
-   * - APB inputs and outputs
-     - 3 ns input and 3 ns output budget on the rising edge of ``clk_ref``
-   * - Codes, enables and status
-     - settled 5 ns after their launching edge, each loaded with 60 fF of estimated wire (300 um at 0.2 fF/um) and the gates it drives (10 fF for an inverter input, up to 380 fF for ``vco_en``)
-
-.. image:: dratank_ctrl_layout.png
-   :width: 300
-
-The picture shows the routing layers (li1 to met5) of the routed block, drawn by ``make flow-png``.
-
-Every budget counts from the clock edge at the ``clk_ref`` pin, so the clock tree is part of each path. The figures below come from the ``flow`` bench in the clean-clone sign-off run of aeed996 (routed netlist with its extracted wiring).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - Routing violations
-     - 0
-   * - Worst slack at slow (setup binds), ns
-     - 0.213
-   * - Worst slack at fast (hold binds), ns
-     - 0.136
-   * - Standard cells (taps left out), of them registers
-     - 2435, 298
-   * - Core area, um²
-     - 47746
-   * - Utilisation, %
-     - 46.9
-   * - Power at 100 MHz, fast corner, with the flow's default switching activity, mW
-     - 5.26
-
-.. list-table:: Delay from the ``clk_ref`` edge at its pin to the port, clock tree included, worst of both transitions, 5 % late derate
-   :header-rows: 1
-
-   * - Port
-     - Slow, ns
-     - Fast, ns
-   * - ``div_rstb``
-     - 2.655
-     - 0.982
-   * - ``cp_en``
-     - 3.418
-     - 1.249
-   * - ``icp``
-     - 2.449
-     - 0.907
-
-About 1.2 ns of each slow figure is the clock tree. These delays are committed in ``tests/cases/logic_delays.json`` by ``make logic-delays``. They no longer set a relock's start error, because the divider's retiming flop starts the divider on a falling reference edge whatever the logic's delay, but ``cp_en`` must still reach the pump before the next rising edge, and the loop bench drives its enables after the slow figure. The ``flow`` bench fails its ``flow_enable_delay`` row when a routed delay grows past the committed figure.
-
-The routed netlist with the kit's cell models (``-DFUNCTIONAL``, a 1 ps clock-to-output delay in every flop) passes the reset test, with no unknown output, and the typical cold start in Icarus under cocotb, in the ``flow`` bench.
-
-Known limits
-------------
-
-- After a standby longer than the 20 us hold, vtune starts at vmid, the relock takes up to 0.9355 us (ss, clean-clone run of af8806b) and ``relock_ready`` rises up to 0.27 us before the phase error is within 20 ps, because ``near`` allows 60 to 91 ps through the slow tail (``relock_ready_settled`` in ``signoff/pending``). After such a standby a PHY that needs the 20 ps settle should wait 0.3 us more after ``relock_ready``, or for ``locked``.
-- The hold's 20 us comes from the leakage of the kit's models plus an estimate of the varactor wells' junction to the substrate, which the kit's varactor model leaves out (about 1.7 nA at 105 C, uncertain by several times). Without the estimate the kit's models would allow several milliseconds.
-- The transistor loop bench replays the logic's exit by sources, with the enable's lead and the boost length from the RTL under cocotb. The run with the logic itself under ``d_cosim`` (``make loop-logic``, 53 CPU-minutes at tt) is not part of CI, and its one run predates the rising-edge release and the hold.
-- With the release and logic delay of an earlier version, the transistor loop deck at ss stopped at the first reference edge after the pump's code change, and the cause is not found (``doc/failures.rst``).
-- The 15-sample 3 sigma of the static phase error is 25.0, 26.9 and 25.4 (mean plus 3 sigma 28.8, 32.9 and 26.8) ps, against the 25 ps that the design review asks for (the row's 40 ps is met). One 100-sample run at ss gives -23.0 to 38.7 ps (``make pump-mismatch``). The window end at 3 vdd/4 dominates it, and vmid alone is 20.5 ps.
-- The loop settles at a larger static error than the pump bench gives, and the cause of the rest of that difference is not isolated.
-- The peak detector's thresholds move by up to 38 % at three corner crossings, and the pump misses at slow and cold.
-- The oscillator phase noise stretch row is met at tt and misses at ss and ff on the extraction, by 1.6 and 3.1 dB.
-- The varactors' bias lag (a tenth of the tuning gain, 33 to 63 ns) costs 2.7 to 4.6 degrees of phase margin, and the smaller ripple capacitor that gives it back raises the reference spur at ff from -71.5 to -68.7 dBc and moves the oscillator's phase noise estimate at 1 MHz at ff from -111.9 to -110.0 dBc/Hz (clean-clone runs of fa4efb4 and 8b6125a).
-- Magic's full rules mark every varactor's channel as an uncontacted tap (licon.16), a fault of the kit's Magic technology file that Magic's own varactor generator shows too. The kit's KLayout deck finds no error in the drawn core.
-- The boost runs at pump code 1 (350 uA), where the sampled loop keeps 50 degrees of phase margin at every corner (``phase_margin_boost``). At code 3 it kept 51.4, 53.3 and 48.4 degrees at tt, ss and ff (gain bench, clean-clone run of 8b6125a).
-- The whole sign-off run took 63.9 minutes and 396 CPU-minutes on 8 cores on a clean clone of 073bc5b, inside CI's 120 minutes but over the 60 minutes and 240 CPU-minutes that CI aims at, mostly in the three transistor relocks and the model benches (``doc/attempts/ci_time.rst``).
-- The tail DAC's carries of the three binary bits (15 to 16, 23 to 24, 31 to 32) kick the bias line by about 13 mV and raise the tail current by up to 1.04 mA for a few nanoseconds at tt, since the new segment turns on before the binary units turn off; the swing stays above 99.4 % of settled.
+The peak detector's code 8 threshold falls 21 % at slow and cold and rises 18 and 16 % at fast and hot with 1.71 V and at slow with low passives, because the follower's tail follows the constant-gm current and the ladder step follows vdd - Vsg. The trim would then hold the swing near 0.64 V at ss_cold and near 0.95 V at the hot crossings. That costs about 2 dB of the tank's share of phase noise at ss_cold and leaves the divider at least 2.4 times its least input (estimates scaled from other runs). Three attempts inside the detector are recorded in ``doc/attempts/crossing_peak_detector.rst``, and holding every crossing needs a bandgap-referenced ladder and tail current, which the architecture has no block for.

@@ -124,7 +124,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The closed loop settled at -14 ps at tt while the pump bench gave 1.4 ps, because the bench drove ``fb`` from test inverters and read only vmid, and its script skipped a missing case.
      - the row did not describe the loop
      - The divider's output stage ends in the reference driver's inverter, so fb and ref edges match (57 and 55 ps), and the PFD buffers both inputs. The pump bench drives fb through a copy of that stage with its 15 fF load and ref through the clock driver, ``static_phase_error_ps`` is the worst of vmid, vdd/4 and 3 vdd/4, and a missing case fails the bench.
-     - Partly open. The pump bench gives 6.9, 8.0 and -5.2 ps at tt, ss and ff, and a bench with the whole divider found the old stage 13 ps late. The transistor loop still settles at -10.8, -12.9 and -11.3 ps, and the rest of that difference is not isolated (``loop-static-error`` in ``signoff/pending``).
+     - Closed. The pump bench gives 6.9, 8.0 and -5.2 ps at tt, ss and ff as its worst case and -1.1, +0.7 and -5.2 ps at vmid, and a bench with the whole divider found the old stage 13 ps late. The transistor loop, started from standby with the rising-edge release, settles at -0.8, +1.1 and -5.2 ps, within 0.3 ps of the pump bench at vmid (loop and pump benches of the clean-clone run of af8806b). The larger settled errors of earlier runs (-10.8 to -12.9 ps) are no longer seen, and which change removed them was not isolated.
    * - C
      - The 3-sigma static phase error at ss was 34.8 ps of 15 samples, too close to 40 ps for a 15-sample estimate.
      - may fail static_phase_error_mismatch
@@ -264,7 +264,7 @@ A reviewer read the steering tail DAC, its ``tail_step`` bench and fault, the de
      - The transistor loop at ss stopped with "Timestep too small" at the first reference edge after the pump's code change.
      - blocks the phase-qualified lock
      - Find the node and mend the circuit or the drive that makes it stiff, and keep a short deck across the code change.
-     - Open. The stop was reproduced with the release and logic delay of that version (747.209 ns, trouble at a body node of the pump's fixed down sink ``xdna``, on the corner of the reference source's edge 4.8 ns after the change). A 10 fF wire load on each code line, now in the top level as its wire estimate, did not move it, and its cause is not found (``doc/failures.rst``, ``loop-code-change-stop`` in ``signoff/pending``). With the retimed release, the logic's own boost (30 cycles) and the routed delays, the loop bench at ss crossed the end of the boost, read 39 cycles of ``near`` at the default code and met the lock row at 29.8 ps (``signoff sim`` of the loop bench during design, longest synchroniser wait, extraction). ``benches/code_change.sp`` crosses the change near lock in 66 ns at ss and passes, so it does not reproduce the stop.
+     - Not reproduced, cause not found. The stop was reproduced with the release and logic delay of that version (747.209 ns, trouble at a body node of the pump's fixed down sink ``xdna``, on the corner of the reference source's edge 4.8 ns after the change). A 10 fF wire load on each code line, now in the top level as its wire estimate, did not move it, and its cause is not found (``doc/failures.rst``). With the retimed release, the logic's own boost (30 cycles) and the routed delays, the loop bench at ss crossed the end of the boost, read 39 cycles of ``near`` at the default code and met the lock row at 29.8 ps (``signoff sim`` of the loop bench during design, longest synchroniser wait, extraction). ``benches/code_change.sp`` crosses the change near lock in 66 ns at ss and passes, so it does not reproduce the stop. In the clean-clone run of af8806b the loop bench crossed the change from code 1 to code 0 at every corner (at ss 0.513 us after the release) and ran on to 0.773 us, so the row left ``signoff/pending``.
 
 
 Review of the routed logic, the phase-qualified lock and the DAC without a dump

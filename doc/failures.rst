@@ -273,7 +273,7 @@ The preload could not hide the routed logic's spread
    With the divider's counter preset to 5 counts, the start error at ss still spread from -1.23 to +1.52 ns, because the routed delay to ``div_rstb`` moves by 1.64 ns between the slow and fast corners. As long as the boost ran past the relock, the ss relock took 0.985 us. Once the boost had to end before ``relock_ready`` and inside the time-out, a 63-cycle boost gave 1.185 us (the logic under cocotb against the ss plant model of ``make plant-cases``, outside CI). The logic now raises ``div_rstb`` one cycle early, and a flip-flop beside the divider (``spice/ref_retime.spice``) passes it on the next falling reference edge, 114 to 176 ps later over the corners (``retime`` bench, schematic). The pump enable follows on that same edge, and the preload goes back to 2 counts, which leaves the synchroniser's wait and the reference's duty cycle as the start error.
 
 The transistor loop stopped at the first reference edge after the pump's code change at ss
-   The loop deck at ss, with the release (22.234 ns) and logic delay (0.2 ns) of fbacac5, stopped at 747.209 ns with "Timestep too small", trouble with node ``m.xdut.xcp.xdna.msky130_fd_pr__nfet_01v8#dbody`` (the ``loop`` deck of ``build/signoff/x-ss`` rerun by hand, schematic). That time is the corner of the reference source's rising edge, 4.8 ns after the change from code 3 to code 0, and nothing in the pump moves at it. After the change, the body nodes of the sink devices (``xdna``, ``xdnb``, ``xdnc``) and the code line ``icp0`` flip sign at every step under the trapezoidal rule, which they did not do at code 3. With the routed logic delay (3.33 ns) the same deck passes the change, which then comes 1.6 ns before a reference edge. A 10 fF load on each code line, as the top level gives the other enables, still stopped at the same point (trouble with ``#source`` of the same device). The top level now carries that load as its wire estimate, not as a fix. The cause is not found yet. ``benches/code_change.sp`` crosses the change near lock in 70 ns but passes with the present pump.
+   The loop deck at ss, with the release (22.234 ns) and logic delay (0.2 ns) of fbacac5, stopped at 747.209 ns with "Timestep too small", trouble with node ``m.xdut.xcp.xdna.msky130_fd_pr__nfet_01v8#dbody`` (the ``loop`` deck of ``build/signoff/x-ss`` rerun by hand, schematic). That time is the corner of the reference source's rising edge, 4.8 ns after the change from code 3 to code 0, and nothing in the pump moves at it. After the change, the body nodes of the sink devices (``xdna``, ``xdnb``, ``xdnc``) and the code line ``icp0`` flip sign at every step under the trapezoidal rule, which they did not do at code 3. With the routed logic delay (3.33 ns) the same deck passes the change, which then comes 1.6 ns before a reference edge. A 10 fF load on each code line, as the top level gives the other enables, still stopped at the same point (trouble with ``#source`` of the same device). The top level now carries that load as its wire estimate, not as a fix. The cause is not found yet. ``benches/code_change.sp`` crosses the change near lock in 70 ns but passes with the present pump. With the divider released on the rising reference edge and the boost at code 1, the transistor loop at ss crosses the change from code 1 to code 0 at 0.513 us and runs on to 0.773 us after the release without a stop (loop bench of the clean-clone run of af8806b, extraction), and so do tt and ff. No run of the present design reproduces the stop, so it is no longer listed as open, but its cause was never found.
 
 The DAC's drain buses reached under its ring
    With ten drain buses a row, the lowest unit row's buses ran below the DAC's ptap ring, so their strip drops landed on the ring's met1, shorted the drain nets to vss (LVS failed) and broke met1 spacing. The array now sits 3.2 um higher inside the ring.

@@ -336,4 +336,8 @@ The transistor relocks started 11 to 13 minutes in and took 2048 to 2198 CPU-s o
 Where it stands
 ---------------
 
-The budget is not met: the clean-clone run of 073bc5b took 63.9 minutes against the 60 that CI aims at, and 396 CPU-minutes against 240, though it stays well inside CI's 120 minutes on 8 cores. The machine is never oversubscribed, and nothing in the project signals a process. The cost of the relock a nanosecond did not rise with the DAC without a dump (attempt 5). The largest shares are the three transistor relocks (105 CPU-minutes of ngspice) and the three model benches (110 CPU-minutes), and the critical path runs through the loop bench (about 11 minutes of characterisation, then the relock) and the model bench at ff, which signoff starts only once a gain bench has ended. The loop bench takes 39 to 42 % of its 120 minutes, and the gain bench 40 to 49 % of its 45, most of it waiting in the queue behind the model bench's decks, which now go ahead. The filter fault takes 8.0 minutes against the 5 that a fault aims at (``ci-time`` and ``bench-time`` in ``signoff/pending``). What has not been tried: a relock that starts nearer its lock voltage, which shortens the transistor run and the model's exits alike; a tuning lag deck beside the transistor relock rather than before it; a shorter chain for the gain bench, whose tuning lag alone takes about 2 minutes; and a model bench whose far-temperature decks start beside its characterisation.
+The budget is not met, and the runs since attempt 5 have moved away from it. The clean-clone run of 073bc5b took 63.9 minutes and 396 CPU-minutes. That of af8806b, with the relock started from standby, the rising-edge release and the 50-cycle boost, took 91.5 minutes and 539 CPU-minutes on 8 cores, inside CI's 120 minutes. Its spec check took 80.2 minutes and its four faults 7.9. Each transistor relock now runs 0.773 us after the release, because the rows read the last ten edges at the default code and the count of ``near`` after the boost, and took 3014, 2946 and 3492 CPU-s at tt, ss and ff. The model benches took 2839 to 2982 CPU-s with 40 relock exits, the hold deck and the standby-exit decks at both temperatures.
+
+These two kinds of bench set both figures. The three relocks alone take 157 CPU-minutes and the three model benches 145, together 302 CPU-minutes against the 240 that CI aims at, before any other bench. The wall time follows the longest chain, the loop bench's characterisation (about 11 minutes) and its relock on one thread (50 to 58 minutes), which already passes 60 minutes. The same cause keeps the loop bench at about two thirds of its 120-minute limit and the model bench at ff at 40 % of its 110 (``bench-time``). The five attempts above cut what runs beside the relocks, but none shortens a relock: ngspice's cost is about 4 CPU-s a simulated nanosecond at the 6 ps step that the tank needs (attempt 5), KLU does not run the deck (attempt 2), and the relock must last until the rows can be read.
+
+The specification allows a second route where a transistor relock takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone started in lock. That route was not built. The ``model_agreement`` row compares the model with the transistors over the whole step response, and a behavioural settle would hand that comparison to a third model, so the loop bench keeps the whole transistor relock. The budget therefore stays out of reach with the present loop bench, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending`` with this record.

@@ -118,3 +118,12 @@ Attempt 11: the boost's length with the rising-edge release
 -----------------------------------------------------------
 
 ``make plant-cases`` on the tree of 3e206ab refreshed the plant models with the rising-edge release, the hold's measured drift and the pump copy's wake. Against them, the worst held relock with the whole boost at code 1 was 0.595, 0.576 and 0.525 us at tt, ss and ff for a boost of 50 or 63 cycles, 0.595 and 0.576 us at tt and ss for 45, and 0.686 and 0.676 us for 40. ``relock_ready`` rose at 0.796 us with 63 cycles, 0.666 us with 50 and 0.616 us with 45, and after the settle by at least 0.2, 0.07 and 0.02 us. The boost is now 50 cycles, its register's reset value and limit, which keeps the 0.6 us aim at every corner, ``relock_ready`` within 0.8 us and after the settle on every held exit, and shortens the transistor loop's run by 130 ns. With the boost at 50, READY_COUNT keeps its limit of 16, and ``relock_ready`` with both registers at their limits and ``near`` held off through the boost rises at 0.825 us. The worst held exits at tt are the shortest synchroniser waits, whose start error is -641 ps, since the preload of 1.25 ns now exceeds the mean first-edge delay there.
+
+Where relock_ready_settled stands
+---------------------------------
+
+The row ``relock_ready_settled`` asks that ``relock_ready`` never rise before the phase error is within 20 ps of its final value, in every exit of the model's sweep. Held exits meet it (``relock_ready_settled_hold``, 0.07 to 0.13 us after the settle in the clean-clone run of af8806b). Exits after a standby longer than the 20 us hold start from the vmid preset and miss it by 0.27, 0.24 and 0.13 us at tt, ss and ff, because ``near`` allows 60 to 91 ps and holds through the slow tail while C1 takes up the band's offset.
+
+Attempt 10 holds three tries on that path, each against the plant models of ``make plant-cases``. A boost run whole on the preset exit settled it at 0.996 us at ss. A boost ended after 8, 16 or 32 cycles of ``near`` settled it at 0.986 to 0.996 us at ss. A longer ready count on the preset exit alone put ``relock_ready`` past the 98-cycle time-out with 40 more cycles, and still ahead of the settle at tt with 24 more.
+
+The row is out of reach while the preset exit settles later than ``relock_ready`` may rise. At ss that exit settles at 0.9355 us, and ``relock_ready`` must rise within 0.8 us (``relock_ready_time``) and, in the architecture, within 0.9 us of the exit at every corner. No count can then put ``relock_ready`` after the settle at ss. Meeting the row needs a preset exit that settles before about 0.8 us at ss, for example a preset to a stored lock voltage rather than vmid, which the architecture has no block for. Until then the datasheet tells the PHY to wait 0.3 us more after ``relock_ready`` after a long standby, or for ``locked``. With the three tries above the row is a candidate for a row that may stand at a release.
