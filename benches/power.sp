@@ -153,6 +153,10 @@ ikick outn outp pulse(0 {25m*active} 0.1n 5p 5p 30p 1)
 .ic v(vtune)={vstart} v(xlf.zero)={vstart}
 .options method=trap
 
+* shunt every node by 1 TOhm, which holds the decoder's series midpoints that only leakage holds in
+* standby, so the operating point at -40 C no longer meets a singular matrix; it draws under 10 nA
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set run_active = $&active
@@ -161,19 +165,28 @@ save vdd#branch vm_vco#branch vm_div2#branch vm_divconv#branch vm_clkconv#branch
 
 * standby with vtune held on the filter, the whole supply
 * Each run averages two reference periods, because the reference keeps running in standby.
-* Both standby runs skip gmin stepping except at ff. At -40 C gmin stepping took a varactor out of
-* the range of cosh at tt and ss, which voids the run, and source stepping did the same at ff. The
-* active run keeps gmin stepping, because source stepping fails there with the oscillator enabled.
-set standby_gmin = 0
-if vdd_now > 1.85
-  set standby_gmin = 1
+* Both standby runs skip gmin stepping at tt alone. At -40 C gmin stepping took a varactor out of
+* the range of cosh at tt, which voids the run, and source stepping failed at ss and ff. The active
+* run keeps gmin stepping, because source stepping fails there with the oscillator enabled.
+set standby_gmin = 1
+if vdd_now > 1.75 & vdd_now < 1.85
+  set standby_gmin = 0
 end
 alterparam active=0
 alterparam preset=0
 reset
 option gminsteps=$standby_gmin
+destroy all
 tran $&standby_step $&tstop 0 $&standby_step
+let current = 1e3
 meas tran current avg i(vdd) from=$&from to=$&tstop
+
+* fail if the run did not finish
+* A failed operating point leaves no run, so the placeholder current of 1 kA stays.
+if abs(current) > 1
+  echo error: the standby run with vtune held did not run
+  quit 1
+end
 let power = -current * vdd_now * 1e6
 echo standby_hold_uw = $&power
 set hold_uw = $&power
@@ -181,12 +194,23 @@ set hold_uw = $&power
 * standby with vtune preset to vmid, block by block
 alterparam preset=1
 reset
-option gminsteps=$standby_gmin
+destroy all
 tran $&standby_step $&tstop 0 $&standby_step
+let current = 1e3
+meas tran current avg i(vdd) from=$&from to=$&tstop
+if abs(current) > 1
+  echo error: the standby run with vtune preset did not run
+  quit 1
+end
 set suffix = _standby_uw
 let total = 0
 foreach block vco div2 divconv clkconv div16 pfd pump bias peak lock retime
+  let current = 1e3
   meas tran current avg i(vm_$block) from=$&from to=$&tstop
+  if abs(current) > 1
+    echo error: no standby current read for $block
+    quit 1
+  end
   let power = current * vdd_now * 1e6
   let total = total + power
   echo $block$suffix = $&power
@@ -206,6 +230,7 @@ if $run_active > 0
   alterparam preset=0
   reset
   option gminsteps=1
+  destroy all
   tran $&step $&tstop 0 $&step
 
   * check that the divider chain runs through the window
@@ -219,7 +244,12 @@ if $run_active > 0
   set suffix = _active_mw
   let total = 0
   foreach block vco div2 divconv clkconv div16 pfd pump bias peak lock retime
+    let current = 1e3
     meas tran current avg i(vm_$block) from=$&from to=$&tstop
+    if abs(current) > 1
+      echo error: no running current read for $block
+      quit 1
+    end
     let power = current * vdd_now * 1e3
     let total = total + power
     echo $block$suffix = $&power

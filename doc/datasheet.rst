@@ -806,7 +806,7 @@ Conditions that were not checked:
 - Reference edges slower than those of the clock driver, reference spurs, and reference jitter other than the stated profile were not simulated.
 - Phase noise, jitter and the spur are estimates from sensitivities and ``.noise``, not periodic noise analyses.
 - The hold's 20 us relies on an estimate of the varactor wells' junction leakage (about 1.7 nA at 105 °C, uncertain by several times), which the kit's varactor model leaves out.
-- The transistor loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``) is outside CI, and its last run is named in ``results/loop-logic-tt.txt``.
+- The transistor loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``, about 53 CPU-minutes at tt) is outside CI, and its last run (``results/loop-logic-tt.txt``, work tree of aeed996) predates the rising-edge release, the hold of vtune through a standby and the pump change of this release, so it covers none of them.
 - ``clk_out`` has no defined phase to ``clk_ref``.
 - The ICP register accepts boost codes 2 and 3, but the sign-off run holds the phase margin at the boost code 1 alone (``phase_margin_boost``).
 - Ageing, ESD and latch-up beyond the kit's spacing rules were not checked.
@@ -1204,9 +1204,9 @@ These come from the block benches, ``make blocks``, whose ``name = value`` lines
      - -2.7 / -3.3
      - pump_dc
    * - vt_low and vt_high thresholds, V
-     - 0.451 / 1.355
+     - 0.451 / 1.353
      - 0.427 / 1.285
-     - 0.473 / 1.423
+     - 0.473 / 1.419
      - pump_dc
    * - PFD reset delay, ps
      - 110
@@ -1214,12 +1214,12 @@ These come from the block benches, ``make blocks``, whose ``name = value`` lines
      - 86
      - pump_dc
    * - Pump and PFD power, enabled and in standby, mW
-     - 0.93 / 0.71
+     - 0.92 / 0.71
      - 0.75 / 0.56
-     - 1.16 / 0.91
+     - 1.14 / 0.92
      - pump_dc
 
-There is no dead zone: the pump bench's charge gain at 15 ps of skew either way stays within 10 % of the gain at the end of the sweep at every corner (101 to 107 %, sign-off run), and the reset delay is at most 142 ps. The pump's reference and its dummy buffer stay on through a standby, which is most of the standby power (section Power).
+There is no dead zone: the pump bench's charge gain at 15 ps of skew either way stays within 10 % of the gain at the end of the sweep at every corner (97 to 108 %, sign-off run), and the reset delay is at most 142 ps. The pump's reference and its dummy buffer stay on through a standby, which is most of the standby power (section Power).
 
 Corner crossings
 ----------------

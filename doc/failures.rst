@@ -159,6 +159,12 @@ Peak detector thresholds move by up to a third at three crossings (open)
 Peak bench stopped at slow and cold
    Its sweeps covered 150 mV around the typical thresholds, and the ss_cold thresholds fall outside. Each code is now swept from 0.65 to 1.3 times its typical threshold.
 
+Power bench
+-----------
+
+The standby run at slow and cold read 0 uW and passed its row
+   With the pump's low-threshold devices, the standby operating point at ss and -40 C failed under source stepping (a singular matrix at a midpoint of the decoder's series pull-ups, then a varactor out of the range of cosh), and the deck's measures of the missing run left a total of 0 uW, which the row's upper bound passed (release run of 30abd40). At tt and -40 C the stepping met the same error and recovered, which signoff counts as a failed run. Each run now fails the deck when it leaves no data, every node is shunted by 1 TOhm so that the floating midpoints no longer make the matrix singular, and only tt skips gmin stepping. The bench then runs at every corner and both temperature ends (``signoff sim signoff/dratank.toml power_split`` at tt, ss and ff, extraction), and the shunt moves the standby total by 0.01 uW.
+
 Phase noise estimate
 --------------------
 
