@@ -25,7 +25,7 @@ Sources of the figures
 
 Each figure names its source. "Extraction" means a simulation in which the oscillator core, the one drawn block, is its extracted layout (capacitance only) and every other block is its hand-written netlist with estimated junction areas and wire loads. "Schematic" means the hand-written netlists alone. "Model" means the sampled loop model with parameters measured at that corner, in the same run, on the netlists that the run simulates. Phase noise, jitter and the spur are estimates from simulated sensitivities and device noise (``.noise``), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Unless a table names another run, its figures come from the sign-off run: @SIGNOFF_RUN@
+Unless a table names another run, its figures come from the sign-off run: ``signoff run signoff/dratank.toml --release`` and ``signoff run signoff/vco_core.toml --release`` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (called "the sign-off run" here). Its circuits, benches and configuration are those of this release, except that the power bench's standby runs at the temperature ends were mended after it (section Release verdicts).
 
 The locked corners are tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). The model bench also runs each corner's plant at the other end of the temperature range, where a relock after a long standby can find it.
 
@@ -254,7 +254,7 @@ The exit is counted in reference cycles from the first rising edge at which the 
    near       ___________________________ counted ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    relock_ready ____________________________________________________________/‾‾‾‾‾‾‾‾
 
-``vco_en`` rises at cycle 1 and the oscillator has 8 cycles to wake; it settles within 38 to 53 ns (standby-exit deck, extraction). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the retiming flop beside the divider starts it and ``cp_en`` rises. The divider's output is high in reset and first rises a whole period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge. After a standby of up to 20 us the pump runs at the boost code for BOOST cycles (50) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost. After a longer standby the pump runs at the default code from the start. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``.
+``vco_en`` rises at cycle 1 and the oscillator has 8 cycles to wake; it settles within 35 to 55 ns over the corners and both temperatures (standby-exit deck, extraction). ``div_rstb`` rises at cycle 9, and on the rising edge at 10 the retiming flop beside the divider starts it and ``cp_en`` rises. The divider's output is high in reset and first rises a whole period later, so the first pair that the PFD compares is the reference edge at cycle 11 and the divider's first rising edge. After a standby of up to 20 us the pump runs at the boost code for BOOST cycles (50) and then at the default code. ``relock_ready`` rises once ``near`` has held for READY_COUNT consecutive cycles (8) with both window comparators clear and no edge difference, counted through the boost, and not before three cycles after the boost. After a longer standby the pump runs at the default code from the start. If ``relock_ready`` has not risen 98 cycles after cycle 0, ``lol`` rises, the loop goes on settling, and ``relock_ready`` stays low until the next standby. If the rail flag was set during the last lock, the exit is a recalibration: the band search runs with no time-out and no ``lol``, and ``relock_ready`` rises with ``locked``.
 
 The model bench measures each corner over 40 exits: a 2 us standby that holds vtune and a 21 us one that presets it, each at the calibration temperature and at the far end of the range, at 45 and 55 % reference duty cycle and five synchroniser waits from 0 to 625 ps. A held exit starts with vtune moved by the leakage of a whole 20 us hold. Times count from the falling edge of the ``standby`` pin. The relock is the time until the phase error stays within 20 ps of its final value.
 
@@ -313,9 +313,9 @@ The model bench measures each corner over 40 exits: a 2 us standby that holds vt
      - 4.28
    * - Largest frequency offset before the release, calibration and far temperature, % (rows ``standby_frequency``, ``standby_frequency_far``)
      - at most 0.05
-     - 0.0048, 0.0069
-     - 0.0012, 0.0027
-     - 0.0062, 0.0155
+     - 0.0040, 0.0068
+     - 0.0018, 0.0025
+     - 0.0067, 0.0151
 
 After a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. If your PHY needs the 20 ps settle after such a standby, wait 0.3 us more after ``relock_ready``, or for ``locked``.
 
@@ -437,17 +437,17 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - vco, extraction
    * - static_phase_error: worst of vmid, vdd/4 and 3 vdd/4, ps
      - -40 to 40
-     - 6.9
-     - 8.0
-     - -5.2
-     - 32.0 ps (ss)
+     - -4.8
+     - -4.8
+     - -13.4
+     - 26.6 ps (ff)
      - pump, schematic
    * - static_phase_error_mismatch: mean minus and plus 3 sigma of 15 samples, ps
      - -40 to 40
-     - -21.2 to 28.8
-     - -20.9 to 32.9
-     - -24.0 to 26.8
-     - 7.1 ps (ss)
+     - -26.3 to 17.2
+     - -28.7 to 24.2
+     - -27.9 to 0.4
+     - 11.3 ps (ss)
      - pump, schematic
    * - bandwidth_low and bandwidth_high, MHz
      - 2.5 to 5
@@ -472,24 +472,24 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - model, estimated
    * - reference_spur, dBc (estimated)
      - at most -40
-     - -76.9
-     - -83.4
-     - -68.7
-     - 28.7 dB (ff)
+     - -72.5
+     - -82.2
+     - -67.0
+     - 27.0 dB (ff)
      - model, estimated
    * - lock_typical and lock_corners: largest phase error over the last ten cycles, ps
      - at most 40
-     - 2.8
-     - 1.9
-     - 5.9
-     - 34.1 ps (ff)
+     - 6.7
+     - 2.2
+     - 7.9
+     - 32.1 ps (ff)
      - loop, extraction
    * - model_agreement: model against transistors, % of the first error
      - at most 20
      - 12.0
-     - 21.0
-     - 15.7
-     - missed by 1.0 (ss)
+     - 19.4
+     - 15.9
+     - 0.6 points (ss)
      - loop against model
    * - power of the locked loop, mW
      - at most 36 at tt
@@ -589,10 +589,10 @@ The project's own rows, which the sign-off run holds beside the specification's:
      -
      - model
    * - standby_power: every block in its standby state, uW
-     - @STANDBY_LIMIT@
-     - @STANDBY_TT@
-     - @STANDBY_SS@
-     - @STANDBY_FF@
+     - at most 2000
+     - 1218
+     - 1012
+     - 1492
      - power bench, extraction
 
 Estimated figures
@@ -665,7 +665,7 @@ The model bench estimates the phase noise of each source and shapes it by the sa
      - +1.89
    * - Pump on-time a cycle, ps
      - 306
-     - 384
+     - 383
      - 249
    * - Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter, not added)
      - 0.42
@@ -685,7 +685,145 @@ At ff the trim settles at code 18 with 0.825 V of swing, where K_TAIL is still +
 Power
 -----
 
-@POWER@
+The ``power_split`` bench runs every block of the top level on its own supply meter, with the same wire loads, the PHY's 100 fF and the reference through the clock driver: 40 ns of the running loop at the corner's trimmed codes, just after a release, and two standby runs with the bias on and the oscillator, the dividers and the pump off, one with vtune held on the filter and one with it preset. The coil draws through the oscillator's meter and the loop filter through the pump's. The running total agrees with the loop bench's locked power (row ``power``) within 1.4 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Running, mW
+     - tt
+     - ss
+     - ff
+   * - vco_core with the coil
+     - 7.061
+     - 8.071
+     - 6.292
+   * - cml_div2
+     - 1.038
+     - 1.006
+     - 1.076
+   * - cml_to_cmos of the divider
+     - 0.811
+     - 0.725
+     - 0.984
+   * - cml_to_cmos of clk_out, with the 100 fF load
+     - 2.268
+     - 1.964
+     - 2.567
+   * - tspc_div16
+     - 0.184
+     - 0.169
+     - 0.198
+   * - pfd
+     - 0.141
+     - 0.128
+     - 0.156
+   * - charge_pump with the loop filter
+     - 0.735
+     - 0.586
+     - 0.932
+   * - bias_gen
+     - 0.415
+     - 0.377
+     - 0.465
+   * - peak_detector
+     - 0.389
+     - 0.365
+     - 0.423
+   * - lock_detect
+     - 0.017
+     - 0.023
+     - 0.018
+   * - ref_retime
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Total, mW
+     - **13.063**
+     - **13.415**
+     - **13.112**
+
+In standby the pump's reference, its op-amp and its current sources stay on, the sources running into the dummy branch so that the first pulse after the exit is full, and the bias generator keeps every reference up. Together they take over 90 % of the standby power. The oscillator's share is its varactor bias divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Standby, uW
+     - tt
+     - ss
+     - ff
+   * - vco_core with the coil
+     - 50.4
+     - 39.6
+     - 64.7
+   * - cml_div2
+     - < 0.1
+     - < 0.1
+     - < 0.1
+   * - cml_to_cmos of the divider
+     - < 0.1
+     - < 0.1
+     - < 0.1
+   * - cml_to_cmos of clk_out, with the 100 fF load
+     - < 0.1
+     - < 0.1
+     - < 0.1
+   * - tspc_div16
+     - < 0.1
+     - 0.2
+     - < 0.1
+   * - pfd
+     - 5.6
+     - 5.5
+     - 5.9
+   * - charge_pump with the loop filter
+     - 741.3
+     - 584.8
+     - 951.3
+   * - bias_gen
+     - 414.6
+     - 377.1
+     - 464.7
+   * - peak_detector
+     - < 0.1
+     - < 0.1
+     - < 0.1
+   * - lock_detect
+     - 2.3
+     - 2.2
+     - 2.6
+   * - ref_retime
+     - 2.3
+     - 2.1
+     - 2.5
+   * - Total, uW (vtune preset)
+     - **1216.5**
+     - **1011.6**
+     - **1491.6**
+
+.. list-table::
+   :header-rows: 1
+
+   * - Standby total, the larger of held and preset, uW (rows ``standby_power`` and ``standby_power_ends``, at most 2000)
+     - tt
+     - ss
+     - ff
+   * - at the corner's own temperature (27, 105 and -40 °C), sign-off run
+     - 1218
+     - 1012
+     - 1492
+   * - at -40 °C
+     - 1161
+     - 928
+     - 1492
+   * - at 105 °C
+     - 1271
+     - 1012
+     - 1667
+
+The temperature ends come from ``signoff sim signoff/dratank.toml power_split`` at each corner on the tree of a4bcf8c (extraction), because the sign-off run's deck failed to converge at tt and ss at -40 °C (section Release verdicts). The 2 mW bound is the project's own, since the specification sets no standby figure. It sits 20 % above the worst case (ff at 105 °C), and an oscillator or clock converter left running in standby passes it at every corner.
+
+The control logic adds 3.9 to 5.6 mW at 100 MHz on its own supply (flow's estimate with its default switching activity, slow and fast corners). The flow gives no standby figure for it.
 
 Physical
 --------
@@ -785,10 +923,9 @@ Every item below is open in this release. The first group are rows of ``signoff/
 
 Rows that are not met:
 
-- ``model_agreement`` at ss: the model follows the transistor relock within 21.0 % of the first error against 20 % (12.0 and 15.7 % at tt and ff). The deck's own oscillator runs 0.054 % slower than the model's tuning curve before the release, which adds to a positive first error. Four attempts and the analysis are in ``doc/attempts/model_agreement_extracted.rst``.
 - ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
-- ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps on the tree of 1d68627), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
+- ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
 - ``ci-time`` and ``bench-time``: the whole CI run takes about 90 minutes and 540 CPU-minutes on 8 cores, inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop and gain benches use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
@@ -800,7 +937,7 @@ Conditions that were not checked:
 - Only the oscillator core is drawn. Every other block, the coil and the wiring between blocks are schematics with estimated junction areas and wire loads (section Blocks on schematic), and the logic's routed block has not been joined to the analog blocks.
 - The coil is a pi model with a Q of 10. No inductor was drawn or simulated with a field solver.
 - No supply network, package, decoupling or substrate coupling was simulated. Every bench feeds vdd from an ideal source.
-- Mismatch is simulated only in the pump bench (15 samples a corner, one 100-sample run at ss). The oscillator, the detector, the divider and the lock window ran without mismatch.
+- Mismatch is simulated only in the pump bench (15 samples a corner). The one 100-sample run at ss (``make pump-mismatch``) predates the pump of this release. The oscillator, the detector, the divider and the lock window ran without mismatch.
 - Density and antenna rules were not run on the drawn core.
 - The block benches ran at the four corner crossings outside CI (section Corner crossings), and the loop and the model only at the three locked corners and the far temperature.
 - Reference edges slower than those of the clock driver, reference spurs, and reference jitter other than the stated profile were not simulated.
@@ -814,7 +951,27 @@ Conditions that were not checked:
 Release verdicts
 ----------------
 
-@RELEASE@
+Both configurations ran with ``--release``, which applies the release bars: nothing may stand open. They ran one after the other on a clean clone of commit 30abd40 with an empty HOME on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - What it passed
+     - What it refused
+   * - ``signoff/dratank.toml``
+     - SIGNOFF FAIL
+     - lock, 46 of 48 spec items, 4 of 4 faults (633 s); 73.5 minutes and 437 CPU-minutes
+     - ``relock_ready_settled`` (open in ``signoff/pending``), and ``standby_power_ends``, whose standby run at tt and -40 °C met an ngspice error on its way to the operating point (the deck was mended after the run, section Power)
+   * - ``signoff/vco_core.toml``
+     - SIGNOFF FAIL
+     - lock, LVS, PEX, 2 of 2 spec items, 1 of 1 fault; 2.8 minutes
+     - ``vco_core/licon.16``, the ``tool:`` row of Magic's varactor markers
+
+``model_agreement``, open before this release, passed in that run at every corner (19.4 % at ss against 20 %), and it has left ``signoff/pending``. The project's own rows of ``signoff/pending`` (``crossing-peak-detector``, ``static-phase-mismatch-25ps``, ``ci-time`` and ``bench-time``) are not items of a sign-off check, so the release run neither judged nor refused them, but they are open all the same.
+
+No release is cut. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and no row is marked so. Each candidate carries three or more recorded attempts and its analysis, and ``signoff/pending`` names its record: ``relock_ready_settled`` (``doc/attempts/relock_target.rst``), ``crossing-peak-detector`` (``doc/attempts/crossing_peak_detector.rst``), ``static-phase-mismatch-25ps`` (``doc/attempts/static_phase_mismatch.rst``), and ``ci-time`` with ``bench-time`` (``doc/attempts/ci_time.rst``). The ``tool:`` row stays open until the kit's Magic technology file is corrected.
 
 Oscillator
 ----------
@@ -1016,21 +1173,21 @@ The loop bench runs the whole loop on transistors, every analog block of ``spice
      - +343
      - -624
    * - Relock to within 20 ps of the final error after the release, transistors and model, us
-     - 0.440, 0.360
-     - 0.300, 0.320
-     - 0.350, 0.340
+     - 0.450, 0.360
+     - 0.290, 0.320
+     - 0.360, 0.340
    * - Largest difference of the model from the transistors, % of the first error
      - 12.0
-     - 21.0
-     - 15.7
+     - 19.4
+     - 15.9
    * - Settled error at the default code (fb minus ref at the PFD), ps
-     - -0.8
-     - +1.1
-     - -5.2
+     - -4.7
+     - -1.5
+     - -7.3
    * - Largest error over the last ten edges, ps
-     - 2.8
-     - 1.9
-     - 5.9
+     - 6.7
+     - 2.2
+     - 7.9
    * - Cycles of ``near`` after the boost
      - 26
      - 26
@@ -1040,7 +1197,7 @@ The loop bench runs the whole loop on transistors, every analog block of ``spice
      - 13.4
      - 13.3
 
-The settled errors agree with the pump bench's static phase error at vmid (-1.1, +0.7 and -5.2 ps) within 0.3 ps at every corner.
+The settled errors agree with the pump bench's static phase error at vmid (-4.8, -1.5 and -7.2 ps) within 0.2 ps at every corner.
 
 .. figure:: ../results/lock_tt.png
 

@@ -129,7 +129,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The 3-sigma static phase error at ss was 34.8 ps of 15 samples, too close to 40 ps for a 15-sample estimate.
      - may fail static_phase_error_mismatch
      - PFD input buffers, flip-flops twice minimum, stronger output drivers, an eight-unit copy mirror, wider up switches and a stronger dummy buffer. ``make pump-mismatch`` runs 100 samples at ss.
-     - Open against the 25 ps target. With 15 samples in CI the 3 sigma is 25.0, 26.9 and 25.4 ps (mean plus 3 sigma 28.8, 32.9 and 26.8 ps), and 100 samples at ss give -23.0 to 38.7 ps, with the row of 40 ps met. The window end at 3 vdd/4 dominates, and vmid alone is 20.5 ps over 100 samples (``static-phase-mismatch-25ps`` in ``signoff/pending``).
+     - Open against the 25 ps target at ss. With the pump and PFD of 1d68627, 15 samples give a 3 sigma of 21.8, 26.5 and 14.1 ps at tt, ss and ff (mean minus and plus 3 sigma from -28.7 to 24.2 ps at ss, release run of 30abd40), with the row of 40 ps met. The copy mirror and the dummy buffer carry most of the variance, and the signed worst of vmid and the window ends changes sign from sample to sample. Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst`` (``static-phase-mismatch-25ps`` in ``signoff/pending``). The 100-sample run of ``make pump-mismatch`` predates that pump and was not rerun.
    * - D
      - The transistor loop started at the exact lock voltage, so it never saw the frequency error or the enable order of a relock.
      - no transistor evidence for relock

@@ -18,11 +18,68 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Results
 
-@RESULTS@
+The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
+
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| band_high_edge of the drawn core, GHz | at least 3.28 | 3.516 | 3.385 | 3.657 | core of `signoff/vco_core.toml`, extraction |
+| band_low_edge, GHz | at most 3.12 | 2.869 | 2.736 | 3.014 | vco, extraction |
+| band_high_edge, GHz | at least 3.28 | 3.523 | 3.389 | 3.665 | vco, extraction |
+| band_overlap, % | at least 30 | 68.4 | 57.6 | 74.7 | vco, extraction |
+| static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | -4.8 | -4.8 | -13.4 | pump, schematic |
+| static_phase_error_mismatch, mean minus and plus 3 sigma of 15 samples, ps | -40 to 40 | -26.3 to 17.2 | -28.7 to 24.2 | -27.9 to 0.4 | pump, schematic |
+| bandwidth, MHz | 2.5 to 5 | 4.00 | 3.55 | 4.28 | gain, model on extraction figures, with the varactor lag |
+| phase_margin, degrees | at least 50 | 55.7 | 58.5 | 51.1 | gain, model on extraction figures, with the varactor lag |
+| phase_margin_boost (project's own), degrees at the boost code 1 | at least 50 | 54.8 | 57.2 | 50.8 | gain, model on extraction figures, with the varactor lag |
+| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss |  | 0.62 |  | model, extraction, estimated |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -114.9 | -114.3 | -109.9 | model, extraction, estimated |
+| reference_spur, dBc | at most -40 | -72.5 | -82.2 | -67.0 | model, extraction, estimated |
+| lock_typical and lock_corners, ps | at most 40 | 6.7 | 2.2 | 7.9 | loop, extraction |
+| model_agreement, % of the first error | at most 20 | 12.0 | 19.4 | 15.9 | loop, extraction against model |
+| power, mW | at most 36 at tt | 13.1 |  |  | loop, extraction |
+| standby_power (project's own), µW | at most 2000 | 1218 | 1012 | 1492 | power_split, extraction |
+| relock, µs, every exit | at most 1 | 0.7055 | 0.9355 | 0.5655 | model with the logic under cocotb, extraction |
+| relock_hold (project's own), exits that hold vtune, µs | at most 0.6 | 0.5955 | 0.5755 | 0.5355 | model with the logic under cocotb, extraction |
+| relock_ready_time (project's own), latest after the exit, µs | at most 0.8 | 0.6655 | 0.6955 | 0.6655 | model with the logic under cocotb, extraction |
+| relock_ready_settled (project's own), lead of relock_ready over the settle, every exit, µs | at most 0 | 0.27 | 0.24 | 0.13 | model with the logic under cocotb, extraction |
+| relock_ready_settled_hold (project's own), the same on held exits, µs | at most 0 | -0.07 | -0.09 | -0.13 | model with the logic under cocotb, extraction |
+| standby_frequency (project's own), largest offset before the release, % | at most 0.05 | 0.0040 | 0.0018 | 0.0067 | model's standby-exit deck, extraction |
+| standby_frequency_far (project's own), the same at the far temperature, % | at most 0.05 | 0.0068 | 0.0025 | 0.0151 | model's standby-exit deck, extraction |
+| hold_drift (project's own), vtune's move over a 20 µs hold at the hotter end, mV | at most 5 | 3.79 | 3.38 | 4.28 | model's hold deck, extraction, with the varactor well estimate |
+| cold_start, µs | at most 40 | 27.00 | 27.05 | 26.95 | model with the logic under cocotb, extraction |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 52, 0 |  |  | RTL under cocotb against the plant models |
+| routed logic: violations, worst slack at slow and fast, ns | 0, at least 0 | 0, 0.238, 0.110 |  |  | stock OpenROAD flow |
+
+The stretch row of oscillator phase noise is missed at every corner, by 0.1, 0.7 and 5.1 dB at tt, ss and ff; a stretch row gates nothing. At ff the tail sets it, because the trim settles at 0.82 V of swing where K_TAIL is still +1.9 MHz/mA, and the ff tail sweep puts the null at 0.63 V. The tail sweeps on the extracted core (`make tail-sweep`, `results/tail_sweep_*`) put the K_TAIL null at 0.753, 0.942 and 0.625 V at tt, ss and ff, and the set-point default stays at 0.80 V (the datasheet gives the reasons).
+
+Every item not met or not built yet stands in `signoff/pending`, which CI prints: `relock_ready_settled`, the peak detector's thresholds at the corner crossings, the 25 ps target for the pump's mismatch, and the CI time.
+
+| Bench | Limit, minutes | Time a corner in the release run of 30abd40 (tt, ss, ff): wall from the first to the last file of its run folder, queue waits included, and the bench's own CPU |
+|---|---|---|
+| loop, characterisation, tuning lag and the transistor relock | 120 | 57.5, 53.2 and 62.9 minutes wall (3198, 3120, 3759 CPU-s, `bench_cpu_s`), of which the transistor run is 2476, 2385, 2721 CPU-s (`loop_cpu_s`) for 0.773 µs after the release |
+| model, characterisation, tuning lag, noise estimate, standby-exit and hold decks, plant runs and the logic's cold start and 40 relock exits | 110 | 19.5, 18.9 and 21.9 minutes wall (2229, 2192, 2682 CPU-s) |
+| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 21.0, 19.7 and 22.4 minutes wall (430, 438, 662 CPU-s), most of it waiting in the queue |
+| tail_step, tail trim and five runs of a code step and back | 60 | 15.2, 15.2 and 16.3 minutes wall (552, 493, 744 CPU-s) |
+| logic, 52 cocotb cases | 30 | 3.9 minutes wall, one run |
+| flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 11.3 minutes wall, one run (760 CPU-s, `flow_cpu_s`) |
+| vco, 78 oscillator runs of 2.4 ns | 25 | 5.5, 5.3 and 6.7 minutes wall, one ngspice run each |
+| power_split, each block on its own meter, running and in standby, and the standby runs at -40 and 105 °C | 20 | 1.3, 1.2 and 2.1 minutes wall for the corner, 0.2 to 0.7 for each temperature end, one ngspice run each (133, 160 and 229 CPU-s a corner with its ends, `signoff sim` on the tree of 0826511) |
+| pump, each of the 16 runs a corner | 30 | under a minute wall each |
+| lock_detect and retime | 30 | under a minute wall each |
+| core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.8 minutes for the whole configuration |
+
+The loop bench takes 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. @CI_RUN@
 
 ## Release
 
-@RELEASE@
+Both configurations were run with `--release`, which applies the release bars (nothing may stand open), on a clean clone of commit 30abd40:
+
+| Configuration | Verdict | Refused |
+|---|---|---|
+| `signoff/dratank.toml` | SIGNOFF FAIL: lock, 46 of 48 spec items and 4 of 4 faults passed | `relock_ready_settled`, open in `signoff/pending`, and `standby_power_ends`, whose standby run at tt and -40 °C met an ngspice error; the power bench's deck was mended after that run and now converges at every corner and temperature end |
+| `signoff/vco_core.toml` | SIGNOFF FAIL: lock, LVS, PEX, 2 of 2 spec items and 1 of 1 fault passed | `vco_core/licon.16`, the `tool:` row of Magic's markers on the varactors, which the kit's KLayout deck does not raise |
+
+So this release is not signed off. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and none is marked so. `signoff/pending` lists the candidates, each with three or more recorded attempts under `doc/attempts/` and its analysis: `relock_ready_settled`, `crossing-peak-detector`, `static-phase-mismatch-25ps`, `ci-time` and `bench-time`.
 
 ## Setting up and running
 
