@@ -244,7 +244,7 @@ The exit is counted in reference cycles from the first rising edge at which the 
 
 .. code-block:: text
 
-   cycle          0    1          9    10                      60   63 + READY_COUNT
+   cycle          0    1          9    10                      60   63 or later
    standby_s  ‾‾‾‾\_____________________________________________________________________
    vco_en     _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    div_rstb   ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
@@ -685,7 +685,7 @@ At ff the trim settles at code 18 with 0.825 V of swing, where K_TAIL is still +
 Power
 -----
 
-The ``power_split`` bench runs every block of the top level on its own supply meter, with the same wire loads, the PHY's 100 fF and the reference through the clock driver: 40 ns of the running loop at the corner's trimmed codes, just after a release, and two standby runs with the bias on and the oscillator, the dividers and the pump off, one with vtune held on the filter and one with it preset. The coil draws through the oscillator's meter and the loop filter through the pump's. The running total agrees with the loop bench's locked power (row ``power``) within 1.4 %.
+The ``power_split`` bench runs every block of the top level on its own supply meter, with the same wire loads, the PHY's 100 fF and the reference through the clock driver: 40 ns of the running loop at the corner's trimmed codes, just after a release, and two standby runs with the bias on, the oscillator and the dividers off and the pump disabled, one with vtune held on the filter and one with it preset. The coil draws through the oscillator's meter and the loop filter through the pump's. The running total agrees with the loop bench's locked power (row ``power``) within 1.4 %.
 
 .. list-table::
    :header-rows: 1
@@ -821,7 +821,7 @@ In standby the pump's reference, its op-amp and its current sources stay on, the
      - 1012
      - 1667
 
-The temperature ends come from ``signoff sim signoff/dratank.toml power_split`` at each corner on the tree of a4bcf8c (extraction), because the sign-off run's deck failed to converge at tt and ss at -40 °C (section Release verdicts). The 2 mW bound is the project's own, since the specification sets no standby figure. It sits 20 % above the worst case (ff at 105 °C), and an oscillator or clock converter left running in standby passes it at every corner.
+The temperature ends come from ``signoff sim signoff/dratank.toml power_split`` at each corner on the tree of a4bcf8c (extraction), because the sign-off run's deck failed to converge at tt and ss at -40 °C (section Release verdicts). The 2 mW bound is the project's own, since the specification sets no standby figure. It sits 20 % above the worst case (ff at 105 °C), and an oscillator or clock converter left running in standby would exceed it at every corner.
 
 The control logic adds 3.9 to 5.6 mW at 100 MHz on its own supply (flow's estimate with its default switching activity, slow and fast corners). The flow gives no standby figure for it.
 

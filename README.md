@@ -111,6 +111,7 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make layout` | draws the oscillator core into `build/layout/vco_core.gds` (never committed) |
 | `make layout-png` | draws the layout picture `doc/vco_core_layout.png` from that GDS |
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
+| `make loop-logic` | the whole transistor loop at tt with the RTL under ngspice's `d_cosim`, one standby exit, about 53 CPU-minutes (`results/loop-logic-tt.txt`, last run on the work tree of aeed996) |
 
 The main command, `make setup results`, took 31.7 minutes wall and 105 CPU-minutes on a fresh clone of a4035d5 with an empty HOME and nothing else running on the 8 cores, and ended with exit 0, every row at tt measured and met. The transistor relock at tt on one core sets its length. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it.
 
