@@ -86,4 +86,4 @@ Since the start from standby
 
 The loop bench now starts from standby, with vtune and C1 where a short standby leaves them, the release on the rising reference edge and a 50-cycle boost at code 1. In the clean-clone run of af8806b the model misses by 11.96, 20.98 and 15.73 % of the first error at tt, ss and ff, with first errors of -492, +343 and -624 ps (loop bench, extraction against the model), so the row is missed at ss by about one point. The first error at ss is the smallest of the three, so the same absolute gap is a larger share.
 
-At ss the largest difference, 72 ps, comes 80 ns after the release, where the transistors pull the error in more slowly than the model (302 against 274 ps after two cycles, 154 against 84 ps after seven). The deck's own oscillator runs 0.054 % slower before the release than the model's tuning curve, slowed for the deck's steps, gives at the same vtune (``free_run_offset_pct``, -0.055, -0.054 and -0.058 % at tt, ss and ff). At 3.2 GHz that offset moves the feedback edge about 5.4 ps later every reference cycle until the loop takes it up, which adds to a positive first error, as at ss, and subtracts from a negative one, as at tt and ff. This reading is a calculation from the run's figures, and no run has started the model at the deck's own frequency. Doing so would hand the model a figure of the transistor run it is compared with, so it was not adopted as a fix. The row stays open at ss, and with four attempts recorded above it is a candidate for a row that may stand at a release.
+At ss the largest difference, 72 ps, comes 80 ns after the release, where the transistors pull the error in more slowly than the model (302 against 274 ps after two cycles, 154 against 84 ps after seven). The deck's own oscillator runs 0.054 % slower before the release than the model's tuning curve, slowed for the deck's steps, gives at the same vtune (``free_run_offset_pct``, -0.055, -0.054 and -0.058 % at tt, ss and ff). At 3.2 GHz that offset moves the feedback edge about 5.4 ps later every reference cycle until the loop takes it up, which adds to a positive first error, as at ss, and subtracts from a negative one, as at tt and ff. This reading is a calculation from the run's figures, and no run has started the model at the deck's own frequency. Doing so would hand the model a figure of the transistor run it is compared with, so it was not adopted as a fix. After the pump and PFD change of 1d68627, which gives the first cycles after enable their full charge at every corner, the release run of 30abd40 gave 12.00, 19.42 and 15.90 % at tt, ss and ff, with the same first errors and a lock error over the last ten edges of 6.7, 2.2 and 7.9 ps (loop bench, extraction against the model). The row is met at every corner there and has left ``signoff/pending``, but at ss its margin is 0.6 points, and the free-running offset above is still the largest known term.
