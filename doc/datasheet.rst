@@ -1212,7 +1212,7 @@ While locked, every 1024 cycles the logic reads ``amp_high`` at the set point an
 
 ``lock_detect`` qualifies both status outputs on the phase. Each of the PFD's pulses, delayed by three minimum inverters, clocks a flip-flop that samples the other pulse, so the two flags say that the feedback edge lagged or led the reference edge by less than the delay. Their AND is registered on the next rising reference edge and held for the cycle.
 
-The logic bench (``signoff sim signoff/dratank.toml logic``) runs 52 cases under cocotb and Icarus against the plant models of the three corners in ``tests/cases/``: cold start, trial bands on both sides of seven codes, a set point and a target out of reach, a railed loop, loss of lock and recovery, standby and relock with the enable order and the boost, the register floors and limits, a slip before and after ``relock_ready``, a relock that never qualifies, a relock at the far temperature, a standby exit with the rail flag set, standbys shorter and longer than the hold, ``enable`` dropped in each state, a temperature ramp in lock, a swing drift, registers and the reset test. All 52 pass in the sign-off run.
+The logic bench (``signoff sim signoff/dratank.toml logic``) runs 52 cases under cocotb and Icarus against the plant models of the three corners in ``tests/cases/``: cold start, trial bands on both sides of seven codes, a set point and a target out of reach, a railed loop, loss of lock and recovery, standby and relock with the enable order and the boost, the register floors and limits, a slip before and after ``relock_ready``, a relock that never qualifies, a relock at the far temperature, a standby exit with the rail flag set, standbys shorter and longer than the hold, ``enable`` dropped in each state, a temperature ramp in lock, a swing drift, registers and the reset test. All 52 pass in the sign-off run. The plant models were written by ``make plant-cases`` on the tree of 3e206ab, before the boost became 50 cycles and before the pump change of 1d68627, and have not been written again. The model bench of every sign-off run builds its own plant at each corner for the relock and cold-start rows.
 
 .. list-table:: Delay from the ``clk_ref`` edge at its pin to the port, clock tree included, flow bench of the sign-off run
    :header-rows: 1
