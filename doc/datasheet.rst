@@ -926,7 +926,7 @@ Rows that are not met:
 - ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
 - ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
-- ``ci-time`` and ``bench-time``: the whole CI run takes about 90 minutes and 540 CPU-minutes on 8 cores, inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop and gain benches use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
+- ``ci-time`` and ``bench-time``: the whole CI run takes 66 minutes and 385 CPU-minutes on 8 cores (clean clone of a4bcf8c), inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop bench and the gain bench at ff use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
 

@@ -68,7 +68,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | lock_detect and retime | 30 | under a minute wall each |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.8 minutes for the whole configuration |
 
-The loop bench takes 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. @CI_RUN@
+The loop bench takes 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. The whole `.ci/run` on a clean clone of a4bcf8c (empty HOME, nothing else on the machine) took 66.0 minutes wall and 385 CPU-minutes on 8 cores and passed: 357 tests, `signoff/dratank.toml` SIGNOFF OPEN with 47 of 48 spec items (`relock_ready_settled` open) and four faults caught in 358 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. Every figure of that run equals the release run's to the digits above. The queue recorded at most 8 ngspice runs at once, and a count of the clone's ngspice processes every second never saw more than 8. In that run the loop bench took 49.8, 44.4 and 56.8 of its 120 minutes and the gain bench at ff 18.4 of its 45, over the 40 % aim, and the run is over the 60 minutes and 240 CPU-minutes that CI aims at (`ci-time` in `signoff/pending`).
 
 ## Release
 
@@ -115,7 +115,7 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 
 The main command, `make setup results`, took 31.7 minutes wall and 105 CPU-minutes on a fresh clone of a4035d5 with an empty HOME and nothing else running on the 8 cores, and ended with exit 0, every row at tt measured and met. The transistor relock at tt on one core sets its length. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it.
 
-CI needs the 8-core machine. The three transistor relocks alone take about 105 CPU-minutes and the whole run about 400 CPU-minutes, so on 2 cores `make check` would take well over two hours, past CI's limit of 120 minutes.
+CI needs the 8-core machine. The three loop benches alone take about 145 CPU-minutes and the whole run about 385 CPU-minutes, so on 2 cores `make check` would take over three hours, past CI's limit of 120 minutes.
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue of your own runs (`/tmp/dratank-decks-UID`, or `DRATANK_POOL`). A `signoff run -j N` may run N benches at once, and a command bench holds one of those N slots while its decks run in the queue, so signoff itself can run at most N less the live command benches as deck runs of its own. The queue starts a deck only while its own runs stay under the cores less the shares of the live signoff runs plus the live command benches, so signoff's decks and the queue's never run more ngspice than cores between them. Other benches' decks may run on a command bench's slot, so a bench that ends keeps its slot until the queue's runs fit without it, since signoff hands a freed slot to one of its own decks at once. `make check`, `make results` and `make plant-cases` register each signoff run's share in the queue's folder for as long as it runs, and a command bench under a signoff run that registered none (a `signoff sim` typed by hand) takes signoff's default share, all the cores, so its decks then run one at a time beside its own slot. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop and model benches, whose chains of rounds are the longest, then the rest. The queue counts only the runs that it started itself and never signals a process. `make check` runs `signoff/dratank.toml` and then `signoff/vco_core.toml`, each with all the cores, and prints the most ngspice runs of the queue at once and the most that signoff's own share could have added to them, which must not exceed the cores.
 
