@@ -13,7 +13,7 @@ from .measure import MeasureError
 
 
 def k_tail_four(tail_ma, freq_ghz):
-    """K_TAIL in MHz/mA across four codes, code - 2 to code + 2, as the deck takes it, NaN at both ends.
+    """K_TAIL in MHz/mA across four codes, code - 2 to code + 2, NaN at both ends.
 
     One code step moves the frequency by less than the measurement resolves, so a one-code slope is noise.
     """
