@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import flow, logic, measure, model, noise, plant, plots, post, standby
-from .decks import (DIVIDE, ICP_BOOST, ICP_CODES_UA, ICP_DEFAULT, RELOCK_BOOST, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, setpoint_swing, BenchError, Corner, command_bench,
+from .decks import (DIVIDE, ICP_BOOST, ICP_CODES_UA, ICP_DEFAULT, RELOCK_BOOST, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner, command_bench,
                     printed_figures, queue_ahead, run_deck, say, side_by_side, use_slots)
 from .measure import MeasureError
 
@@ -298,7 +298,7 @@ class Characterisation:
                           lag_tau=self.lag_tau, n=DIVIDE, fref=REFERENCE_HZ)
 
 
-AMPLITUDE_SETPOINT_V = setpoint_swing(SETPOINT_DEFAULT)  # 0.80 V at tt, peak differential
+AMPLITUDE_SETPOINT_V = 0.80  # threshold of SETPOINT_DEFAULT at tt, peak differential
 
 
 RAIL_MARGIN_V = 0.12         # outermost tuning points, where a relock's first pulses take vtune and the varactors saturate

@@ -16,9 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 DIVIDE = 32
 TARGET_HZ = DIVIDE * REFERENCE_HZ
-SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the code just above the K_TAIL null of the typical-corner sweep
-DETECTOR_BASE_V = 0.40        # threshold of detector code 0, peak differential
-DETECTOR_STEP_V = 0.08        # threshold step a detector code
+SETPOINT_DEFAULT = 5         # peak detector code of 0.80 V, the swing at the K_TAIL null of the typical-corner sweep
 ICP_DEFAULT = 0              # 260 uA, which holds Icp R K_VCO at its planned value with the re-planned oscillator
 ICP_BOOST = 3                # 530 uA, the highest code, whose pump curve the plant scales the others from
 RELOCK_BOOST = 1             # 350 uA, the code of a held relock's boost, which keeps 50 degrees of margin at ff
@@ -40,11 +38,6 @@ POLL_S = 0.2
 _slots = threading.BoundedSemaphore(CORES)
 RANK_FIRST, RANK_AHEAD, RANK_REST = 0, 1, 2
 _rank = RANK_REST
-
-
-def setpoint_swing(code):
-    """Peak differential swing at which the detector trips at a set-point code, at tt."""
-    return DETECTOR_BASE_V + DETECTOR_STEP_V * code
 
 
 def queue_ahead():

@@ -8,8 +8,16 @@ from pathlib import Path
 import numpy as np
 
 from . import plots
-from .decks import SETPOINT_DEFAULT, setpoint_swing
+from .decks import SETPOINT_DEFAULT
 from .measure import MeasureError
+
+DETECTOR_BASE_V = 0.40  # threshold of detector code 0, peak differential
+DETECTOR_STEP_V = 0.08  # threshold step a detector code
+
+
+def setpoint_swing(code):
+    """Peak differential swing at which the detector trips at a set-point code."""
+    return DETECTOR_BASE_V + DETECTOR_STEP_V * code
 
 
 def k_tail_four(tail_ma, freq_ghz):
