@@ -96,6 +96,24 @@ crossings:
 	@for corner in $(CROSSING_CORNERS); do $(call crossing,divider); done
 	@for corner in $(CROSSING_CORNERS); do $(call crossing,peak); done
 
+# Gain bench at the supply and temperature crossings of the fast and slow corners, outside CI,
+# about 30 CPU-minutes each, side by side
+GAIN_CROSSINGS := ff_hot_1v89:ff:temp=105,vdd=1.89 ff_hot_1v71:ff:temp=105,vdd=1.71 ss_cold:ss:temp=-40,vdd=1.71
+.PHONY: gain-crossings
+gain-crossings: layout
+	@mkdir -p $(RESULTS)
+	@echo "gain-crossings: the gain bench at $(foreach crossing,$(GAIN_CROSSINGS),$(firstword $(subst :, ,$(crossing)))), side by side"
+	@$(call share,3); status=0; \
+	for crossing in $(GAIN_CROSSINGS); do \
+		name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+		signoff sim $(CONFIG) gain --corner $$corner --at $${at%%,*} --at $${at#*,} -j 1 --out build/signoff/gain-$$name \
+			> $(RESULTS)/gain-$$name.txt 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	$(call unshare,3); \
+	cat $(foreach crossing,$(GAIN_CROSSINGS),$(RESULTS)/gain-$(firstword $(subst :, ,$(crossing))).txt); \
+	exit $$status
+
 # One 100-sample mismatch run of the pump bench at ss, about 60 CPU-minutes on three cores
 # The summary and every sample's figures are kept, whether the row is met or not.
 PUMP_MISMATCH := build/signoff/pump-mismatch-ss

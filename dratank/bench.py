@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 
 from . import flow, logic, measure, model, noise, plant, plots, post, standby
 from .decks import (DIVIDE, ICP_BOOST, ICP_CODES_UA, ICP_DEFAULT, RELOCK_BOOST, REFERENCE_HZ, SETPOINT_DEFAULT, TARGET_HZ, BenchError, Corner, command_bench,
@@ -207,6 +208,46 @@ def tuning_lag(corner, band, tail, vtune):
     return share, tau
 
 
+PORT_STEP_V = 0.05           # vtune step of tuning_port.sp, small beside the tuning curve's bends
+PORT_STEP_S = 10e-9          # start of the step, once the swing has settled
+PORT_SKIP_S = 3e-9           # time after the step that the fits leave out, while vtune settles through the source's 1 kOhm
+PORT_STOP_S = 200e-9         # end of the record, three of the slowest corner's lag time constants after the step
+PORT_MOVE_V = 0.04           # a settled lock point further from the reading is read again there, where K_VCO may have moved by over 1 %
+
+
+def tuning_port(corner, band, tail, vtune, name):
+    """Gain and capacitance of the oscillating core's tuning port at vtune, from a step against an unstepped twin."""
+    params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune), "step": PORT_STEP_V,
+              "tstep": PORT_STEP_S, "tstop": PORT_STOP_S}
+    run = run_deck(corner, "tuning_port", params, name)
+    t, stepped, held, current, current_held, vtune_stepped, vtune_held = measure.read_columns(run.folder / "port.data")[:7]
+    charge, charge_held = (cumulative_trapezoid(i, t, initial=0.0) for i in (current, current_held))
+    port = measure.tuning_port(t, stepped, held, charge, charge_held, vtune_stepped, vtune_held, PORT_STEP_S + 10e-12, PORT_SKIP_S)
+    say(f"tuning port at {vtune:.3f} V: {port.freq / 1e9:.5f} GHz settled, K_VCO {port.kvco / 1e6:.2f} MHz/V settled and "
+        f"{port.kvco_once / 1e6:.2f} at once, lag {port.tau * 1e9:.1f} ns, {port.c_once * 1e12:.3f} pF at once and "
+        f"{port.c_settled * 1e12:.3f} pF settled ({port.charge_tau * 1e9:.1f} ns), {run.cpu:.0f} CPU-s")
+    return port
+
+
+def settled_lock(corner, found):
+    """Lock voltage of the oscillating core and its tuning port there.
+
+    The short runs of the tuning curve end before the varactor gates settle under the swing, so the first
+    reading, at the curve's lock voltage, gives the settled offset. The curve is shifted by it, and a lock
+    point that moves by over PORT_MOVE_V is read again.
+    """
+    start = found.vtune_lock
+    port = tuning_port(corner, found.band, found.tail, start, "port")
+    lock = found.lock_voltage(1 - port.freq / found.frequency(start))
+    if abs(lock - start) <= PORT_MOVE_V:
+        return lock, port
+    port = tuning_port(corner, found.band, found.tail, lock, "port_lock")
+    miss = (port.freq - TARGET_HZ) / port.kvco
+    if abs(miss) > PORT_MOVE_V:
+        raise BenchError(f"the settled frequency at {lock:.3f} V is {port.freq / 1e9:.5f} GHz, {miss * 1e3:.0f} mV of tuning from the target")
+    return lock - miss, port
+
+
 def tuning_ripple(corner, vtune, tuning_capacitance):
     """vtune against time with the reference and feedback edges aligned, pump and filter on transistors."""
     run = run_deck(corner, "ripple", {"icp": ICP_DEFAULT, "vstart": float(vtune), "ctune": float(tuning_capacitance)})
@@ -237,6 +278,8 @@ class Characterisation:
     beside: object = None     # what characterise ran beside the tuning lag
     lag_share: float = None   # share of the tuning gain that arrives through the varactor bias lag
     lag_tau: float = None     # time constant of that lag, s
+    port: measure.TuningPort = None  # the oscillating core's tuning port at the settled lock point, where read
+    settled_lock: float = None       # vtune at which the oscillating core runs at N times the reference, where read
 
     def pump_up(self, vout):
         return float(np.interp(vout, self.pump[:, 0], self.pump[:, 1]))
@@ -283,19 +326,25 @@ class Characterisation:
 
     @property
     def vtune_lock(self):
-        """vtune at which the oscillator runs at N times the reference."""
-        return self.lock_voltage()
+        """vtune at which the oscillator runs at N times the reference, settled where the port was read."""
+        return self.lock_voltage() if self.settled_lock is None else self.settled_lock
+
+    @property
+    def kvco_curve(self):
+        """Slope of the tuning curve at its lock voltage, Hz/V."""
+        volts, hertz = np.array(self.tuning).T
+        i = int(np.clip(np.searchsorted(volts, self.lock_voltage()) - 1, 0, volts.size - 2))
+        return float((hertz[i + 1] - hertz[i]) / (volts[i + 1] - volts[i]))
 
     @property
     def kvco(self):
-        """Slope of the tuning curve at the lock voltage, Hz/V."""
-        volts, hertz = np.array(self.tuning).T
-        i = int(np.clip(np.searchsorted(volts, self.vtune_lock) - 1, 0, volts.size - 2))
-        return float((hertz[i + 1] - hertz[i]) / (volts[i + 1] - volts[i]))
+        """Oscillator gain at the lock voltage, Hz/V, settled on the oscillating core where its port was read."""
+        return self.kvco_curve if self.port is None else self.port.kvco
 
     def loop(self, icp=None):
+        ports = {} if self.port is None else {"c_port": self.port.c_settled, "c_port_once": self.port.c_once, "port_tau": self.port.charge_tau}
         return model.Loop(icp=icp or self.icp, r=self.r, c1=self.c1, c2=self.c2, kvco=self.kvco, lag_share=self.lag_share,
-                          lag_tau=self.lag_tau, n=DIVIDE, fref=REFERENCE_HZ)
+                          lag_tau=self.lag_tau, n=DIVIDE, fref=REFERENCE_HZ, **ports)
 
 
 AMPLITUDE_SETPOINT_V = 0.80  # threshold of SETPOINT_DEFAULT at tt, peak differential
@@ -310,12 +359,14 @@ def tuning_points(vdd):
     return [RAIL_MARGIN_V, vdd / 4, vmid - 0.2, vmid, vmid + 0.2, 3 * vdd / 4, vdd - RAIL_MARGIN_V]
 
 
-def characterise(corner, full=True, beside=None):
+def characterise(corner, full=True, beside=None, port=False):
     """The loop's parameters at the corner, measured as the logic would set the codes.
 
     full adds the tail sensitivity, the tuning input, the reference spur and the supply pushing. beside, a
     function of the characterisation with its lock voltage, runs next to the tuning lag, and its result is
-    kept as found.beside.
+    kept as found.beside. port reads the tuning port on the oscillating core at its settled lock point in
+    place of the tuning lag, and takes the filter with the idle pump alone, since the port reading holds
+    the core's share of C2.
     """
     vmid = corner.vdd / 2
     say(f"characterise: tail trim at {corner.name}")
@@ -341,7 +392,7 @@ def characterise(corner, full=True, beside=None):
     points = tuning_points(corner.vdd)
     codes = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "icp": ICP_DEFAULT}
     calls = [lambda vtune=vtune: oscillate(corner, band, tail, vtune, f"lock{band}_{vtune:.3f}").freq for vtune in points if vtune != vmid]
-    calls.append(lambda: filter_values(corner, "filter_loop", codes))
+    calls.append(lambda: filter_values(corner, "filter_pump", {"icp": ICP_DEFAULT}) if port else filter_values(corner, "filter_loop", codes))
     done = side_by_side(*calls)
     measured = iter(done)
     tuning = [(vtune, bands[band] if vtune == vmid else next(measured)) for vtune in points]
@@ -366,6 +417,13 @@ def characterise(corner, full=True, beside=None):
     found.icp_up, found.icp_dn = found.pump_up(found.vtune_lock), found.pump_down(found.vtune_lock)
     if min(found.icp_up, found.icp_dn) <= 0:
         raise BenchError(f"the pump currents at the lock point are {found.icp_up:.3g} A up and {found.icp_dn:.3g} A down")
+
+    # Read the tuning port at the settled lock point, and the pump currents there
+    if port:
+        found.settled_lock, found.port = settled_lock(corner, found)
+        found.lag_share, found.lag_tau = 1 - found.port.share_once, found.port.tau
+        found.icp_up, found.icp_dn = found.pump_up(found.vtune_lock), found.pump_down(found.vtune_lock)
+        return found
 
     # Measure the tuning lag at the lock point, and the spur and the pushing beside it
     say("characterise: tuning lag" + (", tuning ripple and supply pushing" if full else ""))
@@ -930,8 +988,17 @@ def loop_bench(corner):
 
 
 def gain_bench(corner):
-    """Pump current, filter and oscillator gain at the lock point, and the sampled loop's bandwidth and margin."""
-    return loop_figures(characterise(corner, full=False))
+    """Pump current, filter and the oscillating core's tuning port at the lock point, and the sampled loop's bandwidth and margin."""
+    found = characterise(corner, full=False, port=True)
+    return loop_figures(found) | {
+        "vtune_curve_lock_v": found.lock_voltage(),
+        "kvco_curve_mhz_per_v": found.kvco_curve / 1e6,
+        "kvco_once_mhz_per_v": found.port.kvco_once / 1e6,
+        "port_c_once_pf": found.port.c_once * 1e12,
+        "port_c_settled_pf": found.port.c_settled * 1e12,
+        "port_charge_tau_ns": found.port.charge_tau * 1e9,
+        "port_frequency_ghz": found.port.freq / 1e9,
+    }
 
 
 # Each tail_step.sp run steps from c0 to c1 at TAIL_STEP_T0_S and back TAIL_STEP_SEG_S later

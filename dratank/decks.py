@@ -237,10 +237,12 @@ def simulation_errors(log):
     """The lines of an ngspice log that void its run.
 
     Gmin and source stepping try far-off voltages, where the varactor model overflows cosh and a varactor node
-    can leave the matrix singular for a step. Those messages are dropped when a stepping completed after them.
+    can leave the matrix singular for a step. Those messages are dropped when a stepping, or the transient
+    operating point that ngspice tries after a failed stepping, completed after them.
     """
     lines = log.splitlines()
-    completed = max((i for i, line in enumerate(lines) if re.search(r"(gmin|[Ss]ource) stepping completed", line)), default=-1)
+    completed = max((i for i, line in enumerate(lines) if re.search(r"(gmin|[Ss]ource) stepping completed|Transient op finished successfully", line)),
+                    default=-1)
     return [line for i, line in enumerate(lines) if re.match(r"\s*(Error|error:|.*Timestep too small|.*singular matrix)", line)
             and not (i < completed and re.search(r"out of range for cosh|singular matrix", line))]
 

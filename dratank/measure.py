@@ -1,9 +1,11 @@
 """Waveform and table measurements."""
 
+import dataclasses
 import math
 from pathlib import Path
 
 import numpy as np
+from scipy.integrate import cumulative_trapezoid
 from scipy.optimize import least_squares, minimize_scalar
 
 
@@ -385,3 +387,123 @@ def tuning_lag(t, stepped, held, step, skip=1e-9, before=1.5e-9):
     if not 0 < share < 1:
         raise MeasureError(f"the late share {share:.3g} is not between 0 and 1")
     return float(share), float(tau), size
+
+
+def lag_fit(x, y, shortest):
+    """settled, late and tau of y = settled - late exp(-x / tau), by least squares, with the fit's rms error.
+
+    tau is searched on a log grid from shortest to a hundred records, then refined about the best.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 20 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"a lag fit needs twenty finite points or more, not {x.size}")
+
+    def fit(log_tau):
+        basis = np.column_stack([np.ones_like(x), -np.exp(-x / math.exp(log_tau))])
+        coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+        return coefficients, y - basis @ coefficients
+
+    span = float(x[-1])
+    grid = np.linspace(math.log(shortest), math.log(100 * span), 600)
+    errors = [np.sum(fit(value)[1] ** 2) for value in grid]
+    index = int(np.argmin(errors))
+    if index in (0, grid.size - 1):
+        raise MeasureError("the lag's time constant lies at the end of the search")
+    result = minimize_scalar(lambda value: np.sum(fit(value)[1] ** 2), bounds=(grid[index - 1], grid[index + 1]), method="bounded")
+    (settled, late), residual = fit(result.x)
+    return float(settled), float(late), math.exp(result.x), float(np.sqrt(np.mean(residual ** 2)))
+
+
+@dataclasses.dataclass
+class TuningPort:
+    kvco: float               # settled tuning gain, Hz/V
+    share_once: float         # share of it that arrives with the step
+    tau: float                # time constant of the rest, s
+    c_settled: float          # port capacitance once the varactor gates have settled, F
+    c_once: float             # port capacitance at the step, F
+    charge_tau: float         # time constant of the charge's late part, s
+    freq: float               # settled frequency at the middle of the step, Hz, trapezoidal slowing removed
+
+    @property
+    def kvco_once(self):
+        return self.share_once * self.kvco
+
+
+def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vtune_held, step, skip=1e-9, before=2e-9, end=10e-9):
+    """Tuning gain and port capacitance of an oscillating core, at once and settled, from a step of vtune.
+
+    stepped and held are the differential outputs of twin oscillators, charge_stepped and charge_held
+    the charges that their tuning ports have taken, and vtune_stepped and vtune_held their tuning
+    voltages, which may carry the tank's harmonics. The stepped twin's vtune rises at step, and the held
+    one stays where the other started. The step's size is the twins' difference of vtune over whole
+    cycles after skip, which must stay within 2 % over the record. Their frequency difference after the
+    step, read from the zero crossings, and their charge difference, sampled at each twin's rising
+    crossings so that the tank's harmonics drop out, each follow settled - late exp(-(t - step) / tau).
+    The fits start skip after the step, past its phase kick, and the record must cover three time
+    constants. freq is the twins' mean frequency over the last end of the record.
+    """
+    t, stepped = _series(t, stepped)
+    held = _series(t, held)[1]
+    charge_stepped = _series(t, charge_stepped)[1]
+    charge_held = _series(t, charge_held)[1]
+    vtune_stepped = _series(t, vtune_stepped)[1]
+    vtune_held = _series(t, vtune_held)[1]
+
+    # Take the step's size from vtune averaged over each of the stepped twin's cycles
+    edges = crossings(t, stepped, 0.0, "rise")
+    applied = np.concatenate([[0.0], cumulative_trapezoid(vtune_stepped - vtune_held, t)])
+    cycles = np.diff(np.interp(edges, t, applied)) / np.diff(edges)
+    after = edges[:-1] > step + skip
+    if np.count_nonzero(after) < 20:
+        raise MeasureError("the record holds under twenty cycles after the step")
+    size = float(np.mean(cycles[after]))
+    wander = float(np.max(np.abs(cycles[after] - size)))
+    if not size > 0 or wander > 0.02 * size:
+        raise MeasureError(f"vtune steps by {size * 1e3:.3g} mV and wanders by {wander * 1e3:.3g} mV from it after the step")
+    middle, freq = cycle_frequency(t, stepped)
+    held_middle, held_freq = cycle_frequency(t, held)
+    period = float(np.median(np.diff(middle)))
+    if middle[0] > step - before or held_middle[-1] < t[-1] - end:
+        raise MeasureError("the twins do not oscillate over the whole record")
+
+    # Take the frequency difference, nothing before the step and the lag after it
+    difference = freq - np.interp(middle, held_middle, held_freq)
+    whole = (middle - period / 2 >= step - before) & (middle + period / 2 < step)
+    keep = middle - period / 2 > step + skip
+    if np.count_nonzero(whole) < 3 or np.count_nonzero(keep) < 20:
+        raise MeasureError(f"the record holds {np.count_nonzero(whole)} cycles before the step and {np.count_nonzero(keep)} after it, 3 and 20 needed")
+    settled, late, tau, error = lag_fit(middle[keep] - step, difference[keep], 4 * period)
+    if not settled > 0:
+        raise MeasureError(f"the stepped twin settles {-settled / 1e6:.3g} MHz below the held one, so vtune does not raise the frequency")
+    if abs(np.mean(difference[whole])) > 0.05 * settled or error > 0.05 * settled:
+        raise MeasureError(f"the twins differ by {np.mean(difference[whole]) / 1e6:.3g} MHz before the step, and the lag fits within "
+                           f"{100 * error / settled:.1f} % of the step")
+    share_once = (settled - late) / settled
+    if not 0 < share_once <= 1:
+        raise MeasureError(f"the share at once {share_once:.3g} is not between 0 and 1")
+
+    # Sample each twin's charge at its own rising crossings, where the tank's harmonics repeat
+    held_edges = crossings(t, held, 0.0, "rise")
+    taken = np.interp(edges, t, charge_stepped) - np.interp(edges, held_edges, np.interp(held_edges, t, charge_held))
+    inside = (edges >= held_edges[0]) & (edges <= held_edges[-1])
+    edges, taken = edges[inside], taken[inside]
+    first = (edges >= step - before) & (edges < step)
+    after = edges > step + skip
+    if np.count_nonzero(first) < 3 or np.count_nonzero(after) < 20:
+        raise MeasureError("the charge record is too short about the step")
+    charge, charge_late, charge_tau, charge_error = lag_fit(edges[after] - step, taken[after] - np.mean(taken[first]), 4 * period)
+    if not charge > 0:
+        raise MeasureError("the stepped port takes no charge, so the currents are missing or of the wrong sign")
+    if charge_error > 0.05 * charge or np.ptp(taken[first]) > 0.05 * charge:
+        raise MeasureError(f"the charge does not follow one lag: {100 * charge_error / charge:.1f} % of the step off")
+
+    span = float(t[-1] - step)
+    if span < 3 * max(tau, charge_tau):
+        raise MeasureError(f"the record after the step ({span * 1e9:.0f} ns) covers under three time constants ({max(tau, charge_tau) * 1e9:.1f} ns)")
+
+    # Mean settled frequency of the twins, with the trapezoidal rule's slowing removed
+    last = t >= t[-1] - end
+    mean = 0.5 * (frequency(t[last], stepped[last]) + frequency(t[last], held[last]))
+    mean /= 1 - trapezoid_slowing(t[last], mean)
+    return TuningPort(settled / size, share_once, tau, charge / size, (charge - charge_late) / size, charge_tau, float(mean))

@@ -20,6 +20,9 @@ class Loop:
     lag_tau: float            # time constant of that lag, s
     n: int = 32
     fref: float = 100e6
+    c_port: float = 0.0       # oscillator's tuning port once its varactor gates have settled, F, beside c2
+    c_port_once: float = 0.0  # the same at once, before the gates move
+    port_tau: float = 0.0     # time constant of the port's late charge, s, lag_tau where 0
 
     def __post_init__(self):
         for name in ("icp", "r", "c1", "c2", "kvco", "lag_tau", "n", "fref"):
@@ -29,6 +32,10 @@ class Loop:
         share = self.lag_share
         if not (isinstance(share, (int, float)) and math.isfinite(share) and -1 < share < 1):
             raise MeasureError(f"the lag share must lie between -1 and 1, not {share!r}")
+        if not (math.isfinite(self.c_port) and math.isfinite(self.c_port_once) and 0 <= self.c_port_once <= self.c_port):
+            raise MeasureError(f"the port capacitance at once ({self.c_port_once!r}) must lie between 0 and its settled value ({self.c_port!r})")
+        if not (math.isfinite(self.port_tau) and self.port_tau >= 0):
+            raise MeasureError(f"the port's time constant must be zero or positive, not {self.port_tau!r}")
 
     @property
     def period(self):
@@ -43,15 +50,27 @@ class Loop:
         """State x = (v1 on C1, vtune, v_lag) as dx/dt = a x + b i, and the tank's vtune_eff = c x.
 
         The varactors see vtune_eff = (1 - share) vtune + share v_lag, where v_lag follows vtune
-        through the bias network's first-order lag, dv_lag/dt = (vtune - v_lag) / tau.
+        through the bias network's first-order lag, dv_lag/dt = (vtune - v_lag) / tau. A tuning port
+        whose charge comes partly late adds a fourth state v_port, which follows vtune with port_tau,
+        and takes c_port_once dvtune/dt + (c_port - c_port_once) dv_port/dt beside c2.
         """
-        rc1, rc2, tau = self.r * self.c1, self.r * self.c2, self.lag_tau
+        rc1, tau = self.r * self.c1, self.lag_tau
+        shunt, late = self.c2 + self.c_port_once, self.c_port - self.c_port_once
         a = np.array([[-1 / rc1, 1 / rc1, 0.0],
-                      [1 / rc2, -1 / rc2, 0.0],
+                      [1 / (self.r * shunt), -1 / (self.r * shunt), 0.0],
                       [0.0, 1 / tau, -1 / tau]])
-        b = np.array([0.0, 1 / self.c2, 0.0])
+        b = np.array([0.0, 1 / shunt, 0.0])
         c = np.array([0.0, 1 - self.lag_share, self.lag_share])
-        return a, b, c
+        if late == 0:
+            return a, b, c
+
+        # Take the port's late charge through its own lag
+        port_tau = self.port_tau or tau
+        a = np.pad(a, ((0, 1), (0, 1)))
+        a[1, 1] -= late / (port_tau * shunt)
+        a[1, 3] = late / (port_tau * shunt)
+        a[3, 1], a[3, 3] = 1 / port_tau, -1 / port_tau
+        return a, np.append(b, 0.0), np.append(c, 0.0)
 
 
 def _propagators(a, duration):
@@ -146,6 +165,7 @@ class Relock:
         self.a, self.b, self.c = loop.state_matrices()
         self.state = np.array([vtune0 if c1_voltage is None else c1_voltage, vtune0,
                                vtune0 if lag_voltage is None else lag_voltage], dtype=float)
+        self.state = np.append(self.state, np.full(self.a.shape[0] - 3, vtune0))
         self.carried = 0.0
         self.error = 0.0
         self._cache = {}

@@ -74,6 +74,50 @@ def test_loop_figures_give_the_margin_with_and_without_the_lag():
     assert figures["phase_margin_no_lag_deg"] == pytest.approx(model.phase_margin(dataclasses.replace(found.loop(), lag_share=0.0)))
 
 
+def port(freq, kvco=80e6):
+    return bench.measure.TuningPort(kvco=kvco, share_once=0.85, tau=35e-9, c_settled=0.75e-12, c_once=0.62e-12, charge_tau=25e-9, freq=freq)
+
+
+def test_a_read_port_sets_the_gain_the_lock_point_and_the_loop():
+    print("a port read at 80 MHz/V on the oscillating core replaces the curve's 100 MHz/V, and its capacitance joins the loop")
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.195e9), (1.2, 3.225e9)])
+    found.port, found.settled_lock = port(3.2e9), 0.93
+    assert found.kvco == pytest.approx(80e6) and found.kvco_curve == pytest.approx(100e6)
+    assert found.vtune_lock == 0.93 and found.lock_voltage() == pytest.approx(0.95)
+    loop = found.loop()
+    assert (loop.c_port, loop.c_port_once, loop.port_tau) == (0.75e-12, 0.62e-12, 25e-9)
+
+
+@pytest.mark.parametrize("first, second, reads, lock", [(3.2004e9, None, 1, 0.95 - 0.4e6 / 100e6),
+                                                        (3.2060e9, 3.2008e9, 2, 0.88024 - 0.8e6 / 80e6),
+                                                        (3.1940e9, 3.1992e9, 2, 1.01012 + 0.8e6 / 80e6)])
+def test_settled_lock_reads_again_only_where_the_lock_moves(monkeypatch, first, second, reads, lock):
+    print(f"a settled reading of {first / 1e9:.4f} GHz at the curve's 0.95 V reads {reads} time(s) and locks at {lock:.3f} V")
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.195e9), (1.2, 3.225e9)])
+    seen = []
+
+    def reading(corner, band, tail, vtune, name):
+        seen.append(vtune)
+        return port(first if len(seen) == 1 else second)
+
+    monkeypatch.setattr(bench, "tuning_port", reading)
+    found_lock, _ = bench.settled_lock(None, found)
+    assert len(seen) == reads and seen[0] == pytest.approx(0.95)
+    assert found_lock == pytest.approx(lock, abs=1e-4)
+
+
+def test_settled_lock_fails_where_the_second_reading_misses():
+    found = characterisation([(0.6, 3.180e9), (0.9, 3.195e9), (1.2, 3.225e9)])
+    readings = iter([port(3.2060e9), port(3.2060e9)])
+    bench_tuning_port = bench.tuning_port
+    try:
+        bench.tuning_port = lambda *args: next(readings)
+        with pytest.raises(decks.BenchError, match="from the target"):
+            bench.settled_lock(None, found)
+    finally:
+        bench.tuning_port = bench_tuning_port
+
+
 def test_bits_put_the_least_significant_bit_at_zero():
     assert bench.bits(0b10110, 5, "band") == {"band0": 0, "band1": 1, "band2": 1, "band3": 0, "band4": 1}
 

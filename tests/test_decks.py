@@ -18,6 +18,9 @@ def test_stepping_messages_pass_only_before_the_stepping_completes():
     late = settled + "Warning: singular matrix:  check node x.p2\n"
     assert len(decks.simulation_errors(late)) == 1
     assert len(decks.simulation_errors("Note: Starting source stepping\nWarning: singular matrix:  check node x.p2\n")) == 1
+    rescued = "Warning: singular matrix:  check node x.p2\nWarning: source stepping failed\nNote: Transient op finished successfully\n"
+    assert decks.simulation_errors(rescued) == []
+    assert len(decks.simulation_errors(rescued.replace("finished successfully", "failed"))) == 1
 
 
 def test_other_errors_always_void_the_run():

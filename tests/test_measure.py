@@ -295,3 +295,95 @@ def test_tuning_lag_refuses_no_step_a_late_part_that_grows_or_a_garbled_wave():
     broken[3000] = np.nan
     with pytest.raises(MeasureError):
         measure.tuning_lag(t, broken, held, 3e-9)
+
+
+def port_twins(kvco=66e6, share=0.83, tau=34e-9, c_settled=0.8e-12, c_once=0.66e-12, charge_tau=34e-9, size=0.05, step=20e-9,
+               stop=250e-9, base=3.2e9):
+    """Twin oscillators at base that drift alike, the stepped one's vtune rising by size at step, and their ports' charges.
+
+    Each port also takes a charge at the tank's second harmonic, of 2 fC, locked to its own tank's phase.
+    """
+    t = np.arange(0, stop, 5e-12)
+    common = base - 0.4e6 * (1 - np.exp(-t / 40e-9))
+    after = np.clip(t - step, 0, None)
+    rise = np.where(t > step, kvco * size * (1 - (1 - share) * np.exp(-after / tau)), 0.0)
+    taken = np.where(t > step, size * (c_settled - (c_settled - c_once) * np.exp(-after / charge_tau)), 0.0)
+
+    def phase(freq):
+        return 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(t))])
+
+    stepped, held = phase(common + rise), phase(common)
+    drift = 1e-15 * t / 100e-9
+    # vtune of each twin with 0.1 V of ripple at the tank's second harmonic
+    level = 0.9 + np.where(t > step, size, 0.0)
+    return (t, 0.7 * np.sin(stepped + 0.2), 0.7 * np.sin(held + 0.2), taken + drift + 2e-15 * np.sin(2 * stepped),
+            drift + 2e-15 * np.sin(2 * held), level + 0.05 * np.sin(2 * stepped), 0.9 + 0.05 * np.sin(2 * held))
+
+
+def test_tuning_port_recovers_a_known_gain_and_capacitance():
+    print("twins with 66 MHz/V settled, 0.83 of it at once over 34 ns, and a port of 0.66 pF at once and 0.8 pF settled give them back")
+    port = measure.tuning_port(*port_twins(), 20e-9)
+    assert port.kvco == pytest.approx(66e6, rel=0.01)
+    assert port.share_once == pytest.approx(0.83, abs=0.01)
+    assert port.kvco_once == pytest.approx(0.83 * 66e6, rel=0.015)
+    assert port.tau == pytest.approx(34e-9, rel=0.05)
+    assert port.c_settled == pytest.approx(0.8e-12, rel=0.01)
+    assert port.c_once == pytest.approx(0.66e-12, rel=0.02)
+    assert port.charge_tau == pytest.approx(34e-9, rel=0.05)
+    # The settled mean of the twins, 3.2 GHz less the drift plus half the step's gain, with the trapezoidal slowing removed
+    slowing = measure.trapezoid_slowing(np.arange(0, 10e-9, 5e-12), 3.2e9)
+    assert port.freq * (1 - slowing) == pytest.approx(3.2e9 - 0.4e6 + 0.5 * 66e6 * 0.05, abs=0.2e6)
+
+
+@pytest.mark.parametrize("share, c_once", [(0.6, 0.5e-12), (0.95, 0.75e-12)])
+def test_tuning_port_tells_other_shares_apart(share, c_once):
+    port = measure.tuning_port(*port_twins(share=share, c_once=c_once, tau=50e-9, charge_tau=50e-9), 20e-9)
+    assert port.share_once == pytest.approx(share, abs=0.01)
+    assert port.c_once == pytest.approx(c_once, rel=0.02)
+
+
+def test_tuning_port_takes_the_step_from_vtune():
+    print("a step of 25 mV in vtune, under the same frequency and charge, doubles the gain and the capacitance")
+    t, stepped, held, charge, charge_held, vtune, vtune_held = port_twins()
+    half = vtune_held + 0.5 * (vtune - vtune_held)
+    port = measure.tuning_port(t, stepped, held, charge, charge_held, half, vtune_held, 20e-9)
+    assert port.kvco == pytest.approx(2 * 66e6, rel=0.01)
+    assert port.c_settled == pytest.approx(1.6e-12, rel=0.01)
+
+
+def test_tuning_port_refuses_swapped_twins_or_a_current_of_the_wrong_sign():
+    print("twins in the wrong order, or port charges of the wrong sign, fail")
+    t, stepped, held, charge, charge_held, vtune, vtune_held = port_twins()
+    with pytest.raises(MeasureError, match="does not raise"):
+        measure.tuning_port(t, held, stepped, charge, charge_held, vtune, vtune_held, 20e-9)
+    with pytest.raises(MeasureError, match="no charge"):
+        measure.tuning_port(t, stepped, held, -charge, -charge_held, vtune, vtune_held, 20e-9)
+    with pytest.raises(MeasureError, match="steps by"):
+        measure.tuning_port(t, stepped, held, charge, charge_held, vtune_held, vtune, 20e-9)
+
+
+def test_tuning_port_refuses_a_record_shorter_than_three_time_constants():
+    with pytest.raises(MeasureError, match="three time constants"):
+        measure.tuning_port(*port_twins(tau=80e-9, charge_tau=80e-9, stop=200e-9), 20e-9)
+
+
+def test_tuning_port_refuses_a_vtune_that_drifts_after_the_step():
+    t, stepped, held, charge, charge_held, vtune, vtune_held = port_twins()
+    drooping = vtune - 0.003 * np.clip(t - 20e-9, 0, None) / 200e-9
+    with pytest.raises(MeasureError, match="wanders"):
+        measure.tuning_port(t, stepped, held, charge, charge_held, drooping, vtune_held, 20e-9)
+
+
+def test_tuning_port_refuses_twins_apart_before_the_step_or_a_garbled_input():
+    t, stepped, held, charge, charge_held, vtune, vtune_held = port_twins()
+    with pytest.raises(MeasureError):
+        measure.tuning_port(t, stepped, held, charge, charge_held, vtune_held, vtune_held, 20e-9)
+    early = port_twins(step=5e-9)
+    with pytest.raises(MeasureError, match="before the step"):
+        measure.tuning_port(*early, 20e-9)
+    broken = charge.copy()
+    broken[4000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tuning_port(t, stepped, held, broken, charge_held, vtune, vtune_held, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.tuning_port(t, stepped, held[:-5], charge, charge_held, vtune, vtune_held, 20e-9)

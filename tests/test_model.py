@@ -177,3 +177,51 @@ def test_settle_with_a_lag_corrects_less_in_the_first_cycle():
     plain = model.settle(model.Loop(**NOMINAL), 1e-9, 1)
     # Over one 10 ns cycle the late share adds under a tenth of its part
     assert (1e-9 - lagged[1]) == pytest.approx(0.9 * (1e-9 - plain[1]), rel=0.03)
+
+
+def port_impedance(loop, frequency):
+    """Filter impedance with the port's admittance s (c_once + (c_port - c_once) / (1 + s tau)) beside C2."""
+    s = 2j * math.pi * frequency
+    filter_admittance = s * loop.c2 + 1 / (loop.r + 1 / (s * loop.c1))
+    port = s * (loop.c_port_once + (loop.c_port - loop.c_port_once) / (1 + s * (loop.port_tau or loop.lag_tau)))
+    return 1 / (filter_admittance + port)
+
+
+def test_a_port_without_lag_is_more_c2():
+    print("a port of 0.7 pF that takes its charge at once acts as 0.7 pF more of C2")
+    plain = model.Loop(**NOMINAL | {"c2": 0.98e-12})
+    port = model.Loop(**NOMINAL | {"c2": 0.28e-12, "c_port": 0.7e-12, "c_port_once": 0.7e-12})
+    frequencies = np.logspace(5, 7.5, 30)
+    assert np.allclose(model.loop_gain(port, frequencies), model.loop_gain(plain, frequencies), rtol=1e-9, atol=0)
+
+
+def test_a_lagged_port_loads_the_filter_as_its_admittance_says():
+    print("a port of 0.65 pF at once and 0.8 pF settled through 35 ns changes the gain by the impedance ratio below fref/50")
+    lagged = NOMINAL | {"c2": 0.28e-12, "lag_tau": 35e-9}
+    port = model.Loop(**lagged | {"c_port": 0.8e-12, "c_port_once": 0.65e-12})
+    bare = model.Loop(**lagged)
+    frequencies = np.array([0.3e6, 1e6, 2e6])
+    ratio = model.loop_gain(port, frequencies) / model.loop_gain(bare, frequencies)
+    expected = port_impedance(port, frequencies) / port_impedance(bare, frequencies)
+    assert np.allclose(ratio, expected, rtol=0.01, atol=0)
+    # A port whose late charge takes its own time constant follows its own admittance
+    slower = model.Loop(**lagged | {"c_port": 0.8e-12, "c_port_once": 0.5e-12, "port_tau": 70e-9})
+    ratio = model.loop_gain(slower, frequencies) / model.loop_gain(bare, frequencies)
+    assert np.allclose(ratio, port_impedance(slower, frequencies) / port_impedance(bare, frequencies), rtol=0.01, atol=0)
+    # The settled port lowers the margin more than the port at once alone
+    once = model.Loop(**lagged | {"c_port": 0.65e-12, "c_port_once": 0.65e-12})
+    assert model.phase_margin(port) < model.phase_margin(once) < model.phase_margin(bare)
+
+
+@pytest.mark.parametrize("c_port, c_once, port_tau", [(0.5e-12, 0.6e-12, 0.0), (0.8e-12, -0.1e-12, 0.0), (float("nan"), 0.0, 0.0),
+                                                     (0.8e-12, 0.6e-12, -40e-9)])
+def test_a_port_capacitance_out_of_order_fails(c_port, c_once, port_tau):
+    with pytest.raises(MeasureError):
+        model.Loop(**NOMINAL | {"c_port": c_port, "c_port_once": c_once, "port_tau": port_tau})
+
+
+def test_a_relock_runs_with_a_lagged_port():
+    print("a relock of a loop with a lagged port corrects a late edge and settles")
+    loop = model.Loop(**NOMINAL | {"c2": 0.28e-12, "c_port": 0.8e-12, "c_port_once": 0.65e-12, "port_tau": 40e-9})
+    errors = model.settle(loop, 1e-9, 150, vtune0=0.9)
+    assert errors[1] < errors[0] and abs(errors[-1]) < 2e-12
