@@ -103,13 +103,14 @@ GAIN_CROSSINGS := ff_hot_1v89:ff:temp=105,vdd=1.89 ff_hot_1v71:ff:temp=105,vdd=1
 gain-crossings: layout
 	@mkdir -p $(RESULTS)
 	@echo "gain-crossings: the gain bench at $(foreach crossing,$(GAIN_CROSSINGS),$(firstword $(subst :, ,$(crossing)))), side by side"
-	@$(call share,3); status=0; \
+	@$(call share,3); status=0; pids=; \
 	for crossing in $(GAIN_CROSSINGS); do \
 		name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
 		signoff sim $(CONFIG) gain --corner $$corner --at $${at%%,*} --at $${at#*,} -j 1 --out build/signoff/gain-$$name \
 			> $(RESULTS)/gain-$$name.txt 2>&1 & \
+		pids="$$pids $$!"; \
 	done; \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	$(call unshare,3); \
 	cat $(foreach crossing,$(GAIN_CROSSINGS),$(RESULTS)/gain-$(firstword $(subst :, ,$(crossing))).txt); \
 	exit $$status

@@ -7,7 +7,7 @@
 .param vtune=0.9
 .param step=0.05
 .param tstep=10n
-.param tstop=200n
+.param tstop=170n
 .csparam tstop={tstop}
 
 * supplies, each centre tap through a 0 V source as in osc.sp
@@ -113,12 +113,15 @@ ikick_held outn_held outp_held pulse(0 25m 0 5p 5p 30p 1)
 * operating point goes straight to source stepping.
 .options method=trap gminsteps=0
 
+* Steps of 10 ps, 31 a cycle, are enough because the twins share the trapezoidal rule's slowing, which
+* the script removes from the settled frequency. At ff against 6.25 ps steps the gain moved by 0.7 %,
+* the port capacitance by 0.5 % and the margin by 0.1 degree, at 0.62 of the CPU time.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn outp_held outn_held vtune vtune_held vsense#branch vsense_held#branch
-tran 6.25p $&tstop 0 6.25p
+tran 10p $&tstop 0 10p
 linearize
 wrdata port.data v(outp)-v(outn) v(outp_held)-v(outn_held) i(vsense) i(vsense_held) v(vtune) v(vtune_held)
 .endc

@@ -18,10 +18,9 @@ xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 
-* ripple capacitor, about 100 fF
-* The pump output, the oscillator's tuning input and the wiring make up most of C2. The gain and
-* model benches fit C2 at 0.67 to 0.78 pF and the pole at 8.3 to 10.5 MHz over the corners, which
-* leaves the ff margin above 50 degrees with the varactors' bias lag.
-xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, the smallest C2 the loop's ripple allows
+* ripple capacitor, about 20 fF
+* The oscillating core's tuning port (0.5 to 0.8 pF) and the pump output make up nearly all of C2, so
+* the filter's own plate is kept small: each 0.1 pF here would take about 1.6 degrees of margin at ff.
+xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, keeps the third pole as high as the tuning port allows
 
 .ends loop_filter
