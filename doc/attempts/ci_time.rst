@@ -341,3 +341,5 @@ The budget is not met, and the runs since attempt 5 have moved away from it. The
 These two kinds of bench set both figures. The three relocks alone take 157 CPU-minutes and the three model benches 145, together 302 CPU-minutes against the 240 that CI aims at, before any other bench. The wall time follows the longest chain, the loop bench's characterisation (about 11 minutes) and its relock on one thread (50 to 58 minutes), which already passes 60 minutes. The same cause keeps the loop bench at about two thirds of its 120-minute limit and the model bench at ff at 40 % of its 110 (``bench-time``). The five attempts above cut what runs beside the relocks, but none shortens a relock: ngspice's cost is about 4 CPU-s a simulated nanosecond at the 6 ps step that the tank needs (attempt 5), KLU does not run the deck (attempt 2), and the relock must last until the rows can be read.
 
 The specification allows a second route where a transistor relock takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone started in lock. That route was not built. The ``model_agreement`` row compares the model with the transistors over the whole step response, and a behavioural settle would hand that comparison to a third model, so the loop bench keeps the whole transistor relock. The clean-clone run of a4bcf8c, with the pump whose first cycles after enable now give their full charge and the new power bench, took 66.0 minutes and 385 CPU-minutes. Its loop benches took 2749, 2545 and 3404 CPU-s and its model benches 1901, 1843 and 2425, less than in the run of af8806b for the same simulated lengths, so the cost of a run moves with the machine's load as attempt 5 found. The loop bench still took 37 to 47 % of its limit and the gain bench at ff 41 %. The budget therefore stays out of reach with the present loop bench, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending`` with this record.
+
+The clean-clone CI run of 80a260a, which added the gain bench's reading of the tuning port on the oscillating core, did not finish within CI's 120 minutes: it was stopped after the spec check of ``signoff/dratank.toml`` had printed its result, with its faults and ``signoff/vco_core.toml`` still to end. That reading is one deck of two loaded oscillators, which took 1200 to 1700 CPU-s at 6.25 ps steps over 200 ns in each of the four gain runs of the spec check (tt, ss, ff and ff at 105 °C), and runs again in the filter fault's rerun of the gain bench at ss, on one thread after the spec check. The deck now takes 10 ps steps and ends 160 ns after the step, and took 1059 to 1135 CPU-s at tt, ss and ff beside the model bench (``signoff sim`` on the tree of de15dee).
