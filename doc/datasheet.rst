@@ -137,7 +137,7 @@ The reference must meet the conditions below, which are the ones under which the
    * - Duty cycle
      - 45 to 55 %. The divider is released on a rising edge and first compared a period later, so the duty cycle does not enter a relock; the relock sweep runs at both ends
    * - Edges
-     - as from a sky130 inverter of fan-out two, fed through 50 Ohm with 50 ps edges (``benches/clock_driver.spice``); slower edges were not simulated
+     - as from an inverter of 2 um PMOS and 1 um NMOS, then one of 4 um and 2 um, all 0.15 um long, fed through 50 Ohm with 50 ps edges (``benches/clock_driver.spice``); slower edges were not simulated
    * - Phase noise profile that the jitter figure assumes
      - -120 dBc/Hz at 1 kHz, -135 at 10 kHz, -142 at 100 kHz, -145 from 1 MHz on
    * - Spurs
