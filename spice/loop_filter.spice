@@ -18,9 +18,10 @@ xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02  $ as xc1a
 
-* ripple capacitor, about 20 fF
-* The oscillating core's tuning port (0.5 to 0.8 pF) and the pump output make up nearly all of C2, so
-* the filter's own plate is kept small: each 0.1 pF here would take about 1.5 degrees of margin at ff.
-xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, keeps the third pole as high as the tuning port allows
+* ripple capacitor, about 100 fF
+* The oscillating core's tuning port (0.55 to 0.8 pF) and the pump output make up most of C2. A plate
+* of 20 fF raised the ff margin by about a degree but took model_agreement at ss past its row
+* (doc/attempts/phase_margin_fast.rst).
+xc2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, the plate with which model_agreement holds at ss
 
 .ends loop_filter
