@@ -261,63 +261,63 @@ The model bench measures each corner over 40 exits: a 2 us standby that holds vt
 .. list-table::
    :header-rows: 1
 
-   * - Standby exit, model with the logic under cocotb, extraction (``signoff sim`` of the model bench on the tree of de15dee)
+   * - Standby exit, model with the logic under cocotb, extraction
      - Limit
      - tt
      - ss
      - ff
    * - Relock, every exit, us (row ``relock``)
      - at most 1
-     - 0.6955
-     - 0.9255
+     - 0.7055
+     - 0.9355
      - 0.5655
    * - Relock after a standby of up to 20 us, us (row ``relock_hold``)
      - at most 0.6
      - 0.5955
      - 0.5755
-     - 0.5455
+     - 0.5355
    * - Relock after a longer standby, us
      -
-     - 0.6955
-     - 0.9255
+     - 0.7055
+     - 0.9355
      - 0.5655
    * - Relock at the far temperature, us
      -
-     - 0.6755
-     - 0.9155
-     - 0.5655
+     - 0.6855
+     - 0.9255
+     - 0.5555
    * - ``relock_ready``, latest, us (row ``relock_ready_time``)
      - at most 0.8
      - 0.6655
-     - 0.6855
+     - 0.6955
      - 0.6655
    * - ``relock_ready``, earliest, us
      -
      - 0.2345
-     - 0.5445
-     - 0.3345
+     - 0.5645
+     - 0.3245
    * - ``relock_ready`` less the settle, held exits, largest, us (row ``relock_ready_settled_hold``)
      - at most 0
      - -0.07
      - -0.09
-     - -0.12
+     - -0.13
    * - ``relock_ready`` less the settle, every exit, largest, us (row ``relock_ready_settled``, open)
      - at most 0
+     - +0.27
      - +0.24
-     - +0.24
-     - +0.11
+     - +0.13
    * - vtune's drift over the 20 us hold at the hotter end, mV (row ``hold_drift``)
      - at most 5
-     - 3.83
-     - 3.41
-     - 4.32
+     - 3.79
+     - 3.38
+     - 4.28
    * - Largest frequency offset before the release, calibration and far temperature, % (rows ``standby_frequency``, ``standby_frequency_far``)
      - at most 0.05
-     - 0.0046, 0.0078
-     - 0.0033, 0.0025
-     - 0.0068, 0.0166
+     - 0.0040, 0.0068
+     - 0.0018, 0.0025
+     - 0.0067, 0.0151
 
-After a standby longer than 20 us, ``relock_ready`` can rise up to 0.24 us before the phase error is within 20 ps. If your PHY needs the 20 ps settle after such a standby, wait 0.3 us more after ``relock_ready``, or for ``locked``.
+After a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. If your PHY needs the 20 ps settle after such a standby, wait 0.3 us more after ``relock_ready``, or for ``locked``.
 
 Enable low, reset and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -359,7 +359,7 @@ The registers sit on an APB slave with zero wait states. Addresses are word addr
      - ICP
      - [1:0] default code, [3:2] boost code
      - 0x04
-     - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost. Code 1 keeps 50 degrees of phase margin at the three locked corners (49.9 degrees at ff with 105 °C and 1.89 V, section Loop), and a higher boost code is not covered by the sign-off
+     - pump codes: 0 (260 uA) in lock, 1 (350 uA) for the boost. Code 1 keeps 50 degrees of phase margin at tt and ss but not at ff (row ``phase_margin_boost``, open, section Limits of this release), and a higher boost code is not covered by the sign-off
    * - 0x4
      - BOOST
      - [7:0], 0 to 50
@@ -451,32 +451,32 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - pump, schematic
    * - bandwidth_low and bandwidth_high, MHz
      - 2.5 to 5
-     - 4.01
-     - 3.53
-     - 4.33
-     - 0.67 MHz (ff)
-     - gain, model, tuning port read on the oscillating core (tree of de15dee, section Loop)
+     - 4.00
+     - 3.55
+     - 4.28
+     - 0.72 MHz (ff)
+     - gain, model
    * - phase_margin, degrees
      - at least 50
-     - 55.9
-     - 58.4
-     - 51.3
-     - 1.3 degrees (ff)
-     - gain, model, tuning port read on the oscillating core (tree of de15dee, section Loop)
+     - 55.7
+     - 58.5
+     - 51.1
+     - 1.1 degrees (ff)
+     - gain, model
    * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
      - at most 1.5 at ss
      - 0.61
      - 0.62
      - 0.69
      - 0.88 ps (ss)
-     - model, estimated (tree of de15dee)
+     - model, estimated
    * - reference_spur, dBc (estimated)
      - at most -40
-     - -71.3
-     - -81.2
-     - -66.3
-     - 26.3 dB (ff)
-     - model, estimated (tree of de15dee)
+     - -72.5
+     - -82.2
+     - -67.0
+     - 27.0 dB (ff)
+     - model, estimated
    * - lock_typical and lock_corners: largest phase error over the last ten cycles, ps
      - at most 40
      - 6.7
@@ -500,18 +500,18 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - loop, extraction
    * - relock, us
      - at most 1
-     - 0.6955
-     - 0.9255
+     - 0.7055
+     - 0.9355
      - 0.5655
-     - 0.0745 us (ss)
-     - model (tree of de15dee)
+     - 0.0645 us (ss)
+     - model
    * - cold_start, us
      - at most 40
      - 27.005
      - 27.045
      - 26.955
      - 12.96 us (ss)
-     - model (tree of de15dee)
+     - model
    * - logic_bench, logic_cases, logic_reset: failed cases, cases, unknown outputs after reset
      - 0, at least 6, 0
      - 0, 52, 0
@@ -527,7 +527,7 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - one run
      - routed logic
 
-The stretch rows gate nothing. Jitter (at most 1.2 ps at ss) is met with 0.62 ps. The oscillator's phase noise at 1 MHz (at most -115 dBc/Hz) is -114.3, -114.7 and -109.0 dBc/Hz at tt, ss and ff (model bench on the tree of de15dee), so it misses by 0.7, 0.3 and 6.0 dB. At tt and ss the varactors set it, and at ff the tail (section Phase noise and jitter).
+The stretch rows gate nothing. Jitter (at most 1.2 ps at ss) is met with 0.62 ps. The oscillator's phase noise at 1 MHz (at most -115 dBc/Hz) is -114.9, -114.3 and -109.9 dBc/Hz at tt, ss and ff, so it misses by 0.1, 0.7 and 5.1 dB. At tt and ss the varactors set it, and at ff the tail (section Phase noise and jitter).
 
 The project's own rows, which the sign-off run holds beside the specification's:
 
@@ -543,15 +543,9 @@ The project's own rows, which the sign-off run holds beside the specification's:
    * - phase_margin_boost: phase margin at the boost code 1, degrees
      - at least 50
      - 54.8
-     - 57.0
+     - 57.2
      - 50.8
-     - gain, model, tuning port read on the oscillating core (tree of de15dee, section Loop)
-   * - phase_margin_fast_hot: phase margin at ff with 105 °C and 1.89 V, degrees
-     - at least 50
-     -
-     -
-     - 50.8
-     - gain, model, tuning port read on the oscillating core (``make gain-crossings`` on the tree of de15dee)
+     - gain, model
    * - tail_step_swing: least swing across a tail-code step, % of settled
      - at least 90
      - 98.9
@@ -609,7 +603,7 @@ The model bench estimates the phase noise of each source and shapes it by the sa
 .. list-table::
    :header-rows: 1
 
-   * - Estimate, model bench, extraction (``signoff sim`` on the tree of de15dee)
+   * - Estimate, model bench, extraction
      - tt
      - ss
      - ff
@@ -618,67 +612,67 @@ The model bench estimates the phase noise of each source and shapes it by the sa
      - 0.620
      - 0.688
    * - of it: tank
-     - 0.061
-     - 0.058
-     - 0.061
+     - 0.062
+     - 0.060
+     - 0.066
    * - tail
-     - 0.035
-     - 0.017
-     - 0.126
+     - 0.023
+     - 0.032
+     - 0.111
    * - varactor
-     - 0.080
-     - 0.090
-     - 0.070
+     - 0.081
+     - 0.092
+     - 0.071
    * - filter resistor
      - 0.067
-     - 0.081
+     - 0.080
      - 0.053
    * - pump and bias
      - 0.284
-     - 0.337
+     - 0.336
      - 0.239
    * - dividers and PFD
      - 0.418
-     - 0.408
-     - 0.528
+     - 0.407
+     - 0.530
    * - output buffer
      - 0.014
      - 0.016
      - 0.012
    * - reference profile
      - 0.314
-     - 0.294
-     - 0.331
+     - 0.293
+     - 0.332
    * - Free-running oscillator at 1 MHz, dBc/Hz
+     - -114.9
      - -114.3
-     - -114.7
-     - -109.0
+     - -109.9
    * - of it: tank
-     - -120.6
-     - -121.2
      - -120.7
+     - -121.2
+     - -120.1
    * - tail (K_TAIL at the trimmed code)
-     - -121.1
-     - -128.4
-     - -110.0
+     - -125.0
+     - -122.9
+     - -111.2
    * - varactor
      - -116.9
-     - -116.1
+     - -116.2
      - -118.0
    * - K_TAIL at the trimmed code, MHz/mA
-     - +0.53
-     - -0.20
-     - +2.17
+     - +0.34
+     - -0.38
+     - +1.89
    * - Pump on-time a cycle, ps
      - 306
      - 383
      - 249
    * - Jitter of 1 mV rms of white supply noise through the pushing, ps rms (not random jitter, not added)
-     - 0.40
-     - 0.37
+     - 0.42
+     - 0.38
      - 0.37
 
-At ff the trim settles at code 18 with 0.836 V of swing, where K_TAIL is still +2.17 MHz/mA, so the tail's noise reaches -110.0 dBc/Hz at 1 MHz and sets the oscillator's figure. The ff tail sweep (section Oscillator) puts the null at a larger swing than the set point. At tt and ss the varactors' noise through K_VCO sets it, 4 to 5 dB above the tank.
+At ff the trim settles at code 18 with 0.825 V of swing, where K_TAIL is still +1.89 MHz/mA, so the tail's noise reaches -111.2 dBc/Hz at 1 MHz and sets the oscillator's figure. The ff tail sweep (section Oscillator) puts the null at a larger swing than the set point. At tt and ss the varactors' noise through K_VCO sets it, 2 to 4 dB above the tank.
 
 .. figure:: ../results/phase_noise_ss.png
 
@@ -929,9 +923,10 @@ Every item below is open in this release. The first group are rows of ``signoff/
 
 Rows that are not met:
 
-- ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.24 us (model bench on the tree of de15dee) before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
+- ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
 - ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
+- ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.7 degrees at the boost code, and 49.75 and 49.87 degrees at the default code at ff with 105 °C and 1.89 and 1.71 V (gain runs of 173b28f, extraction), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
 - ``ci-time`` and ``bench-time``: the whole CI run takes 66 minutes and 385 CPU-minutes on 8 cores (clean clone of a4bcf8c), inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop bench and the gain bench at ff use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
@@ -952,7 +947,6 @@ Conditions that were not checked:
 - The transistor loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``, about 53 CPU-minutes at tt) is outside CI, and its last run (``results/loop-logic-tt.txt``, work tree of aeed996) predates the rising-edge release, the hold of vtune through a standby and the pump change of this release, so it covers none of them.
 - ``clk_out`` has no defined phase to ``clk_ref``.
 - The ICP register accepts boost codes 2 and 3, but the sign-off run holds the phase margin at the boost code 1 alone (``phase_margin_boost``).
-- The sign-off holds the boost code's phase margin at the three locked corners alone. At ff with 105 °C it is 49.9 and 50.0 degrees at 1.89 and 1.71 V (``make gain-crossings`` on the tree of de15dee), while the default code's margin there is 50.8 and 50.9 degrees.
 - Ageing, ESD and latch-up beyond the kit's spacing rules were not checked.
 
 Release verdicts
@@ -1117,64 +1111,54 @@ The gain bench measures the pump current against vout at the default and the boo
 .. list-table::
    :header-rows: 1
 
-   * - gain bench, model on extraction figures (``signoff sim signoff/dratank.toml gain --corner tt,ss,ff`` on the tree of de15dee)
+   * - gain bench, model on extraction figures
      - tt
      - ss
      - ff
    * - Tail code, swing (V peak differential)
-     - 22, 0.828
-     - 27, 0.805
-     - 18, 0.836
-   * - Lock band, settled vtune at lock (V)
-     - 13, 0.999
-     - 6, 0.768
-     - 21, 1.007
-   * - K_VCO at lock on the oscillating core, settled and at once, MHz/V
-     - 81.2, 69.9
-     - 76.2, 67.9
-     - 82.9, 67.5
-   * - Tuning curve of short runs: lock voltage (V), slope there (MHz/V)
-     - 0.974, 84.2
-     - 0.743, 79.3
-     - 0.988, 84.6
+     - 22, 0.820
+     - 27, 0.802
+     - 18, 0.825
+   * - Lock band, vtune at lock (V)
+     - 13, 0.988
+     - 6, 0.754
+     - 21, 1.006
+   * - K_VCO at lock, MHz/V
+     - 84.0
+     - 78.6
+     - 84.9
    * - Pump current at code 0 and 1, uA
      - 258, 346
      - 209, 281
      - 321, 431
-   * - R, kOhm; C1, pF; C2 of the filter with the idle pump, pF
-     - 27.2; 8.81; 0.067
-     - 31.9; 9.88; 0.073
-     - 23.0; 7.79; 0.062
-   * - Tuning port at once and settled, pF; lag of its charge, ns
-     - 0.57, 0.66; 30.2
-     - 0.55, 0.62; 37.4
-     - 0.63, 0.77; 25.4
+   * - R, kOhm; C1, pF; C2 with pump and tuning input, pF
+     - 25.9; 8.87; 0.73
+     - 30.8; 9.92; 0.67
+     - 21.2; 7.90; 0.79
    * - Icp R K_VCO against the plan (350 uA, 27 kOhm, 50 MHz/V)
-     - 1.21
-     - 1.08
-     - 1.29
+     - 1.19
+     - 1.07
+     - 1.22
    * - Crossover, MHz
-     - 2.51
+     - 2.49
      - 2.24
-     - 2.66
+     - 2.61
    * - Bandwidth at code 0 and code 1, MHz
-     - 4.01, 5.20
-     - 3.53, 4.62
-     - 4.33, 5.53
+     - 4.00, 5.23
+     - 3.55, 4.69
+     - 4.28, 5.50
    * - Phase margin at code 0 and code 1, degrees
-     - 55.9, 54.8
-     - 58.4, 57.0
-     - 51.3, 50.8
-   * - Late share a of the gain, its time constant tau (ns)
-     - 0.139, 36.9
-     - 0.109, 48.7
-     - 0.186, 32.2
+     - 55.7, 54.8
+     - 58.5, 57.2
+     - 51.1, 50.8
+   * - Tuning lag: share a, time constant tau (ns)
+     - 0.109, 50.0
+     - 0.095, 66.1
+     - 0.184, 33.6
    * - Phase margin without the lag, degrees
-     - 59.5
-     - 61.3
-     - 55.9
-
-The same bench at the crossings that move the margin most (``make gain-crossings`` on the tree of de15dee, ``results/gain-*.txt``, extraction) gives a phase margin of 50.8 and 50.9 degrees at ff with 105 °C at 1.89 and 1.71 V (49.9 and 50.0 at the boost code, which the sign-off holds at the three locked corners alone), with bandwidths of 4.33 and 4.38 MHz, and 59.0 degrees and 3.87 MHz at ss with -40 °C. At 105 °C the oscillating core's K_VCO is 84.7 and 95.6 MHz/V, with 0.65 pF of port at once and 0.80 pF settled, against 82.9 MHz/V, 0.63 and 0.77 pF at ff. The row ``phase_margin_fast_hot`` holds ff at 105 °C and 1.89 V in the sign-off run.
+     - 58.8
+     - 61.2
+     - 55.7
 
 The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads and clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them through a short standby. The deck replays the logic's exit: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at code 1 until the 50-cycle boost ends and then at code 0. The enable is moved by less than one divider clock period so that the synchroniser samples at once, the shortest wait, which with the counter's preload gives the largest start error. The model starts from the same first error and voltages, with the same boost.
 

@@ -252,7 +252,10 @@ Filter fit failed above 1 GHz
    The MIM and resistor bodies are distributed there. The fit stops at 1 GHz, 500 times the crossover.
 
 The gain bench read a margin that the loop does not have
-   The bench took K_VCO from a tuning curve of 7 ns oscillator runs and C2 from an AC fit of the core at its operating point, where it does not oscillate, and gave 51.1 degrees at ff. Read on the oscillating core, about a fifth of the tuning gain and of the port's charge came 32 ns late through the varactors' gate bias, which cost 4.5 degrees, and the margin was 50.4 degrees at ff, 49.7 at the boost code and 49.8 at ff with 105 °C (gain bench of 173b28f and ``make gain-crossings``, extraction). A reading with an ideal source on vtune removed the 0.1 V of second-harmonic ripple that the filter's C2 and the pump carry in the loop, and with it about a fifth of the tuning gain (64 against 82 MHz/V at ff). The gain bench now reads the port on the oscillating core with each twin on its own filter and idle pump (``benches/tuning_port.sp``), and the filter's own C2 went from about 100 to 20 fF, since the port and the pump make up nearly all of C2 and the plate only pulled the third pole down (``doc/attempts/phase_margin_fast.rst``).
+   The bench took K_VCO from a tuning curve of 7 ns oscillator runs and C2 from an AC fit of the core at its operating point, where it does not oscillate, and gave 51.1 degrees at ff. Read on the oscillating core, about a fifth of the tuning gain and of the port's charge came 32 ns late through the varactors' gate bias, which cost 4.5 degrees, and the margin was 50.4 degrees at ff, 49.7 at the boost code and 49.8 at ff with 105 °C (gain bench of 173b28f and ``make gain-crossings``, extraction). A reading with an ideal source on vtune removed the 0.1 V of second-harmonic ripple that the filter's C2 and the pump carry in the loop, and with it about a fifth of the tuning gain (64 against 82 MHz/V at ff). The gain bench now reads the port on the oscillating core with each twin on its own filter and idle pump (``benches/tuning_port.sp``), but the margin at the boost code and at ff with 105 °C stays under 50 degrees after four attempts at a mend (``doc/attempts/phase_margin_fast.rst``, ``signoff/pending``).
+
+A 20 fF ripple plate took model_agreement at ss past its row
+   With the filter's own C2 at about 20 fF instead of 100, the gain bench gave 51.3 degrees at ff and 50.8 at ff with 105 °C, but the loop bench at ss gave a model error of 21.2 % of the first error against the row's 20 (clean-clone run of 95737f7, extraction), where the 100 fF plate gave 19.4 % (release run of 30abd40). The model takes C2 from the core at its operating point and K_VCO from the tuning curve; why it followed the transistor relock less closely with less of C2 in the plate was not found. The plate is back at about 100 fF.
 
 The clean-clone CI run of 80a260a did not finish in 120 minutes
    The gain bench's tuning-port deck, two loaded oscillators over 200 ns at 6.25 ps steps, took 1200 to 1700 CPU-s (design runs of 173b28f) at each of the four gain runs of the sign-off and again in the filter fault's rerun of the gain bench at ss, which runs after the spec check on one thread. The deck now takes 10 ps steps and ends 160 ns after the step, about half its CPU time (``doc/attempts/ci_time.rst``).

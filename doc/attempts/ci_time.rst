@@ -34,7 +34,7 @@ The clean-clone run of f2eef8b, with the queue but without the ranks and the kee
 The clean-clone run of 8b6125a, with the ranks and the keeper, ran at most 8 ngspice processes at once after the keeper's pauses (10 at a sample before a pause, until the keeper's next sample 0.05 s later), and took 121.7 minutes wall and 722 CPU-minutes on 8 cores. Its benches ended about 103 minutes in and its four faults took 18.1 minutes side by side, the longest the filter fault (1083 s), which reruns the gain bench, tuning lag included, at the three corners on 2 cores. The command benches started 10 minutes in, after pytest, the layout, the extraction and signoff's own vco and pump decks. The transistor relocks of tt and ss started 11 and 12 minutes later, and the loop bench at ff only 24 minutes in, because signoff hands its threads to the benches in the order of the rows, where the loop rows come after the model rows; its relock ran from 44 to 104 minutes. The relocks now run to 0.62 to 0.78 us, until the model holds within 25 ps of lock (``doc/failures.rst``), and took 3751, 3589 and 3512 CPU-s: each costs 4.6 to 5.7 CPU-s a nanosecond, against 2.9 in the run of fa4efb4, and the cause of that rise (the DAC's decoder and segment switches in the extraction, or the smaller ripple capacitor) is not isolated. The model bench took 48 to 59 minutes of its 110, and the tail_step bench at tt 31 of its 60, most of it waiting in the queue.
 
 Attempt 5: the relock's cost a nanosecond, and the queue by construction
------------------------------------------------------------------------
+------------------------------------------------------------------------
 
 The transistor relock had cost 2.9 CPU-s a simulated nanosecond in the run of fa4efb4 and 4.6 to 5.7 in the run of 8b6125a, so the DAC without a dump (f2eef8b) looked like the cause. The same stretch of the loop deck was run at ss on its parent (378d9e4) and on f2eef8b, then with each part of that change alone, and ngspice's own counts were read (``rusage all`` after the transient). Every run used band 6 and tail code 27, the deck's defaults (release at 22 ns, 6 ps step), signoff's start-up file, and the extracted core of its own commit. The stretch after the release is the run to 72 ns less the run to 22 ns. The runs were made by hand on copies of the decks that ``signoff sim signoff/dratank.toml loop_deck --corner ss`` wrote, at most four at once on the 8 cores.
 

@@ -18,7 +18,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Results
 
-The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). A row that names the tree of de15dee comes from the gain and model benches run there with `signoff sim` (or `make gain-crossings`), since that tree holds the filter's 20 fF plate and the gain bench's reading of the tuning port. In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
+The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -28,30 +28,29 @@ The figures below come from `signoff run signoff/dratank.toml --release` on a cl
 | band_overlap, % | at least 30 | 68.4 | 57.6 | 74.7 | vco, extraction |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | -4.8 | -4.8 | -13.4 | pump, schematic |
 | static_phase_error_mismatch, mean minus and plus 3 sigma of 15 samples, ps | -40 to 40 | -26.3 to 17.2 | -28.7 to 24.2 | -27.9 to 0.4 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 4.01 | 3.53 | 4.33 | gain, model on the tuning port read on the oscillating core (extraction), `signoff sim` on the tree of de15dee |
-| phase_margin, degrees | at least 50 | 55.9 | 58.4 | 51.3 | gain, model on the tuning port read on the oscillating core (extraction), `signoff sim` on the tree of de15dee |
-| phase_margin_boost (project's own), degrees at the boost code 1 | at least 50 | 54.8 | 57.0 | 50.8 | gain, model on the tuning port read on the oscillating core (extraction), `signoff sim` on the tree of de15dee |
-| phase_margin_fast_hot (project's own), degrees at ff with 105 °C | at least 50 |  |  | 50.8 | the same gain bench (`make gain-crossings` on the tree of de15dee) |
-| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss |  | 0.62 |  | model, extraction, estimated (`signoff sim` of the model bench on the tree of de15dee) |
-| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -114.3 | -114.7 | -109.0 | model, extraction, estimated (`signoff sim` of the model bench on the tree of de15dee) |
-| reference_spur, dBc | at most -40 | -71.3 | -81.2 | -66.3 | model, extraction, estimated (`signoff sim` of the model bench on the tree of de15dee) |
+| bandwidth, MHz | 2.5 to 5 | 4.00 | 3.55 | 4.28 | gain, model on extraction figures, with the varactor lag |
+| phase_margin, degrees | at least 50 | 55.7 | 58.5 | 51.1 | gain, model on extraction figures, with the varactor lag |
+| phase_margin_boost (project's own), degrees at the boost code 1 | at least 50 | 54.8 | 57.2 | 50.8 | gain, model on extraction figures, with the varactor lag |
+| jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss |  | 0.62 |  | model, extraction, estimated |
+| oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -114.9 | -114.3 | -109.9 | model, extraction, estimated |
+| reference_spur, dBc | at most -40 | -72.5 | -82.2 | -67.0 | model, extraction, estimated |
 | lock_typical and lock_corners, ps | at most 40 | 6.7 | 2.2 | 7.9 | loop, extraction |
 | model_agreement, % of the first error | at most 20 | 12.0 | 19.4 | 15.9 | loop, extraction against model |
 | power, mW | at most 36 at tt | 13.1 |  |  | loop, extraction |
 | standby_power (project's own), µW | at most 2000 | 1218 | 1012 | 1492 | power_split, extraction |
-| relock, µs, every exit | at most 1 | 0.6955 | 0.9255 | 0.5655 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| relock_hold (project's own), exits that hold vtune, µs | at most 0.6 | 0.5955 | 0.5755 | 0.5455 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| relock_ready_time (project's own), latest after the exit, µs | at most 0.8 | 0.6655 | 0.6855 | 0.6655 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| relock_ready_settled (project's own), lead of relock_ready over the settle, every exit, µs | at most 0 | 0.24 | 0.24 | 0.11 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| relock_ready_settled_hold (project's own), the same on held exits, µs | at most 0 | -0.07 | -0.09 | -0.12 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| standby_frequency (project's own), largest offset before the release, % | at most 0.05 | 0.0046 | 0.0033 | 0.0068 | model's standby-exit deck, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| standby_frequency_far (project's own), the same at the far temperature, % | at most 0.05 | 0.0078 | 0.0025 | 0.0166 | model's standby-exit deck, extraction (`signoff sim` of the model bench on the tree of de15dee) |
-| hold_drift (project's own), vtune's move over a 20 µs hold at the hotter end, mV | at most 5 | 3.83 | 3.41 | 4.32 | model's hold deck, extraction, with the varactor well estimate (`signoff sim` of the model bench on the tree of de15dee) |
-| cold_start, µs | at most 40 | 27.00 | 27.05 | 26.95 | model with the logic under cocotb, extraction (`signoff sim` of the model bench on the tree of de15dee) |
+| relock, µs, every exit | at most 1 | 0.7055 | 0.9355 | 0.5655 | model with the logic under cocotb, extraction |
+| relock_hold (project's own), exits that hold vtune, µs | at most 0.6 | 0.5955 | 0.5755 | 0.5355 | model with the logic under cocotb, extraction |
+| relock_ready_time (project's own), latest after the exit, µs | at most 0.8 | 0.6655 | 0.6955 | 0.6655 | model with the logic under cocotb, extraction |
+| relock_ready_settled (project's own), lead of relock_ready over the settle, every exit, µs | at most 0 | 0.27 | 0.24 | 0.13 | model with the logic under cocotb, extraction |
+| relock_ready_settled_hold (project's own), the same on held exits, µs | at most 0 | -0.07 | -0.09 | -0.13 | model with the logic under cocotb, extraction |
+| standby_frequency (project's own), largest offset before the release, % | at most 0.05 | 0.0040 | 0.0018 | 0.0067 | model's standby-exit deck, extraction |
+| standby_frequency_far (project's own), the same at the far temperature, % | at most 0.05 | 0.0068 | 0.0025 | 0.0151 | model's standby-exit deck, extraction |
+| hold_drift (project's own), vtune's move over a 20 µs hold at the hotter end, mV | at most 5 | 3.79 | 3.38 | 4.28 | model's hold deck, extraction, with the varactor well estimate |
+| cold_start, µs | at most 40 | 27.00 | 27.05 | 26.95 | model with the logic under cocotb, extraction |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 52, 0 |  |  | RTL under cocotb against the plant models |
 | routed logic: violations, worst slack at slow and fast, ns | 0, at least 0 | 0, 0.238, 0.110 |  |  | stock OpenROAD flow |
 
-The stretch row of oscillator phase noise is missed at every corner, by 0.7, 0.3 and 6.0 dB at tt, ss and ff (model bench on the tree of de15dee); a stretch row gates nothing. At ff the tail sets it, because the trim settles at about 0.83 V of swing where K_TAIL is still +2.2 MHz/mA, and the ff tail sweep puts the null at 0.63 V. The tail sweeps on the extracted core (`make tail-sweep`, `results/tail_sweep_*`) put the K_TAIL null at 0.753, 0.942 and 0.625 V at tt, ss and ff, and the set-point default stays at 0.80 V (the datasheet gives the reasons).
+The stretch row of oscillator phase noise is missed at every corner, by 0.1, 0.7 and 5.1 dB at tt, ss and ff; a stretch row gates nothing. At ff the tail sets it, because the trim settles at 0.82 V of swing where K_TAIL is still +1.9 MHz/mA, and the ff tail sweep puts the null at 0.63 V. The tail sweeps on the extracted core (`make tail-sweep`, `results/tail_sweep_*`) put the K_TAIL null at 0.753, 0.942 and 0.625 V at tt, ss and ff, and the set-point default stays at 0.80 V (the datasheet gives the reasons).
 
 Every item not met or not built yet stands in `signoff/pending`, which CI prints: `relock_ready_settled`, the peak detector's thresholds at the corner crossings, the 25 ps target for the pump's mismatch, and the CI time.
 
@@ -59,7 +58,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 |---|---|---|
 | loop, characterisation, tuning lag and the transistor relock | 120 | 57.5, 53.2 and 62.9 minutes wall (3198, 3120, 3759 CPU-s, `bench_cpu_s`), of which the transistor run is 2476, 2385, 2721 CPU-s (`loop_cpu_s`) for 0.773 µs after the release |
 | model, characterisation, tuning lag, noise estimate, standby-exit and hold decks, plant runs and the logic's cold start and 40 relock exits | 110 | 19.5, 18.9 and 21.9 minutes wall (2229, 2192, 2682 CPU-s) |
-| gain, pump current, filter with the idle pump, tuning curve and the tuning port on the oscillating core at the lock point | 90 | not in that run: 1440, 1406 and 1712 CPU-s, of which the port deck took 1059, 1065 and 1135 (`signoff sim` beside the model bench on the tree of de15dee) |
+| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 21.0, 19.7 and 22.4 minutes wall (430, 438, 662 CPU-s), most of it waiting in the queue |
 | tail_step, tail trim and five runs of a code step and back | 60 | 15.2, 15.2 and 16.3 minutes wall (552, 493, 744 CPU-s) |
 | logic, 52 cocotb cases | 30 | 3.9 minutes wall, one run |
 | flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 11.3 minutes wall, one run (760 CPU-s, `flow_cpu_s`) |
@@ -102,7 +101,7 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make tail-sweep CORNER=tt` | the 64-code tail sweep at one corner |
 | `make blocks` | the divider, bias, peak detector and pump benches at every corner |
 | `make crossings` | the bias, divider and peak detector benches at the four corner crossings of `corners/crossings.toml` |
-| `make gain-crossings` | the gain bench at ff with 105 °C at 1.89 and 1.71 V, and at ss with -40 °C, side by side (23 to 26 CPU-minutes each) |
+| `make gain-crossings` | the gain bench at ff with 105 °C at 1.89 and 1.71 V, and at ss with -40 °C, side by side (about 25 CPU-minutes each) |
 | `make pump-mismatch` | 100 mismatch samples of the pump bench at ss |
 | `make phase-noise` | the model bench at ss, with the phase noise plot by source |
 | `make plant-cases` | the model bench at every corner, writing the plant models of the logic bench to `tests/cases/` |
