@@ -451,18 +451,18 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - pump, schematic
    * - bandwidth_low and bandwidth_high, MHz
      - 2.5 to 5
-     - 4.00
-     - 3.55
+     - 4.03
+     - 3.51
      - 4.28
      - 0.72 MHz (ff)
-     - gain, model
+     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop)
    * - phase_margin, degrees
      - at least 50
-     - 55.7
-     - 58.5
-     - 51.1
-     - 1.1 degrees (ff)
-     - gain, model
+     - 54.5
+     - 56.8
+     - 50.2
+     - 0.2 degrees (ff)
+     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop)
    * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
      - at most 1.5 at ss
      - 0.61
@@ -542,10 +542,16 @@ The project's own rows, which the sign-off run holds beside the specification's:
      - Source
    * - phase_margin_boost: phase margin at the boost code 1, degrees
      - at least 50
-     - 54.8
-     - 57.2
-     - 50.8
-     - gain, model
+     - 53.2
+     - 55.1
+     - 49.6
+     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop); open at ff
+   * - phase_margin_fast_hot: phase margin at ff with 105 °C and 1.89 V, degrees
+     - at least 50
+     -
+     -
+     - 49.6
+     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51); open
    * - tail_step_swing: least swing across a tail-code step, % of settled
      - at least 90
      - 98.9
@@ -926,8 +932,8 @@ Rows that are not met:
 - ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
 - ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
-- ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.7 degrees at the boost code, and 49.75 and 49.87 degrees at the default code at ff with 105 °C and 1.89 and 1.71 V (gain runs of 173b28f, extraction), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
-- ``ci-time`` and ``bench-time``: the whole CI run takes 66 minutes and 385 CPU-minutes on 8 cores (clean clone of a4bcf8c), inside CI's 120 minutes but over its 60-minute and 240-CPU-minute aim, and the loop bench and the gain bench at ff use more than 40 % of their time limits. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
+- ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.6 degrees at the boost code and 49.6 degrees at the default code at ff with 105 °C and 1.89 V (clean-clone run of 1467e51, extraction), and 49.87 degrees at 1.71 V (``make gain-crossings`` on the tree of 173b28f), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
+- ``ci-time`` and ``bench-time``: the whole CI run took 66 minutes and 385 CPU-minutes on 8 cores on a clean clone of a4bcf8c, and since the gain bench reads the tuning port on the oscillating core it no longer ends within CI's 120 minutes (clean clones of 80a260a, 95737f7 and 1467e51); in the run of 1467e51 the loop bench used 81 to 84 % of its time limit at tt and ss and ran past it at ff, and the gain bench used 57 to 58 %. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
 
@@ -1111,7 +1117,7 @@ The gain bench measures the pump current against vout at the default and the boo
 .. list-table::
    :header-rows: 1
 
-   * - gain bench, model on extraction figures
+   * - gain bench, model on extraction figures (clean-clone run of 1467e51)
      - tt
      - ss
      - ff
@@ -1119,46 +1125,56 @@ The gain bench measures the pump current against vout at the default and the boo
      - 22, 0.820
      - 27, 0.802
      - 18, 0.825
-   * - Lock band, vtune at lock (V)
-     - 13, 0.988
-     - 6, 0.754
-     - 21, 1.006
-   * - K_VCO at lock, MHz/V
-     - 84.0
-     - 78.6
-     - 84.9
+   * - Lock band, settled vtune at lock (V)
+     - 13, 1.009
+     - 6, 0.776
+     - 21, 1.020
+   * - K_VCO at lock on the oscillating core, settled and at once, MHz/V
+     - 82.0, 70.6
+     - 75.9, 67.5
+     - 82.4, 66.8
+   * - Tuning curve of short runs: lock voltage (V), slope there (MHz/V)
+     - 0.988, 84.0
+     - 0.754, 78.6
+     - 1.006, 84.9
    * - Pump current at code 0 and 1, uA
      - 258, 346
      - 209, 281
      - 321, 431
-   * - R, kOhm; C1, pF; C2 with pump and tuning input, pF
-     - 25.9; 8.87; 0.73
-     - 30.8; 9.92; 0.67
-     - 21.2; 7.90; 0.79
+   * - R, kOhm; C1, pF; C2 of the filter with the idle pump, pF
+     - 27.1; 8.81; 0.149
+     - 31.8; 9.88; 0.166
+     - 22.9; 7.79; 0.133
+   * - Tuning port at once and settled, pF; lag of its charge, ns
+     - 0.56, 0.65; 30.0
+     - 0.55, 0.61; 37.2
+     - 0.63, 0.77; 24.8
    * - Icp R K_VCO against the plan (350 uA, 27 kOhm, 50 MHz/V)
-     - 1.19
+     - 1.21
      - 1.07
-     - 1.22
+     - 1.28
    * - Crossover, MHz
      - 2.49
-     - 2.24
+     - 2.19
      - 2.61
    * - Bandwidth at code 0 and code 1, MHz
-     - 4.00, 5.23
-     - 3.55, 4.69
-     - 4.28, 5.50
+     - 4.03, 5.20
+     - 3.51, 4.56
+     - 4.28, 5.46
    * - Phase margin at code 0 and code 1, degrees
-     - 55.7, 54.8
-     - 58.5, 57.2
-     - 51.1, 50.8
-   * - Tuning lag: share a, time constant tau (ns)
-     - 0.109, 50.0
-     - 0.095, 66.1
-     - 0.184, 33.6
+     - 54.5, 53.2
+     - 56.8, 55.1
+     - 50.2, 49.6
+   * - Late share a of the gain, its time constant tau (ns)
+     - 0.139, 36.7
+     - 0.110, 47.8
+     - 0.189, 31.4
    * - Phase margin without the lag, degrees
-     - 58.8
-     - 61.2
-     - 55.7
+     - 58.0
+     - 59.6
+     - 54.8
+
+At ff the margin at the boost code is under 50 degrees (row ``phase_margin_boost``, open). The same bench at ff with 105 °C and 1.89 V (row ``phase_margin_fast_hot``, open) gives 49.6 degrees (48.7 at the boost code) with a bandwidth of 4.26 MHz, and ``make gain-crossings`` on the tree of 173b28f, with the port deck's earlier 6.25 ps steps and 190 ns record (``results/gain-*.txt``), gave 49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V and 57.4 degrees at ss with -40 °C. ``doc/attempts/phase_margin_fast.rst`` records four attempts at a mend.
 
 The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads and clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them through a short standby. The deck replays the logic's exit: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at code 1 until the 50-cycle boost ends and then at code 0. The enable is moved by less than one divider clock period so that the synchroniser samples at once, the shortest wait, which with the counter's preload gives the largest start error. The model starts from the same first error and voltages, with the same boost.
 

@@ -343,3 +343,5 @@ These two kinds of bench set both figures. The three relocks alone take 157 CPU-
 The specification allows a second route where a transistor relock takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone started in lock. That route was not built. The ``model_agreement`` row compares the model with the transistors over the whole step response, and a behavioural settle would hand that comparison to a third model, so the loop bench keeps the whole transistor relock. The clean-clone run of a4bcf8c, with the pump whose first cycles after enable now give their full charge and the new power bench, took 66.0 minutes and 385 CPU-minutes. Its loop benches took 2749, 2545 and 3404 CPU-s and its model benches 1901, 1843 and 2425, less than in the run of af8806b for the same simulated lengths, so the cost of a run moves with the machine's load as attempt 5 found. The loop bench still took 37 to 47 % of its limit and the gain bench at ff 41 %. The budget therefore stays out of reach with the present loop bench, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending`` with this record.
 
 The clean-clone CI run of 80a260a, which added the gain bench's reading of the tuning port on the oscillating core, did not finish within CI's 120 minutes: it was stopped after the spec check of ``signoff/dratank.toml`` had printed its result, with its faults and ``signoff/vco_core.toml`` still to end. That reading is one deck of two loaded oscillators, which took 1200 to 1700 CPU-s at 6.25 ps steps over 200 ns in each of the four gain runs of the spec check (tt, ss, ff and ff at 105 °C), and runs again in the filter fault's rerun of the gain bench at ss, on one thread after the spec check. The deck now takes 10 ps steps and ends 160 ns after the step, and took 1059 to 1135 CPU-s at tt, ss and ff beside the model bench (``signoff sim`` on the tree of de15dee).
+
+The clean-clone runs of 95737f7 and 1467e51, with the lighter port deck, did not end within 120 minutes either. In the run of 1467e51 the transistor relocks started 20 minutes in (the loop bench's characterisation, tuning lag and short start run, against 11 to 13 minutes in the run of a4bcf8c), and those of tt and ss took 4555 and 4749 CPU-s, against 2476 and 2385 in the release run of 30abd40 for the same deck and length, so their loop benches took 97.6 and 100.6 of their 120 minutes; the spec check alone took 7203 s, and the loop bench at ff ran past its own 120-minute limit, so its rows gave no value at ff and that run failed; it was stopped in its faults. Decks that ran in both the design run of de15dee and this run took about a fifth more CPU time here (the loop bench's oscillator runs, its tuning lag and its short start run), so the cost of a deck moved with the load of the machine as attempt 5 found, and the four port decks of the gain bench, each two loaded oscillators on one thread, added that load beside the relocks. Two changes could take the port deck's cost off the relocks and off the faults' tail, neither built here: its two twins as two decks side by side, which halves its wall time if the twins' time steps stay alike once the step has come, and a port reading shared with the loop and model benches, which would also let their models carry the port as the gain bench reads it.

@@ -35,4 +35,4 @@ Read on the oscillating core, the tuning port puts 0.55 to 0.8 pF on vtune and t
 Where it stands
 ---------------
 
-The phase margin rows stay open at ff: ``phase_margin_boost`` (49.7 degrees at the boost code) and ``phase_margin_fast_hot`` (49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V), both from the gain runs of 173b28f. The margin is set by the ratio of the crossover, 2.6 MHz at ff, to the filter's zero and to the third pole of the port, and by the late fifth of the tuning gain. Each lever that moves it by a degree moves another row: a stronger pump with a smaller R (attempts 1 and 2) widens the pump's mismatch spread, a faster gate bias (attempt 3) shifts the held relock by one reference cycle past its row, and a smaller plate (attempt 4) takes the model's agreement with the transistor relock past its row at ss. A mend would need the model bench and the loop bench to carry the port as the gain bench reads it, or a lag network whose held relock stays inside 0.6 us, and neither was built here. Both rows are candidates for rows that may stand at a release.
+The phase margin rows stay open at ff: ``phase_margin_boost`` (49.6 degrees at the boost code) and ``phase_margin_fast_hot`` (49.6 degrees at ff with 105 °C and 1.89 V), in the clean-clone run of 1467e51 with the 100 fF plate, and 49.87 degrees at 1.71 V (``make gain-crossings`` on the tree of 173b28f). The margin is set by the ratio of the crossover, 2.6 MHz at ff, to the filter's zero and to the third pole of the port, and by the late fifth of the tuning gain. Each lever that moves it by a degree moves another row: a stronger pump with a smaller R (attempts 1 and 2) widens the pump's mismatch spread, a faster gate bias (attempt 3) shifts the held relock by one reference cycle past its row, and a smaller plate (attempt 4) takes the model's agreement with the transistor relock past its row at ss. A mend would need the model bench and the loop bench to carry the port as the gain bench reads it, or a lag network whose held relock stays inside 0.6 us, and neither was built here. Both rows are candidates for rows that may stand at a release.

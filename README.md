@@ -18,7 +18,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Results
 
-The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
+The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The gain bench's rows come from the clean-clone run of `.ci/run` on 1467e51, where the gain bench reads the tuning port on the oscillating core. In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -28,9 +28,10 @@ The figures below come from `signoff run signoff/dratank.toml --release` on a cl
 | band_overlap, % | at least 30 | 68.4 | 57.6 | 74.7 | vco, extraction |
 | static_phase_error (worst of vmid, vdd/4, 3 vdd/4), ps | -40 to 40 | -4.8 | -4.8 | -13.4 | pump, schematic |
 | static_phase_error_mismatch, mean minus and plus 3 sigma of 15 samples, ps | -40 to 40 | -26.3 to 17.2 | -28.7 to 24.2 | -27.9 to 0.4 | pump, schematic |
-| bandwidth, MHz | 2.5 to 5 | 4.00 | 3.55 | 4.28 | gain, model on extraction figures, with the varactor lag |
-| phase_margin, degrees | at least 50 | 55.7 | 58.5 | 51.1 | gain, model on extraction figures, with the varactor lag |
-| phase_margin_boost (project's own), degrees at the boost code 1 | at least 50 | 54.8 | 57.2 | 50.8 | gain, model on extraction figures, with the varactor lag |
+| bandwidth, MHz | 2.5 to 5 | 4.03 | 3.51 | 4.28 | gain, model on the tuning port read on the oscillating core (extraction), clean-clone run of 1467e51 |
+| phase_margin, degrees | at least 50 | 54.5 | 56.8 | 50.2 | gain, model on the tuning port read on the oscillating core (extraction), clean-clone run of 1467e51 |
+| phase_margin_boost (project's own), degrees at the boost code 1 | at least 50 | 53.2 | 55.1 | 49.6 (open) | gain, model on the tuning port read on the oscillating core (extraction), clean-clone run of 1467e51 |
+| phase_margin_fast_hot (project's own), degrees at ff with 105 °C and 1.89 V | at least 50 |  |  | 49.6 (open) | gain, model on the tuning port read on the oscillating core (extraction), clean-clone run of 1467e51 |
 | jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss |  | 0.62 |  | model, extraction, estimated |
 | oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -114.9 | -114.3 | -109.9 | model, extraction, estimated |
 | reference_spur, dBc | at most -40 | -72.5 | -82.2 | -67.0 | model, extraction, estimated |
@@ -52,13 +53,13 @@ The figures below come from `signoff run signoff/dratank.toml --release` on a cl
 
 The stretch row of oscillator phase noise is missed at every corner, by 0.1, 0.7 and 5.1 dB at tt, ss and ff; a stretch row gates nothing. At ff the tail sets it, because the trim settles at 0.82 V of swing where K_TAIL is still +1.9 MHz/mA, and the ff tail sweep puts the null at 0.63 V. The tail sweeps on the extracted core (`make tail-sweep`, `results/tail_sweep_*`) put the K_TAIL null at 0.753, 0.942 and 0.625 V at tt, ss and ff, and the set-point default stays at 0.80 V (the datasheet gives the reasons).
 
-Every item not met or not built yet stands in `signoff/pending`, which CI prints: `relock_ready_settled`, the peak detector's thresholds at the corner crossings, the 25 ps target for the pump's mismatch, and the CI time.
+Every item not met or not built yet stands in `signoff/pending`, which CI prints: `relock_ready_settled`, the phase margin at ff at the boost code and at 105 °C, the peak detector's thresholds at the corner crossings, the 25 ps target for the pump's mismatch, and the CI time.
 
 | Bench | Limit, minutes | Time a corner in the release run of 30abd40 (tt, ss, ff): wall from the first to the last file of its run folder, queue waits included, and the bench's own CPU |
 |---|---|---|
 | loop, characterisation, tuning lag and the transistor relock | 120 | 57.5, 53.2 and 62.9 minutes wall (3198, 3120, 3759 CPU-s, `bench_cpu_s`), of which the transistor run is 2476, 2385, 2721 CPU-s (`loop_cpu_s`) for 0.773 µs after the release |
 | model, characterisation, tuning lag, noise estimate, standby-exit and hold decks, plant runs and the logic's cold start and 40 relock exits | 110 | 19.5, 18.9 and 21.9 minutes wall (2229, 2192, 2682 CPU-s) |
-| gain, pump current, filter, tuning curve and tuning lag at the lock point | 45 | 21.0, 19.7 and 22.4 minutes wall (430, 438, 662 CPU-s), most of it waiting in the queue |
+| gain, pump current, filter with the idle pump, tuning curve and the tuning port on the oscillating core at the lock point | 90 | not in that run; in the clean-clone run of 1467e51, 51.0, 51.8 and 52.5 minutes wall (1698, 1689, 2000 CPU-s, of which the port deck 1274, 1264 and 1331), most of it waiting in the queue |
 | tail_step, tail trim and five runs of a code step and back | 60 | 15.2, 15.2 and 16.3 minutes wall (552, 493, 744 CPU-s) |
 | logic, 52 cocotb cases | 30 | 3.9 minutes wall, one run |
 | flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 11.3 minutes wall, one run (760 CPU-s, `flow_cpu_s`) |
@@ -68,7 +69,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | lock_detect and retime | 30 | under a minute wall each |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.8 minutes for the whole configuration |
 
-The loop bench takes 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. The whole `.ci/run` on a clean clone of a4bcf8c (empty HOME, nothing else on the machine) took 66.0 minutes wall and 385 CPU-minutes on 8 cores and passed: 357 tests, `signoff/dratank.toml` SIGNOFF OPEN with 47 of 48 spec items (`relock_ready_settled` open) and four faults caught in 358 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. Every figure of that run equals the release run's to the digits above. The queue recorded at most 8 ngspice runs at once, and a count of the clone's ngspice processes every second never saw more than 8. In that run the loop bench took 49.8, 44.4 and 56.8 of its 120 minutes and the gain bench at ff 18.4 of its 45, over the 40 % aim, and the run is over the 60 minutes and 240 CPU-minutes that CI aims at (`ci-time` in `signoff/pending`).
+CI is not green: the clean-clone runs of `.ci/run` on 80a260a, 95737f7 and 1467e51 did not end within CI's 120 minutes (`ci-time` in `signoff/pending`). In the run of 1467e51 the transistor relocks at tt and ss took 4555 and 4749 CPU-s against 2476 and 2385 in the release run, the loop benches 97.6 and 100.6 of their 120 minutes and the gain benches 51.0 to 52.5 of their 90, the spec check alone took 120 minutes, and the loop bench at ff ran past its own 120-minute limit, so its three rows gave no value at ff and that run failed. The gain bench's reading of the tuning port adds one deck of about 1300 CPU-s to each of its four runs and to the filter fault's rerun at ss. In the release run the loop bench took 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. The whole `.ci/run` on a clean clone of a4bcf8c (empty HOME, nothing else on the machine) took 66.0 minutes wall and 385 CPU-minutes on 8 cores and passed: 357 tests, `signoff/dratank.toml` SIGNOFF OPEN with 47 of 48 spec items (`relock_ready_settled` open) and four faults caught in 358 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. Every figure of that run equals the release run's to the digits above. The queue recorded at most 8 ngspice runs at once, and a count of the clone's ngspice processes every second never saw more than 8. In that run the loop bench took 49.8, 44.4 and 56.8 of its 120 minutes and the gain bench at ff 18.4 of its 45, over the 40 % aim, and the run is over the 60 minutes and 240 CPU-minutes that CI aims at (`ci-time` in `signoff/pending`).
 
 ## Release
 
