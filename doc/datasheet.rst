@@ -1174,7 +1174,7 @@ The gain bench measures the pump current against vout at the default and the boo
      - 59.6
      - 54.8
 
-At ff the margin at the boost code is under 50 degrees (row ``phase_margin_boost``, open). The same bench at ff with 105 °C and 1.89 V (row ``phase_margin_fast_hot``, open) gives 49.6 degrees (48.7 at the boost code) with a bandwidth of 4.26 MHz, and ``make gain-crossings`` on the tree of 173b28f, with the port deck's earlier 6.25 ps steps and 190 ns record (``results/gain-*.txt``), gave 49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V and 57.4 degrees at ss with -40 °C. ``doc/attempts/phase_margin_fast.rst`` records four attempts at a mend.
+At ff the margin at the boost code is under 50 degrees (row ``phase_margin_boost``, open). The same bench at ff with 105 °C and 1.89 V in that run (row ``phase_margin_fast_hot``, open) gave 49.6 degrees (48.7 at the boost code) with a bandwidth of 4.26 MHz, and ``make gain-crossings`` on the tree of 173b28f, with the port deck's earlier 6.25 ps steps and 190 ns record (``results/gain-*.txt``), gave 49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V and 57.4 degrees at ss with -40 °C. ``doc/attempts/phase_margin_fast.rst`` records four attempts at a mend.
 
 The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads and clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them through a short standby. The deck replays the logic's exit: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at code 1 until the 50-cycle boost ends and then at code 0. The enable is moved by less than one divider clock period so that the synchroniser samples at once, the shortest wait, which with the counter's preload gives the largest start error. The model starts from the same first error and voltages, with the same boost.
 
