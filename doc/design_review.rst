@@ -302,7 +302,7 @@ The routed logic, the phase-qualified lock, the tail DAC without a dump, the var
      - Shorten the relock's tail and let ``relock_ready`` follow the settle, within 0.8 us (0.9 us with the registers at their limits).
      - Partly closed. A standby shorter than 20 us holds vtune on the filter, the divider is released on the rising reference edge so the reference's duty cycle leaves the start error, and a held exit runs its whole 50-cycle boost at code 1, with the ``near`` count running through it. On held exits ``relock_ready`` now rises after the settle (row ``relock_ready_settled_hold``) and within 0.8 us (``relock_ready_time``), and within 0.9 us with the registers at their limits (logic case ``register_limits_relock``, 0.825 us). After a longer standby vtune is preset to vmid, and there ``relock_ready`` still rises before the settle (``relock_ready_settled`` in ``signoff/pending``, ``doc/attempts/relock_target.rst``).
 
-The lesser points: the comments of ``spice/loop_filter.spice`` and the datasheet give C2 and the pole as the benches fit them (0.67 to 0.78 pF, 8.3 to 10.5 MHz). The boosted loop runs at code 1 instead of 3 (row ``phase_margin_boost``, open at ff once the tuning port is read on the oscillating core, row AC below). The SDC bounds the counters' reset release with a ``set_max_delay`` of 3 ns in place of the false path, so the recovery stays timed. The README's first paragraph and set-point note describe the DAC without a dump, and the relock and ``relock_ready`` figures of the README, the datasheet and ``signoff/pending`` come from one run, named beside them.
+The lesser points: the comments of ``spice/loop_filter.spice`` and the datasheet give C2 as the oscillating core's tuning port and the pump make it up (0.55 to 0.8 pF of port beside the 100 fF plate, section Loop of the datasheet). The boosted loop runs at code 1 instead of 3 (row ``phase_margin_boost``, open at ff once the tuning port is read on the oscillating core, row AC below). The SDC bounds the counters' reset release with a ``set_max_delay`` of 3 ns in place of the false path, so the recovery stays timed. The README's first paragraph and set-point note describe the DAC without a dump, and the relock and ``relock_ready`` figures of the README, the datasheet and ``signoff/pending`` come from one run, named beside them.
 
 Tuning port on the oscillating core
 -----------------------------------
