@@ -1,19 +1,22 @@
-* Tuning port of the oscillating core, a small step of vtune against an unstepped twin
+* Tuning port of the oscillating core, a small step of vtune
+* The script runs the deck twice side by side, with the step and with step=0, and reads the step's
+* effect as the difference of the two runs.
 .param vdd=1.8
 .param band=16
 .param tail=18
 .param setpoint=5
 .param icp=0
-.param vtune=0.9
+.param vtune=0.875
 .param step=0.05
 .param tstep=10n
 .param tstop=170n
+.param tmax=10p
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 
 * supplies, each centre tap through a 0 V source as in osc.sp
 vdd vdd 0 {vdd}
 vtail_sense vdd ct 0
-vtail_sense_held vdd ct_held 0
 
 * codes, static, pump disabled
 ven_bias en_bias 0 {vdd}
@@ -48,16 +51,6 @@ xclkconv outp outn clk_out en_vco vdd 0 cml_to_cmos
 xpeak outp outn setpoint3 setpoint2 setpoint1 setpoint0 en_vco ibias_pd amp_high vdd 0 peak_detector
 vsense vtune port 0
 
-* its twin, held at the voltage that the other steps from
-xbias_held en_bias ibias_vco_held ibias_cp_held ibias_cml_held ibias_pd_held vmid_held vdd 0 bias_gen
-xvco_held outp_held outn_held port_held band4 band3 band2 band1 band0 tail5 tail4 tail3 tail2 tail1 tail0 en_vco ibias_vco_held vdd 0 vco_core
-xcoil_held outp_held outn_held ct_held vdd 0 coil
-xdiv2_held outp_held outn_held en_vco divp_held divn_held ibias_cml_held vdd 0 cml_div2
-xdivconv_held divp_held divn_held divclk_held en_vco vdd 0 cml_to_cmos
-xclkconv_held outp_held outn_held clk_out_held en_vco vdd 0 cml_to_cmos
-xpeak_held outp_held outn_held setpoint3 setpoint2 setpoint1 setpoint0 en_vco ibias_pd_held amp_high_held vdd 0 peak_detector
-vsense_held vtune_held port_held 0
-
 * tuning nodes as in the loop, each on its filter and idle pump
 * The varactors' second-harmonic current ripples vtune by about 0.1 V across the filter's C2 and the
 * pump's output, which raises the tuning gain by about a third, so vtune is never held by a source
@@ -65,23 +58,17 @@ vsense_held vtune_held port_held 0
 xlf vtune vdd filter_ground loop_filter
 xcp 0 vdd 0 vdd en_cp preset icp1 icp0 vmid ibias_cp vtune vt_low vt_high vdd 0 charge_pump
 cw_vtune vtune 0 15f
-xlf_held vtune_held vdd 0 loop_filter
-xcp_held 0 vdd 0 vdd en_cp preset icp1 icp0 vmid_held ibias_cp_held vtune_held vt_low_held vt_high_held vdd 0 charge_pump
-cw_vtune_held vtune_held 0 15f
 
-* steps of vtune - step/2 to vtune + step/2 in 20 ps, the held twin staying at the first
-* The stepped filter's ground moves with its source, so C1 keeps its charge and vtune steps at once.
-vset hold 0 pwl(0 {vtune-step/2} {tstep} {vtune-step/2} {tstep+20p} {vtune+step/2})
+* steps of vtune to vtune + step in 20 ps; with step=0 the same corners hold vtune, so both runs
+* take their steps at the same times
+* The filter's ground moves with its source, so C1 keeps its charge and vtune steps at once.
+vset hold 0 pwl(0 {vtune} {tstep} {vtune} {tstep+20p} {vtune+step})
 rset hold vtune 1k
 vfilter filter_ground 0 pwl(0 0 {tstep} 0 {tstep+20p} {step})
-vset_held hold_held 0 {vtune-step/2}
-rset_held hold_held vtune_held 1k
 
 * loads of the absent blocks, TSPC clock input and PHY
 cphy clk_out 0 100f
 cdivclk_gate divclk 0 5f
-cphy_held clk_out_held 0 100f
-cdivclk_gate_held divclk_held 0 5f
 
 * estimated wire loads, 200 um of tank line at 0.15 fF/um, 50 um of divider and bias lines at 0.1 fF/um
 cw_outp outp 0 30f
@@ -94,35 +81,28 @@ cw_ibias_cp ibias_cp 0 20f
 cw_ibias_cml ibias_cml 0 20f
 cw_ibias_pd ibias_pd 0 20f
 cw_vmid vmid 0 20f
-cw_outp_held outp_held 0 30f
-cw_outn_held outn_held 0 30f
-cw_divp_held divp_held 0 5f
-cw_divn_held divn_held 0 5f
-cw_divclk_held divclk_held 0 5f
-cw_ibias_vco_held ibias_vco_held 0 20f
-cw_ibias_cp_held ibias_cp_held 0 20f
-cw_ibias_cml_held ibias_cml_held 0 20f
-cw_ibias_pd_held ibias_pd_held 0 20f
-cw_vmid_held vmid_held 0 20f
 
 * start-up kicks of about the settled tank charge, 0.9 pC in 35 ps
 ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
-ikick_held outn_held outp_held pulse(0 25m 0 5p 5p 30p 1)
 
 * Gmin stepping fails at -40 C with a bank switch on at zero drain-source voltage, so the
 * operating point goes straight to source stepping.
 .options method=trap gminsteps=0
 
-* Steps of 10 ps, 31 a cycle, are enough because the twins share the trapezoidal rule's slowing, which
-* the script removes from the settled frequency. At ff against 6.25 ps steps the gain moved by 0.7 %,
-* the port capacitance by 0.5 % and the margin by 0.1 degree, at 0.62 of the CPU time.
+* Steps of 10 ps, 31 a cycle, are enough because both runs share the trapezoidal rule's slowing, which
+* the script removes from the settled frequency. Every step is the largest, and the script holds the
+* two runs' counts of time points equal. At ff against 6.25 ps steps the gain moved by 0.7 %, the
+* port capacitance by 0.5 % and the margin by 0.1 degree, at 0.62 of the CPU time.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn outp_held outn_held vtune vtune_held vsense#branch vsense_held#branch
-tran 10p $&tstop 0 10p
+save outp outn vtune vsense#branch
+tran $&tmax $&tstop 0 $&tmax
+let time_points = length(time)
+echo time_points = $&time_points
+unlet time_points
 linearize
-wrdata port.data v(outp)-v(outn) v(outp_held)-v(outn_held) i(vsense) i(vsense_held) v(vtune) v(vtune_held)
+wrdata port.data v(outp)-v(outn) i(vsense) v(vtune)
 .endc
 .end

@@ -212,20 +212,33 @@ PORT_STEP_V = 0.05           # vtune step of tuning_port.sp, small beside the tu
 PORT_STEP_S = 10e-9          # start of the step, once the swing has settled
 PORT_SKIP_S = 5e-9           # time after the step that the fits leave out, while vtune settles through the source's 1 kOhm
 PORT_STOP_S = 170e-9         # end of the record, 160 ns after the step, over three of the longest lag time constant read (47.8 ns at ss, clean-clone run of 1467e51)
+PORT_TMAX_S = 10e-12         # largest step of tuning_port.sp, 31 a cycle, which every step of both runs must take
 PORT_MOVE_V = 0.04           # a settled lock point further from the reading is read again there, where K_VCO may have moved by over 1 %
 
 
 def tuning_port(corner, band, tail, vtune, name):
-    """Gain and capacitance of the oscillating core's tuning port at vtune, from a step against an unstepped twin."""
-    params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune), "step": PORT_STEP_V,
-              "tstep": PORT_STEP_S, "tstop": PORT_STOP_S}
-    run = run_deck(corner, "tuning_port", params, name)
-    t, stepped, held, current, current_held, vtune_stepped, vtune_held = measure.read_columns(run.folder / "port.data")[:7]
+    """Gain and capacitance of the oscillating core's tuning port at vtune, from a step against an unstepped run.
+
+    The stepped run and the held one run side by side as two decks, from vtune - PORT_STEP_V/2; both take
+    every step at PORT_TMAX_S, so that the trapezoidal rule's slowing drops out of their difference.
+    """
+    params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune - PORT_STEP_V / 2),
+              "tstep": PORT_STEP_S, "tstop": PORT_STOP_S, "tmax": PORT_TMAX_S}
+    runs = side_by_side(lambda: run_deck(corner, "tuning_port", params | {"step": PORT_STEP_V}, name),
+                        lambda: run_deck(corner, "tuning_port", params | {"step": 0.0}, f"{name}_held"))
+    (t, stepped, current, vtune_stepped), (t_held, held, current_held, vtune_held) = (
+        measure.read_columns(run.folder / "port.data")[:4] for run in runs)
+    if t.shape != t_held.shape or not np.allclose(t, t_held, rtol=0, atol=1e-15):
+        raise BenchError(f"{name}: the stepped and held runs were not written on one time grid")
+    for run in runs:
+        points = printed_figures(run.log, ["time_points"])["time_points"]
+        measure.largest_steps(points, PORT_STOP_S, PORT_TMAX_S)
     charge, charge_held = (cumulative_trapezoid(i, t, initial=0.0) for i in (current, current_held))
     port = measure.tuning_port(t, stepped, held, charge, charge_held, vtune_stepped, vtune_held, PORT_STEP_S + 10e-12, PORT_SKIP_S)
+    cpu = sum(run.cpu for run in runs)
     say(f"tuning port at {vtune:.3f} V: {port.freq / 1e9:.5f} GHz settled, K_VCO {port.kvco / 1e6:.2f} MHz/V settled and "
         f"{port.kvco_once / 1e6:.2f} at once, lag {port.tau * 1e9:.1f} ns, {port.c_once * 1e12:.3f} pF at once and "
-        f"{port.c_settled * 1e12:.3f} pF settled ({port.charge_tau * 1e9:.1f} ns), {run.cpu:.0f} CPU-s")
+        f"{port.c_settled * 1e12:.3f} pF settled ({port.charge_tau * 1e9:.1f} ns), {cpu:.0f} CPU-s in two runs")
     return port
 
 

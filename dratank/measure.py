@@ -415,6 +415,21 @@ def lag_fit(x, y, shortest):
     return float(settled), float(late), math.exp(result.x), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def largest_steps(points, stop, largest, spare=0.02):
+    """Check that a transient run to stop took nearly every step at its largest.
+
+    points counts the run's time points. Two runs that take every step at the largest share the
+    trapezoidal rule's slowing, so it drops out of their difference; at most spare of the steps may
+    be shorter, as at the start and at a source's corners.
+    """
+    if not (points > 0 and stop > 0 and largest > 0) or not all(math.isfinite(x) for x in (points, stop, largest)):
+        raise MeasureError(f"a run of {points} points to {stop:.3g} s at {largest:.3g} s steps can't be read")
+    most = (1 + spare) * stop / largest + 1
+    if points > most:
+        raise MeasureError(f"the run took {points:.0f} time points to {stop * 1e9:.3g} ns, over the {most:.0f} of "
+                           f"{largest * 1e12:.3g} ps steps, so its steps were not all the largest")
+
+
 @dataclasses.dataclass
 class TuningPort:
     kvco: float               # settled tuning gain, Hz/V
@@ -433,15 +448,15 @@ class TuningPort:
 def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vtune_held, step, skip=1e-9, before=2e-9, end=10e-9):
     """Tuning gain and port capacitance of an oscillating core, at once and settled, from a step of vtune.
 
-    stepped and held are the differential outputs of twin oscillators, charge_stepped and charge_held
+    stepped and held are the differential outputs of two runs of one oscillator, charge_stepped and charge_held
     the charges that their tuning ports have taken, and vtune_stepped and vtune_held their tuning
-    voltages, which may carry the tank's harmonics. The stepped twin's vtune rises at step, and the held
-    one stays where the other started. The step's size is the twins' difference of vtune over whole
+    voltages, which may carry the tank's harmonics. The stepped run's vtune rises at step, and the held
+    one stays where the other started. The step's size is the runs' difference of vtune over whole
     cycles after skip, which must stay within 2 % over the record. Their frequency difference after the
-    step, read from the zero crossings, and their charge difference, sampled at each twin's rising
+    step, read from the zero crossings, and their charge difference, sampled at each run's rising
     crossings so that the tank's harmonics drop out, each follow settled - late exp(-(t - step) / tau).
     The fits start skip after the step, past its phase kick, and the record must cover three time
-    constants. freq is the twins' mean frequency over the last end of the record.
+    constants. freq is the runs' mean frequency over the last end of the record.
     """
     t, stepped = _series(t, stepped)
     held = _series(t, held)[1]
@@ -450,7 +465,7 @@ def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vt
     vtune_stepped = _series(t, vtune_stepped)[1]
     vtune_held = _series(t, vtune_held)[1]
 
-    # Take the step's size from vtune averaged over each of the stepped twin's cycles
+    # Take the step's size from vtune averaged over each of the stepped run's cycles
     edges = crossings(t, stepped, 0.0, "rise")
     applied = np.concatenate([[0.0], cumulative_trapezoid(vtune_stepped - vtune_held, t)])
     cycles = np.diff(np.interp(edges, t, applied)) / np.diff(edges)
@@ -465,7 +480,7 @@ def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vt
     held_middle, held_freq = cycle_frequency(t, held)
     period = float(np.median(np.diff(middle)))
     if middle[0] > step - before or held_middle[-1] < t[-1] - end:
-        raise MeasureError("the twins do not oscillate over the whole record")
+        raise MeasureError("the runs do not oscillate over the whole record")
 
     # Take the frequency difference, nothing before the step and the lag after it
     difference = freq - np.interp(middle, held_middle, held_freq)
@@ -475,15 +490,15 @@ def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vt
         raise MeasureError(f"the record holds {np.count_nonzero(whole)} cycles before the step and {np.count_nonzero(keep)} after it, 3 and 20 needed")
     settled, late, tau, error = lag_fit(middle[keep] - step, difference[keep], 4 * period)
     if not settled > 0:
-        raise MeasureError(f"the stepped twin settles {-settled / 1e6:.3g} MHz below the held one, so vtune does not raise the frequency")
+        raise MeasureError(f"the stepped run settles {-settled / 1e6:.3g} MHz below the held one, so vtune does not raise the frequency")
     if abs(np.mean(difference[whole])) > 0.05 * settled or error > 0.05 * settled:
-        raise MeasureError(f"the twins differ by {np.mean(difference[whole]) / 1e6:.3g} MHz before the step, and the lag fits within "
+        raise MeasureError(f"the runs differ by {np.mean(difference[whole]) / 1e6:.3g} MHz before the step, and the lag fits within "
                            f"{100 * error / settled:.1f} % of the step")
     share_once = (settled - late) / settled
     if not 0 < share_once <= 1:
         raise MeasureError(f"the share at once {share_once:.3g} is not between 0 and 1")
 
-    # Sample each twin's charge at its own rising crossings, where the tank's harmonics repeat
+    # Sample each run's charge at its own rising crossings, where the tank's harmonics repeat
     held_edges = crossings(t, held, 0.0, "rise")
     taken = np.interp(edges, t, charge_stepped) - np.interp(edges, held_edges, np.interp(held_edges, t, charge_held))
     inside = (edges >= held_edges[0]) & (edges <= held_edges[-1])
@@ -502,7 +517,7 @@ def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vt
     if span < 3 * max(tau, charge_tau):
         raise MeasureError(f"the record after the step ({span * 1e9:.0f} ns) covers under three time constants ({max(tau, charge_tau) * 1e9:.1f} ns)")
 
-    # Mean settled frequency of the twins, with the trapezoidal rule's slowing removed
+    # Mean settled frequency of the runs, with the trapezoidal rule's slowing removed
     last = t >= t[-1] - end
     mean = 0.5 * (frequency(t[last], stepped[last]) + frequency(t[last], held[last]))
     mean /= 1 - trapezoid_slowing(t[last], mean)

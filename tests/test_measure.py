@@ -387,3 +387,18 @@ def test_tuning_port_refuses_twins_apart_before_the_step_or_a_garbled_input():
         measure.tuning_port(t, stepped, held, broken, charge_held, vtune, vtune_held, 20e-9)
     with pytest.raises(MeasureError):
         measure.tuning_port(t, stepped, held[:-5], charge, charge_held, vtune, vtune_held, 20e-9)
+
+
+def test_largest_steps_takes_a_run_at_its_largest_step_and_refuses_one_at_half():
+    measure.largest_steps(2531, 25e-9, 10e-12)
+    measure.largest_steps(17031, 170e-9, 10e-12)
+    with pytest.raises(MeasureError, match="not all the largest"):
+        measure.largest_steps(2 * 2531, 25e-9, 10e-12)
+    with pytest.raises(MeasureError, match="not all the largest"):
+        measure.largest_steps(2531, 25e-9, 20e-12)
+
+
+def test_largest_steps_refuses_a_garbled_count():
+    for points, stop, largest in ((0, 25e-9, 10e-12), (float("nan"), 25e-9, 10e-12), (2531, -25e-9, 10e-12), (2531, 25e-9, 0.0)):
+        with pytest.raises(MeasureError, match="can't be read"):
+            measure.largest_steps(points, stop, largest)
