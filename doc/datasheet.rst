@@ -1112,7 +1112,7 @@ The set-point default stays at detector code 5 (0.80 V). The typical null, 0.753
 Loop
 ----
 
-The gain bench measures the pump current against vout at the default and the boost code, fits R, C1 and C2 to the impedance at vtune of the filter with the idle pump on it, finds the lock band and its tuning curve at seven points, and reads the tuning port on the oscillating core at the lock point (``benches/tuning_port.sp``). There two twin oscillators, each loaded as the top level loads the core and each with its vtune on its own filter and idle pump, run side by side, and one of them has its vtune stepped by 50 mV; the frequency difference from the tanks' zero crossings gives K_VCO, and the charge into each port, sampled at the tanks' rising crossings, gives the port's capacitance, over 160 ns after the step. Part of both comes late, because the varactors' gates are AC-coupled and biased through high-value taps, so each is fitted with one lag. The sampled model carries the gain as K_VCO ((1 - a) + a/(1 + s tau)) and the port's capacitance as its share at once beside the filter's C2, with the rest through its own lag. The tuning curve's short runs end before the gates settle under the swing, so the reading at the curve's lock voltage shifts the curve to the settled frequency, and a lock point that moves by over 40 mV is read again. The bandwidth and phase margin are those of the sampled model at that lock point.
+The gain bench measures the pump current against vout at the default and the boost code, fits R, C1 and C2 to the impedance at vtune of the filter with the idle pump on it, finds the lock band and its tuning curve at seven points, and reads the tuning port on the oscillating core at the lock point (``benches/tuning_port.sp``). There one oscillator, loaded as the top level loads the core and with its vtune on the filter and idle pump, runs twice side by side, once with its vtune stepped by 50 mV and once held, both on one grid of 10 ps steps; the frequency difference from the tanks' zero crossings gives K_VCO, and the charge into each port, sampled at the tanks' rising crossings, gives the port's capacitance, over 160 ns after the step. Part of both comes late, because the varactors' gates are AC-coupled and biased through high-value taps, so each is fitted with one lag. The sampled model carries the gain as K_VCO ((1 - a) + a/(1 + s tau)) and the port's capacitance as its share at once beside the filter's C2, with the rest through its own lag. The tuning curve's short runs end before the gates settle under the swing, so the reading at the curve's lock voltage shifts the curve to the settled frequency, and a lock point that moves by over 40 mV is read again. The bandwidth and phase margin are those of the sampled model at that lock point.
 
 .. list-table::
    :header-rows: 1
