@@ -455,14 +455,14 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - 3.51
      - 4.28
      - 0.72 MHz (ff)
-     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop)
+     - gain, model, tuning port read on the oscillating core (clean-clone run of c9baa67, section Loop)
    * - phase_margin, degrees
      - at least 50
      - 54.5
      - 56.8
-     - 50.2
-     - 0.2 degrees (ff)
-     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop)
+     - 50.3
+     - 0.3 degrees (ff)
+     - gain, model, tuning port read on the oscillating core (clean-clone run of c9baa67, section Loop)
    * - jitter, 10 kHz to 50 MHz, ps rms (estimated)
      - at most 1.5 at ss
      - 0.61
@@ -545,13 +545,13 @@ The project's own rows, which the sign-off run holds beside the specification's:
      - 53.2
      - 55.1
      - 49.6
-     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51, section Loop); open at ff
+     - gain, model, tuning port read on the oscillating core (clean-clone run of c9baa67, section Loop); open at ff
    * - phase_margin_fast_hot: phase margin at ff with 105 °C and 1.89 V, degrees
      - at least 50
      -
      -
      - 49.6
-     - gain, model, tuning port read on the oscillating core (clean-clone run of 1467e51); open
+     - gain, model, tuning port read on the oscillating core (clean-clone run of c9baa67); open
    * - tail_step_swing: least swing across a tail-code step, % of settled
      - at least 90
      - 98.9
@@ -932,8 +932,8 @@ Rows that are not met:
 - ``relock_ready_settled``: after a standby longer than 20 us, ``relock_ready`` can rise up to 0.27 us before the phase error is within 20 ps. Wait 0.3 us more after ``relock_ready`` after such a standby, or for ``locked``. Three tries and the analysis are in ``doc/attempts/relock_target.rst``.
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
 - ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
-- ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.6 degrees at the boost code and 49.6 degrees at the default code at ff with 105 °C and 1.89 V (clean-clone run of 1467e51, extraction), and 49.87 degrees at 1.71 V (``make gain-crossings`` on the tree of 173b28f), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
-- ``ci-time`` and ``bench-time``: the whole CI run took 66 minutes and 385 CPU-minutes on 8 cores on a clean clone of a4bcf8c, and since the gain bench reads the tuning port on the oscillating core it no longer ends within CI's 120 minutes (clean clones of 80a260a, 95737f7 and 1467e51); in the run of 1467e51 the loop bench used 81 to 84 % of its time limit at tt and ss and ran past it at ff, and the gain bench used 57 to 58 %. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
+- ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.6 degrees at the boost code and 49.6 degrees at the default code at ff with 105 °C and 1.89 V (clean-clone run of c9baa67, extraction), and 49.87 degrees at 1.71 V (``make gain-crossings`` on the tree of 173b28f), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
+- ``ci-time`` and ``bench-time``: the whole CI run took 66 minutes and 385 CPU-minutes on 8 cores on a clean clone of a4bcf8c, and since the gain bench reads the tuning port on the oscillating core it no longer ends within CI's 120 minutes (clean clones of 80a260a, 95737f7, 1467e51 and c9baa67); the run of c9baa67 took 155.6 minutes, its loop bench 78 to 94 % of its time limit and its gain bench 38 to 50 %. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
 
@@ -1117,7 +1117,7 @@ The gain bench measures the pump current against vout at the default and the boo
 .. list-table::
    :header-rows: 1
 
-   * - gain bench, model on extraction figures (clean-clone run of 1467e51)
+   * - gain bench, model on extraction figures (clean-clone run of c9baa67)
      - tt
      - ss
      - ff
@@ -1132,7 +1132,7 @@ The gain bench measures the pump current against vout at the default and the boo
    * - K_VCO at lock on the oscillating core, settled and at once, MHz/V
      - 82.0, 70.6
      - 75.9, 67.5
-     - 82.4, 66.8
+     - 82.3, 66.8
    * - Tuning curve of short runs: lock voltage (V), slope there (MHz/V)
      - 0.988, 84.0
      - 0.754, 78.6
@@ -1148,7 +1148,7 @@ The gain bench measures the pump current against vout at the default and the boo
    * - Tuning port at once and settled, pF; lag of its charge, ns
      - 0.56, 0.65; 30.0
      - 0.55, 0.61; 37.2
-     - 0.63, 0.77; 24.8
+     - 0.63, 0.77; 25.1
    * - Icp R K_VCO against the plan (350 uA, 27 kOhm, 50 MHz/V)
      - 1.21
      - 1.07
@@ -1164,11 +1164,11 @@ The gain bench measures the pump current against vout at the default and the boo
    * - Phase margin at code 0 and code 1, degrees
      - 54.5, 53.2
      - 56.8, 55.1
-     - 50.2, 49.6
+     - 50.3, 49.6
    * - Late share a of the gain, its time constant tau (ns)
      - 0.139, 36.7
      - 0.110, 47.8
-     - 0.189, 31.4
+     - 0.189, 31.2
    * - Phase margin without the lag, degrees
      - 58.0
      - 59.6

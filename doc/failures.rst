@@ -258,7 +258,7 @@ A 20 fF ripple plate took model_agreement at ss past its row
    With the filter's own C2 at about 20 fF instead of 100, the gain bench gave 51.3 degrees at ff and 50.8 at ff with 105 °C, but the loop bench at ss gave a model error of 21.2 % of the first error against the row's 20 (clean-clone run of 95737f7, extraction), where the 100 fF plate gave 19.4 % (release run of 30abd40). The model takes C2 from the core at its operating point and K_VCO from the tuning curve; why it followed the transistor relock less closely with less of C2 in the plate was not found. The plate is back at about 100 fF.
 
 The clean-clone CI run of 80a260a did not finish in 120 minutes
-   The gain bench's tuning-port deck, two loaded oscillators over 200 ns at 6.25 ps steps, took 1200 to 1700 CPU-s (design runs of 173b28f) at each of the four gain runs of the sign-off and again in the filter fault's rerun of the gain bench at ss, which runs after the spec check on one thread. The deck now takes 10 ps steps and ends 160 ns after the step, about half its CPU time, but the clean-clone runs of 95737f7 and 1467e51 did not end within 120 minutes either, and CI stays open (``ci-time`` in ``signoff/pending``, ``doc/attempts/ci_time.rst``).
+   The gain bench's tuning-port deck, two loaded oscillators over 200 ns at 6.25 ps steps, took 1200 to 1700 CPU-s (design runs of 173b28f) at each of the four gain runs of the sign-off and again in the filter fault's rerun of the gain bench at ss, which runs after the spec check on one thread. The deck then took 10 ps steps and ended 160 ns after the step, about half its CPU time, and its stepped and held oscillators now run as two decks side by side, but the clean-clone runs of 95737f7, 1467e51 and c9baa67 did not end within 120 minutes either (155.6 minutes for c9baa67, whose filter fault took 35.1 minutes with its decks one at a time), and CI stays open (``ci-time`` in ``signoff/pending``, ``doc/attempts/ci_time.rst``).
 
 Feedback edges on the release breakpoint stalled the time step
    A behavioural feedback edge that fell on the PWL corner of the release made the pump's body nodes stall the step ("Timestep too small"). The behavioural oscillator started a quarter period later. That settling run with a behavioural oscillator is no longer kept, because the whole loop runs on transistors at every corner.

@@ -333,6 +333,35 @@ The table holds every bench and fault of the run of 073bc5b. Start and end are m
 
 The transistor relocks started 11 to 13 minutes in and took 2048 to 2198 CPU-s of ngspice each (``loop_cpu_s``), so the loop benches ended 47.8 to 51.1 minutes in. The model bench at ff started only when a gain bench gave up its slot 28 minutes in, and ended 53.5 minutes in. The faults then took 8.0 minutes side by side, the filter fault the longest: it reruns the gain bench at ss, whose chain of trim, search, tuning curve and tuning lag takes about 5 minutes even with every deck it wants, and in the fault runs the queue has room for only 3 decks at once (four faults of 2 signoff slots each, of which 3 hold command benches). ``signoff/vco_core.toml`` took 2.5 minutes after it.
 
+Attempt 6: the tuning port's two runs side by side
+--------------------------------------------------
+
+The gain bench read the oscillating core's tuning port from one deck of two loaded oscillators, 1264 to 1331 CPU-s on one thread in the clean-clone run of 1467e51, and the filter fault's rerun of the gain bench at ss waited on it after the spec check. Since b06f024 the stepped and the held oscillator run as two decks of ``benches/tuning_port.sp`` side by side, the held one with ``step=0`` so that both pass the same source corners. Both took 2531 time points over a 25 ns trial at tt, every step but the first few at the largest, are written on one 10 ps grid, and each must take nearly every step at 10 ps (``measure.largest_steps``), so the trapezoidal rule's slowing still drops out of their difference. At ff and at ff with 105 °C the gain bench gave the figures of the twin deck to within 0.03 % of K_VCO, 0.1 % of the port capacitance and 0.012 degrees of margin, with each run 556 to 585 CPU-s (``signoff sim gain --corner ff`` on the tree of b06f024, extraction).
+
+The machine's speed was read in the same session, on the first 30 ns of the loop deck of the clean-clone run of 1467e51 at tt (its release comes at 98 ns), one ngspice thread a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs at once
+     - CPU-s of each
+   * - one, alone
+     - 123.3
+   * - eight copies
+     - 147.8 to 165.4
+   * - three copies beside five copies of the two-oscillator port deck (25 ns)
+     - 151.7 to 180.6
+   * - five copies beside one other run, 40 minutes later
+     - 158.3 to 175.6
+   * - three copies beside one other run
+     - 161.9 to 170.5
+   * - one, alone beside one other run
+     - 159.3
+
+The gain bench's 2.4 ns oscillator deck ``osc_tail22`` of the same run, pinned to each of the eight cores in turn with nothing else but one run beside it, took 11.7 to 22.1 CPU-s, and on one core 11.7 and then 20.7 CPU-s a few minutes apart. So the cost of one and the same deck moves by up to 1.9 times with the load that the host puts on the machine's cores, beyond the project's own runs, and by 1.2 to 1.35 times with eight of the project's runs at once. The whole transistor relock deck at tt took 2825 CPU-s for 743.7 of its 871 ns (3.8 CPU-s a nanosecond, alone for the first 280 ns and beside up to five other runs after), so about 3300 CPU-s for the whole, against 2476 in the release run of 30abd40 and 4555 in the clean-clone run of 1467e51.
+
+The clean-clone run of ``.ci/run`` on c9baa67 (empty HOME, nothing else on the machine) took 155.6 minutes and 816 CPU-minutes, with 379 tests passing and both configurations SIGNOFF OPEN, every miss in ``signoff/pending``. The spec check of ``signoff/dratank.toml`` took 6751 s. The transistor relocks started 20 to 22 minutes in and took 4627, 4299 and 5253 CPU-s at tt, ss and ff, against 2476, 2385 and 2721 in the release run of 30abd40, and the loop bench at ff ended 113.6 minutes in, at 94 % of its limit. The gain bench took 34.1 to 44.9 minutes at tt, ss and ff, against 51.0 to 52.5 in the run of 1467e51, its two port runs 418 to 499 CPU-s each. The four faults then took 2108 s, and the filter fault alone 35.1 minutes: every deck of its gain bench started as the queue's only run, because the queue's room is the cores less signoff's registered share plus the live command benches, which in the fault runs leaves a command bench that runs alone one deck at a time, so the two port runs (589 and 663 CPU-s) ran one after the other. ``signoff/vco_core.toml`` took about 7 minutes after it.
+
 Where it stands
 ---------------
 
@@ -345,3 +374,5 @@ The specification allows a second route where a transistor relock takes over 30 
 The clean-clone CI run of 80a260a, which added the gain bench's reading of the tuning port on the oscillating core, did not finish within CI's 120 minutes: it was stopped after the spec check of ``signoff/dratank.toml`` had printed its result, with its faults and ``signoff/vco_core.toml`` still to end. That reading is one deck of two loaded oscillators, which took 1200 to 1700 CPU-s at 6.25 ps steps over 200 ns in each of the four gain runs of the spec check (tt, ss, ff and ff at 105 °C), and runs again in the filter fault's rerun of the gain bench at ss, on one thread after the spec check. The deck now takes 10 ps steps and ends 160 ns after the step, and took 1059 to 1135 CPU-s at tt, ss and ff beside the model bench (``signoff sim`` on the tree of de15dee).
 
 The clean-clone runs of 95737f7 and 1467e51, with the lighter port deck, did not end within 120 minutes either. In the run of 1467e51 the transistor relocks started 20 minutes in (the loop bench's characterisation, tuning lag and short start run, against 11 to 13 minutes in the run of a4bcf8c), and those of tt and ss took 4555 and 4749 CPU-s, against 2476 and 2385 in the release run of 30abd40 for the same deck and length, so their loop benches took 97.6 and 100.6 of their 120 minutes; the spec check alone took 7203 s, and the loop bench at ff ran past its own 120-minute limit, so its rows gave no value at ff and that run failed; it was stopped in its faults. Decks that ran in both the design run of de15dee and this run took about a fifth more CPU time here (the loop bench's oscillator runs, its tuning lag and its short start run), so the cost of a deck moved with the load of the machine as attempt 5 found, and the four port decks of the gain bench, each two loaded oscillators on one thread, added that load beside the relocks. Two changes could take the port deck's cost off the relocks and off the faults' tail, neither built here: its two twins as two decks side by side, which halves its wall time if the twins' time steps stay alike once the step has come, and a port reading shared with the loop and model benches, which would also let their models carry the port as the gain bench reads it.
+
+The run of c9baa67, with the port's two runs side by side (attempt 6), took 155.6 minutes. Two chains set it: the loop bench at ff, about 21 minutes of characterisation and short start run and then a relock of 5253 CPU-s on one thread, and after the spec check the filter fault's gain bench, whose decks ran one at a time. The relock deck costs about 3300 CPU-s at tt on this machine alone and up to 1.9 times as much as the host loads the cores, so each of the three relocks takes 55 to 100 minutes on its thread whatever else runs, and the present loop bench can't let CI end within 120 minutes here. Letting a command bench that runs alone in the fault runs use the idle cores would take about 20 minutes off the filter fault and still leave the spec check over 110 minutes. What would bring CI within its limit changes the loop bench that the architecture plans: the specification's two runs in place of a relock that takes over 30 minutes a corner (a settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock), or a relock of a fraction of its present length. Neither is built, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending``.
