@@ -90,9 +90,10 @@ ikick outn outp pulse(0 25m 0 5p 5p 30p 1)
 .options method=trap gminsteps=0
 
 * Steps of 10 ps, 31 a cycle, are enough because both runs share the trapezoidal rule's slowing, which
-* the script removes from the settled frequency. Every step is the largest, and the script holds the
-* two runs' counts of time points equal. At ff against 6.25 ps steps the gain moved by 0.7 %, the
-* port capacitance by 0.5 % and the margin by 0.1 degree, at 0.62 of the CPU time.
+* the script removes from the settled frequency. The script fails a run that took over 2 % more time
+* points than steps of tmax would give, so nearly every step of both is the largest. At ff against
+* 6.25 ps steps the gain moved by 0.7 %, the port capacitance by 0.5 % and the margin by 0.1 degree,
+* at 0.62 of the CPU time.
 .control
 set num_threads=1
 set wr_singlescale

@@ -212,15 +212,15 @@ PORT_STEP_V = 0.05           # vtune step of tuning_port.sp, small beside the tu
 PORT_STEP_S = 10e-9          # start of the step, once the swing has settled
 PORT_SKIP_S = 5e-9           # time after the step that the fits leave out, while vtune settles through the source's 1 kOhm
 PORT_STOP_S = 170e-9         # end of the record, 160 ns after the step, over three of the longest lag time constant read (47.8 ns at ss, clean-clone run of c9baa67)
-PORT_TMAX_S = 10e-12         # largest step of tuning_port.sp, 31 a cycle, which every step of both runs must take
+PORT_TMAX_S = 10e-12         # largest step of tuning_port.sp, 31 a cycle, which nearly every step of both runs must take
 PORT_MOVE_V = 0.04           # a settled lock point further from the reading is read again there, where K_VCO may have moved by over 1 %
 
 
 def tuning_port(corner, band, tail, vtune, name):
     """Gain and capacitance of the oscillating core's tuning port at vtune, from a step against an unstepped run.
 
-    The stepped run and the held one run side by side as two decks, from vtune - PORT_STEP_V/2; both take
-    every step at PORT_TMAX_S, so that the trapezoidal rule's slowing drops out of their difference.
+    The stepped run and the held one run side by side as two decks, from vtune - PORT_STEP_V/2; each must
+    take nearly every step at PORT_TMAX_S, so that the trapezoidal rule's slowing drops out of their difference.
     """
     params = {"band": band, "tail": tail, "setpoint": SETPOINT_DEFAULT, "vtune": float(vtune - PORT_STEP_V / 2),
               "tstep": PORT_STEP_S, "tstop": PORT_STOP_S, "tmax": PORT_TMAX_S}
