@@ -1,4 +1,4 @@
-* Whole loop on transistors, relock from standby with the codes held
+* Whole loop on transistors from a standby exit with the codes held
 .param vdd=1.8
 .param band=16
 .param tail=18
@@ -11,6 +11,7 @@
 .param vco_on={release-100n+logic_delay}
 .param vstart={vdd/2}
 .param vtune_hold=1
+.param ref_shift=0
 .param edge=50p
 .param tstop=300n
 .param step=6p
@@ -67,7 +68,12 @@ xicp1_drive icp1_src icp1 vdd_drive 0 clock_driver
 xicp0_drive icp0_src icp0 vdd_drive 0 clock_driver
 
 * reference, 100 MHz with a rising edge at release, through the reference driver
-vrefsrc refsrc 0 pulse(0 {vdd} {release-edge/2-10n} {edge} {edge} {5n-edge} 10n)
+* Every rising edge after the one at release comes ref_shift later, which sets the first phase
+* error that the PFD compares. The switch falls 7.5 ns after release, while both sources are
+* low for any shift within 2.5 ns.
+vrefsrc0 refsrc0 0 pulse(0 {vdd} {release-edge/2-10n} {edge} {edge} {5n-edge} 10n)
+vrefsrc1 refsrc1 0 pulse(0 {vdd} {release-edge/2-10n+ref_shift} {edge} {edge} {5n-edge} 10n)
+brefsrc refsrc 0 v = (time < release + 7.5e-9) ? v(refsrc0) : v(refsrc1)
 rrefsrc refsrc refin 50
 xrefdrive refin ref vdd_drive 0 clock_driver
 

@@ -54,7 +54,7 @@ Faults of the first review
      - Full characterisation in every bench takes over 45 minutes of CI on 8 cores.
      - blocks lock and power rows on a time-out
      - CI measures only what each figure needs, full sweeps are make targets, the loop bench gets 60 minutes.
-     - The CPU time of each bench is printed (``bench_cpu_s``, ``loop_cpu_s``) and recorded in the README.
+     - The CPU time of each bench is printed (``bench_cpu_s``, and ``settling_cpu_s`` and ``lock_cpu_s`` for the loop bench's two runs) and recorded in the README.
 
 Cases of the second review
 --------------------------
@@ -134,7 +134,7 @@ The first loop of transistors was read block by block with its benches, scripts 
      - The transistor loop started at the exact lock voltage, so it never saw the frequency error or the enable order of a relock.
      - no transistor evidence for relock
      - The loop bench starts as a relock starts: codes held, vtune preset at vmid and released, the divider released and the PFD and pump enabled on one falling reference edge, the pump at its highest code for 48 cycles and then at the default code. The model runs from the measured first error with vtune at vmid and the same pump codes.
-     - Closed. The loop bench prints the relock on transistors beside the model's (``relock_transistor_us``, ``relock_model_us``), and ``model_error_pct`` compares the two on that response. The logic takes over these enables once it exists.
+     - Closed. The loop bench's settling run (transistor PFD, pump and filter, behavioural oscillator and dividers) prints its relock beside the model's (``relock_settling_us``, ``relock_model_us``), and ``model_error_pct`` compares the two on that response; the whole transistor relock, which took over 30 minutes a corner, gave way to the specification's two runs.
    * - E
      - Estimated wire loads stood on four nets only.
      - figures a few percent optimistic
@@ -224,7 +224,7 @@ The drawn core, the logic, its plant model and the standby-exit deck were read t
      - CI had no room left: the clean-clone run took 95 minutes and 308 CPU-minutes against CI's 120, the filter fault reran the 21-minute model bench at every corner, and the model bench ran its decks one after another.
      - the next change may not land
      - A short gain bench gives the bandwidth and margin rows, so the filter fault reruns minutes. The command benches run their independent decks side by side, one ngspice thread each, with a third of the cores each. The two configurations run side by side. Each deck's CPU time is logged.
-     - Partly closed. Every deck of every bench waits in one queue that counts only its own runs against the registered shares of the signoff runs (finding AB below), with the transistor relocks first and the loop and model benches' other decks ahead of the rest, and the locked table lists the loop rows first, so the loop bench starts at every corner before any other. The clean-clone runs and their times stand in ``doc/attempts/ci_time.rst``, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending``.
+     - Partly closed. Every deck of every bench waits in one queue that counts only its own runs against the registered shares of the signoff runs (finding AB below), with the loop bench's transistor runs first and the loop and model benches' other decks ahead of the rest, and the locked table lists the loop rows first, so the loop bench starts at every corner before any other. The whole transistor relock gave way to the specification's settling run and transistor run started in lock. The clean-clone runs and their times stand in ``doc/attempts/ci_time.rst``, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending``.
    * - T
      - The model's tuning curve came from the oscillator deck with an ideal source on vtune and a 5 ps step, while the loop runs vtune on the filter at 6 ps, so the transistor loop settled 69, 37 and 178 mV above the model's lock voltage and model_agreement missed at tt and ff.
      - the model's relock, cold start and ready count rest on a model that misses its row

@@ -515,6 +515,12 @@ class LoopStart:
     lead: float               # the logic's enable lead on the release at the pins, s
     retime: float             # rising reference edge to the divider's release through its retiming flop, s
     boost_cycles: int         # boost of the logic's own exit
+    first_error: float        # first phase error at the PFD of the transistor loop enabled at vco_on, s
+    shortest_error: float     # first phase error with the enable moved to the synchroniser's shortest wait, s
+    shortest_on: float        # oscillator enable of the shortest wait, s
+    free_hz: float            # the deck's free-running oscillator at vstart before the release, Hz
+    lock_vtune: float         # vtune and C1 at which the deck's oscillator runs at N times the reference, V
+    lock_error: float         # first phase error at the shortest wait with vtune and C1 at lock_vtune, s
 
 
 def enable_lead(sequence, logic_delay):
@@ -550,24 +556,16 @@ def shifted_enable(edges, sample, vco_on):
     return float(moved)
 
 
-def divider_clock_edges(corner, found, vstart, release, vco_on, stop, boost_cycles):
-    """Rising edges of the divider clock from a short run of the loop deck that stops at stop."""
-    run = run_deck(corner, "loop", loop_params(found, vstart, release, vco_on, stop, boost_cycles), "loop_start")
-    t, divclk = (measure.read_columns(run.folder / "loop.data")[k] for k in (0, 4))
-    edges = measure.crossings(t, divclk, corner.vdd / 2, "rise")
-    if edges.size < 10:
-        raise BenchError(f"the divider clock gave {edges.size} edges in {stop * 1e9:.1f} ns")
-    say(f"loop: short run to {stop * 1e9:.3f} ns, {run.cpu:.0f} CPU-s")
-    return edges
-
-
 def loop_start(corner, found):
-    """Release, oscillator enable and boost of the transistor loop, from the logic's exit and a short run.
+    """Release, oscillator enable, boost and first phase errors of the loop, from the logic's exit and a short run.
 
-    The release sits on a rising reference edge with the enable at the logic's own lead before it. The
-    synchroniser's wait is then chosen by moving the enable by a fraction of the divider clock period.
-    vtune and C1 start where the deck's own loop would have locked before a short standby, at the lock
-    voltage of the tuning curve slowed as the deck's step slows the tank.
+    The release sits on a rising reference edge with the enable at the logic's own lead before it. The short run
+    on transistors goes past the first reference edge that the PFD compares, and gives the first phase error of
+    the loop enabled there. Moving the enable earlier by a fraction of the divider clock period puts the first
+    divider clock edge that the synchroniser takes just after the retimed release, the shortest wait, which with
+    the counter's preload gives the largest start error; the settling run starts with that error. vtune and C1
+    start where the deck's own loop would have locked before a short standby, at the lock voltage of the tuning
+    curve slowed as the deck's step slows the tank.
     """
     sequence, retime = side_by_side(lambda: exit_sequence(corner, 0.0), lambda: retime_delay(corner))
     lead = enable_lead(sequence, max(logic_delays()))
@@ -576,19 +574,59 @@ def loop_start(corner, found):
     say(f"loop: vco_en in cycle {sequence['vco_cycle']} and div_rstb in cycle {sequence['release_cycle']} of the logic's exit, "
         f"so the enable leads the release by {lead * 1e9:.3f} ns")
 
-    # Put the retimed release just ahead of a divider clock edge: with the counter's preload the shortest
-    # wait gives the largest start error
-    sample = release + retime + SYNC_SETUP_S
-    boost_cycles = sequence["boost_cycles"]
-    edges = divider_clock_edges(corner, found, vstart, release, VCO_ON_S, sample + SHORT_RUN_TAIL_S, boost_cycles)
-    vco_on = shifted_enable(edges, sample, VCO_ON_S)
-    return LoopStart(release, vstart, vco_on, lead, retime, boost_cycles)
+    stop = release + 1 / REFERENCE_HZ + FIRST_PAIR_S
+    run = run_deck(corner, "loop", loop_params(found, vstart, release, VCO_ON_S, stop, 0, ICP_DEFAULT), "loop_start", first=True)
+    t, ref, fb, _, divclk, _, _, _, diff = measure.read_columns(run.folder / "loop.data")[:9]
+    half = corner.vdd / 2
+    edges = measure.crossings(t, divclk, half, "rise")
+    shortest_on = shifted_enable(edges, release + retime + SYNC_SETUP_S, VCO_ON_S)
+    first_error = first_pair_error(t, ref, fb, release, half)
+    shortest_error = first_error - (VCO_ON_S - shortest_on)
+
+    # The run started in lock holds vtune and C1 where the deck's own oscillator runs at N times the reference.
+    # Every oscillator edge up to the first feedback edge then comes earlier by the share of the frequency change.
+    free = (t > release - FREE_RUN_S) & (t < release)
+    free_hz = measure.frequency(t[free], diff[free])
+    lock_vtune = vstart + (TARGET_HZ - free_hz) / found.kvco_curve
+    running = release + 1 / REFERENCE_HZ + shortest_error - shortest_on
+    lock_error = shortest_error - running * (1 - free_hz / TARGET_HZ)
+    say(f"loop: short run to {stop * 1e9:.3f} ns, {run.cpu:.0f} CPU-s, first error {first_error * 1e12:.1f} ps, "
+        f"{shortest_error * 1e12:.1f} ps at the shortest wait; free-running at {free_hz / 1e9:.5f} GHz, so the run started in "
+        f"lock holds {lock_vtune:.4f} V")
+    return LoopStart(release, vstart, VCO_ON_S, lead, retime, sequence["boost_cycles"], first_error, shortest_error, shortest_on,
+                     free_hz, lock_vtune, lock_error)
 
 
-def loop_params(found, vstart, release, vco_on, stop, boost_cycles=BOOST_LIMIT):
+def first_pair_error(t, ref, fb, release, level):
+    """Feedback minus reference edge time at the first reference edge that the PFD compares after the release."""
+    reference = measure.crossings(t, ref, level, "rise")
+    reference = reference[reference > release + 0.5 / REFERENCE_HZ]
+    feedback = measure.crossings(t, fb, level, "rise")
+    feedback = feedback[feedback > release]
+    if reference.size == 0 or feedback.size == 0:
+        raise BenchError(f"loop: no reference or feedback edge after the release at {release * 1e9:.3f} ns")
+    _, errors = measure.edge_errors(reference[:1], feedback, 1 / REFERENCE_HZ)
+    return float(errors[0])
+
+
+def loop_params(found, vstart, release, vco_on, stop, boost_cycles=BOOST_LIMIT, icp_boost=RELOCK_BOOST, ref_shift=0.0):
     return {"band": found.band, "tail": found.tail, "setpoint": SETPOINT_DEFAULT, "icp_default": ICP_DEFAULT,
-            "icp_boost": RELOCK_BOOST, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
-            "vco_on": float(vco_on), "vstart": float(vstart), "vtune_hold": 1, "tstop": float(stop), "step": LOOP_STEP_S}
+            "icp_boost": icp_boost, "boost_cycles": int(boost_cycles), "release": float(release), "logic_delay": max(logic_delays()),
+            "vco_on": float(vco_on), "vstart": float(vstart), "vtune_hold": 1, "tstop": float(stop), "step": LOOP_STEP_S,
+            "ref_shift": float(ref_shift)}
+
+
+def settle_params(found, start, cport, stop):
+    """Parameters of loop_settle.sp: the loop's exit and boost, and the oscillator fitted at the corner."""
+    volts, hertz = np.array(found.tuning).T
+    if volts.size != 7:
+        raise BenchError(f"loop_settle.sp takes a tuning curve of 7 points, not {volts.size}")
+    if cport <= 0:
+        raise BenchError(f"the oscillator's tuning input would be {cport * 1e12:.3f} pF")
+    params = {"icp_default": ICP_DEFAULT, "icp_boost": RELOCK_BOOST, "boost_cycles": int(start.boost_cycles), "release": float(start.release),
+              "logic_delay": max(logic_delays()), "vstart": float(found.lock_voltage()), "start_error": float(start.shortest_error),
+              "cport": float(cport), "share": float(found.lag_share), "tau": float(found.lag_tau), "tstop": float(stop), "step": SETTLE_STEP_S}
+    return params | {f"v{i}": float(v) for i, v in enumerate(volts)} | {f"f{i}": float(f) for i, f in enumerate(hertz)}
 
 
 def relock_time(times, errors, release):
@@ -617,10 +655,13 @@ def lock_reached(times, errors, aim):
     return float(times[outside[-1] + 1] if outside.size else times[0])
 
 
+LOCK_START_PS = 20.0         # first error of the run started in lock, the feedback edge late, so its first correction is up
+LOCK_CYCLES = 12             # reference edges that run compares: the first for the correction, the rows' last ten and one between
+FIRST_PAIR_S = 1.5e-9        # short run past the first compared reference edge, over the latest first feedback edge (0.97 ns)
+SETTLE_STEP_S = 10e-12       # largest step of loop_settle.sp, 5 in each feedback edge
 LOCK_AIM_PS = 25.0           # the run goes on until the model's error stays this close to zero, under the lock rows' 40 ps
 LOCK_WINDOW_CYCLES = 14      # cycles after that: the rows' last ten and four for the deck's own drift from the model
 VCO_ON_S = 1e-9              # oscillator enable of the short run, one divider clock period after the deck's start
-SHORT_RUN_TAIL_S = 1e-9      # short run past the synchroniser's sampling edge, over one divider clock period
 LOOP_STEP_S = 6e-12          # largest step of the loop deck, about 50 a cycle at 3.2 GHz
 FIRST_EDGE_MAX_S = 0.7e-9    # divider's first-edge delay at ss (0.66 ns), rounded up
 FREE_RUN_S = 8e-9            # end of the loop deck's record before the release that gives its free-running frequency
@@ -640,14 +681,13 @@ def model_relock(found, error0, cycles, start=None, slowing=0.0, boost_cycles=BO
                         boost=(boost_cycles, (found.relock_up, found.relock_down)))
 
 
-def loop_stop(found, release, guess_error, boost_end, boost_cycles, start):
-    """End of the transistor loop's run, s, from the model's relock with its filter at start (C1, vtune).
+def loop_stop(found, release, guess_error, boost_end, boost_cycles, start, slowing=0.0):
+    """End of the settling run, s, from the model's relock with its filter at start (C1, vtune).
 
-    The run goes on until the model, slowed as the deck's step will slow the tank, stays within LOCK_AIM_PS of
-    zero, then LOCK_WINDOW_CYCLES more, and at least twelve cycles past boost_end, so the last ten edges and the
-    near count are at the default code. The sign of the start error is not known, so the later sign sets the end.
+    The run goes on until the model, its tank slowed by slowing, stays within LOCK_AIM_PS of zero, then
+    LOCK_WINDOW_CYCLES more, and at least twelve cycles past boost_end, so the last ten edges and the near count
+    are at the default code. The sign of the start error is not known, so the later sign sets the end.
     """
-    slowing = measure.trapezoid_slowing([0.0, LOOP_STEP_S], TARGET_HZ)
     reached = 0.0
     for sign in (1, -1):
         guess = model_relock(found, sign * abs(guess_error), 150, start, slowing, boost_cycles)
@@ -656,82 +696,110 @@ def loop_stop(found, release, guess_error, boost_end, boost_cycles, start):
     return max(reached, boost_end + (READY_CYCLES + 4) / REFERENCE_HZ) + LOCK_WINDOW_CYCLES / REFERENCE_HZ
 
 
-def transistor_loop(corner, found):
-    """The whole loop on transistors, from a standby exit with the codes held and vtune held on the filter.
-
-    found.beside is the LoopStart of the run.
+def settling_run(corner, found, start, cport):
+    """The settling run (loop_settle.sp): PFD, pump, filter and lock detector on transistors, oscillator and dividers
+    behavioural, from the shortest wait's start error at the default lock voltage, compared with the model.
     """
-    start = found.beside
-    release, retime, boost_cycles = start.release, start.retime, start.boost_cycles
-    first_reference = release + 1 / REFERENCE_HZ
+    release, boost_cycles = start.release, start.boost_cycles
     boost_end = release + max(logic_delays()) + boost_cycles / REFERENCE_HZ
-
-    # Size the run from the model started where a short standby leaves the filter, and from the start error of
-    # the shortest wait
-    guess_error = retime + FIRST_EDGE_MAX_S - PRELOAD_COUNTS * 2 / TARGET_HZ
-    stop = loop_stop(found, release, guess_error, boost_end, boost_cycles, (start.vstart, start.vstart))
-    say(f"loop: oscillator enabled at {start.vco_on * 1e9:.3f} ns, release at {release * 1e9:.3f} ns, vtune held at "
-        f"{start.vstart:.3f} V, boost of {boost_cycles} cycles from the logic's exit, running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop", loop_params(found, start.vstart, release, start.vco_on, stop, boost_cycles), first=True)
-    t, ref, fb, vtune, divclk, rstb, supply, c1_node, diff, near = measure.read_columns(run.folder / "loop.data")
+    vstart = found.lock_voltage()
+    stop = loop_stop(found, release, start.shortest_error, boost_end, boost_cycles, (vstart, vstart))
+    say(f"loop: settling run from {start.shortest_error * 1e12:.1f} ps and {vstart:.3f} V, boost of {boost_cycles} cycles, "
+        f"running to {stop * 1e6:.3f} us")
+    run = run_deck(corner, "loop_settle", settle_params(found, start, cport, stop), first=True)
+    t, ref, fb, vtune, c1_node, near = measure.read_columns(run.folder / "settle.data")[:6]
     half = corner.vdd / 2
-    # The retiming flop has no reset, so it may pass a short pulse before the first reference edge
-    released = measure.crossings(t, rstb, half, "rise")
-    released = released[released > release - 0.5 / REFERENCE_HZ]
-    if released.size != 1:
-        raise BenchError(f"loop: rstb rose {released.size} times around the release")
-    released = float(released[0])
-    clock = measure.crossings(t, divclk, half, "rise")
-    clock = clock[clock > released]
-    if clock.size == 0:
-        raise BenchError("loop: the divider clock has no edge after the release")
     reference = measure.crossings(t, ref, half, "rise")
     # The reference edge of the release itself reaches the PFD before it wakes, so pairs start at the next
     reference = reference[reference > release + 0.5 / REFERENCE_HZ]
     feedback = measure.crossings(t, fb, half, "rise")
     feedback = feedback[feedback > release]
     times, errors = measure.edge_errors(reference, feedback, 1 / REFERENCE_HZ)
-    if times.size < reference.size - 1 or times[0] > first_reference + 1e-9:
-        raise BenchError(f"loop: {times.size} edge pairs of {reference.size} reference edges, the first at {times[0] * 1e9:.2f} ns")
+    if times.size < reference.size - 1 or times[0] > release + 1 / REFERENCE_HZ + 1e-9:
+        raise BenchError(f"loop: {times.size} edge pairs of {reference.size} reference edges in the settling run, the first at {times[0] * 1e9:.2f} ns")
 
-    # Compare with the model started from the same filter state, its tank slowed as the deck's steps slow it
-    slowing = measure.trapezoid_slowing(t[t > release], TARGET_HZ)
-    # vtune carries the tank's second harmonic, so its start is the mean over the nanosecond before the first edge
+    # The model starts from the same first error and filter state, with the same tuning curve and lag
     before = (t > times[0] - START_WINDOW_S) & (t <= times[0])
     filter_start = (float(np.interp(times[0], t, c1_node)), float(np.mean(vtune[before])))
-    simulated = model_relock(found, errors[0], times.size - 1, filter_start, slowing, boost_cycles)
+    simulated = model_relock(found, errors[0], times.size - 1, filter_start, 0.0, boost_cycles)
     np.savetxt(corner.folder / "lock_transient.csv", np.column_stack([times - release, errors, simulated]), delimiter=",",
-               header="t_s,error_transistor_s,error_model_s", comments="")
+               header="t_s,error_settling_run_s,error_model_s", comments="")
     relock, final = relock_time(times, errors, release)
     relock_model, _ = relock_time(times, simulated, release)
-    near_cycles = measure.near_run(t, near, reference, half, boost_end)
-
-    # Check the model's tuning curve against the deck's own oscillator before the release
-    free = (t > release - FREE_RUN_S) & (t < release)
-    free_hz = measure.frequency(t[free], diff[free])
-    free_vtune = float(np.mean(vtune[free]))
     last = t > t[-1] - 100e-9
     return {
         "start_error_ps": errors[0] * 1e12,
-        "sync_wait_ps": (clock[0] - released) * 1e12,
         "start_vtune_v": filter_start[1],
         "start_c1_v": filter_start[0],
-        "relock_transistor_us": relock * 1e6,
+        "relock_settling_us": relock * 1e6,
         "relock_model_us": relock_model * 1e6,
         "settled_error_ps": final * 1e12,
-        "lock_error_ps": abs(measure.worst(errors[-10:])) * 1e12,
-        "near_cycles_after_boost": near_cycles,
+        "near_cycles_after_boost": measure.near_run(t, near, reference, half, boost_end),
         "boost_end_us": (boost_end - release) * 1e6,
         "boost_cycles": boost_cycles,
-        "retime_delay_ps": retime * 1e12,
-        "vco_lead_ns": (release - start.vco_on) * 1e9,
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
-        "step_slowing_pct": 100 * slowing,
-        "free_run_offset_pct": 100 * (free_hz / (found.frequency(free_vtune) * (1 - slowing)) - 1),
-        "power_mw": -float(np.mean(supply[last])) * corner.vdd * 1e3,
         "vtune_final_v": float(np.mean(vtune[last])),
-        "loop_run_ns": (t[-1] - release) * 1e9,
-        "loop_cpu_s": run.cpu,
+        "settling_run_ns": (t[-1] - release) * 1e9,
+        "settling_cpu_s": run.cpu,
+    }
+
+
+def lock_run(corner, found, start):
+    """The whole loop on transistors (loop.sp), started in lock: ten reference cycles and two more from a standby
+    exit at the shortest wait, with vtune and C1 held where the deck's oscillator runs at N times the reference, the
+    pump at its default code and the reference moved so that the first compared feedback edge comes LOCK_START_PS late.
+    """
+    release = start.release
+    stop = release + LOCK_CYCLES / REFERENCE_HZ + 1e-9
+    shift = start.lock_error - LOCK_START_PS * 1e-12
+    say(f"loop: transistor run started in lock at {start.lock_vtune:.4f} V, reference moved by {shift * 1e12:.1f} ps, running to {stop * 1e9:.1f} ns")
+    params = loop_params(found, start.lock_vtune, release, start.shortest_on, stop, 0, ICP_DEFAULT, shift)
+    run = run_deck(corner, "loop", params, "loop_lock", first=True)
+    t, ref, fb, vtune, divclk, rstb, supply, _, diff = measure.read_columns(run.folder / "loop.data")[:9]
+    half = corner.vdd / 2
+    # The retiming flop has no reset, so it may pass a short pulse before the first reference edge
+    released = measure.crossings(t, rstb, half, "rise")
+    released = released[released > release - 0.5 / REFERENCE_HZ]
+    if released.size != 1:
+        raise BenchError(f"loop: rstb rose {released.size} times around the release")
+    clock = measure.crossings(t, divclk, half, "rise")
+    clock = clock[clock > released[0]]
+    if clock.size == 0:
+        raise BenchError("loop: the divider clock has no edge after the release")
+    reference = measure.crossings(t, ref, half, "rise")
+    reference = reference[reference > release + 0.5 / REFERENCE_HZ]
+    feedback = measure.crossings(t, fb, half, "rise")
+    feedback = feedback[feedback > release]
+    times, errors = measure.edge_errors(reference, feedback, 1 / REFERENCE_HZ)
+    if times.size != LOCK_CYCLES:
+        raise BenchError(f"loop: {times.size} edge pairs of the {LOCK_CYCLES} that the run started in lock compares")
+    paired = feedback[np.searchsorted(feedback, times + errors - 1e-12)]
+    counts = measure.cycle_counts(t, diff, paired)
+    move = measure.correction(t, vtune, times[0], 1 / REFERENCE_HZ)
+
+    # The model's tuning curve against the deck's own oscillator at vstart (short run), and the free-running
+    # frequency at the lock voltage before the release
+    slowing = measure.trapezoid_slowing(t[t > release], TARGET_HZ)
+    free = (t > release - FREE_RUN_S) & (t < release)
+    free_hz = measure.frequency(t[free], diff[free])
+    last = t > t[-1] - 100e-9
+    return {
+        "lock_first_error_ps": errors[0] * 1e12,
+        "lock_error_ps": abs(measure.worst(errors[-10:])) * 1e12,
+        "divide_count_min": int(counts.min()),
+        "divide_count_max": int(counts.max()),
+        "correction_mv": move * 1e3,
+        "correction_sign": int(np.sign(move) * np.sign(errors[0])),
+        "lock_vtune_v": start.lock_vtune,
+        "sync_wait_ps": (clock[0] - released[0]) * 1e12,
+        "retime_delay_ps": start.retime * 1e12,
+        "vco_lead_ns": (release - start.shortest_on) * 1e9,
+        "step_slowing_pct": 100 * slowing,
+        "free_run_offset_pct": 100 * (start.free_hz / (found.frequency(start.vstart) * (1 - slowing)) - 1),
+        "lock_free_run_offset_pct": 100 * (free_hz / TARGET_HZ - 1),
+        "power_mw": -float(np.mean(supply[last])) * corner.vdd * 1e3,
+        "lock_run_ns": (t[-1] - release) * 1e9,
+        "lock_cpu_s": run.cpu,
     }
 
 
@@ -991,13 +1059,17 @@ def model_bench(corner):
 
 
 def loop_bench(corner):
-    """Loop parameters, then the whole loop on transistors compared with the model.
+    """Loop parameters, then the settling run compared with the model and the transistor run started in lock.
 
-    Its decks queue ahead of the other benches', so that the long transistor relock starts early in a sign-off run.
+    A whole relock on transistors takes over 30 minutes a corner, so the two runs serve in its place. Their decks
+    queue ahead of the other benches', so that they start early in a sign-off run.
     """
     queue_ahead()
-    found = characterise(corner, full=False, beside=lambda found: loop_start(corner, found))
-    return loop_figures(found) | transistor_loop(corner, found)
+    found = characterise(corner, full=False, beside=lambda found: side_by_side(lambda: loop_start(corner, found),
+                                                                               lambda: filter_values(corner, "filter_pump", {"icp": ICP_DEFAULT})))
+    start, (_, _, c2_pump) = found.beside
+    settling, locked = side_by_side(lambda: settling_run(corner, found, start, found.c2 - c2_pump), lambda: lock_run(corner, found, start))
+    return loop_figures(found) | {"tuning_input_pf": (found.c2 - c2_pump) * 1e12} | settling | locked
 
 
 def gain_bench(corner):

@@ -522,3 +522,34 @@ def tuning_port(t, stepped, held, charge_stepped, charge_held, vtune_stepped, vt
     mean = 0.5 * (frequency(t[last], stepped[last]) + frequency(t[last], held[last]))
     mean /= 1 - trapezoid_slowing(t[last], mean)
     return TuningPort(settled / size, share_once, tau, charge / size, (charge - charge_late) / size, charge_tau, float(mean))
+
+
+def cycle_counts(t, v, edges):
+    """Rising zero crossings of v between each pair of consecutive edges, counted from each edge to just before the next."""
+    t, v = _series(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the count needs two edges or more, in order")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError("an edge lies outside the record")
+    rising = crossings(t, v, 0.0, "rise")
+    return np.diff(np.searchsorted(rising, edges)).astype(int)
+
+
+def correction(t, v, edge, period, window=5e-9):
+    """Move of v's mean over the period after edge from its mean over the window before edge.
+
+    v is a tuning voltage that carries the tank's ripple, so each side is a mean over many of its cycles.
+    """
+    t, v = _series(t, v)
+    if not (period > 0 and window > 0 and math.isfinite(period) and math.isfinite(window) and math.isfinite(edge)):
+        raise MeasureError("the edge, period and window must be finite, and the period and window positive")
+    if edge - window < t[0] or edge + period > t[-1]:
+        raise MeasureError("the record does not cover the window before the edge and the period after it")
+
+    def mean(start, stop):
+        inside = t[(t > start) & (t < stop)]
+        grid = np.concatenate([[start], inside, [stop]])
+        return float(np.trapezoid(np.interp(grid, t, v), grid) / (stop - start))
+
+    return mean(edge, edge + period) - mean(edge - window, edge)

@@ -26,9 +26,9 @@ def tuning_curves(bands_csv, vdd, out):
 
 
 def lock_transient(transient_csv, out):
-    t, transistor, model = np.loadtxt(transient_csv, delimiter=",", skiprows=1).T
+    t, settling, model = np.loadtxt(transient_csv, delimiter=",", skiprows=1).T
     figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot(t * 1e6, transistor * 1e12, "o", markersize=2.5, label="transistors")
+    axes.plot(t * 1e6, settling * 1e12, "o", markersize=2.5, label="settling run (behavioural oscillator)")
     axes.plot(t * 1e6, model * 1e12, "-", label="model")
     axes.axhline(0, color="0.6", linewidth=0.6)
     axes.set_xlabel("time after the divider's release (us)")

@@ -351,6 +351,29 @@ def test_shifted_enable_refuses_a_short_garbled_or_early_record():
         bench.shifted_enable(edges, 20e-9, 0.1e-9)
 
 
+def square(t, first_rise, period=10e-9, vdd=1.8):
+    """A clock whose rising edges come at first_rise and every period after, with 50 ps edges."""
+    phase = np.mod(t - first_rise + 25e-12, period)
+    level = np.clip(phase / 50e-12, 0, 1) - np.clip((phase - period / 2) / 50e-12, 0, 1)
+    return np.where(t >= first_rise - 25e-12, vdd * level, 0.0)
+
+
+@pytest.mark.parametrize("error", [0.3e-9, -0.45e-9, 0.02e-9])
+def test_first_pair_error_reads_the_first_compared_edges(error):
+    print(f"first pair: reference edges from 88 ns every 10 ns, release at 98 ns, feedback first at 108 ns {error * 1e12:+.0f} ps")
+    t = np.arange(0, 112e-9, 1e-12)
+    ref, fb = square(t, 88e-9), square(t, 108e-9 + error)
+    assert bench.first_pair_error(t, ref, fb, 98e-9, 0.9) == pytest.approx(error, abs=1e-13)
+
+
+def test_first_pair_error_refuses_a_run_without_the_edges():
+    t = np.arange(0, 112e-9, 1e-12)
+    with pytest.raises(decks.BenchError):
+        bench.first_pair_error(t, square(t, 88e-9), np.zeros_like(t), 98e-9, 0.9)
+    with pytest.raises(decks.BenchError):
+        bench.first_pair_error(t[t < 104e-9], square(t, 88e-9)[t < 104e-9], square(t, 108e-9)[t < 104e-9], 98e-9, 0.9)
+
+
 def settling_model(outside):
     """A model relock whose error leaves the 25 ps aim for the last time at cycle outside[sign], recording its starts."""
     starts = []

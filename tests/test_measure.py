@@ -402,3 +402,53 @@ def test_largest_steps_refuses_a_garbled_count():
     for points, stop, largest in ((0, 25e-9, 10e-12), (float("nan"), 25e-9, 10e-12), (2531, -25e-9, 10e-12), (2531, 25e-9, 0.0)):
         with pytest.raises(MeasureError, match="can't be read"):
             measure.largest_steps(points, stop, largest)
+
+
+def _divided(cycles_each, period=10e-9):
+    """A 3.2 GHz-like sine whose count of cycles in each feedback period is given, and the feedback edges."""
+    edges = np.cumsum([0.0] + [period] * len(cycles_each)) + 1e-9
+    t, v = [], []
+    for start, count in zip(edges[:-1], cycles_each):
+        grid = np.linspace(start, start + period, 40 * count, endpoint=False)
+        t.append(grid)
+        # the phase starts a quarter cycle past a rising crossing, so no crossing falls on an edge
+        v.append(np.sin(2 * np.pi * (count * (grid - start) / period + 0.25)))
+    return np.concatenate(t), np.concatenate(v), edges
+
+
+def test_cycle_counts_reads_each_feedback_period():
+    t, v, edges = _divided([32, 32, 31, 33, 16])
+    assert list(measure.cycle_counts(t, v, edges[:-1])) == [32, 32, 31, 33]
+    # a divider that counts twice as far is caught
+    t, v, edges = _divided([64, 64, 64])
+    assert list(measure.cycle_counts(t, v, edges[:-1])) == [64, 64]
+
+
+def test_cycle_counts_refuses_garbled_edges():
+    t, v, edges = _divided([32, 32, 32])
+    for bad in (edges[:1], edges[::-1], np.array([edges[0], np.nan]), np.array([t[0] - 1e-9, edges[1]]), np.array([edges[0], t[-1] + 1e-9])):
+        with pytest.raises(MeasureError):
+            measure.cycle_counts(t, v, bad)
+
+
+def test_correction_reads_the_move_of_the_mean_with_its_sign():
+    t = np.linspace(0, 30e-9, 30001)
+    ripple = 0.01 * np.sin(2 * np.pi * 6.4e9 * t)
+    for move in (2e-3, -5e-3):
+        v = 0.9 + ripple + np.where(t >= 10e-9, move, 0.0)
+        assert measure.correction(t, v, 10e-9, 10e-9) == pytest.approx(move, abs=1e-4)
+    # a ramp after the edge counts at its mean over the period, half its end
+    v = 0.9 + np.where(t >= 10e-9, 1e6 * (t - 10e-9), 0.0)
+    assert measure.correction(t, v, 10e-9, 10e-9) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_correction_refuses_a_short_or_garbled_record():
+    t = np.linspace(0, 30e-9, 3001)
+    v = np.full_like(t, 0.9)
+    for edge, period, window in ((4.5e-9, 10e-9, 5e-9), (25e-9, 10e-9, 1e-9), (10e-9, -10e-9, 1e-9), (10e-9, 10e-9, 0.0), (math.nan, 10e-9, 1e-9)):
+        with pytest.raises(MeasureError):
+            measure.correction(t, v, edge, period, window)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.correction(t, garbled, 10e-9, 10e-9)
