@@ -510,17 +510,14 @@ PLANNED_LOOP_GAIN = 350e-6 * 27e3 * 50e6   # Icp R K_VCO of the loop plan, Hz
 @dataclasses.dataclass
 class LoopStart:
     release: float            # rising reference edge on which the divider and pump start, s
-    vstart: float             # vtune and C1 at the start, V
-    vco_on: float             # oscillator enable at its pin, s
+    vstart: float             # vtune and C1 of the first short run, the slowed tuning curve's lock voltage, V
+    vco_on: float             # oscillator enable at its pin at the shortest wait, s
     lead: float               # the logic's enable lead on the release at the pins, s
     retime: float             # rising reference edge to the divider's release through its retiming flop, s
     boost_cycles: int         # boost of the logic's own exit
-    first_error: float        # first phase error at the PFD of the transistor loop enabled at vco_on, s
-    shortest_error: float     # first phase error with the enable moved to the synchroniser's shortest wait, s
-    shortest_on: float        # oscillator enable of the shortest wait, s
+    first_error: float        # first phase error at the PFD at the shortest wait with vtune and C1 at lock_vtune, s
     free_hz: float            # the deck's free-running oscillator at vstart before the release, Hz
     lock_vtune: float         # vtune and C1 at which the deck's oscillator runs at N times the reference, V
-    lock_error: float         # first phase error at the shortest wait with vtune and C1 at lock_vtune, s
 
 
 def enable_lead(sequence, logic_delay):
@@ -557,15 +554,17 @@ def shifted_enable(edges, sample, vco_on):
 
 
 def loop_start(corner, found):
-    """Release, oscillator enable, boost and first phase errors of the loop, from the logic's exit and a short run.
+    """Release, oscillator enable, boost and first phase error of the loop, from the logic's exit and two short runs.
 
-    The release sits on a rising reference edge with the enable at the logic's own lead before it. The short run
-    on transistors goes past the first reference edge that the PFD compares, and gives the first phase error of
-    the loop enabled there. Moving the enable earlier by a fraction of the divider clock period puts the first
-    divider clock edge that the synchroniser takes just after the retimed release, the shortest wait, which with
-    the counter's preload gives the largest start error; the settling run starts with that error. vtune and C1
-    start where the deck's own loop would have locked before a short standby, at the lock voltage of the tuning
-    curve slowed as the deck's step slows the tank.
+    The release sits on a rising reference edge with the enable at the logic's own lead before it. A first short
+    run on transistors, with vtune and C1 at the lock voltage of the tuning curve slowed as the deck's step slows
+    the tank, gives the divider clock edges and the deck's free-running frequency before the release. Moving the
+    enable earlier by a fraction of the divider clock period puts the first divider clock edge at or after the
+    retimed release plus the synchroniser's setup on it, the shortest wait, which with the counter's preload
+    gives the largest start error. A second short run at that enable, with vtune and C1 where the free-running
+    oscillator runs at N times the reference, goes past the first reference edge that the PFD compares and reads
+    that error. The run started in lock repeats the second run's start exactly, and the settling run starts
+    with its error.
     """
     sequence, retime = side_by_side(lambda: exit_sequence(corner, 0.0), lambda: retime_delay(corner))
     lead = enable_lead(sequence, max(logic_delays()))
@@ -574,27 +573,24 @@ def loop_start(corner, found):
     say(f"loop: vco_en in cycle {sequence['vco_cycle']} and div_rstb in cycle {sequence['release_cycle']} of the logic's exit, "
         f"so the enable leads the release by {lead * 1e9:.3f} ns")
 
-    stop = release + 1 / REFERENCE_HZ + FIRST_PAIR_S
-    run = run_deck(corner, "loop", loop_params(found, vstart, release, VCO_ON_S, stop, 0, ICP_DEFAULT), "loop_start", first=True)
-    t, ref, fb, _, divclk, _, _, _, diff = measure.read_columns(run.folder / "loop.data")[:9]
+    sample = release + retime + SYNC_SETUP_S
+    run = run_deck(corner, "loop", loop_params(found, vstart, release, VCO_ON_S, sample + SHORT_RUN_TAIL_S, 0, ICP_DEFAULT), "loop_start",
+                   first=True)
+    t, _, _, _, divclk, _, _, _, diff = measure.read_columns(run.folder / "loop.data")[:9]
     half = corner.vdd / 2
-    edges = measure.crossings(t, divclk, half, "rise")
-    shortest_on = shifted_enable(edges, release + retime + SYNC_SETUP_S, VCO_ON_S)
-    first_error = first_pair_error(t, ref, fb, release, half)
-    shortest_error = first_error - (VCO_ON_S - shortest_on)
-
-    # The run started in lock holds vtune and C1 where the deck's own oscillator runs at N times the reference.
-    # Every oscillator edge up to the first feedback edge then comes earlier by the share of the frequency change.
+    shortest_on = shifted_enable(measure.crossings(t, divclk, half, "rise"), sample, VCO_ON_S)
     free = (t > release - FREE_RUN_S) & (t < release)
     free_hz = measure.frequency(t[free], diff[free])
     lock_vtune = vstart + (TARGET_HZ - free_hz) / found.kvco_curve
-    running = release + 1 / REFERENCE_HZ + shortest_error - shortest_on
-    lock_error = shortest_error - running * (1 - free_hz / TARGET_HZ)
-    say(f"loop: short run to {stop * 1e9:.3f} ns, {run.cpu:.0f} CPU-s, first error {first_error * 1e12:.1f} ps, "
-        f"{shortest_error * 1e12:.1f} ps at the shortest wait; free-running at {free_hz / 1e9:.5f} GHz, so the run started in "
-        f"lock holds {lock_vtune:.4f} V")
-    return LoopStart(release, vstart, VCO_ON_S, lead, retime, sequence["boost_cycles"], first_error, shortest_error, shortest_on,
-                     free_hz, lock_vtune, lock_error)
+    say(f"loop: short run to {(sample + SHORT_RUN_TAIL_S) * 1e9:.3f} ns, {run.cpu:.0f} CPU-s, free-running at {free_hz / 1e9:.5f} GHz, "
+        f"so the run started in lock holds {lock_vtune:.4f} V, enabled at {shortest_on * 1e9:.3f} ns")
+
+    stop = release + 1 / REFERENCE_HZ + FIRST_PAIR_S
+    run = run_deck(corner, "loop", loop_params(found, lock_vtune, release, shortest_on, stop, 0, ICP_DEFAULT), "loop_first", first=True)
+    t, ref, fb = measure.read_columns(run.folder / "loop.data")[:3]
+    first_error = first_pair_error(t, ref, fb, release, half)
+    say(f"loop: second short run to {stop * 1e9:.3f} ns, {run.cpu:.0f} CPU-s, first error {first_error * 1e12:.1f} ps at the shortest wait")
+    return LoopStart(release, vstart, shortest_on, lead, retime, sequence["boost_cycles"], first_error, free_hz, lock_vtune)
 
 
 def first_pair_error(t, ref, fb, release, level):
@@ -616,7 +612,7 @@ def loop_params(found, vstart, release, vco_on, stop, boost_cycles=BOOST_LIMIT, 
             "ref_shift": float(ref_shift)}
 
 
-def settle_params(found, start, cport, stop):
+def settle_params(found, start, cport, stop, start_error):
     """Parameters of loop_settle.sp: the loop's exit and boost, and the oscillator fitted at the corner."""
     volts, hertz = np.array(found.tuning).T
     if volts.size != 7:
@@ -624,7 +620,7 @@ def settle_params(found, start, cport, stop):
     if cport <= 0:
         raise BenchError(f"the oscillator's tuning input would be {cport * 1e12:.3f} pF")
     params = {"icp_default": ICP_DEFAULT, "icp_boost": RELOCK_BOOST, "boost_cycles": int(start.boost_cycles), "release": float(start.release),
-              "logic_delay": max(logic_delays()), "vstart": float(found.lock_voltage()), "start_error": float(start.shortest_error),
+              "logic_delay": max(logic_delays()), "vstart": float(found.lock_voltage()), "start_error": float(start_error),
               "cport": float(cport), "share": float(found.lag_share), "tau": float(found.lag_tau), "tstop": float(stop), "step": SETTLE_STEP_S}
     return params | {f"v{i}": float(v) for i, v in enumerate(volts)} | {f"f{i}": float(f) for i, f in enumerate(hertz)}
 
@@ -658,6 +654,7 @@ def lock_reached(times, errors, aim):
 LOCK_START_PS = 20.0         # first error of the run started in lock, the feedback edge late, so its first correction is up
 LOCK_CYCLES = 12             # reference edges that run compares: the first for the correction, the rows' last ten and one between
 FIRST_PAIR_S = 1.5e-9        # short run past the first compared reference edge, over the latest first feedback edge (0.97 ns)
+SHORT_RUN_TAIL_S = 1e-9      # short run past the synchroniser's sampling edge, over one divider clock period
 SETTLE_STEP_S = 10e-12       # largest step of loop_settle.sp, 5 in each feedback edge
 LOCK_AIM_PS = 25.0           # the run goes on until the model's error stays this close to zero, under the lock rows' 40 ps
 LOCK_WINDOW_CYCLES = 14      # cycles after that: the rows' last ten and four for the deck's own drift from the model
@@ -703,12 +700,19 @@ def settling_run(corner, found, start, cport):
     release, boost_cycles = start.release, start.boost_cycles
     boost_end = release + max(logic_delays()) + boost_cycles / REFERENCE_HZ
     vstart = found.lock_voltage()
-    stop = loop_stop(found, release, start.shortest_error, boost_end, boost_cycles, (vstart, vstart))
-    say(f"loop: settling run from {start.shortest_error * 1e12:.1f} ps and {vstart:.3f} V, boost of {boost_cycles} cycles, "
+    stop = loop_stop(found, release, start.first_error, boost_end, boost_cycles, (vstart, vstart))
+    say(f"loop: settling run from {start.first_error * 1e12:.1f} ps and {vstart:.3f} V, boost of {boost_cycles} cycles, "
         f"running to {stop * 1e6:.3f} us")
-    run = run_deck(corner, "loop_settle", settle_params(found, start, cport, stop), first=True)
-    t, ref, fb, vtune, c1_node, near = measure.read_columns(run.folder / "settle.data")[:6]
+    # The feedback edge reaches the PFD through the divider's last stage, later than the reference through its
+    # driver, so a short run past the first compared edge reads that offset, and the whole run takes it off
     half = corner.vdd / 2
+    probe = run_deck(corner, "loop_settle", settle_params(found, start, cport, release + 1 / REFERENCE_HZ + FIRST_PAIR_S, 0.0), "loop_settle_first",
+                     first=True)
+    t, ref, fb = measure.read_columns(probe.folder / "settle.data")[:3]
+    offset = first_pair_error(t, ref, fb, release, half)
+    say(f"loop: the settling run's feedback edge lags its behavioural source by {offset * 1e12:.1f} ps against the reference")
+    run = run_deck(corner, "loop_settle", settle_params(found, start, cport, stop, start.first_error - offset), first=True)
+    t, ref, fb, vtune, c1_node, near = measure.read_columns(run.folder / "settle.data")[:6]
     reference = measure.crossings(t, ref, half, "rise")
     # The reference edge of the release itself reaches the PFD before it wakes, so pairs start at the next
     reference = reference[reference > release + 0.5 / REFERENCE_HZ]
@@ -740,7 +744,8 @@ def settling_run(corner, found, start, cport):
         "model_error_pct": 100 * float(np.max(np.abs(errors - simulated))) / abs(errors[0]),
         "vtune_final_v": float(np.mean(vtune[last])),
         "settling_run_ns": (t[-1] - release) * 1e9,
-        "settling_cpu_s": run.cpu,
+        "feedback_offset_ps": offset * 1e12,
+        "settling_cpu_s": run.cpu + probe.cpu,
     }
 
 
@@ -751,9 +756,9 @@ def lock_run(corner, found, start):
     """
     release = start.release
     stop = release + LOCK_CYCLES / REFERENCE_HZ + 1e-9
-    shift = start.lock_error - LOCK_START_PS * 1e-12
+    shift = start.first_error - LOCK_START_PS * 1e-12
     say(f"loop: transistor run started in lock at {start.lock_vtune:.4f} V, reference moved by {shift * 1e12:.1f} ps, running to {stop * 1e9:.1f} ns")
-    params = loop_params(found, start.lock_vtune, release, start.shortest_on, stop, 0, ICP_DEFAULT, shift)
+    params = loop_params(found, start.lock_vtune, release, start.vco_on, stop, 0, ICP_DEFAULT, shift)
     run = run_deck(corner, "loop", params, "loop_lock", first=True)
     t, ref, fb, vtune, divclk, rstb, supply, _, diff = measure.read_columns(run.folder / "loop.data")[:9]
     half = corner.vdd / 2
@@ -793,7 +798,7 @@ def lock_run(corner, found, start):
         "lock_vtune_v": start.lock_vtune,
         "sync_wait_ps": (clock[0] - released[0]) * 1e12,
         "retime_delay_ps": start.retime * 1e12,
-        "vco_lead_ns": (release - start.shortest_on) * 1e9,
+        "vco_lead_ns": (release - start.vco_on) * 1e9,
         "step_slowing_pct": 100 * slowing,
         "free_run_offset_pct": 100 * (start.free_hz / (found.frequency(start.vstart) * (1 - slowing)) - 1),
         "lock_free_run_offset_pct": 100 * (free_hz / TARGET_HZ - 1),
@@ -1073,7 +1078,12 @@ def loop_bench(corner):
 
 
 def gain_bench(corner):
-    """Pump current, filter and the oscillating core's tuning port at the lock point, and the sampled loop's bandwidth and margin."""
+    """Pump current, filter and the oscillating core's tuning port at the lock point, and the sampled loop's bandwidth and margin.
+
+    Its decks queue ahead of the tail_step bench's, since its chain of trim, search, tuning curve and port reading is
+    one of the longest of a sign-off run.
+    """
+    queue_ahead()
     found = characterise(corner, full=False, port=True)
     return loop_figures(found) | {
         "vtune_curve_lock_v": found.lock_voltage(),

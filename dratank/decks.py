@@ -29,8 +29,8 @@ ICP_CODES_UA = (260.0, 350.0, 440.0, 530.0)
 # shares plus the live command benches, and the two together never run more ngspice than cores. The
 # Makefile registers each signoff run's share; a bench under a signoff run that registered none takes
 # signoff's default share, all the cores. Decks start by rank, then in arrival order: the loop bench's
-# transistor runs, which set the sign-off's wall time, first, then the decks of the loop and model
-# benches, whose chains of rounds are the longest, then the rest. Nothing here looks at or signals a process that the
+# transistor runs first, then the decks of the loop, model and gain benches, whose chains of rounds
+# are the longest, then the rest. Nothing here looks at or signals a process that the
 # project did not start.
 CORES = len(os.sched_getaffinity(0))
 POOL = Path(os.environ.get("DRATANK_POOL", f"/tmp/dratank-decks-{os.getuid()}"))
