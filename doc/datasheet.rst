@@ -479,25 +479,25 @@ The specification's rows at each corner, with the margin to each limit. A row he
      - model, estimated
    * - lock_typical and lock_corners: largest phase error over the last ten cycles, ps
      - at most 40
-     - 6.7
-     - 2.2
-     - 7.9
-     - 32.1 ps (ff)
-     - loop, extraction
-   * - model_agreement: model against transistors, % of the first error
+     - 15.2
+     - 18.0
+     - 14.6
+     - 22.0 ps (ss)
+     - loop, transistor run started in lock, extraction (clean-clone CI run of 9a23170)
+   * - model_agreement: model against the settling run, % of the first error
      - at most 20
-     - 12.0
-     - 19.4
-     - 15.9
-     - 0.6 points (ss)
-     - loop against model
+     - 13.3
+     - 7.6
+     - 16.3
+     - 3.7 points (ff)
+     - loop, settling run against model (clean-clone CI run of 9a23170)
    * - power of the locked loop, mW
      - at most 36 at tt
      - 13.1
      - 13.4
      - 13.3
      - 22.9 mW (tt)
-     - loop, extraction
+     - loop, transistor run started in lock, extraction (clean-clone CI run of 9a23170)
    * - relock, us
      - at most 1
      - 0.7055
@@ -582,12 +582,24 @@ The project's own rows, which the sign-off run holds beside the specification's:
      - 144.6
      - 85.5
      - retime, schematic
-   * - loop_near_qualified: cycles of ``near`` after the boost on transistors
+   * - loop_near_qualified: cycles of ``near`` after the boost in the settling run, lock detector on transistors
      - at least 8
      - 26
      - 26
      - 26
-     - loop, extraction
+     - loop, settling run (clean-clone CI run of 9a23170)
+   * - lock_cycles_count_low and lock_cycles_count_high: oscillator cycles in each feedback period, transistor run started in lock
+     - 32
+     - 32 to 32
+     - 32 to 32
+     - 32 to 32
+     - loop, extraction (clean-clone CI run of 9a23170)
+   * - lock_cycles_correction: sign of vtune's move over the first cycle times that of the first error, transistor run started in lock
+     - at least 1
+     - 1 (+7.7 mV for +19.9 ps)
+     - 1 (+3.8 mV for +19.9 ps)
+     - 1 (+9.0 mV for +20.0 ps)
+     - loop, extraction (clean-clone CI run of 9a23170)
    * - relock_hold, relock_ready_time, relock_ready_settled, relock_ready_settled_hold, hold_drift, standby_frequency
      - see Standby entry and exit
      -
@@ -933,7 +945,7 @@ Rows that are not met:
 - ``crossing-peak-detector``: at slow and cold the detector's thresholds fall 21 %, and at two hot crossings they rise 16 to 18 %, so the trimmed swing would sit near 0.64 V and 0.95 V there instead of 0.80 V (section Corner crossings). The sign-off corners are not affected.
 - ``static-phase-mismatch-25ps``: the 3 sigma of the static phase error over 15 mismatch samples misses the design review's 25 ps at ss (26.5 ps, and 21.8 and 14.1 ps at tt and ff), though the specification's 40 ps is met with margin (section Performance). Three attempts are recorded in ``doc/attempts/static_phase_mismatch.rst``.
 - ``phase_margin_boost`` and ``phase_margin_fast_hot``: with the tuning port read on the oscillating core, the phase margin at ff is 49.6 degrees at the boost code and 49.6 degrees at the default code at ff with 105 °C and 1.89 V (clean-clone run of c9baa67, extraction), and 49.87 degrees at 1.71 V (``make gain-crossings`` on the tree of 173b28f), against 50. The locked ``phase_margin`` row holds at every corner. Four attempts are recorded in ``doc/attempts/phase_margin_fast.rst``.
-- ``ci-time`` and ``bench-time``: the whole CI run took 66 minutes and 385 CPU-minutes on 8 cores on a clean clone of a4bcf8c, and since the gain bench reads the tuning port on the oscillating core it no longer ends within CI's 120 minutes (clean clones of 80a260a, 95737f7, 1467e51 and c9baa67); the run of c9baa67 took 155.6 minutes, its loop bench 78 to 94 % of its time limit and its gain bench 38 to 50 %. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
+- ``ci-time``: the whole CI run on a clean clone of 9a23170 took 64.2 minutes and 399 CPU-minutes on 8 cores and passed, over the 60 minutes and 240 CPU-minutes that it aims at, and two of its faults took 8.7 and 6.3 minutes against 5. Every bench stayed under 40 % of its time limit in that run. The earlier runs of c9baa67 and before, with the whole transistor relock, took up to 155.6 minutes. This concerns the project's CI, not the IP (``doc/attempts/ci_time.rst``).
 
 A row of the sign-off tool:
 
@@ -950,7 +962,8 @@ Conditions that were not checked:
 - Reference edges slower than those of the clock driver, reference spurs, and reference jitter other than the stated profile were not simulated.
 - Phase noise, jitter and the spur are estimates from sensitivities and ``.noise``, not periodic noise analyses.
 - The hold's 20 us relies on an estimate of the varactor wells' junction leakage (about 1.7 nA at 105 °C, uncertain by several times), which the kit's varactor model leaves out.
-- The transistor loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``, about 53 CPU-minutes at tt) is outside CI, and its last run (``results/loop-logic-tt.txt``, work tree of aeed996) predates the rising-edge release, the hold of vtune through a standby and the pump change of this release, so it covers none of them.
+- No whole relock runs on transistors in the sign-off: it took over 30 minutes a corner, so the loop bench's settling run has a behavioural oscillator and dividers fitted at the corner, and only twelve cycles started in lock run the whole loop on transistors (section Loop). The last whole transistor relocks, in the clean-clone run of c9baa67, settled to 6.7, 2.2 and 7.9 ps over their last ten edges at tt, ss and ff, with the model within 12.0, 19.4 and 15.9 % of their first error.
+- The loop bench replays the logic's exit with sources. The run with the RTL itself under ``d_cosim`` (``make loop-logic``, about 53 CPU-minutes at tt) is outside CI, and its last run (``results/loop-logic-tt.txt``, work tree of aeed996) predates the rising-edge release, the hold of vtune through a standby and the pump change of this release, so it covers none of them.
 - ``clk_out`` has no defined phase to ``clk_ref``.
 - The ICP register accepts boost codes 2 and 3, but the sign-off run holds the phase margin at the boost code 1 alone (``phase_margin_boost``).
 - Ageing, ESD and latch-up beyond the kit's spacing rules were not checked.
@@ -976,9 +989,9 @@ Both configurations ran with ``--release``, which applies the release bars: noth
      - lock, LVS, PEX, 2 of 2 spec items, 1 of 1 fault; 2.8 minutes
      - ``vco_core/licon.16``, the ``tool:`` row of Magic's varactor markers
 
-``model_agreement``, open before this release, passed in that run at every corner (19.4 % at ss against 20 %), and it has left ``signoff/pending``. The project's own rows of ``signoff/pending`` (``crossing-peak-detector``, ``static-phase-mismatch-25ps``, ``ci-time`` and ``bench-time``) are not items of a sign-off check, so the release run neither judged nor refused them, but they are open all the same.
+``model_agreement``, open before this release, passed in that run at every corner (19.4 % at ss against 20 %), and it has left ``signoff/pending``. The project's own rows of ``signoff/pending`` (``crossing-peak-detector``, ``static-phase-mismatch-25ps``, ``ci-time`` and ``bench-time``, which has since left the list) are not items of a sign-off check, so the release run neither judged nor refused them, but they were open all the same.
 
-No release is cut. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and no row is marked so. Each candidate carries three or more recorded attempts and its analysis, and ``signoff/pending`` names its record: ``relock_ready_settled`` (``doc/attempts/relock_target.rst``), ``crossing-peak-detector`` (``doc/attempts/crossing_peak_detector.rst``), ``static-phase-mismatch-25ps`` (``doc/attempts/static_phase_mismatch.rst``), and ``ci-time`` with ``bench-time`` (``doc/attempts/ci_time.rst``). The ``tool:`` row stays open until the kit's Magic technology file is corrected.
+No release is cut. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and no row is marked so. Each candidate carries three or more recorded attempts and its analysis, and ``signoff/pending`` names its record: ``relock_ready_settled`` (``doc/attempts/relock_target.rst``), ``crossing-peak-detector`` (``doc/attempts/crossing_peak_detector.rst``), ``static-phase-mismatch-25ps`` (``doc/attempts/static_phase_mismatch.rst``), and ``ci-time`` (``doc/attempts/ci_time.rst``). The ``tool:`` row stays open until the kit's Magic technology file is corrected.
 
 Oscillator
 ----------
@@ -1176,49 +1189,64 @@ The gain bench measures the pump current against vout at the default and the boo
 
 At ff the margin at the boost code is under 50 degrees (row ``phase_margin_boost``, open). The same bench at ff with 105 °C and 1.89 V in that run (row ``phase_margin_fast_hot``, open) gave 49.6 degrees (48.7 at the boost code) with a bandwidth of 4.26 MHz, and ``make gain-crossings`` on the tree of 173b28f, with the port deck's earlier 6.25 ps steps and 190 ns record (``results/gain-*.txt``), gave 49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V and 57.4 degrees at ss with -40 °C. ``doc/attempts/phase_margin_fast.rst`` records four attempts at a mend.
 
-The loop bench runs the whole loop on transistors, every analog block of ``spice/dratank.spice`` with the estimated wire loads and clk_out into 100 fF, as a relock after a short standby. The band and tail codes are held, the oscillator is off, and vtune and C1 start at the deck's own lock voltage, where the logic holds them through a short standby. The deck replays the logic's exit: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled, the pump at code 1 until the 50-cycle boost ends and then at code 0. The enable is moved by less than one divider clock period so that the synchroniser samples at once, the shortest wait, which with the counter's preload gives the largest start error. The model starts from the same first error and voltages, with the same boost.
+A whole relock on transistors took 4299 to 5253 CPU-s a corner on one thread (clean-clone run of c9baa67), over 30 minutes, so the loop bench runs the specification's two runs in its place. Both start from the logic's exit, replayed with sources through the clock driver: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled. A short run of the whole loop on transistors goes past the first reference edge that the PFD compares; it gives the first phase error, the divider clock edges from which the synchroniser's shortest wait follows (the enable moved by less than a divider clock period, which with the counter's preload gives the largest start error), and the deck's free-running frequency at vtune's start.
+
+- The settling run (``benches/loop_settle.sp``) has the bias generator, PFD, pump, filter and lock detector on transistors with the estimated wire loads, and a behavioural oscillator and dividers fitted at the corner: the lock band's tuning curve of seven oscillator runs, the varactor bias lag of ``benches/vtune_step.sp``, and the tuning input's capacitance at the operating point (the AC fit of ``benches/filter_loop.sp`` less that of ``benches/filter_pump.sp``). Its feedback edges reach the PFD through the divider's own last stage (``benches/tspc_output.spice``). It starts from the shortest wait's start error with vtune and C1 at the curve's lock voltage, the pump at code 1 through the exit's boost and then at code 0, and runs until the model has held within 25 ps of lock and the rows' last ten edges and ``near`` count fall at the default code. The model starts from the same first error, filter state, tuning curve and lag, and ``model_agreement`` compares the two.
+- The transistor run started in lock (``benches/loop.sp``) runs every analog block of ``spice/dratank.spice`` with clk_out into 100 fF, from the shortest wait, with vtune and C1 where the short run's free-running oscillator puts N times the reference and the pump at code 0. The reference edges after the release are moved so that the first compared feedback edge comes about 20 ps late. Over twelve compared cycles it shows the divider's count in every feedback period, the sign of vtune's move over the first cycle, the lock error of the last ten edges and the loop's power.
 
 .. list-table::
    :header-rows: 1
 
-   * - loop bench, extraction
+   * - loop bench (clean-clone CI run of 9a23170): the run started in lock holds the extracted core, the settling run no core
      - tt
      - ss
      - ff
-   * - First phase error, ps
-     - -492
-     - +343
-     - -624
-   * - Relock to within 20 ps of the final error after the release, transistors and model, us
-     - 0.450, 0.360
-     - 0.290, 0.320
-     - 0.360, 0.340
-   * - Largest difference of the model from the transistors, % of the first error
-     - 12.0
-     - 19.4
-     - 15.9
-   * - Settled error at the default code (fb minus ref at the PFD), ps
-     - -4.7
-     - -1.5
-     - -7.3
-   * - Largest error over the last ten edges, ps
-     - 6.7
-     - 2.2
-     - 7.9
-   * - Cycles of ``near`` after the boost
+   * - Settling run: first phase error, ps; the feedback path's offset taken off, ps
+     - -545; 199
+     - +288; 279
+     - -662; 147
+   * - Settling run: relock to within 20 ps of the final error after the release, settling run and model, us
+     - 0.390, 0.370
+     - 0.300, 0.300
+     - 0.370, 0.340
+   * - Settling run: largest difference of the model, % of the first error
+     - 13.3
+     - 7.6
+     - 16.3
+   * - Settling run: cycles of ``near`` after the boost
      - 26
      - 26
      - 26
-   * - Loop power, mW
+   * - Transistors, started in lock: vtune and C1 at the start, V; first phase error, ps
+     - 1.053; +19.9
+     - 0.824; +19.9
+     - 1.066; +20.0
+   * - Transistors, started in lock: largest error over the last ten edges, ps
+     - 15.2
+     - 18.0
+     - 14.6
+   * - Transistors, started in lock: oscillator cycles in each feedback period
+     - 32 to 32
+     - 32 to 32
+     - 32 to 32
+   * - Transistors, started in lock: vtune's move over the first cycle, mV
+     - +7.7
+     - +3.8
+     - +9.0
+   * - Transistors, started in lock: loop power, mW
      - 13.1
      - 13.4
      - 13.3
+   * - CPU time of the settling run, the run started in lock and the whole bench, s
+     - 141, 734, 2052
+     - 135, 688, 1934
+     - 142, 918, 2671
 
-The settled errors agree with the pump bench's static phase error at vmid (-4.8, -1.5 and -7.2 ps) within 0.2 ps at every corner.
+The settling run's settled error is that of its behavioural feedback edge and the PFD and pump at that corner; the pump bench's static phase error and the run started in lock hold the transistor divider's.
 
 .. figure:: ../results/lock_tt.png
 
-   Relock at tt after a short standby, transistors against the model (loop bench of the sign-off run, extraction)
+   Relock at tt after a short standby, the settling run (PFD, pump and filter on transistors, behavioural oscillator and dividers) against the model (loop bench of the clean-clone CI run of 9a23170)
 
 Control logic
 -------------

@@ -258,10 +258,10 @@ A 20 fF ripple plate took model_agreement at ss past its row
    With the filter's own C2 at about 20 fF instead of 100, the gain bench gave 51.3 degrees at ff and 50.8 at ff with 105 °C, but the loop bench at ss gave a model error of 21.2 % of the first error against the row's 20 (clean-clone run of 95737f7, extraction), where the 100 fF plate gave 19.4 % (release run of 30abd40). The model takes C2 from the core at its operating point and K_VCO from the tuning curve; why it followed the transistor relock less closely with less of C2 in the plate was not found. The plate is back at about 100 fF.
 
 The clean-clone CI run of 80a260a did not finish in 120 minutes
-   The gain bench's tuning-port deck, two loaded oscillators over 200 ns at 6.25 ps steps, took 1200 to 1700 CPU-s (design runs of 173b28f) at each of the four gain runs of the sign-off and again in the filter fault's rerun of the gain bench at ss, which runs after the spec check on one thread. The deck then took 10 ps steps and ended 160 ns after the step, about half its CPU time, and its stepped and held oscillators now run as two decks side by side, but the clean-clone runs of 95737f7, 1467e51 and c9baa67 did not end within 120 minutes either (155.6 minutes for c9baa67, whose filter fault took 35.1 minutes with its decks one at a time), and CI stays open (``ci-time`` in ``signoff/pending``, ``doc/attempts/ci_time.rst``).
+   The gain bench's tuning-port deck, two loaded oscillators over 200 ns at 6.25 ps steps, took 1200 to 1700 CPU-s (design runs of 173b28f) at each of the four gain runs of the sign-off and again in the filter fault's rerun of the gain bench at ss, which runs after the spec check on one thread. The deck then took 10 ps steps and ended 160 ns after the step, about half its CPU time, and its stepped and held oscillators now run as two decks side by side, but the clean-clone runs of 95737f7, 1467e51 and c9baa67 did not end within 120 minutes either (155.6 minutes for c9baa67, whose filter fault took 35.1 minutes with its decks one at a time), until the whole transistor relock gave way to the specification's two runs (next entry).
 
 The whole transistor relock kept CI past its limit
-   Each corner's transistor relock ran 0.773 us after the release on one thread, 4299 to 5253 CPU-s in the clean-clone run of c9baa67, and started 20 minutes in, so the loop bench at ff alone ended 113.6 minutes in. The specification lets two runs serve where a relock takes over 30 minutes a corner, and the loop bench now runs them: a settling run with the PFD, pump, filter, lock detector and bias on transistors and the oscillator and dividers behavioural, fitted at the corner (``benches/loop_settle.sp``), which the model is compared with, and twelve reference cycles of the whole loop on transistors started in lock (``benches/loop.sp``), which give the lock error, the divider's count, the sign of the first correction and the power. Three faults of the first cut:
+   Each corner's transistor relock ran 0.773 us after the release on one thread, 4299 to 5253 CPU-s in the clean-clone run of c9baa67, and started 20 minutes in, so the loop bench at ff alone ended 113.6 minutes in. With the two runs the clean-clone run of 9a23170 took 64.2 minutes. The specification lets two runs serve where a relock takes over 30 minutes a corner, and the loop bench now runs them: a settling run with the PFD, pump, filter, lock detector and bias on transistors and the oscillator and dividers behavioural, fitted at the corner (``benches/loop_settle.sp``), which the model is compared with, and twelve reference cycles of the whole loop on transistors started in lock (``benches/loop.sp``), which give the lock error, the divider's count, the sign of the first correction and the power. Three faults of the first cut:
 
    - It started the transistor run at the slowed tuning curve's lock voltage, where the deck's oscillator ran 0.055 % slow at tt, and its error grew from 20 to 26 ps before the loop pulled it in (``signoff sim`` at tt). The run now starts where the short run's free-running oscillator puts N times the reference.
    - It took the shortest wait's error from the run at the logic's own enable, less the enable's move, on the guess that both took the same divider clock edge. At ss they did not: that gave -283 ps against the +343 ps that the whole relocks had read, so the transistor run at ss started 645 ps off and read a lock error of 573 ps (clean-clone CI run of fa287c0). A second short run at the shortest wait now reads the error that the run started in lock repeats.

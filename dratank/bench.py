@@ -1046,8 +1046,8 @@ def logic_rows(corner, parameters):
 def model_bench(corner):
     """Characterisation, noise estimate, plant runs, and the logic's cold start and relock against the plant.
 
-    Its decks queue ahead of the shorter benches' decks beside the loop bench's, because its chain of
-    rounds is the longest after the transistor relock, and signoff starts it only once a slot is free.
+    Its decks queue ahead of the shorter benches' decks beside the loop and gain benches', because its chain
+    of rounds is among the longest, and signoff starts it only once a slot is free.
     """
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("SIGNOFF_TEMP is unset, so the calibration temperature is unknown")

@@ -362,17 +362,14 @@ The gain bench's 2.4 ns oscillator deck ``osc_tail22`` of the same run, pinned t
 
 The clean-clone run of ``.ci/run`` on c9baa67 (empty HOME, nothing else on the machine) took 155.6 minutes and 816 CPU-minutes, with 379 tests passing and both configurations SIGNOFF OPEN, every miss in ``signoff/pending``. The spec check of ``signoff/dratank.toml`` took 6751 s. The transistor relocks started 20 to 22 minutes in and took 4627, 4299 and 5253 CPU-s at tt, ss and ff, against 2476, 2385 and 2721 in the release run of 30abd40, and the loop bench at ff ended 113.6 minutes in, at 94 % of its limit. The gain bench took 34.1 to 44.9 minutes at tt, ss and ff, against 51.0 to 52.5 in the run of 1467e51, its two port runs 418 to 499 CPU-s each. The four faults then took 2108 s, and the filter fault alone 35.1 minutes: every deck of its gain bench started as the queue's only run, because the queue's room is the cores less signoff's registered share plus the live command benches, which in the fault runs leaves a command bench that runs alone one deck at a time, so the two port runs (589 and 663 CPU-s) ran one after the other. ``signoff/vco_core.toml`` took about 7 minutes after it.
 
+Attempt 7: the specification's two runs in place of the transistor relock
+--------------------------------------------------------------------------
+
+A transistor relock took over 30 minutes a corner (4299 to 5253 CPU-s in the run of c9baa67), so the loop bench now runs the two runs that the specification lets serve in its place: a settling run with the PFD, pump, filter, lock detector and bias on transistors and the oscillator and dividers behavioural, fitted at the corner (``benches/loop_settle.sp``), and twelve reference cycles of the whole loop on transistors started in lock (``benches/loop.sp``). Two short transistor runs of about 100 and 110 ns before them find the shortest wait and read its first error. In ``signoff sim`` at ss on the tree of 9a23170, beside a sign-off run for its first 35 minutes, the settling run took 168 CPU-s for 0.87 us, the run started in lock 685 CPU-s for 219 ns and the whole bench 2478 CPU-s, against 3120 in the release run of 30abd40. The gain bench, whose chain of trim, search, tuning curve and port reading now ends last, queues its decks ahead of the tail_step bench's.
+
+The clean-clone run of ``.ci/run`` on 9a23170 (empty HOME, nothing else on the machine) took 64.2 minutes wall and 399 CPU-minutes on 8 cores and passed: 387 tests, ``signoff/dratank.toml`` SIGNOFF OPEN with 49 of 52 spec items (the three misses in ``signoff/pending``) and its four faults in 524 s, and ``signoff/vco_core.toml`` SIGNOFF OPEN on its ``tool:`` row. The spec check took 3172 s. The loop benches took 34.0, 31.0 and 40.9 minutes at tt, ss and ff (2052, 1934 and 2671 CPU-s), their settling runs 135 to 142 CPU-s and their runs started in lock 688 to 918 CPU-s; the model benches 28.4 to 34.3 minutes, the gain benches 9.0 to 20.8 and the tail_step benches 20.2 to 22.2. Every bench stayed under 40 % of its limit, the loop bench at ff the most (34 %), so ``bench-time`` has left ``signoff/pending``. The tail_dac fault took 8.7 minutes and the filter fault 6.3, over the 5 minutes that each aims at. A first clean-clone run of fa287c0 was stopped in its spec check: at ss its shortest wait's error was one divider clock period off and its settling run started from the feedback path's offset alone (``doc/failures.rst``), which 9a23170 mends.
+
 Where it stands
 ---------------
 
-The budget is not met, and the runs since attempt 5 have moved away from it. The clean-clone run of 073bc5b took 63.9 minutes and 396 CPU-minutes. That of af8806b, with the relock started from standby, the rising-edge release and the 50-cycle boost, took 91.5 minutes and 539 CPU-minutes on 8 cores, inside CI's 120 minutes. Its spec check took 80.2 minutes and its four faults 7.9. Each transistor relock now runs 0.773 us after the release, because the rows read the last ten edges at the default code and the count of ``near`` after the boost, and took 3014, 2946 and 3492 CPU-s at tt, ss and ff. The model benches took 2839 to 2982 CPU-s with 40 relock exits, the hold deck and the standby-exit decks at both temperatures.
-
-These two kinds of bench set both figures. The three relocks alone take 157 CPU-minutes and the three model benches 145, together 302 CPU-minutes against the 240 that CI aims at, before any other bench. The wall time follows the longest chain, the loop bench's characterisation (about 11 minutes) and its relock on one thread (50 to 58 minutes), which already passes 60 minutes. The same cause keeps the loop bench at about two thirds of its 120-minute limit and the model bench at ff at 40 % of its 110 (``bench-time``). The five attempts above cut what runs beside the relocks, but none shortens a relock: ngspice's cost is about 4 CPU-s a simulated nanosecond at the 6 ps step that the tank needs (attempt 5), KLU does not run the deck (attempt 2), and the relock must last until the rows can be read.
-
-The specification allows a second route where a transistor relock takes over 30 minutes a corner: a settling run with a behavioural oscillator and dividers fitted at that corner, and ten reference cycles on transistors alone started in lock. That route was not built. The ``model_agreement`` row compares the model with the transistors over the whole step response, and a behavioural settle would hand that comparison to a third model, so the loop bench keeps the whole transistor relock. The clean-clone run of a4bcf8c, with the pump whose first cycles after enable now give their full charge and the new power bench, took 66.0 minutes and 385 CPU-minutes. Its loop benches took 2749, 2545 and 3404 CPU-s and its model benches 1901, 1843 and 2425, less than in the run of af8806b for the same simulated lengths, so the cost of a run moves with the machine's load as attempt 5 found. The loop bench still took 37 to 47 % of its limit and the gain bench at ff 41 %. The budget therefore stays out of reach with the present loop bench, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending`` with this record.
-
-The clean-clone CI run of 80a260a, which added the gain bench's reading of the tuning port on the oscillating core, did not finish within CI's 120 minutes: it was stopped after the spec check of ``signoff/dratank.toml`` had printed its result, with its faults and ``signoff/vco_core.toml`` still to end. That reading is one deck of two loaded oscillators, which took 1200 to 1700 CPU-s at 6.25 ps steps over 200 ns in each of the four gain runs of the spec check (tt, ss, ff and ff at 105 °C), and runs again in the filter fault's rerun of the gain bench at ss, on one thread after the spec check. The deck now takes 10 ps steps and ends 160 ns after the step, and took 1059 to 1135 CPU-s at tt, ss and ff beside the model bench (``signoff sim`` on the tree of de15dee).
-
-The clean-clone runs of 95737f7 and 1467e51, with the lighter port deck, did not end within 120 minutes either. In the run of 1467e51 the transistor relocks started 20 minutes in (the loop bench's characterisation, tuning lag and short start run, against 11 to 13 minutes in the run of a4bcf8c), and those of tt and ss took 4555 and 4749 CPU-s, against 2476 and 2385 in the release run of 30abd40 for the same deck and length, so their loop benches took 97.6 and 100.6 of their 120 minutes; the spec check alone took 7203 s, and the loop bench at ff ran past its own 120-minute limit, so its rows gave no value at ff and that run failed; it was stopped in its faults. Decks that ran in both the design run of de15dee and this run took about a fifth more CPU time here (the loop bench's oscillator runs, its tuning lag and its short start run), so the cost of a deck moved with the load of the machine as attempt 5 found, and the four port decks of the gain bench, each two loaded oscillators on one thread, added that load beside the relocks. Two changes could take the port deck's cost off the relocks and off the faults' tail, neither built here: its two twins as two decks side by side, which halves its wall time if the twins' time steps stay alike once the step has come, and a port reading shared with the loop and model benches, which would also let their models carry the port as the gain bench reads it.
-
-The run of c9baa67, with the port's two runs side by side (attempt 6), took 155.6 minutes. Two chains set it: the loop bench at ff, about 21 minutes of characterisation and short start run and then a relock of 5253 CPU-s on one thread, and after the spec check the filter fault's gain bench, whose decks ran one at a time. The relock deck costs about 3300 CPU-s at tt on this machine alone and up to 1.9 times as much as the host loads the cores, so each of the three relocks takes 55 to 100 minutes on its thread whatever else runs, and the present loop bench can't let CI end within 120 minutes here. Letting a command bench that runs alone in the fault runs use the idle cores would take about 20 minutes off the filter fault and still leave the spec check over 110 minutes. What would bring CI within its limit changes the loop bench that the architecture plans: the specification's two runs in place of a relock that takes over 30 minutes a corner (a settling run with a behavioural oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone, started in lock), or a relock of a fraction of its present length. Neither is built, and ``ci-time`` and ``bench-time`` stay in ``signoff/pending``.
+CI passes within its 120 minutes again: the clean-clone run of 9a23170 took 64.2 minutes and 399 CPU-minutes, with every bench under 40 % of its limit. It is still over the 60 minutes and 240 CPU-minutes that CI aims at, and two faults take over 5 minutes, so ``ci-time`` stays in ``signoff/pending``. The spec check's wall time now follows the loop bench at ff (characterisation, two short transistor runs and the run started in lock, 40.9 minutes) and the model benches (up to 34.3 minutes), and its CPU time the model benches' standby-exit decks at both temperatures (about 700 CPU-s each a corner) and the loop bench's transistor runs. The cost of one deck moved by up to 1.9 times with the host's load in earlier sessions (attempt 6), so the same run could take about 100 minutes on a slower host. The next levers are the standby-exit decks, which run the loaded oscillator for the whole standby exit at both temperatures, and a queue room for a command bench that runs alone in signoff's fault runs.

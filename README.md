@@ -18,7 +18,7 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Results
 
-The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The gain bench's rows come from the clean-clone run of `.ci/run` on c9baa67, where the gain bench reads the tuning port on the oscillating core. In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
+The figures below come from `signoff run signoff/dratank.toml --release` on a clean clone of commit 30abd40 with an empty HOME, on 8 cores (the release run, "the sign-off run" in the datasheet), at the three locked corners: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C) and ff (1.89 V, -40 °C). The gain bench's rows come from the clean-clone run of `.ci/run` on c9baa67, where the gain bench reads the tuning port on the oscillating core, and the loop bench's from that of 9a23170, where two runs serve in place of the whole transistor relock. In every bench the oscillator core is its extracted layout (capacitance only) and the other blocks are their schematics, which is what "extraction" means below; the pump bench holds no core, so its figures are schematic. Jitter, phase noise and the spur are estimates from simulated sensitivities and device noise (`.noise`), because ngspice has no periodic noise analysis. `doc/datasheet.rst` gives these rows with their margins, the figures behind them and the plots.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The figures below come from `signoff run signoff/dratank.toml --release` on a cl
 | jitter, 10 kHz to 50 MHz, ps rms | at most 1.5 at ss |  | 0.62 |  | model, extraction, estimated |
 | oscillator_phase_noise_stretch at 1 MHz, dBc/Hz | -115 (stretch) | -114.9 | -114.3 | -109.9 | model, extraction, estimated |
 | reference_spur, dBc | at most -40 | -72.5 | -82.2 | -67.0 | model, extraction, estimated |
-| lock_typical and lock_corners, ps | at most 40 | 6.7 | 2.2 | 7.9 | loop, extraction |
-| model_agreement, % of the first error | at most 20 | 12.0 | 19.4 | 15.9 | loop, extraction against model |
-| power, mW | at most 36 at tt | 13.1 |  |  | loop, extraction |
+| lock_typical and lock_corners, ps | at most 40 | 15.2 | 18.0 | 14.6 | loop, twelve cycles on transistors started in lock 20 ps off, extraction, clean-clone CI run of 9a23170 |
+| model_agreement, % of the first error | at most 20 | 13.3 | 7.6 | 16.3 | loop, settling run (PFD, pump and filter on transistors, behavioural oscillator and dividers) against the model, clean-clone CI run of 9a23170 |
+| power, mW | at most 36 at tt | 13.1 |  |  | loop, run started in lock, extraction, clean-clone CI run of 9a23170 |
 | standby_power (project's own), µW | at most 2000 | 1218 | 1012 | 1492 | power_split, extraction |
 | relock, µs, every exit | at most 1 | 0.7055 | 0.9355 | 0.5655 | model with the logic under cocotb, extraction |
 | relock_hold (project's own), exits that hold vtune, µs | at most 0.6 | 0.5955 | 0.5755 | 0.5355 | model with the logic under cocotb, extraction |
@@ -57,9 +57,9 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 
 | Bench | Limit, minutes | Time a corner in the release run of 30abd40 (tt, ss, ff): wall from the first to the last file of its run folder, queue waits included, and the bench's own CPU |
 |---|---|---|
-| loop, characterisation, tuning lag and the transistor relock | 120 | 57.5, 53.2 and 62.9 minutes wall (3198, 3120, 3759 CPU-s, `bench_cpu_s`), of which the transistor run is 2476, 2385, 2721 CPU-s (`loop_cpu_s`) for 0.773 µs after the release |
+| loop, characterisation, tuning lag, two short transistor runs, the settling run with behavioural oscillator and dividers, and twelve cycles on transistors started in lock | 120 | not in that run; in the clean-clone CI run of 9a23170, 34.0, 31.0 and 40.9 minutes wall (2052, 1934, 2671 CPU-s, `bench_cpu_s`), of which the settling run is 141, 135 and 142 CPU-s (`settling_cpu_s`) and the run started in lock 734, 688 and 918 CPU-s (`lock_cpu_s`) |
 | model, characterisation, tuning lag, noise estimate, standby-exit and hold decks, plant runs and the logic's cold start and 40 relock exits | 110 | 19.5, 18.9 and 21.9 minutes wall (2229, 2192, 2682 CPU-s) |
-| gain, pump current, filter with the idle pump, tuning curve and the tuning port on the oscillating core at the lock point | 90 | not in that run; in the clean-clone run of c9baa67, 34.1, 38.9 and 44.9 minutes wall (1287, 1304, 1640 CPU-s, of which the tuning port's two runs side by side 840, 888 and 983), part of it waiting in the queue |
+| gain, pump current, filter with the idle pump, tuning curve and the tuning port on the oscillating core at the lock point | 90 | not in that run; in the clean-clone CI run of 9a23170, 12.4, 10.5 and 20.8 minutes wall, and 9.0 at ff with 105 °C (800, 838, 1025 and 723 CPU-s, of which the tuning port's two runs side by side 600, 629, 521 and 618) |
 | tail_step, tail trim and five runs of a code step and back | 60 | 15.2, 15.2 and 16.3 minutes wall (552, 493, 744 CPU-s) |
 | logic, 52 cocotb cases | 30 | 3.9 minutes wall, one run |
 | flow, the stock OpenROAD flow on 2 cores, the corner report and the routed netlist's reset test and cold start | 60 | 11.3 minutes wall, one run (760 CPU-s, `flow_cpu_s`) |
@@ -69,7 +69,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | lock_detect and retime | 30 | under a minute wall each |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.8 minutes for the whole configuration |
 
-CI is not green: the clean-clone runs of `.ci/run` on 80a260a, 95737f7, 1467e51 and c9baa67 did not end within CI's 120 minutes (`ci-time` in `signoff/pending`). The run of c9baa67 (empty HOME, nothing else on the machine) took 155.6 minutes and 816 CPU-minutes, with 379 tests passing and both configurations SIGNOFF OPEN, every miss in `signoff/pending`. Its spec check of `signoff/dratank.toml` took 112.5 minutes: the transistor relocks at tt, ss and ff took 4627, 4299 and 5253 CPU-s against 2476, 2385 and 2721 in the release run, and the loop bench at ff took 112.5 of its 120 minutes. Its four faults then took 35.1 minutes, the filter fault's rerun of the gain bench at ss the longest, because the project's deck queue gives a command bench alone in signoff's fault runs one deck at a time. In the release run the loop bench took 44 to 52 % of its limit and the gain bench 44 to 50 %, above the 40 % that every bench aims at (`bench-time` in `signoff/pending`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side. The whole `.ci/run` on a clean clone of a4bcf8c (empty HOME, nothing else on the machine) took 66.0 minutes wall and 385 CPU-minutes on 8 cores and passed: 357 tests, `signoff/dratank.toml` SIGNOFF OPEN with 47 of 48 spec items (`relock_ready_settled` open) and four faults caught in 358 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. Every figure of that run equals the release run's to the digits above. The queue recorded at most 8 ngspice runs at once, and a count of the clone's ngspice processes every second never saw more than 8. In that run the loop bench took 49.8, 44.4 and 56.8 of its 120 minutes and the gain bench at ff 18.4 of its 45, over the 40 % aim, and the run is over the 60 minutes and 240 CPU-minutes that CI aims at (`ci-time` in `signoff/pending`).
+The whole `.ci/run` on a clean clone of 9a23170 (empty HOME, nothing else on the machine) took 64.2 minutes wall and 399 CPU-minutes on 8 cores and passed: 387 tests, `signoff/dratank.toml` SIGNOFF OPEN with 49 of 52 spec items (`relock_ready_settled`, `phase_margin_boost` and `phase_margin_fast_hot` open, each in `signoff/pending`) and four faults caught in 524 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The spec check took 3172 s. The queue recorded at most 8 ngspice runs at once, and a count of the machine's ngspice processes every second never saw more than 8. Every bench took under 40 % of its limit in that run, the loop bench at ff the most (34 %), but the run is over the 60 minutes and 240 CPU-minutes that CI aims at, and the tail_dac and filter faults took 8.7 and 6.3 minutes against 5 (`ci-time` in `signoff/pending`). Each whole transistor relock took over 30 minutes a corner, and with them the clean-clone runs of 80a260a, 95737f7, 1467e51 and c9baa67 did not end within CI's 120 minutes (155.6 minutes and 816 CPU-minutes for c9baa67); the specification's two runs now serve in their place (`doc/attempts/ci_time.rst`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side.
 
 ## Release
 
@@ -80,7 +80,7 @@ Both configurations were run with `--release`, which applies the release bars (n
 | `signoff/dratank.toml` | SIGNOFF FAIL: lock, 46 of 48 spec items and 4 of 4 faults passed | `relock_ready_settled`, open in `signoff/pending`, and `standby_power_ends`, whose standby run at tt and -40 °C met an ngspice error; the power bench's deck was mended after that run and now converges at every corner and temperature end |
 | `signoff/vco_core.toml` | SIGNOFF FAIL: lock, LVS, PEX, 2 of 2 spec items and 1 of 1 fault passed | `vco_core/licon.16`, the `tool:` row of Magic's markers on the varactors, which the kit's KLayout deck does not raise |
 
-So this release is not signed off. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and none is marked so. `signoff/pending` lists the candidates, each with three or more recorded attempts under `doc/attempts/` and its analysis: `relock_ready_settled`, `crossing-peak-detector`, `static-phase-mismatch-25ps`, `ci-time` and `bench-time`.
+So this release is not signed off. A row may stand at a release only where the specification's owner marks it out of reach in the locked table, and none is marked so. `signoff/pending` lists the candidates, each with three or more recorded attempts under `doc/attempts/` and its analysis: `relock_ready_settled`, `crossing-peak-detector`, `static-phase-mismatch-25ps` and `ci-time` (`bench-time` has left the list: every bench stayed under 40 % of its limit in the clean-clone CI run of 9a23170).
 
 ## Setting up and running
 
@@ -115,9 +115,9 @@ Longer runs are make targets whose results are committed in `results/` (see `res
 | `make core CORNER=ss` | the core bench of the drawn core at one corner |
 | `make loop-logic` | the whole transistor loop at tt with the RTL under ngspice's `d_cosim`, one standby exit, about 53 CPU-minutes (`results/loop-logic-tt.txt`, last run on the work tree of aeed996) |
 
-The main command, `make setup results`, took 31.7 minutes wall and 105 CPU-minutes on a fresh clone of a4035d5 with an empty HOME and nothing else running on the 8 cores, and ended with exit 0, every row at tt measured and met. The transistor relock at tt on one core sets its length. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it.
+The main command, `make setup results`, took 31.7 minutes wall and 105 CPU-minutes on a fresh clone of a4035d5 with an empty HOME and nothing else running on the 8 cores, and ended with exit 0, every row at tt measured and met. In that run the whole transistor relock at tt, on one core, set its length; the loop bench's two runs that now serve in its place have not been timed in `make setup results`. A fresh clone of 24e35de took 43 minutes and 130 CPU-minutes for it.
 
-CI needs the 8-core machine, and does not end within its 120 minutes on it (`ci-time`). The three loop benches alone took about 300 CPU-minutes and the whole run 816 CPU-minutes in the clean-clone run of c9baa67, so on 2 cores `make check` would take over six hours.
+CI needs the 8-core machine. The whole run took 399 CPU-minutes in the clean-clone run of 9a23170, so on 2 cores `make check` would take over three hours, past CI's 120 minutes.
 
 Every deck of the command benches is a plain file under `benches/` with `.param` defaults and is listed in `signoff/dratank.toml`, so you can rerun it alone, for example `signoff sim signoff/dratank.toml osc --corner ss` or `signoff sim signoff/dratank.toml loop_deck --corner tt`. The scripts in `dratank/` pass parameters to these decks and measure their output. A command bench (gain, model, loop, tail_step) runs its independent decks side by side, one ngspice thread each, each deck in a folder of its own under the bench's run folder, and its log gives each deck's CPU time. Every deck of every bench waits in one queue of your own runs (`/tmp/dratank-decks-UID`, or `DRATANK_POOL`). A `signoff run -j N` may run N benches at once, and a command bench holds one of those N slots while its decks run in the queue, so signoff itself can run at most N less the live command benches as deck runs of its own. The queue starts a deck only while its own runs stay under the cores less the shares of the live signoff runs plus the live command benches, so signoff's decks and the queue's never run more ngspice than cores between them. Other benches' decks may run on a command bench's slot, so a bench that ends keeps its slot until the queue's runs fit without it, since signoff hands a freed slot to one of its own decks at once. `make check`, `make results` and `make plant-cases` register each signoff run's share in the queue's folder for as long as it runs, and a command bench under a signoff run that registered none (a `signoff sim` typed by hand) takes signoff's default share, all the cores, so its decks then run one at a time beside its own slot. The same holds for a command bench left alone in signoff's fault runs, whose share stays registered. Decks start by rank and then in arrival order: the transistor relocks first, because they set the sign-off's wall time, then the other decks of the loop and model benches, whose chains of rounds are the longest, then the rest. The queue counts only the runs that it started itself and never signals a process. `make check` runs `signoff/dratank.toml` and then `signoff/vco_core.toml`, each with all the cores, and prints the most ngspice runs of the queue at once and the most that signoff's own share could have added to them, which must not exceed the cores.
 
