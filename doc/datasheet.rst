@@ -1189,10 +1189,10 @@ The gain bench measures the pump current against vout at the default and the boo
 
 At ff the margin at the boost code is under 50 degrees (row ``phase_margin_boost``, open). The same bench at ff with 105 °C and 1.89 V in that run (row ``phase_margin_fast_hot``, open) gave 49.6 degrees (48.7 at the boost code) with a bandwidth of 4.26 MHz, and ``make gain-crossings`` on the tree of 173b28f, with the port deck's earlier 6.25 ps steps and 190 ns record (``results/gain-*.txt``), gave 49.75 and 49.87 degrees at ff with 105 °C at 1.89 and 1.71 V and 57.4 degrees at ss with -40 °C. ``doc/attempts/phase_margin_fast.rst`` records four attempts at a mend.
 
-A whole relock on transistors took 4299 to 5253 CPU-s a corner on one thread (clean-clone run of c9baa67), over 30 minutes, so the loop bench runs the specification's two runs in its place. Both start from the logic's exit, replayed with sources through the clock driver: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled. A short run of the whole loop on transistors goes past the first reference edge that the PFD compares; it gives the first phase error, the divider clock edges from which the synchroniser's shortest wait follows (the enable moved by less than a divider clock period, which with the counter's preload gives the largest start error), and the deck's free-running frequency at vtune's start.
+A whole relock on transistors took 4299 to 5253 CPU-s a corner on one thread (clean-clone run of c9baa67), over 30 minutes, so the loop bench runs the specification's two runs in its place. Both start from the logic's exit, replayed with sources through the clock driver: ``vco_en`` rises first, ``div_rstb`` one cycle before the release, the retiming flop passes it on the next rising reference edge, and on that edge the PFD and pump are enabled. A first short run of the whole loop on transistors, with vtune at the slowed tuning curve's lock voltage, gives the divider clock edges from which the synchroniser's shortest wait follows (the enable moved by less than a divider clock period, which with the counter's preload gives the largest start error) and the deck's free-running frequency before the release. A second short run at the shortest wait, with vtune and C1 where that oscillator runs at N times the reference, goes past the first reference edge that the PFD compares and reads the first phase error.
 
-- The settling run (``benches/loop_settle.sp``) has the bias generator, PFD, pump, filter and lock detector on transistors with the estimated wire loads, and a behavioural oscillator and dividers fitted at the corner: the lock band's tuning curve of seven oscillator runs, the varactor bias lag of ``benches/vtune_step.sp``, and the tuning input's capacitance at the operating point (the AC fit of ``benches/filter_loop.sp`` less that of ``benches/filter_pump.sp``). Its feedback edges reach the PFD through the divider's own last stage (``benches/tspc_output.spice``). It starts from the shortest wait's start error with vtune and C1 at the curve's lock voltage, the pump at code 1 through the exit's boost and then at code 0, and runs until the model has held within 25 ps of lock and the rows' last ten edges and ``near`` count fall at the default code. The model starts from the same first error, filter state, tuning curve and lag, and ``model_agreement`` compares the two.
-- The transistor run started in lock (``benches/loop.sp``) runs every analog block of ``spice/dratank.spice`` with clk_out into 100 fF, from the shortest wait, with vtune and C1 where the short run's free-running oscillator puts N times the reference and the pump at code 0. The reference edges after the release are moved so that the first compared feedback edge comes about 20 ps late. Over twelve compared cycles it shows the divider's count in every feedback period, the sign of vtune's move over the first cycle, the lock error of the last ten edges and the loop's power.
+- The settling run (``benches/loop_settle.sp``) has the bias generator, PFD, pump, filter and lock detector on transistors with the estimated wire loads, and a behavioural oscillator and dividers fitted at the corner: the lock band's tuning curve of seven oscillator runs, the varactor bias lag of ``benches/vtune_step.sp``, and the tuning input's capacitance at the operating point (the AC fit of ``benches/filter_loop.sp`` less that of ``benches/filter_pump.sp``). Its feedback edges reach the PFD through the divider's own last stage (``benches/tspc_output.spice``). It starts from the second short run's first error, the feedback path's offset read in an 11.5 ns settling run taken off, with vtune and C1 at the curve's lock voltage, the pump at code 1 through the exit's boost and then at code 0, and runs until the model has held within 25 ps of lock and the rows' last ten edges and ``near`` count fall at the default code. The model starts from the same first error, filter state, tuning curve and lag, and ``model_agreement`` compares the two.
+- The transistor run started in lock (``benches/loop.sp``) runs every analog block of ``spice/dratank.spice`` with clk_out into 100 fF, repeating the second short run's start, with the pump at code 0. The reference edges after the release are moved so that the first compared feedback edge comes about 20 ps late. Over twelve compared cycles it shows the divider's count in every feedback period, the sign of vtune's move over the first cycle, the lock error of the last ten edges and the loop's power.
 
 .. list-table::
    :header-rows: 1
