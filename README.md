@@ -69,7 +69,7 @@ Every item not met or not built yet stands in `signoff/pending`, which CI prints
 | lock_detect and retime | 30 | under a minute wall each |
 | core of `signoff/vco_core.toml`, 64 oscillator runs of 2.4 ns | 30 | 2.8 minutes for the whole configuration |
 
-The whole `.ci/run` on a clean clone of 9a23170 (empty HOME, nothing else on the machine) took 64.2 minutes wall and 399 CPU-minutes on 8 cores and passed: 387 tests, `signoff/dratank.toml` SIGNOFF OPEN with 49 of 52 spec items (`relock_ready_settled`, `phase_margin_boost` and `phase_margin_fast_hot` open, each in `signoff/pending`) and four faults caught in 524 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The spec check took 3172 s. The queue recorded at most 8 ngspice runs at once, and a count of the machine's ngspice processes every second never saw more than 8. Every bench took under 40 % of its limit in that run, the loop bench at ff the most (34 %), but the run is over the 60 minutes and 240 CPU-minutes that CI aims at, and the tail_dac and filter faults took 8.7 and 6.3 minutes against 5 (`ci-time` in `signoff/pending`). Each whole transistor relock took over 30 minutes a corner, and with them the clean-clone runs of 80a260a, 95737f7, 1467e51 and c9baa67 did not end within CI's 120 minutes (155.6 minutes and 816 CPU-minutes for c9baa67); the specification's two runs now serve in their place (`doc/attempts/ci_time.rst`). The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side.
+The whole `.ci/run` on a clean clone of 9a23170 (empty HOME, nothing else on the machine) took 64.2 minutes wall and 399 CPU-minutes on 8 cores and passed: 387 tests, `signoff/dratank.toml` SIGNOFF OPEN with 49 of 52 spec items (`relock_ready_settled`, `phase_margin_boost` and `phase_margin_fast_hot` open, each in `signoff/pending`) and four faults caught in 524 s, and `signoff/vco_core.toml` SIGNOFF OPEN on its `tool:` row. The spec check took 3172 s. The queue recorded at most 8 ngspice runs at once, and a count of the machine's ngspice processes every second never saw more than 8. Every bench took under 40 % of its limit in that run, the loop bench at ff the most (34 %), but the run is over the 60 minutes and 240 CPU-minutes that CI aims at, and the tail_dac and filter faults took 8.7 and 6.3 minutes against 5 (`ci-time` in `signoff/pending`). Each whole transistor relock took over 30 minutes a corner, and with them the clean-clone runs of 80a260a, 95737f7, 1467e51 and c9baa67 did not end within CI's 120 minutes (155.6 minutes and 816 CPU-minutes for c9baa67); the specification's two runs now serve in their place (`doc/attempts/ci_time.rst`). A second clean-clone run, of 563288e (documents and comments changed from 9a23170), took 59.2 minutes and 371 CPU-minutes and passed alike, its spec check 2946 s and its faults 486 s. The release run of `signoff/dratank.toml` took 73.5 minutes and 437 CPU-minutes, and its four faults 633 s side by side.
 
 ## Release
 
